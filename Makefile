@@ -1,0 +1,32 @@
+# osocvgen flow
+
+PYTHON ?= python3
+CORNER ?= tt
+VENV := build/venv
+PY := $(VENV)/bin/python
+LIB := build/lib/osocvgen__tt_025C_1v80.lib
+
+.PHONY: all lib test bench signoff clean
+
+all: lib
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print('\n'.join(p['dependencies'] + p['optional-dependencies']['test']))" > $(VENV)/requirements.txt
+	$(VENV)/bin/pip install --disable-pip-version-check --no-cache-dir -q -r $(VENV)/requirements.txt
+	touch $@
+
+lib: $(VENV)/ready
+	$(PY) -m osocvgen --corner $(CORNER)
+
+test: $(VENV)/ready
+	$(PY) -m pytest
+
+bench: $(VENV)/ready
+	$(PY) bench/characterise.py
+
+signoff: lib
+	signoff run signoff/osocvgen.toml
+
+clean:
+	rm -rf build/cells build/lib build/logic build/nominal build/kit build/runs

@@ -1,0 +1,73 @@
+# Library configuration
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMP_RANGE = (-40.0, 125.0)
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    liberty: str
+    vdd: float
+    temp: float
+
+    @property
+    def lib_name(self):
+        return f"osocvgen__{self.name}_{_temp_tag(self.temp)}_{_volt_tag(self.vdd)}"
+
+
+def _temp_tag(temp):
+    value = int(round(temp))
+    return f"n{abs(value):02d}C" if value < 0 else f"{value:03d}C"
+
+
+def _volt_tag(vdd):
+    whole = int(vdd)
+    return f"{whole}v{int(round((vdd - whole) * 100)):02d}"
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+
+
+def load(path=None):
+    path = Path(path or ROOT / "config" / "library.toml")
+    if not path.exists():
+        raise ConfigError(f"configuration {path} not found")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], entry["liberty"],
+                            float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, ValueError, TypeError) as err:
+            raise ConfigError(f"corner entry {entry!r} is incomplete: {err}") from err
+        if not TEMP_RANGE[0] <= corner.temp <= TEMP_RANGE[1]:
+            raise ConfigError(
+                f"corner {corner.name}: temperature {corner.temp:g} C lies outside "
+                f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+        corners.append(corner)
+    if not corners:
+        raise ConfigError(f"{path} lists no corner")
+    data["corners"] = corners
+    if not data.get("library", {}).get("cells"):
+        raise ConfigError(f"{path} lists no cell")
+    return data
+
+
+def corner_by_name(config, name):
+    for corner in config["corners"]:
+        if corner.name == name:
+            return corner
+    raise ConfigError(f"corner {name} is not in the configuration")

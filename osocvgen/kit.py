@@ -1,0 +1,352 @@
+# Kit step
+
+import hashlib
+import json
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import config as cfg
+
+BUILD = cfg.ROOT / "build"
+KIT_DIR = BUILD / "kit"
+
+HEADER_TEXT = [
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit", "default_operating_conditions",
+]
+HEADER_NUMBER = [
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+]
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+class KitError(Exception):
+    pass
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def _number(name, value):
+    try:
+        return float(_text(value))
+    except (TypeError, ValueError):
+        raise KitError(f"header attribute {name} is not a number: {value!r}") from None
+
+
+def _index(values):
+    text = " ".join(_text(item) for item in values)
+    try:
+        return [float(item) for item in re.split(r"[,\s]+", text) if item]
+    except ValueError:
+        raise KitError(f"index line is not numeric: {text!r}") from None
+
+
+def _cut_liberty(text, cells):
+    """Return the library header and the groups of the named cells."""
+    first = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not first:
+        raise KitError("the Liberty file holds no cell group")
+    parts = [text[:first.start()]]
+    for cell in cells:
+        match = re.search(r'^\s*cell\s*\(\s*"?%s"?\s*\)' % re.escape(cell), text, re.M)
+        if not match:
+            raise KitError(f"cell {cell} is not in the kit's Liberty")
+        depth, pos = 0, text.index("{", match.end())
+        for pos in range(pos, len(text)):
+            if text[pos] == "{":
+                depth += 1
+            elif text[pos] == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+        parts.append(text[match.start():pos + 1])
+    parts.append("}\n")
+    return "\n".join(parts)
+
+
+def parse_header(library):
+    header = {}
+    for name in HEADER_TEXT:
+        if library[name] is None:
+            raise KitError(f"header attribute {name} is missing")
+        header[name] = _text(library[name])
+    for name in HEADER_NUMBER:
+        if library[name] is None:
+            raise KitError(f"header attribute {name} is missing")
+        header[name] = _number(name, library[name])
+    for name in HEADER_NUMBER:
+        if name.endswith("_pct_rise") or name.endswith("_pct_fall"):
+            if not 0.0 < header[name] < 100.0:
+                raise KitError(f"header attribute {name} = {header[name]} is not a percentage")
+    if not header["slew_derate_from_library"] > 0.0:
+        raise KitError("header attribute slew_derate_from_library must be positive")
+    if header["time_unit"] not in TIME_UNITS:
+        raise KitError(f"header attribute time_unit {header['time_unit']!r} is not understood")
+    cap = library["capacitive_load_unit"]
+    if not isinstance(cap, list) or len(cap) != 2 or _text(cap[1]).lower() not in CAP_UNITS:
+        raise KitError(f"header attribute capacitive_load_unit {cap!r} is not understood")
+    header["capacitive_load_unit"] = [_number("capacitive_load_unit", cap[0]), _text(cap[1])]
+    header["time_scale"] = TIME_UNITS[header["time_unit"]]
+    header["cap_scale"] = header["capacitive_load_unit"][0] * CAP_UNITS[_text(cap[1]).lower()]
+
+    conditions = {}
+    for group in library.get_groups("operating_conditions"):
+        name = _text(group.args[0])
+        conditions[name] = {key: _number(key, group[key]) for key in ("voltage", "process", "temperature")}
+        conditions[name]["tree_type"] = _text(group["tree_type"] or "balanced_tree")
+    if header["default_operating_conditions"] not in conditions:
+        raise KitError("the default operating condition has no operating_conditions group")
+    header["operating_conditions"] = conditions
+    voltage_map = {}
+    for attribute in library.attributes:
+        if attribute.name == "voltage_map":
+            args = attribute.value
+            voltage_map[_text(args[0])] = _number("voltage_map", args[1])
+    if not voltage_map:
+        raise KitError("header attribute voltage_map is missing")
+    header["voltage_map"] = voltage_map
+    return header
+
+
+def parse_cell(group):
+    """Pins, directions and the index grids of each output pin."""
+    cell = {"name": _text(group.args[0]), "pins": {}, "pg_pins": {}, "grids": {}}
+    for pg in group.get_groups("pg_pin"):
+        cell["pg_pins"][_text(pg.args[0])] = {
+            "pg_type": _text(pg["pg_type"]), "voltage_name": _text(pg["voltage_name"])}
+    for pin in group.get_groups("pin"):
+        name = _text(pin.args[0])
+        cell["pins"][name] = {"direction": _text(pin["direction"])}
+        grids = {}
+        for timing in pin.get_groups("timing"):
+            related = _text(timing["related_pin"])
+            for table in TABLES:
+                for found in timing.get_groups(table):
+                    pair = (tuple(_index(found["index_1"])), tuple(_index(found["index_2"])))
+                    grids.setdefault(related, set()).add(pair)
+        if grids:
+            all_pairs = set().union(*grids.values())
+            if len(all_pairs) != 1:
+                raise KitError(f"{cell['name']} pin {name}: tables disagree on their index grid")
+            index_1, index_2 = next(iter(all_pairs))
+            cell["grids"][name] = {"index_1": list(index_1), "index_2": list(index_2)}
+    return cell
+
+
+def _file_key(*paths):
+    digest = hashlib.sha256()
+    for path in paths:
+        stat = Path(path).stat()
+        digest.update(f"{path}:{stat.st_size}:{stat.st_mtime_ns}".encode())
+    return digest.hexdigest()
+
+
+def read_kit_liberty(corner, cells, kit_dir=KIT_DIR, liberty_path=None):
+    """Parse header and grids of the shipped Liberty, cached under build/kit."""
+    liberty_path = Path(liberty_path or cfg.pdk_root() / "libs.ref/sky130_fd_sc_hd/lib" / corner.liberty)
+    if not liberty_path.exists():
+        raise KitError(f"shipped Liberty {liberty_path} not found")
+    key = _file_key(liberty_path) + ":" + ",".join(sorted(cells))
+    cache = Path(kit_dir) / f"liberty_{corner.name}.json"
+    if cache.exists():
+        data = json.loads(cache.read_text())
+        if data.get("key") == key:
+            return data
+    text = liberty_path.read_text()
+    library = parse_liberty(_cut_liberty(text, cells))
+    header = parse_header(library)
+    parsed = {}
+    for group in library.get_groups("cell"):
+        cell = parse_cell(group)
+        parsed[cell["name"]] = cell
+    data = {"key": key, "source": str(liberty_path), "header": header, "cells": parsed}
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(data, indent=1))
+    return data
+
+
+def cell_area(cell, lef_path=None):
+    """Cell area from the kit's LEF SIZE line, in square microns."""
+    lef_path = Path(lef_path or cfg.pdk_root() / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+    text = lef_path.read_text()
+    match = re.search(r"^MACRO %s\s*$(.*?)^END %s" % (re.escape(cell), re.escape(cell)), text, re.M | re.S)
+    if not match:
+        raise KitError(f"cell {cell} is not in the kit's LEF")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
+    if not size:
+        raise KitError(f"cell {cell} has no SIZE in the kit's LEF")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def cut_netlist(cell, kit_dir=KIT_DIR, spice_path=None):
+    """Copy one cell's subcircuit out of the kit netlist."""
+    spice_path = Path(spice_path or cfg.pdk_root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not spice_path.exists():
+        raise KitError(f"kit netlist {spice_path} not found")
+    text = spice_path.read_text()
+    match = re.search(r"^\.subckt\s+%s\s.*?^\.ends.*?$" % re.escape(cell), text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"cell {cell} has no subcircuit in {spice_path}")
+    out = Path(kit_dir) / "netlists" / f"{cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    body = f"* {cell} cut from {spice_path}\n{match.group(0)}\n"
+    if not out.exists() or out.read_text() != body:
+        out.write_text(body)
+    return out
+
+
+def netlist_ports(path):
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise KitError(f"{path} holds no subcircuit")
+    return match.group(1), match.group(2).split()
+
+
+def netlist_devices(path):
+    """(model, w, l) of each transistor, in metres, with the kit's 1u scale."""
+    devices = []
+    for line in Path(path).read_text().splitlines():
+        if not line[:1].upper() == "X":
+            continue
+        fields = line.split()
+        model = next((f for f in fields if f.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        params = dict(f.split("=", 1) for f in fields if "=" in f)
+        try:
+            width = _spice_number(params["w"]) * 1e-6
+            length = _spice_number(params["l"]) * 1e-6
+        except KeyError:
+            raise KitError(f"{path}: device without w or l: {line}") from None
+        devices.append((model, width, length))
+    return devices
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise KitError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def _split_subckts(text):
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", text, re.M | re.S):
+        blocks[match.group(1)] = match.group(0)
+    return blocks
+
+
+def _bin_range(model_text):
+    values = {}
+    for key in ("lmin", "lmax", "wmin", "wmax"):
+        match = re.search(r"\b%s\s*=\s*([-+\d.eE]+)" % key, model_text)
+        if not match:
+            return None
+        values[key] = float(match.group(1))
+    return values
+
+
+def _covers(limits, width, length):
+    slack = 1e-12
+    return (limits["lmin"] - slack <= length <= limits["lmax"] + slack
+            and limits["wmin"] - slack <= width <= limits["wmax"] + slack)
+
+
+def trim_subckt(block, sizes):
+    """Keep only the .model bins of a device subcircuit that cover the sizes."""
+    pieces = re.split(r"(?=^\.model\s)", block, flags=re.M)
+    head, models = pieces[0], pieces[1:]
+    kept = []
+    for model in models:
+        tail = ""
+        end = re.search(r"^\.ends", model, re.M)
+        if end:
+            model, tail = model[:end.start()], model[end.start():]
+        limits = _bin_range(model)
+        if limits is None or any(_covers(limits, w, l) for w, l in sizes):
+            kept.append(model)
+        if tail:
+            kept.append(tail)
+    for width, length in sizes:
+        if not any(_covers(_bin_range(m), width, length) for m in models if _bin_range(m)):
+            raise KitError(f"no model bin covers W={width * 1e6:.3f}u L={length * 1e6:.3f}u")
+    if not kept or not kept[-1].startswith(".ends"):
+        kept.append(".ends\n")
+    return head + "".join(kept)
+
+
+def _lib_section(text, section):
+    match = re.search(r"^\.lib\s+%s\s*$(.*?)^\.endl" % re.escape(section), text, re.M | re.S)
+    if not match:
+        raise KitError(f"model library has no section {section}")
+    return match.group(1)
+
+
+def trim_models(section, netlists, kit_dir=KIT_DIR, combined=None):
+    """Write a model deck with one corner's parameters and only the needed device bins."""
+    combined = Path(combined or cfg.pdk_root() / "libs.tech/combined")
+    library = combined / "sky130.lib.spice"
+    if not library.exists():
+        raise KitError(f"model library {library} not found")
+    body = _lib_section(library.read_text(), section)
+
+    needed = {}
+    for netlist in netlists:
+        for model, width, length in netlist_devices(netlist):
+            needed.setdefault(model, set()).add((width, length))
+
+    lines = [f"* trimmed from {library} section {section}", "* device subcircuits: " + " ".join(sorted(needed))]
+    fet_blocks = None
+    for line in body.splitlines():
+        stripped = line.strip()
+        if stripped.startswith(".param"):
+            lines.append(stripped)
+            continue
+        match = re.match(r"\.include\s+\"?([^\"\s]+)\"?", stripped)
+        if not match:
+            continue
+        include = match.group(1)
+        if include.startswith("continuous/parameters_") or include == "continuous/models_global.spice":
+            lines.append((combined / include).read_text())
+        elif include == "continuous/models_fet.spice":
+            fet_blocks = _split_subckts((combined / include).read_text())
+    if fet_blocks is None:
+        raise KitError(f"section {section} includes no FET models")
+    for model in sorted(needed):
+        if model not in fet_blocks:
+            raise KitError(f"device {model} is not in the FET models")
+        lines.append(trim_subckt(fet_blocks[model], sorted(needed[model])))
+
+    out = Path(kit_dir) / f"models_{section}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = "\n".join(lines) + "\n"
+    if not out.exists() or out.read_text() != text:
+        out.write_text(text)
+    return out
+
+
+def whole_models(section, combined=None):
+    combined = Path(combined or cfg.pdk_root() / "libs.tech/combined")
+    return f'.lib "{combined / "sky130.lib.spice"}" {section}'
+
+
+def prepare(corner, cells, kit_dir=KIT_DIR):
+    """Run the kit step for one corner: Liberty data, netlists and trimmed models."""
+    liberty = read_kit_liberty(corner, cells, kit_dir)
+    netlists = {cell: cut_netlist(cell, kit_dir) for cell in cells}
+    models = trim_models(corner.process, netlists.values(), kit_dir)
+    return {"liberty": liberty, "netlists": {k: str(v) for k, v in netlists.items()}, "models": str(models)}

@@ -1,0 +1,302 @@
+# Nominal characterisation step
+
+import json
+from pathlib import Path
+
+from . import logic, pool
+
+LEAD_S = 20e-12
+SETTLE_FLOOR_S = 50e-12
+SETTLE_OHMS = 20e3
+STEP_OHMS = 2e3
+SETTLE_BAND = 0.02
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class NominalError(Exception):
+    pass
+
+
+def _fmt(value):
+    return f"{value:.6e}"
+
+
+def _ramp(slew_index, header, edge):
+    """Full 0-100 % ramp time of an input edge whose slew is the index value."""
+    seconds = slew_index * header["time_scale"] * header["slew_derate_from_library"]
+    span = (header[f"slew_upper_threshold_pct_{edge}"] - header[f"slew_lower_threshold_pct_{edge}"]) / 100.0
+    return seconds / span
+
+
+def run_plan(label, slew_index, load_index, header, vdd, sense, in_dir):
+    """Stimulus and measures of one input edge at one (slew, load) point."""
+    other = {"rise": "fall", "fall": "rise"}
+    out_dir = in_dir if sense == "positive_unate" else other[in_dir]
+    ramp = _ramp(slew_index, header, in_dir)
+    load = load_index * header["cap_scale"]
+    settle = 4.0 * (SETTLE_FLOOR_S + load * SETTLE_OHMS) + 2.0 * ramp
+    start, stop = (0.0, vdd) if in_dir == "rise" else (vdd, 0.0)
+    tstop = LEAD_S + ramp + settle
+    tmax = max(1e-13, (ramp + load * STEP_OHMS) / 20.0)
+
+    def level(name):
+        return header[name] / 100.0 * vdd
+
+    low = level(f"slew_lower_threshold_pct_{out_dir}")
+    high = level(f"slew_upper_threshold_pct_{out_dir}")
+    out_from, out_to = (low, high) if out_dir == "rise" else (high, low)
+    pwl = [0.0, start, LEAD_S, start, LEAD_S + ramp, stop, tstop, stop]
+    return {
+        "label": label, "slew": slew_index, "load": load_index, "load_farad": _fmt(load),
+        "pwl": [_fmt(v) for v in pwl], "tstep": _fmt(tmax), "tstop": _fmt(tstop), "tmax": _fmt(tmax),
+        "final": _fmt(tstop - 0.01 * settle), "in_dir": in_dir, "out_dir": out_dir,
+        "in_volts": _fmt(level(f"input_threshold_pct_{in_dir}")),
+        "out_volts": _fmt(level(f"output_threshold_pct_{out_dir}")),
+        "out_from": _fmt(out_from), "out_to": _fmt(out_to),
+    }
+
+
+def arc_label(cell, arc):
+    return f"{cell} {arc['pin']}->{arc['output']} when {arc['when'] or 'always'}"
+
+
+def arc_job(cell, arc, points, header, corner, netlist, models, cell_data):
+    """One deck for one arc and side state over a list of (slew, load) points, both edges."""
+    ports = logic.signal_pins(cell_data, netlist)[0]
+    runs = []
+    for number, (slew, load) in enumerate(points):
+        for in_dir in ("rise", "fall"):
+            runs.append(run_plan(f"p{number}{in_dir[0]}", slew, load, header, corner.vdd, arc["sense"], in_dir))
+    sides = {pin: bit * corner.vdd for pin, bit in arc["state"].items()}
+    deck = logic.deck_env().get_template("arc.sp.j2").render(
+        cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], models=pool.run_path(models),
+        netlist=pool.run_path(netlist), temp=corner.temp, ports=ports, supplies=logic.supplies(cell_data, header),
+        sides=sides, options=logic.SIM_OPTIONS, runs=runs)
+    return pool.Job(arc_label(cell, arc), deck, [models, netlist], [r["label"] for r in runs]), runs
+
+
+def point_values(name, runs, result, header, vdd):
+    """Table entries and input charge per (slew, load) point from one deck's measures."""
+    time_scale = header["time_scale"]
+    derate = header["slew_derate_from_library"]
+    finals = {"rise": vdd, "fall": 0.0}
+    values = {}
+    for run in runs:
+        measured = result[run["label"]]
+        where = f"{run['label']} (slew {run['slew']:g}, load {run['load']:g}, input {run['in_dir']})"
+        if abs(measured["settle"] - finals[run["out_dir"]]) > SETTLE_BAND * vdd:
+            raise NominalError(f"{name}: output did not settle at {where}: {measured['settle']:.3f} V")
+        if measured["slew"] <= 0.0:
+            raise NominalError(f"{name}: output transition at {where} is not positive")
+        charge = -measured["charge"] if run["in_dir"] == "rise" else measured["charge"]
+        if charge <= 0.0:
+            raise NominalError(f"{name}: input charge at {where} is not positive")
+        entry = values.setdefault((run["slew"], run["load"]), {})
+        entry[f"cell_{run['out_dir']}"] = measured["delay"] / time_scale
+        entry[f"{run['out_dir']}_transition"] = measured["slew"] / derate / time_scale
+        entry[f"charge_{run['in_dir']}"] = charge
+    return values
+
+
+def grid_tables(values, grid):
+    return {table: [[values[(s, l)][table] for l in grid["index_2"]] for s in grid["index_1"]]
+            for table in TABLES}
+
+
+def pin_capacitance(values, header, vdd):
+    """Input capacitance from the charge drawn over the swing, per edge, largest over the points."""
+    return {edge: max(v[f"charge_{edge}"] for v in values.values()) / vdd / header["cap_scale"]
+            for edge in ("rise", "fall")}
+
+
+def centres(grid):
+    slews, loads = grid["index_1"], grid["index_2"]
+    return {(i, j): ((slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0)
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
+
+
+def centre_misses(values, grid, share, rel_pct, abs_ps, time_scale):
+    """Rectangles whose bilinear centre misses the simulated centre by more than share of the bound."""
+    slews, loads = grid["index_1"], grid["index_2"]
+    misses = []
+    for (i, j), centre in centres(grid).items():
+        for table in TABLES:
+            corners = [values[(slews[a], loads[b])][table] for a in (i, i + 1) for b in (j, j + 1)]
+            guess = sum(corners) / 4.0
+            truth = values[centre][table]
+            bound = share * max(rel_pct / 100.0 * abs(truth), abs_ps * 1e-12 / time_scale)
+            if abs(guess - truth) > bound:
+                misses.append({"rectangle": (i, j), "table": table, "centre": centre,
+                               "table_value": guess, "simulated": truth, "bound": bound})
+    return misses
+
+
+def edge_midpoints(grid, i, j):
+    slews, loads = grid["index_1"], grid["index_2"]
+    mid_slew = (slews[i] + slews[i + 1]) / 2.0
+    mid_load = (loads[j] + loads[j + 1]) / 2.0
+    return {"slew_low": (mid_slew, loads[j]), "slew_high": (mid_slew, loads[j + 1]),
+            "load_low": (slews[i], mid_load), "load_high": (slews[i + 1], mid_load)}
+
+
+def axis_errors(values, grid, i, j, share, rel_pct, abs_ps, time_scale):
+    """Worst linear-interpolation miss along the slew and the load edges of a rectangle, in bounds."""
+    slews, loads = grid["index_1"], grid["index_2"]
+    mids = edge_midpoints(grid, i, j)
+    ends = {"slew_low": ((slews[i], loads[j]), (slews[i + 1], loads[j])),
+            "slew_high": ((slews[i], loads[j + 1]), (slews[i + 1], loads[j + 1])),
+            "load_low": ((slews[i], loads[j]), (slews[i], loads[j + 1])),
+            "load_high": ((slews[i + 1], loads[j]), (slews[i + 1], loads[j + 1]))}
+    worst = {"slew": 0.0, "load": 0.0}
+    for name, point in mids.items():
+        for table in TABLES:
+            truth = values[point][table]
+            guess = (values[ends[name][0]][table] + values[ends[name][1]][table]) / 2.0
+            bound = share * max(rel_pct / 100.0 * abs(truth), abs_ps * 1e-12 / time_scale)
+            axis = name.split("_")[0]
+            worst[axis] = max(worst[axis], abs(guess - truth) / bound)
+    return worst["slew"], worst["load"]
+
+
+def agree(first, second, rel_pct, abs_ps, time_scale):
+    """True when every entry of the four tables agrees within rel_pct or abs_ps."""
+    allowance_abs = abs_ps * 1e-12 / time_scale
+    for table in TABLES:
+        for row_a, row_b in zip(first[table], second[table]):
+            for a, b in zip(row_a, row_b):
+                if abs(a - b) > max(rel_pct / 100.0 * max(abs(a), abs(b)), allowance_abs):
+                    return False
+    return True
+
+
+def merge_states(arcs, rel_pct, abs_ps, time_scale):
+    """Group the side states of each pin pair and sense whose tables all agree."""
+    groups = []
+    for arc in arcs:
+        home = None
+        for group in groups:
+            lead = group["members"][0]
+            if (lead["pin"], lead["output"], lead["sense"]) != (arc["pin"], arc["output"], arc["sense"]):
+                continue
+            if all(agree(member["tables"], arc["tables"], rel_pct, abs_ps, time_scale)
+                   for member in group["members"]):
+                home = group
+                break
+        if home is None:
+            groups.append({"members": [arc]})
+        else:
+            home["members"].append(arc)
+    for group in groups:
+        members = group["members"]
+        lead = members[0]
+        group.update(pin=lead["pin"], output=lead["output"], sense=lead["sense"],
+                     states=[m["state"] for m in members], whens=[m["when"] for m in members])
+        group["tables"] = {
+            table: [[max(m["tables"][table][i][j] for m in members) for j in range(len(row))]
+                    for i, row in enumerate(lead["tables"][table])]
+            for table in TABLES}
+    return groups
+
+
+def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured):
+    """Simulate the points each arc still lacks and add them to measured."""
+    jobs, plans = [], []
+    for key, arc in enumerate(arcs):
+        missing = [p for p in wanted[arc["output"]] if p not in measured[key]]
+        if not missing:
+            continue
+        job, runs = arc_job(cell, arc, missing, header, corner, netlist, models, cell_data)
+        jobs.append(job)
+        plans.append((key, runs))
+    if not jobs:
+        return
+    total = sum(len(runs) // 2 for _, runs in plans)
+    print(f"  nominal {cell}: {len(jobs)} decks, {total} points", flush=True)
+    results = pool.run_jobs(jobs, progress=f"nominal {cell}")
+    for job, (key, runs), result in zip(jobs, plans, results):
+        measured[key].update(point_values(job.name, runs, result, header, corner.vdd))
+
+
+def characterise(cell, logic_result, kit_data, corner, netlist, models, settings, out_dir):
+    """Characterise every arc and side state, refining each output's grid where it is too coarse."""
+    header = kit_data["header"]
+    cell_data = kit_data["cells"][cell]
+    arcs = logic_result["arcs"]
+    refine = settings["refine"]
+    accuracy = settings["accuracy"]
+    grids = {}
+    for arc in arcs:
+        grid = cell_data["grids"].get(arc["output"])
+        if grid is None:
+            raise NominalError(f"{cell}: the kit has no index grid for output {arc['output']}")
+        grids[arc["output"]] = {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"])}
+    measured = {key: {} for key in range(len(arcs))}
+    added = {out: {"index_1": [], "index_2": []} for out in grids}
+    misses = []
+    for round_number in range(refine["rounds"] + 1):
+        wanted = {}
+        for out, grid in grids.items():
+            points = [(s, l) for s in grid["index_1"] for l in grid["index_2"]]
+            wanted[out] = points + list(centres(grid).values())
+        simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured)
+        misses = []
+        for key, arc in enumerate(arcs):
+            for miss in centre_misses(measured[key], grids[arc["output"]], refine["share"],
+                                      accuracy["arc_error_pct"], accuracy["arc_error_ps"], header["time_scale"]):
+                misses.append(dict(miss, arc=arc_label(cell, arc), output=arc["output"]))
+        if not misses or round_number == refine["rounds"]:
+            break
+        probes = {out: [] for out in grids}
+        for miss in misses:
+            probes[miss["output"]] += list(edge_midpoints(grids[miss["output"]], *miss["rectangle"]).values())
+        simulate(cell, arcs, probes, header, corner, netlist, models, cell_data, measured)
+        additions = {out: (set(), set()) for out in grids}
+        for key, arc in enumerate(arcs):
+            grid = grids[arc["output"]]
+            rectangles = {m["rectangle"] for m in misses if m["arc"] == arc_label(cell, arc)}
+            for i, j in sorted(rectangles):
+                slew_error, load_error = axis_errors(measured[key], grid, i, j, refine["share"],
+                                                     accuracy["arc_error_pct"], accuracy["arc_error_ps"],
+                                                     header["time_scale"])
+                slews, loads = additions[arc["output"]]
+                if slew_error > 1.0 or slew_error >= load_error:
+                    slews.add((grid["index_1"][i] + grid["index_1"][i + 1]) / 2.0)
+                if load_error > 1.0 or load_error > slew_error:
+                    loads.add((grid["index_2"][j] + grid["index_2"][j + 1]) / 2.0)
+        if any(len(added[out]["index_1"]) + len(slews) > refine["max_added"]
+               or len(added[out]["index_2"]) + len(loads) > refine["max_added"]
+               for out, (slews, loads) in additions.items()):
+            print(f"  refine {cell}: stopped at the limit of {refine['max_added']} added values per index",
+                  flush=True)
+            break
+        for out, (slews, loads) in additions.items():
+            added[out]["index_1"] += sorted(slews)
+            added[out]["index_2"] += sorted(loads)
+            grids[out]["index_1"] = sorted(set(grids[out]["index_1"]) | slews)
+            grids[out]["index_2"] = sorted(set(grids[out]["index_2"]) | loads)
+            print(f"  refine {cell} {out} round {round_number + 1}: adding slews "
+                  f"{[round(s, 6) for s in sorted(slews)]} and loads {[round(l, 6) for l in sorted(loads)]}",
+                  flush=True)
+
+    results, caps = [], {}
+    for key, arc in enumerate(arcs):
+        results.append(dict(arc, tables=grid_tables(measured[key], grids[arc["output"]])))
+        pin_caps = pin_capacitance(measured[key], header, corner.vdd)
+        caps.setdefault(arc["pin"], []).append(dict(pin_caps, when=arc["when"]))
+    capacitance = {}
+    for pin in logic_result["inputs"]:
+        states = caps.get(pin)
+        if not states:
+            raise NominalError(f"{cell}: input {pin} has no arc, so no capacitance was measured")
+        rise = max(s["rise"] for s in states)
+        fall = max(s["fall"] for s in states)
+        capacitance[pin] = {"rise": rise, "fall": fall, "capacitance": max(rise, fall), "states": states}
+    groups = merge_states(results, settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"])
+    data = {"cell": cell, "corner": corner.name, "grids": grids, "added": added, "misses": misses,
+            "arcs": results, "groups": groups, "capacitance": capacitance}
+    out = Path(out_dir) / f"{cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1))
+    state = f"{len(misses)} centre points still miss" if misses else "every centre point within the refine bound"
+    print(f"  nominal {cell}: {len(results)} side states in {len(groups)} timing groups, {state}", flush=True)
+    return data

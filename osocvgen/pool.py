@@ -1,0 +1,145 @@
+# Simulation job pool
+
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+from . import config as cfg
+
+RUNS = cfg.ROOT / "build" / "runs"
+CACHE = cfg.ROOT / "build" / "cache"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+RESULT = re.compile(r"^OSOC\s+(\S+)\s+(.*)$")
+TROUBLE = re.compile(r"error|failed|no such vector|singular matrix|timestep too small|"
+                     r"unknown subckt|could not find|not found|aborted", re.I)
+
+
+class SimError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    """One ngspice deck. Its measures print as 'OSOC label name=value ...' lines."""
+    name: str
+    deck: str
+    includes: list = field(default_factory=list)
+    expect: list = field(default_factory=list)
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise SimError("ngspice is not installed") from None
+    match = re.search(r"ngspice-\S+", out.stdout)
+    if not match:
+        raise SimError(f"cannot read the ngspice version from: {out.stdout.strip()!r}")
+    return match.group(0)
+
+
+def run_path(path):
+    """A path as a deck in any worker folder sees it, so that decks do not name the checkout."""
+    return os.path.relpath(Path(path).resolve(), RUNS / "worker")
+
+
+def cache_key(job):
+    digest = hashlib.sha256()
+    digest.update(job.deck.encode())
+    for include in job.includes:
+        path = Path(include)
+        if not path.exists():
+            raise SimError(f"{job.name}: included file {path} not found")
+        digest.update(path.read_bytes())
+    digest.update(SPICEINIT.encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+def parse_output(name, text, expect):
+    """Collect the OSOC lines. Any ngspice complaint or a missing label fails the deck."""
+    results = {}
+    for line in text.splitlines():
+        if TROUBLE.search(line) and not line.startswith("OSOC"):
+            raise SimError(f"{name}: ngspice reported: {line.strip()}")
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        label, rest = match.groups()
+        values = {}
+        for item in rest.split():
+            if "=" not in item:
+                raise SimError(f"{name}: unparsed result {item!r} at {label}")
+            key, value = item.split("=", 1)
+            try:
+                number = float(value)
+            except ValueError:
+                raise SimError(f"{name}: measure {key} at {label} did not give a number ({value!r})") from None
+            if number != number or number in (float("inf"), float("-inf")):
+                raise SimError(f"{name}: measure {key} at {label} is not finite")
+            values[key] = number
+        results[label] = values
+    missing = [label for label in expect if label not in results]
+    if missing:
+        raise SimError(f"{name}: no result for {', '.join(missing[:5])}"
+                       + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    return results
+
+
+def run_one(job, use_cache=True):
+    key = cache_key(job)
+    cached = CACHE / key[:2] / f"{key}.json"
+    if use_cache and cached.exists():
+        return json.loads(cached.read_text())
+    folder = RUNS / f"worker-{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "deck.sp"
+    deck.write_text(job.deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                          text=True, env=env, check=False)
+    text = proc.stdout + "\n" + proc.stderr
+    (folder / "last.log").write_text(text)
+    if proc.returncode != 0:
+        tail = [line for line in text.splitlines() if TROUBLE.search(line)][:3]
+        raise SimError(f"{job.name}: ngspice exited with {proc.returncode}: {'; '.join(tail)}")
+    results = parse_output(job.name, text, job.expect)
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    tmp = cached.with_suffix(".tmp")
+    tmp.write_text(json.dumps(results))
+    tmp.replace(cached)
+    return results
+
+
+def run_jobs(jobs, workers=None, progress=None, use_cache=True):
+    """Run every job, in order of the list, on one worker per core."""
+    workers = workers or os.cpu_count() or 1
+    label = progress or "jobs"
+    results = []
+    done = 0
+    runner = Parallel(n_jobs=min(workers, max(1, len(jobs))), return_as="generator")
+    for result in runner(delayed(run_one)(job, use_cache) for job in jobs):
+        results.append(result)
+        done += 1
+        print(f"  {label}: {done}/{len(jobs)} decks done ({jobs[done - 1].name})", flush=True)
+    return results
+
+
+def main(argv):
+    """Run one deck file through the pool and print its results."""
+    deck = Path(argv[0]).read_text()
+    print(json.dumps(run_one(Job(argv[0], deck), use_cache=False), indent=1))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

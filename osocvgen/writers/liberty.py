@@ -1,0 +1,132 @@
+# Liberty writer
+
+import os
+import re
+from pathlib import Path
+
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from .. import __version__
+from ..nominal import TABLES
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+THRESHOLDS = [
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+]
+BEGIN = "/* begin cell %s */"
+END = "/* end cell %s */"
+
+
+class WriterError(Exception):
+    pass
+
+
+def number(value, digits=4):
+    text = f"{float(value):.{digits}g}"
+    return "0" if text == "-0" else text
+
+
+def environment(digits):
+    env = Environment(loader=FileSystemLoader(str(TEMPLATES)), undefined=StrictUndefined,
+                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env.filters["num"] = lambda v: number(v, digits)
+    env.filters["nums"] = lambda values: ", ".join(number(v, digits) for v in values)
+    env.filters["num7"] = lambda v: number(v, 7)
+    env.filters["nums7"] = lambda values: ", ".join(number(v, 7) for v in values)
+    return env
+
+
+def when_text(whens):
+    if len(whens) == 1:
+        return whens[0]
+    return " | ".join(f"({w})" for w in whens)
+
+
+def sdf_cond_text(states):
+    terms = [" && ".join(f"{pin} == 1'b{bit}" for pin, bit in state.items()) for state in states]
+    if len(terms) == 1:
+        return terms[0]
+    return " || ".join(f"({t})" for t in terms)
+
+
+def template_name(cell, pin):
+    return f"{cell.replace('sky130_fd_sc_hd__', 'hd_')}_{pin}"
+
+
+def write_atomic(path, text, max_bytes):
+    size = len(text.encode())
+    if size > max_bytes:
+        raise WriterError(f"{path}: {size} bytes is over the {max_bytes}-byte limit, not written")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return size
+
+
+def render_header(header, library, source, digits=4):
+    return environment(digits).get_template("liberty_header.lib.j2").render(
+        h=header, library=library, source=source, version=__version__, thresholds=THRESHOLDS)
+
+
+def render_cell(cell, nominal, logic_result, kit_cell, area, digits=4):
+    pg_pins = kit_cell["pg_pins"]
+    power = [n for n, p in pg_pins.items() if p["pg_type"] == "primary_power"]
+    ground = [n for n, p in pg_pins.items() if p["pg_type"] == "primary_ground"]
+    if len(power) != 1 or len(ground) != 1:
+        raise WriterError(f"{cell}: needs one primary power and one primary ground pg_pin")
+    inputs = []
+    for pin in logic_result["inputs"]:
+        cap = nominal["capacitance"][pin]
+        inputs.append({"name": pin, "capacitance": cap["capacitance"], "rise": cap["rise"], "fall": cap["fall"]})
+    templates, outputs = [], []
+    for out in logic_result["outputs"]:
+        grid = nominal["grids"][out]
+        name = template_name(cell, out)
+        templates.append({"name": name, "index_1": grid["index_1"], "index_2": grid["index_2"]})
+        groups = []
+        for group in nominal["groups"]:
+            if group["output"] != out:
+                continue
+            state_given = any(group["states"])
+            groups.append({
+                "pin": group["pin"], "sense": group["sense"], "tables": group["tables"],
+                "when": when_text(group["whens"]) if state_given else "",
+                "sdf_cond": sdf_cond_text(group["states"]) if state_given else "",
+            })
+        outputs.append({"name": out, "function": logic_result["functions"][out],
+                        "template": name, "groups": groups})
+    body = environment(digits).get_template("liberty_cell.lib.j2").render(
+        cell=cell, area=area, pg_pins=pg_pins, power_pin=power[0], ground_pin=ground[0],
+        inputs=inputs, outputs=outputs, templates=templates, tables=TABLES)
+    return f"  {BEGIN % cell}\n{body}  {END % cell}\n"
+
+
+def write_cell(path, header_text, body, max_bytes):
+    return write_atomic(path, header_text + body + "}\n", max_bytes)
+
+
+def merge(paths, out_path, library):
+    """One library from per-cell files that share one header."""
+    header, bodies = None, []
+    for path in paths:
+        text = Path(path).read_text()
+        match = re.search(r"^  /\* begin cell (\S+) \*/$", text, re.M)
+        end = re.search(r"^  /\* end cell (\S+) \*/$", text, re.M)
+        if not match or not end:
+            raise WriterError(f"{path} is not a per-cell Liberty file of this writer")
+        head = text[:match.start()]
+        if header is None:
+            header = head
+        elif head != header:
+            raise WriterError(f"{path} has another header than {paths[0]}")
+        bodies.append(text[match.start():end.end()] + "\n")
+    if header is None:
+        raise WriterError("no per-cell Liberty file to merge")
+    header = re.sub(r'library \("[^"]*"\)', f'library ("{library}")', header, count=1)
+    return write_atomic(out_path, header + "".join(bodies) + "}\n", float("inf"))

@@ -20,7 +20,7 @@ lib: $(VENV)/ready
 	$(PY) -m osocvgen --corner $(CORNER)
 
 test: $(VENV)/ready
-	$(PY) -m pytest
+	$(PY) -m pytest -v -s
 
 bench: $(VENV)/ready
 	$(PY) bench/characterise.py

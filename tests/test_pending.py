@@ -1,0 +1,63 @@
+# Pending list guard tests
+
+import pytest
+
+from osocvgen.pending import PendingError, check_file, check_row, main
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_present_row_passes(tmp_path):
+    print("pending: a present row passes")
+    path = write(tmp_path, "osocvgen:liberty:sky130_fd_sc_hd__fa_1/tt/present  not characterised yet\n")
+    assert main([str(path)]) == 0
+
+
+def test_plan_and_fault_rows_pass():
+    print("pending: plan and fault rows pass")
+    assert check_row("plan:montecarlo  not built")[0] == "plan:montecarlo"
+    assert check_row("fault:sigma_doubled  the POCV writer is not built")[0] == "fault:sigma_doubled"
+
+
+@pytest.mark.parametrize("row", [
+    "osocvgen:arcs:sky130_fd_sc_hd__mux2i_2/tt/delay/A0-Y@!A1&!S/fall  off by 6 %",
+    "osocvgen:reference  median 26 %",
+    "own:paths:mux2i_chain  12 % over",
+    "own:kit_median:o311ai_4  27 %",
+])
+def test_accuracy_rows_fail(tmp_path, row):
+    print(f"pending: accuracy row fails: {row.split()[0]}")
+    with pytest.raises(PendingError):
+        check_row(row)
+    assert main([str(write(tmp_path, row + "\n"))]) == 1
+
+
+@pytest.mark.parametrize("row", [
+    "osocvgen:liberty:sky130_fd_sc_hd__fa_1/tt/present",
+    "osocvgen:liberty:*/tt/present  wildcard",
+    "osocvgen:nocheck  not a signoff check",
+    "osocvgen  no check",
+    "someone:thing  unknown owner",
+    "tool:signoff:arcs  the reason lacks the prefix",
+])
+def test_garbled_rows_fail(row):
+    print(f"pending: garbled row fails: {row!r}")
+    with pytest.raises(PendingError):
+        check_row(row)
+
+
+def test_duplicate_and_missing_file_fail(tmp_path):
+    print("pending: a duplicate row and a missing file fail")
+    with pytest.raises(PendingError):
+        check_file(write(tmp_path, "plan:sdf  not built\nplan:sdf  not built\n"))
+    with pytest.raises(PendingError):
+        check_file(tmp_path / "absent")
+
+
+def test_project_list_passes():
+    print("pending: the project's own list passes the guard")
+    assert check_file("signoff/pending")

@@ -1,6 +1,5 @@
 # Pin capacitance sensitivity case
 
-
 import json
 import subprocess
 import sys

@@ -163,7 +163,12 @@ def read_kit_liberty(corner, cells, kit_dir=KIT_DIR, liberty_path=None):
         if data.get("key") == key:
             return data
     text = liberty_path.read_text()
-    library = parse_liberty(_cut_liberty(text, cells))
+    try:
+        library = parse_liberty(_cut_liberty(text, cells))
+    except KitError:
+        raise
+    except Exception as err:
+        raise KitError(f"{liberty_path}: the Liberty parser failed: {err}") from None
     header = parse_header(library)
     parsed = {}
     for group in library.get_groups("cell"):

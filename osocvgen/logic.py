@@ -68,7 +68,7 @@ def truth_table(cell, cell_data, header, netlist, models, corner):
         cell=cell, models=pool.run_path(models), netlist=pool.run_path(netlist), temp=corner.temp, ports=ports,
         supplies=supplies(cell_data, header), sides={}, options=SIM_OPTIONS, inputs=inputs, outputs=outputs,
         vectors=vectors, vdd=vdd, pull_ohms=PULL_OHMS)
-    job = pool.Job(f"{cell} logic", deck, [models, netlist], [f"v{v['index']}" for v in vectors])
+    job = pool.Job(f"{cell} logic", deck, [models, netlist], [f"v{v['index']}" for v in vectors], len(vectors))
     print(f"  logic {cell}: {len(vectors)} input vectors", flush=True)
     result = pool.run_jobs([job], progress=f"logic {cell}")[0]
     rows = []

@@ -72,7 +72,8 @@ def arc_job(cell, arc, points, header, corner, netlist, models, cell_data):
         cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], models=pool.run_path(models),
         netlist=pool.run_path(netlist), temp=corner.temp, ports=ports, supplies=logic.supplies(cell_data, header),
         sides=sides, options=logic.SIM_OPTIONS, runs=runs)
-    return pool.Job(arc_label(cell, arc), deck, [models, netlist], [r["label"] for r in runs]), runs
+    job = pool.Job(arc_label(cell, arc), deck, [models, netlist], [r["label"] for r in runs], len(points))
+    return job, runs
 
 
 def point_values(name, runs, result, header, vdd):

@@ -33,6 +33,7 @@ class Job:
     deck: str
     includes: list = field(default_factory=list)
     expect: list = field(default_factory=list)
+    points: int = 1
 
 
 @lru_cache(maxsize=1)
@@ -126,12 +127,15 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
     workers = workers or os.cpu_count() or 1
     label = progress or "jobs"
     results = []
-    done = 0
+    total = sum(job.points for job in jobs)
+    points = 0
     runner = Parallel(n_jobs=min(workers, max(1, len(jobs))), return_as="generator")
     for result in runner(delayed(run_one)(job, use_cache) for job in jobs):
+        job = jobs[len(results)]
         results.append(result)
-        done += 1
-        print(f"  {label}: {done}/{len(jobs)} decks done ({jobs[done - 1].name})", flush=True)
+        points += job.points
+        print(f"  {label}: {len(results)}/{len(jobs)} decks, {points}/{total} points done ({job.name})",
+              flush=True)
     return results
 
 

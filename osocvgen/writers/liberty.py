@@ -64,7 +64,7 @@ def write_atomic(path, text, max_bytes):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
+    tmp.write_text(text, encoding="utf-8")
     os.replace(tmp, path)
     return size
 
@@ -113,13 +113,16 @@ def write_cell(path, header_text, body, max_bytes):
 
 def merge(paths, out_path, library):
     """One library from per-cell files that share one header."""
-    header, bodies = None, []
+    header, bodies, names = None, [], set()
     for path in paths:
         text = Path(path).read_text()
         match = re.search(r"^  /\* begin cell (\S+) \*/$", text, re.M)
         end = re.search(r"^  /\* end cell (\S+) \*/$", text, re.M)
-        if not match or not end:
+        if not match or not end or match.group(1) != end.group(1):
             raise WriterError(f"{path} is not a per-cell Liberty file of this writer")
+        if match.group(1) in names:
+            raise WriterError(f"{path}: cell {match.group(1)} is merged twice")
+        names.add(match.group(1))
         head = text[:match.start()]
         if header is None:
             header = head

@@ -1,0 +1,183 @@
+Design review
+=============
+
+The plan was reviewed by reviewers who had no part in writing it. They worked
+concrete cases through the plan and reported each fault with the case that
+makes it fail. The first table holds the findings of the design review of the
+first plan. The second holds four cases of a second review, worked from the
+plan and the specification, which all concern parts that are not built yet.
+Each row gives the fix or the rule adopted and the test or run in this project
+that covers it. Where that test does not exist yet, the row says "not built
+yet" and names the missing part.
+
+Design review of the first plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Yosys cannot map any design onto the six cells of the first set,
+       because ABC finds no two-input NAND or AND and no buffer among them.
+     - high
+     - nand2_1 and buf_1 join the first set, so the locked cell list holds
+       eight cells.
+     - Not built yet. nand2_1, buf_1, the designs and the Yosys mapping job
+       are missing.
+   * - R2
+     - Monte Carlo as first planned needs several times the CI budget,
+       because every transistor expands all 48 model bins and six chains
+       share one deck.
+     - high
+     - The decks use trimmed models that keep only the bins the netlists
+       need, and a sample is one deck per chain. CI runs three arcs and
+       ``make release`` runs all of them.
+     - The trimmed models are built, and ``tests/test_kit.py`` holds them to
+       the whole library within 0.01 % on clkinv_8. ``.ci/run`` prints the
+       elapsed time of each step. Not built yet. Monte Carlo is missing.
+   * - R3
+     - An ebufn_2 enable arc never reaches 50 %, because a disabled Z on a
+       capacitor rests near its driven level. A disable arc into a capacitor
+       never gets there either, and in a chain every later stage starts
+       already enabled.
+     - high
+     - Enable arcs start Z at the other rail by ``.ic``. Disable arcs add a
+       pull resistor and end at a 10 % departure, tried against signoff
+       first. Three-state Monte Carlo tables are composed from single stages.
+     - Not built yet. ebufn_2, its enable and disable decks and the unit
+       test of the enable deck are missing.
+   * - R4
+     - A fault planted in the project's fa_1 extraction cannot fail ``arcs``
+       while signoff simulates the same netlist, and the kit median moves
+       too little to show it.
+     - high
+     - signoff extracts fa_1 on its own. If the two extractions disagree
+       beyond the arc bound, fa_1 is left out and listed (case 3 below).
+     - Not built yet. fa_1, its Magic extraction and the carry PMOS fault
+       are missing.
+   * - R5
+     - fa_1 and o311ai_4 have so many side states that their refined files
+       grow past 50 KB.
+     - medium
+     - Side states that agree within 2 % or 0.5 ps share one group with the
+       slowest state's values. Refinement is per output pin at 80 % of the
+       arc bound, and the writer refuses a file over 50 KB.
+     - Merging, refinement and the 50 KB refusal are built, with unit tests
+       in ``tests/test_nominal.py`` and ``tests/test_writer.py``. Not built yet. fa_1 and o311ai_4 are missing, and so is the
+       size test on them.
+   * - R6
+     - A rule that late derate must not rise with depth fails clean tables
+       of inverting cells, whose edges alternate along the chain, and the
+       depth-4 replay is too weak to catch a reversed table.
+     - high
+     - The shape rule is dropped. Every written entry is checked against
+       derates recomputed from the stored samples, and late at least 1 and
+       early at most 1 stay.
+     - Not built yet. Monte Carlo, the AOCV writer and the reversed and
+       swapped derate faults are missing.
+   * - R7
+     - A sigma bound of one or three sampling errors fails often by chance,
+       and with fixed seeds the same failure comes back on every run.
+     - medium
+     - The bound is k times the root sum of both runs' sampling errors, with
+       k set for a 1 % chance of any false failure in the run. The kurtosis
+       in it is capped (case 2 below).
+     - Not built yet. The sigma check, its unit tests at the bound and the
+       sigma times 2 fault are missing.
+   * - R8
+     - OpenSTA's default SDF rounding moves a three-stage mux2i_2 path by
+       more than 0.5 ps after read-back.
+     - medium
+     - The SDF is written with ``-digits 6``, and SDF values are compared
+       within the written rounding.
+     - Not built yet. The Yosys mapping, the SDF and its read-back check are
+       missing.
+   * - R9
+     - o311ai_4 differs from the kit's tables by up to 42 %, so its own
+       median can miss the bound, and mux2i_2 has little margin.
+     - high
+     - signoff judges the median pooled over each netlist kind, and the
+       project reports each cell's own. Where the pool misses, the furthest
+       cell is left out and listed, and its fix is extraction.
+     - signoff ``reference`` runs in CI on clkinv_8 and mux2i_2. Not built
+       yet. o311ai_4 and the per-cell medians of the correlation report are
+       missing.
+   * - R10
+     - LVF taken from chain samples would spread one point's sigma over
+       tables where sigma varies about 25 times, and the mean delay can be
+       negative at slow slews and light loads.
+     - medium
+     - LVF, in the next release, gets a single-stage mismatch run at every
+       grid point. No ratio is taken of a mean that is not positive.
+     - Not built yet. Monte Carlo and its unit test that a non-positive mean
+       is an error are missing. LVF belongs to the next release.
+   * - R11
+     - CharLib builds one circuit per point, which takes hours with the
+       whole model library, and it does not run with PyPI's PySpice.
+     - medium
+     - CharLib gets the trimmed models and a 3 x 3 grid on the CI sample,
+       with the full run in ``make release``. A tested adapter bridges the
+       PySpice gap.
+     - Not built yet. The CharLib job and its adapter are missing.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - 1
+     - Depth n is timed from the chain input, so depth 1 spans the driver
+       and the first measured stage. A stage of 50 ps mean and 2 ps sigma
+       then gives a 2.8 % coefficient and a 1.085 late derate instead of
+       4.0 % and 1.12, and every check that shares the definition agrees.
+     - high
+     - Depth n is timed from the driver stage's output, which is the input
+       of measured stage 1, to the output of stage n. One depth-1 mean and
+       sigma is checked against a separate single-stage mismatch deck.
+     - Not built yet. Monte Carlo and derates are missing, and the case
+       stands in ``signoff/pending``.
+   * - 2
+     - One mis-measured sample raises both the written sigma and the
+       sample kurtosis. The larger kurtosis widens the bound enough to pass
+       a sigma 2.2 times too large.
+     - high
+     - The kurtosis used in the sigma sampling-error bound is capped at a
+       fixed value near 3. A sample set whose kurtosis exceeds the cap fails
+       until its outlying samples are explained.
+     - Not built yet. The sigma check is missing, and the case stands in
+       ``signoff/pending``.
+   * - 3
+     - If the two fa_1 extractions disagree and signoff is pointed at the
+       project's netlist, ``arcs`` compares the tables with the netlist that
+       made them. A netlist that lost capacitance then passes, since the
+       netgen check sees only devices and the kit median allows 10 %.
+     - high
+     - The ``netlist =`` fallback is dropped. If the extractions disagree
+       beyond the arc bound, fa_1 is left out of the library and listed
+       with its error, with a ``tool:`` row if signoff is at fault.
+     - Not built yet. The fa_1 extraction is missing, and the case stands
+       in ``signoff/pending``.
+   * - 4
+     - The tight check compares the whole driver delay, most of which is
+       the driver's own. ``bench/capacitance_case.py`` shows it on clkinv_8
+       driving mux2i_2 A0. A capacitor 25 % above the written value moves
+       the driver delay by 4.4 %, inside a 5 % bound.
+     - medium
+     - Find the ideal capacitor that gives the same driver delay as the
+       pin, in the side state and edge that set the written value. The
+       written capacitance must be within 5 % of it.
+     - Not built yet. The tight capacitance check is missing, and the case
+       stands in ``signoff/pending``.

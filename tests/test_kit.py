@@ -1,0 +1,145 @@
+# Kit step tests
+
+import re
+import time
+from pathlib import Path
+
+import pytest
+
+from osocvgen import config as cfg
+from osocvgen import kit, nominal, pool
+
+CASES = Path(__file__).resolve().parent / "cases"
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+TINY = cfg.Corner("tt", "tt", "tiny_kit.lib", 1.8, 25.0)
+
+
+@pytest.fixture(scope="module")
+def prepared():
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    return corner, kit.prepare(corner, config["library"]["cells"])
+
+
+def timed_run(job):
+    started = time.time()
+    result = pool.run_one(job, use_cache=False)
+    return result, time.time() - started
+
+
+def test_trimmed_models_match_whole_library(prepared):
+    corner, data = prepared
+    header = data["liberty"]["header"]
+    cell_data = data["liberty"]["cells"][INVERTER]
+    grid = cell_data["grids"]["Y"]
+    points = [(grid["index_1"][1], grid["index_2"][1]),
+              (grid["index_1"][4], grid["index_2"][3]),
+              (grid["index_1"][-1], grid["index_2"][-2])]
+    arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
+    trimmed_job, _ = nominal.arc_job(INVERTER, arc, points, header, corner,
+                                     data["netlists"][INVERTER], data["models"], cell_data)
+
+    # swap the trimmed include for the whole combined library
+    include = f'.include "{pool.run_path(data["models"])}"'
+    assert trimmed_job.deck.count(include) == 1
+    whole_deck = trimmed_job.deck.replace(include, kit.whole_models(corner.process))
+    whole_library = cfg.pdk_root() / "libs.tech/combined/sky130.lib.spice"
+    whole_job = pool.Job(trimmed_job.name + " whole library", whole_deck,
+                         [data["netlists"][INVERTER], whole_library], trimmed_job.expect)
+
+    trimmed, trimmed_seconds = timed_run(trimmed_job)
+    whole, whole_seconds = timed_run(whole_job)
+    print(f"kit: {INVERTER} A->Y at {len(points)} points, trimmed models {trimmed_seconds:.2f} s, "
+          f"whole library {whole_seconds:.2f} s")
+    assert sorted(trimmed) == sorted(whole) == sorted(trimmed_job.expect)
+    for label in trimmed_job.expect:
+        for name in ("delay", "slew"):
+            a, b = trimmed[label][name], whole[label][name]
+            assert a > 0.0
+            assert abs(a - b) <= 1e-4 * abs(b), f"{label} {name}: trimmed {a:g}, whole {b:g}"
+
+
+@pytest.mark.parametrize("case, attribute", [
+    ("tiny_kit_garbled_derate.lib", "slew_derate_from_library"),
+    ("tiny_kit_garbled_threshold.lib", "input_threshold_pct_rise"),
+    ("tiny_kit_missing_derate.lib", "slew_derate_from_library"),
+])
+def test_bad_header_attribute_fails(tmp_path, case, attribute):
+    print(f"kit: {case} is refused naming {attribute}")
+    with pytest.raises(kit.KitError, match=attribute):
+        kit.read_kit_liberty(TINY, ["tiny_inv"], kit_dir=tmp_path, liberty_path=CASES / case)
+
+
+def test_unreadable_header_value_is_a_kit_error(tmp_path):
+    # a value the Liberty parser itself rejects must still end as a KitError
+    print("kit: a header value the parser cannot read is a KitError")
+    with pytest.raises(kit.KitError):
+        kit.read_kit_liberty(TINY, ["tiny_inv"], kit_dir=tmp_path,
+                             liberty_path=CASES / "tiny_kit_unreadable_derate.lib")
+
+
+def test_tiny_liberty_reads(tmp_path):
+    print("kit: the unaltered tiny Liberty reads")
+    data = kit.read_kit_liberty(TINY, ["tiny_inv"], kit_dir=tmp_path, liberty_path=CASES / "tiny_kit.lib")
+    assert data["header"]["slew_derate_from_library"] == 1.0
+    assert data["cells"]["tiny_inv"]["grids"]["Y"] == {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    print("kit: a cell missing from the netlist is refused by name")
+    assert kit.cut_netlist("tiny_inv", kit_dir=tmp_path, spice_path=CASES / "tiny_cells.spice").exists()
+    with pytest.raises(kit.KitError, match="tiny_nand"):
+        kit.cut_netlist("tiny_nand", kit_dir=tmp_path, spice_path=CASES / "tiny_cells.spice")
+
+
+def test_unknown_cell_fails_against_the_kit(tmp_path):
+    print("kit: nokit is refused by the netlist cut and the Liberty read")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.cut_netlist("nokit", kit_dir=tmp_path)
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.read_kit_liberty(cfg.load()["corners"][0], [INVERTER, "nokit"], kit_dir=tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_device_outside_every_bin_fails():
+    print("kit: a device size outside every model bin is refused")
+    fets = (cfg.pdk_root() / "libs.tech/combined/continuous/models_fet.spice").read_text()
+    block = kit._split_subckts(fets)["sky130_fd_pr__nfet_01v8"]
+    narrowest = min(float(w) for w in re.findall(r"\bwmin\s*=\s*([-+\d.eE]+)", block))
+    assert narrowest == pytest.approx(0.42e-6)
+
+    trimmed = kit.trim_subckt(block, [(narrowest, 0.15e-6)])
+    assert 1 <= trimmed.count(".model") < block.count(".model")
+    with pytest.raises(kit.KitError, match="no model bin"):
+        kit.trim_subckt(block, [(narrowest * 0.999, 0.15e-6)])
+    with pytest.raises(kit.KitError, match="no model bin"):
+        kit.trim_subckt(block, [(0.65e-6, 0.15e-6), (0.65e-6, 1e-3)])
+
+
+def write_config(folder, temp):
+    path = folder / f"corner_{temp}.toml"
+    path.write_text(f"""[library]
+name = "tiny"
+cells = ["tiny_inv"]
+
+[[corner]]
+name = "edge"
+process = "tt"
+liberty = "tiny_kit.lib"
+vdd = 1.8
+temp = {temp}
+""")
+    return path
+
+
+@pytest.mark.parametrize("temp", ["125", "125.0", "-40", "-40.0", "25"])
+def test_corner_temperature_inside_range(tmp_path, temp):
+    print(f"kit: corner at {temp} C is accepted")
+    assert cfg.load(write_config(tmp_path, temp))["corners"][0].temp == float(temp)
+
+
+@pytest.mark.parametrize("temp", ["125.1", "-40.1", "150"])
+def test_corner_temperature_outside_range(tmp_path, temp):
+    print(f"kit: corner at {temp} C is refused naming the corner")
+    with pytest.raises(cfg.ConfigError, match=f"corner edge: temperature {temp} C"):
+        cfg.load(write_config(tmp_path, temp))

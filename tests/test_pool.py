@@ -1,0 +1,76 @@
+# Job pool tests
+
+import pytest
+
+from osocvgen import config as cfg
+from osocvgen import kit, nominal, pool
+
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+ARC = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
+
+
+@pytest.fixture(scope="module")
+def arc_deck():
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    data = kit.prepare(corner, config["library"]["cells"])
+    cell_data = data["liberty"]["cells"][INVERTER]
+    grid = cell_data["grids"]["Y"]
+    point = (grid["index_1"][1], grid["index_2"][1])
+    job, _ = nominal.arc_job(INVERTER, ARC, [point], data["liberty"]["header"], corner,
+                             data["netlists"][INVERTER], data["models"], cell_data)
+    return job
+
+
+def run_broken(job, old, new):
+    assert job.deck.count(old) >= 1, f"deck holds no {old!r}"
+    broken = pool.Job(job.name, job.deck.replace(old, new), job.includes, job.expect)
+    with pytest.raises(pool.SimError) as caught:
+        pool.run_one(broken, use_cache=False)
+    key = pool.cache_key(broken)
+    assert not (pool.CACHE / key[:2] / f"{key}.json").exists(), "a failed run was cached"
+    return str(caught.value)
+
+
+def test_unreachable_target_fails_the_deck(arc_deck):
+    print("pool: a delay target above the supply fails the deck")
+    message = run_broken(arc_deck, "targ v(Y) val=9.000000e-01", "targ v(Y) val=2.500000e+00")
+    assert INVERTER in message and "A->Y" in message and "delay" in message
+
+
+def test_silent_output_fails_the_deck(arc_deck):
+    print("pool: a delay measured on a node that never switches fails the deck")
+    message = run_broken(arc_deck, "targ v(Y) val=9.000000e-01", "targ v(VPWR) val=9.000000e-01")
+    assert INVERTER in message and "A->Y" in message and "delay" in message
+
+
+def test_unaltered_deck_runs(arc_deck):
+    print("pool: the unaltered deck gives every measure")
+    result = pool.run_one(arc_deck, use_cache=False)
+    assert sorted(result) == sorted(arc_deck.expect)
+    assert all(result[label]["delay"] > 0.0 for label in arc_deck.expect)
+
+
+def test_parse_output_reads_clean_lines():
+    print("pool: clean OSOC lines parse")
+    text = "OSOC p0r delay=1.5e-11 slew=7e-12\nOSOC p0f delay=1.8e-11 slew=8e-12\n"
+    result = pool.parse_output("deck", text, ["p0r", "p0f"])
+    assert result["p0f"] == {"delay": 1.8e-11, "slew": 8e-12}
+
+
+@pytest.mark.parametrize("line, words", [
+    ("OSOC p0r delay=abc slew=7e-12", "delay at p0r"),
+    ("OSOC p0r delay= slew=7e-12", "delay at p0r"),
+    ("OSOC p0r delay=1e-11 slew", "p0r"),
+    ("OSOC p0r delay=nan slew=7e-12", "delay at p0r"),
+])
+def test_parse_output_refuses_garbled_lines(line, words):
+    print(f"pool: garbled line {line!r} is refused")
+    with pytest.raises(pool.SimError, match=words):
+        pool.parse_output("deck", line + "\n", ["p0r"])
+
+
+def test_parse_output_refuses_missing_label():
+    print("pool: a missing OSOC label is refused by name")
+    with pytest.raises(pool.SimError, match="no result for p0f"):
+        pool.parse_output("deck", "OSOC p0r delay=1.5e-11 slew=7e-12\n", ["p0r", "p0f"])

@@ -61,6 +61,8 @@ def cpu_seconds():
 
 
 def peak_mib():
+    # Linux carries a process's high-water mark across exec, so a child started from a Python
+    # process reports at least that process's size. The child figure is a floor set by Python.
     own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
     children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024.0
     return own, children
@@ -149,8 +151,8 @@ def characterise(scratch):
     # Cache bypass check
     decks = sum(phase["decks"] for phase in meter.phases)
     entries = len(list(cache.rglob("*.json")))
-    folders = len([path for path in runs.iterdir() if path.name.startswith("worker-")])
-    print(f"bench: {decks} decks ran, {entries} new cache entries, {folders} run folders", flush=True)
+    workers = {path.name for path in runs.iterdir() if path.name.startswith("worker-")} - {f"worker-{os.getpid()}"}
+    print(f"bench: {decks} decks ran, {entries} new cache entries, {len(workers)} worker run folders", flush=True)
     if entries != decks:
         raise BenchError(f"{decks} decks ran but the fresh cache holds {entries} entries, "
                          f"so some decks read or wrote another cache")
@@ -158,20 +160,18 @@ def characterise(scratch):
 
 
 def time_ngspice(folder, name):
-    """Wall time and peak memory of one ngspice run of folder/deck.sp."""
-    log = folder / "run.log"
+    """Wall time of one ngspice run of folder/deck.sp."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
-        started = time.perf_counter()
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
-                                   stderr=subprocess.STDOUT, env=env)
-        _, status, usage = os.wait4(process.pid, 0)
-        wall = time.perf_counter() - started
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {process.returncode}, see {log}")
-    pool.parse_output(name, log.read_text(), ["p0r"])
-    return wall, usage.ru_maxrss / 1024.0
+    started = time.perf_counter()
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=env, check=False)
+    wall = time.perf_counter() - started
+    text = proc.stdout + "\n" + proc.stderr
+    (folder / "last.log").write_text(text)
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {proc.returncode}, see {folder / 'last.log'}")
+    pool.parse_output(name, text, ["p0r"])
+    return wall
 
 
 def load_times(scratch):
@@ -211,16 +211,14 @@ def load_times(scratch):
 
     # Interleaved runs
     times = {name: [] for name in decks}
-    peaks = {name: 0.0 for name in decks}
     for number in range(1, LOAD_RUNS + 1):
         for name, folder in folders.items():
-            wall, peak = time_ngspice(folder, f"{LOAD_CELL} {name} models run {number}")
+            wall = time_ngspice(folder, f"{LOAD_CELL} {name} models run {number}")
             times[name].append(wall)
-            peaks[name] = max(peaks[name], peak)
-            print(f"bench: {name} models run {number}/{LOAD_RUNS}: {wall:.3f} s wall, {peak:.0f} MiB", flush=True)
+            print(f"bench: {name} models run {number}/{LOAD_RUNS}: {wall:.3f} s wall", flush=True)
     sources = {"trimmed": Path(models).relative_to(scratch), "whole": kit.whole_models(corner.process)}
     return [{"name": name, "source": str(sources[name]), "times": times[name],
-             "median": statistics.median(times[name]), "peak": peaks[name]} for name in decks]
+             "median": statistics.median(times[name])} for name in decks]
 
 
 def table(headings, rows):
@@ -239,14 +237,16 @@ def report(phases, memory, loads):
                  f"{sum(p['cpu'] for p in phases):.1f}", f"{sum(p['wall'] for p in phases):.1f}"])
     table(["Phase", "Decks", "Points", "CPU s", "Wall s"], rows)
     print(f"Peak memory: this process {memory[0]:.0f} MiB, largest child process {memory[1]:.0f} MiB")
-    print("CPU is user plus system time of this process and all its children. Each point is one slew and "
-          "load with a rising and a falling input.")
+    print("CPU is user plus system time of this process and all its children. The workers stop at each "
+          "cell boundary, so a cell's figure includes starting them.")
+    print("Each point is one slew and load with a rising and a falling input. A child's peak memory "
+          "includes the Python process it was started from.")
 
     print()
     print(f"Model load, {LOAD_CELL} at one point with one transient, {LOAD_RUNS} runs each")
-    table(["Models", "Median s", "Runs s", "Peak MiB", "Source"],
-          [[load["name"], f"{load['median']:.3f}", " ".join(f"{t:.3f}" for t in load["times"]),
-            f"{load['peak']:.0f}", load["source"]] for load in loads])
+    table(["Models", "Median s", "Runs s", "Source"],
+          [[load["name"], f"{load['median']:.3f}", " ".join(f"{t:.3f}" for t in load["times"]), load["source"]]
+           for load in loads])
 
 
 def describe():
@@ -255,7 +255,7 @@ def describe():
     print("Characterisation benchmark")
     print(f"machine: {model}, nproc {len(os.sched_getaffinity(0))}, os.cpu_count {os.cpu_count()}")
     print(f"ngspice: {pool.ngspice_version()}")
-    print(f"commit: {head}, " + (f"dirty tree with {changed} changed paths" if changed else "clean tree"),
+    print(f"commit: {head}, " + (f"dirty tree, {changed} changed paths" if changed else "clean tree"),
           flush=True)
 
 

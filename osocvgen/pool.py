@@ -69,9 +69,13 @@ def cache_key(job):
 def parse_output(name, text, expect):
     """Collect the OSOC lines. Any ngspice complaint or a missing label fails the deck."""
     results = {}
+    point = ""
     for line in text.splitlines():
+        if line.startswith("OSOC-AT "):
+            point = " at " + line[len("OSOC-AT "):].strip()
+            continue
         if TROUBLE.search(line) and not line.startswith("OSOC"):
-            raise SimError(f"{name}: ngspice reported: {line.strip()}")
+            raise SimError(f"{name}{point}: ngspice reported: {line.strip()}")
         match = RESULT.match(line.strip())
         if not match:
             continue
@@ -107,9 +111,9 @@ def run_one(job, use_cache=True):
     deck = folder / "deck.sp"
     deck.write_text(job.deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                          text=True, env=env, check=False)
-    text = proc.stdout + "\n" + proc.stderr
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, env=env, check=False)
+    text = proc.stdout
     (folder / "last.log").write_text(text)
     if proc.returncode != 0:
         tail = [line for line in text.splitlines() if TROUBLE.search(line)][:3]

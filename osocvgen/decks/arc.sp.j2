@@ -7,6 +7,7 @@ cload {{ output }} 0 1f
 set num_threads=1
 {% for run in runs %}
 * {{ run.label }}: input {{ run.in_dir }}, slew {{ run.slew }}, load {{ run.load }}
+echo "OSOC-AT {{ run.label }} slew={{ run.slew }} load={{ run.load }} input={{ run.in_dir }}"
 alter @vin[pwl] = [ {{ run.pwl | join(" ") }} ]
 alter cload = {{ run.load_farad }}
 tran {{ run.tstep }} {{ run.tstop }} 0 {{ run.tmax }}

@@ -1,3 +1,3 @@
-"""osocvgen: timing and variation views for sky130_fd_sc_hd cells from ngspice."""
+# osocvgen package
 
 __version__ = "0.1.0"

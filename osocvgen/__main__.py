@@ -27,7 +27,7 @@ def run(corner_name, cells, config_path=None):
 
     header_text = liberty.render_header(header, corner.lib_name, prepared["liberty"]["source"],
                                         config["writer"]["digits"])
-    written = []
+    written, left_out = [], {}
     for number, cell in enumerate(cells, 1):
         print(f"cell {number}/{len(cells)}: {cell}", flush=True)
         netlist = prepared["netlists"][cell]
@@ -36,16 +36,29 @@ def run(corner_name, cells, config_path=None):
                                      BUILD / "logic")
         measured = nominal.characterise(cell, logic_result, prepared["liberty"], corner, netlist,
                                         prepared["models"], config, BUILD / "nominal" / corner.name)
+        if measured["misses"]:
+            worst = max(measured["misses"], key=lambda m: abs(m["table_value"] - m["simulated"]) / m["bound"])
+            left_out[cell] = (f"{len(measured['misses'])} centre points miss the refine bound after refinement, "
+                              f"worst {worst['arc']} {worst['table']} at {worst['centre']}")
+            print(f"  left out {cell}: {left_out[cell]}", flush=True)
+            continue
         body = liberty.render_cell(cell, measured, logic_result, kit_cell, kit.cell_area(cell),
                                    config["writer"]["digits"])
         path = BUILD / "cells" / corner.name / f"{cell}.lib"
-        size = liberty.write_cell(path, header_text, body, config["writer"]["max_bytes"])
-        print(f"  write {path.relative_to(cfg.ROOT)} ({size} bytes)", flush=True)
+        try:
+            size = liberty.write_cell(path, header_text, body, config["writer"]["max_bytes"])
+        except liberty.WriterError as err:
+            left_out[cell] = str(err)
+            print(f"  left out {cell}: {err}", flush=True)
+            continue
+        print(f"  write {path} ({size} bytes)", flush=True)
         written.append(path)
 
+    if left_out:
+        print(f"left out of the library, to be listed in signoff/pending: {', '.join(left_out)}", flush=True)
     merged = BUILD / "lib" / f"{corner.lib_name}.lib"
     liberty.merge(written, merged, corner.lib_name)
-    print(f"merged {len(written)} cells into {merged.relative_to(cfg.ROOT)} "
+    print(f"merged {len(written)} cells into {merged} "
           f"in {time.time() - started:.1f} s", flush=True)
     return merged
 

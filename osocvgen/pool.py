@@ -5,7 +5,6 @@ import json
 import os
 import re
 import subprocess
-import sys
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -141,13 +140,3 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
         print(f"  {label}: {len(results)}/{len(jobs)} decks, {points}/{total} points done ({job.name})",
               flush=True)
     return results
-
-
-def main(argv):
-    """Run one deck file through the pool and print its results."""
-    deck = Path(argv[0]).read_text()
-    print(json.dumps(run_one(Job(argv[0], deck), use_cache=False), indent=1))
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

@@ -28,7 +28,7 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables, refined grids, pin capacitance, timing groups |
 | write | `osocvgen/writers/liberty.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/` |
 
-The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. It loads about ten times faster than the whole library (see Benchmark). A unit test holds it to the whole library within 0.01 %.
+The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. A deck with it loads in 0.03 s where the whole library takes 1.7 s (see Benchmark). A unit test holds it to the whole library within 0.01 %.
 
 The logic step simulates every input vector at DC with a weak pull to each rail on every output. An output is driven when it stays within 10 % of a rail under both pulls. The function is the minimised sum of products of the truth table, and an arc exists for every input, output and side state in which toggling the input toggles the output.
 
@@ -50,7 +50,7 @@ The last output crossing is used because a select edge of mux2i_2 makes a small 
 
 ### Grid refinement
 
-The kit's 7 x 7 grids are too coarse for the arc bound between points. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds the slew, the load, or both, whose linear interpolation misses. The grid is shared by every table of an output pin through one `lu_table_template`. Refinement stops after three rounds or eight added values per index. A cell whose centre points still miss is reported by the nominal step.
+The kit's 7 x 7 grids are too coarse for the arc bound between points. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds the slew, the load, or both, whose linear interpolation misses. The grid is shared by every table of an output pin through one `lu_table_template`. Refinement stops after three rounds or eight added values per index. A cell whose centre points still miss, or whose file would pass 50 KB, is left out of the library and named at the end of the run, and it must then stand in `signoff/pending` with its figures.
 
 ### Side states
 
@@ -72,7 +72,22 @@ Side states of the same pin pair and sense whose four tables agree within 2 % or
 
 ## Benchmark
 
-`make bench` runs `bench/characterise.py`, which characterises clkinv_8 and mux2i_2 with the cache bypassed and times the model load.
+`make bench` runs `bench/characterise.py`, which characterises clkinv_8 and mux2i_2 with an empty cache and times the model load. The figures below come from its run on commit b7dcc92 (clean tree) on an 8-core AMD EPYC machine with ngspice-45.
+
+| phase | decks | points | CPU s | wall s |
+|---|---|---|---|---|
+| clkinv_8 | 6 | 356 | 14.2 | 14.2 |
+| mux2i_2 | 31 | 2370 | 73.2 | 13.9 |
+| total | 37 | 2726 | 87.5 | 28.2 |
+
+A point is one slew and load, simulated with a rising and a falling input, and includes the centre and edge points of grid refinement. clkinv_8 runs one deck at a time, so it uses one core. The peak memory was 107 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
+
+| model deck | median load and one transient (3 runs) |
+|---|---|
+| trimmed `build/kit/models_tt.spice` | 0.029 s |
+| whole `combined/sky130.lib.spice`, section tt | 1.673 s |
+
+`bench/capacitance_case.py` prints how much a fixed clkinv_8 driver's delay moves when the mux2i_2 A0 pin capacitance is 25 % high. It is the case behind the rule for the tight capacitance check in the design review.
 
 ## Design review
 

@@ -2,7 +2,7 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-The first release characterises clkinv_8 and mux2i_2 at tt (1.8 V, 25 C). The other cells of the first set, the Monte Carlo derates and the AOCV, POCV, Verilog and SDF views are not built yet. Each of them stands in `signoff/pending` with its reason.
+This version characterises clkinv_8 and mux2i_2 at tt (1.8 V, 25 C). The other cells of the first set, the Monte Carlo derates and the AOCV, POCV, Verilog and SDF views are not built yet. Each of them stands in `signoff/pending` with its reason.
 
 ## Set-up
 

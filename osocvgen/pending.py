@@ -9,7 +9,7 @@ SIGNOFF_CHECKS = {"lock", "logic", "liberty", "arcs", "reference", "spec", "rebu
 ACCURACY_SIGNOFF = {"arcs", "reference"}
 # own checks whose misses are accuracy gates
 ACCURACY_OWN = {"kit_median", "unseen_points", "paths"}
-OWN_PREFIXES = {"plan", "fault", "own", "tool"}
+OWN_PREFIXES = {"plan", "fault", "own"}
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -37,8 +37,6 @@ def check_row(line):
     elif owner in OWN_PREFIXES:
         if owner == "own" and check in ACCURACY_OWN:
             raise PendingError(f"{key}: an own accuracy gate can not stand on the pending list")
-        if owner == "tool" and not reason.startswith("tool:"):
-            raise PendingError(f"{key}: a tool row's reason starts with 'tool:'")
     else:
         raise PendingError(f"{key}: unknown owner {owner}")
     return key, reason

@@ -42,7 +42,7 @@ def test_accuracy_rows_fail(tmp_path, row):
     "osocvgen:nocheck  not a signoff check",
     "osocvgen  no check",
     "someone:thing  unknown owner",
-    "tool:signoff:arcs  the reason lacks the prefix",
+    "tool:signoff:arcs  tool: an owner the guard does not know",
 ])
 def test_garbled_rows_fail(row):
     print(f"pending: garbled row fails: {row!r}")

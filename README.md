@@ -72,20 +72,20 @@ Side states of the same pin pair and sense whose four tables agree within 2 % or
 
 ## Benchmark
 
-`make bench` runs `bench/characterise.py`, which characterises clkinv_8 and mux2i_2 with an empty cache and times the model load. The figures below come from its run on commit b7dcc92 (clean tree) on an 8-core AMD EPYC machine with ngspice-45.
+`make bench` runs `bench/characterise.py`, which characterises clkinv_8 and mux2i_2 with an empty cache and times the model load. The figures below come from its run on commit 41ea9aa (clean tree) on an 8-core AMD EPYC machine with ngspice-45.
 
 | phase | decks | points | CPU s | wall s |
 |---|---|---|---|---|
-| clkinv_8 | 6 | 356 | 14.2 | 14.2 |
-| mux2i_2 | 31 | 2370 | 73.2 | 13.9 |
-| total | 37 | 2726 | 87.5 | 28.2 |
+| clkinv_8 | 6 | 356 | 14.3 | 14.3 |
+| mux2i_2 | 31 | 2370 | 73.9 | 14.0 |
+| total | 37 | 2726 | 88.3 | 28.4 |
 
 A point is one slew and load, simulated with a rising and a falling input, and includes the centre and edge points of grid refinement. clkinv_8 runs one deck at a time, so it uses one core. The peak memory was 107 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
 
 | model deck | median load and one transient (3 runs) |
 |---|---|
 | trimmed `build/kit/models_tt.spice` | 0.029 s |
-| whole `combined/sky130.lib.spice`, section tt | 1.673 s |
+| whole `combined/sky130.lib.spice`, section tt | 1.722 s |
 
 `bench/capacitance_case.py` prints how much a fixed clkinv_8 driver's delay moves when the mux2i_2 A0 pin capacitance is 25 % high. It is the case behind the rule for the tight capacitance check in the design review.
 

@@ -39,7 +39,8 @@ Design review of the first plan
        need, and a sample is one deck per chain. CI runs three arcs and
        ``make release`` runs all of them.
      - The trimmed models are built, and ``tests/test_kit.py`` holds them to
-       the whole library within 0.01 % on clkinv_8. ``.ci/run`` prints the
+       the whole library within 0.01 % on a clkinv_8 arc and on one deck for
+       each device and size bin that the configured cells use. ``.ci/run`` prints the
        elapsed time of each step. Not built yet. Monte Carlo is missing.
    * - R3
      - An ebufn_2 enable arc never reaches 50 %, because a disabled Z on a

@@ -143,6 +143,17 @@ def parse_cell(group):
     return cell
 
 
+def kit_name(path):
+    """A kit file named from the PDK root (sky130A/libs.ref/...), so no view carries this machine's layout."""
+    path = Path(path).resolve()
+    for base in (cfg.pdk_root().resolve().parent, cfg.ROOT):
+        try:
+            return path.relative_to(base).as_posix()
+        except ValueError:
+            continue
+    return path.name
+
+
 def _file_key(*paths):
     digest = hashlib.sha256()
     for path in paths:
@@ -161,7 +172,7 @@ def read_kit_liberty(corner, cells, kit_dir=KIT_DIR, liberty_path=None):
     if cache.exists():
         data = json.loads(cache.read_text())
         if data.get("key") == key:
-            return data
+            return dict(data, source=kit_name(liberty_path))
     text = liberty_path.read_text()
     try:
         library = parse_liberty(_cut_liberty(text, cells))
@@ -174,10 +185,10 @@ def read_kit_liberty(corner, cells, kit_dir=KIT_DIR, liberty_path=None):
     for group in library.get_groups("cell"):
         cell = parse_cell(group)
         parsed[cell["name"]] = cell
-    data = {"key": key, "source": str(liberty_path), "header": header, "cells": parsed}
+    data = {"key": key, "header": header, "cells": parsed}
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(data, indent=1))
-    return data
+    return dict(data, source=kit_name(liberty_path))
 
 
 def cell_area(cell, lef_path=None):
@@ -204,7 +215,7 @@ def cut_netlist(cell, kit_dir=KIT_DIR, spice_path=None):
         raise KitError(f"cell {cell} has no subcircuit in {spice_path}")
     out = Path(kit_dir) / "netlists" / f"{cell}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    body = f"* {cell} cut from {spice_path}\n{match.group(0)}\n"
+    body = f"* {cell} cut from {kit_name(spice_path)}\n{match.group(0)}\n"
     if not out.exists() or out.read_text() != body:
         out.write_text(body)
     return out
@@ -271,27 +282,33 @@ def _covers(limits, width, length):
             and limits["wmin"] - slack <= width <= limits["wmax"] + slack)
 
 
+def _bins(block):
+    """The .model cards of a device subcircuit, each with its name and size range."""
+    cards = []
+    for card in re.split(r"(?=^\.model\s)", block, flags=re.M)[1:]:
+        end = re.search(r"^\.ends", card, re.M)
+        if end:
+            card = card[:end.start()]
+        cards.append((card.split()[1], _bin_range(card), card))
+    return cards
+
+
+def covering_bins(block, width, length):
+    """Names of the model bins that cover one W and L (two where it lies on a bin edge)."""
+    names = tuple(name for name, limits, _ in _bins(block) if limits is not None and _covers(limits, width, length))
+    if not names:
+        raise KitError(f"no model bin covers W={width * 1e6:.3f}u L={length * 1e6:.3f}u")
+    return names
+
+
 def trim_subckt(block, sizes):
     """Keep only the .model bins of a device subcircuit that cover the sizes."""
-    pieces = re.split(r"(?=^\.model\s)", block, flags=re.M)
-    head, models = pieces[0], pieces[1:]
-    kept = []
-    for model in models:
-        tail = ""
-        end = re.search(r"^\.ends", model, re.M)
-        if end:
-            model, tail = model[:end.start()], model[end.start():]
-        limits = _bin_range(model)
-        if limits is None or any(_covers(limits, w, l) for w, l in sizes):
-            kept.append(model)
-        if tail:
-            kept.append(tail)
-    for width, length in sizes:
-        if not any(_covers(_bin_range(m), width, length) for m in models if _bin_range(m)):
-            raise KitError(f"no model bin covers W={width * 1e6:.3f}u L={length * 1e6:.3f}u")
-    if not kept or not kept[-1].startswith(".ends"):
-        kept.append(".ends\n")
-    return head + "".join(kept)
+    keep = {name for width, length in sizes for name in covering_bins(block, width, length)}
+    head = re.split(r"(?=^\.model\s)", block, flags=re.M)[0]
+    end = re.search(r"^\.ends[^\n]*\n?", block, re.M)
+    tail = end.group(0) if end else ".ends\n"
+    kept = [card for name, limits, card in _bins(block) if limits is None or name in keep]
+    return head + "".join(kept) + tail
 
 
 def _lib_section(text, section):
@@ -301,39 +318,72 @@ def _lib_section(text, section):
     return match.group(1)
 
 
-def trim_models(section, netlists, kit_dir=KIT_DIR, combined=None):
-    """Write a model deck with one corner's parameters and only the needed device bins."""
+def _combined(combined=None):
     combined = Path(combined or cfg.pdk_root() / "libs.tech/combined")
     library = combined / "sky130.lib.spice"
     if not library.exists():
         raise KitError(f"model library {library} not found")
-    body = _lib_section(library.read_text(), section)
+    return combined, library
 
+
+def _needed(netlists):
     needed = {}
     for netlist in netlists:
         for model, width, length in netlist_devices(netlist):
             needed.setdefault(model, set()).add((width, length))
+    return needed
 
-    lines = [f"* trimmed from {library} section {section}", "* device subcircuits: " + " ".join(sorted(needed))]
-    fet_blocks = None
+
+def _fet_blocks(section, combined):
+    """Device subcircuits that one corner section of the combined library includes."""
+    body = _lib_section((combined / "sky130.lib.spice").read_text(), section)
+    params, fet_blocks = [], None
     for line in body.splitlines():
         stripped = line.strip()
         if stripped.startswith(".param"):
-            lines.append(stripped)
+            params.append(stripped)
             continue
         match = re.match(r"\.include\s+\"?([^\"\s]+)\"?", stripped)
         if not match:
             continue
         include = match.group(1)
         if include.startswith("continuous/parameters_") or include == "continuous/models_global.spice":
-            lines.append((combined / include).read_text())
+            params.append((combined / include).read_text())
         elif include == "continuous/models_fet.spice":
             fet_blocks = _split_subckts((combined / include).read_text())
     if fet_blocks is None:
         raise KitError(f"section {section} includes no FET models")
-    for model in sorted(needed):
+    return params, fet_blocks
+
+
+def _used_bins(needed, fet_blocks):
+    found = {}
+    for model, sizes in sorted(needed.items()):
         if model not in fet_blocks:
             raise KitError(f"device {model} is not in the FET models")
+        for width, length in sorted(sizes):
+            found.setdefault((model, covering_bins(fet_blocks[model], width, length)), (width, length))
+    return [(model, names, width, length) for (model, names), (width, length) in sorted(found.items())]
+
+
+def used_bins(section, netlists, combined=None):
+    """(device, bins, W, L) for every set of model bins the netlists use, with the first size found in it."""
+    combined, _ = _combined(combined)
+    return _used_bins(_needed(netlists), _fet_blocks(section, combined)[1])
+
+
+def trim_models(section, netlists, kit_dir=KIT_DIR, combined=None):
+    """Write a model deck with one corner's parameters and only the needed device bins."""
+    combined, library = _combined(combined)
+    needed = _needed(netlists)
+    params, fet_blocks = _fet_blocks(section, combined)
+
+    lines = [f"* trimmed from {kit_name(library)} section {section}",
+             "* device subcircuits: " + " ".join(sorted(needed))]
+    lines += [f"* bin {model} {' '.join(names)} W={width * 1e6:g}u L={length * 1e6:g}u"
+              for model, names, width, length in _used_bins(needed, fet_blocks)]
+    lines += params
+    for model in sorted(needed):
         lines.append(trim_subckt(fet_blocks[model], sorted(needed[model])))
 
     out = Path(kit_dir) / f"models_{section}.spice"

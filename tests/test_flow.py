@@ -2,6 +2,7 @@
 
 import importlib
 
+from osocvgen import config as cfg
 from osocvgen import nominal
 
 flow = importlib.import_module("osocvgen.__main__")
@@ -23,6 +24,8 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch):
     monkeypatch.setattr(nominal, "characterise", with_miss)
     merged = flow.run("tt", ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__mux2i_2"])
     text = merged.read_text()
+    assert "Header values are copied from sky130A/libs.ref/" in text
+    assert str(cfg.ROOT) not in text and str(cfg.pdk_root().resolve()) not in text
     assert 'cell ("sky130_fd_sc_hd__clkinv_8")' in text
     assert "mux2i_2" not in text
     assert not (tmp_path / "cells/tt/sky130_fd_sc_hd__mux2i_2.lib").exists()

@@ -5,9 +5,10 @@ import time
 from pathlib import Path
 
 import pytest
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from osocvgen import config as cfg
-from osocvgen import kit, nominal, pool
+from osocvgen import kit, logic, nominal, pool
 
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
@@ -57,6 +58,76 @@ def test_trimmed_models_match_whole_library(prepared):
             a, b = trimmed[label][name], whole[label][name]
             assert a > 0.0
             assert abs(a - b) <= 1e-4 * abs(b), f"{label} {name}: trimmed {a:g}, whole {b:g}"
+
+
+def device_job(device, bins, width, length, models_line, includes, corner, label):
+    """Drain current at four biases and gate charge over a ramp, for one device size."""
+    vdd = corner.vdd
+    pmos = "pfet" in device
+    source = vdd if pmos else 0.0
+    sign = -1.0 if pmos else 1.0
+    biases = [("sat", vdd, vdd), ("lin", vdd, 0.1), ("mid", vdd / 2, vdd / 2), ("weak", vdd / 4, vdd)]
+    points = [{"label": name, "vgs": vgs, "vds": vds, "gate": source + sign * vgs, "drain": source + sign * vds}
+              for name, vgs, vds in biases]
+    ramp = [0.0, 0.0, 10e-12, 0.0, 110e-12, sign * vdd, 1e-9, sign * vdd]
+    env = Environment(loader=FileSystemLoader(str(CASES)), undefined=StrictUndefined,
+                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    deck = env.get_template("device_bin.sp.j2").render(
+        device=device, bins=" ".join(bins), width=f"{width * 1e6:g}", length=f"{length * 1e6:g}",
+        models=models_line, temp=corner.temp, options=logic.SIM_OPTIONS, source=source,
+        far=vdd - source, points=points, ramp=[f"{value:.6e}" for value in ramp])
+    expect = [point["label"] for point in points] + ["gate"]
+    return pool.Job(f"{device} {' '.join(bins)} W={width * 1e6:g}u L={length * 1e6:g}u {label}",
+                    deck, includes, expect)
+
+
+def test_trimmed_models_match_whole_library_per_bin(prepared):
+    corner, data = prepared
+    whole_library = cfg.pdk_root() / "libs.tech/combined/sky130.lib.spice"
+    bins = kit.used_bins(corner.process, data["netlists"].values())
+    models = data["models"]
+    assert bins, "the configured cells use no model bin"
+    trimmed_line = f'.include "{pool.run_path(models)}"'
+    jobs = []
+    for device, names, width, length in bins:
+        jobs.append(device_job(device, names, width, length, trimmed_line, [models], corner, "trimmed"))
+        jobs.append(device_job(device, names, width, length, kit.whole_models(corner.process),
+                               [whole_library], corner, "whole library"))
+    results = pool.run_jobs(jobs, progress="kit bins", use_cache=False)
+
+    misses = []
+    for number, (device, names, width, length) in enumerate(bins):
+        trimmed, whole = results[2 * number], results[2 * number + 1]
+        worst = 0.0
+        for label, values in whole.items():
+            for name, reference in values.items():
+                assert reference != 0.0, f"{device} {label} {name} is zero"
+                worst = max(worst, abs(trimmed[label][name] - reference) / abs(reference))
+        print(f"kit: {device} bin {' '.join(names)} at W={width * 1e6:g}u L={length * 1e6:g}u, "
+              f"{len(whole)} measures, worst {100 * worst:.2g} % against the whole library")
+        if worst > 1e-4:
+            misses.append(f"{device} {' '.join(names)}: {100 * worst:.3g} %")
+    assert not misses, "trimmed models differ from the whole library: " + "; ".join(misses)
+
+
+def test_size_outside_trimmed_bins_fails_the_deck(prepared):
+    corner, data = prepared
+    print("kit: a device size that no trimmed bin covers fails its deck")
+    job = device_job("sky130_fd_pr__nfet_01v8", ("none",), 5e-6, 1e-6,
+                     f'.include "{pool.run_path(data["models"])}"', [data["models"]], corner, "trimmed")
+    with pytest.raises(pool.SimError):
+        pool.run_one(job, use_cache=False)
+
+
+def test_kit_files_name_no_machine_path(prepared):
+    corner, data = prepared
+    print("kit: netlists, trimmed models and the Liberty source are named from the PDK root")
+    assert data["liberty"]["source"] == f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{corner.liberty}"
+    texts = [Path(data["models"]).read_text()[:2000]] + [Path(n).read_text() for n in data["netlists"].values()]
+    for text in texts:
+        assert "sky130A/libs." in text.splitlines()[0]
+        for machine in (str(cfg.pdk_root().resolve()), str(cfg.ROOT), "/opt/", "/work/", "/root/"):
+            assert machine not in text
 
 
 @pytest.mark.parametrize("case, attribute", [

@@ -17,6 +17,16 @@ make test   # runs the unit tests
 
 `make` leaves one file per cell in `build/cells/tt/` and the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`. `make signoff` runs `signoff run signoff/osocvgen.toml` on it. CI runs `.ci/run`, which calls both commands, checks the pending list and runs signoff whole.
 
+`make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
+
+```
+git clone /path/to/osocvgen ci-try && cd ci-try
+python3 -m venv /tmp/bare && export PATH=/tmp/bare/bin:$PATH
+env HOME= CI=true taskset -c 0,1 bash .ci/run
+```
+
+The last command runs CI on two cores with an empty `HOME`.
+
 ## How the flow works
 
 The flow is a chain of steps. Each reads files and writes files under `build/`, and every simulation is cached by the SHA-256 of its deck, the files that the deck includes and the ngspice version.
@@ -28,7 +38,7 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables, refined grids, pin capacitance, timing groups |
 | write | `osocvgen/writers/liberty.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/` |
 
-The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. A deck with it loads in 0.03 s where the whole library takes 1.7 s (see Benchmark). A unit test holds it to the whole library within 0.01 %.
+The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. A deck with it loads in 0.03 s where the whole library takes 1.7 s (see Benchmark). The deck's header lists every device and size bin that it keeps. Two unit tests hold it to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
 
 The logic step simulates every input vector at DC with a weak pull to each rail on every output. An output is driven when it stays within 10 % of a rail under both pulls. The function is the minimised sum of products of the truth table, and an arc exists for every input, output and side state in which toggling the input toggles the output.
 

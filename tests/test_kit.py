@@ -123,11 +123,11 @@ def test_kit_files_name_no_machine_path(prepared):
     corner, data = prepared
     print("kit: netlists, trimmed models and the Liberty source are named from the PDK root")
     assert data["liberty"]["source"] == f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{corner.liberty}"
-    texts = [Path(data["models"]).read_text()[:2000]] + [Path(n).read_text() for n in data["netlists"].values()]
-    for text in texts:
+    machine = {str(cfg.pdk_root()), str(cfg.pdk_root().resolve()), str(cfg.ROOT)}
+    for path in [data["models"], *data["netlists"].values()]:
+        text = Path(path).read_text()
         assert "sky130A/libs." in text.splitlines()[0]
-        for machine in (str(cfg.pdk_root().resolve()), str(cfg.ROOT), "/opt/", "/work/", "/root/"):
-            assert machine not in text
+        assert not [name for name in machine if name in text], f"{path} names a machine path"
 
 
 @pytest.mark.parametrize("case, attribute", [

@@ -293,9 +293,9 @@ def _bins(block):
     return cards
 
 
-def covering_bins(block, width, length):
-    """Names of the model bins that cover one W and L (two where it lies on a bin edge)."""
-    names = tuple(name for name, limits, _ in _bins(block) if limits is not None and _covers(limits, width, length))
+def _covering(cards, width, length):
+    """Names of the bins that cover one W and L (two where it lies on a bin edge)."""
+    names = tuple(name for name, limits, _ in cards if limits is not None and _covers(limits, width, length))
     if not names:
         raise KitError(f"no model bin covers W={width * 1e6:.3f}u L={length * 1e6:.3f}u")
     return names
@@ -303,11 +303,12 @@ def covering_bins(block, width, length):
 
 def trim_subckt(block, sizes):
     """Keep only the .model bins of a device subcircuit that cover the sizes."""
-    keep = {name for width, length in sizes for name in covering_bins(block, width, length)}
+    cards = _bins(block)
+    keep = {name for width, length in sizes for name in _covering(cards, width, length)}
     head = re.split(r"(?=^\.model\s)", block, flags=re.M)[0]
     end = re.search(r"^\.ends[^\n]*\n?", block, re.M)
     tail = end.group(0) if end else ".ends\n"
-    kept = [card for name, limits, card in _bins(block) if limits is None or name in keep]
+    kept = [card for name, limits, card in cards if limits is None or name in keep]
     return head + "".join(kept) + tail
 
 
@@ -361,8 +362,9 @@ def _used_bins(needed, fet_blocks):
     for model, sizes in sorted(needed.items()):
         if model not in fet_blocks:
             raise KitError(f"device {model} is not in the FET models")
+        cards = _bins(fet_blocks[model])
         for width, length in sorted(sizes):
-            found.setdefault((model, covering_bins(fet_blocks[model], width, length)), (width, length))
+            found.setdefault((model, _covering(cards, width, length)), (width, length))
     return [(model, names, width, length) for (model, names), (width, length) in sorted(found.items())]
 
 

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 import pytest
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
+from jinja2 import FileSystemLoader
 
 from osocvgen import config as cfg
 from osocvgen import kit, logic, nominal, pool
@@ -70,8 +70,7 @@ def device_job(device, bins, width, length, models_line, includes, corner, label
     points = [{"label": name, "vgs": vgs, "vds": vds, "gate": source + sign * vgs, "drain": source + sign * vds}
               for name, vgs, vds in biases]
     ramp = [0.0, 0.0, 10e-12, 0.0, 110e-12, sign * vdd, 1e-9, sign * vdd]
-    env = Environment(loader=FileSystemLoader(str(CASES)), undefined=StrictUndefined,
-                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env = logic.deck_env().overlay(loader=FileSystemLoader(str(CASES)))
     deck = env.get_template("device_bin.sp.j2").render(
         device=device, bins=" ".join(bins), width=f"{width * 1e6:g}", length=f"{length * 1e6:g}",
         models=models_line, temp=corner.temp, options=logic.SIM_OPTIONS, source=source,
@@ -185,6 +184,29 @@ def test_device_outside_every_bin_fails():
         kit.trim_subckt(block, [(narrowest * 0.999, 0.15e-6)])
     with pytest.raises(kit.KitError, match="no model bin"):
         kit.trim_subckt(block, [(0.65e-6, 0.15e-6), (0.65e-6, 1e-3)])
+
+
+def test_bin_edge_keeps_both_bins():
+    print("kit: W on a bin edge keeps both bins, just inside either side keeps one")
+    fets = (cfg.pdk_root() / "libs.tech/combined/continuous/models_fet.spice").read_text()
+    block = kit._split_subckts(fets)["sky130_fd_pr__pfet_01v8_hvt"]
+
+    def names(width):
+        kept = kit.trim_subckt(block, [(width, 0.15e-6)])
+        return {card.split()[1] for card in re.findall(r"^\.model \S+", kept, re.M)}
+
+    edge = names(1e-6)
+    assert len(edge) == 2
+    below, above = names(0.999e-6), names(1.001e-6)
+    assert len(below) == len(above) == 1 and below | above == edge and below != above
+
+
+def test_kit_name_from_pdk_root_project_or_bare_name(tmp_path):
+    print("kit: kit files are named from the PDK root, project files from the checkout, others by name")
+    liberty = cfg.pdk_root() / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert kit.kit_name(liberty) == "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert kit.kit_name(CASES / "tiny_kit.lib") == "tests/cases/tiny_kit.lib"
+    assert kit.kit_name(tmp_path / "nokit.lib") == "nokit.lib"
 
 
 def write_config(folder, temp):

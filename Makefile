@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 LIB := build/lib/osocvgen__tt_025C_1v80.lib
 
-.PHONY: all lib test bench signoff clean
+.PHONY: all lib test check reports bench signoff clean
 
 all: lib
 
@@ -22,6 +22,13 @@ lib: $(VENV)/ready
 test: $(VENV)/ready
 	$(PY) -m pytest -v -s
 
+check: lib
+	$(PY) -m osocvgen.qa.pincap --corner $(CORNER)
+
+reports: $(VENV)/ready
+	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)
+	$(PY) -m osocvgen.qa.kit_correlation --corner $(CORNER)
+
 bench: $(VENV)/ready
 	$(PY) bench/characterise.py
 
@@ -29,4 +36,4 @@ signoff: lib
 	signoff run signoff/osocvgen.toml
 
 clean:
-	rm -rf build/cells build/lib build/logic build/nominal build/kit build/runs
+	rm -rf build/cells build/lib build/verilog build/logic build/nominal build/kit build/runs build/qa

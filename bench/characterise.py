@@ -25,7 +25,7 @@ from osocvgen import kit, logic, nominal, pool
 from osocvgen.writers import liberty
 
 CORNER = "tt"
-CELLS = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__mux2i_2"]
+CELLS = cfg.load()["library"]["cells"]
 LOAD_CELL = "sky130_fd_sc_hd__clkinv_8"
 LOAD_RUNS = 3
 FAILURES = (cfg.ConfigError, kit.KitError, logic.LogicError, nominal.NominalError, pool.SimError,
@@ -231,11 +231,12 @@ def table(headings, rows):
 def report(phases, memory, loads):
     print()
     print(f"Characterisation of {len(CELLS)} cells at {CORNER}, empty cache")
-    rows = [[phase["name"], phase["decks"], phase["points"], f"{phase['cpu']:.1f}", f"{phase['wall']:.1f}"]
-            for phase in phases]
+    rows = [[phase["name"], phase["decks"], phase["points"], f"{phase['cpu']:.1f}", f"{phase['cpu'] / 60:.2f}",
+             f"{phase['wall']:.1f}"] for phase in phases]
+    cpu = sum(p["cpu"] for p in phases)
     rows.append(["total", sum(p["decks"] for p in phases), sum(p["points"] for p in phases),
-                 f"{sum(p['cpu'] for p in phases):.1f}", f"{sum(p['wall'] for p in phases):.1f}"])
-    table(["Phase", "Decks", "Points", "CPU s", "Wall s"], rows)
+                 f"{cpu:.1f}", f"{cpu / 60:.2f}", f"{sum(p['wall'] for p in phases):.1f}"])
+    table(["Phase", "Decks", "Points", "CPU s", "CPU min", "Wall s"], rows)
     print(f"Peak memory: this process {memory[0]:.0f} MiB, largest child process {memory[1]:.0f} MiB")
     print("CPU is user plus system time of this process and all its children. The workers stop at each "
           "cell boundary, so a cell's figure includes starting them.")

@@ -5,7 +5,8 @@ The plan was reviewed by reviewers who had no part in writing it. They worked
 concrete cases through the plan and reported each fault with the case that
 makes it fail. The first table holds the findings of the design review of the
 first plan. The second holds four cases of a second review, worked from the
-plan and the specification, which all concern parts that are not built yet.
+plan and the specification, which concerned parts not built at the time. The
+third holds a case that the first run of the tight capacitance check found.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
 yet" and names the missing part.
@@ -28,8 +29,9 @@ Design review of the first plan
      - high
      - nand2_1 and buf_1 join the first set, so the locked cell list holds
        eight cells.
-     - Not built yet. nand2_1, buf_1, the designs and the Yosys mapping job
-       are missing.
+     - nand2_1 and buf_1 are characterised in CI and written into the
+       library. Not built yet. The designs and the Yosys mapping job are
+       missing.
    * - R2
      - Monte Carlo as first planned needs several times the CI budget,
        because every transistor expands all 48 model bins and six chains
@@ -69,9 +71,16 @@ Design review of the first plan
      - Side states that agree within 2 % or 0.5 ps share one group with the
        slowest state's values. Refinement is per output pin at 80 % of the
        arc bound, and the writer refuses a file over 50 KB.
-     - Merging, refinement and the 50 KB refusal are built, with unit tests
-       in ``tests/test_nominal.py`` and ``tests/test_writer.py``. Not built yet. fa_1 and o311ai_4 are missing, and so is the
-       size test on them.
+     - Merging, refinement and the 50 KB refusal are built. Refinement
+       renders the file on the larger grid before it adds points
+       (``test_refinement_counts_bytes_first``), and the writer refuses a
+       file one byte over the limit (``test_write_at_the_limit``). The
+       fix does not hold for o311ai_4. Its 17 side states merge into 15
+       groups, at the kit's 7 x 7 grid 155 centre points miss the refine
+       bound, and the grid that meets it passes 50 KB. o311ai_4 is left
+       out and listed in ``signoff/pending`` with its figures, and
+       ``test_o311ai_4_fits_at_the_grid_its_bound_needs`` stays as a
+       listed miss. Not built yet. fa_1 is missing.
    * - R6
      - A rule that late derate must not rise with depth fails clean tables
        of inverting cells, whose edges alternate along the chain, and the
@@ -106,9 +115,10 @@ Design review of the first plan
      - signoff judges the median pooled over each netlist kind, and the
        project reports each cell's own. Where the pool misses, the furthest
        cell is left out and listed, and its fix is extraction.
-     - signoff ``reference`` runs in CI on clkinv_8 and mux2i_2. Not built
-       yet. o311ai_4 and the per-cell medians of the correlation report are
-       missing.
+     - signoff ``reference`` runs in CI on the five written plain cells,
+       and ``reports/kit-correlation-tt.md`` gives each cell's own median
+       with the run that made it. o311ai_4 is left out for its size (R5),
+       so its median is not judged.
    * - R10
      - LVF taken from chain samples would spread one point's sigma over
        tables where sigma varies about 25 times, and the mean delay can be
@@ -180,5 +190,46 @@ Second review of the plan
      - Find the ideal capacitor that gives the same driver delay as the
        pin, in the side state and edge that set the written value. The
        written capacitance must be within 5 % of it.
-     - Not built yet. The tight capacitance check is missing, and the case
-       stands in ``signoff/pending``.
+     - ``osocvgen/qa/pincap.py`` runs in CI as ``make check`` on the
+       rise and fall capacitance of every written pin.
+       ``tests/test_pincap.py`` holds the bound just inside and just past
+       5 % on both sides, finds a 2.5 fF capacitor cell as 2.5 fF and fails
+       it when written 6 % high, and fails on a missing delay or a garbled
+       Liberty value.
+
+Pin capacitance method
+----------------------
+
+The first run of the tight capacitance check found one more case in the
+plan. It changes the measurement of pin capacitance, so it is kept here in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - 5
+     - The plan takes pin capacitance from the charge over the whole input
+       swing. That charge includes the gate-drain charge that flows while
+       the cell's own output switches, after a driver has passed its delay
+       threshold. In the check's first run, on the working tree before this
+       change (based on commit 357c09c), the written values came out 13 %
+       to 29 % above the capacitor that gives a clkinv_8 driver the same
+       delay, and the check failed on 10 of 11 pins.
+     - high
+     - The charge is taken from the start of the input edge until the input
+       crosses its delay threshold, divided by the voltage step to that
+       threshold, at the fastest slew of the grid. Rise and fall are kept
+       apart, each the largest over the loads and side states. signoff's
+       rough check still compares the charge over the whole swing, and on
+       clkinv_8's falling input the two differ by more than its factor of
+       1.35. That item stands in ``signoff/pending`` as a ``tool:`` row.
+     - The tight capacitance check on every written edge in CI, and
+       ``test_charge_window_ends_at_the_input_threshold``,
+       ``test_pin_capacitance_is_the_largest_at_the_fastest_slew`` and
+       ``test_written_capacitance_names_its_state_and_edge``.

@@ -6,7 +6,7 @@ import time
 
 from . import config as cfg
 from . import kit, logic, nominal, pool
-from .writers import liberty
+from .writers import liberty, verilog
 
 BUILD = cfg.ROOT / "build"
 
@@ -27,6 +27,7 @@ def run(corner_name, cells, config_path=None):
 
     header_text = liberty.render_header(header, corner.lib_name, prepared["liberty"]["source"],
                                         config["writer"]["digits"])
+    settings = config["verilog"]
     written, left_out = [], {}
     for number, cell in enumerate(cells, 1):
         print(f"cell {number}/{len(cells)}: {cell}", flush=True)
@@ -34,25 +35,47 @@ def run(corner_name, cells, config_path=None):
         kit_cell = prepared["liberty"]["cells"][cell]
         logic_result = logic.analyse(cell, kit_cell, header, netlist, prepared["models"], corner,
                                      BUILD / "logic")
+        area = kit.cell_area(cell)
+        digits = config["writer"]["digits"]
+
+        def size_of(data):
+            body = liberty.render_cell(cell, data, logic_result, kit_cell, area, digits)
+            return len((header_text + body + "}\n").encode())
+
         measured = nominal.characterise(cell, logic_result, prepared["liberty"], corner, netlist,
-                                        prepared["models"], config, BUILD / "nominal" / corner.name)
+                                        prepared["models"], config, BUILD / "nominal" / corner.name, size_of)
+        path = BUILD / "cells" / corner.name / f"{cell}.lib"
+        model = BUILD / "verilog" / f"{cell}.v"
+        reason = None
         if measured["misses"]:
             worst = max(measured["misses"], key=lambda m: abs(m["table_value"] - m["simulated"]) / m["bound"])
-            left_out[cell] = (f"{len(measured['misses'])} centre points miss the refine bound after refinement, "
-                              f"worst {worst['arc']} {worst['table']} at {worst['centre']}")
-            print(f"  left out {cell}: {left_out[cell]}", flush=True)
-            continue
-        body = liberty.render_cell(cell, measured, logic_result, kit_cell, kit.cell_area(cell),
-                                   config["writer"]["digits"])
-        path = BUILD / "cells" / corner.name / f"{cell}.lib"
-        try:
-            size = liberty.write_cell(path, header_text, body, config["writer"]["max_bytes"])
-        except liberty.WriterError as err:
-            left_out[cell] = str(err)
-            print(f"  left out {cell}: {err}", flush=True)
+            ratio = abs(worst["table_value"] - worst["simulated"]) / worst["bound"]
+            stopped = measured["refinement"][-1]["stopped"] or "the last round"
+            reason = (f"{len(measured['misses'])} centre points miss the refine bound, worst {ratio:.2f} times it "
+                      f"({worst['arc']} {worst['table']} at slew {worst['centre'][0]:.4g}, "
+                      f"load {worst['centre'][1]:.4g}); refinement stopped at {stopped}")
+        else:
+            body = liberty.render_cell(cell, measured, logic_result, kit_cell, area, digits)
+            try:
+                size = liberty.write_cell(path, header_text, body, config["writer"]["max_bytes"])
+            except liberty.WriterError as err:
+                reason = str(err)
+
+        # drop the stale views of a cell left out
+        if reason:
+            left_out[cell] = reason
+            print(f"  left out {cell}: {reason}", flush=True)
+            for stale in (path, model):
+                stale.unlink(missing_ok=True)
             continue
         print(f"  write {path} ({size} bytes)", flush=True)
         written.append(path)
+
+        if corner.name == settings["corner"]:
+            size = verilog.write_cell(path, cell, model, kit.kit_name(path), corner.name,
+                                      settings["slew_ps"] * 1e-12, settings["load_ff"] * 1e-15,
+                                      config["writer"]["digits"], config["writer"]["max_bytes"])
+            print(f"  write {model} ({size} bytes)", flush=True)
 
     if left_out:
         print(f"left out of the library, to be listed in signoff/pending: {', '.join(left_out)}", flush=True)

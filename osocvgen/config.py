@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMP_RANGE = (-40.0, 125.0)
+SECTIONS = ("merge", "writer", "verilog", "pincap", "accuracy", "refine")
 
 
 class ConfigError(Exception):
@@ -63,6 +64,9 @@ def load(path=None):
     data["corners"] = corners
     if not data.get("library", {}).get("cells"):
         raise ConfigError(f"{path} lists no cell")
+    missing = [name for name in SECTIONS if not isinstance(data.get(name), dict)]
+    if missing:
+        raise ConfigError(f"{path} has no section {', '.join(missing)}")
     return data
 
 

@@ -6,7 +6,8 @@ from pathlib import Path
 from . import logic, pool
 
 LEAD_S = 20e-12
-SETTLE_FLOOR_S = 50e-12
+# o311ai_4's three-PMOS stack creeps to the rail, 70 mV short after 200 ps at the lightest load
+SETTLE_FLOOR_S = 100e-12
 SETTLE_OHMS = 20e3
 STEP_OHMS = 2e3
 SETTLE_BAND = 0.02
@@ -46,10 +47,13 @@ def run_plan(label, slew_index, load_index, header, vdd, sense, in_dir):
     high = level(f"slew_upper_threshold_pct_{out_dir}")
     out_from, out_to = (low, high) if out_dir == "rise" else (high, low)
     pwl = [0.0, start, LEAD_S, start, LEAD_S + ramp, stop, tstop, stop]
+    threshold = header[f"input_threshold_pct_{in_dir}"] / 100.0
+    share = threshold if in_dir == "rise" else 1.0 - threshold
     return {
         "label": label, "slew": slew_index, "load": load_index, "load_farad": _fmt(load),
         "pwl": [_fmt(v) for v in pwl], "tstep": _fmt(tmax), "tstop": _fmt(tstop), "tmax": _fmt(tmax),
         "final": _fmt(tstop - 0.01 * settle), "in_dir": in_dir, "out_dir": out_dir,
+        "at_threshold": _fmt(LEAD_S + share * ramp), "step_volts": share * vdd,
         "in_volts": _fmt(level(f"input_threshold_pct_{in_dir}")),
         "out_volts": _fmt(level(f"output_threshold_pct_{out_dir}")),
         "out_from": _fmt(out_from), "out_to": _fmt(out_to),
@@ -77,7 +81,7 @@ def arc_job(cell, arc, points, header, corner, netlist, models, cell_data):
 
 
 def point_values(name, runs, result, header, vdd):
-    """Table entries and input charge per (slew, load) point from one deck's measures."""
+    """Table entries and input capacitance per (slew, load) point from one deck's measures."""
     time_scale = header["time_scale"]
     derate = header["slew_derate_from_library"]
     finals = {"rise": vdd, "fall": 0.0}
@@ -95,7 +99,7 @@ def point_values(name, runs, result, header, vdd):
         entry = values.setdefault((run["slew"], run["load"]), {})
         entry[f"cell_{run['out_dir']}"] = measured["delay"] / time_scale
         entry[f"{run['out_dir']}_transition"] = measured["slew"] / derate / time_scale
-        entry[f"charge_{run['in_dir']}"] = charge
+        entry[f"capacitance_{run['in_dir']}"] = charge / run["step_volts"]
     return values
 
 
@@ -104,10 +108,32 @@ def grid_tables(values, grid):
             for table in TABLES}
 
 
-def pin_capacitance(values, header, vdd):
-    """Input capacitance from the charge drawn over the swing, per edge, largest over the points."""
-    return {edge: max(v[f"charge_{edge}"] for v in values.values()) / vdd / header["cap_scale"]
-            for edge in ("rise", "fall")}
+def pin_capacitance(values, header, slew):
+    """Input capacitance per edge at one input slew, largest over the loads."""
+    found = {}
+    for edge in ("rise", "fall"):
+        points = sorted(p for p in values if p[0] == slew)
+        if not points:
+            raise NominalError(f"no point at input slew {slew:g} to measure the pin capacitance")
+        point = max(points, key=lambda p: values[p][f"capacitance_{edge}"])
+        found[edge] = values[point][f"capacitance_{edge}"] / header["cap_scale"]
+        found[f"{edge}_point"] = list(point)
+    return found
+
+
+def written_capacitance(pin, states):
+    """The pin's rise, fall and written capacitance, with the side state and point that set each edge's value."""
+    if not states:
+        raise NominalError(f"input {pin} has no arc, so no capacitance was measured")
+    found = {"states": states, "sources": {}}
+    for edge in ("rise", "fall"):
+        source = max(states, key=lambda s: s[edge])
+        found[edge] = source[edge]
+        found["sources"][edge] = {"edge": edge, "when": source["when"], "state": source["state"],
+                                  "slew": source[f"{edge}_point"][0], "load": source[f"{edge}_point"][1],
+                                  "output": source["output"]}
+    found["capacitance"] = max(found["rise"], found["fall"])
+    return found
 
 
 def centres(grid):
@@ -203,7 +229,7 @@ def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, mea
     """Simulate the points each arc still lacks and add them to measured."""
     jobs, plans = [], []
     for key, arc in enumerate(arcs):
-        missing = [p for p in wanted[arc["output"]] if p not in measured[key]]
+        missing = [p for p in dict.fromkeys(wanted[arc["output"]]) if p not in measured[key]]
         if not missing:
             continue
         job, runs = arc_job(cell, arc, missing, header, corner, netlist, models, cell_data)
@@ -218,13 +244,39 @@ def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, mea
         measured[key].update(point_values(job.name, runs, result, header, corner.vdd))
 
 
-def characterise(cell, logic_result, kit_data, corner, netlist, models, settings, out_dir):
-    """Characterise every arc and side state, refining each output's grid where it is too coarse."""
+def grid_points(grid):
+    return [(s, l) for s in grid["index_1"] for l in grid["index_2"]]
+
+
+def assemble(cell, arcs, measured, grids, inputs, header, corner, settings):
+    """Tables on the given grids, pin capacitance and merged timing groups from the measured points."""
+    results, caps = [], {}
+    for key, arc in enumerate(arcs):
+        results.append(dict(arc, tables=grid_tables(measured[key], grids[arc["output"]])))
+        pin_caps = pin_capacitance(measured[key], header, grids[arc["output"]]["index_1"][0])
+        caps.setdefault(arc["pin"], []).append(
+            dict(pin_caps, when=arc["when"], state=arc["state"], output=arc["output"]))
+    try:
+        capacitance = {pin: written_capacitance(pin, caps.get(pin)) for pin in inputs}
+    except NominalError as err:
+        raise NominalError(f"{cell}: {err}") from None
+    groups = merge_states(results, settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"])
+    return {"cell": cell, "corner": corner.name, "grids": grids, "arcs": results, "groups": groups,
+            "capacitance": capacitance}
+
+
+def characterise(cell, logic_result, kit_data, corner, netlist, models, settings, out_dir, size_of=None):
+    """Characterise every arc and side state, refining each output's grid where it is too coarse.
+
+    size_of gives the bytes of the cell's file for assembled data; a refinement that would pass the
+    writer's limit is not made.
+    """
     header = kit_data["header"]
     cell_data = kit_data["cells"][cell]
     arcs = logic_result["arcs"]
     refine = settings["refine"]
     accuracy = settings["accuracy"]
+    max_bytes = settings["writer"]["max_bytes"]
     grids = {}
     for arc in arcs:
         grid = cell_data["grids"].get(arc["output"])
@@ -233,20 +285,21 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         grids[arc["output"]] = {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"])}
     measured = {key: {} for key in range(len(arcs))}
     added = {out: {"index_1": [], "index_2": []} for out in grids}
-    misses = []
+    misses, history = [], []
     for round_number in range(refine["rounds"] + 1):
-        wanted = {}
-        for out, grid in grids.items():
-            points = [(s, l) for s in grid["index_1"] for l in grid["index_2"]]
-            wanted[out] = points + list(centres(grid).values())
+        wanted = {out: grid_points(grid) + list(centres(grid).values()) for out, grid in grids.items()}
         simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured)
         misses = []
         for key, arc in enumerate(arcs):
             for miss in centre_misses(measured[key], grids[arc["output"]], refine["share"],
                                       accuracy["arc_error_pct"], accuracy["arc_error_ps"], header["time_scale"]):
                 misses.append(dict(miss, arc=arc_label(cell, arc), output=arc["output"]))
+        step = {"round": round_number + 1, "misses": misses, "added": {}, "stopped": ""}
+        history.append(step)
         if not misses or round_number == refine["rounds"]:
             break
+
+        # choose the slews and loads to add
         probes = {out: [] for out in grids}
         for miss in misses:
             probes[miss["output"]] += list(edge_midpoints(grids[miss["output"]], *miss["rectangle"]).values())
@@ -267,37 +320,40 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         if any(len(added[out]["index_1"]) + len(slews) > refine["max_added"]
                or len(added[out]["index_2"]) + len(loads) > refine["max_added"]
                for out, (slews, loads) in additions.items()):
-            print(f"  refine {cell}: stopped at the limit of {refine['max_added']} added values per index",
-                  flush=True)
+            step["stopped"] = f"the limit of {refine['max_added']} added values per index"
+            print(f"  refine {cell}: stopped at {step['stopped']}", flush=True)
             break
+
+        # count the file's bytes on the larger grid first
+        trial = {out: {"index_1": sorted(set(grids[out]["index_1"]) | slews),
+                       "index_2": sorted(set(grids[out]["index_2"]) | loads)}
+                 for out, (slews, loads) in additions.items()}
+        if size_of is not None:
+            simulate(cell, arcs, {out: grid_points(grid) for out, grid in trial.items()}, header, corner, netlist,
+                     models, cell_data, measured)
+            size = size_of(assemble(cell, arcs, measured, trial, logic_result["inputs"], header, corner, settings))
+            if size > max_bytes:
+                shapes = ", ".join(f"{out} {len(g['index_1'])} x {len(g['index_2'])}" for out, g in trial.items())
+                step["stopped"] = f"the {max_bytes}-byte limit: the next grid ({shapes}) comes to {size} bytes"
+                print(f"  refine {cell}: stopped at {step['stopped']}", flush=True)
+                break
+
         for out, (slews, loads) in additions.items():
             added[out]["index_1"] += sorted(slews)
             added[out]["index_2"] += sorted(loads)
-            grids[out]["index_1"] = sorted(set(grids[out]["index_1"]) | slews)
-            grids[out]["index_2"] = sorted(set(grids[out]["index_2"]) | loads)
+            grids[out] = trial[out]
+            step["added"][out] = {"index_1": sorted(slews), "index_2": sorted(loads)}
             print(f"  refine {cell} {out} round {round_number + 1}: adding slews "
                   f"{[round(s, 6) for s in sorted(slews)]} and loads {[round(l, 6) for l in sorted(loads)]}",
                   flush=True)
 
-    results, caps = [], {}
-    for key, arc in enumerate(arcs):
-        results.append(dict(arc, tables=grid_tables(measured[key], grids[arc["output"]])))
-        pin_caps = pin_capacitance(measured[key], header, corner.vdd)
-        caps.setdefault(arc["pin"], []).append(dict(pin_caps, when=arc["when"]))
-    capacitance = {}
-    for pin in logic_result["inputs"]:
-        states = caps.get(pin)
-        if not states:
-            raise NominalError(f"{cell}: input {pin} has no arc, so no capacitance was measured")
-        rise = max(s["rise"] for s in states)
-        fall = max(s["fall"] for s in states)
-        capacitance[pin] = {"rise": rise, "fall": fall, "capacitance": max(rise, fall), "states": states}
-    groups = merge_states(results, settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"])
-    data = {"cell": cell, "corner": corner.name, "grids": grids, "added": added, "misses": misses,
-            "arcs": results, "groups": groups, "capacitance": capacitance}
+    data = assemble(cell, arcs, measured, grids, logic_result["inputs"], header, corner, settings)
+    data.update(added=added, misses=misses, kit_grids={out: cell_data["grids"][out] for out in grids},
+                refinement=history)
     out = Path(out_dir) / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1))
     state = f"{len(misses)} centre points still miss" if misses else "every centre point within the refine bound"
-    print(f"  nominal {cell}: {len(results)} side states in {len(groups)} timing groups, {state}", flush=True)
+    print(f"  nominal {cell}: {len(data['arcs'])} side states in {len(data['groups'])} timing groups, {state}",
+          flush=True)
     return data

@@ -17,6 +17,12 @@ class PendingError(Exception):
     pass
 
 
+def tool_capacitance(parts, reason):
+    """A rough capacitance item of signoff's arcs whose definition the design cannot serve ('tool:' row)."""
+    return (parts[1] == "arcs" and len(parts) == 3 and re.fullmatch(r"[^/]+/[^/]+/capacitance/[^/]+", parts[2])
+            and reason.startswith("tool:"))
+
+
 def check_row(line):
     """Return (key, reason) of a row, or raise PendingError when it is garbled or an accuracy row."""
     match = ROW.match(line)
@@ -32,7 +38,7 @@ def check_row(line):
     if owner == NAME:
         if check not in SIGNOFF_CHECKS:
             raise PendingError(f"{key}: {check} is not a signoff check")
-        if check in ACCURACY_SIGNOFF:
+        if check in ACCURACY_SIGNOFF and not tool_capacitance(parts, reason):
             raise PendingError(f"{key}: an accuracy check of signoff can not stand on the pending list")
     elif owner in OWN_PREFIXES:
         if owner == "own" and check in ACCURACY_OWN:

@@ -29,6 +29,8 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch):
     assert 'cell ("sky130_fd_sc_hd__clkinv_8")' in text
     assert "mux2i_2" not in text
     assert not (tmp_path / "cells/tt/sky130_fd_sc_hd__mux2i_2.lib").exists()
+    assert not (tmp_path / "verilog/sky130_fd_sc_hd__mux2i_2.v").exists()
+    assert "module sky130_fd_sc_hd__clkinv_8" in (tmp_path / "verilog/sky130_fd_sc_hd__clkinv_8.v").read_text()
 
 
 def test_unknown_corner_fails(capsys):

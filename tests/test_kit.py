@@ -221,8 +221,46 @@ process = "tt"
 liberty = "tiny_kit.lib"
 vdd = 1.8
 temp = {temp}
-""")
+{SECTIONS}""")
     return path
+
+
+SECTIONS = """
+[merge]
+rel_pct = 2.0
+abs_ps = 0.5
+
+[writer]
+max_bytes = 50000
+digits = 4
+
+[verilog]
+corner = "edge"
+slew_ps = 40.0
+load_ff = 6.0
+
+[pincap]
+driver = "tiny_inv"
+slew_ps = 40.0
+bound_pct = 5.0
+
+[accuracy]
+arc_error_pct = 5.0
+arc_error_ps = 2.0
+
+[refine]
+share = 0.8
+rounds = 3
+max_added = 8
+"""
+
+
+def test_config_without_a_section_is_refused(tmp_path):
+    print("config: a configuration without its [verilog] section is refused naming it")
+    path = write_config(tmp_path, "25")
+    path.write_text(path.read_text().replace("[verilog]", "[unused]"))
+    with pytest.raises(cfg.ConfigError, match="has no section verilog"):
+        cfg.load(path)
 
 
 @pytest.mark.parametrize("temp", ["125", "125.0", "-40", "-40.0", "25"])

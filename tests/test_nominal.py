@@ -148,3 +148,108 @@ def test_axis_errors(steps, expected):
         entry["cell_fall"] = guess / (1.0 + step * SHARE * ARC_PCT / 100.0)
     slew_error, load_error = nominal.axis_errors(values, GRID, 0, 0, SHARE, ARC_PCT, ARC_PS, TIME_SCALE)
     assert (slew_error, load_error) == pytest.approx(expected, abs=1e-9)
+
+
+TINY_HEADER = {"time_scale": 1e-9, "cap_scale": 1e-12, "slew_derate_from_library": 1.0,
+               "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 30.0,
+               "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+               "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+               "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0}
+
+
+@pytest.mark.parametrize("in_dir, at_ps, volts", [("rise", 20.0 + 50.0, 0.9), ("fall", 20.0 + 70.0, 1.26)])
+def test_charge_window_ends_at_the_input_threshold(in_dir, at_ps, volts):
+    # a 60 ps slew between 20 % and 80 % is a 100 ps ramp after the 20 ps lead; the fall threshold is 30 %
+    print(f"nominal: the {in_dir} input reaches its threshold at {at_ps:g} ps after a {volts:g} V step")
+    plan = nominal.run_plan("p0", 0.06, 0.001, TINY_HEADER, 1.8, "negative_unate", in_dir)
+    assert float(plan["at_threshold"]) == pytest.approx(at_ps * 1e-12, rel=1e-6)
+    assert plan["step_volts"] == pytest.approx(volts)
+
+
+def capacitance_points(first, second):
+    # input capacitance in farads at two loads of the fastest slew and one slower point that is larger
+    return {(0.01, 0.001): {"capacitance_rise": first, "capacitance_fall": 1.0e-15},
+            (0.01, 0.004): {"capacitance_rise": second, "capacitance_fall": 1.1e-15},
+            (0.05, 0.001): {"capacitance_rise": 9.0e-15, "capacitance_fall": 9.0e-15}}
+
+
+@pytest.mark.parametrize("first, second, load", [(2.0e-15, 2.1e-15, 0.004), (2.1e-15, 2.0e-15, 0.001)])
+def test_pin_capacitance_is_the_largest_at_the_fastest_slew(first, second, load):
+    print(f"nominal: capacitance {first * 1e15:g} and {second * 1e15:g} fF at 10 ps give 2.1 fF at load {load:g}")
+    found = nominal.pin_capacitance(capacitance_points(first, second), TINY_HEADER, 0.01)
+    assert found["rise"] == pytest.approx(0.0021) and found["rise_point"] == [0.01, load]
+    assert found["fall"] == pytest.approx(0.0011) and found["fall_point"] == [0.01, 0.004]
+
+
+def test_pin_capacitance_without_the_slew_fails():
+    print("nominal: no point at the measuring slew is an error")
+    with pytest.raises(nominal.NominalError, match="no point at input slew"):
+        nominal.pin_capacitance(capacitance_points(2e-15, 2e-15), TINY_HEADER, 0.02)
+
+
+def state_capacitance(when, rise, fall):
+    return {"rise": rise, "fall": fall, "rise_point": [0.01, 0.001], "fall_point": [0.01, 0.004],
+            "when": when, "state": {"B": int(when == "B")}, "output": "Y"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_written_capacitance_names_its_state_and_edge(order):
+    print(f"nominal: capacitance is the fall of state B, rise that of !B, in {'given' if order == 1 else 'reversed'} order")
+    states = [state_capacitance("!B", 0.0020, 0.0019), state_capacitance("B", 0.0018, 0.0022)][::order]
+    written = nominal.written_capacitance("A", states)
+    assert (written["capacitance"], written["rise"], written["fall"]) == (0.0022, 0.0020, 0.0022)
+    assert written["sources"]["fall"]["when"] == "B" and written["sources"]["fall"]["load"] == 0.004
+    assert written["sources"]["rise"]["when"] == "!B" and written["sources"]["rise"]["load"] == 0.001
+
+
+def test_written_capacitance_without_a_state_fails():
+    print("nominal: an input with no arc has no capacitance and fails")
+    with pytest.raises(nominal.NominalError, match="no arc"):
+        nominal.written_capacitance("A", [])
+
+
+REFINE_SETTINGS = {"refine": {"share": SHARE, "rounds": 3, "max_added": 8},
+                   "accuracy": {"arc_error_pct": ARC_PCT, "arc_error_ps": ARC_PS},
+                   "merge": {"rel_pct": REL_PCT, "abs_ps": ABS_PS}, "writer": {"max_bytes": 1000}}
+
+
+def curved(slew, load):
+    # strongly curved in slew, so the kit grid's single rectangle misses at its centre
+    return 0.02 + 8.0 * slew ** 2 + 5.0 * load
+
+
+def fake_simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured):
+    for key, arc in enumerate(arcs):
+        for slew, load in wanted[arc["output"]]:
+            value = curved(slew, load)
+            measured[key][(slew, load)] = {"cell_rise": value, "cell_fall": value, "rise_transition": value,
+                                           "fall_transition": value, "capacitance_rise": 2e-15,
+                                           "capacitance_fall": 2e-15}
+
+
+class Corner:
+    name, vdd = "tt", 1.8
+
+
+@pytest.mark.parametrize("size, refined", [(1000, True), (1001, False)])
+def test_refinement_counts_bytes_first(monkeypatch, tmp_path, size, refined):
+    print(f"nominal: a refined file of {size} bytes against a 1000-byte limit is "
+          f"{'made' if refined else 'not made, and the misses stay'}")
+    monkeypatch.setattr(nominal, "simulate", fake_simulate)
+    arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
+    kit_data = {"header": TINY_HEADER,
+                "cells": {"tiny": {"grids": {"Y": {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}}}}}
+    sizes = []
+
+    def size_of(data):
+        sizes.append(data["grids"]["Y"])
+        return size
+
+    data = nominal.characterise("tiny", {"arcs": [arc], "inputs": ["A"]}, kit_data, Corner, "n", "m",
+                                REFINE_SETTINGS, tmp_path, size_of)
+    assert sizes and len(sizes[0]["index_1"]) == 3
+    if refined:
+        assert len(data["grids"]["Y"]["index_1"]) > 2 and not data["misses"]
+    else:
+        assert data["grids"]["Y"] == kit_data["cells"]["tiny"]["grids"]["Y"] and data["misses"]
+        assert "1000-byte limit" in data["refinement"][-1]["stopped"]

@@ -28,6 +28,8 @@ def test_plan_and_fault_rows_pass():
     "osocvgen:reference  median 26 %",
     "own:paths:mux2i_chain  12 % over",
     "own:kit_median:o311ai_4  27 %",
+    "osocvgen:arcs:sky130_fd_sc_hd__clkinv_8/tt/capacitance/A  1.39 times the charge over the swing",
+    "osocvgen:arcs:sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/fall  tool: a delay can not be a tool row",
 ])
 def test_accuracy_rows_fail(tmp_path, row):
     print(f"pending: accuracy row fails: {row.split()[0]}")
@@ -48,6 +50,12 @@ def test_garbled_rows_fail(row):
     print(f"pending: garbled row fails: {row!r}")
     with pytest.raises(PendingError):
         check_row(row)
+
+
+def test_tool_row_for_a_rough_capacitance_passes():
+    print("pending: a 'tool:' row for signoff's rough capacitance item passes")
+    row = "osocvgen:arcs:sky130_fd_sc_hd__clkinv_8/tt/capacitance/A  tool: charge over the swing"
+    assert check_row(row)[0] == "osocvgen:arcs:sky130_fd_sc_hd__clkinv_8/tt/capacitance/A"
 
 
 def test_duplicate_and_missing_file_fail(tmp_path):

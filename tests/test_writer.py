@@ -1,12 +1,13 @@
 # Liberty writer tests
 
+import itertools
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from osocvgen import config as cfg
-from osocvgen import kit
+from osocvgen import kit, logic
 from osocvgen.nominal import TABLES
 from osocvgen.writers import liberty
 
@@ -124,3 +125,64 @@ def test_sdf_cond_text():
     assert liberty.sdf_cond_text([{"A1": 0, "S": 0}]) == "A1 == 1'b0 && S == 1'b0"
     assert liberty.sdf_cond_text([{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]) == \
         "(A1 == 1'b0 && S == 1'b0) || (A1 == 1'b1 && S == 1'b0)"
+
+
+# o311ai_4: 17 side states in 15 timing groups, as the nominal step merged them
+O311AI_INPUTS = ["A1", "A2", "A3", "B1", "C1"]
+O311AI_MERGED = {"!A1&A2&A3&C1": "A1&!A2&A3&C1", "!A1&A2&A3&B1": "A1&!A2&A3&B1"}
+O311AI_KIT_GRID = {"index_1": [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
+                   "index_2": [0.0005, 0.00128316, 0.00329298, 0.00845081, 0.0216874, 0.0556566, 0.142832]}
+O311AI_ADDED = {"index_1": [0.2023925, 0.466527, 1.0753715],
+                "index_2": [0.005871895, 0.015069105, 0.038672, 0.0992443]}
+
+
+def o311ai_4_text(grid, header):
+    """o311ai_4's Liberty file with its groups and pins, on a grid, with values of its range (-27 ps to 1.5 ns)."""
+    rows = []
+    for bits in itertools.product((0, 1), repeat=5):
+        state = dict(zip(O311AI_INPUTS, bits))
+        driven = (state["A1"] or state["A2"] or state["A3"]) and state["B1"] and state["C1"]
+        rows.append({"inputs": state, "Y": "0" if driven else "1"})
+    arcs = logic.derive_arcs(O311AI_INPUTS, ["Y"], rows)
+    assert len(arcs) == 17
+    groups = []
+    for number, arc in enumerate(a for a in arcs if a["when"] not in O311AI_MERGED.values()):
+        whens = [arc["when"]] + ([O311AI_MERGED[arc["when"]]] if arc["when"] in O311AI_MERGED else [])
+        tables = {name: [[-0.027 + 0.95 * s + 9.5 * l + 0.0031 * number + 0.0007 * k for l in grid["index_2"]]
+                         for s in grid["index_1"]] for k, name in enumerate(TABLES)}
+        groups.append({"pin": arc["pin"], "output": "Y", "sense": arc["sense"], "tables": tables,
+                       "states": [arc["state"]] * len(whens), "whens": whens})
+    assert len(groups) == 15
+    nominal = {"capacitance": {pin: {"capacitance": 0.004562, "rise": 0.004562, "fall": 0.004388}
+                               for pin in O311AI_INPUTS},
+               "grids": {"Y": grid}, "groups": groups}
+    logic_result = {"inputs": O311AI_INPUTS, "outputs": ["Y"], "functions": {"Y": "(!C1) | (!B1) | (!A1&!A2&!A3)"}}
+    kit_cell = {"pg_pins": {"VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"},
+                            "VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
+                            "VPB": {"pg_type": "nwell", "voltage_name": "VPB"},
+                            "VNB": {"pg_type": "pwell", "voltage_name": "VNB"}}}
+    body = liberty.render_cell("sky130_fd_sc_hd__o311ai_4", nominal, logic_result, kit_cell, 23.7728)
+    return header + body + "}\n"
+
+
+@pytest.fixture
+def header(tmp_path):
+    corner = cfg.Corner("tt", "tt", "tiny_kit.lib", 1.8, 25.0)
+    data = kit.read_kit_liberty(corner, ["tiny_inv"], kit_dir=tmp_path / "kit", liberty_path=CASES / "tiny_kit.lib")
+    return liberty.render_header(data["header"], "osocvgen__tt_025C_1v80",
+                                 "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def test_o311ai_4_fits_at_the_kit_grid(header):
+    size = len(o311ai_4_text(O311AI_KIT_GRID, header).encode())
+    print(f"writer: o311ai_4 at the kit's 7 x 7 grid comes to {size} bytes")
+    assert size <= LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, osocvgen:liberty:sky130_fd_sc_hd__o311ai_4/tt/present: "
+                                       "the grid that meets the refine bound passes 50 KB")
+def test_o311ai_4_fits_at_the_grid_its_bound_needs(header, tmp_path):
+    grid = {axis: sorted(O311AI_KIT_GRID[axis] + O311AI_ADDED[axis]) for axis in O311AI_KIT_GRID}
+    text = o311ai_4_text(grid, header)
+    print(f"writer: o311ai_4 at the 10 x 11 grid that meets the refine bound comes to {len(text.encode())} bytes")
+    assert liberty.write_atomic(tmp_path / "sky130_fd_sc_hd__o311ai_4.lib", text, LIMIT)

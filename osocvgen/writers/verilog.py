@@ -1,0 +1,107 @@
+# Verilog writer
+
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .. import __version__
+from ..kit import CAP_UNITS, TIME_UNITS
+from ..lookup import bilinear
+from .liberty import WriterError, environment, number, write_atomic
+
+POLARITY = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
+TOKEN = re.compile(r"[A-Za-z_]\w*|[!&|^()]|\s+")
+
+
+def _text(value):
+    return str(value).strip().strip('"') if value is not None else None
+
+
+def verilog_boolean(expression, pins):
+    """A Liberty boolean of our own writing (names, !, &, |, ^, brackets) as a Verilog expression."""
+    tokens = TOKEN.findall(expression)
+    if "".join(tokens) != expression:
+        raise WriterError(f"cannot read the Liberty boolean {expression!r}")
+    names = [t for t in tokens if re.match(r"[A-Za-z_]", t)]
+    unknown = sorted(set(names) - set(pins))
+    if unknown:
+        raise WriterError(f"the Liberty boolean {expression!r} names {unknown}, which are not pins")
+    return " ".join(expression.split())
+
+
+def read_cell(path, cell):
+    """Pins, functions, units and timing groups of one cell from a Liberty file."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except FileNotFoundError:
+        raise WriterError(f"{path} not found") from None
+    except Exception as err:
+        raise WriterError(f"{path}: the Liberty parser failed: {err}") from None
+    time_unit = _text(library["time_unit"])
+    cap_unit = library["capacitive_load_unit"]
+    if time_unit not in TIME_UNITS or not isinstance(cap_unit, list) or len(cap_unit) != 2:
+        raise WriterError(f"{path}: time_unit or capacitive_load_unit is missing or not understood")
+    cap_scale = float(_text(cap_unit[0])) * CAP_UNITS[_text(cap_unit[1]).lower()]
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        templates[_text(group.args[0])] = (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]))
+    found = [g for g in library.get_groups("cell") if _text(g.args[0]) == cell]
+    if len(found) != 1:
+        raise WriterError(f"{path} holds {len(found)} cells named {cell}")
+    inputs, outputs = [], []
+    for pin in found[0].get_groups("pin"):
+        name, direction = _text(pin.args[0]), _text(pin["direction"])
+        if direction == "input":
+            inputs.append(name)
+            continue
+        timing = []
+        for group in pin.get_groups("timing"):
+            tables = {}
+            for table in ("cell_rise", "cell_fall"):
+                values = group.get_group(table)
+                template = _text(values.args[0])
+                if values["index_1"] is not None and values["index_2"] is not None:
+                    index = (list(values.get_array("index_1")[0]), list(values.get_array("index_2")[0]))
+                elif template in templates:
+                    index = templates[template]
+                else:
+                    raise WriterError(f"{path}: {cell} {name} {table} has no index and no template {template}")
+                tables[table] = (*index, values.get_array("values").tolist())
+            timing.append({"pin": _text(group["related_pin"]), "sense": _text(group["timing_sense"]),
+                           "when": _text(group["when"]) or "", "tables": tables})
+        outputs.append({"name": name, "function": _text(pin["function"]), "timing": timing})
+    return {"cell": cell, "time_unit": time_unit, "time_scale": TIME_UNITS[time_unit], "cap_scale": cap_scale,
+            "inputs": inputs, "outputs": outputs}
+
+
+def specify_paths(data, slew_seconds, load_farads, digits=4):
+    """One path per timing group with its cell_rise and cell_fall at the reference point."""
+    slew = slew_seconds / data["time_scale"]
+    load = load_farads / data["cap_scale"]
+    paths = []
+    for out in data["outputs"]:
+        for group in out["timing"]:
+            if group["sense"] not in POLARITY:
+                raise WriterError(f"{data['cell']} {group['pin']}->{out['name']}: timing_sense {group['sense']!r}")
+            delays = {edge: bilinear(*group["tables"][f"cell_{edge}"], slew, load) for edge in ("rise", "fall")}
+            paths.append({"pin": group["pin"], "output": out["name"], "polarity": POLARITY[group["sense"]],
+                          "condition": verilog_boolean(group["when"], data["inputs"]) if group["when"] else "",
+                          "rise": number(delays["rise"], digits), "fall": number(delays["fall"], digits)})
+    return paths
+
+
+def render_cell(data, source, corner, slew_seconds, load_farads, digits=4):
+    outputs = [{"name": o["name"], "function": verilog_boolean(o["function"], data["inputs"])}
+               for o in data["outputs"]]
+    return environment(digits).get_template("verilog_cell.v.j2").render(
+        cell=data["cell"], version=__version__, source=source, corner=corner,
+        slew_text=f"{slew_seconds * 1e12:g} ps", load_text=f"{load_farads * 1e15:g} fF",
+        time_unit=data["time_unit"], ports=[o["name"] for o in data["outputs"]] + data["inputs"],
+        inputs=data["inputs"], outputs=outputs,
+        paths=specify_paths(data, slew_seconds, load_farads, digits))
+
+
+def write_cell(lib_path, cell, out_path, source, corner, slew_seconds, load_farads, digits, max_bytes):
+    text = render_cell(read_cell(lib_path, cell), source, corner, slew_seconds, load_farads, digits)
+    return write_atomic(out_path, text, max_bytes)

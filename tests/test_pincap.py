@@ -1,0 +1,122 @@
+# Tight pin capacitance check tests
+
+import copy
+from pathlib import Path
+
+import pytest
+
+from osocvgen import config as cfg
+from osocvgen import kit, pool
+from osocvgen.pending import PendingError
+from osocvgen.qa import pincap
+
+CASES = Path(__file__).resolve().parent / "cases"
+DRIVER = "sky130_fd_sc_hd__clkinv_8"
+DRIVER_ARC = {"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "when": ""}
+FF, PS = 1e-15, 1e-12
+LADDER = [(1.0 * FF, 10.0 * PS), (2.0 * FF, 12.0 * PS), (3.0 * FF, 15.0 * PS)]
+
+
+def test_equivalent_off_the_steps():
+    print("pin capacitance: 11 ps and 13.5 ps on the ladder give 1.5 fF and 2.5 fF (last interval)")
+    assert pincap.equivalent(11.0 * PS, LADDER) == pytest.approx(1.5 * FF, rel=1e-12)
+    assert pincap.equivalent(13.5 * PS, LADDER) == pytest.approx(2.5 * FF, rel=1e-12)
+    assert pincap.equivalent(15.0 * PS, LADDER) == pytest.approx(3.0 * FF, rel=1e-12)
+
+
+@pytest.mark.parametrize("delay", [9.99 * PS, 15.01 * PS])
+def test_equivalent_outside_the_ladder_fails(delay):
+    print(f"pin capacitance: a pin delay of {delay / PS:.2f} ps lies outside the ladder and fails")
+    with pytest.raises(pincap.CheckError, match="outside the ladder"):
+        pincap.equivalent(delay, LADDER)
+
+
+def test_equivalent_on_a_ladder_that_does_not_grow_fails():
+    print("pin capacitance: a ladder whose delay falls with the capacitor fails")
+    with pytest.raises(pincap.CheckError, match="does not grow"):
+        pincap.equivalent(11.0 * PS, [LADDER[0], (2.0 * FF, 9.0 * PS), LADDER[2]])
+
+
+@pytest.mark.parametrize("written,passed", [(2.0 * 1.0499, True), (2.0 * 1.0501, False),
+                                            (2.0 * 0.9501, True), (2.0 * 0.9499, False)])
+def test_bound_on_both_sides(written, passed):
+    ladder = [{"factor": f, "farad": f"{c / FF:.1f}e-15"} for f, (c, _) in zip((0.5, 1.0, 1.5), LADDER)]
+    result = {"pincap": {"pin": 12.0 * PS, **{f"ideal_{n}": d for n, (_, d) in enumerate(LADDER, 1)}}}
+    row = pincap.judge_result(result, ladder, written * FF, 5.0)
+    print(f"pin capacitance: {written:.5f} fF written against 2 fF is {row['error_pct']:+.2f} %, "
+          f"passes {row['passed']}")
+    assert row["equivalent"] == pytest.approx(2.0 * FF, rel=1e-12)
+    assert row["passed"] is passed
+
+
+def test_verdicts():
+    print("pin capacitance: a listed miss passes the run, a listed pass and an unlisted miss fail it")
+    assert pincap.verdict(True, False) == ("pass", False)
+    assert pincap.verdict(False, True) == ("listed miss", False)
+    assert pincap.verdict(False, False)[1] is True
+    assert pincap.verdict(True, True)[1] is True
+
+
+def test_pending_rows(tmp_path):
+    print("pin capacitance: listed misses and left-out cells are read from the pending list, a garbled row fails")
+    path = tmp_path / "pending"
+    path.write_text("own:pin_capacitance:inv/A/fall/tt  3 % short\n"
+                    "own:pin_capacitance:inv/A/fall/ss  another corner\n"
+                    "osocvgen:liberty:big_cell/tt/present  left out\n")
+    assert pincap.pending_rows(path, "tt") == ({"inv/A/fall/tt": "3 % short"}, {"big_cell"})
+    path.write_text("own:pin_capacitance:inv/A/fall/tt\n")
+    with pytest.raises(PendingError):
+        pincap.pending_rows(path, "tt")
+
+
+def test_missing_delay_in_the_result_fails():
+    print("pin capacitance: a result without one ladder delay fails")
+    ladder = [{"factor": 1.0, "farad": "1.0e-15"}, {"factor": 2.0, "farad": "2.0e-15"}]
+    with pytest.raises(pincap.CheckError, match="no delay"):
+        pincap.judge_result({"pincap": {"pin": 11.0 * PS, "ideal_1": 10.0 * PS}}, ladder, 1.5 * FF, 5.0)
+
+
+def test_written_capacitance_from_liberty(tmp_path):
+    print("pin capacitance: rise and fall are read from the Liberty, a missing or garbled file fails")
+    assert pincap.written_capacitance(CASES / "tiny_cap.lib", "tiny_inv") == {
+        "A": {"rise": pytest.approx(2.3 * FF), "fall": pytest.approx(2.1 * FF)}}
+    with pytest.raises(pincap.CheckError, match="not found"):
+        pincap.written_capacitance(tmp_path / "none.lib", "tiny_inv")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text((CASES / "tiny_cap.lib").read_text().replace("fall_capacitance : 0.0021;",
+                                                                    "fall_capacitance : x;"))
+    with pytest.raises(pincap.CheckError, match="lacks a numeric"):
+        pincap.written_capacitance(garbled, "tiny_inv")
+    unequal = tmp_path / "unequal.lib"
+    unequal.write_text((CASES / "tiny_cap.lib").read_text().replace("      capacitance : 0.0023;",
+                                                                    "      capacitance : 0.0022;"))
+    with pytest.raises(pincap.CheckError, match="not the larger"):
+        pincap.written_capacitance(unequal, "tiny_inv")
+
+
+@pytest.fixture(scope="module")
+def prepared():
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    data = kit.prepare(corner, config["library"]["cells"])
+    cells = copy.deepcopy(data["liberty"]["cells"])
+    cells["capcell"] = {"name": "capcell", "pg_pins": cells[DRIVER]["pg_pins"],
+                        "pins": {"A": {"direction": "input"}, "Y": {"direction": "output"}}}
+    data = dict(data, liberty=dict(data["liberty"], cells=cells),
+                netlists=dict(data["netlists"], capcell=str(CASES / "cap_cell.spice")))
+    return corner, data
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_ideal_capacitor_cell(prepared, edge):
+    corner, data = prepared
+    source = {"edge": edge, "when": "", "state": {}, "slew": 0.04, "load": 0.005}
+    rows = {}
+    for written in (2.5 * FF, 2.5 * 1.06 * FF):
+        job, ladder = pincap.check_job("capcell", "A", source, written, data, corner, DRIVER, DRIVER_ARC, 40 * PS)
+        rows[written] = pincap.judge_result(pool.run_jobs([job])[0], ladder, written, 5.0)
+    right, high = rows.values()
+    print(f"pin capacitance: a 2.5 fF capacitor on A ({edge}) is found as {right['equivalent'] / FF:.4f} fF; "
+          f"written 6 % high it is {high['error_pct']:+.2f} %")
+    assert right["equivalent"] == pytest.approx(2.5 * FF, rel=0.005)
+    assert right["passed"] and not high["passed"]

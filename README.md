@@ -63,7 +63,7 @@ The last output crossing is used because a select edge of mux2i_2 makes a small 
 
 The kit's 7 x 7 grids are too coarse for the arc bound between points. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds the slew, the load, or both, whose linear interpolation misses. The grid is shared by every table of an output pin through one `lu_table_template`. Before a round adds its points, the flow simulates the larger grid and renders the cell's Liberty file on it, and the round is not made if the file would pass 50 KB. Refinement stops after three rounds or eight added values per index. A cell whose centre points still miss is left out of the library and named, with its figures, at the end of the run, and it must then stand in `signoff/pending`.
 
-`make reports` writes `reports/refinement-tt.md`, which lists the added slews and loads of every cell and the worst miss of each round. o311ai_4 is the cell that does not fit. At the kit's grid 155 centre points miss, worst 2.36 times the refine bound (A3 to Y cell_fall at 1.075 ns), and the first round's 10 x 9 grid comes to 66 KB. Its 15 timing groups at the 10 x 11 grid that meets the bound would come to about 76 KB.
+`make reports` writes `reports/refinement-tt.md`, which lists the added slews and loads of every cell and the worst miss of each round. o311ai_4 is the cell that does not fit. In the run on commit 7b598ca, 155 centre points missed at the kit's grid, worst 2.36 times the refine bound (A3 to Y cell_fall at 1.075 ns), and the first round's 10 x 9 grid came to 66367 bytes. With `max_bytes` raised to 1000000 in a copy of the configuration, the same commit met the bound on a 10 x 11 grid in two rounds, and the file of 17 side states in 15 timing groups came to 76165 bytes.
 
 ### Side states
 
@@ -75,7 +75,7 @@ A driver's delay depends on the charge it must move before its output crosses th
 
 `make check` proves each written `rise_capacitance` and `fall_capacitance` with a second simulation (`osocvgen/qa/pincap.py`). A clkinv_8 driver, whose input ramp has the 40 ps slew, drives the pin in the side state and at the load that set the value. Beside it, copies of the same driver drive ideal capacitors of 0.5 to 1.5 times the written value in 5 % steps. The capacitor whose driver delay equals the pin's, interpolated on that ladder, is the equivalent capacitance, and the written value must lie within 5 % of it. A miss fails CI unless `signoff/pending` lists it as `own:pin_capacitance:CELL/PIN/EDGE/CORNER`, and a listed row that passes also fails, so that it is removed. The table that the check prints is in the CI log, and `build/qa/pincap_tt.json` holds it.
 
-signoff's own capacitance check is rough. It compares each value with the charge over the whole swing within a factor of 1.35. On clkinv_8 A the falling edge's gate capacitance is strongly nonlinear: the written `fall_capacitance` is 12.97 fF, the equivalent capacitance of the tight check is 13.06 fF, and the charge over the whole swing is 17.97 fF. That item stands in `signoff/pending` as a `tool:` row, and the tight check stands in for it.
+signoff's own capacitance check is rough. It compares each value with the charge over the whole swing within a factor of 1.35. On clkinv_8 A the falling edge's gate capacitance is strongly nonlinear. In the run on commit 7b598ca the written `fall_capacitance` was 12.97 fF, the tight check's equivalent capacitance 13.06 fF, and signoff's charge over the whole swing 17.96 to 17.98 fF. That item stands in `signoff/pending` as a `tool:` row, and the tight check stands in for it.
 
 ### Verilog models
 

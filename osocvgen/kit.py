@@ -143,6 +143,27 @@ def parse_cell(group):
     return cell
 
 
+def read_cell_group(path, cell):
+    """One cell's group of a Liberty file, with the library, its time unit and its time and capacitance scales."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except FileNotFoundError:
+        raise KitError(f"{path} not found") from None
+    except Exception as err:
+        raise KitError(f"{path}: the Liberty parser failed: {err}") from None
+    time_unit = _text(library["time_unit"])
+    cap = library["capacitive_load_unit"]
+    try:
+        scales = {"time": TIME_UNITS[time_unit], "cap": _number("capacitive_load_unit", cap[0])
+                  * CAP_UNITS[_text(cap[1]).lower()]}
+    except (TypeError, IndexError, KeyError, KitError):
+        raise KitError(f"{path}: time_unit or capacitive_load_unit is missing or not understood") from None
+    cells = [g for g in library.get_groups("cell") if _text(g.args[0]) == cell]
+    if len(cells) != 1:
+        raise KitError(f"{path} holds {len(cells)} cells named {cell}")
+    return library, cells[0], time_unit, scales
+
+
 def kit_name(path):
     """A kit file named from the PDK root (sky130A/libs.ref/...), so no view carries this machine's layout."""
     path = Path(path).resolve()

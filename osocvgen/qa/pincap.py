@@ -3,9 +3,6 @@
 import argparse
 import json
 import sys
-from pathlib import Path
-
-from liberty.parser import parse_liberty
 
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
@@ -45,21 +42,12 @@ def error_pct(written, ideal):
 def written_capacitance(lib_path, cell):
     """Each input pin's rise_capacitance and fall_capacitance as the Liberty file writes them, in farads."""
     try:
-        library = parse_liberty(Path(lib_path).read_text())
-    except FileNotFoundError:
-        raise CheckError(f"{lib_path} not found") from None
-    except Exception as err:
-        raise CheckError(f"{lib_path}: the Liberty parser failed: {err}") from None
-    unit = library["capacitive_load_unit"]
-    try:
-        scale = float(str(unit[0])) * kit.CAP_UNITS[str(unit[1]).strip('"').lower()]
-    except (TypeError, IndexError, KeyError, ValueError):
-        raise CheckError(f"{lib_path}: capacitive_load_unit {unit!r} is not understood") from None
-    cells = [g for g in library.get_groups("cell") if str(g.args[0]).strip('"') == cell]
-    if len(cells) != 1:
-        raise CheckError(f"{lib_path} holds {len(cells)} cells named {cell}")
+        _, group, _, scales = kit.read_cell_group(lib_path, cell)
+    except kit.KitError as err:
+        raise CheckError(str(err)) from None
+    scale = scales["cap"]
     found = {}
-    for pin in cells[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         if str(pin["direction"]).strip('"') != "input":
             continue
         name = str(pin.args[0]).strip('"')

@@ -1,12 +1,9 @@
 # Verilog writer
 
 import re
-from pathlib import Path
-
-from liberty.parser import parse_liberty
 
 from .. import __version__
-from ..kit import CAP_UNITS, TIME_UNITS
+from ..kit import KitError, read_cell_group
 from ..lookup import bilinear
 from .liberty import WriterError, environment, number, write_atomic
 
@@ -33,24 +30,14 @@ def verilog_boolean(expression, pins):
 def read_cell(path, cell):
     """Pins, functions, units and timing groups of one cell from a Liberty file."""
     try:
-        library = parse_liberty(Path(path).read_text())
-    except FileNotFoundError:
-        raise WriterError(f"{path} not found") from None
-    except Exception as err:
-        raise WriterError(f"{path}: the Liberty parser failed: {err}") from None
-    time_unit = _text(library["time_unit"])
-    cap_unit = library["capacitive_load_unit"]
-    if time_unit not in TIME_UNITS or not isinstance(cap_unit, list) or len(cap_unit) != 2:
-        raise WriterError(f"{path}: time_unit or capacitive_load_unit is missing or not understood")
-    cap_scale = float(_text(cap_unit[0])) * CAP_UNITS[_text(cap_unit[1]).lower()]
+        library, found, time_unit, scales = read_cell_group(path, cell)
+    except KitError as err:
+        raise WriterError(str(err)) from None
     templates = {}
     for group in library.get_groups("lu_table_template"):
         templates[_text(group.args[0])] = (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]))
-    found = [g for g in library.get_groups("cell") if _text(g.args[0]) == cell]
-    if len(found) != 1:
-        raise WriterError(f"{path} holds {len(found)} cells named {cell}")
     inputs, outputs = [], []
-    for pin in found[0].get_groups("pin"):
+    for pin in found.get_groups("pin"):
         name, direction = _text(pin.args[0]), _text(pin["direction"])
         if direction == "input":
             inputs.append(name)
@@ -71,7 +58,7 @@ def read_cell(path, cell):
             timing.append({"pin": _text(group["related_pin"]), "sense": _text(group["timing_sense"]),
                            "when": _text(group["when"]) or "", "tables": tables})
         outputs.append({"name": name, "function": _text(pin["function"]), "timing": timing})
-    return {"cell": cell, "time_unit": time_unit, "time_scale": TIME_UNITS[time_unit], "cap_scale": cap_scale,
+    return {"cell": cell, "time_unit": time_unit, "time_scale": scales["time"], "cap_scale": scales["cap"],
             "inputs": inputs, "outputs": outputs}
 
 

@@ -39,7 +39,7 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/`, and `build/verilog/CELL.v` |
 | qa | `osocvgen/qa/` | `build/qa/pincap_tt.json` and the reports under `reports/` |
 
-The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. A deck with it loads in 0.03 s where the whole library takes 1.7 s (see Benchmark). The deck's header lists every device and size bin that it keeps. Two unit tests hold it to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
+The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. A deck with it loads and runs in 0.1 s where the whole library takes 5 s (see Benchmark). The deck's header lists every device and size bin that it keeps. Two unit tests hold it to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
 
 The logic step simulates every input vector at DC with a weak pull to each rail on every output. An output is driven when it stays within 10 % of a rail under both pulls. The function is the minimised sum of products of the truth table, and an arc exists for every input, output and side state in which toggling the input toggles the output.
 
@@ -108,20 +108,24 @@ signoff's own capacitance check is rough. It compares each value with the charge
 
 ## Benchmark
 
-`make bench` runs `bench/characterise.py`, which characterises clkinv_8 and mux2i_2 with an empty cache and times the model load. The figures below come from its run on commit 41ea9aa (clean tree) on an 8-core AMD EPYC machine with ngspice-45.
+`make bench` runs `bench/characterise.py`, which characterises every configured cell with an empty cache and times the model load. The figures below come from its run on commit 588b478 (clean tree) on an 8-core AMD EPYC machine with ngspice-45.
 
-| phase | decks | points | CPU s | wall s |
-|---|---|---|---|---|
-| clkinv_8 | 6 | 356 | 14.3 | 14.3 |
-| mux2i_2 | 31 | 2370 | 73.9 | 14.0 |
-| total | 37 | 2726 | 88.3 | 28.4 |
+| cell | decks | points | CPU s | CPU min | wall s |
+|---|---|---|---|---|---|
+| clkinv_8 | 8 | 250 | 27.4 | 0.46 | 27.3 |
+| mux2i_2 | 43 | 1338 | 115.7 | 1.93 | 24.5 |
+| a2bb2o_1 | 13 | 1020 | 67.1 | 1.12 | 11.7 |
+| o311ai_4 | 52 | 2261 | 392.2 | 6.54 | 62.4 |
+| nand2_1 | 15 | 494 | 13.5 | 0.22 | 7.0 |
+| buf_1 | 5 | 108 | 2.6 | 0.04 | 2.6 |
+| total, with the kit step | 136 | 5471 | 619.0 | 10.32 | 136.0 |
 
-A point is one slew and load, simulated with a rising and a falling input, and includes the centre and edge points of grid refinement. clkinv_8 runs one deck at a time, so it uses one core. The peak memory was 107 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
+A point is one slew and load, simulated with a rising and a falling input, and includes the centre and edge points of grid refinement and the grid that the byte count renders before a round. o311ai_4 is characterised in full before it is left out, so its time counts. clkinv_8 and buf_1 have one arc, so they run one deck at a time on one core. The peak memory was 105 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
 
 | model deck | median load and one transient (3 runs) |
 |---|---|
-| trimmed `build/kit/models_tt.spice` | 0.029 s |
-| whole `combined/sky130.lib.spice`, section tt | 1.722 s |
+| trimmed `build/kit/models_tt.spice` | 0.105 s |
+| whole `combined/sky130.lib.spice`, section tt | 5.045 s |
 
 `bench/capacitance_case.py` prints how much a fixed clkinv_8 driver's delay moves when the mux2i_2 A0 pin capacitance is 25 % high. It is the case behind the rule for the tight capacitance check in the design review.
 

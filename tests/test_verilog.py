@@ -1,7 +1,6 @@
 # Verilog writer tests
 
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -53,7 +52,7 @@ def test_specify_value_is_the_hand_lookup(tmp_path):
     # weights 0.45, 0.30, 0.15, 0.10 on the last rectangle's four corners
     rise = 0.45 * 0.030 + 0.30 * 0.080 + 0.15 * 0.070 + 0.10 * 0.150
     fall = 0.45 * 0.026 + 0.30 * 0.060 + 0.15 * 0.055 + 0.10 * 0.110
-    print(f"verilog: A->Y at 40 ps and 6 fF by hand: rise {rise:.5f} ns, fall {fall:.5f} ns")
+    print(f"verilog: A->Y at 40 ps and 6 fF, hand calculation: rise {rise:.5f} ns, fall {fall:.5f} ns")
     assert (round(rise, 6), round(fall, 6)) == (0.063, 0.04895)
     text = verilog.render_cell(verilog.read_cell(tiny_library(tmp_path), "tiny_nand"), "tiny_nand.lib", "tt",
                                SLEW, LOAD)
@@ -98,7 +97,6 @@ def test_missing_and_garbled_liberty_are_refused(tmp_path):
         verilog.read_cell(tiny_library(tmp_path), "nokit_nand")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_icarus_applies_rise_and_fall(tmp_path):
     print("verilog: Icarus delays Y by 63 ps on its rise and 48.95 ps on its fall")
     text = verilog.render_cell(verilog.read_cell(tiny_library(tmp_path), "tiny_nand"), "tiny_nand.lib", "tt",

@@ -18,7 +18,8 @@ def run(corner_name, cells, config_path=None):
     started = time.time()
 
     print(f"kit: corner {corner.name}, {len(cells)} cells", flush=True)
-    prepared = kit.prepare(corner, cells)
+    # trim the models for every configured cell, so that a run of a few cells shares the cache
+    prepared = kit.prepare(corner, list(dict.fromkeys(config["library"]["cells"] + cells)))
     header = prepared["liberty"]["header"]
     condition = header["operating_conditions"][header["default_operating_conditions"]]
     if abs(condition["voltage"] - corner.vdd) > 1e-9 or abs(condition["temperature"] - corner.temp) > 1e-9:
@@ -48,8 +49,8 @@ def run(corner_name, cells, config_path=None):
         model = BUILD / "verilog" / f"{cell}.v"
         reason = None
         if measured["misses"]:
-            worst = max(measured["misses"], key=lambda m: abs(m["table_value"] - m["simulated"]) / m["bound"])
-            ratio = abs(worst["table_value"] - worst["simulated"]) / worst["bound"]
+            worst = nominal.worst_miss(measured["misses"])
+            ratio = nominal.miss_ratio(worst)
             stopped = measured["refinement"][-1]["stopped"] or "the last round"
             reason = (f"{len(measured['misses'])} centre points miss the refine bound, worst {ratio:.2f} times it "
                       f"({worst['arc']} {worst['table']} at slew {worst['centre'][0]:.4g}, "

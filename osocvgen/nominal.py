@@ -158,6 +158,15 @@ def centre_misses(values, grid, share, rel_pct, abs_ps, time_scale):
     return misses
 
 
+def miss_ratio(miss):
+    return abs(miss["table_value"] - miss["simulated"]) / miss["bound"]
+
+
+def worst_miss(misses):
+    """The miss furthest past its bound; ties go to the first arc and table by name."""
+    return max(sorted(misses, key=lambda m: (m["arc"], m["table"])), key=miss_ratio)
+
+
 def edge_midpoints(grid, i, j):
     slews, loads = grid["index_1"], grid["index_2"]
     mid_slew = (slews[i] + slews[i + 1]) / 2.0

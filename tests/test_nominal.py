@@ -150,6 +150,15 @@ def test_axis_errors(steps, expected):
     assert (slew_error, load_error) == pytest.approx(expected, abs=1e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_miss_in_both_orders(order):
+    print(f"nominal: the miss at 2.5 times its bound is the worst, {'given' if order == 1 else 'reversed'} order")
+    misses = [{"arc": "x A->Y", "table": "cell_rise", "table_value": 1.2, "simulated": 1.0, "bound": 0.1},
+              {"arc": "x B->Y", "table": "cell_fall", "table_value": 1.0, "simulated": 1.25, "bound": 0.1}][::order]
+    assert nominal.worst_miss(misses)["arc"] == "x B->Y"
+    assert nominal.miss_ratio(nominal.worst_miss(misses)) == pytest.approx(2.5)
+
+
 TINY_HEADER = {"time_scale": 1e-9, "cap_scale": 1e-12, "slew_derate_from_library": 1.0,
                "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 30.0,
                "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,

@@ -5,7 +5,6 @@ import json
 import pytest
 
 from osocvgen.qa import kit_correlation as kc
-from osocvgen.qa import refinement
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
@@ -72,11 +71,3 @@ def test_pooled_median_needs_figure_and_item(tmp_path):
     path.write_text(json.dumps({"figures": {}, "checks": {}}))
     with pytest.raises(kc.ReportError, match="no reference check"):
         kc.pooled(path, "tt")
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_refinement_report_names_the_worst_miss(order):
-    print(f"refinement report: the miss at 2.5 times its bound is the worst, {'given' if order == 1 else 'reversed'}")
-    misses = [{"arc": "x A->Y", "table": "cell_rise", "table_value": 1.2, "simulated": 1.0, "bound": 0.1},
-              {"arc": "x B->Y", "table": "cell_fall", "table_value": 1.0, "simulated": 1.25, "bound": 0.1}][::order]
-    assert refinement.worst_miss(misses)["arc"] == "x B->Y"

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .. import config as cfg
+from .. import nominal
 
 BUILD = cfg.ROOT / "build"
 
@@ -25,11 +26,6 @@ def values(numbers, digits=4):
     return ", ".join(f"{v:.{digits}g}" for v in numbers) if numbers else "none"
 
 
-def worst_miss(misses):
-    """The miss furthest past its bound, as a ratio to the full arc bound share."""
-    return max(misses, key=lambda m: (abs(m["table_value"] - m["simulated"]) / m["bound"], m["arc"], m["table"]))
-
-
 def cell_rows(data, size):
     grids, rounds = [], []
     for out, grid in sorted(data["grids"].items()):
@@ -40,8 +36,8 @@ def cell_rows(data, size):
     for step in data["refinement"]:
         misses = step["misses"]
         if misses:
-            worst = worst_miss(misses)
-            ratio = abs(worst["table_value"] - worst["simulated"]) / worst["bound"]
+            worst = nominal.worst_miss(misses)
+            ratio = nominal.miss_ratio(worst)
             why = (f"{worst['arc']}, {worst['table']} at ({worst['centre'][0]:.4g}, {worst['centre'][1]:.4g}): "
                    f"bilinear {worst['table_value']:.4g} against {worst['simulated']:.4g}, "
                    f"{ratio:.2f} times the refine bound")

@@ -86,7 +86,7 @@ def test_unreadable_condition_is_refused(tmp_path, when):
 
 
 def test_missing_and_garbled_liberty_are_refused(tmp_path):
-    print("verilog: a missing file, a garbled file and a missing cell are refused")
+    print("verilog: a missing file, a garbled file, a missing cell and a missing table are refused")
     with pytest.raises(liberty.WriterError, match="not found"):
         verilog.read_cell(tmp_path / "none.lib", "tiny_nand")
     garbled = tmp_path / "garbled.lib"
@@ -95,6 +95,10 @@ def test_missing_and_garbled_liberty_are_refused(tmp_path):
         verilog.read_cell(garbled, "tiny_nand")
     with pytest.raises(liberty.WriterError, match="0 cells"):
         verilog.read_cell(tiny_library(tmp_path), "nokit_nand")
+    without_fall = tmp_path / "without_fall.lib"
+    without_fall.write_text(tiny_library(tmp_path).read_text().replace("cell_fall (", "cell_gone ("))
+    with pytest.raises(liberty.WriterError, match="holds 0 cell_fall tables"):
+        verilog.read_cell(without_fall, "tiny_nand")
 
 
 def test_icarus_applies_rise_and_fall(tmp_path):

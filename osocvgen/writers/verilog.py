@@ -46,7 +46,11 @@ def read_cell(path, cell):
         for group in pin.get_groups("timing"):
             tables = {}
             for table in ("cell_rise", "cell_fall"):
-                values = group.get_group(table)
+                found_tables = group.get_groups(table)
+                if len(found_tables) != 1:
+                    raise WriterError(f"{path}: {cell} {name} timing of {_text(group['related_pin'])} "
+                                      f"holds {len(found_tables)} {table} tables")
+                values = found_tables[0]
                 template = _text(values.args[0])
                 if values["index_1"] is not None and values["index_2"] is not None:
                     index = (list(values.get_array("index_1")[0]), list(values.get_array("index_2")[0]))

@@ -24,6 +24,8 @@ test: $(VENV)/ready
 
 check: lib
 	$(PY) -m osocvgen.qa.pincap --corner $(CORNER)
+	$(PY) -m osocvgen.qa.three_state_cap --corner $(CORNER)
+	$(PY) -m osocvgen.qa.disable --corner $(CORNER)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)
@@ -36,4 +38,4 @@ signoff: lib
 	signoff run signoff/osocvgen.toml
 
 clean:
-	rm -rf build/cells build/lib build/verilog build/logic build/nominal build/kit build/runs build/qa
+	rm -rf build/cells build/lib build/verilog build/logic build/nominal build/kit build/extracted build/runs build/qa

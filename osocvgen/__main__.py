@@ -5,7 +5,7 @@ import sys
 import time
 
 from . import config as cfg
-from . import kit, logic, nominal, pool
+from . import extract, kit, logic, nominal, pool
 from .writers import liberty, verilog
 
 BUILD = cfg.ROOT / "build"
@@ -19,7 +19,8 @@ def run(corner_name, cells, config_path=None):
 
     print(f"kit: corner {corner.name}, {len(cells)} cells", flush=True)
     # trim the models for every configured cell, so that a run of a few cells shares the cache
-    prepared = kit.prepare(corner, list(dict.fromkeys(config["library"]["cells"] + cells)))
+    prepared = kit.prepare(corner, list(dict.fromkeys(config["library"]["cells"] + cells)),
+                           extracted=config["library"].get("extracted", []))
     header = prepared["liberty"]["header"]
     condition = header["operating_conditions"][header["default_operating_conditions"]]
     if abs(condition["voltage"] - corner.vdd) > 1e-9 or abs(condition["temperature"] - corner.temp) > 1e-9:
@@ -95,7 +96,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         run(args.corner, args.cells, args.config)
-    except (cfg.ConfigError, kit.KitError, logic.LogicError, nominal.NominalError,
+    except (cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError, nominal.NominalError,
             pool.SimError, liberty.WriterError) as err:
         print(f"osocvgen: error: {err}", file=sys.stderr)
         return 1

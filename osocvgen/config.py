@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMP_RANGE = (-40.0, 125.0)
-SECTIONS = ("merge", "writer", "verilog", "pincap", "accuracy", "refine")
+SECTIONS = ("merge", "writer", "verilog", "pincap", "accuracy", "refine", "three_state")
 
 
 class ConfigError(Exception):

@@ -132,6 +132,9 @@ def parse_cell(group):
             related = _text(timing["related_pin"])
             for table in TABLES:
                 for found in timing.get_groups(table):
+                    # scalar tables (a disable arc's transitions) have no grid
+                    if found["index_1"] is None and found["index_2"] is None:
+                        continue
                     pair = (tuple(_index(found["index_1"])), tuple(_index(found["index_2"])))
                     grids.setdefault(related, set()).add(pair)
         if grids:
@@ -422,9 +425,14 @@ def whole_models(section, combined=None):
     return f'.lib "{combined / "sky130.lib.spice"}" {section}'
 
 
-def prepare(corner, cells, kit_dir=KIT_DIR):
-    """Run the kit step for one corner: Liberty data, netlists and trimmed models."""
+def prepare(corner, cells, kit_dir=KIT_DIR, extracted=()):
+    """Run the kit step for one corner: Liberty data, netlists and trimmed models.
+
+    The cells in extracted are simulated on the project's own extraction of their layout.
+    """
+    from .extract import extract
+
     liberty = read_kit_liberty(corner, cells, kit_dir)
-    netlists = {cell: cut_netlist(cell, kit_dir) for cell in cells}
+    netlists = {cell: extract(cell) if cell in extracted else cut_netlist(cell, kit_dir) for cell in cells}
     models = trim_models(corner.process, netlists.values(), kit_dir)
     return {"liberty": liberty, "netlists": {k: str(v) for k, v in netlists.items()}, "models": str(models)}

@@ -84,14 +84,17 @@ def truth_table(cell, cell_data, header, netlist, models, corner):
     return inputs, outputs, rows
 
 
-def minimise(inputs, ones):
-    """Prime implicants by Quine-McCluskey, then a greedy cover, as a list of cubes."""
+def minimise(inputs, ones, free=()):
+    """Prime implicants by Quine-McCluskey, then a greedy cover, as a list of cubes.
+
+    free holds the minterms whose value does not matter (a floating output).
+    """
     width = len(inputs)
     if not ones:
         return []
-    if len(ones) == 2 ** width:
+    if len(set(ones) | set(free)) == 2 ** width:
         return ["-" * width]
-    terms = {format(m, f"0{width}b") for m in ones}
+    terms = {format(m, f"0{width}b") for m in set(ones) | set(free)}
     primes = set()
     while terms:
         merged, used = set(), set()
@@ -148,7 +151,35 @@ def derive_arcs(inputs, outputs, rows):
                     continue
                 sense = "positive_unate" if high == "1" else "negative_unate"
                 arcs.append({"pin": pin, "output": out, "state": state,
-                             "when": state_text(state), "sense": sense})
+                             "when": state_text(state), "sense": sense, "type": "combinational"})
+    return arcs
+
+
+def derive_three_state_arcs(inputs, outputs, rows):
+    """Enable and disable arcs: a side state where toggling the pin moves the output between driven and Z.
+
+    edge names the way the output moves, which is also Liberty's table: an enable cell_rise is Z to 1,
+    and a disable cell_rise is 0 to Z, where a pull to the other rail moves the released output up.
+    """
+    table = {tuple(r["inputs"][p] for p in inputs): r for r in rows}
+    arcs = []
+    for out in outputs:
+        for pin in inputs:
+            others = [p for p in inputs if p != pin]
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                state = dict(zip(others, bits))
+                low = table[tuple(0 if p == pin else state[p] for p in inputs)][out]
+                high = table[tuple(1 if p == pin else state[p] for p in inputs)][out]
+                if sorted((low, high)) not in (["0", "Z"], ["1", "Z"]):
+                    continue
+                driven = low if high == "Z" else high
+                enables_low = high == "Z"
+                edge = "rise" if driven == "1" else "fall"
+                common = {"pin": pin, "output": out, "state": state, "when": state_text(state)}
+                arcs.append(dict(common, type="three_state_enable", edge=edge,
+                                 sense="negative_unate" if enables_low else "positive_unate"))
+                arcs.append(dict(common, type="three_state_disable", edge="fall" if driven == "1" else "rise",
+                                 sense="positive_unate" if enables_low else "negative_unate"))
     return arcs
 
 
@@ -157,13 +188,13 @@ def analyse(cell, cell_data, header, netlist, models, corner, out_dir):
     functions, three_state = {}, {}
     for out in outputs:
         ones = [i for i, r in enumerate(rows) if r[out] == "1"]
-        functions[out] = function_text(inputs, minimise(inputs, ones))
         floats = [i for i, r in enumerate(rows) if r[out] == "Z"]
+        functions[out] = function_text(inputs, minimise(inputs, ones, floats))
         if floats:
             three_state[out] = function_text(inputs, minimise(inputs, floats))
     result = {"cell": cell, "inputs": inputs, "outputs": outputs, "rows": rows,
               "functions": functions, "three_state": three_state,
-              "arcs": derive_arcs(inputs, outputs, rows)}
+              "arcs": derive_arcs(inputs, outputs, rows) + derive_three_state_arcs(inputs, outputs, rows)}
     out = Path(out_dir) / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1))

@@ -12,6 +12,9 @@ SETTLE_OHMS = 20e3
 STEP_OHMS = 2e3
 SETTLE_BAND = 0.02
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+THREE_STATE = ("three_state_enable", "three_state_disable")
+# room for the output's own capacitance when a pull resistor discharges it
+PULL_SPARE_F = 10e-15
 
 
 class NominalError(Exception):
@@ -29,13 +32,22 @@ def _ramp(slew_index, header, edge):
     return seconds / span
 
 
-def run_plan(label, slew_index, load_index, header, vdd, sense, in_dir):
+def settle_floor(cell, settings):
+    """The cell's own settle floor where the configuration gives one, in seconds."""
+    floors = (settings or {}).get("settle_floor_ps", {})
+    return floors[cell] * 1e-12 if cell in floors else SETTLE_FLOOR_S
+
+
+def run_plan(label, slew_index, load_index, header, vdd, sense, in_dir, out_dir=None, pull_ohms=None,
+             floor=SETTLE_FLOOR_S):
     """Stimulus and measures of one input edge at one (slew, load) point."""
     other = {"rise": "fall", "fall": "rise"}
-    out_dir = in_dir if sense == "positive_unate" else other[in_dir]
+    out_dir = out_dir or (in_dir if sense == "positive_unate" else other[in_dir])
     ramp = _ramp(slew_index, header, in_dir)
     load = load_index * header["cap_scale"]
-    settle = 4.0 * (SETTLE_FLOOR_S + load * SETTLE_OHMS) + 2.0 * ramp
+    settle = 4.0 * (floor + load * SETTLE_OHMS) + 2.0 * ramp
+    if pull_ohms:
+        settle += pull_ohms * (load + PULL_SPARE_F) / 2.0
     start, stop = (0.0, vdd) if in_dir == "rise" else (vdd, 0.0)
     tstop = LEAD_S + ramp + settle
     tmax = max(1e-13, (ramp + load * STEP_OHMS) / 20.0)
@@ -56,21 +68,62 @@ def run_plan(label, slew_index, load_index, header, vdd, sense, in_dir):
         "at_threshold": _fmt(LEAD_S + share * ramp), "step_volts": share * vdd,
         "in_volts": _fmt(level(f"input_threshold_pct_{in_dir}")),
         "out_volts": _fmt(level(f"output_threshold_pct_{out_dir}")),
-        "out_from": _fmt(out_from), "out_to": _fmt(out_to),
+        "out_from": _fmt(out_from), "out_to": _fmt(out_to), "lead": _fmt(LEAD_S),
     }
 
 
 def arc_label(cell, arc):
-    return f"{cell} {arc['pin']}->{arc['output']} when {arc['when'] or 'always'}"
+    kind = arc.get("type", "combinational")
+    kind = "" if kind == "combinational" else f" {kind.replace('three_state_', '')}"
+    return f"{cell} {arc['pin']}->{arc['output']}{kind} when {arc['when'] or 'always'}"
 
 
-def arc_job(cell, arc, points, header, corner, netlist, models, cell_data):
+def arc_tables(arc):
+    """The tables that one arc and side state gives, in Liberty's order."""
+    kind = arc.get("type", "combinational")
+    if kind == "three_state_enable":
+        return tuple(t for t in TABLES if t in (f"cell_{arc['edge']}", f"{arc['edge']}_transition"))
+    if kind == "three_state_disable":
+        return (f"cell_{arc['edge']}",)
+    return TABLES
+
+
+def three_state_job(cell, arc, points, header, corner, netlist, models, cell_data, settings):
+    """One deck for an enable or a disable arc in one side state: the one input edge that makes it."""
+    ports = logic.signal_pins(cell_data, netlist)[0]
+    vdd, edge = corner.vdd, arc["edge"]
+    in_dir = "rise" if arc["sense"] == "positive_unate" else "fall"
+    disable = arc["type"] == "three_state_disable"
+    pull_ohms = settings["three_state"]["pull_ohms"] if disable else None
+    runs = [run_plan(f"p{number}{in_dir[0]}", slew, load, header, vdd, arc["sense"], in_dir, edge, pull_ohms,
+                     settle_floor(cell, settings)) for number, (slew, load) in enumerate(points)]
+
+    # start a disabled output at the other rail, or pull a released one towards it
+    other_rail = 0.0 if edge == "rise" else vdd
+    if disable:
+        other_rail = vdd if edge == "rise" else 0.0
+    departure = settings["three_state"]["departure_pct"] / 100.0 * vdd
+    sides = {pin: bit * vdd for pin, bit in arc["state"].items()}
+    deck = logic.deck_env().get_template("three_state.sp.j2").render(
+        cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], kind=arc["type"],
+        models=pool.run_path(models), netlist=pool.run_path(netlist), temp=corner.temp, ports=ports,
+        supplies=logic.supplies(cell_data, header), sides=sides, options=logic.SIM_OPTIONS, runs=runs,
+        disable=disable, rail=_fmt(other_rail), pull_ohms=_fmt(pull_ohms or 0.0),
+        departure=_fmt(departure if edge == "rise" else -departure))
+    job = pool.Job(arc_label(cell, arc), deck, [models, netlist], [r["label"] for r in runs], len(points))
+    return job, runs
+
+
+def arc_job(cell, arc, points, header, corner, netlist, models, cell_data, settings=None):
     """One deck for one arc and side state over a list of (slew, load) points, both edges."""
+    if arc.get("type", "combinational") in THREE_STATE:
+        return three_state_job(cell, arc, points, header, corner, netlist, models, cell_data, settings)
     ports = logic.signal_pins(cell_data, netlist)[0]
     runs = []
     for number, (slew, load) in enumerate(points):
         for in_dir in ("rise", "fall"):
-            runs.append(run_plan(f"p{number}{in_dir[0]}", slew, load, header, corner.vdd, arc["sense"], in_dir))
+            runs.append(run_plan(f"p{number}{in_dir[0]}", slew, load, header, corner.vdd, arc["sense"], in_dir,
+                                 floor=settle_floor(cell, settings)))
     sides = {pin: bit * corner.vdd for pin, bit in arc["state"].items()}
     deck = logic.deck_env().get_template("arc.sp.j2").render(
         cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], models=pool.run_path(models),
@@ -80,7 +133,7 @@ def arc_job(cell, arc, points, header, corner, netlist, models, cell_data):
     return job, runs
 
 
-def point_values(name, runs, result, header, vdd):
+def point_values(name, runs, result, header, vdd, kind="combinational"):
     """Table entries and input capacitance per (slew, load) point from one deck's measures."""
     time_scale = header["time_scale"]
     derate = header["slew_derate_from_library"]
@@ -89,6 +142,21 @@ def point_values(name, runs, result, header, vdd):
     for run in runs:
         measured = result[run["label"]]
         where = f"{run['label']} (slew {run['slew']:g}, load {run['load']:g}, input {run['in_dir']})"
+
+        # a disable arc leaves a driven level and gives a delay only
+        if kind == "three_state_disable":
+            driven = finals["fall" if run["out_dir"] == "rise" else "rise"]
+            if abs(measured["driven"] - driven) > logic.RAIL_FRACTION * vdd:
+                raise NominalError(f"{name}: output is not driven before the disable edge at {where}: "
+                                   f"{measured['driven']:.3f} V")
+            charge = -measured["charge"] if run["in_dir"] == "rise" else measured["charge"]
+            if charge <= 0.0:
+                raise NominalError(f"{name}: input charge at {where} is not positive")
+            entry = values.setdefault((run["slew"], run["load"]), {})
+            entry[f"cell_{run['out_dir']}"] = measured["delay"] / time_scale
+            entry[f"capacitance_{run['in_dir']}"] = charge / run["step_volts"]
+            continue
+
         if abs(measured["settle"] - finals[run["out_dir"]]) > SETTLE_BAND * vdd:
             raise NominalError(f"{name}: output did not settle at {where}: {measured['settle']:.3f} V")
         if measured["slew"] <= 0.0:
@@ -103,15 +171,15 @@ def point_values(name, runs, result, header, vdd):
     return values
 
 
-def grid_tables(values, grid):
+def grid_tables(values, grid, tables=TABLES):
     return {table: [[values[(s, l)][table] for l in grid["index_2"]] for s in grid["index_1"]]
-            for table in TABLES}
+            for table in tables}
 
 
-def pin_capacitance(values, header, slew):
+def pin_capacitance(values, header, slew, edges=("rise", "fall")):
     """Input capacitance per edge at one input slew, largest over the loads."""
     found = {}
-    for edge in ("rise", "fall"):
+    for edge in edges:
         points = sorted(p for p in values if p[0] == slew)
         if not points:
             raise NominalError(f"no point at input slew {slew:g} to measure the pin capacitance")
@@ -127,12 +195,58 @@ def written_capacitance(pin, states):
         raise NominalError(f"input {pin} has no arc, so no capacitance was measured")
     found = {"states": states, "sources": {}}
     for edge in ("rise", "fall"):
-        source = max(states, key=lambda s: s[edge])
+        measured = [s for s in states if edge in s]
+        if not measured:
+            raise NominalError(f"input {pin} has no arc with a {edge} input edge, so its {edge}_capacitance "
+                               "was not measured")
+        source = max(measured, key=lambda s: s[edge])
         found[edge] = source[edge]
         found["sources"][edge] = {"edge": edge, "when": source["when"], "state": source["state"],
                                   "slew": source[f"{edge}_point"][0], "load": source[f"{edge}_point"][1],
                                   "output": source["output"]}
     found["capacitance"] = max(found["rise"], found["fall"])
+    return found
+
+
+def output_capacitance(cell, logic_result, header, corner, netlist, models, cell_data, grids, states=None):
+    """Each three-state output's rise and fall capacitance: the charge that a source draws to swing it
+    from rail to rail, over the swing, in every input state that floats it (or in the given states)."""
+    vdd = corner.vdd
+    found = {}
+    for out in logic_result.get("three_state", {}):
+        floating = states or [row["inputs"] for row in logic_result["rows"] if row[out] == "Z"]
+        slew = grids[out]["index_1"][0]
+        jobs = []
+        for state in floating:
+            runs = []
+            for edge in ("rise", "fall"):
+                ramp = _ramp(slew, header, edge)
+                tstop = LEAD_S + ramp + 4.0 * SETTLE_FLOOR_S
+                start, stop = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+                pwl = [0.0, start, LEAD_S, start, LEAD_S + ramp, stop, tstop, stop]
+                tmax = max(1e-13, ramp / 20.0)
+                runs.append({"label": edge, "dir": edge, "pwl": [_fmt(v) for v in pwl], "tstep": _fmt(tmax),
+                             "tstop": _fmt(tstop), "tmax": _fmt(tmax)})
+            deck = logic.deck_env().get_template("output_cap.sp.j2").render(
+                cell=cell, output=out, state_text=logic.state_text(state), models=pool.run_path(models),
+                netlist=pool.run_path(netlist), temp=corner.temp, ports=logic.signal_pins(cell_data, netlist)[0],
+                supplies=logic.supplies(cell_data, header), sides={p: b * vdd for p, b in state.items()},
+                options=logic.SIM_OPTIONS, runs=runs)
+            jobs.append(pool.Job(f"{cell} {out} capacitance when {logic.state_text(state)}", deck,
+                                 [models, netlist], ["rise", "fall"], 2))
+        print(f"  nominal {cell}: {out} capacitance in {len(jobs)} input states", flush=True)
+        results = pool.run_jobs(jobs, progress=f"output capacitance {cell}")
+        measured = []
+        for state, result in zip(floating, results):
+            entry = {"state": state, "when": logic.state_text(state), "output": out}
+            for edge in ("rise", "fall"):
+                charge = -result[edge]["charge"] if edge == "rise" else result[edge]["charge"]
+                if charge <= 0.0:
+                    raise NominalError(f"{cell}: charge into {out} when {entry['when']} ({edge}) is not positive")
+                entry[edge] = charge / vdd / header["cap_scale"]
+                entry[f"{edge}_point"] = [slew, 0.0]
+            measured.append(entry)
+        found[out] = written_capacitance(out, measured)
     return found
 
 
@@ -142,12 +256,12 @@ def centres(grid):
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
 
 
-def centre_misses(values, grid, share, rel_pct, abs_ps, time_scale):
+def centre_misses(values, grid, share, rel_pct, abs_ps, time_scale, tables=TABLES):
     """Rectangles whose bilinear centre misses the simulated centre by more than share of the bound."""
     slews, loads = grid["index_1"], grid["index_2"]
     misses = []
     for (i, j), centre in centres(grid).items():
-        for table in TABLES:
+        for table in tables:
             corners = [values[(slews[a], loads[b])][table] for a in (i, i + 1) for b in (j, j + 1)]
             guess = sum(corners) / 4.0
             truth = values[centre][table]
@@ -175,7 +289,7 @@ def edge_midpoints(grid, i, j):
             "load_low": (slews[i], mid_load), "load_high": (slews[i + 1], mid_load)}
 
 
-def axis_errors(values, grid, i, j, share, rel_pct, abs_ps, time_scale):
+def axis_errors(values, grid, i, j, share, rel_pct, abs_ps, time_scale, tables=TABLES):
     """Worst linear-interpolation miss along the slew and the load edges of a rectangle, in bounds."""
     slews, loads = grid["index_1"], grid["index_2"]
     mids = edge_midpoints(grid, i, j)
@@ -185,7 +299,7 @@ def axis_errors(values, grid, i, j, share, rel_pct, abs_ps, time_scale):
             "load_high": ((slews[i + 1], loads[j]), (slews[i + 1], loads[j + 1]))}
     worst = {"slew": 0.0, "load": 0.0}
     for name, point in mids.items():
-        for table in TABLES:
+        for table in tables:
             truth = values[point][table]
             guess = (values[ends[name][0]][table] + values[ends[name][1]][table]) / 2.0
             bound = share * max(rel_pct / 100.0 * abs(truth), abs_ps * 1e-12 / time_scale)
@@ -195,9 +309,11 @@ def axis_errors(values, grid, i, j, share, rel_pct, abs_ps, time_scale):
 
 
 def agree(first, second, rel_pct, abs_ps, time_scale):
-    """True when every entry of the four tables agrees within rel_pct or abs_ps."""
+    """True when every entry of the tables agrees within rel_pct or abs_ps."""
     allowance_abs = abs_ps * 1e-12 / time_scale
-    for table in TABLES:
+    if set(first) != set(second):
+        return False
+    for table in first:
         for row_a, row_b in zip(first[table], second[table]):
             for a, b in zip(row_a, row_b):
                 if abs(a - b) > max(rel_pct / 100.0 * max(abs(a), abs(b)), allowance_abs):
@@ -206,16 +322,22 @@ def agree(first, second, rel_pct, abs_ps, time_scale):
 
 
 def merge_states(arcs, rel_pct, abs_ps, time_scale):
-    """Group the side states of each pin pair and sense whose tables all agree."""
+    """Group the side states of each pin pair and sense whose tables all agree.
+
+    The enable or disable states of one pin pair form one group with no condition. Each state gives
+    the tables of its own output edge, and a table that several states give holds the slowest.
+    """
     groups = []
     for arc in arcs:
+        kind = arc.get("type", "combinational")
         home = None
         for group in groups:
             lead = group["members"][0]
-            if (lead["pin"], lead["output"], lead["sense"]) != (arc["pin"], arc["output"], arc["sense"]):
+            if (lead["pin"], lead["output"], lead["sense"], lead.get("type", "combinational")) != (
+                    arc["pin"], arc["output"], arc["sense"], kind):
                 continue
-            if all(agree(member["tables"], arc["tables"], rel_pct, abs_ps, time_scale)
-                   for member in group["members"]):
+            if kind in THREE_STATE or all(agree(member["tables"], arc["tables"], rel_pct, abs_ps, time_scale)
+                                          for member in group["members"]):
                 home = group
                 break
         if home is None:
@@ -226,22 +348,25 @@ def merge_states(arcs, rel_pct, abs_ps, time_scale):
         members = group["members"]
         lead = members[0]
         group.update(pin=lead["pin"], output=lead["output"], sense=lead["sense"],
+                     type=lead.get("type", "combinational"),
                      states=[m["state"] for m in members], whens=[m["when"] for m in members])
-        group["tables"] = {
-            table: [[max(m["tables"][table][i][j] for m in members) for j in range(len(row))]
-                    for i, row in enumerate(lead["tables"][table])]
-            for table in TABLES}
+        group["tables"] = {}
+        for table in TABLES:
+            given = [m["tables"][table] for m in members if table in m["tables"]]
+            if given:
+                group["tables"][table] = [[max(t[i][j] for t in given) for j in range(len(row))]
+                                          for i, row in enumerate(given[0])]
     return groups
 
 
-def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured):
+def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
     """Simulate the points each arc still lacks and add them to measured."""
     jobs, plans = [], []
     for key, arc in enumerate(arcs):
         missing = [p for p in dict.fromkeys(wanted[arc["output"]]) if p not in measured[key]]
         if not missing:
             continue
-        job, runs = arc_job(cell, arc, missing, header, corner, netlist, models, cell_data)
+        job, runs = arc_job(cell, arc, missing, header, corner, netlist, models, cell_data, settings)
         jobs.append(job)
         plans.append((key, runs))
     if not jobs:
@@ -250,25 +375,29 @@ def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, mea
     print(f"  nominal {cell}: {len(jobs)} decks, {total} points", flush=True)
     results = pool.run_jobs(jobs, progress=f"nominal {cell}")
     for job, (key, runs), result in zip(jobs, plans, results):
-        measured[key].update(point_values(job.name, runs, result, header, corner.vdd))
+        measured[key].update(point_values(job.name, runs, result, header, corner.vdd,
+                                          arcs[key].get("type", "combinational")))
 
 
 def grid_points(grid):
     return [(s, l) for s in grid["index_1"] for l in grid["index_2"]]
 
 
-def assemble(cell, arcs, measured, grids, inputs, header, corner, settings):
+def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floating=None):
     """Tables on the given grids, pin capacitance and merged timing groups from the measured points."""
     results, caps = [], {}
     for key, arc in enumerate(arcs):
-        results.append(dict(arc, tables=grid_tables(measured[key], grids[arc["output"]])))
-        pin_caps = pin_capacitance(measured[key], header, grids[arc["output"]]["index_1"][0])
+        results.append(dict(arc, tables=grid_tables(measured[key], grids[arc["output"]], arc_tables(arc))))
+        edges = ("rise", "fall") if arc.get("type", "combinational") not in THREE_STATE else (
+            ("rise",) if arc["sense"] == "positive_unate" else ("fall",))
+        pin_caps = pin_capacitance(measured[key], header, grids[arc["output"]]["index_1"][0], edges)
         caps.setdefault(arc["pin"], []).append(
             dict(pin_caps, when=arc["when"], state=arc["state"], output=arc["output"]))
     try:
         capacitance = {pin: written_capacitance(pin, caps.get(pin)) for pin in inputs}
     except NominalError as err:
         raise NominalError(f"{cell}: {err}") from None
+    capacitance.update(floating or {})
     groups = merge_states(results, settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"])
     return {"cell": cell, "corner": corner.name, "grids": grids, "arcs": results, "groups": groups,
             "capacitance": capacitance}
@@ -292,16 +421,18 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         if grid is None:
             raise NominalError(f"{cell}: the kit has no index grid for output {arc['output']}")
         grids[arc["output"]] = {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"])}
+    floating = output_capacitance(cell, logic_result, header, corner, netlist, models, cell_data, grids)
     measured = {key: {} for key in range(len(arcs))}
     added = {out: {"index_1": [], "index_2": []} for out in grids}
     misses, history = [], []
     for round_number in range(refine["rounds"] + 1):
         wanted = {out: grid_points(grid) + list(centres(grid).values()) for out, grid in grids.items()}
-        simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured)
+        simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings)
         misses = []
         for key, arc in enumerate(arcs):
             for miss in centre_misses(measured[key], grids[arc["output"]], refine["share"],
-                                      accuracy["arc_error_pct"], accuracy["arc_error_ps"], header["time_scale"]):
+                                      accuracy["arc_error_pct"], accuracy["arc_error_ps"], header["time_scale"],
+                                      arc_tables(arc)):
                 misses.append(dict(miss, arc=arc_label(cell, arc), output=arc["output"]))
         step = {"round": round_number + 1, "misses": misses, "added": {}, "stopped": ""}
         history.append(step)
@@ -312,7 +443,7 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         probes = {out: [] for out in grids}
         for miss in misses:
             probes[miss["output"]] += list(edge_midpoints(grids[miss["output"]], *miss["rectangle"]).values())
-        simulate(cell, arcs, probes, header, corner, netlist, models, cell_data, measured)
+        simulate(cell, arcs, probes, header, corner, netlist, models, cell_data, measured, settings)
         additions = {out: (set(), set()) for out in grids}
         for key, arc in enumerate(arcs):
             grid = grids[arc["output"]]
@@ -320,7 +451,7 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
             for i, j in sorted(rectangles):
                 slew_error, load_error = axis_errors(measured[key], grid, i, j, refine["share"],
                                                      accuracy["arc_error_pct"], accuracy["arc_error_ps"],
-                                                     header["time_scale"])
+                                                     header["time_scale"], arc_tables(arc))
                 slews, loads = additions[arc["output"]]
                 if slew_error > 1.0 or slew_error >= load_error:
                     slews.add((grid["index_1"][i] + grid["index_1"][i + 1]) / 2.0)
@@ -339,8 +470,9 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
                  for out, (slews, loads) in additions.items()}
         if size_of is not None:
             simulate(cell, arcs, {out: grid_points(grid) for out, grid in trial.items()}, header, corner, netlist,
-                     models, cell_data, measured)
-            size = size_of(assemble(cell, arcs, measured, trial, logic_result["inputs"], header, corner, settings))
+                     models, cell_data, measured, settings)
+            size = size_of(assemble(cell, arcs, measured, trial, logic_result["inputs"], header, corner, settings,
+                                    floating))
             if size > max_bytes:
                 shapes = ", ".join(f"{out} {len(g['index_1'])} x {len(g['index_2'])}" for out, g in trial.items())
                 step["stopped"] = f"the {max_bytes}-byte limit: the next grid ({shapes}) comes to {size} bytes"
@@ -356,7 +488,7 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
                   f"{[round(s, 6) for s in sorted(slews)]} and loads {[round(l, 6) for l in sorted(loads)]}",
                   flush=True)
 
-    data = assemble(cell, arcs, measured, grids, logic_result["inputs"], header, corner, settings)
+    data = assemble(cell, arcs, measured, grids, logic_result["inputs"], header, corner, settings, floating)
     data.update(added=added, misses=misses, kit_grids={out: cell_data["grids"][out] for out in grids},
                 refinement=history)
     out = Path(out_dir) / f"{cell}.json"

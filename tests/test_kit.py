@@ -252,6 +252,10 @@ arc_error_ps = 2.0
 share = 0.8
 rounds = 3
 max_added = 8
+
+[three_state]
+pull_ohms = 100e3
+departure_pct = 10.0
 """
 
 

@@ -227,7 +227,7 @@ def curved(slew, load):
     return 0.02 + 8.0 * slew ** 2 + 5.0 * load
 
 
-def fake_simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured):
+def fake_simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
     for key, arc in enumerate(arcs):
         for slew, load in wanted[arc["output"]]:
             value = curved(slew, load)

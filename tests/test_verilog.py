@@ -66,8 +66,8 @@ def test_specify_lookup_away_from_the_reference(tmp_path):
     # 20 ps and 1.5 fF: the first interval of both axes, half way in
     data = verilog.read_cell(tiny_library(tmp_path), "tiny_nand")
     path = verilog.specify_paths(data, 20e-12, 1.5e-15)[0]
-    print(f"verilog: at 20 ps and 1.5 fF the path is ({path['rise']}, {path['fall']})")
-    assert (path["rise"], path["fall"]) == ("0.01875", "0.0195")
+    print(f"verilog: at 20 ps and 1.5 fF the path is ({', '.join(path['delays'])})")
+    assert path["delays"] == ["0.01875", "0.0195"]
 
 
 def test_function_and_condition_in_verilog(tmp_path):

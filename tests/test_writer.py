@@ -186,3 +186,47 @@ def test_o311ai_4_fits_at_the_grid_its_bound_needs(header, tmp_path):
     text = o311ai_4_text(grid, header)
     print(f"writer: o311ai_4 at the 10 x 11 grid that meets the refine bound comes to {len(text.encode())} bytes")
     assert liberty.write_atomic(tmp_path / "sky130_fd_sc_hd__o311ai_4.lib", text, LIMIT)
+
+
+# fa_1: 18 side states, none of which merge, on the kit's 7 x 7 grids of COUT and SUM
+FA1_INPUTS = ["A", "B", "CIN"]
+FA1_GRIDS = {"COUT": {"index_1": [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
+                      "index_2": [0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565]},
+             "SUM": {"index_1": [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
+                     "index_2": [0.0005, 0.00130167, 0.00338867, 0.00882184, 0.0229662, 0.0597886, 0.15565]}}
+
+
+def fa1_text(header):
+    """fa_1's Liberty file with its 18 groups and pins, with four-digit values of its range (0.1 to 2 ns)."""
+    rows = []
+    for bits in itertools.product((0, 1), repeat=3):
+        state = dict(zip(FA1_INPUTS, bits))
+        total = sum(bits)
+        rows.append({"inputs": state, "COUT": str(int(total >= 2)), "SUM": str(total % 2)})
+    arcs = logic.derive_arcs(FA1_INPUTS, ["COUT", "SUM"], rows)
+    assert len(arcs) == 18
+    groups = []
+    for number, arc in enumerate(arcs):
+        grid = FA1_GRIDS[arc["output"]]
+        tables = {name: [[0.1013 + 0.61 * s + 9.7 * l + 0.0031 * number + 0.0007 * k for l in grid["index_2"]]
+                         for s in grid["index_1"]] for k, name in enumerate(TABLES)}
+        groups.append({"pin": arc["pin"], "output": arc["output"], "sense": arc["sense"], "tables": tables,
+                       "states": [arc["state"]], "whens": [arc["when"]]})
+    nominal = {"capacitance": {pin: {"capacitance": 0.003562, "rise": 0.003562, "fall": 0.003388}
+                               for pin in FA1_INPUTS},
+               "grids": FA1_GRIDS, "groups": groups}
+    logic_result = {"inputs": FA1_INPUTS, "outputs": ["COUT", "SUM"],
+                    "functions": {"COUT": "(A&B) | (A&CIN) | (B&CIN)",
+                                  "SUM": "(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)"}}
+    kit_cell = {"pg_pins": {"VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"},
+                            "VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
+                            "VPB": {"pg_type": "nwell", "voltage_name": "VPB"},
+                            "VNB": {"pg_type": "pwell", "voltage_name": "VNB"}}}
+    body = liberty.render_cell("sky130_fd_sc_hd__fa_1", nominal, logic_result, kit_cell, 20.0192)
+    return header + body + "}\n"
+
+
+def test_fa_1_fits_at_the_kit_grid(header):
+    size = len(fa1_text(header).encode())
+    print(f"writer: fa_1 with 18 timing groups at the kit's 7 x 7 grids comes to {size} bytes")
+    assert size <= LIMIT

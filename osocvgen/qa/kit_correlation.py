@@ -94,12 +94,20 @@ def fmt(value):
     return "-" if value is None else f"{value:.1f}"
 
 
-def render(corner, medians, pools, left_out, run):
-    rows = [f"| {cell} | {m['entries']} | {fmt(m['median'])} | {fmt(m['delay'])} | {fmt(m['transition'])} |"
-            for cell, m in medians.items()]
-    rows += [f"| {cell} | - | - | - | - |" for cell in left_out]
+def render(corner, medians, pools, left_out, run, extracted=()):
+    def kind(cell):
+        return "extracted" if cell in extracted else "plain"
+
+    rows = [f"| {cell} | {kind(cell)} | {m['entries']} | {fmt(m['median'])} | {fmt(m['delay'])} | "
+            f"{fmt(m['transition'])} |" for cell, m in medians.items()]
+    rows += [f"| {cell} | {kind(cell)} | - | - | - | - |" for cell in left_out]
     pool_rows = [f"| {kind} | {p['median']:.2f} | {p['status']} | {p['text']} |" for kind, p in pools.items()]
-    far = furthest(medians)
+    far = []
+    for name in KINDS:
+        mine = {cell: m for cell, m in medians.items() if kind(cell) == name}
+        if mine:
+            cell = furthest(mine)
+            far.append(f"The furthest {name} cell is {cell}, at {mine[cell]['median']:.1f} %.")
     lines = [
         f"# Kit correlation at {corner}",
         "",
@@ -114,11 +122,11 @@ def render(corner, medians, pools, left_out, run):
         "judges those pooled medians. The medians of each cell below are the project's own reading of the same "
         "entries.",
         "",
-        "| cell | entries | median % | delay median % | transition median % |",
-        "|---|---|---|---|---|",
+        "| cell | netlist | entries | median % | delay median % | transition median % |",
+        "|---|---|---|---|---|---|",
         *rows,
         "",
-        f"The furthest cell is {far}, at {medians[far]['median']:.1f} %. "
+        " ".join(far) + " "
         + (f"Cells with no entries are not in the library: {', '.join(left_out)}. signoff/pending lists each "
            "of them with its reason." if left_out else ""),
         "",
@@ -143,11 +151,11 @@ def main(argv=None):
     except ReportError as err:
         print(f"kit correlation: error: {err}", file=sys.stderr)
         return 1
-    configured = cfg.load()["library"]["cells"]
-    left_out = [cell for cell in configured if cell not in medians]
+    library = cfg.load()["library"]
+    left_out = [cell for cell in library["cells"] if cell not in medians]
     out = Path(args.out or cfg.ROOT / "reports" / f"kit-correlation-{args.corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(args.corner, medians, pools, left_out, run_name()))
+    out.write_text(render(args.corner, medians, pools, left_out, run_name(), library.get("extracted", [])))
     for cell, m in medians.items():
         print(f"kit correlation: {cell} median {m['median']:.1f} % over {m['entries']} entries")
     print(f"kit correlation: written to {out}")

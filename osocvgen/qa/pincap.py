@@ -5,7 +5,7 @@ import json
 import sys
 
 from .. import config as cfg
-from .. import kit, logic, nominal, pool
+from .. import extract, kit, logic, nominal, pool
 from ..pending import PendingError, check_file
 
 BUILD = cfg.ROOT / "build"
@@ -164,7 +164,7 @@ def run(corner_name, config_path=None, pending_path=None):
     driver = settings["driver"]
     if driver not in cells:
         raise CheckError(f"driver {driver} is not a characterised cell")
-    prepared = kit.prepare(corner, cells)
+    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
     arc = driver_arc(driver)
     listed, absent = pending_rows(pending_path or cfg.ROOT / "signoff" / "pending", corner.name)
 
@@ -237,8 +237,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         passed = run(args.corner, args.config, args.pending)
-    except (CheckError, PendingError, cfg.ConfigError, kit.KitError, logic.LogicError, pool.SimError, OSError,
-            json.JSONDecodeError, KeyError) as err:
+    except (CheckError, PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError,
+            pool.SimError, OSError, json.JSONDecodeError, KeyError) as err:
         print(f"pin capacitance: error: {err}", file=sys.stderr)
         return 1
     return 0 if passed else 1

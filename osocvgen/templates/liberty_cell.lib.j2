@@ -30,24 +30,38 @@
       related_power_pin : "{{ power_pin }}";
       related_ground_pin : "{{ ground_pin }}";
       function : "{{ pin.function }}";
+{% if pin.three_state %}
+      three_state : "{{ pin.three_state }}";
+      capacitance : {{ pin.capacitance | num }};
+      rise_capacitance : {{ pin.rise | num }};
+      fall_capacitance : {{ pin.fall | num }};
+{% endif %}
 {% for group in pin.groups %}
       timing () {
         related_pin : "{{ group.pin }}";
         timing_sense : {{ group.sense }};
-        timing_type : combinational;
+        timing_type : {{ group.type }};
 {% if group.when %}
         when : "{{ group.when }}";
         sdf_cond : "{{ group.sdf_cond }}";
 {% endif %}
-{% for table in tables %}
+{% for table in group.tables %}
         {{ table }} ("{{ pin.template }}") {
           values ( \
+{# value rows sit near the margin, which keeps an 18-group cell such as fa_1 clear of 50 KB #}
 {% for row in group.tables[table] %}
-            "{{ row | nums }}"{{ ", \\" if not loop.last else " \\" }}
+  "{{ row | nums }}"{{ ", \\" if not loop.last else " \\" }}
 {% endfor %}
           );
         }
 {% endfor %}
+{% if group.type == "three_state_disable" %}
+{% for table in ("rise_transition", "fall_transition") %}
+        {{ table }} ("scalar") {
+          values ("0");
+        }
+{% endfor %}
+{% endif %}
       }
 {% endfor %}
     }

@@ -93,17 +93,23 @@ def render_cell(cell, nominal, logic_result, kit_cell, area, digits=4):
         for group in nominal["groups"]:
             if group["output"] != out:
                 continue
-            state_given = any(group["states"])
+            kind = group.get("type", "combinational")
+            state_given = any(group["states"]) and kind == "combinational"
             groups.append({
-                "pin": group["pin"], "sense": group["sense"], "tables": group["tables"],
+                "pin": group["pin"], "sense": group["sense"], "type": kind,
+                "tables": {table: group["tables"][table] for table in TABLES if table in group["tables"]},
                 "when": when_text(group["whens"]) if state_given else "",
                 "sdf_cond": sdf_cond_text(group["states"]) if state_given else "",
             })
-        outputs.append({"name": out, "function": logic_result["functions"][out],
-                        "template": name, "groups": groups})
+        pin = {"name": out, "function": logic_result["functions"][out], "template": name, "groups": groups,
+               "three_state": logic_result.get("three_state", {}).get(out, "")}
+        if pin["three_state"]:
+            cap = nominal["capacitance"][out]
+            pin.update(capacitance=cap["capacitance"], rise=cap["rise"], fall=cap["fall"])
+        outputs.append(pin)
     body = environment(digits).get_template("liberty_cell.lib.j2").render(
         cell=cell, area=area, pg_pins=pg_pins, power_pin=power[0], ground_pin=ground[0],
-        inputs=inputs, outputs=outputs, templates=templates, tables=TABLES)
+        inputs=inputs, outputs=outputs, templates=templates)
     return f"  {BEGIN % cell}\n{body}  {END % cell}\n"
 
 

@@ -60,37 +60,64 @@ def read_cell(path, cell):
                     raise WriterError(f"{path}: {cell} {name} {table} has no index and no template {template}")
                 tables[table] = (*index, values.get_array("values").tolist())
             timing.append({"pin": _text(group["related_pin"]), "sense": _text(group["timing_sense"]),
+                           "type": _text(group["timing_type"]) or "combinational",
                            "when": _text(group["when"]) or "", "tables": tables})
-        outputs.append({"name": name, "function": _text(pin["function"]), "timing": timing})
+        outputs.append({"name": name, "function": _text(pin["function"]),
+                        "three_state": _text(pin["three_state"]) or "", "timing": timing})
     return {"cell": cell, "time_unit": time_unit, "time_scale": scales["time"], "cap_scale": scales["cap"],
             "inputs": inputs, "outputs": outputs}
 
 
 def specify_paths(data, slew_seconds, load_farads, digits=4):
-    """One path per timing group with its cell_rise and cell_fall at the reference point."""
+    """One path per timing group with its cell_rise and cell_fall at the reference point.
+
+    The enable and disable groups of one pin become one path with six delays (01, 10, 0z, z1, 1z, z0).
+    The pin cannot move the output between 0 and 1, so 01 and 10 repeat z1 and z0.
+    """
     slew = slew_seconds / data["time_scale"]
     load = load_farads / data["cap_scale"]
-    paths = []
+    paths, switches = [], {}
     for out in data["outputs"]:
         for group in out["timing"]:
+            where = f"{data['cell']} {group['pin']}->{out['name']}"
             if group["sense"] not in POLARITY:
-                raise WriterError(f"{data['cell']} {group['pin']}->{out['name']}: timing_sense {group['sense']!r}")
-            delays = {edge: bilinear(*group["tables"][f"cell_{edge}"], slew, load) for edge in ("rise", "fall")}
+                raise WriterError(f"{where}: timing_sense {group['sense']!r}")
+            delays = {edge: number(bilinear(*group["tables"][f"cell_{edge}"], slew, load), digits)
+                      for edge in ("rise", "fall")}
+            if group["type"] in ("three_state_enable", "three_state_disable"):
+                if group["when"]:
+                    raise WriterError(f"{where}: a {group['type']} group with a when is not written")
+                kind = group["type"].replace("three_state_", "")
+                if kind in switches.setdefault((group["pin"], out["name"]), {}):
+                    raise WriterError(f"{where}: two {group['type']} groups")
+                switches[group["pin"], out["name"]][kind] = delays
+                continue
+            if group["type"] != "combinational":
+                raise WriterError(f"{where}: timing_type {group['type']!r} is not written")
             paths.append({"pin": group["pin"], "output": out["name"], "polarity": POLARITY[group["sense"]],
                           "condition": verilog_boolean(group["when"], data["inputs"]) if group["when"] else "",
-                          "rise": number(delays["rise"], digits), "fall": number(delays["fall"], digits)})
+                          "delays": [delays["rise"], delays["fall"]]})
+    for (pin, output), kinds in switches.items():
+        if set(kinds) != {"enable", "disable"}:
+            raise WriterError(f"{data['cell']} {pin}->{output}: needs both an enable and a disable group")
+        enable, disable = kinds["enable"], kinds["disable"]
+        paths.append({"pin": pin, "output": output, "polarity": "", "condition": "",
+                      "delays": [enable["rise"], enable["fall"], disable["rise"], enable["rise"],
+                                 disable["fall"], enable["fall"]]})
     return paths
 
 
 def render_cell(data, source, corner, slew_seconds, load_farads, digits=4):
-    outputs = [{"name": o["name"], "function": verilog_boolean(o["function"], data["inputs"])}
+    paths = specify_paths(data, slew_seconds, load_farads, digits)
+    outputs = [{"name": o["name"], "function": verilog_boolean(o["function"], data["inputs"]),
+                "off": verilog_boolean(o["three_state"], data["inputs"]) if o["three_state"] else ""}
                for o in data["outputs"]]
     return environment(digits).get_template("verilog_cell.v.j2").render(
         cell=data["cell"], version=__version__, source=source, corner=corner,
         slew_text=f"{slew_seconds * 1e12:g} ps", load_text=f"{load_farads * 1e15:g} fF",
         time_unit=data["time_unit"], ports=[o["name"] for o in data["outputs"]] + data["inputs"],
         inputs=data["inputs"], outputs=outputs,
-        paths=specify_paths(data, slew_seconds, load_farads, digits))
+        paths=paths, six=any(len(path["delays"]) == 6 for path in paths))
 
 
 def write_cell(lib_path, cell, out_path, source, corner, slew_seconds, load_farads, digits, max_bytes):

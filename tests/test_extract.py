@@ -1,0 +1,138 @@
+# Extraction step tests
+
+import time
+from collections import Counter
+from pathlib import Path
+
+import pytest
+from jinja2 import ChoiceLoader, FileSystemLoader
+
+from osocvgen import extract, kit, logic, pool
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELL = "sky130_fd_sc_hd__fa_1"
+VDD = 1.8
+SUPPLIES = {"VGND": 0.0, "VNB": 0.0, "VPB": VDD, "VPWR": VDD}
+PERIOD, SLEW = 2e-9, 40e-12
+
+# one input changes per step; A falls with B high at the fourth step, so COUT falls there
+VECTORS = [(0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 1), (1, 1, 1), (1, 0, 1), (0, 0, 1)]
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    started = time.time()
+    path = extract.extract(CELL, out_dir=tmp_path_factory.mktemp("extracted"))
+    print(f"extract: {CELL} extracted in {time.time() - started:.2f} s")
+    return path
+
+
+def device_sizes(path):
+    return Counter((model, round(width * 1e9), round(length * 1e9))
+                   for model, width, length in kit.netlist_devices(path))
+
+
+def capacitors(path):
+    return [line.split() for line in Path(path).read_text().splitlines() if line.startswith("C")]
+
+
+def test_ports_in_kit_order(extracted):
+    _, kit_ports = kit.netlist_ports(kit.cut_netlist(CELL))
+    name, ports = kit.netlist_ports(extracted)
+    print(f"extract: ports {' '.join(ports)}")
+    assert name == CELL
+    assert ports == kit_ports
+
+
+def test_devices_match_the_kit_netlist(extracted):
+    found, expected = device_sizes(extracted), device_sizes(kit.cut_netlist(CELL))
+    print(f"extract: {sum(found.values())} devices, {len(found)} (model, W, L) kinds")
+    assert sum(expected.values()) == 28
+    assert found == expected
+
+
+def test_capacitors_hold_a_positive_total(extracted):
+    values = [kit._spice_number(fields[3]) for fields in capacitors(extracted)]
+    total = sum(values) * 1e15
+    print(f"extract: {len(values)} capacitors, {total:.3f} fF in all")
+    assert values and min(values) > 0.0
+    assert total > 0.0
+
+
+def test_model_bins_accept_the_extraction(extracted):
+    bins = kit.used_bins("tt", [extracted])
+    print(f"extract: {len(bins)} model bin sets cover the extracted devices")
+    assert {device for device, _, _, _ in bins} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
+
+
+def test_second_extraction_leaves_the_file(extracted):
+    print("extract: a second extraction of the same layout leaves the netlist untouched")
+    before = (extracted.read_text(), extracted.stat().st_mtime_ns)
+    assert extract.extract(CELL, out_dir=extracted.parent) == extracted
+    assert (extracted.read_text(), extracted.stat().st_mtime_ns) == before
+
+
+def test_missing_layout_fails(tmp_path):
+    print("extract: a layout missing from its folder fails naming the cell")
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: layout .* not found"):
+        extract.extract(CELL, out_dir=tmp_path, mag_dir=tmp_path)
+    assert not (tmp_path / f"{CELL}.spice").exists()
+
+
+def test_magic_missing_fails(tmp_path, monkeypatch):
+    print("extract: magic missing from PATH fails naming the cell")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: magic is not on PATH"):
+        extract.extract(CELL, out_dir=tmp_path)
+
+
+def test_magic_failure_fails(tmp_path, monkeypatch):
+    print("extract: a Magic script that exits 3 fails naming the cell and the status")
+    script = tmp_path / "fails.tcl"
+    script.write_text("puts stdout {nokit layout refused}\nexit 3\n")
+    monkeypatch.setattr(extract, "SCRIPT", script)
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: magic exited with 3: .*nokit layout refused"):
+        extract.extract(CELL, out_dir=tmp_path)
+    assert not (tmp_path / f"{CELL}.spice").exists()
+
+
+def waves(inputs):
+    """A PWL wave per input that steps through VECTORS."""
+    result = {}
+    for column, pin in enumerate(inputs):
+        points = [0.0, VECTORS[0][column] * VDD]
+        for step in range(1, len(VECTORS)):
+            before, after = VECTORS[step - 1][column], VECTORS[step][column]
+            if before != after:
+                start = step * PERIOD
+                points += [start, before * VDD, start + SLEW, after * VDD]
+        result[pin] = [f"{value:.6g}" for value in points]
+    return result
+
+
+def test_extracted_cell_adds(extracted, tmp_path):
+    models = kit.trim_models("tt", [extracted], kit_dir=tmp_path)
+    _, ports = kit.netlist_ports(extracted)
+    inputs = ["A", "B", "CIN"]
+    env = logic.deck_env().overlay(loader=ChoiceLoader([FileSystemLoader(str(CASES)),
+                                                        FileSystemLoader(str(logic.DECKS))]))
+    vectors = [{"bits": bits, "sample": f"{(step + 1) * PERIOD - 50e-12:.6g}"}
+               for step, bits in enumerate(VECTORS)]
+    deck = env.get_template("fa1_vectors.sp.j2").render(
+        cell=CELL, models=pool.run_path(models), netlist=pool.run_path(extracted), temp=25.0,
+        options=logic.SIM_OPTIONS, supplies=SUPPLIES, sides={}, ports=ports, waves=waves(inputs),
+        outputs=["SUM", "COUT"], load="5f", period=f"{PERIOD:g}", step="1p",
+        stop=f"{len(VECTORS) * PERIOD:g}", vectors=vectors, delay_pin="A", vdd=VDD)
+    labels = [f"v{step}" for step in range(len(VECTORS))] + ["delay"]
+    job = pool.Job(f"{CELL} extracted adder", deck, [models, extracted], labels)
+    results = pool.run_one(job, use_cache=False)
+
+    for step, (a, b, carry_in) in enumerate(VECTORS):
+        total = a + b + carry_in
+        values = results[f"v{step}"]
+        print(f"extract: A={a} B={b} CIN={carry_in} gives SUM {values['SUM']:.3f} V, COUT {values['COUT']:.3f} V")
+        for pin, bit in (("SUM", total % 2), ("COUT", total // 2)):
+            assert abs(values[pin] - bit * VDD) < 0.1 * VDD, f"{pin} at A={a} B={b} CIN={carry_in}"
+    fall = results["delay"]["cout_fall"]
+    print(f"extract: COUT falls {fall * 1e12:.1f} ps after A falls (B=1, CIN=0, 40 ps slew, 5 fF)")
+    assert 0.0 < fall < PERIOD

@@ -136,10 +136,9 @@ def state_text(state):
     return "&".join(pin if bit else f"!{pin}" for pin, bit in state.items())
 
 
-def derive_arcs(inputs, outputs, rows):
-    """Arcs by the NAND rule: a side state where toggling the pin toggles the driven output."""
+def toggles(inputs, outputs, rows):
+    """(output, pin, side state, output with the pin low, output with the pin high) for every toggle."""
     table = {tuple(r["inputs"][p] for p in inputs): r for r in rows}
-    arcs = []
     for out in outputs:
         for pin in inputs:
             others = [p for p in inputs if p != pin]
@@ -147,11 +146,18 @@ def derive_arcs(inputs, outputs, rows):
                 state = dict(zip(others, bits))
                 low = table[tuple(0 if p == pin else state[p] for p in inputs)][out]
                 high = table[tuple(1 if p == pin else state[p] for p in inputs)][out]
-                if "Z" in (low, high) or low == high:
-                    continue
-                sense = "positive_unate" if high == "1" else "negative_unate"
-                arcs.append({"pin": pin, "output": out, "state": state,
-                             "when": state_text(state), "sense": sense, "type": "combinational"})
+                yield out, pin, state, low, high
+
+
+def derive_arcs(inputs, outputs, rows):
+    """Arcs by the NAND rule: a side state where toggling the pin toggles the driven output."""
+    arcs = []
+    for out, pin, state, low, high in toggles(inputs, outputs, rows):
+        if "Z" in (low, high) or low == high:
+            continue
+        sense = "positive_unate" if high == "1" else "negative_unate"
+        arcs.append({"pin": pin, "output": out, "state": state,
+                     "when": state_text(state), "sense": sense, "type": "combinational"})
     return arcs
 
 
@@ -161,25 +167,18 @@ def derive_three_state_arcs(inputs, outputs, rows):
     edge names the way the output moves, which is also Liberty's table: an enable cell_rise is Z to 1,
     and a disable cell_rise is 0 to Z, where a pull to the other rail moves the released output up.
     """
-    table = {tuple(r["inputs"][p] for p in inputs): r for r in rows}
     arcs = []
-    for out in outputs:
-        for pin in inputs:
-            others = [p for p in inputs if p != pin]
-            for bits in itertools.product((0, 1), repeat=len(others)):
-                state = dict(zip(others, bits))
-                low = table[tuple(0 if p == pin else state[p] for p in inputs)][out]
-                high = table[tuple(1 if p == pin else state[p] for p in inputs)][out]
-                if sorted((low, high)) not in (["0", "Z"], ["1", "Z"]):
-                    continue
-                driven = low if high == "Z" else high
-                enables_low = high == "Z"
-                edge = "rise" if driven == "1" else "fall"
-                common = {"pin": pin, "output": out, "state": state, "when": state_text(state)}
-                arcs.append(dict(common, type="three_state_enable", edge=edge,
-                                 sense="negative_unate" if enables_low else "positive_unate"))
-                arcs.append(dict(common, type="three_state_disable", edge="fall" if driven == "1" else "rise",
-                                 sense="positive_unate" if enables_low else "negative_unate"))
+    for out, pin, state, low, high in toggles(inputs, outputs, rows):
+        if sorted((low, high)) not in (["0", "Z"], ["1", "Z"]):
+            continue
+        driven = low if high == "Z" else high
+        enables_low = high == "Z"
+        edge = "rise" if driven == "1" else "fall"
+        common = {"pin": pin, "output": out, "state": state, "when": state_text(state)}
+        arcs.append(dict(common, type="three_state_enable", edge=edge,
+                         sense="negative_unate" if enables_low else "positive_unate"))
+        arcs.append(dict(common, type="three_state_disable", edge="fall" if driven == "1" else "rise",
+                         sense="positive_unate" if enables_low else "negative_unate"))
     return arcs
 
 

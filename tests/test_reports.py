@@ -1,10 +1,12 @@
 # Report generator tests
 
 import json
+import subprocess
 
 import pytest
 
 from osocvgen.qa import kit_correlation as kc
+from osocvgen.qa.refinement import run_name
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
@@ -71,3 +73,25 @@ def test_pooled_median_needs_figure_and_item(tmp_path):
     path.write_text(json.dumps({"figures": {}, "checks": {}}))
     with pytest.raises(kc.ReportError, match="no reference check"):
         kc.pooled(path, "tt")
+
+
+def test_run_name_ignores_the_reports(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=osocvgen", "-c", "user.email=osocvgen@localhost", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "a.md").write_text("old\n")
+    (tmp_path / "flow.py").write_text("old\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-q", "-m", "start")
+    clean = run_name(tmp_path)
+    (tmp_path / "reports" / "a.md").write_text("new\n")
+    after_report = run_name(tmp_path)
+    (tmp_path / "flow.py").write_text("new\n")
+    after_code = run_name(tmp_path)
+    print(f"reports: run names {clean}, {after_report} after a report changed, {after_code} after code changed")
+    assert after_report == clean and after_code == clean + "-dirty"
+    with pytest.raises(RuntimeError, match="cannot name the run"):
+        run_name(tmp_path / "missing")

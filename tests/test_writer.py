@@ -13,6 +13,10 @@ from osocvgen.writers import liberty
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIMIT = 50000
+KIT_CELL = {"pg_pins": {"VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"},
+                        "VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
+                        "VPB": {"pg_type": "nwell", "voltage_name": "VPB"},
+                        "VNB": {"pg_type": "pwell", "voltage_name": "VNB"}}}
 
 
 def test_write_at_the_limit(tmp_path):
@@ -157,11 +161,7 @@ def o311ai_4_text(grid, header):
                                for pin in O311AI_INPUTS},
                "grids": {"Y": grid}, "groups": groups}
     logic_result = {"inputs": O311AI_INPUTS, "outputs": ["Y"], "functions": {"Y": "(!C1) | (!B1) | (!A1&!A2&!A3)"}}
-    kit_cell = {"pg_pins": {"VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"},
-                            "VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
-                            "VPB": {"pg_type": "nwell", "voltage_name": "VPB"},
-                            "VNB": {"pg_type": "pwell", "voltage_name": "VNB"}}}
-    body = liberty.render_cell("sky130_fd_sc_hd__o311ai_4", nominal, logic_result, kit_cell, 23.7728)
+    body = liberty.render_cell("sky130_fd_sc_hd__o311ai_4", nominal, logic_result, KIT_CELL, 23.7728)
     return header + body + "}\n"
 
 
@@ -218,11 +218,7 @@ def fa1_text(header):
     logic_result = {"inputs": FA1_INPUTS, "outputs": ["COUT", "SUM"],
                     "functions": {"COUT": "(A&B) | (A&CIN) | (B&CIN)",
                                   "SUM": "(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)"}}
-    kit_cell = {"pg_pins": {"VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"},
-                            "VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
-                            "VPB": {"pg_type": "nwell", "voltage_name": "VPB"},
-                            "VNB": {"pg_type": "pwell", "voltage_name": "VNB"}}}
-    body = liberty.render_cell("sky130_fd_sc_hd__fa_1", nominal, logic_result, kit_cell, 20.0192)
+    body = liberty.render_cell("sky130_fd_sc_hd__fa_1", nominal, logic_result, KIT_CELL, 20.0192)
     return header + body + "}\n"
 
 

@@ -1,6 +1,5 @@
 # Disable arc check
 
-import argparse
 import json
 import math
 import re
@@ -10,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import config as cfg
-from .. import extract, kit, logic, lookup, nominal, pool
-from ..pending import PendingError, check_file
+from .. import kit, logic, lookup, nominal, pool
+from . import command
 from .pincap import verdict
 
 BUILD = cfg.ROOT / "build"
@@ -265,12 +264,7 @@ def judge(table_seconds, measured_seconds, rel_pct, abs_ps):
 
 
 def pending_rows(path, corner):
-    found = {}
-    for key, reason in check_file(path):
-        parts = key.split(":")
-        if parts[:2] == ["own", "disable"] and len(parts) == 3 and parts[2].endswith(f"/{corner}"):
-            found[parts[2]] = reason
-    return found
+    return command.own_rows(path, "disable", corner)
 
 
 def row_verdicts(rows, listed):
@@ -437,10 +431,7 @@ def run(corner_name, config_path=None, pending_path=None, build=BUILD):
         row.update(judge(row["table_value"], row["measured"], accuracy["arc_error_pct"], accuracy["arc_error_ps"]))
 
     failed += row_verdicts(rows, listed)
-    stale = sorted(set(listed) - {row["key"] for row in rows})
-    for key in stale:
-        print(f"disable: pending row for {key} names no table that was checked", flush=True)
-    failed += stale
+    failed += command.stale_rows(listed, rows, "disable", "table")
 
     print("| cell | table | slew ns | load pF | table ps | ngspice ps | error ps | bound ps | verdict |")
     print("|---|---|---|---|---|---|---|---|---|")
@@ -465,18 +456,7 @@ def run(corner_name, config_path=None, pending_path=None, build=BUILD):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="osocvgen.qa.disable")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--config", default=None)
-    parser.add_argument("--pending", default=None)
-    args = parser.parse_args(argv)
-    try:
-        passed = run(args.corner, args.config, args.pending)
-    except (CheckError, PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError,
-            pool.SimError, OSError, json.JSONDecodeError, KeyError) as err:
-        print(f"disable: error: {err}", file=sys.stderr)
-        return 1
-    return 0 if passed else 1
+    return command.main("osocvgen.qa.disable", "disable", run, CheckError, argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 # Tight pin capacitance check
 
-import argparse
 import json
 import sys
 
 from .. import config as cfg
-from .. import extract, kit, logic, nominal, pool
-from ..pending import PendingError, check_file
+from .. import kit, logic, nominal, pool
+from ..pending import check_file
+from . import command
 
 BUILD = cfg.ROOT / "build"
 LADDER = [round(0.5 + 0.05 * step, 2) for step in range(21)]
@@ -208,10 +208,7 @@ def run(corner_name, config_path=None, pending_path=None):
         if fails:
             failed.append(key)
         rows.append(row)
-    stale = sorted(set(listed) - {row["key"] for row in rows})
-    for key in stale:
-        print(f"pin capacitance: pending row for {key} names no pin that was checked", flush=True)
-    failed += stale
+    failed += command.stale_rows(listed, rows, "pin capacitance", "pin")
 
     print("| cell/pin/edge/corner | when | load pF | written fF | equivalent fF | error % | verdict |")
     print("|---|---|---|---|---|---|---|")
@@ -230,18 +227,7 @@ def run(corner_name, config_path=None, pending_path=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="osocvgen.qa.pincap")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--config", default=None)
-    parser.add_argument("--pending", default=None)
-    args = parser.parse_args(argv)
-    try:
-        passed = run(args.corner, args.config, args.pending)
-    except (CheckError, PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError,
-            pool.SimError, OSError, json.JSONDecodeError, KeyError) as err:
-        print(f"pin capacitance: error: {err}", file=sys.stderr)
-        return 1
-    return 0 if passed else 1
+    return command.main("osocvgen.qa.pincap", "pin capacitance", run, CheckError, argv)
 
 
 if __name__ == "__main__":

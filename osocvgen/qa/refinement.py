@@ -12,14 +12,16 @@ from .. import nominal
 BUILD = cfg.ROOT / "build"
 
 
-def run_name():
-    """The commit of the checkout, marked when the tree holds changes."""
+def run_name(root=cfg.ROOT):
+    """The commit of the checkout, marked when the tree holds changes besides the reports themselves."""
     try:
-        out = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=cfg.ROOT,
-                             capture_output=True, text=True, check=True)
+        head = subprocess.run(["git", "describe", "--always", "--abbrev=7"], cwd=root,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":(exclude)reports"], cwd=root, capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as err:
         raise RuntimeError(f"cannot name the run: {err}") from None
-    return out.stdout.strip()
+    return head + ("-dirty" if changed.stdout.strip() else "")
 
 
 def values(numbers, digits=4):

@@ -1,13 +1,12 @@
 # Three-state output capacitance check
 
-import argparse
 import json
 import math
 import sys
 
 from .. import config as cfg
-from .. import extract, kit, logic, nominal, pool
-from ..pending import PendingError, check_file
+from .. import kit, logic, nominal, pool
+from . import command
 from .pincap import verdict
 
 BUILD = cfg.ROOT / "build"
@@ -87,12 +86,7 @@ def judge(written, measured, bound_pct=BOUND_PCT):
 
 
 def pending_rows(path, corner):
-    found = {}
-    for key, reason in check_file(path):
-        parts = key.split(":")
-        if parts[:2] == ["own", "three_state_capacitance"] and len(parts) == 3 and parts[2].endswith(f"/{corner}"):
-            found[parts[2]] = reason
-    return found
+    return command.own_rows(path, "three_state_capacitance", corner)
 
 
 def run(corner_name, config_path=None, pending_path=None):
@@ -144,10 +138,7 @@ def run(corner_name, config_path=None, pending_path=None):
             if fails:
                 failed.append(key)
             rows.append(row)
-    stale = sorted(set(listed) - {row["key"] for row in rows})
-    for key in stale:
-        print(f"three-state capacitance: pending row for {key} names no output that was checked", flush=True)
-    failed += stale
+    failed += command.stale_rows(listed, rows, "three-state capacitance", "output")
 
     print("| cell/pin/edge/corner | written fF | small-signal fF | error % | verdict |")
     print("|---|---|---|---|---|")
@@ -166,18 +157,7 @@ def run(corner_name, config_path=None, pending_path=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="osocvgen.qa.three_state_cap")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--config", default=None)
-    parser.add_argument("--pending", default=None)
-    args = parser.parse_args(argv)
-    try:
-        passed = run(args.corner, args.config, args.pending)
-    except (CheckError, PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError,
-            pool.SimError, OSError, json.JSONDecodeError, KeyError) as err:
-        print(f"three-state capacitance: error: {err}", file=sys.stderr)
-        return 1
-    return 0 if passed else 1
+    return command.main("osocvgen.qa.three_state_cap", "three-state capacitance", run, CheckError, argv)
 
 
 if __name__ == "__main__":

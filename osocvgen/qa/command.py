@@ -1,0 +1,45 @@
+# Own check command line
+
+import argparse
+import json
+import sys
+
+from .. import config as cfg
+from .. import extract, kit, logic, pool
+from ..pending import PendingError, check_file
+
+ERRORS = (PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError, pool.SimError,
+          OSError, json.JSONDecodeError, KeyError)
+
+
+def own_rows(path, check, corner):
+    """The reasons of the pending rows own:CHECK:KEY/CORNER, by KEY/CORNER."""
+    found = {}
+    for key, reason in check_file(path):
+        parts = key.split(":")
+        if parts[:2] == ["own", check] and len(parts) == 3 and parts[2].endswith(f"/{corner}"):
+            found[parts[2]] = reason
+    return found
+
+
+def stale_rows(listed, rows, label, what):
+    """Pending rows that name nothing the check judged, which fail so that they are removed."""
+    stale = sorted(set(listed) - {row["key"] for row in rows})
+    for key in stale:
+        print(f"{label}: pending row for {key} names no {what} that was checked", flush=True)
+    return stale
+
+
+def main(prog, label, run, check_error, argv=None):
+    """Run one own check on a corner: exit 0 when it passes, 1 when it fails or cannot run."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=None)
+    parser.add_argument("--pending", default=None)
+    args = parser.parse_args(argv)
+    try:
+        passed = run(args.corner, args.config, args.pending)
+    except (check_error, *ERRORS) as err:
+        print(f"{label}: error: {err}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1

@@ -6,7 +6,8 @@ concrete cases through the plan and reported each fault with the case that
 makes it fail. The first table holds the findings of the design review of the
 first plan. The second holds four cases of a second review, worked from the
 plan and the specification, which concerned parts not built at the time. The
-third holds a case that the first run of the tight capacitance check found.
+third holds a case that the first run of the tight capacitance check found,
+and the fourth two cases from building the three-state arcs.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
 yet" and names the missing part.
@@ -53,8 +54,16 @@ Design review of the first plan
      - Enable arcs start Z at the other rail by ``.ic``. Disable arcs add a
        pull resistor and end at a 10 % departure, tried against signoff
        first. Three-state Monte Carlo tables are composed from single stages.
-     - Not built yet. ebufn_2, its enable and disable decks and the unit
-       test of the enable deck are missing.
+     - signoff ``arcs`` passes the ebufn_2 enable tables in CI with Z
+       started at the other rail. signoff does not simulate disable arcs,
+       so ``osocvgen/qa/disable.py`` checks them in CI against a second
+       simulation (case 6 below).
+       ``test_enable_deck_starts_at_the_other_rail_and_triggers`` renders
+       the enable deck, finds the ``.ic`` line and runs it with both
+       measures triggered, and
+       ``test_disable_deck_pulls_to_the_other_rail_and_triggers`` does the
+       same for the disable deck. Not built yet. Three-state Monte Carlo
+       is missing.
    * - R4
      - A fault planted in the project's fa_1 extraction cannot fail ``arcs``
        while signoff simulates the same netlist, and the kit median moves
@@ -62,8 +71,13 @@ Design review of the first plan
      - high
      - signoff extracts fa_1 on its own. If the two extractions disagree
        beyond the arc bound, fa_1 is left out and listed (case 3 below).
-     - Not built yet. fa_1, its Magic extraction and the carry PMOS fault
-       are missing.
+     - fa_1 is characterised in CI on the project's Magic extraction
+       (``osocvgen/extract.py``, ``tcl/extract.tcl``), and signoff extracts
+       it on its own (``parasitics = "c"``). In the run on commit 6dfd0a4
+       the unfaulted fa_1 passed ``arcs`` against signoff's extraction, with
+       an extracted median of 8.24 %. The ``[[fault]]`` entry of
+       ``tests/faults/fa1_carry_pmos_length.patch`` rebuilds fa_1 with the
+       carry pull-up at twice its length and must fail ``arcs``.
    * - R5
      - fa_1 and o311ai_4 have so many side states that their refined files
        grow past 50 KB.
@@ -80,7 +94,11 @@ Design review of the first plan
        bound, and the grid that meets it passes 50 KB. o311ai_4 is left
        out and listed in ``signoff/pending`` with its figures, and
        ``test_o311ai_4_fits_at_the_grid_its_bound_needs`` stays as a
-       listed miss. Not built yet. fa_1 is missing.
+       listed miss. fa_1 keeps its 18 side states in 18 groups at the
+       kit's grids, needs no refinement and came to 44129 bytes in the run
+       on commit 6dfd0a4.
+       ``test_fa_1_fits_at_the_kit_grid`` renders 18 groups of values in
+       its range at those grids.
    * - R6
      - A rule that late derate must not rise with depth fails clean tables
        of inverting cells, whose edges alternate along the chain, and the
@@ -179,8 +197,8 @@ Second review of the plan
      - The ``netlist =`` fallback is dropped. If the extractions disagree
        beyond the arc bound, fa_1 is left out of the library and listed
        with its error, with a ``tool:`` row if signoff is at fault.
-     - Not built yet. The fa_1 extraction is missing, and the case stands
-       in ``signoff/pending``.
+     - signoff ``arcs`` on fa_1 against signoff's own extraction in CI.
+       fa_1 is never pointed at the project's netlist.
    * - 4
      - The tight check compares the whole driver delay, most of which is
        the driver's own. ``bench/capacitance_case.py`` shows it on clkinv_8
@@ -233,3 +251,51 @@ the same form.
        ``test_charge_window_ends_at_the_input_threshold``,
        ``test_pin_capacitance_is_the_largest_at_the_fastest_slew`` and
        ``test_written_capacitance_names_its_state_and_edge``.
+
+Three-state outputs
+-------------------
+
+Building ebufn_2 found two more cases in the plan. Both were worked through
+against the plan and the specification before the parts below were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - 6
+     - The plan tries its disable convention against signoff and adopts
+       signoff's if they differ. signoff does not simulate disable arcs at
+       all and only notes them, so nothing would ever hold a disable table,
+       and a table measured the wrong way round would pass.
+     - medium
+     - The plan's convention stays (a 100 kOhm pull to the other rail and
+       a 10 % departure). The project checks each disable table at two
+       points that no grid or refinement step simulated, against its own
+       waveform deck and a crossing search in Python, within the arc bound.
+     - ``osocvgen/qa/disable.py`` in ``make check`` in CI.
+       ``tests/test_disable.py`` holds the crossing search to a hand
+       calculation, the bound just inside and just past both of its terms,
+       and one ebufn_2 point to ngspice, and fails on a garbled or missing
+       Liberty, a missing waveform and an output that never departs.
+   * - 7
+     - The plan takes Z's capacitance by the input pins' method. That
+       method ends the charge at the input's delay threshold, which means
+       nothing on an output that no edge of the cell drives, and a value
+       measured with the driver still on would take the driver's current
+       for charge.
+     - medium
+     - Z is swung from rail to rail by a source in every state that floats
+       it, and the charge over the swing, divided by the supply, is written.
+       A small-signal AC measure averaged over 18 biases across the swing
+       must agree within 10 %, and a conductance as large as the
+       susceptance fails the check as a driven output.
+     - ``osocvgen/qa/three_state_cap.py`` in ``make check`` in CI.
+       ``tests/test_three_state.py`` finds a 2.5 fF capacitor as 2.5 fF,
+       holds the bound just inside and just past 10 % on both sides, and
+       shows both the transient measure and the check failing with the
+       driver on.

@@ -2,11 +2,11 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty and Verilog models with specify blocks for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises clkinv_8, mux2i_2, a2bb2o_1, nand2_1 and buf_1 at tt (1.8 V, 25 C). o311ai_4 is characterised too but left out of the library, because the grid that meets the arc bound makes its file larger than 50 KB (see Grid refinement). ebufn_2, fa_1, the Monte Carlo derates and the AOCV, POCV and SDF views are not built yet. Each missing part stands in `signoff/pending` with its reason.
+This version characterises clkinv_8, mux2i_2, a2bb2o_1, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1 at tt (1.8 V, 25 C). fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. o311ai_4 is characterised too but left out of the library, because the grid that meets the arc bound makes its file larger than 50 KB (see Grid refinement). The Monte Carlo derates and the AOCV, POCV and SDF views are not built yet. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
-You need Python 3.11, ngspice, Icarus Verilog (for the Verilog tests), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need Python 3.11, ngspice, Magic (for the fa_1 extraction), Icarus Verilog (for the Verilog tests), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
@@ -15,7 +15,7 @@ make        # installs the Python packages into build/venv, then characterises t
 make test   # runs the unit tests
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib` and one Verilog model per cell in `build/verilog/`. `make check` runs the tight pin capacitance check on the written files. `make signoff` runs `signoff run signoff/osocvgen.toml`. CI runs `.ci/run`, which calls `make test`, `make` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib` and one Verilog model per cell in `build/verilog/`. `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance and the disable arc check. `make signoff` runs `signoff run signoff/osocvgen.toml`. CI runs `.ci/run`, which calls `make test`, `make` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
@@ -34,14 +34,15 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | step | module | writes |
 |---|---|---|
 | kit | `osocvgen/kit.py` | `build/kit/`: parsed header and index grids, one netlist per cell, trimmed model deck |
+| extract | `osocvgen/extract.py`, `tcl/extract.tcl` | `build/extracted/fa_1.spice`: the kit layout extracted by Magic with parasitic capacitance |
 | logic | `osocvgen/logic.py` | `build/logic/CELL.json`: truth table, function, arcs with their side states |
 | nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables, refined grids, refinement rounds, pin capacitance, timing groups |
 | write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/`, and `build/verilog/CELL.v` |
-| qa | `osocvgen/qa/` | `build/qa/pincap_tt.json` and the reports under `reports/` |
+| qa | `osocvgen/qa/` | `build/qa/pincap_tt.json`, `three_state_cap_tt.json`, `disable_tt.json` and the reports under `reports/` |
 
 The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. A deck with it loads and runs in 0.1 s where the whole library takes 5 s (see Benchmark). The deck's header lists every device and size bin that it keeps. Two unit tests hold it to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
 
-The logic step simulates every input vector at DC with a weak pull to each rail on every output. An output is driven when it stays within 10 % of a rail under both pulls. The function is the minimised sum of products of the truth table, and an arc exists for every input, output and side state in which toggling the input toggles the output.
+The logic step simulates every input vector at DC with a weak pull to each rail on every output. An output is driven when it stays within 10 % of a rail under both pulls, and floating when it follows each pull to its rail. The function is the minimised sum of products of the truth table, with the floating rows left free, and an arc exists for every input, output and side state in which toggling the input toggles the output. Where toggling the input moves the output between driven and floating, the state gives an enable and a disable arc, and the floating rows give the output's `three_state` condition.
 
 ### Measurements
 
@@ -63,7 +64,7 @@ The last output crossing is used because a select edge of mux2i_2 makes a small 
 
 The kit's 7 x 7 grids are too coarse for the arc bound between points. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds the slew, the load, or both, whose linear interpolation misses. The grid is shared by every table of an output pin through one `lu_table_template`. Before a round adds its points, the flow simulates the larger grid and renders the cell's Liberty file on it, and the round is not made if the file would pass 50 KB. Refinement stops after three rounds or eight added values per index. A cell whose centre points still miss is left out of the library and named, with its figures, at the end of the run, and it must then stand in `signoff/pending`.
 
-`make reports` writes `reports/refinement-tt.md`, which lists the added slews and loads of every cell and the worst miss of each round. o311ai_4 is the cell that does not fit. In the run on commit 7b598ca, 155 centre points missed at the kit's grid, worst 2.36 times the refine bound (A3 to Y cell_fall at 1.075 ns), and the first round's 10 x 9 grid came to 66367 bytes. With `max_bytes` raised to 1000000 in a copy of the configuration, the same commit met the bound on a 10 x 11 grid in two rounds, and the file of 17 side states in 15 timing groups came to 76165 bytes.
+`make reports` writes `reports/refinement-tt.md`, which lists the added slews and loads of every cell and the worst miss of each round. o311ai_4 is the cell that does not fit. In the run on commit 7b598ca, 155 centre points missed at the kit's grid, worst 2.36 times the refine bound (A3 to Y cell_fall at 1.075 ns), and the first round's 10 x 9 grid came to 66367 bytes. With `max_bytes` raised to 1000000 in a copy of the configuration, the same commit met the bound on a 10 x 11 grid in two rounds, and the file of 17 side states in 15 timing groups came to 76165 bytes. Since the table rows moved to the left margin, the 10 x 9 grid of the first round comes to 60367 bytes, still over the limit.
 
 ### Side states
 
@@ -77,9 +78,45 @@ A driver's delay depends on the charge it must move before its output crosses th
 
 signoff's own capacitance check is rough. It compares each value with the charge over the whole swing within a factor of 1.35. On clkinv_8 A the falling edge's gate capacitance is strongly nonlinear. In the run on commit 7b598ca the written `fall_capacitance` was 12.97 fF, the tight check's equivalent capacitance 13.06 fF, and signoff's charge over the whole swing 17.96 to 17.98 fF. That item stands in `signoff/pending` as a `tool:` row, and the tight check stands in for it.
 
+### Three-state outputs
+
+ebufn_2 drives Z from A while TE_B is low and floats it while TE_B is high, so its Liberty pin Z carries `three_state : "(TE_B)"` and three timing groups: A to Z with `when : "!TE_B"`, a `three_state_enable` group and a `three_state_disable` group, both related to TE_B and each without a `when`. In an enable or disable group `cell_rise` comes from the side state A=1 or A=0 that moves Z that way, as Liberty and OpenSTA read it. Each side state has its own deck from `osocvgen/decks/three_state.sp.j2`.
+
+| arc | deck | delay |
+|---|---|---|
+| enable (`cell_rise` is Z to 1) | the table's load. Before TE_B falls, Z is held at the other rail by `.ic`, because a disabled Z rests near its driven level and would never cross 50 %. signoff starts an enabled output the same way | TE_B crossing its input threshold to Z crossing its output threshold. The transitions are measured as for any arc |
+| disable (`cell_rise` is 0 to Z) | the table's load and a 100 kOhm resistor to the other rail | TE_B crossing its input threshold to Z moving 10 % of the supply away from its level just before the edge. The transitions are written as scalar zeros, because the output does not settle to a level |
+
+The resistor is large enough that the driven level sags by only 4 % (ebufn_2 driving 1 against it sits at 1.72 V), so the 10 % departure starts only when the driver lets go. The delay then holds the resistor's discharge of the load, about 0.1 times R times C. With the largest load of 128 fF, a disable delay is about 1.5 ns. The kit's own disable tables hardly change with the load, so they were measured another way, and signoff does not compare disable tables with the kit's.
+
+Before any disable table was adopted, this convention was tried against signoff on a scratch Liberty of ebufn_2 alone (`signoff run` of a configuration that names only that cell). signoff read it with no warning once each disable group carried its two scalar transitions, and its `arcs` check passed every enable table with Z started at the other rail. It does not simulate disable arcs, and says so ("entry types that are not simulated: three_state_disable"). There was no convention of signoff's to adopt, so the plan's convention stays and the project proves the disable tables itself. `osocvgen/qa/disable.py` checks each disable table at two points that no grid or refinement step simulated, one in the last interval of both axes and one inside the grid. It runs its own deck (`osocvgen/decks/disable_wave.sp.j2`), which writes the waveforms, and finds the threshold crossing and the 10 % departure by linear interpolation in Python. The table's bilinear value must lie within the arc bound (5 % or 2 ps) of that second simulation.
+
+Z's capacitance is measured with the driver off. In every input state that floats Z, a source swings Z from rail to rail at the grid's fastest slew, and the charge it draws, divided by the supply, gives `rise_capacitance` and `fall_capacitance` (the largest over the states). No edge of the cell drives a floating output, so no part of the swing is left out as for an input pin. `osocvgen/qa/three_state_cap.py` checks both values with a second method. With the same inputs, an AC source of 100 MHz on Z is held at 18 bias points spread evenly over the swing, and the susceptance over 2 pi f gives the small-signal capacitance at each point. Their mean is the average over the swing, which the charge over the swing must equal, and the written values must lie within 10 % of the largest mean over the floating states. A conductance as large as the susceptance means that something drives Z, so the check fails there, as it does when the transient measure is given a state with the driver on.
+
+| check | ebufn_2 value | second method | error | bound |
+|---|---|---|---|---|
+| Z `rise_capacitance` | 3.171 fF | 3.038 fF small-signal | +4.39 % | 10 % |
+| Z `fall_capacitance` | 2.936 fF | 3.038 fF small-signal | -3.35 % | 10 % |
+| disable `cell_rise`, last interval (0.934 ns, 77.9 fF) | 961.44 ps | 964.65 ps | -3.20 ps | 48.23 ps |
+| disable `cell_rise`, inside (0.176 ns, 9.08 fF) | 225.48 ps | 226.54 ps | -1.07 ps | 11.33 ps |
+| disable `cell_fall`, last interval | 755.02 ps | 749.48 ps | +5.54 ps | 37.47 ps |
+| disable `cell_fall`, inside | 165.17 ps | 165.11 ps | +0.06 ps | 8.26 ps |
+
+The figures are from `make check` on commit 6dfd0a4. TE_B's `fall_capacitance` is the enabling edge, whose output stage draws gate charge after the input's 50 % point. The tight check passes it (2.218 fF written, 2.243 fF equivalent, -1.12 %), and signoff's rough check over the whole swing (3.17 to 3.26 fF) does not, so that item stands in `signoff/pending` as a `tool:` row, as on clkinv_8.
+
+### Extracted fa_1
+
+fa_1 is characterised on `build/extracted/sky130_fd_sc_hd__fa_1.spice`, which `osocvgen/extract.py` writes by running `tcl/extract.tcl` in Magic on the kit's `sky130_fd_sc_hd__fa_1.mag`. The script extracts flat, with parasitic and coupling capacitance and no resistance, and the step writes the 28 devices and 86 capacitors (12.44 fF in all) into one subcircuit with the kit netlist's port order. The capacitors are sorted by node pair, because Magic lists them in a new order on every run and the simulation cache keys on the file's text.
+
+signoff extracts the same layout on its own (`parasitics = "c"` in the cell's `[[cell]]` entry), so its `arcs` check compares the fa_1 tables with a netlist that the project did not make. In the run on commit 6dfd0a4, fa_1 passed all 147 of its `arcs` items against signoff's extraction, and signoff's extracted median against the kit's tt tables was 8.24 % against the bound of 10 %. If the two extractions ever disagree beyond the arc bound, fa_1 is left out of the library and listed with its error. It is never pointed at the project's own netlist with `netlist =`, because `arcs` would then compare the tables with the netlist that made them. fa_1's file has 18 timing groups, because no two side states agree within the merge rule, and it needed no refinement round. It comes to 44129 bytes. The writer puts the table rows near the left margin, because with the rows indented like the rest of the file fa_1 came to 49169 bytes, and the faulted fa_1 below then could not add the one slew its grid needed without passing 50 KB.
+
+The planted fault doubles the channel length of the five PMOS devices that pull up fa_1's internal carry node, in the project's extraction step only. In signoff's fault run on commit 6dfd0a4, the rebuilt fa_1 gained a COUT slew in refinement and came to 45404 bytes, and 36 of its `arcs` items failed against signoff's own, unfaulted extraction, with delays and slews 6.1 % to 58.3 % above ngspice.
+
+The extracted fa_1's SUM output ends its falling edge about 530 ps after the input at the lightest load. The arc decks stop a fixed time after the edge, so fa_1 gets a longer settle floor (`[settle_floor_ps]` in the configuration, 250 ps where the other cells use 100 ps).
+
 ### Verilog models
 
-`build/verilog/CELL.v` holds the cell's function as an `assign` and a `specify` block with one path for each timing group of the Liberty file. A group with a `when` becomes a state-dependent path (`if (!S&!A1) (A0 -=> Y) = (rise, fall);`). The delays are the group's `cell_rise` and `cell_fall`, looked up with the project's bilinear lookup in the written tt Liberty at an input slew of 40 ps and a load of 6 fF, and written with four significant digits in the Liberty time unit. The file's header comment states the reference point. The `timescale` precision is 1 fs, so a simulator keeps every written digit. Icarus Verilog applies the specify delays only with `-gspecify`. signoff's `logic` check simulates these models through every input vector, and its `liberty` check holds every specify delay inside the Liberty tables' range.
+`build/verilog/CELL.v` holds the cell's function as an `assign` and a `specify` block with one path for each timing group of the Liberty file. A three-state output is `assign Z = (TE_B) ? 1'bz : (A);`, and its enable and disable groups become one path with six delays (01, 10, 0z, z1, 1z, z0). z1 and z0 come from the enable tables and 0z and 1z from the disable tables. TE_B cannot move Z between 0 and 1, so 01 and 10 repeat z1 and z0. A group with a `when` becomes a state-dependent path (`if (!S&!A1) (A0 -=> Y) = (rise, fall);`). The delays are the group's `cell_rise` and `cell_fall`, looked up with the project's bilinear lookup in the written tt Liberty at an input slew of 40 ps and a load of 6 fF, and written with four significant digits in the Liberty time unit. The file's header comment states the reference point. The `timescale` precision is 1 fs, so a simulator keeps every written digit. Icarus Verilog applies the specify delays only with `-gspecify`. signoff's `logic` check simulates these models through every input vector, and its `liberty` check holds every specify delay inside the Liberty tables' range.
 
 ### Committed samples and reports
 
@@ -94,7 +131,7 @@ signoff's own capacitance check is rough. It compares each value with the charge
 
 ## Configuration
 
-`config/library.toml` holds the cell list, the corner list, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, and the seeds. A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
+`config/library.toml` holds the cell list and the cells that are extracted from layout, the corner list, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, the disable arc's pull resistor and departure, the settle floor of a slow cell, and the seeds. A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
 
 ## Sign-off
 
@@ -103,8 +140,9 @@ signoff's own capacitance check is rough. It compares each value with the charge
 | fault | patch | must fail |
 |---|---|---|
 | a `when` condition inverted on mux2i_2 | `tests/faults/mux2i_when_inverted.patch` | signoff `arcs` |
+| the channel length of fa_1's carry-path PMOS doubled in the extraction step | `tests/faults/fa1_carry_pmos_length.patch` | signoff `arcs` against its own extraction |
 
-`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. CI runs the guard before signoff.
+`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Two such rows stand now, for clkinv_8 A and ebufn_2 TE_B. CI runs the guard before signoff.
 
 ## Benchmark
 

@@ -199,3 +199,13 @@ def test_written_value_against_ngspice(tmp_path):
           f"{plan['table_value'] * 1e3:.2f} ps, ngspice {found['delay'] / PS:.2f} ps, error "
           f"{row['error'] / PS:+.2f} ps within {row['bound'] / PS:.2f} ps")
     assert row["passed"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_side_state(order):
+    states = [{"when": "!A", "delay": 150e-12}, {"when": "A", "delay": 170e-12}]
+    found = disable.slowest([states[i] for i in order])
+    print(f"disable: side states in order {order} give {found / PS:.1f} ps")
+    assert found == 170e-12
+    with pytest.raises(disable.CheckError, match="no side state"):
+        disable.slowest([])

@@ -242,3 +242,15 @@ def test_check_fails_when_the_driver_is_left_on(prepared, tmp_path):
         with pytest.raises(three_state_cap.CheckError, match="driven"):
             three_state_cap.average_capacitance(pool.run_jobs([driven])[0])
         print(f"three-state: the small-signal check refuses Z with the driver on ({logic.state_text(state)})")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_average_over_the_floating_states(order):
+    omega = 2.0 * math.pi * three_state_cap.FREQUENCY_HZ
+    results = [{f"b{n}": {"conductance": 0.0, "susceptance": omega * farads}
+                for n in range(three_state_cap.BIAS_POINTS)} for farads in (2.0 * FF, 3.0 * FF)]
+    found = three_state_cap.largest_average([results[i] for i in order])
+    print(f"three-state: states in order {order} give {found / FF:.3f} fF")
+    assert found == pytest.approx(3.0 * FF)
+    with pytest.raises(three_state_cap.CheckError, match="no floating state"):
+        three_state_cap.largest_average([])

@@ -257,6 +257,13 @@ def read_wave(path, pin, output, samples):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
+def slowest(states):
+    """The longest delay over the side states, which a table without a when must give."""
+    if not states:
+        raise CheckError("no side state was measured")
+    return max(state["delay"] for state in states)
+
+
 def judge(table_seconds, measured_seconds, rel_pct, abs_ps):
     bound = max(rel_pct / 100.0 * abs(measured_seconds), abs_ps * 1e-12)
     error = table_seconds - measured_seconds
@@ -427,7 +434,7 @@ def run(corner_name, config_path=None, pending_path=None, build=BUILD):
         if problems:
             row.update(problem="; ".join(problems), passed=False)
             continue
-        row["measured"] = max(s["delay"] for s in row["states"])
+        row["measured"] = slowest(row["states"])
         row.update(judge(row["table_value"], row["measured"], accuracy["arc_error_pct"], accuracy["arc_error_ps"]))
 
     failed += row_verdicts(rows, listed)

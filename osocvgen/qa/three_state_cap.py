@@ -74,6 +74,13 @@ def average_capacitance(result, count=BIAS_POINTS, frequency=FREQUENCY_HZ):
     return sum(values) / len(values)
 
 
+def largest_average(results):
+    """The largest mean capacitance over the floating states, as the written value is the largest."""
+    if not results:
+        raise CheckError("no floating state was simulated")
+    return max(average_capacitance(result) for result in results)
+
+
 def error_pct(written, measured):
     if not written > 0.0 or not measured > 0.0:
         raise CheckError(f"capacitances must be positive (written {written}, small-signal {measured})")
@@ -124,7 +131,7 @@ def run(corner_name, config_path=None, pending_path=None):
     rows, failed = [], []
     for cell, pin, edges, count in plans:
         try:
-            measured = max(average_capacitance(next(results)) for _ in range(count))
+            measured = largest_average([next(results) for _ in range(count)])
         except CheckError as err:
             measured, problem = None, str(err)
         for edge, value in edges.items():

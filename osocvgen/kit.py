@@ -430,6 +430,7 @@ def prepare(corner, cells, kit_dir=KIT_DIR, extracted=()):
 
     The cells in extracted are simulated on the project's own extraction of their layout.
     """
+    # import here, since the extraction step imports this module
     from .extract import extract
 
     liberty = read_kit_liberty(corner, cells, kit_dir)

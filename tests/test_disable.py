@@ -1,5 +1,6 @@
 # Disable arc check tests
 
+import json
 import math
 import shutil
 
@@ -7,12 +8,12 @@ import numpy as np
 import pytest
 
 from osocvgen import config as cfg
-from osocvgen import kit, pool
+from osocvgen import kit, logic, pool
 from osocvgen.qa import disable
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
-BUILD = cfg.ROOT / "build"
-WRITTEN = BUILD / "cells" / "tt" / f"{CELL}.lib"
+# the committed sample, which signoff's rebuilt check holds equal to a fresh build
+WRITTEN = cfg.ROOT / "lib" / "tt" / f"{CELL}.lib"
 PS = 1e-12
 SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 LOADS = [0.0033, 0.004, 0.0059, 0.0107, 0.0226, 0.0527, 0.128]
@@ -141,22 +142,46 @@ def test_bound_five_percent_or_two_ps(measured, table, passed):
     assert row["passed"] is passed
 
 
-def copy_build(tmp_path, lib_text=None):
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """A build folder with the committed ebufn_2 sample, its logic step and the grids it was refined from."""
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    prepared = kit.prepare(corner, config["library"]["cells"], extracted=config["library"]["extracted"])
+    build = tmp_path_factory.mktemp("build")
+    (build / "cells" / "tt").mkdir(parents=True)
+    shutil.copy(WRITTEN, build / "cells" / "tt")
+    logic.analyse(CELL, prepared["liberty"]["cells"][CELL], prepared["liberty"]["header"], prepared["netlists"][CELL],
+                  prepared["models"], corner, build / "logic")
+
+    # the sample's grid, as one refinement round on the kit's grid
+    library, group, _, _ = kit.read_cell_group(WRITTEN, CELL)
+    final = dict(zip(("index_1", "index_2"), disable.template_index(library, "hd_ebufn_2_Z", WRITTEN)))
+    start = prepared["liberty"]["cells"][CELL]["grids"]["Z"]
+    added = {axis: sorted(set(final[axis]) - set(start[axis])) for axis in final}
+    (build / "nominal" / "tt").mkdir(parents=True)
+    (build / "nominal" / "tt" / f"{CELL}.json").write_text(json.dumps(
+        {"kit_grids": {"Z": start}, "grids": {"Z": final}, "refinement": [{"added": {"Z": added}}]}))
+    print(f"disable: sample grid {len(final['index_1'])} x {len(final['index_2'])}, added {added}")
+    return build
+
+
+def copy_build(tmp_path, written, lib_text=None):
     (tmp_path / "logic").mkdir(parents=True)
-    shutil.copy(BUILD / "logic" / f"{CELL}.json", tmp_path / "logic")
+    shutil.copy(written / "logic" / f"{CELL}.json", tmp_path / "logic")
     if lib_text is not None:
         (tmp_path / "cells" / "tt").mkdir(parents=True)
         (tmp_path / "cells" / "tt" / f"{CELL}.lib").write_text(lib_text)
     return tmp_path
 
 
-def test_garbled_or_missing_liberty_fails(tmp_path):
+def test_garbled_or_missing_liberty_fails(tmp_path, written):
     print("disable: a garbled disable value, a missing cell_fall table and a missing written file all fail")
     corner = cfg.corner_by_name(cfg.load(), "tt")
     text = WRITTEN.read_text()
     assert text.count('"0.1537, ') == 1
 
-    garbled = copy_build(tmp_path / "garbled", text.replace('"0.1537, ', '"0.15x7, '))
+    garbled = copy_build(tmp_path / "garbled", written, text.replace('"0.1537, ', '"0.15x7, '))
     with pytest.raises(disable.CheckError, match="garbled value"):
         disable.disable_tables(garbled / "cells" / "tt" / f"{CELL}.lib", CELL)
     plans, failed = disable.gather([CELL], corner, garbled)
@@ -164,11 +189,11 @@ def test_garbled_or_missing_liberty_fails(tmp_path):
 
     start = text.index("cell_fall", text.index("three_state_disable"))
     end = text.index("rise_transition", start)
-    short = copy_build(tmp_path / "short", text[:start] + text[end:])
+    short = copy_build(tmp_path / "short", written, text[:start] + text[end:])
     with pytest.raises(disable.CheckError, match="0 cell_fall tables"):
         disable.disable_tables(short / "cells" / "tt" / f"{CELL}.lib", CELL)
 
-    missing = copy_build(tmp_path / "missing")
+    missing = copy_build(tmp_path / "missing", written)
     with pytest.raises(disable.CheckError, match="not found"):
         disable.disable_tables(missing / "cells" / "tt" / f"{CELL}.lib", CELL)
     plans, failed = disable.gather([CELL], corner, missing)
@@ -182,10 +207,10 @@ def test_pending_rows(tmp_path):
     assert disable.pending_rows(path, "tt") == {f"{CELL}/cell_fall/tt": "3 ps over"}
 
 
-def test_written_value_against_ngspice(tmp_path):
+def test_written_value_against_ngspice(tmp_path, written):
     config = cfg.load()
     corner = cfg.corner_by_name(config, "tt")
-    plans, failed = disable.gather([CELL], corner)
+    plans, failed = disable.gather([CELL], corner, written)
     assert not failed
     plan = next(p for p in plans if p["table"] == "cell_rise" and p["point"] == "inner")
     prepared = kit.prepare(corner, config["library"]["cells"], extracted=config["library"]["extracted"])

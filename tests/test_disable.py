@@ -79,7 +79,7 @@ def test_departure_on_a_hand_made_waveform(pulled_up):
     found = disable.departure_delay(times, pin, out, plan)
     print(f"disable: output {'pulled up' if pulled_up else 'pulled down'} from 80 ps: input at "
           f"{found['at_input'] / PS:.4f} ps, departure at {found['at_departure'] / PS:.4f} ps, "
-          f"delay {found['delay'] / PS:.4f} ps against 31.0721 ps by hand")
+          f"delay {found['delay'] / PS:.4f} ps against the hand calculation, 31.0721 ps")
     assert found["at_input"] == pytest.approx(70 * PS, abs=1e-6 * PS)
     assert found["delay"] == pytest.approx(31.0721 * PS, abs=0.01 * PS)
 

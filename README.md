@@ -108,7 +108,7 @@ The figures are from `make check` on commit 6dfd0a4. TE_B's `fall_capacitance` i
 
 fa_1 is characterised on `build/extracted/sky130_fd_sc_hd__fa_1.spice`, which `osocvgen/extract.py` writes by running `tcl/extract.tcl` in Magic on the kit's `sky130_fd_sc_hd__fa_1.mag`. The script extracts flat, with parasitic and coupling capacitance and no resistance, and the step writes the 28 devices and 86 capacitors (12.44 fF in all) into one subcircuit with the kit netlist's port order. The capacitors are sorted by node pair, because Magic lists them in a new order on every run and the simulation cache keys on the file's text.
 
-signoff extracts the same layout on its own (`parasitics = "c"` in the cell's `[[cell]]` entry), so its `arcs` check compares the fa_1 tables with a netlist that the project did not make. In the run on commit 6dfd0a4, fa_1 passed all 147 of its `arcs` items against signoff's extraction, and signoff's extracted median against the kit's tt tables was 8.24 % against the bound of 10 %. If the two extractions ever disagree beyond the arc bound, fa_1 is left out of the library and listed with its error. It is never pointed at the project's own netlist with `netlist =`, because `arcs` would then compare the tables with the netlist that made them. fa_1's file has 18 timing groups, because no two side states agree within the merge rule, and it needed no refinement round. It comes to 44129 bytes. The writer puts the table rows near the left margin, because with the rows indented like the rest of the file fa_1 came to 49169 bytes, and the faulted fa_1 below then could not add the one slew its grid needed without passing 50 KB.
+signoff extracts the same layout on its own (`parasitics = "c"` in the cell's `[[cell]]` entry), so its `arcs` check compares the fa_1 tables with a netlist that the project did not make. In the run on commit 6dfd0a4, signoff's extraction, its own Magic run on the same layout, held the same 28 devices and 86 capacitors with the same total of 12.44 fF. fa_1 passed all 147 of its `arcs` items against it, and signoff's extracted median against the kit's tt tables was 8.24 % against the bound of 10 %. If the two extractions ever disagree beyond the arc bound, fa_1 is left out of the library and listed with its error. It is never pointed at the project's own netlist with `netlist =`, because `arcs` would then compare the tables with the netlist that made them. fa_1's file has 18 timing groups, because no two side states agree within the merge rule, and it needed no refinement round. It comes to 44129 bytes. The writer puts the table rows near the left margin, because with the rows indented like the rest of the file fa_1 came to 49169 bytes, and the faulted fa_1 below then could not add the one slew its grid needed without passing 50 KB.
 
 The planted fault doubles the channel length of the five PMOS devices that pull up fa_1's internal carry node, in the project's extraction step only. In signoff's fault run on commit 6dfd0a4, the rebuilt fa_1 gained a COUT slew in refinement and came to 45404 bytes, and 36 of its `arcs` items failed against signoff's own, unfaulted extraction, with delays and slews 6.1 % to 58.3 % above ngspice.
 
@@ -135,7 +135,7 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 
 ## Sign-off
 
-`signoff/osocvgen.toml` includes the locked `signoff/osocvgen.limits.toml`, points signoff at the merged library, the Verilog models and the committed samples, and lists the planted faults. signoff reads the library with OpenSTA and Yosys, checks each function in ngspice and in the Verilog models, re-simulates delays and slews on and off the grid, and judges the median error against the kit's tt tables.
+`signoff/osocvgen.toml` includes the locked `signoff/osocvgen.limits.toml`, points signoff at the merged library, the Verilog models and the committed samples, has signoff extract fa_1 from the kit layout itself, and lists the planted faults. signoff reads the library with OpenSTA and Yosys, checks each function in ngspice and in the Verilog models, re-simulates delays and slews on and off the grid, and judges the median error against the kit's tt tables.
 
 | fault | patch | must fail |
 |---|---|---|

@@ -254,3 +254,13 @@ def test_largest_average_over_the_floating_states(order):
     assert found == pytest.approx(3.0 * FF)
     with pytest.raises(three_state_cap.CheckError, match="no floating state"):
         three_state_cap.largest_average([])
+
+
+def test_written_output_capacitance_must_be_the_larger(tmp_path):
+    path = tmp_path / "tiny_ebufn.lib"
+    path.write_text((CASES / "tiny_cap.lib").read_text().replace(
+        '      function : "(!A)";', '      function : "(!A)";\n      three_state : "(A)";\n'
+        '      capacitance : 0.0030;\n      rise_capacitance : 0.0031;\n      fall_capacitance : 0.0029;'))
+    print("three-state: a written capacitance below the larger of rise and fall fails")
+    with pytest.raises(three_state_cap.CheckError, match="not the larger"):
+        three_state_cap.written_output_capacitance(path, "tiny_inv")

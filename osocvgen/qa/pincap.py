@@ -39,8 +39,9 @@ def error_pct(written, ideal):
     return (written / ideal - 1.0) * 100.0
 
 
-def written_capacitance(lib_path, cell):
-    """Each input pin's rise_capacitance and fall_capacitance as the Liberty file writes them, in farads."""
+def written_capacitance(lib_path, cell, three_state=False):
+    """Each input pin's rise_capacitance and fall_capacitance as the Liberty file writes them, in farads,
+    or each three-state output's."""
     try:
         _, group, _, scales = kit.read_cell_group(lib_path, cell)
     except kit.KitError as err:
@@ -48,7 +49,7 @@ def written_capacitance(lib_path, cell):
     scale = scales["cap"]
     found = {}
     for pin in group.get_groups("pin"):
-        if str(pin["direction"]).strip('"') != "input":
+        if (pin["three_state"] is None) if three_state else (str(pin["direction"]).strip('"') != "input"):
             continue
         name = str(pin.args[0]).strip('"')
         try:
@@ -60,7 +61,7 @@ def written_capacitance(lib_path, cell):
         if values["pin"] != max(values["rise"], values["fall"]):
             raise CheckError(f"{lib_path}: {cell} pin {name} capacitance is not the larger of rise and fall")
         found[name] = {"rise": values["rise"], "fall": values["fall"]}
-    if not found:
+    if not found and not three_state:
         raise CheckError(f"{lib_path}: {cell} has no input pin")
     return found
 

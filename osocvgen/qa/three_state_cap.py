@@ -6,7 +6,7 @@ import sys
 
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
-from . import command
+from . import command, pincap
 from .pincap import verdict
 
 BUILD = cfg.ROOT / "build"
@@ -22,20 +22,9 @@ class CheckError(Exception):
 def written_output_capacitance(lib_path, cell):
     """Each three-state output's rise_capacitance and fall_capacitance as written, in farads."""
     try:
-        _, group, _, scales = kit.read_cell_group(lib_path, cell)
-    except kit.KitError as err:
+        return pincap.written_capacitance(lib_path, cell, three_state=True)
+    except pincap.CheckError as err:
         raise CheckError(str(err)) from None
-    found = {}
-    for pin in group.get_groups("pin"):
-        if pin["three_state"] is None:
-            continue
-        name = str(pin.args[0]).strip('"')
-        try:
-            found[name] = {edge: float(str(pin[f"{edge}_capacitance"])) * scales["cap"] for edge in ("rise", "fall")}
-        except (TypeError, ValueError):
-            raise CheckError(f"{lib_path}: {cell} three-state pin {name} lacks a numeric rise_capacitance "
-                             "or fall_capacitance") from None
-    return found
 
 
 def biases(vdd, count=BIAS_POINTS):

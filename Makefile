@@ -16,13 +16,18 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install --disable-pip-version-check --no-cache-dir -q -r $(VENV)/requirements.txt
 	touch $@
 
-lib: $(VENV)/ready
+# the library is made again when a source or the configuration changes (rm -r build/lib forces it)
+SOURCES := $(shell find osocvgen config tcl -type f -not -name '*.pyc')
+
+lib: $(LIB)
+
+$(LIB): $(VENV)/ready $(SOURCES)
 	$(PY) -m osocvgen --corner $(CORNER)
 
 test: $(VENV)/ready
 	$(PY) -m pytest -v -s
 
-check: lib
+check: $(LIB)
 	$(PY) -m osocvgen.qa.pincap --corner $(CORNER)
 	$(PY) -m osocvgen.qa.three_state_cap --corner $(CORNER)
 	$(PY) -m osocvgen.qa.disable --corner $(CORNER)

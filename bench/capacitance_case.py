@@ -49,7 +49,7 @@ def main():
     print(f"capacitance case: mux2i_2 A0 written as {written:.3f} fF")
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "case.sp"
-        deck.write_text(DECK.format(models=prepared["models"], driver=prepared["netlists"][cells[0]],
+        deck.write_text(DECK.format(models=kit.models_for(prepared, cells), driver=prepared["netlists"][cells[0]],
                                     load=prepared["netlists"][cells[1]], temp=corner.temp, vdd=corner.vdd,
                                     half=corner.vdd / 2, written=written, high=written * 1.25))
         (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")

@@ -21,14 +21,14 @@ from joblib.externals.loky import reusable_executor
 
 from osocvgen import __main__ as flow
 from osocvgen import config as cfg
-from osocvgen import kit, logic, nominal, pool
+from osocvgen import kit, logic, netlist, nominal, pool
 from osocvgen.writers import liberty
 
 CORNER = "tt"
 CELLS = cfg.load()["library"]["cells"]
 LOAD_CELL = "sky130_fd_sc_hd__clkinv_8"
 LOAD_RUNS = 3
-FAILURES = (cfg.ConfigError, kit.KitError, logic.LogicError, nominal.NominalError, pool.SimError,
+FAILURES = (cfg.ConfigError, kit.KitError, netlist.NetlistError, logic.LogicError, nominal.NominalError, pool.SimError,
             liberty.WriterError)
 
 
@@ -183,7 +183,7 @@ def load_times(scratch):
     header = prepared["liberty"]["header"]
     cell_data = prepared["liberty"]["cells"][LOAD_CELL]
     netlist = prepared["netlists"][LOAD_CELL]
-    models = prepared["models"]
+    models = prepared["models"][LOAD_CELL]
     arc = json.loads((build / "logic" / f"{LOAD_CELL}.json").read_text())["arcs"][0]
     grid = cell_data["grids"][arc["output"]]
 

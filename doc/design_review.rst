@@ -7,7 +7,9 @@ makes it fail. The first table holds the findings of the design review of the
 first plan. The second holds four cases of a second review, worked from the
 plan and the specification, which concerned parts not built at the time. The
 third holds a case that the first run of the tight capacitance check found,
-and the fourth two cases from building the three-state arcs.
+the fourth two cases from building the three-state arcs, and the fifth the
+review of the change to per-table grids, per-set model copies and the pool's
+worker count.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
 yet" and names the missing part.
@@ -83,20 +85,21 @@ Design review of the first plan
        grow past 50 KB.
      - medium
      - Side states that agree within 2 % or 0.5 ps share one group with the
-       slowest state's values. Refinement is per output pin at 80 % of the
-       arc bound, and the writer refuses a file over 50 KB.
-     - Merging, refinement and the 50 KB refusal are built. Refinement
-       renders the file on the larger grid before it adds points
-       (``test_refinement_counts_bytes_first``), and the writer refuses a
-       file one byte over the limit (``test_write_at_the_limit``). The
-       fix does not hold for o311ai_4. Its 17 side states merge into 15
-       groups, at the kit's 7 x 7 grid 155 centre points miss the refine
-       bound, and the grid that meets it passes 50 KB. o311ai_4 is left
-       out and listed in ``signoff/pending`` with its figures, and
-       ``test_o311ai_4_fits_at_the_grid_its_bound_needs`` stays as a
-       listed miss. fa_1 keeps its 18 side states in 18 groups at the
-       kit's grids, needs no refinement and came to 44129 bytes in the run
-       on commit 6dfd0a4.
+       slowest state's values. Each table is refined on its own centre
+       points at 80 % of the arc bound, every refined grid is written as a
+       named template shared by the tables that have it, and the writer
+       refuses a file over 50 KB.
+     - Merging, per-table refinement and the 50 KB refusal are built.
+       Refinement renders the file on the larger grids before it adds
+       points (``test_refinement_counts_bytes_first``), only a table whose
+       own centre points miss gains points
+       (``test_only_the_missing_table_is_refined``), and the writer refuses
+       a file one byte over the limit (``test_write_at_the_limit``).
+       o311ai_4 refines 20 of its 60 tables in two rounds and comes to
+       44201 bytes in the run named in ``reports/refinement-tt.md``, and
+       ``test_o311ai_4_fits_at_the_grid_its_bound_needs`` renders those
+       grids under 50 KB. fa_1 keeps its 18 side states in 18 groups at the
+       kit's grids, needs no refinement and comes to 44129 bytes.
        ``test_fa_1_fits_at_the_kit_grid`` renders 18 groups of values in
        its range at those grids.
    * - R6
@@ -133,10 +136,9 @@ Design review of the first plan
      - signoff judges the median pooled over each netlist kind, and the
        project reports each cell's own. Where the pool misses, the furthest
        cell is left out and listed, and its fix is extraction.
-     - signoff ``reference`` runs in CI on the five written plain cells,
-       and ``reports/kit-correlation-tt.md`` gives each cell's own median
-       with the run that made it. o311ai_4 is left out for its size (R5),
-       so its median is not judged.
+     - signoff ``reference`` runs in CI on the seven written plain cells,
+       o311ai_4 among them, and ``reports/kit-correlation-tt.md`` gives
+       each cell's own median with the run that made it.
    * - R10
      - LVF taken from chain samples would spread one point's sigma over
        tables where sigma varies about 25 times, and the mean delay can be
@@ -299,3 +301,83 @@ against the plan and the specification before the parts below were built.
        holds the bound just inside and just past 10 % on both sides, and
        shows both the transient measure and the check failing with the
        driver on.
+
+Per-table grids, model copies and workers
+-----------------------------------------
+
+After the first seven cells landed, the plan changed in four places: grid
+refinement per table, one trimmed model copy per set of cells that share a
+deck, workers from the affinity mask, and the landed pin capacitance
+definition. One reviewer who had no part in the change worked cases through
+it on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - R16
+     - The tight capacitance deck drives mux2i_2 A0 from clkinv_8. With one
+       trimmed copy per cell it includes two copies that both define
+       ``sky130_fd_pr__nfet_01v8``, and ngspice stops with a fatal error.
+       clkinv_8's copy alone lacks a bin that mux2i_2 needs.
+     - high
+     - One trimmed copy for each set of cells that share a deck, cut from
+       the union of their netlists and named by the sorted cell names
+       (``build/kit/models/tt/clkinv_8+mux2i_2.spice``). A deck includes
+       exactly one copy.
+     - ``test_two_cell_deck_includes_one_trimmed_copy`` runs the two-cell
+       deck with its one copy, holds its bins to the union of the two
+       cells', and shows the same deck with both cells' own copies failing
+       in ngspice. In signoff's fa_1 fault build only fa_1's decks are
+       simulated again.
+   * - R17
+     - A buf_1 cell_rise table with its own 8-slew ``index_1`` under a
+       7-slew template reads in OpenSTA and in ``yosys read_liberty -lib``,
+       but ``abc -liberty`` asserts in its Liberty reader and ends "ABC
+       failed with status 6", so no design maps.
+     - high
+     - A refined grid is written only as a named template, shared by every
+       table of the cell with that grid, never as table-level index lines.
+     - ``test_yosys_maps_onto_a_library_with_a_refined_table`` maps a
+       four-bit adder with ``abc -liberty`` onto a library that holds a
+       refined table, and
+       ``test_refined_table_reads_back_in_the_project_reader_and_opensta``
+       reads the refined entry back through the project's reader and
+       OpenSTA. The Yosys mapping of the written library itself belongs to
+       ``plan:yosys_mapping``.
+   * - R18
+     - Moving Z's capacitance to the charge up to the delay threshold gives
+       ebufn_2 Z 2.488 fF rising and 2.626 fF falling, 18.1 % and 13.6 %
+       below the 3.038 fF small-signal mean, because the floating stack node
+       takes charge only in half of the swing.
+     - medium
+     - Z keeps the charge over the whole swing divided by the supply, as
+       built (case 7).
+     - The three-state capacitance check in ``make check`` in CI.
+   * - R19
+     - o311ai_4's first-round misses cover 20 of its 60 tables, so per-table
+       grids were estimated at 45 to 52 KB, not clearly under 50 KB.
+     - medium
+     - Shared named templates count each grid once. If the file still
+       passes 50 KB, o311ai_4 stays out and listed with the figures of each
+       round, and no rule of the plan changes in the repair.
+     - The refinement prints the file's bytes at each round. o311ai_4 came
+       to 39125, 43756 and 44201 bytes over its three rounds and is in the
+       library. ``test_o311ai_4_fits_at_the_grid_its_bound_needs`` holds
+       the size.
+   * - R20
+     - The two capacitance items of signoff's rough check stand as
+       ``tool:`` rows, though signoff measures what it documents (charge
+       over the whole swing) and offers ``[models] differs`` for a
+       definition that differs.
+     - low
+     - Not adopted for now. ``differs`` would stop signoff's rough
+       comparison on every pin, where the rows keep it on the other pin
+       edges. The rows state what was seen and the tight check stands in.
+       They block a release, so the choice is made again before one.
+     - The tight capacitance check on every pin edge in ``make check``.

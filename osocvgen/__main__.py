@@ -5,7 +5,7 @@ import sys
 import time
 
 from . import config as cfg
-from . import extract, kit, logic, nominal, pool
+from . import extract, kit, logic, netlist, nominal, pool
 from .writers import liberty, verilog
 
 BUILD = cfg.ROOT / "build"
@@ -18,9 +18,7 @@ def run(corner_name, cells, config_path=None):
     started = time.time()
 
     print(f"kit: corner {corner.name}, {len(cells)} cells", flush=True)
-    # trim the models for every configured cell, so that a run of a few cells shares the cache
-    prepared = kit.prepare(corner, list(dict.fromkeys(config["library"]["cells"] + cells)),
-                           extracted=config["library"].get("extracted", []))
+    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
     header = prepared["liberty"]["header"]
     condition = header["operating_conditions"][header["default_operating_conditions"]]
     if abs(condition["voltage"] - corner.vdd) > 1e-9 or abs(condition["temperature"] - corner.temp) > 1e-9:
@@ -35,7 +33,8 @@ def run(corner_name, cells, config_path=None):
         print(f"cell {number}/{len(cells)}: {cell}", flush=True)
         netlist = prepared["netlists"][cell]
         kit_cell = prepared["liberty"]["cells"][cell]
-        logic_result = logic.analyse(cell, kit_cell, header, netlist, prepared["models"], corner,
+        models = prepared["models"][cell]
+        logic_result = logic.analyse(cell, kit_cell, header, netlist, models, corner,
                                      BUILD / "logic")
         area = kit.cell_area(cell)
         digits = config["writer"]["digits"]
@@ -45,7 +44,7 @@ def run(corner_name, cells, config_path=None):
             return len((header_text + body + "}\n").encode())
 
         measured = nominal.characterise(cell, logic_result, prepared["liberty"], corner, netlist,
-                                        prepared["models"], config, BUILD / "nominal" / corner.name, size_of)
+                                        models, config, BUILD / "nominal" / corner.name, size_of)
         path = BUILD / "cells" / corner.name / f"{cell}.lib"
         model = BUILD / "verilog" / f"{cell}.v"
         reason = None
@@ -96,8 +95,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         run(args.corner, args.cells, args.config)
-    except (cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError, nominal.NominalError,
-            pool.SimError, liberty.WriterError) as err:
+    except (cfg.ConfigError, extract.ExtractError, kit.KitError, netlist.NetlistError, logic.LogicError,
+            nominal.NominalError, pool.SimError, liberty.WriterError) as err:
         print(f"osocvgen: error: {err}", file=sys.stderr)
         return 1
     return 0

@@ -41,6 +41,17 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 
 
+def kit_name(path):
+    """A kit file named from the PDK root (sky130A/libs.ref/...), so no view carries this machine's layout."""
+    path = Path(path).resolve()
+    for base in (pdk_root().resolve().parent, ROOT):
+        try:
+            return path.relative_to(base).as_posix()
+        except ValueError:
+            continue
+    return path.name
+
+
 def load(path=None):
     path = Path(path or ROOT / "config" / "library.toml")
     if not path.exists():

@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from . import config as cfg
-from . import kit
+from . import netlist
 
 OUT_DIR = cfg.ROOT / "build" / "extracted"
 RUNS = cfg.ROOT / "build" / "runs"
@@ -86,8 +86,8 @@ def parse_netlist(cell, text):
             devices.append(fields)
         elif inside and word.startswith("c") and len(fields) == 4:
             try:
-                farads = kit._spice_number(fields[3])
-            except kit.KitError:
+                farads = netlist.spice_number(fields[3])
+            except netlist.NetlistError:
                 raise ExtractError(f"{cell}: unparsed capacitor value in Magic's netlist: {line}") from None
             capacitors.append((fields[1], fields[2], farads))
         else:
@@ -120,10 +120,10 @@ def extract(cell, out_dir=OUT_DIR, mag_dir=None):
     if not mag.exists():
         raise ExtractError(f"{cell}: layout {mag} not found")
     try:
-        reference = kit.cut_netlist(cell)
-        _, kit_ports = kit.netlist_ports(reference)
-        kit_models = {model for model, _, _ in kit.netlist_devices(reference)}
-    except kit.KitError as err:
+        reference = netlist.cut_netlist(cell)
+        _, kit_ports = netlist.netlist_ports(reference)
+        kit_models = {model for model, _, _ in netlist.netlist_devices(reference)}
+    except netlist.NetlistError as err:
         raise ExtractError(f"{cell}: {err}") from None
 
     text = run_magic(cell, mag, RUNS / f"extract-{cell}")
@@ -146,7 +146,7 @@ def extract(cell, out_dir=OUT_DIR, mag_dir=None):
     # write the subcircuit in the kit's port order
     capacitors = merge_capacitors(capacitors)
     total = sum(farads for _, _, farads in capacitors) * 1e15
-    lines = [f"* {cell} extracted by Magic from {kit.kit_name(mag)} by osocvgen.extract",
+    lines = [f"* {cell} extracted by Magic from {cfg.kit_name(mag)} by osocvgen.extract",
              f"* {len(devices)} devices, {len(capacitors)} capacitors, {total:.5g} fF in all",
              f".subckt {cell} {' '.join(kit_ports)}"]
     lines += [" ".join(fields) for fields in devices]

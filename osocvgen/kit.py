@@ -8,6 +8,9 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import config as cfg
+from .config import kit_name
+from .extract import extract
+from .netlist import cut_netlist, netlist_devices
 
 BUILD = cfg.ROOT / "build"
 KIT_DIR = BUILD / "kit"
@@ -167,17 +170,6 @@ def read_cell_group(path, cell):
     return library, cells[0], time_unit, scales
 
 
-def kit_name(path):
-    """A kit file named from the PDK root (sky130A/libs.ref/...), so no view carries this machine's layout."""
-    path = Path(path).resolve()
-    for base in (cfg.pdk_root().resolve().parent, cfg.ROOT):
-        try:
-            return path.relative_to(base).as_posix()
-        except ValueError:
-            continue
-    return path.name
-
-
 def _file_key(*paths):
     digest = hashlib.sha256()
     for path in paths:
@@ -226,61 +218,6 @@ def cell_area(cell, lef_path=None):
     if not size:
         raise KitError(f"cell {cell} has no SIZE in the kit's LEF")
     return round(float(size.group(1)) * float(size.group(2)), 6)
-
-
-def cut_netlist(cell, kit_dir=KIT_DIR, spice_path=None):
-    """Copy one cell's subcircuit out of the kit netlist."""
-    spice_path = Path(spice_path or cfg.pdk_root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    if not spice_path.exists():
-        raise KitError(f"kit netlist {spice_path} not found")
-    text = spice_path.read_text()
-    match = re.search(r"^\.subckt\s+%s\s.*?^\.ends.*?$" % re.escape(cell), text, re.M | re.S | re.I)
-    if not match:
-        raise KitError(f"cell {cell} has no subcircuit in {spice_path}")
-    out = Path(kit_dir) / "netlists" / f"{cell}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    body = f"* {cell} cut from {kit_name(spice_path)}\n{match.group(0)}\n"
-    if not out.exists() or out.read_text() != body:
-        out.write_text(body)
-    return out
-
-
-def netlist_ports(path):
-    text = Path(path).read_text()
-    match = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise KitError(f"{path} holds no subcircuit")
-    return match.group(1), match.group(2).split()
-
-
-def netlist_devices(path):
-    """(model, w, l) of each transistor, in metres, with the kit's 1u scale."""
-    devices = []
-    for line in Path(path).read_text().splitlines():
-        if not line[:1].upper() == "X":
-            continue
-        fields = line.split()
-        model = next((f for f in fields if f.startswith("sky130_fd_pr__")), None)
-        if model is None:
-            continue
-        params = dict(f.split("=", 1) for f in fields if "=" in f)
-        try:
-            width = _spice_number(params["w"]) * 1e-6
-            length = _spice_number(params["l"]) * 1e-6
-        except KeyError:
-            raise KitError(f"{path}: device without w or l: {line}") from None
-        devices.append((model, width, length))
-    return devices
-
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def _spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not match:
-        raise KitError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
 
 
 def _split_subckts(text):
@@ -398,13 +335,26 @@ def used_bins(section, netlists, combined=None):
     return _used_bins(_needed(netlists), _fet_blocks(section, combined)[1])
 
 
+def short_name(cell):
+    return cell.split("__", 1)[-1]
+
+
 def trim_models(section, netlists, kit_dir=KIT_DIR, combined=None):
-    """Write a model deck with one corner's parameters and only the needed device bins."""
+    """Write one corner's parameters and only the device bins that a set of cells needs.
+
+    netlists maps each cell of the set to its netlist. The copy is named by the sorted cell names, so
+    a deck that holds those cells includes exactly this one copy, and a change to one cell's devices
+    touches only the copies of the sets that hold it.
+    """
+    if not netlists:
+        raise KitError("a trimmed model copy needs at least one cell")
     combined, library = _combined(combined)
-    needed = _needed(netlists)
+    needed = _needed(netlists.values())
     params, fet_blocks = _fet_blocks(section, combined)
+    cells = sorted(netlists)
 
     lines = [f"* trimmed from {kit_name(library)} section {section}",
+             "* cells: " + " ".join(cells),
              "* device subcircuits: " + " ".join(sorted(needed))]
     lines += [f"* bin {model} {' '.join(names)} W={width * 1e6:g}u L={length * 1e6:g}u"
               for model, names, width, length in _used_bins(needed, fet_blocks)]
@@ -412,7 +362,7 @@ def trim_models(section, netlists, kit_dir=KIT_DIR, combined=None):
     for model in sorted(needed):
         lines.append(trim_subckt(fet_blocks[model], sorted(needed[model])))
 
-    out = Path(kit_dir) / f"models_{section}.spice"
+    out = Path(kit_dir) / "models" / section / ("+".join(short_name(cell) for cell in cells) + ".spice")
     out.parent.mkdir(parents=True, exist_ok=True)
     text = "\n".join(lines) + "\n"
     if not out.exists() or out.read_text() != text:
@@ -426,14 +376,21 @@ def whole_models(section, combined=None):
 
 
 def prepare(corner, cells, kit_dir=KIT_DIR, extracted=()):
-    """Run the kit step for one corner: Liberty data, netlists and trimmed models.
+    """Run the kit step for one corner: Liberty data, netlists and one trimmed model copy per cell.
 
     The cells in extracted are simulated on the project's own extraction of their layout.
     """
-    # import here, since the extraction step imports this module
-    from .extract import extract
-
     liberty = read_kit_liberty(corner, cells, kit_dir)
     netlists = {cell: extract(cell) if cell in extracted else cut_netlist(cell, kit_dir) for cell in cells}
-    models = trim_models(corner.process, netlists.values(), kit_dir)
-    return {"liberty": liberty, "netlists": {k: str(v) for k, v in netlists.items()}, "models": str(models)}
+    models = {cell: str(trim_models(corner.process, {cell: netlists[cell]}, kit_dir)) for cell in cells}
+    return {"liberty": liberty, "netlists": {k: str(v) for k, v in netlists.items()}, "models": models,
+            "section": corner.process, "kit_dir": str(kit_dir)}
+
+
+def models_for(prepared, cells):
+    """The one trimmed copy for a deck that holds several prepared cells."""
+    cells = sorted(set(cells))
+    if len(cells) == 1:
+        return prepared["models"][cells[0]]
+    netlists = {cell: prepared["netlists"][cell] for cell in cells}
+    return str(trim_models(prepared["section"], netlists, prepared["kit_dir"]))

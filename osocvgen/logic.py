@@ -6,7 +6,8 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import kit, pool
+from . import pool
+from .netlist import netlist_ports
 
 DECKS = Path(__file__).resolve().parent / "decks"
 PULL_OHMS = 1e6
@@ -36,7 +37,7 @@ def supplies(cell_data, header):
 
 def signal_pins(cell_data, netlist):
     """Inputs and outputs in the netlist's port order."""
-    _, ports = kit.netlist_ports(netlist)
+    _, ports = netlist_ports(netlist)
     inputs = [p for p in ports if cell_data["pins"].get(p, {}).get("direction") == "input"]
     outputs = [p for p in ports if cell_data["pins"].get(p, {}).get("direction") in ("output", "inout")]
     unknown = [p for p in ports if p not in cell_data["pins"] and p not in cell_data["pg_pins"]]

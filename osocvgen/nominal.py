@@ -360,10 +360,11 @@ def merge_states(arcs, rel_pct, abs_ps, time_scale):
 
 
 def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
-    """Simulate the points each arc still lacks and add them to measured."""
+    """Simulate the points that each arc still lacks and add them to measured. wanted maps an arc's
+    position in arcs to its points."""
     jobs, plans = [], []
     for key, arc in enumerate(arcs):
-        missing = [p for p in dict.fromkeys(wanted[arc["output"]]) if p not in measured[key]]
+        missing = [p for p in dict.fromkeys(wanted.get(key, [])) if p not in measured[key]]
         if not missing:
             continue
         job, runs = arc_job(cell, arc, missing, header, corner, netlist, models, cell_data, settings)
@@ -371,7 +372,7 @@ def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, mea
         plans.append((key, runs))
     if not jobs:
         return
-    total = sum(len(runs) // 2 for _, runs in plans)
+    total = sum(len({(r["slew"], r["load"]) for r in runs}) for _, runs in plans)
     print(f"  nominal {cell}: {len(jobs)} decks, {total} points", flush=True)
     results = pool.run_jobs(jobs, progress=f"nominal {cell}")
     for job, (key, runs), result in zip(jobs, plans, results):
@@ -383,14 +384,55 @@ def grid_points(grid):
     return [(s, l) for s in grid["index_1"] for l in grid["index_2"]]
 
 
-def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floating=None):
-    """Tables on the given grids, pin capacitance and merged timing groups from the measured points."""
-    results, caps = [], {}
+def union_grid(grids):
+    """One grid holding every slew and every load of the given grids."""
+    return {axis: sorted(set().union(*(grid[axis] for grid in grids))) for axis in ("index_1", "index_2")}
+
+
+def arc_class(arc):
+    return arc["pin"], arc["output"], arc["sense"], arc.get("type", "combinational")
+
+
+def class_grids(arcs, grids):
+    """For each pin pair, sense and type, the union of its side states' grids of each table. Side
+    states are compared on it before they merge, because each may have been refined on its own."""
+    found = {}
     for key, arc in enumerate(arcs):
-        results.append(dict(arc, tables=grid_tables(measured[key], grids[arc["output"]], arc_tables(arc))))
+        for table, grid in grids[key].items():
+            found.setdefault(arc_class(arc), {}).setdefault(table, []).append(grid)
+    return {name: {table: union_grid(given) for table, given in tables.items()} for name, tables in found.items()}
+
+
+def table_points(arcs, grids, with_centres=True):
+    """Per arc: the points of its own table grids, their centres, and its class's union grids."""
+    unions = class_grids(arcs, grids)
+    wanted = {}
+    for key, arc in enumerate(arcs):
+        points = []
+        for table, grid in grids[key].items():
+            points += grid_points(grid) + grid_points(unions[arc_class(arc)][table])
+            if with_centres:
+                points += list(centres(grid).values())
+        wanted[key] = points
+    return wanted
+
+
+def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floating=None, kit_grids=None):
+    """Tables on each arc's own grids, pin capacitance and merged timing groups from the measured points.
+
+    grids maps an arc's position to its grid of each table. A merged group writes each table on the
+    union of its members' grids of that table, with the slowest member at every point.
+    """
+    unions = class_grids(arcs, grids)
+    compared, caps = [], {}
+    for key, arc in enumerate(arcs):
+        union = unions[arc_class(arc)]
+        compared.append(dict(arc, key=key, tables={table: grid_tables(measured[key], union[table], (table,))[table]
+                                                   for table in grids[key]}))
         edges = ("rise", "fall") if arc.get("type", "combinational") not in THREE_STATE else (
             ("rise",) if arc["sense"] == "positive_unate" else ("fall",))
-        pin_caps = pin_capacitance(measured[key], header, grids[arc["output"]]["index_1"][0], edges)
+        fastest = min(grid["index_1"][0] for grid in grids[key].values())
+        pin_caps = pin_capacitance(measured[key], header, fastest, edges)
         caps.setdefault(arc["pin"], []).append(
             dict(pin_caps, when=arc["when"], state=arc["state"], output=arc["output"]))
     try:
@@ -398,16 +440,60 @@ def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floa
     except NominalError as err:
         raise NominalError(f"{cell}: {err}") from None
     capacitance.update(floating or {})
-    groups = merge_states(results, settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"])
-    return {"cell": cell, "corner": corner.name, "grids": grids, "arcs": results, "groups": groups,
+
+    groups = merge_states(compared, settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"])
+    for group in groups:
+        group["grids"] = {}
+        for table in list(group["tables"]):
+            members = [m["key"] for m in group["members"] if table in grids[m["key"]]]
+            grid = union_grid([grids[key][table] for key in members])
+            group["grids"][table] = grid
+            group["tables"][table] = [[max(measured[key][(s, l)][table] for key in members) for l in grid["index_2"]]
+                                      for s in grid["index_1"]]
+        group["members"] = [m["key"] for m in group["members"]]
+
+    results = [dict(arc, tables={table: grid_tables(measured[key], grid, (table,))[table]
+                                 for table, grid in grids[key].items()},
+                    grids=grids[key], simulated=sorted(measured[key]))
+               for key, arc in enumerate(arcs)]
+    return {"cell": cell, "corner": corner.name, "kit_grids": kit_grids, "arcs": results, "groups": groups,
             "capacitance": capacitance}
 
 
-def characterise(cell, logic_result, kit_data, corner, netlist, models, settings, out_dir, size_of=None):
-    """Characterise every arc and side state, refining each output's grid where it is too coarse.
+def table_misses(cell, arcs, measured, grids, refine, accuracy, time_scale):
+    """Centre misses of every table on its own grid."""
+    misses = []
+    for key, arc in enumerate(arcs):
+        for table, grid in grids[key].items():
+            for miss in centre_misses(measured[key], grid, refine["share"], accuracy["arc_error_pct"],
+                                      accuracy["arc_error_ps"], time_scale, (table,)):
+                misses.append(dict(miss, arc=arc_label(cell, arc), output=arc["output"], key=key))
+    return misses
 
-    size_of gives the bytes of the cell's file for assembled data; a refinement that would pass the
-    writer's limit is not made.
+
+def table_additions(misses, measured, grids, refine, accuracy, time_scale):
+    """The slews and loads that each missing table adds: the axis whose edge midpoints miss, or both."""
+    additions = {}
+    for key, table in sorted({(m["key"], m["table"]) for m in misses}):
+        grid = grids[key][table]
+        slews, loads = additions.setdefault((key, table), (set(), set()))
+        for i, j in sorted({m["rectangle"] for m in misses if (m["key"], m["table"]) == (key, table)}):
+            slew_error, load_error = axis_errors(measured[key], grid, i, j, refine["share"],
+                                                 accuracy["arc_error_pct"], accuracy["arc_error_ps"], time_scale,
+                                                 (table,))
+            if slew_error > 1.0 or slew_error >= load_error:
+                slews.add((grid["index_1"][i] + grid["index_1"][i + 1]) / 2.0)
+            if load_error > 1.0 or load_error > slew_error:
+                loads.add((grid["index_2"][j] + grid["index_2"][j + 1]) / 2.0)
+    return additions
+
+
+def characterise(cell, logic_result, kit_data, corner, netlist, models, settings, out_dir, size_of=None):
+    """Characterise every arc and side state, and refine each table on its own where it is too coarse.
+
+    Every table starts on its output pin's kit grid and gains slews or loads only where its own centre
+    points miss. size_of gives the bytes of the cell's file for assembled data, and a refinement that
+    would pass the writer's limit is not made.
     """
     header = kit_data["header"]
     cell_data = kit_data["cells"][cell]
@@ -415,81 +501,79 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
     refine = settings["refine"]
     accuracy = settings["accuracy"]
     max_bytes = settings["writer"]["max_bytes"]
-    grids = {}
+    time_scale = header["time_scale"]
+    kit_grids = {}
     for arc in arcs:
         grid = cell_data["grids"].get(arc["output"])
         if grid is None:
             raise NominalError(f"{cell}: the kit has no index grid for output {arc['output']}")
-        grids[arc["output"]] = {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"])}
-    floating = output_capacitance(cell, logic_result, header, corner, netlist, models, cell_data, grids)
+        kit_grids[arc["output"]] = {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"])}
+    floating = output_capacitance(cell, logic_result, header, corner, netlist, models, cell_data, kit_grids)
     measured = {key: {} for key in range(len(arcs))}
-    added = {out: {"index_1": [], "index_2": []} for out in grids}
+    grids = {key: {table: dict(kit_grids[arc["output"]]) for table in arc_tables(arc)} for key, arc in enumerate(arcs)}
+    added = {key: {table: {"index_1": [], "index_2": []} for table in grids[key]} for key in grids}
+
+    def run(wanted):
+        simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings)
+
+    def build(trial):
+        run(table_points(arcs, trial, with_centres=False))
+        return assemble(cell, arcs, measured, trial, logic_result["inputs"], header, corner, settings, floating,
+                        kit_grids)
+
     misses, history = [], []
     for round_number in range(refine["rounds"] + 1):
-        wanted = {out: grid_points(grid) + list(centres(grid).values()) for out, grid in grids.items()}
-        simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings)
-        misses = []
-        for key, arc in enumerate(arcs):
-            for miss in centre_misses(measured[key], grids[arc["output"]], refine["share"],
-                                      accuracy["arc_error_pct"], accuracy["arc_error_ps"], header["time_scale"],
-                                      arc_tables(arc)):
-                misses.append(dict(miss, arc=arc_label(cell, arc), output=arc["output"]))
-        step = {"round": round_number + 1, "misses": misses, "added": {}, "stopped": ""}
+        run(table_points(arcs, grids))
+        misses = table_misses(cell, arcs, measured, grids, refine, accuracy, time_scale)
+        tables = len({(m["key"], m["table"]) for m in misses})
+        step = {"round": round_number + 1, "misses": misses, "tables": tables, "added": {}, "stopped": "",
+                "bytes": size_of(build(grids)) if size_of is not None else None}
         history.append(step)
+        print(f"  refine {cell} round {round_number + 1}: {len(misses)} centre points of {tables} tables miss"
+              + (f", file {step['bytes']} bytes" if step["bytes"] is not None else ""), flush=True)
         if not misses or round_number == refine["rounds"]:
             break
 
-        # choose the slews and loads to add
-        probes = {out: [] for out in grids}
+        # probe the edges of each missed rectangle
+        probes = {}
         for miss in misses:
-            probes[miss["output"]] += list(edge_midpoints(grids[miss["output"]], *miss["rectangle"]).values())
-        simulate(cell, arcs, probes, header, corner, netlist, models, cell_data, measured, settings)
-        additions = {out: (set(), set()) for out in grids}
-        for key, arc in enumerate(arcs):
-            grid = grids[arc["output"]]
-            rectangles = {m["rectangle"] for m in misses if m["arc"] == arc_label(cell, arc)}
-            for i, j in sorted(rectangles):
-                slew_error, load_error = axis_errors(measured[key], grid, i, j, refine["share"],
-                                                     accuracy["arc_error_pct"], accuracy["arc_error_ps"],
-                                                     header["time_scale"], arc_tables(arc))
-                slews, loads = additions[arc["output"]]
-                if slew_error > 1.0 or slew_error >= load_error:
-                    slews.add((grid["index_1"][i] + grid["index_1"][i + 1]) / 2.0)
-                if load_error > 1.0 or load_error > slew_error:
-                    loads.add((grid["index_2"][j] + grid["index_2"][j + 1]) / 2.0)
-        if any(len(added[out]["index_1"]) + len(slews) > refine["max_added"]
-               or len(added[out]["index_2"]) + len(loads) > refine["max_added"]
-               for out, (slews, loads) in additions.items()):
+            probes.setdefault(miss["key"], []).extend(
+                edge_midpoints(grids[miss["key"]][miss["table"]], *miss["rectangle"]).values())
+        run(probes)
+        additions = table_additions(misses, measured, grids, refine, accuracy, time_scale)
+        if any(len(added[key][table]["index_1"]) + len(slews) > refine["max_added"]
+               or len(added[key][table]["index_2"]) + len(loads) > refine["max_added"]
+               for (key, table), (slews, loads) in additions.items()):
             step["stopped"] = f"the limit of {refine['max_added']} added values per index"
             print(f"  refine {cell}: stopped at {step['stopped']}", flush=True)
             break
 
-        # count the file's bytes on the larger grid first
-        trial = {out: {"index_1": sorted(set(grids[out]["index_1"]) | slews),
-                       "index_2": sorted(set(grids[out]["index_2"]) | loads)}
-                 for out, (slews, loads) in additions.items()}
+        # count the file's bytes on the larger grids first
+        trial = {key: dict(tables) for key, tables in grids.items()}
+        for (key, table), (slews, loads) in additions.items():
+            grid = grids[key][table]
+            trial[key][table] = {"index_1": sorted(set(grid["index_1"]) | slews),
+                                 "index_2": sorted(set(grid["index_2"]) | loads)}
         if size_of is not None:
-            simulate(cell, arcs, {out: grid_points(grid) for out, grid in trial.items()}, header, corner, netlist,
-                     models, cell_data, measured, settings)
-            size = size_of(assemble(cell, arcs, measured, trial, logic_result["inputs"], header, corner, settings,
-                                    floating))
+            size = size_of(build(trial))
             if size > max_bytes:
-                shapes = ", ".join(f"{out} {len(g['index_1'])} x {len(g['index_2'])}" for out, g in trial.items())
-                step["stopped"] = f"the {max_bytes}-byte limit: the next grid ({shapes}) comes to {size} bytes"
+                step["stopped"] = (f"the {max_bytes}-byte limit: the next grids ({len(additions)} tables refined) "
+                                   f"come to {size} bytes")
                 print(f"  refine {cell}: stopped at {step['stopped']}", flush=True)
                 break
 
-        for out, (slews, loads) in additions.items():
-            added[out]["index_1"] += sorted(slews)
-            added[out]["index_2"] += sorted(loads)
-            grids[out] = trial[out]
-            step["added"][out] = {"index_1": sorted(slews), "index_2": sorted(loads)}
-            print(f"  refine {cell} {out} round {round_number + 1}: adding slews "
+        grids = trial
+        for (key, table), (slews, loads) in sorted(additions.items()):
+            added[key][table]["index_1"] += sorted(slews)
+            added[key][table]["index_2"] += sorted(loads)
+            label = arc_label(cell, arcs[key])
+            step["added"].setdefault(label, {})[table] = {"index_1": sorted(slews), "index_2": sorted(loads)}
+            print(f"  refine {label} {table} round {round_number + 1}: adding slews "
                   f"{[round(s, 6) for s in sorted(slews)]} and loads {[round(l, 6) for l in sorted(loads)]}",
                   flush=True)
 
-    data = assemble(cell, arcs, measured, grids, logic_result["inputs"], header, corner, settings, floating)
-    data.update(added=added, misses=misses, kit_grids={out: cell_data["grids"][out] for out in grids},
+    data = build(grids)
+    data.update(added={arc_label(cell, arcs[key]): tables for key, tables in added.items()}, misses=misses,
                 refinement=history)
     out = Path(out_dir) / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -99,9 +99,13 @@ def parse_output(name, text, expect):
     return results
 
 
-def run_one(job, use_cache=True):
+def cache_file(job):
     key = cache_key(job)
-    cached = CACHE / key[:2] / f"{key}.json"
+    return CACHE / key[:2] / f"{key}.json"
+
+
+def run_one(job, use_cache=True):
+    cached = cache_file(job)
     if use_cache and cached.exists():
         return json.loads(cached.read_text())
     folder = RUNS / f"worker-{os.getpid()}"
@@ -125,18 +129,32 @@ def run_one(job, use_cache=True):
     return results
 
 
+def worker_count(config=None):
+    """Workers for the pool: [pool] workers of the configuration, or else one per core that this
+    process may run on, which under taskset is fewer than the machine has."""
+    configured = (config if config is not None else cfg.load()).get("pool", {}).get("workers", 0)
+    if not isinstance(configured, int) or isinstance(configured, bool) or configured < 0:
+        raise SimError(f"[pool] workers must be a whole number of 0 or more, not {configured!r}")
+    return configured or len(os.sched_getaffinity(0))
+
+
 def run_jobs(jobs, workers=None, progress=None, use_cache=True):
     """Run every job, in order of the list, on one worker per core."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or worker_count()
     label = progress or "jobs"
     results = []
     total = sum(job.points for job in jobs)
     points = 0
+
+    # name the decks that the cache holds, so that a log shows what was simulated
+    cached = [use_cache and cache_file(job).exists() for job in jobs]
     runner = Parallel(n_jobs=min(workers, max(1, len(jobs))), return_as="generator")
     for result in runner(delayed(run_one)(job, use_cache) for job in jobs):
         job = jobs[len(results)]
+        source = "cache" if cached[len(results)] else "simulated"
         results.append(result)
         points += job.points
-        print(f"  {label}: {len(results)}/{len(jobs)} decks, {points}/{total} points done ({job.name})",
+        print(f"  {label}: {len(results)}/{len(jobs)} decks, {points}/{total} points done ({job.name}, {source})",
               flush=True)
+    print(f"  {label}: {len(jobs) - sum(cached)} decks simulated, {sum(cached)} from the cache", flush=True)
     return results

@@ -46,19 +46,44 @@ def test_index_without_an_inner_rectangle_or_with_repeats_fails():
         disable.check_points(SLEWS, LOADS[:3] + [LOADS[2]] + LOADS[4:])
 
 
+def disable_nominal(grids, simulated):
+    """Nominal data of one disable group of two side states on the given grids (one for both tables, or
+    one per table), with the points they simulated."""
+    arcs = [{"simulated": simulated}, {"simulated": simulated}]
+    if "index_1" in grids:
+        grids = {"cell_rise": grids, "cell_fall": grids}
+    group = {"pin": "TE_B", "output": "Z", "type": "three_state_disable", "members": [0, 1], "grids": grids}
+    return {"arcs": arcs, "groups": [group]}
+
+
 def test_points_that_the_refinement_simulated_fail():
     print("disable: a point on a midpoint that the refinement simulated fails, a third-way point passes")
     added = (SLEWS[4] + SLEWS[5]) / 2.0
     final = {"index_1": sorted(SLEWS + [added]), "index_2": LOADS}
-    nominal_data = {"kit_grids": {"Z": {"index_1": SLEWS, "index_2": LOADS}}, "grids": {"Z": final},
-                    "refinement": [{"added": {"Z": {"index_1": [added], "index_2": []}}}, {"added": {}}]}
-    simulated, grid = disable.refinement_values(nominal_data, "Z")
+    probe = ((SLEWS[4] + added) / 2.0, (LOADS[2] + LOADS[3]) / 2.0)
+    points = [(s, l) for s in final["index_1"] for l in LOADS] + [probe]
+    simulated, grid = disable.simulated_values(disable_nominal(final, points), "TE_B", "Z", "cell_fall")
+    assert grid == final
     for point in disable.check_points(final["index_1"], LOADS).values():
         disable.unseen(point, simulated, grid, final["index_1"], LOADS)
-    with pytest.raises(disable.CheckError, match="refinement simulated"):
-        disable.unseen(((SLEWS[4] + added) / 2.0, 0.02), simulated, grid, final["index_1"], LOADS)
+    with pytest.raises(disable.CheckError, match="flow simulated"):
+        disable.unseen((probe[0], 0.02), simulated, grid, final["index_1"], LOADS)
     with pytest.raises(disable.CheckError, match="not the characterised grid"):
         disable.unseen((0.3, 0.02), simulated, grid, SLEWS, LOADS)
+
+
+def test_nominal_data_without_the_disable_group_fails():
+    print("disable: nominal data with no disable group, two of them, or no simulated point fails")
+    grid = {"index_1": SLEWS, "index_2": LOADS}
+    data = disable_nominal(grid, [(SLEWS[0], LOADS[0])])
+    with pytest.raises(disable.CheckError, match="0 disable groups"):
+        disable.simulated_values(dict(data, groups=[]), "TE_B", "Z", "cell_fall")
+    with pytest.raises(disable.CheckError, match="2 disable groups"):
+        disable.simulated_values(dict(data, groups=data["groups"] * 2), "TE_B", "Z", "cell_fall")
+    with pytest.raises(disable.CheckError, match="no simulated point"):
+        disable.simulated_values(disable_nominal(grid, []), "TE_B", "Z", "cell_fall")
+    with pytest.raises(disable.CheckError, match="to show which points"):
+        disable.simulated_values({"groups": data["groups"]}, "TE_B", "Z", "cell_fall")
 
 
 def synthetic(out_start, driven, pulled_up):
@@ -152,17 +177,18 @@ def written(tmp_path_factory):
     (build / "cells" / "tt").mkdir(parents=True)
     shutil.copy(WRITTEN, build / "cells" / "tt")
     logic.analyse(CELL, prepared["liberty"]["cells"][CELL], prepared["liberty"]["header"], prepared["netlists"][CELL],
-                  prepared["models"], corner, build / "logic")
+                  prepared["models"][CELL], corner, build / "logic")
 
-    # the sample's grid, as one refinement round on the kit's grid
-    library, group, _, _ = kit.read_cell_group(WRITTEN, CELL)
-    final = dict(zip(("index_1", "index_2"), disable.template_index(library, "hd_ebufn_2_Z", WRITTEN)))
-    start = prepared["liberty"]["cells"][CELL]["grids"]["Z"]
-    added = {axis: sorted(set(final[axis]) - set(start[axis])) for axis in final}
+    # the sample's disable grids, with their points and centres as the simulated ones
+    grids, points = {}, []
+    for table in disable.disable_tables(WRITTEN, CELL)["tables"]:
+        slews, loads = table["index_1"], table["index_2"]
+        grids[table["table"]] = {"index_1": slews, "index_2": loads}
+        points += [(s, l) for s in slews for l in loads]
+        points += [((a + b) / 2.0, (c + d) / 2.0) for a, b in zip(slews, slews[1:]) for c, d in zip(loads, loads[1:])]
+        print(f"disable: sample {table['table']} grid {len(slews)} x {len(loads)}")
     (build / "nominal" / "tt").mkdir(parents=True)
-    (build / "nominal" / "tt" / f"{CELL}.json").write_text(json.dumps(
-        {"kit_grids": {"Z": start}, "grids": {"Z": final}, "refinement": [{"added": {"Z": added}}]}))
-    print(f"disable: sample grid {len(final['index_1'])} x {len(final['index_2'])}, added {added}")
+    (build / "nominal" / "tt" / f"{CELL}.json").write_text(json.dumps(disable_nominal(grids, points)))
     return build
 
 
@@ -214,7 +240,7 @@ def test_written_value_against_ngspice(tmp_path, written):
     assert not failed
     plan = next(p for p in plans if p["table"] == "cell_rise" and p["point"] == "inner")
     prepared = kit.prepare(corner, config["library"]["cells"], extracted=config["library"]["extracted"])
-    netlists, models = prepared["netlists"], prepared["models"]
+    netlists, models = prepared["netlists"], prepared["models"][CELL]
     wave = tmp_path / "wave.txt"
     job, reading = disable.wave_job(plan, plan["states"][0], "w0", wave, netlists[CELL], models, corner, config)
     result = pool.run_jobs([job], workers=1, progress="disable test", use_cache=False)[0]

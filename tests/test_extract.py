@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from jinja2 import ChoiceLoader, FileSystemLoader
 
-from osocvgen import extract, kit, logic, pool
+from osocvgen import extract, kit, logic, netlist, pool
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "sky130_fd_sc_hd__fa_1"
@@ -29,7 +29,7 @@ def extracted(tmp_path_factory):
 
 def device_sizes(path):
     return Counter((model, round(width * 1e9), round(length * 1e9))
-                   for model, width, length in kit.netlist_devices(path))
+                   for model, width, length in netlist.netlist_devices(path))
 
 
 def capacitors(path):
@@ -37,22 +37,22 @@ def capacitors(path):
 
 
 def test_ports_in_kit_order(extracted):
-    _, kit_ports = kit.netlist_ports(kit.cut_netlist(CELL))
-    name, ports = kit.netlist_ports(extracted)
+    _, kit_ports = netlist.netlist_ports(netlist.cut_netlist(CELL))
+    name, ports = netlist.netlist_ports(extracted)
     print(f"extract: ports {' '.join(ports)}")
     assert name == CELL
     assert ports == kit_ports
 
 
 def test_devices_match_the_kit_netlist(extracted):
-    found, expected = device_sizes(extracted), device_sizes(kit.cut_netlist(CELL))
+    found, expected = device_sizes(extracted), device_sizes(netlist.cut_netlist(CELL))
     print(f"extract: {sum(found.values())} devices, {len(found)} (model, W, L) kinds")
     assert sum(expected.values()) == 28
     assert found == expected
 
 
 def test_capacitors_hold_a_positive_total(extracted):
-    values = [kit._spice_number(fields[3]) for fields in capacitors(extracted)]
+    values = [netlist.spice_number(fields[3]) for fields in capacitors(extracted)]
     total = sum(values) * 1e15
     print(f"extract: {len(values)} capacitors, {total:.3f} fF in all")
     assert values and min(values) > 0.0
@@ -111,8 +111,8 @@ def waves(inputs):
 
 
 def test_extracted_cell_adds(extracted, tmp_path):
-    models = kit.trim_models("tt", [extracted], kit_dir=tmp_path)
-    _, ports = kit.netlist_ports(extracted)
+    models = kit.trim_models("tt", {CELL: extracted}, kit_dir=tmp_path)
+    _, ports = netlist.netlist_ports(extracted)
     inputs = ["A", "B", "CIN"]
     env = logic.deck_env().overlay(loader=ChoiceLoader([FileSystemLoader(str(CASES)),
                                                         FileSystemLoader(str(logic.DECKS))]))

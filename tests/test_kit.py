@@ -8,7 +8,7 @@ import pytest
 from jinja2 import FileSystemLoader
 
 from osocvgen import config as cfg
-from osocvgen import kit, logic, nominal, pool
+from osocvgen import kit, logic, netlist, nominal, pool
 
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
@@ -38,10 +38,10 @@ def test_trimmed_models_match_whole_library(prepared):
               (grid["index_1"][-1], grid["index_2"][-2])]
     arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
     trimmed_job, _ = nominal.arc_job(INVERTER, arc, points, header, corner,
-                                     data["netlists"][INVERTER], data["models"], cell_data)
+                                     data["netlists"][INVERTER], data["models"][INVERTER], cell_data)
 
     # swap the trimmed include for the whole combined library
-    include = f'.include "{pool.run_path(data["models"])}"'
+    include = f'.include "{pool.run_path(data["models"][INVERTER])}"'
     assert trimmed_job.deck.count(include) == 1
     whole_deck = trimmed_job.deck.replace(include, kit.whole_models(corner.process))
     whole_library = cfg.pdk_root() / "libs.tech/combined/sky130.lib.spice"
@@ -84,7 +84,7 @@ def test_trimmed_models_match_whole_library_per_bin(prepared):
     corner, data = prepared
     whole_library = cfg.pdk_root() / "libs.tech/combined/sky130.lib.spice"
     bins = kit.used_bins(corner.process, data["netlists"].values())
-    models = data["models"]
+    models = kit.models_for(data, data["netlists"])
     assert bins, "the configured cells use no model bin"
     trimmed_line = f'.include "{pool.run_path(models)}"'
     jobs = []
@@ -113,7 +113,8 @@ def test_size_outside_trimmed_bins_fails_the_deck(prepared):
     corner, data = prepared
     print("kit: a device size that no trimmed bin covers fails its deck")
     job = device_job("sky130_fd_pr__nfet_01v8", ("none",), 5e-6, 1e-6,
-                     f'.include "{pool.run_path(data["models"])}"', [data["models"]], corner, "trimmed")
+                     f'.include "{pool.run_path(data["models"][INVERTER])}"', [data["models"][INVERTER]], corner,
+                     "trimmed")
     with pytest.raises(pool.SimError):
         pool.run_one(job, use_cache=False)
 
@@ -123,7 +124,7 @@ def test_kit_files_name_no_machine_path(prepared):
     print("kit: netlists, trimmed models and the Liberty source are named from the PDK root")
     assert data["liberty"]["source"] == f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{corner.liberty}"
     machine = {str(cfg.pdk_root()), str(cfg.pdk_root().resolve()), str(cfg.ROOT)}
-    for path in [data["models"], *data["netlists"].values()]:
+    for path in [*data["models"].values(), *data["netlists"].values()]:
         text = Path(path).read_text()
         assert "sky130A/libs." in text.splitlines()[0]
         assert not [name for name in machine if name in text], f"{path} names a machine path"
@@ -157,15 +158,15 @@ def test_tiny_liberty_reads(tmp_path):
 
 def test_missing_cell_netlist_fails(tmp_path):
     print("kit: a cell missing from the netlist is refused by name")
-    assert kit.cut_netlist("tiny_inv", kit_dir=tmp_path, spice_path=CASES / "tiny_cells.spice").exists()
-    with pytest.raises(kit.KitError, match="tiny_nand"):
-        kit.cut_netlist("tiny_nand", kit_dir=tmp_path, spice_path=CASES / "tiny_cells.spice")
+    assert netlist.cut_netlist("tiny_inv", kit_dir=tmp_path, spice_path=CASES / "tiny_cells.spice").exists()
+    with pytest.raises(netlist.NetlistError, match="tiny_nand"):
+        netlist.cut_netlist("tiny_nand", kit_dir=tmp_path, spice_path=CASES / "tiny_cells.spice")
 
 
 def test_unknown_cell_fails_against_the_kit(tmp_path):
     print("kit: nokit is refused by the netlist cut and the Liberty read")
-    with pytest.raises(kit.KitError, match="nokit"):
-        kit.cut_netlist("nokit", kit_dir=tmp_path)
+    with pytest.raises(netlist.NetlistError, match="nokit"):
+        netlist.cut_netlist("nokit", kit_dir=tmp_path)
     with pytest.raises(kit.KitError, match="nokit"):
         kit.read_kit_liberty(cfg.load()["corners"][0], [INVERTER, "nokit"], kit_dir=tmp_path)
     assert not list(tmp_path.iterdir())
@@ -278,3 +279,28 @@ def test_corner_temperature_outside_range(tmp_path, temp):
     print(f"kit: corner at {temp} C is refused naming the corner")
     with pytest.raises(cfg.ConfigError, match=f"corner edge: temperature {temp} C"):
         cfg.load(write_config(tmp_path, temp))
+
+
+def test_changed_netlist_touches_only_its_own_copy(tmp_path):
+    print("kit: doubling one nand2_1 channel length rewrites nand2_1's copy and the pair's, not clkinv_8's")
+    cells = [INVERTER, "sky130_fd_sc_hd__nand2_1"]
+    netlists = {cell: netlist.cut_netlist(cell, kit_dir=tmp_path) for cell in cells}
+    copies = {cell: kit.trim_models("tt", {cell: netlists[cell]}, kit_dir=tmp_path) for cell in cells}
+    pair = kit.trim_models("tt", netlists, kit_dir=tmp_path)
+    assert pair.name == "clkinv_8+nand2_1.spice" and len({*copies.values(), pair}) == 3
+    before = {path: path.read_text() for path in [*copies.values(), pair]}
+
+    # lengthen one device of nand2_1
+    text = netlists[cells[1]].read_text()
+    changed = re.sub(r"\bl=150000u\b", "l=300000u", text, count=1)
+    assert changed != text
+    netlists[cells[1]].write_text(changed)
+    for cell in cells:
+        kit.trim_models("tt", {cell: netlists[cell]}, kit_dir=tmp_path)
+    kit.trim_models("tt", netlists, kit_dir=tmp_path)
+    after = {path: path.read_text() for path in before}
+    print(f"kit: copies changed: {sorted(path.name for path in before if before[path] != after[path])}")
+    assert after[copies[INVERTER]] == before[copies[INVERTER]]
+    assert after[copies[cells[1]]] != before[copies[cells[1]]] and after[pair] != before[pair]
+    with pytest.raises(kit.KitError, match="at least one cell"):
+        kit.trim_models("tt", {}, kit_dir=tmp_path)

@@ -128,7 +128,7 @@ def simulate_verilog(cell, inputs, outputs, rows, folder):
 def test_function_matches_kit_verilog(prepared, tmp_path, cell):
     corner, data = prepared
     result = logic.analyse(cell, data["liberty"]["cells"][cell], data["liberty"]["header"],
-                           data["netlists"][cell], data["models"], corner, tmp_path)
+                           data["netlists"][cell], data["models"][cell], corner, tmp_path)
     inputs, outputs, rows = result["inputs"], result["outputs"], result["rows"]
     print(f"logic: {cell} " + ", ".join(f"{o} = {result['functions'][o]}" for o in outputs)
           + " against the kit's Verilog model")

@@ -228,8 +228,8 @@ def curved(slew, load):
 
 
 def fake_simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
-    for key, arc in enumerate(arcs):
-        for slew, load in wanted[arc["output"]]:
+    for key, points in wanted.items():
+        for slew, load in points:
             value = curved(slew, load)
             measured[key][(slew, load)] = {"cell_rise": value, "cell_fall": value, "rise_transition": value,
                                            "fall_transition": value, "capacitance_rise": 2e-15,
@@ -246,19 +246,97 @@ def test_refinement_counts_bytes_first(monkeypatch, tmp_path, size, refined):
           f"{'made' if refined else 'not made, and the misses stay'}")
     monkeypatch.setattr(nominal, "simulate", fake_simulate)
     arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
-    kit_data = {"header": TINY_HEADER,
-                "cells": {"tiny": {"grids": {"Y": {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}}}}}
+    kit_grid = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
+    kit_data = {"header": TINY_HEADER, "cells": {"tiny": {"grids": {"Y": kit_grid}}}}
     sizes = []
 
     def size_of(data):
-        sizes.append(data["grids"]["Y"])
-        return size
+        grid = data["groups"][0]["grids"]["cell_rise"]
+        sizes.append(grid)
+        return size if grid != kit_grid else 500
 
     data = nominal.characterise("tiny", {"arcs": [arc], "inputs": ["A"]}, kit_data, Corner, "n", "m",
                                 REFINE_SETTINGS, tmp_path, size_of)
-    assert sizes and len(sizes[0]["index_1"]) == 3
+    assert sizes[0] == kit_grid and len(sizes[1]["index_1"]) == 3
+    written = data["groups"][0]["grids"]["cell_rise"]
     if refined:
-        assert len(data["grids"]["Y"]["index_1"]) > 2 and not data["misses"]
+        assert len(written["index_1"]) > 2 and not data["misses"]
     else:
-        assert data["grids"]["Y"] == kit_data["cells"]["tiny"]["grids"]["Y"] and data["misses"]
+        assert written == kit_grid and data["misses"]
         assert "1000-byte limit" in data["refinement"][-1]["stopped"]
+    assert [step["bytes"] for step in data["refinement"]][0] == 500
+
+
+def plane_or_curved(curved_tables):
+    """A fake simulation whose named tables curve in slew and whose others are bilinear."""
+    def fake(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
+        for key, points in wanted.items():
+            for slew, load in points:
+                measured[key][(slew, load)] = {
+                    name: curved(slew, load) if name in curved_tables else 0.05 + 0.3 * slew + 4.0 * load + slew * load
+                    for name in nominal.TABLES}
+                measured[key][(slew, load)].update(capacitance_rise=2e-15, capacitance_fall=2e-15)
+    return fake
+
+
+def test_only_the_missing_table_is_refined(monkeypatch, tmp_path):
+    print("nominal: a curved cell_fall gains slews, and the bilinear tables of the same arc keep the kit grid")
+    monkeypatch.setattr(nominal, "simulate", plane_or_curved({"cell_fall"}))
+    arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
+    kit_grid = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
+    kit_data = {"header": TINY_HEADER, "cells": {"tiny": {"grids": {"Y": kit_grid}}}}
+    settings = dict(REFINE_SETTINGS, writer={"max_bytes": 50000})
+    data = nominal.characterise("tiny", {"arcs": [arc], "inputs": ["A"]}, kit_data, Corner, "n", "m",
+                                settings, tmp_path)
+    grids = data["groups"][0]["grids"]
+    print(f"nominal: cell_fall on {len(grids['cell_fall']['index_1'])} x {len(grids['cell_fall']['index_2'])}, "
+          f"the others on {len(grids['cell_rise']['index_1'])} x {len(grids['cell_rise']['index_2'])}")
+    assert not data["misses"]
+    assert len(grids["cell_fall"]["index_1"]) > 2 and grids["cell_fall"]["index_2"] == kit_grid["index_2"]
+    for table in ("cell_rise", "rise_transition", "fall_transition"):
+        assert grids[table] == kit_grid
+    assert list(data["refinement"][0]["added"]) == ["tiny A->Y when always"]
+    assert list(data["refinement"][0]["added"]["tiny A->Y when always"]) == ["cell_fall"]
+
+
+def two_states(scale):
+    """Two side states of one pin pair: the first refined in cell_fall, the second on the kit grid and
+    scale times the first at every point."""
+    kit = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
+    refined = {"index_1": [0.01, 0.255, 0.5], "index_2": [0.001, 0.1]}
+    arcs = [side_state("!A1", {"A1": 0}), side_state("A1", {"A1": 1})]
+    for arc in arcs:
+        del arc["tables"]
+    grids = {0: {table: (refined if table == "cell_fall" else kit) for table in nominal.TABLES},
+             1: {table: kit for table in nominal.TABLES}}
+    points = nominal.grid_points(refined)
+    measured = {key: {point: {name: (1.0 if key == 0 else scale) * plane(name, *point) for name in nominal.TABLES}
+                      for point in points} for key in (0, 1)}
+    for key in measured:
+        for point in measured[key]:
+            measured[key][point].update(capacitance_rise=2e-15, capacitance_fall=2e-15)
+    return arcs, measured, grids, kit, refined
+
+
+class Corner2:
+    name = "tt"
+
+
+@pytest.mark.parametrize("scale, groups_expected", [(0.99, 1), (1.01, 1), (0.97, 2), (1.03, 2)])
+def test_merged_states_write_the_union_of_their_grids(scale, groups_expected):
+    print(f"nominal: a second state {scale:g} times the first gives {groups_expected} group(s), each table "
+          "on the union of its members' grids")
+    arcs, measured, grids, kit, refined = two_states(scale)
+    settings = {"merge": {"rel_pct": REL_PCT, "abs_ps": ABS_PS}}
+    data = nominal.assemble("tiny", arcs, measured, grids, ["A0"], TINY_HEADER, Corner2, settings, None, {"Y": kit})
+    assert len(data["groups"]) == groups_expected
+    if groups_expected == 1:
+        group = data["groups"][0]
+        assert group["grids"]["cell_fall"] == refined and group["grids"]["cell_rise"] == kit
+        slowest = 0 if scale < 1.0 else 1
+        assert group["tables"]["cell_fall"][1][1] == measured[slowest][(0.255, 0.1)]["cell_fall"]
+        assert sorted(group["members"]) == [0, 1]
+    else:
+        first, second = sorted(data["groups"], key=lambda g: g["members"])
+        assert first["grids"]["cell_fall"] == refined and second["grids"]["cell_fall"] == kit
+        assert len(second["tables"]["cell_fall"]) == 2

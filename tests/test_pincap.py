@@ -120,3 +120,51 @@ def test_ideal_capacitor_cell(prepared, edge):
           f"written 6 % high it is {high['error_pct']:+.2f} %")
     assert right["equivalent"] == pytest.approx(2.5 * FF, rel=0.005)
     assert right["passed"] and not high["passed"]
+
+
+def bins(path):
+    return {line.split()[2] + " " + line.split()[3] for line in Path(path).read_text().splitlines()
+            if line.startswith("* bin ")}
+
+
+def test_two_cell_deck_includes_one_trimmed_copy(prepared):
+    corner, data = prepared
+    cell = "sky130_fd_sc_hd__mux2i_2"
+    print(f"pin capacitance: {DRIVER} into {cell} A0 runs with one trimmed copy cut for both cells")
+    written = pincap.written_capacitance(cfg.ROOT / "lib" / "tt" / f"{cell}.lib", cell)["A0"]["fall"]
+    grid = data["liberty"]["cells"][cell]["grids"]["Y"]
+    jobs, ladders = [], []
+    for bit in (0, 1):
+        source = {"edge": "fall", "when": f"{'' if bit else '!'}A1&!S", "state": {"A1": bit, "S": 0},
+                  "slew": grid["index_1"][0], "load": grid["index_2"][-1]}
+        job, ladder = pincap.check_job(cell, "A0", source, written, data, corner, DRIVER, DRIVER_ARC, 40 * PS)
+        jobs.append(job)
+        ladders.append(ladder)
+
+    # check the one copy and its bins
+    for job in jobs:
+        models = [line for line in job.deck.splitlines() if line.startswith(".include") and "/models/" in line]
+        assert len(models) == 1 and models[0].endswith('/clkinv_8+mux2i_2.spice"'), models
+    pair = kit.models_for(data, [cell, DRIVER])
+    alone = {name: bins(data["models"][name]) for name in (DRIVER, cell)}
+    print(f"pin capacitance: {len(bins(pair))} bin sets in the pair's copy, {len(alone[DRIVER])} in {DRIVER}'s, "
+          f"{len(alone[cell])} in {cell}'s")
+    assert bins(pair) == alone[DRIVER] | alone[cell] and bins(pair) - alone[DRIVER]
+    assert "* cells: " + " ".join(sorted([DRIVER, cell])) in Path(pair).read_text()
+
+    # run both side states; the written value is the larger
+    rows = [pincap.judge_result(result, ladder, written, 5.0)
+            for result, ladder in zip(pool.run_jobs(jobs, use_cache=False), ladders)]
+    largest = max(row["equivalent"] for row in rows)
+    print(f"pin capacitance: written {written / FF:.4f} fF, equivalent {rows[0]['equivalent'] / FF:.4f} fF "
+          f"with A1 low and {rows[1]['equivalent'] / FF:.4f} fF with A1 high, {(written / largest - 1) * 100:+.2f} % "
+          "against the larger")
+    assert abs(written / largest - 1.0) <= 0.05
+
+    # two copies define the same devices twice
+    twice = "\n".join(f'.include "{pool.run_path(data["models"][name])}"' for name in (DRIVER, cell))
+    job = jobs[0]
+    broken = pool.Job(job.name + " with two copies", job.deck.replace(models[0], twice), job.includes, job.expect)
+    with pytest.raises(pool.SimError):
+        pool.run_one(broken, use_cache=False)
+    print("pin capacitance: the same deck with both cells' own copies fails in ngspice")

@@ -1,5 +1,9 @@
 # Job pool tests
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from osocvgen import config as cfg
@@ -18,7 +22,7 @@ def arc_deck():
     grid = cell_data["grids"]["Y"]
     point = (grid["index_1"][1], grid["index_2"][1])
     job, _ = nominal.arc_job(INVERTER, ARC, [point], data["liberty"]["header"], corner,
-                             data["netlists"][INVERTER], data["models"], cell_data)
+                             data["netlists"][INVERTER], data["models"][INVERTER], cell_data)
     return job
 
 
@@ -74,3 +78,38 @@ def test_parse_output_refuses_missing_label():
     print("pool: a missing OSOC label is refused by name")
     with pytest.raises(pool.SimError, match="no result for p0f"):
         pool.parse_output("deck", "OSOC p0r delay=1.5e-11 slew=7e-12\n", ["p0r", "p0f"])
+
+
+def test_workers_follow_the_affinity_mask():
+    print("pool: under taskset -c 0,1 the pool runs 2 workers")
+    code = "from osocvgen import pool; print(pool.worker_count())"
+    found = subprocess.run(["taskset", "-c", "0,1", sys.executable, "-c", code], cwd=cfg.ROOT,
+                           capture_output=True, text=True, check=True)
+    print(f"pool: worker count under taskset -c 0,1: {found.stdout.strip()}")
+    assert found.stdout.strip() == "2"
+
+
+@pytest.mark.parametrize("workers, expected", [(3, 3), (0, None)])
+def test_configured_workers(workers, expected):
+    found = pool.worker_count({"pool": {"workers": workers}})
+    print(f"pool: [pool] workers = {workers} gives {found} workers")
+    assert found == (expected or len(os.sched_getaffinity(0)))
+
+
+@pytest.mark.parametrize("workers", [-1, 1.5, "2", True])
+def test_garbled_worker_count_fails(workers):
+    print(f"pool: [pool] workers = {workers!r} is refused")
+    with pytest.raises(pool.SimError, match="workers"):
+        pool.worker_count({"pool": {"workers": workers}})
+
+
+def test_log_names_simulated_and_cached_decks(arc_deck, tmp_path, monkeypatch, capsys):
+    print("pool: the first run of a deck says simulated, the second says cache")
+    monkeypatch.setattr(pool, "CACHE", tmp_path / "cache")
+    first = pool.run_jobs([arc_deck], workers=1, progress="log test")
+    second = pool.run_jobs([arc_deck], workers=1, progress="log test")
+    out = capsys.readouterr().out
+    assert first == second
+    assert f"({arc_deck.name}, simulated)" in out and f"({arc_deck.name}, cache)" in out
+    assert "log test: 1 decks simulated, 0 from the cache" in out
+    assert "log test: 0 decks simulated, 1 from the cache" in out

@@ -95,3 +95,23 @@ def test_run_name_ignores_the_reports(tmp_path):
     assert after_report == clean and after_code == clean + "-dirty"
     with pytest.raises(RuntimeError, match="cannot name the run"):
         run_name(tmp_path / "missing")
+
+
+def test_refinement_report_counts_kept_and_refined_tables():
+    print("refinement report: one refined cell_fall of four tables gives 3 kept, 1 refined, with its added slew")
+    from osocvgen.qa import refinement
+    kit = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
+    refined = {"index_1": [0.01, 0.255, 0.5], "index_2": [0.001, 0.1]}
+    group = {"pin": "A", "output": "Y", "type": "combinational", "whens": [""],
+             "grids": {"cell_rise": kit, "cell_fall": refined, "rise_transition": kit, "fall_transition": kit}}
+    miss = {"arc": "tiny A->Y when always", "table": "cell_fall", "centre": [0.255, 0.0505], "table_value": 0.2,
+            "simulated": 0.25, "bound": 0.01}
+    data = {"cell": "tiny", "kit_grids": {"Y": kit}, "groups": [group],
+            "refinement": [{"round": 1, "misses": [miss], "tables": 1, "bytes": 900, "stopped": "",
+                            "added": {"tiny A->Y when always": {"cell_fall": {"index_1": [0.255], "index_2": []}}}},
+                           {"round": 2, "misses": [], "tables": 0, "bytes": 1000, "stopped": "", "added": {}}]}
+    summary, rows, rounds = refinement.cell_rows(data, 1000)
+    assert summary == ["| tiny | 1 | 4 | 3 | 1 | 1000 |"]
+    assert rows == ["| tiny | A->Y when always | cell_fall | 2 x 2 | 3 x 2 | 0.255 | none |"]
+    assert "5.00 times the refine bound | 900 | 1 side-state tables refined |" in rounds[0]
+    assert rounds[1].endswith("| none | 1000 | - |")

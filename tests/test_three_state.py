@@ -28,7 +28,7 @@ def prepared():
 
 def ebufn_logic(data, corner, tmp_path):
     return logic.analyse(CELL, data["liberty"]["cells"][CELL], data["liberty"]["header"], data["netlists"][CELL],
-                         data["models"], corner, tmp_path)
+                         data["models"][CELL], corner, tmp_path)
 
 
 def test_enable_and_disable_arcs_from_the_truth_table():
@@ -78,7 +78,7 @@ def test_enable_deck_starts_at_the_other_rail_and_triggers(prepared, tmp_path):
     arcs = ebufn_logic(data, corner, tmp_path)["arcs"]
     arc = next(a for a in arcs if a["type"] == "three_state_enable" and a["edge"] == "rise")
     job, runs = nominal.arc_job(CELL, arc, [(0.0230506, 0.0040094)], data["liberty"]["header"], corner,
-                                data["netlists"][CELL], data["models"], data["liberty"]["cells"][CELL], config)
+                                data["netlists"][CELL], data["models"][CELL], data["liberty"]["cells"][CELL], config)
     print(f"three-state: enable deck of {arc['when']}, {len(runs)} run, input {runs[0]['in_dir']}")
     assert ".ic v(Z)=0.000000e+00" in job.deck.splitlines()
     assert "rpull" not in job.deck
@@ -96,7 +96,7 @@ def test_disable_deck_pulls_to_the_other_rail_and_triggers(prepared, tmp_path):
     arcs = ebufn_logic(data, corner, tmp_path)["arcs"]
     arc = next(a for a in arcs if a["type"] == "three_state_disable" and a["edge"] == "rise")
     job, runs = nominal.arc_job(CELL, arc, [(0.0230506, 0.0040094)], data["liberty"]["header"], corner,
-                                data["netlists"][CELL], data["models"], data["liberty"]["cells"][CELL], config)
+                                data["netlists"][CELL], data["models"][CELL], data["liberty"]["cells"][CELL], config)
     print(f"three-state: disable deck of {arc['when']} (Z driven low, pulled up)")
     assert "vpull pull_rail 0 dc 1.800000e+00" in job.deck
     assert "rpull Z pull_rail 1.000000e+05" in job.deck
@@ -118,7 +118,7 @@ def test_disable_group_is_written_with_scalar_transitions():
         "capacitance": {"A": {"capacitance": 0.001, "rise": 0.001, "fall": 0.0009},
                         "TE_B": {"capacitance": 0.003, "rise": 0.003, "fall": 0.002},
                         "Z": {"capacitance": 0.0031, "rise": 0.0031, "fall": 0.0029}},
-        "grids": {"Z": {"index_1": [0.01, 0.1], "index_2": [0.001, 0.01]}},
+        "kit_grids": {"Z": {"index_1": [0.01, 0.1], "index_2": [0.001, 0.01]}},
         "groups": [{"pin": "TE_B", "output": "Z", "sense": "positive_unate", "type": "three_state_disable",
                     "states": [{"A": 0}, {"A": 1}], "whens": ["!A", "A"],
                     "tables": {"cell_rise": [[0.1, 0.2], [0.3, 0.4]], "cell_fall": [[0.5, 0.6], [0.7, 0.8]]}}],
@@ -161,7 +161,7 @@ def test_small_signal_capacitance_of_an_ideal_capacitor(prepared):
     config, corner, data = prepared
     cell_data = {"name": "capcell", "pg_pins": data["liberty"]["cells"][CELL]["pg_pins"],
                  "pins": {"A": {"direction": "inout"}, "Y": {"direction": "output"}}}
-    job = three_state_cap.ac_job("capcell", "A", {}, str(CASES / "cap_cell.spice"), data["models"], cell_data,
+    job = three_state_cap.ac_job("capcell", "A", {}, str(CASES / "cap_cell.spice"), data["models"][CELL], cell_data,
                                  data["liberty"]["header"], corner)
     found = three_state_cap.average_capacitance(pool.run_jobs([job], use_cache=False)[0])
     print(f"three-state: a 2.5 fF capacitor reads {found / FF:.5f} fF, susceptance over 2 pi f")
@@ -219,9 +219,9 @@ def test_check_fails_when_the_driver_is_left_on(prepared, tmp_path):
     header, cell_data = data["liberty"]["header"], data["liberty"]["cells"][CELL]
     logic_result = ebufn_logic(data, corner, tmp_path)
     grids = {"Z": cell_data["grids"]["Z"]}
-    off = nominal.output_capacitance(CELL, logic_result, header, corner, data["netlists"][CELL], data["models"],
+    off = nominal.output_capacitance(CELL, logic_result, header, corner, data["netlists"][CELL], data["models"][CELL],
                                      cell_data, grids)["Z"]
-    jobs = [three_state_cap.ac_job(CELL, "Z", row["inputs"], data["netlists"][CELL], data["models"], cell_data,
+    jobs = [three_state_cap.ac_job(CELL, "Z", row["inputs"], data["netlists"][CELL], data["models"][CELL], cell_data,
                                    header, corner) for row in logic_result["rows"] if row["Z"] == "Z"]
     small_signal = max(three_state_cap.average_capacitance(result) for result in pool.run_jobs(jobs))
     judged = {edge: three_state_cap.judge(off[edge] * header["cap_scale"], small_signal) for edge in ("rise", "fall")}
@@ -232,12 +232,12 @@ def test_check_fails_when_the_driver_is_left_on(prepared, tmp_path):
     # a driver left on fights or helps the source, so one edge draws no charge
     for state in ({"A": 1, "TE_B": 0}, {"A": 0, "TE_B": 0}):
         with pytest.raises(nominal.NominalError, match="is not positive"):
-            nominal.output_capacitance(CELL, logic_result, header, corner, data["netlists"][CELL], data["models"],
+            nominal.output_capacitance(CELL, logic_result, header, corner, data["netlists"][CELL], data["models"][CELL],
                                        cell_data, grids, states=[state])
         print(f"three-state: the transient measure refuses Z with the driver on ({logic.state_text(state)})")
 
         # the small-signal deck refuses a driven output
-        driven = three_state_cap.ac_job(CELL, "Z", state, data["netlists"][CELL], data["models"],
+        driven = three_state_cap.ac_job(CELL, "Z", state, data["netlists"][CELL], data["models"][CELL],
                                         cell_data, header, corner)
         with pytest.raises(three_state_cap.CheckError, match="driven"):
             three_state_cap.average_capacitance(pool.run_jobs([driven])[0])

@@ -36,7 +36,7 @@ def tiny_library(tmp_path, when="B", state=None):
     tables = {"cell_rise": RISE, "cell_fall": FALL, "rise_transition": RISE, "fall_transition": FALL}
     nominal = {
         "capacitance": {pin: {"capacitance": 0.002, "rise": 0.002, "fall": 0.0019} for pin in "AB"},
-        "grids": {"Y": GRID},
+        "kit_grids": {"Y": GRID},
         "groups": [{"pin": "A", "output": "Y", "sense": "negative_unate", "states": [state], "whens": [when],
                     "tables": {name: tables[name] for name in TABLES}}],
     }

@@ -57,7 +57,7 @@ def tiny_cell(name, kit_cell):
     grid = {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}
     nominal = {
         "capacitance": {"A": {"capacitance": 0.0024, "rise": 0.0023, "fall": 0.0024}},
-        "grids": {"Y": grid},
+        "kit_grids": {"Y": grid},
         "groups": [{"pin": "A", "output": "Y", "sense": "negative_unate", "states": [{}], "whens": [""],
                     "tables": {table: [[0.02, 0.3], [0.2, 0.6]] for table in TABLES}}],
     }
@@ -136,12 +136,44 @@ O311AI_INPUTS = ["A1", "A2", "A3", "B1", "C1"]
 O311AI_MERGED = {"!A1&A2&A3&C1": "A1&!A2&A3&C1", "!A1&A2&A3&B1": "A1&!A2&A3&B1"}
 O311AI_KIT_GRID = {"index_1": [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
                    "index_2": [0.0005, 0.00128316, 0.00329298, 0.00845081, 0.0216874, 0.0556566, 0.142832]}
-O311AI_ADDED = {"index_1": [0.2023925, 0.466527, 1.0753715],
-                "index_2": [0.005871895, 0.015069105, 0.038672, 0.0992443]}
+# the tables that the refinement gave grids of their own, by pin and first side state, with the slews and
+# loads added to the kit grid, as reports/refinement-tt.md lists them
+SLOW = [0.466527, 1.0753715]
+ALL_SLOW = [0.2023925, 0.466527, 1.0753715]
+HEAVY = [0.0992443]
+O311AI_REFINED = {
+    ("A1", "!A2&!A3&B1&C1"): {"cell_fall": ([1.0753715], [])},
+    ("A2", "!A1&!A3&B1&C1"): {"cell_fall": ([1.0753715], [])},
+    ("A3", "!A1&!A2&B1&C1"): {"cell_fall": (SLOW, [])},
+    ("B1", "!A1&!A2&A3&C1"): {"cell_fall": (SLOW, HEAVY)},
+    ("B1", "!A1&A2&!A3&C1"): {"cell_fall": ([1.0753715], [])},
+    ("B1", "!A1&A2&A3&C1"): {"cell_fall": (SLOW, HEAVY)},
+    ("B1", "A1&!A2&!A3&C1"): {"cell_fall": ([1.0753715], [])},
+    ("B1", "A1&A2&!A3&C1"): {"cell_fall": ([1.0753715], [])},
+    ("B1", "A1&A2&A3&C1"): {"cell_fall": (SLOW, HEAVY)},
+    ("C1", "!A1&!A2&A3&B1"): {"cell_rise": ([], HEAVY), "cell_fall": (ALL_SLOW, HEAVY)},
+    ("C1", "!A1&A2&!A3&B1"): {"cell_rise": ([], HEAVY), "cell_fall": (SLOW, [])},
+    ("C1", "!A1&A2&A3&B1"): {"cell_rise": ([], HEAVY),
+                            "cell_fall": (ALL_SLOW, [0.005871895, 0.015069105, 0.038672, 0.0992443])},
+    ("C1", "A1&!A2&!A3&B1"): {"cell_rise": ([], HEAVY), "cell_fall": (SLOW, [])},
+    ("C1", "A1&A2&!A3&B1"): {"cell_fall": (SLOW, [])},
+    ("C1", "A1&A2&A3&B1"): {"cell_rise": ([], HEAVY),
+                           "cell_fall": (ALL_SLOW, [0.005871895, 0.015069105, 0.038672, 0.0992443])},
+}
 
 
-def o311ai_4_text(grid, header):
-    """o311ai_4's Liberty file with its groups and pins, on a grid, with values of its range (-27 ps to 1.5 ns)."""
+def o311ai_4_grids(pin, when):
+    """Each table's grid: the kit grid, or the kit grid with the refinement's slews and loads."""
+    grids = {}
+    for table, (slews, loads) in O311AI_REFINED.get((pin, when), {}).items():
+        grids[table] = {"index_1": sorted(O311AI_KIT_GRID["index_1"] + slews),
+                        "index_2": sorted(O311AI_KIT_GRID["index_2"] + loads)}
+    return grids
+
+
+def o311ai_4_text(header, refined=False):
+    """o311ai_4's Liberty file with its groups and pins, on the kit grid or on each table's refined grid,
+    with values of its range (-27 ps to 1.5 ns)."""
     rows = []
     for bits in itertools.product((0, 1), repeat=5):
         state = dict(zip(O311AI_INPUTS, bits))
@@ -152,14 +184,18 @@ def o311ai_4_text(grid, header):
     groups = []
     for number, arc in enumerate(a for a in arcs if a["when"] not in O311AI_MERGED.values()):
         whens = [arc["when"]] + ([O311AI_MERGED[arc["when"]]] if arc["when"] in O311AI_MERGED else [])
-        tables = {name: [[-0.027 + 0.95 * s + 9.5 * l + 0.0031 * number + 0.0007 * k for l in grid["index_2"]]
-                         for s in grid["index_1"]] for k, name in enumerate(TABLES)}
-        groups.append({"pin": arc["pin"], "output": "Y", "sense": arc["sense"], "tables": tables,
+        grids = o311ai_4_grids(arc["pin"], arc["when"]) if refined else {}
+        tables = {}
+        for k, name in enumerate(TABLES):
+            grid = grids.get(name, O311AI_KIT_GRID)
+            tables[name] = [[-0.027 + 0.95 * s + 9.5 * l + 0.0031 * number + 0.0007 * k for l in grid["index_2"]]
+                            for s in grid["index_1"]]
+        groups.append({"pin": arc["pin"], "output": "Y", "sense": arc["sense"], "tables": tables, "grids": grids,
                        "states": [arc["state"]] * len(whens), "whens": whens})
     assert len(groups) == 15
     nominal = {"capacitance": {pin: {"capacitance": 0.004562, "rise": 0.004562, "fall": 0.004388}
                                for pin in O311AI_INPUTS},
-               "grids": {"Y": grid}, "groups": groups}
+               "kit_grids": {"Y": O311AI_KIT_GRID}, "groups": groups}
     logic_result = {"inputs": O311AI_INPUTS, "outputs": ["Y"], "functions": {"Y": "(!C1) | (!B1) | (!A1&!A2&!A3)"}}
     body = liberty.render_cell("sky130_fd_sc_hd__o311ai_4", nominal, logic_result, KIT_CELL, 23.7728)
     return header + body + "}\n"
@@ -174,17 +210,19 @@ def header(tmp_path):
 
 
 def test_o311ai_4_fits_at_the_kit_grid(header):
-    size = len(o311ai_4_text(O311AI_KIT_GRID, header).encode())
+    size = len(o311ai_4_text(header).encode())
     print(f"writer: o311ai_4 at the kit's 7 x 7 grid comes to {size} bytes")
     assert size <= LIMIT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, osocvgen:liberty:sky130_fd_sc_hd__o311ai_4/tt/present: "
-                                       "the grid that meets the refine bound passes 50 KB")
 def test_o311ai_4_fits_at_the_grid_its_bound_needs(header, tmp_path):
-    grid = {axis: sorted(O311AI_KIT_GRID[axis] + O311AI_ADDED[axis]) for axis in O311AI_KIT_GRID}
-    text = o311ai_4_text(grid, header)
-    print(f"writer: o311ai_4 at the 10 x 11 grid that meets the refine bound comes to {len(text.encode())} bytes")
+    text = o311ai_4_text(header, refined=True)
+    templates = text.count("lu_table_template")
+    print(f"writer: o311ai_4 with {sum(len(t) for t in O311AI_REFINED.values())} refined tables on "
+          f"{templates} templates comes to {len(text.encode())} bytes")
+    assert templates == 1 + len({tuple(map(tuple, grid)) for tables in O311AI_REFINED.values()
+                                 for grid in tables.values()})
+    assert "index_1" not in text.split("cell (")[1]
     assert liberty.write_atomic(tmp_path / "sky130_fd_sc_hd__o311ai_4.lib", text, LIMIT)
 
 
@@ -214,7 +252,7 @@ def fa1_text(header):
                        "states": [arc["state"]], "whens": [arc["when"]]})
     nominal = {"capacitance": {pin: {"capacitance": 0.003562, "rise": 0.003562, "fall": 0.003388}
                                for pin in FA1_INPUTS},
-               "grids": FA1_GRIDS, "groups": groups}
+               "kit_grids": FA1_GRIDS, "groups": groups}
     logic_result = {"inputs": FA1_INPUTS, "outputs": ["COUT", "SUM"],
                     "functions": {"COUT": "(A&B) | (A&CIN) | (B&CIN)",
                                   "SUM": "(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)"}}

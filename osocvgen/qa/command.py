@@ -5,11 +5,11 @@ import json
 import sys
 
 from .. import config as cfg
-from .. import extract, kit, logic, pool
+from .. import extract, kit, logic, netlist, pool
 from ..pending import PendingError, check_file
 
-ERRORS = (PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, logic.LogicError, pool.SimError,
-          OSError, json.JSONDecodeError, KeyError)
+ERRORS = (PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, netlist.NetlistError, logic.LogicError,
+          pool.SimError, OSError, json.JSONDecodeError, KeyError)
 
 
 def own_rows(path, check, corner):

@@ -10,6 +10,7 @@ import numpy as np
 
 from .. import config as cfg
 from .. import kit, logic, lookup, nominal, pool
+from ..netlist import netlist_ports
 from . import command
 from .pincap import verdict
 
@@ -162,29 +163,21 @@ def check_points(index_1, index_2):
             "inner": (between(index_1, inner_1, 1.0 / 3.0), between(index_2, inner_2, 2.0 / 3.0))}
 
 
-def refinement_values(nominal_data, output):
-    """Every slew and every load that the grid refinement could have simulated: the values and the
-    interval midpoints of each grid it went through, and the final grid."""
+def simulated_values(nominal_data, pin, output, table):
+    """Every slew and every load that the flow simulated for the side states of a disable group, and
+    the grid that the group's table was characterised on."""
     try:
-        grid = nominal_data["kit_grids"][output]
-        steps = nominal_data["refinement"]
-        final = nominal_data["grids"][output]
-    except KeyError as err:
+        groups = [g for g in nominal_data["groups"] if (g["pin"], g["output"], g["type"]) ==
+                  (pin, output, "three_state_disable")]
+        if len(groups) != 1:
+            raise CheckError(f"the nominal data holds {len(groups)} disable groups of {pin}->{output}, not one")
+        final = groups[0]["grids"][table]
+        points = [point for key in groups[0]["members"] for point in nominal_data["arcs"][key]["simulated"]]
+    except (KeyError, IndexError, TypeError) as err:
         raise CheckError(f"the nominal data has no {err} to show which points were simulated") from None
-    grids = [grid]
-    for step in steps:
-        added = step.get("added", {}).get(output)
-        if added:
-            grid = {axis: sorted(set(grid[axis]) | set(added[axis])) for axis in ("index_1", "index_2")}
-            grids.append(grid)
-    if any(len(grid[axis]) != len(final[axis]) or not np.allclose(grid[axis], final[axis], rtol=1e-9)
-           for axis in ("index_1", "index_2")):
-        raise CheckError(f"the refinement history of {output} does not lead to its final grid")
-    found = {"index_1": [], "index_2": []}
-    for grid in grids:
-        for axis, index in grid.items():
-            found[axis] += list(index) + [(a + b) / 2.0 for a, b in zip(index, index[1:])]
-    return found, final
+    if not points:
+        raise CheckError(f"the nominal data lists no simulated point of {pin}->{output}")
+    return {"index_1": sorted({p[0] for p in points}), "index_2": sorted({p[1] for p in points})}, final
 
 
 def unseen(point, simulated, final, index_1, index_2):
@@ -195,7 +188,7 @@ def unseen(point, simulated, final, index_1, index_2):
     for axis, value in zip(("index_1", "index_2"), point):
         near = [v for v in simulated[axis] if math.isclose(v, value, rel_tol=1e-4)]
         if near:
-            raise CheckError(f"{axis} value {value:.6g} lies on {near[0]:.6g}, which the refinement simulated")
+            raise CheckError(f"{axis} value {value:.6g} lies on {near[0]:.6g}, which the flow simulated")
 
 
 def disable_states(rows, pin, output, edge, driven):
@@ -324,7 +317,7 @@ def gather(cells, corner, build=BUILD):
                 raise CheckError(f"{cell} holds more than one disable group, and the row key names no pin")
 
             for key, table in zip(keys, written["tables"]):
-                simulated, final = refinement_values(nominal_data, table["output"])
+                simulated, final = simulated_values(nominal_data, table["pin"], table["output"], table["table"])
                 states = disable_states(logic_data["rows"], table["pin"], table["output"], table["edge"],
                                         DRIVEN[table["table"]])
                 if not states:
@@ -366,7 +359,7 @@ def wave_job(plan, state, label, wave, netlist, models, corner, settings):
         slew=f"{plan['slew']:.6g}", load=f"{plan['load']:.6g}", models=pool.run_path(models),
         netlist=pool.run_path(netlist), temp=corner.temp, options=logic.SIM_OPTIONS, supplies=plan["supplies"],
         sides={name: bit * vdd for name, bit in state.items()}, pwl=[fmt(v) for v in pwl],
-        ports=kit.netlist_ports(netlist)[1], load_farad=fmt(load), rail=fmt(vdd - driven_volts),
+        ports=netlist_ports(netlist)[1], load_farad=fmt(load), rail=fmt(vdd - driven_volts),
         pull_ohms=fmt(pull_ohms), tstep=fmt(MAX_STEP_S), tstop=fmt(tstop), tmax=fmt(MAX_STEP_S),
         wave=pool.run_path(wave), label=label)
     job = pool.Job(f"{plan['cell']} {plan['table']} {plan['point']} when {logic.state_text(state) or 'always'}",
@@ -411,7 +404,8 @@ def run(corner_name, config_path=None, pending_path=None, build=BUILD):
                 label = f"w{len(jobs)}"
                 bits = "_".join(f"{name}{bit}" for name, bit in state.items()) or "always"
                 wave = folder / f"{plan['cell']}_{plan['table']}_{plan['point']}_{bits}.txt".lower()
-                job, reading = wave_job(plan, state, label, wave, netlists[plan["cell"]], models, corner, config)
+                job, reading = wave_job(plan, state, label, wave, netlists[plan["cell"]], models[plan["cell"]], corner,
+                                        config)
                 jobs.append(job)
                 readings.append((number, state, label, wave, reading))
     print(f"disable: {len(plans)} points in {len(jobs)} decks, maximum step {MAX_STEP_S * 1e12:g} ps", flush=True)

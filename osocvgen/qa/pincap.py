@@ -5,13 +5,16 @@ import sys
 
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
+from ..netlist import netlist_ports
 from ..pending import check_file
 from . import command
 
 BUILD = cfg.ROOT / "build"
 LADDER = [round(0.5 + 0.05 * step, 2) for step in range(21)]
 SETTLE_S = 200e-12
-STEP_S = 0.1e-12
+# The pin and the ladder share one transient, so its step errors cancel. On mux2i_2 A0, 0.5 ps moved
+# the equivalent capacitor by less than 0.01 % against 0.1 ps and ran four times faster.
+STEP_S = 0.5e-12
 
 
 class CheckError(Exception):
@@ -68,7 +71,7 @@ def written_capacitance(lib_path, cell, three_state=False):
 
 def port_line(netlist, cell_data, nets):
     """Instance nodes in the netlist's port order: supplies by name, signals as nets says."""
-    _, ports = kit.netlist_ports(netlist)
+    _, ports = netlist_ports(netlist)
     line = []
     for port in ports:
         if port in cell_data["pg_pins"]:
@@ -107,8 +110,9 @@ def check_job(cell, pin, source, written, prepared, corner, driver, arc, slew_se
     dut_nets = {name: f"side_{name}" for name in inputs if name != pin}
     dut_nets.update({name: f"out_{name}" for name in outputs}, **{pin: "pin"})
     ladder = [{"factor": factor, "farad": nominal._fmt(factor * written)} for factor in LADDER]
+    models = kit.models_for(prepared, [driver, cell])
     deck = logic.deck_env().get_template("pincap.sp.j2").render(
-        cell=cell, pin=pin, edge=out_dir, when=source["when"], models=pool.run_path(prepared["models"]),
+        cell=cell, pin=pin, edge=out_dir, when=source["when"], models=pool.run_path(models),
         driver_netlist=pool.run_path(prepared["netlists"][driver]), netlist=pool.run_path(prepared["netlists"][cell]),
         temp=corner.temp, options=logic.SIM_OPTIONS, supplies=logic.supplies(cell_data, header),
         sides={name: bit * corner.vdd for name, bit in source["state"].items()},
@@ -121,7 +125,7 @@ def check_job(cell, pin, source, written, prepared, corner, driver, arc, slew_se
         in_dir=in_dir, out_dir=out_dir,
         in_volts=nominal._fmt(header[f"input_threshold_pct_{in_dir}"] / 100.0 * corner.vdd),
         out_volts=nominal._fmt(header[f"output_threshold_pct_{out_dir}"] / 100.0 * corner.vdd))
-    netlists = [prepared["models"], prepared["netlists"][driver], prepared["netlists"][cell]]
+    netlists = [models, prepared["netlists"][driver], prepared["netlists"][cell]]
     return pool.Job(f"{cell} {pin} capacitance", deck, netlists, ["pincap"]), ladder
 
 

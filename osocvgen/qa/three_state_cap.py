@@ -108,7 +108,7 @@ def run(corner_name, config_path=None, pending_path=None):
             if not floating:
                 raise CheckError(f"{cell} {pin} has a three_state condition and never floats in {logic_path}")
             for state in floating:
-                jobs.append(ac_job(cell, pin, state, prepared["netlists"][cell], prepared["models"],
+                jobs.append(ac_job(cell, pin, state, prepared["netlists"][cell], prepared["models"][cell],
                                    prepared["liberty"]["cells"][cell], header, corner))
             plans.append((cell, pin, edges, len(floating)))
     if not jobs:

@@ -45,11 +45,11 @@
         when : "{{ group.when }}";
         sdf_cond : "{{ group.sdf_cond }}";
 {% endif %}
-{% for table in group.tables %}
-        {{ table }} ("{{ pin.template }}") {
+{% for table, entry in group.tables.items() %}
+        {{ table }} ("{{ entry.template }}") {
           values ( \
 {# value rows sit near the margin, which keeps an 18-group cell such as fa_1 clear of 50 KB #}
-{% for row in group.tables[table] %}
+{% for row in entry["values"] %}
   "{{ row | nums }}"{{ ", \\" if not loop.last else " \\" }}
 {% endfor %}
           );

@@ -57,6 +57,42 @@ def template_name(cell, pin):
     return f"{cell.replace('sky130_fd_sc_hd__', 'hd_')}_{pin}"
 
 
+def grid_key(grid):
+    return tuple(grid["index_1"]), tuple(grid["index_2"])
+
+
+def table_templates(cell, nominal, outputs):
+    """A named template for every grid that a table of the cell is written on, in order of first use.
+
+    A pin's kit grid takes the pin's template name, and each refined grid that name and a number, so
+    that every table with the same grid shares one template. Table-level index lines are never
+    written, because ABC's Liberty reader asserts on an index longer than its template's.
+    """
+    names, templates = {}, []
+    for out in outputs:
+        base = template_name(cell, out)
+        kit = nominal["kit_grids"][out]
+        refined = 0
+        for group in nominal["groups"]:
+            if group["output"] != out:
+                continue
+            for table in TABLES:
+                if table not in group["tables"]:
+                    continue
+                grid = group.get("grids", {}).get(table, kit)
+                key = grid_key(grid)
+                if key in names:
+                    continue
+                if key == grid_key(kit):
+                    names[key] = base
+                else:
+                    refined += 1
+                    names[key] = f"{base}_{refined}"
+                templates.append({"name": names[key], "index_1": list(grid["index_1"]),
+                                  "index_2": list(grid["index_2"])})
+    return names, templates
+
+
 def write_atomic(path, text, max_bytes):
     size = len(text.encode())
     if size > max_bytes:
@@ -84,24 +120,31 @@ def render_cell(cell, nominal, logic_result, kit_cell, area, digits=4):
     for pin in logic_result["inputs"]:
         cap = nominal["capacitance"][pin]
         inputs.append({"name": pin, "capacitance": cap["capacitance"], "rise": cap["rise"], "fall": cap["fall"]})
-    templates, outputs = [], []
+    names, templates = table_templates(cell, nominal, logic_result["outputs"])
+    kit_grids = nominal["kit_grids"]
+    outputs = []
     for out in logic_result["outputs"]:
-        grid = nominal["grids"][out]
-        name = template_name(cell, out)
-        templates.append({"name": name, "index_1": grid["index_1"], "index_2": grid["index_2"]})
         groups = []
         for group in nominal["groups"]:
             if group["output"] != out:
                 continue
             kind = group.get("type", "combinational")
             state_given = any(group["states"]) and kind == "combinational"
+            tables = {}
+            for table in TABLES:
+                if table in group["tables"]:
+                    grid = group.get("grids", {}).get(table, kit_grids[out])
+                    rows = group["tables"][table]
+                    if len(rows) != len(grid["index_1"]) or any(len(row) != len(grid["index_2"]) for row in rows):
+                        raise WriterError(f"{cell}: {group['pin']}->{out} {table} has {len(rows)} rows that do not "
+                                          f"fit its {len(grid['index_1'])} x {len(grid['index_2'])} grid")
+                    tables[table] = {"template": names[grid_key(grid)], "values": rows}
             groups.append({
-                "pin": group["pin"], "sense": group["sense"], "type": kind,
-                "tables": {table: group["tables"][table] for table in TABLES if table in group["tables"]},
+                "pin": group["pin"], "sense": group["sense"], "type": kind, "tables": tables,
                 "when": when_text(group["whens"]) if state_given else "",
                 "sdf_cond": sdf_cond_text(group["states"]) if state_given else "",
             })
-        pin = {"name": out, "function": logic_result["functions"][out], "template": name, "groups": groups,
+        pin = {"name": out, "function": logic_result["functions"][out], "groups": groups,
                "three_state": logic_result.get("three_state", {}).get(out, "")}
         if pin["three_state"]:
             cap = nominal["capacitance"][out]

@@ -2,7 +2,7 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty and Verilog models with specify blocks for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises clkinv_8, mux2i_2, a2bb2o_1, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1 at tt (1.8 V, 25 C). fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. o311ai_4 is characterised too but left out of the library, because the grid that meets the arc bound makes its file larger than 50 KB (see Grid refinement). The Monte Carlo derates and the AOCV, POCV and SDF views are not built yet. Each missing part stands in `signoff/pending` with its reason.
+This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The Monte Carlo derates and the AOCV, POCV and SDF views are not built yet. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ make        # installs the Python packages into build/venv, then characterises t
 make test   # runs the unit tests
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib` and one Verilog model per cell in `build/verilog/`. `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance and the disable arc check. `make signoff` runs `signoff run signoff/osocvgen.toml`. CI runs `.ci/run`, which calls `make test`, `make` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib` and one Verilog model per cell in `build/verilog/`. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance and the disable arc check. `make signoff` runs `signoff run signoff/osocvgen.toml`. CI runs `.ci/run`, which calls `make test`, `make` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
@@ -25,22 +25,24 @@ python3 -m venv /tmp/bare && export PATH=/tmp/bare/bin:$PATH
 env HOME= CI=true taskset -c 0,1 bash .ci/run
 ```
 
-The last command runs CI on two cores with an empty `HOME`.
+The last command runs CI on two cores with an empty `HOME`. `.ci/run` prints the minutes of each step when it ends, however it ends.
 
 ## How the flow works
 
-The flow is a chain of steps. Each reads files and writes files under `build/`, and every simulation is cached by the SHA-256 of its deck, the files that the deck includes and the ngspice version.
+The flow is a chain of steps. Each reads files and writes files under `build/`, and every simulation is cached by the SHA-256 of its deck, the files that the deck includes and the ngspice version. The job pool (`osocvgen/pool.py`) runs each ngspice on one thread in a run folder of its worker, with one worker for each core that the process may run on (its affinity mask, so two under `taskset -c 0,1`). `[pool] workers` in the configuration sets another count.
 
 | step | module | writes |
 |---|---|---|
-| kit | `osocvgen/kit.py` | `build/kit/`: parsed header and index grids, one netlist per cell, trimmed model deck |
 | extract | `osocvgen/extract.py`, `tcl/extract.tcl` | `build/extracted/fa_1.spice`: the kit layout extracted by Magic with parasitic capacitance |
+| kit | `osocvgen/kit.py`, `osocvgen/netlist.py` | `build/kit/`: parsed header and index grids, one netlist per cell, one trimmed model copy per cell |
 | logic | `osocvgen/logic.py` | `build/logic/CELL.json`: truth table, function, arcs with their side states |
-| nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables, refined grids, refinement rounds, pin capacitance, timing groups |
+| nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables and the grid of each, the simulated points, refinement rounds, pin capacitance, timing groups |
 | write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/`, and `build/verilog/CELL.v` |
 | qa | `osocvgen/qa/` | `build/qa/pincap_tt.json`, `three_state_cap_tt.json`, `disable_tt.json` and the reports under `reports/` |
 
-The trimmed model deck holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that the netlists use, and in each only the size bins that cover their W and L. A deck with it loads and runs in 0.1 s where the whole library takes 5 s (see Benchmark). The deck's header lists every device and size bin that it keeps. Two unit tests hold it to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
+A trimmed model copy holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that its cells' netlists use, and in each only the size bins that cover their W and L. A deck with it loads and runs in 0.1 s where the whole library takes 5 s (see Benchmark). There is one copy for each set of cells that share a deck, named by the sorted cell names: `build/kit/models/tt/mux2i_2.spice` for an arc deck of mux2i_2, and `build/kit/models/tt/clkinv_8+mux2i_2.spice` for the capacitance deck in which clkinv_8 drives mux2i_2. A deck includes exactly one copy, because two copies define the same device subcircuits twice and ngspice stops with a fatal error. Since the simulation cache keys on every included file, a change to one cell's netlist (the fa_1 fault below) simulates only the decks that hold that cell again. The copy's header lists its cells and every device and size bin that it keeps. Two unit tests hold the copies to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
+
+The extraction step runs before the kit step, and both read netlists through `osocvgen/netlist.py`.
 
 The logic step simulates every input vector at DC with a weak pull to each rail on every output. An output is driven when it stays within 10 % of a rail under both pulls, and floating when it follows each pull to its rail. The function is the minimised sum of products of the truth table, with the floating rows left free, and an arc exists for every input, output and side state in which toggling the input toggles the output. Where toggling the input moves the output between driven and floating, the state gives an enable and a disable arc, and the floating rows give the output's `three_state` condition.
 
@@ -62,9 +64,13 @@ The last output crossing is used because a select edge of mux2i_2 makes a small 
 
 ### Grid refinement
 
-The kit's 7 x 7 grids are too coarse for the arc bound between points. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds the slew, the load, or both, whose linear interpolation misses. The grid is shared by every table of an output pin through one `lu_table_template`. Before a round adds its points, the flow simulates the larger grid and renders the cell's Liberty file on it, and the round is not made if the file would pass 50 KB. Refinement stops after three rounds or eight added values per index. A cell whose centre points still miss is left out of the library and named, with its figures, at the end of the run, and it must then stand in `signoff/pending`.
+The kit's 7 x 7 grids are too coarse for the arc bound between points. Every table starts on its output pin's kit grid and is refined on its own. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds to that table's grid the slew, the load, or both, whose linear interpolation misses. A table whose own centre points all pass keeps the pin's grid. Before a round adds its points, the flow simulates the larger grids and renders the cell's Liberty file on them, and the round is not made if the file would pass 50 KB. Refinement stops after three rounds or eight added values per index of one table. A cell whose centre points still miss is left out of the library and named, with its figures, at the end of the run, and it must then stand in `signoff/pending`. The flow prints the file's bytes at each round.
 
-`make reports` writes `reports/refinement-tt.md`, which lists the added slews and loads of every cell and the worst miss of each round. o311ai_4 is the cell that does not fit. In the run on commit 7b598ca, 155 centre points missed at the kit's grid, worst 2.36 times the refine bound (A3 to Y cell_fall at 1.075 ns), and the first round's 10 x 9 grid came to 66367 bytes. With `max_bytes` raised to 1000000 in a copy of the configuration, the same commit met the bound on a 10 x 11 grid in two rounds, and the file of 17 side states in 15 timing groups came to 76165 bytes. Since the table rows moved to the left margin, the 10 x 9 grid of the first round comes to 60367 bytes, still over the limit.
+Each grid is written once per cell as a named `lu_table_template`. The pin's kit grid keeps the pin's template (`hd_o311ai_4_Y`), each refined grid gets the pin's name and a number (`hd_o311ai_4_Y_1`), and every table with the same grid shares its template. No table carries its own `index_1` or `index_2`, because ABC's Liberty reader asserts when a table's index is longer than its template's, and Yosys then cannot map the library.
+
+Side states that merge into one timing group (see Side states) are compared on the union of their grids, and the group writes each table on the union of its members' grids of that table.
+
+`make reports` writes `reports/refinement-tt.md`, which lists for each cell how many tables kept the pin's grid, every refined table with its grid and added values, and the misses and bytes of each round. o311ai_4 needed per-table grids. With one grid for each output pin its first round gave all 60 tables a 10 x 9 grid, 60367 bytes, and it was left out of the library. Per table, 20 of its 60 tables gain points in two rounds, and its file came to 39125, 43756 and 44201 bytes at rounds 1 to 3 in the run named in the report.
 
 ### Side states
 
@@ -74,7 +80,7 @@ Side states of the same pin pair and sense whose four tables agree within 2 % or
 
 A driver's delay depends on the charge it must move before its output crosses the delay threshold. Charge that the pin draws later, through the gate-drain capacitance while the cell's own output switches, does not slow the driver, so the window ends where the input crosses `input_threshold_pct_*`. The window is taken at the fastest slew of the grid, where the least of that later charge falls inside it. A slower edge sees more of it, and a single Liberty value cannot carry that.
 
-`make check` proves each written `rise_capacitance` and `fall_capacitance` with a second simulation (`osocvgen/qa/pincap.py`). A clkinv_8 driver, whose input ramp has the 40 ps slew, drives the pin in the side state and at the load that set the value. Beside it, copies of the same driver drive ideal capacitors of 0.5 to 1.5 times the written value in 5 % steps. The capacitor whose driver delay equals the pin's, interpolated on that ladder, is the equivalent capacitance, and the written value must lie within 5 % of it. A miss fails CI unless `signoff/pending` lists it as `own:pin_capacitance:CELL/PIN/EDGE/CORNER`, and a listed row that passes also fails, so that it is removed. The table that the check prints is in the CI log, and `build/qa/pincap_tt.json` holds it.
+`make check` proves each written `rise_capacitance` and `fall_capacitance` with a second simulation (`osocvgen/qa/pincap.py`). A clkinv_8 driver, whose input ramp has the 40 ps slew, drives the pin in the side state and at the load that set the value. Beside it, copies of the same driver drive ideal capacitors of 0.5 to 1.5 times the written value in 5 % steps. The capacitor whose driver delay equals the pin's, interpolated on that ladder, is the equivalent capacitance, and the written value must lie within 5 % of it. The deck includes the one trimmed copy cut for the driver and the cell together, and its transient takes steps of at most 0.5 ps. On mux2i_2 A0 that step moved the equivalent capacitance by less than 0.01 % against 0.1 ps and ran four times faster. A miss fails CI unless `signoff/pending` lists it as `own:pin_capacitance:CELL/PIN/EDGE/CORNER`, and a listed row that passes also fails, so that it is removed. The table that the check prints is in the CI log, and `build/qa/pincap_tt.json` holds it.
 
 signoff's own capacitance check is rough. It compares each value with the charge over the whole swing within a factor of 1.35. On clkinv_8 A the falling edge's gate capacitance is strongly nonlinear. In the run on commit 7b598ca the written `fall_capacitance` was 12.97 fF, the tight check's equivalent capacitance 13.06 fF, and signoff's charge over the whole swing 17.96 to 17.98 fF. That item stands in `signoff/pending` as a `tool:` row, and the tight check stands in for it.
 
@@ -131,7 +137,7 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 
 ## Configuration
 
-`config/library.toml` holds the cell list and the cells that are extracted from layout, the corner list, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, the disable arc's pull resistor and departure, the settle floor of a slow cell, and the seeds. A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
+`config/library.toml` holds the cell list and the cells that are extracted from layout, the corner list, the pool's worker count, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, the disable arc's pull resistor and departure, the settle floor of a slow cell, and the seeds. A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
 
 ## Sign-off
 

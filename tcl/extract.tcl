@@ -10,9 +10,11 @@ if {[catch {
     if {![file exists $mag]} {
         error "layout $mag not found"
     }
+    # check the window's root cell, which extract all extracts; under load Magic
+    # answers cellname list self with an empty name
     load $mag
-    if {[cellname list self] ne $cell} {
-        error "layout $mag holds [cellname list self], not $cell"
+    if {[cellname list window] ne $cell} {
+        error "layout $mag holds [cellname list window], not $cell"
     }
 
     # extract capacitance, no resistance

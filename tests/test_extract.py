@@ -2,11 +2,13 @@
 
 import time
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 from jinja2 import ChoiceLoader, FileSystemLoader
 
+from osocvgen import config as cfg
 from osocvgen import extract, kit, logic, netlist, pool
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -136,3 +138,19 @@ def test_extracted_cell_adds(extracted, tmp_path):
     fall = results["delay"]["cout_fall"]
     print(f"extract: COUT falls {fall * 1e12:.1f} ps after A falls (B=1, CIN=0, 40 ps slew, 5 fF)")
     assert 0.0 < fall < PERIOD
+
+
+def test_concurrent_extractions_agree(tmp_path):
+    # Under load Magic answers cellname list self with an empty name (10 of 12 runs at once on two cores),
+    # and the script's cell check failed on it
+    runs = 12
+    print(f"extract: {runs} Magic runs of {CELL} at once all succeed and give one netlist")
+    mag = cfg.pdk_root() / "libs.ref" / extract.LIBRARY / "mag" / f"{CELL}.mag"
+    with ThreadPoolExecutor(max_workers=runs) as executor:
+        texts = list(executor.map(lambda n: extract.run_magic(CELL, mag, tmp_path / f"run{n}"), range(runs)))
+    netlists = set()
+    for text in texts:
+        ports, devices, capacitors = extract.parse_netlist(CELL, text)
+        netlists.add(repr((ports, sorted(map(tuple, devices)), extract.merge_capacitors(capacitors))))
+    print(f"extract: {runs} runs gave {len(netlists)} distinct netlist(s)")
+    assert len(netlists) == 1

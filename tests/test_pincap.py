@@ -152,9 +152,9 @@ def test_two_cell_deck_includes_one_trimmed_copy(prepared):
     assert bins(pair) == alone[DRIVER] | alone[cell] and bins(pair) - alone[DRIVER]
     assert "* cells: " + " ".join(sorted([DRIVER, cell])) in Path(pair).read_text()
 
-    # run both side states; the written value is the larger
+    # run both side states through the cache, which make check shares; the written value is the larger
     rows = [pincap.judge_result(result, ladder, written, 5.0)
-            for result, ladder in zip(pool.run_jobs(jobs, use_cache=False), ladders)]
+            for result, ladder in zip(pool.run_jobs(jobs), ladders)]
     largest = max(row["equivalent"] for row in rows)
     print(f"pin capacitance: written {written / FF:.4f} fF, equivalent {rows[0]['equivalent'] / FF:.4f} fF "
           f"with A1 low and {rows[1]['equivalent'] / FF:.4f} fF with A1 high, {(written / largest - 1) * 100:+.2f} % "

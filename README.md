@@ -116,7 +116,7 @@ fa_1 is characterised on `build/extracted/sky130_fd_sc_hd__fa_1.spice`, which `o
 
 signoff extracts the same layout on its own (`parasitics = "c"` in the cell's `[[cell]]` entry), so its `arcs` check compares the fa_1 tables with a netlist that the project did not make. In the run on commit 6dfd0a4, signoff's extraction, its own Magic run on the same layout, held the same 28 devices and 86 capacitors with the same total of 12.44 fF. fa_1 passed all 147 of its `arcs` items against it, and signoff's extracted median against the kit's tt tables was 8.24 % against the bound of 10 %. If the two extractions ever disagree beyond the arc bound, fa_1 is left out of the library and listed with its error. It is never pointed at the project's own netlist with `netlist =`, because `arcs` would then compare the tables with the netlist that made them. fa_1's file has 18 timing groups, because no two side states agree within the merge rule, and it needed no refinement round. It comes to 44129 bytes. The writer puts the table rows near the left margin, because with the rows indented like the rest of the file fa_1 came to 49169 bytes, and the faulted fa_1 below then could not add the one slew its grid needed without passing 50 KB.
 
-The planted fault doubles the channel length of the five PMOS devices that pull up fa_1's internal carry node, in the project's extraction step only. In signoff's fault run on commit 6dfd0a4, the rebuilt fa_1 gained a COUT slew in refinement and came to 45404 bytes, and 36 of its `arcs` items failed against signoff's own, unfaulted extraction, with delays and slews 6.1 % to 58.3 % above ngspice.
+The planted fault doubles the channel length of the five PMOS devices that pull up fa_1's internal carry node, in the project's extraction step only. Only fa_1's model copy and decks change, so the fault's build simulates fa_1 again and takes every other cell from the cache. Its build log marks each deck as simulated or taken from the cache. In signoff's fault run on commit d61b1f4, the build simulated 27 decks, all of them fa_1's. The rebuilt fa_1 refined two of its tables and came to 44379 bytes, and 36 of its `arcs` items failed against signoff's own, unfaulted extraction, with delays and slews 6.1 % to 58.3 % above ngspice.
 
 The extracted fa_1's SUM output ends its falling edge about 530 ps after the input at the lightest load. The arc decks stop a fixed time after the edge, so fa_1 gets a longer settle floor (`[settle_floor_ps]` in the configuration, 250 ps where the other cells use 100 ps).
 
@@ -133,7 +133,7 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 | `reports/refinement-tt.md` | `python -m osocvgen.qa.refinement` | added slews and loads per output pin, and why |
 | `reports/kit-correlation-tt.md` | `python -m osocvgen.qa.kit_correlation` | each cell's median error against the kit's tt tables, from signoff's `models/reference.tt.csv`, and signoff's pooled medians |
 
-`make reports` runs both after `make` and `signoff run`. Each report names the commit of the run that made it.
+`make reports` runs both after `make` and `signoff run`. Each report names the commit of the run that made it. In the run on commit d61b1f4, o311ai_4 was the furthest plain cell from the kit's tt tables, with a median of 29.9 %, and the pooled plain median was 22.10 % against the specification's 25 %. mux2i_2 came next at 22.9 %. Extraction from layout is the fix if the pooled median ever misses.
 
 ## Configuration
 

@@ -1,5 +1,6 @@
 # Nominal characterisation step
 
+import itertools
 import json
 from pathlib import Path
 
@@ -321,12 +322,14 @@ def agree(first, second, rel_pct, abs_ps, time_scale):
     return True
 
 
-def merge_states(arcs, rel_pct, abs_ps, time_scale):
+def merge_states(arcs, rel_pct, abs_ps, time_scale, same=None):
     """Group the side states of each pin pair and sense whose tables all agree.
 
     The enable or disable states of one pin pair form one group with no condition. Each state gives
-    the tables of its own output edge, and a table that several states give holds the slowest.
+    the tables of its own output edge, and a table that several states give holds the slowest. same
+    compares two side states where their tables lie on different grids.
     """
+    same = same or (lambda first, second: agree(first["tables"], second["tables"], rel_pct, abs_ps, time_scale))
     groups = []
     for arc in arcs:
         kind = arc.get("type", "combinational")
@@ -336,8 +339,7 @@ def merge_states(arcs, rel_pct, abs_ps, time_scale):
             if (lead["pin"], lead["output"], lead["sense"], lead.get("type", "combinational")) != (
                     arc["pin"], arc["output"], arc["sense"], kind):
                 continue
-            if kind in THREE_STATE or all(agree(member["tables"], arc["tables"], rel_pct, abs_ps, time_scale)
-                                          for member in group["members"]):
+            if kind in THREE_STATE or all(same(member, arc) for member in group["members"]):
                 home = group
                 break
         if home is None:
@@ -393,42 +395,65 @@ def arc_class(arc):
     return arc["pin"], arc["output"], arc["sense"], arc.get("type", "combinational")
 
 
-def class_grids(arcs, grids):
-    """For each pin pair, sense and type, the union of its side states' grids of each table. Side
-    states are compared on it before they merge, because each may have been refined on its own."""
-    found = {}
-    for key, arc in enumerate(arcs):
-        for table, grid in grids[key].items():
-            found.setdefault(arc_class(arc), {}).setdefault(table, []).append(grid)
-    return {name: {table: union_grid(given) for table, given in tables.items()} for name, tables in found.items()}
+def merge_partners(arcs, measured, kit_grids, settings, time_scale):
+    """For each side state, the others of its pin pair, sense and type that it may merge with.
+
+    Two combinational states must agree at every point of the union of their grids to merge, so a
+    pair that already disagrees on the kit grid, which every table holds, is never compared further.
+    Only partners are simulated on each other's added slews and loads. Enable and disable states
+    share a group whatever their values.
+    """
+    rel_pct, abs_ps = settings["merge"]["rel_pct"], settings["merge"]["abs_ps"]
+    partners = {key: set() for key in range(len(arcs))}
+    for first, second in itertools.combinations(range(len(arcs)), 2):
+        if arc_class(arcs[first]) != arc_class(arcs[second]):
+            continue
+        kind = arcs[first].get("type", "combinational")
+        kit = kit_grids[arcs[first]["output"]]
+        tables = [table for table in arc_tables(arcs[first]) if table in arc_tables(arcs[second])]
+        if kind in THREE_STATE or agree(grid_tables(measured[first], kit, tables),
+                                        grid_tables(measured[second], kit, tables), rel_pct, abs_ps, time_scale):
+            partners[first].add(second)
+            partners[second].add(first)
+    return partners
 
 
-def table_points(arcs, grids, with_centres=True):
-    """Per arc: the points of its own table grids, their centres, and its class's union grids."""
-    unions = class_grids(arcs, grids)
+def partner_grid(grids, key, table, partners):
+    """The union of one table's grids over a side state and the partners that give that table."""
+    return union_grid([grids[key][table]] + [grids[other][table] for other in partners[key] if table in grids[other]])
+
+
+def table_points(grids, partners=None, with_centres=True):
+    """Per arc: the points of its own table grids, their centres, and the union grids with its partners."""
     wanted = {}
-    for key, arc in enumerate(arcs):
+    for key in grids:
         points = []
         for table, grid in grids[key].items():
-            points += grid_points(grid) + grid_points(unions[arc_class(arc)][table])
+            points += grid_points(grid)
+            if partners:
+                points += grid_points(partner_grid(grids, key, table, partners))
             if with_centres:
                 points += list(centres(grid).values())
         wanted[key] = points
     return wanted
 
 
-def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floating=None, kit_grids=None):
+def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floating=None, kit_grids=None,
+             partners=None):
     """Tables on each arc's own grids, pin capacitance and merged timing groups from the measured points.
 
-    grids maps an arc's position to its grid of each table. A merged group writes each table on the
-    union of its members' grids of that table, with the slowest member at every point.
+    grids maps an arc's position to its grid of each table, and partners to the side states it may merge
+    with (every state of its class when not given). Two states are compared on the union of their grids,
+    and a merged group writes each table on the union of its members' grids, with the slowest member at
+    every point.
     """
-    unions = class_grids(arcs, grids)
+    rel_pct, abs_ps, time_scale = settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"]
+    if partners is None:
+        partners = {key: {other for other in grids if other != key and arc_class(arcs[other]) == arc_class(arc)}
+                    for key, arc in enumerate(arcs)}
     compared, caps = [], {}
     for key, arc in enumerate(arcs):
-        union = unions[arc_class(arc)]
-        compared.append(dict(arc, key=key, tables={table: grid_tables(measured[key], union[table], (table,))[table]
-                                                   for table in grids[key]}))
+        compared.append(dict(arc, key=key, tables={}))
         edges = ("rise", "fall") if arc.get("type", "combinational") not in THREE_STATE else (
             ("rise",) if arc["sense"] == "positive_unate" else ("fall",))
         fastest = min(grid["index_1"][0] for grid in grids[key].values())
@@ -441,16 +466,28 @@ def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floa
         raise NominalError(f"{cell}: {err}") from None
     capacitance.update(floating or {})
 
-    groups = merge_states(compared, settings["merge"]["rel_pct"], settings["merge"]["abs_ps"], header["time_scale"])
+    def same(first, second):
+        if second["key"] not in partners[first["key"]]:
+            return False
+        for table in grids[first["key"]]:
+            union = union_grid([grids[first["key"]][table], grids[second["key"]][table]])
+            if not agree(*(grid_tables(measured[m["key"]], union, (table,)) for m in (first, second)),
+                         rel_pct, abs_ps, time_scale):
+                return False
+        return True
+
+    groups = merge_states(compared, rel_pct, abs_ps, time_scale, same)
     for group in groups:
-        group["grids"] = {}
-        for table in list(group["tables"]):
-            members = [m["key"] for m in group["members"] if table in grids[m["key"]]]
+        keys = [m["key"] for m in group["members"]]
+        group["grids"], group["tables"], group["members"] = {}, {}, keys
+        for table in TABLES:
+            members = [key for key in keys if table in grids[key]]
+            if not members:
+                continue
             grid = union_grid([grids[key][table] for key in members])
             group["grids"][table] = grid
             group["tables"][table] = [[max(measured[key][(s, l)][table] for key in members) for l in grid["index_2"]]
                                       for s in grid["index_1"]]
-        group["members"] = [m["key"] for m in group["members"]]
 
     results = [dict(arc, tables={table: grid_tables(measured[key], grid, (table,))[table]
                                  for table, grid in grids[key].items()},
@@ -517,13 +554,15 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings)
 
     def build(trial):
-        run(table_points(arcs, trial, with_centres=False))
+        run(table_points(trial, with_centres=False))
+        partners = merge_partners(arcs, measured, kit_grids, settings, time_scale)
+        run(table_points(trial, partners, with_centres=False))
         return assemble(cell, arcs, measured, trial, logic_result["inputs"], header, corner, settings, floating,
-                        kit_grids)
+                        kit_grids, partners)
 
     misses, history = [], []
     for round_number in range(refine["rounds"] + 1):
-        run(table_points(arcs, grids))
+        run(table_points(grids))
         misses = table_misses(cell, arcs, measured, grids, refine, accuracy, time_scale)
         tables = len({(m["key"], m["table"]) for m in misses})
         step = {"round": round_number + 1, "misses": misses, "tables": tables, "added": {}, "stopped": "",

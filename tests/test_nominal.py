@@ -340,3 +340,29 @@ def test_merged_states_write_the_union_of_their_grids(scale, groups_expected):
         first, second = sorted(data["groups"], key=lambda g: g["members"])
         assert first["grids"]["cell_fall"] == refined and second["grids"]["cell_fall"] == kit
         assert len(second["tables"]["cell_fall"]) == 2
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("kit_scale, partners_expected", [(0.99, True), (0.97, False)])
+def test_merge_partners_on_the_kit_grid(order, kit_scale, partners_expected):
+    print(f"nominal: states {kit_scale:g} apart on the kit grid are partners: {partners_expected}, order {order}")
+    arcs, measured, grids, kit, refined = two_states(kit_scale)
+    arcs = [arcs[i] for i in order]
+    measured = {new: measured[old] for new, old in enumerate(order)}
+    partners = nominal.merge_partners(arcs, measured, {"Y": kit}, {"merge": {"rel_pct": REL_PCT, "abs_ps": ABS_PS}},
+                                      TIME_SCALE)
+    assert partners == ({0: {1}, 1: {0}} if partners_expected else {0: set(), 1: set()})
+
+
+def test_partners_that_part_at_an_added_point_keep_two_groups():
+    print("nominal: states equal on the kit grid and 3 % apart at the refined slew keep two groups")
+    arcs, measured, grids, kit, refined = two_states(1.0)
+    measured[1][(0.255, 0.1)]["cell_fall"] *= 1.03
+    settings = {"merge": {"rel_pct": REL_PCT, "abs_ps": ABS_PS}}
+    partners = nominal.merge_partners(arcs, measured, {"Y": kit}, settings, TIME_SCALE)
+    assert partners == {0: {1}, 1: {0}}
+    data = nominal.assemble("tiny", arcs, measured, grids, ["A0"], TINY_HEADER, Corner2, settings, None, {"Y": kit},
+                            partners)
+    assert len(data["groups"]) == 2
+    points = nominal.table_points(grids, partners, with_centres=False)
+    assert (0.255, 0.1) in points[1] and (0.255, 0.1) not in nominal.table_points(grids, with_centres=False)[1]

@@ -152,26 +152,26 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 
 ## Benchmark
 
-`make bench` runs `bench/characterise.py`, which characterises every configured cell with an empty cache and times the model load. The figures below come from its run on commit 472d4f4 (clean tree) on an 8-core AMD EPYC machine with ngspice-45, held to 6 of the cores with `taskset -c 2-7` while CI ran on the other two.
+`make bench` runs `bench/characterise.py`, which characterises every configured cell with an empty cache and times the model load. The figures below come from its run on commit e277374 (clean tree) on an 8-core Intel Xeon at 2.0 GHz with ngspice-45, held to 6 of the cores with `taskset -c 2-7`, with nothing else running. This host is about twice as slow per core as the AMD EPYC host of the earlier benchmark on commit 472d4f4, where fa_1's same 19 decks took 266.9 CPU-seconds and the whole library loaded in 4.1 s.
 
 | cell | decks | points | CPU s | CPU min | wall s |
 |---|---|---|---|---|---|
-| clkinv_8 | 8 | 250 | 21.4 | 0.36 | 21.4 |
-| mux2i_2 | 43 | 1338 | 91.5 | 1.52 | 19.1 |
-| a2bb2o_1 | 13 | 1020 | 60.3 | 1.01 | 12.0 |
-| o311ai_4 | 52 | 2261 | 357.5 | 5.96 | 68.3 |
-| nand2_1 | 15 | 494 | 12.0 | 0.20 | 6.5 |
-| buf_1 | 5 | 108 | 3.0 | 0.05 | 3.0 |
-| ebufn_2 | 23 | 328 | 25.5 | 0.42 | 7.4 |
-| fa_1 (extracted) | 19 | 1530 | 266.9 | 4.45 | 51.5 |
-| total, with the kit step | 178 | 7329 | 839.2 | 13.99 | 190.3 |
+| clkinv_8 | 8 | 287 | 47.2 | 0.79 | 47.2 |
+| mux2i_2 | 30 | 987 | 130.8 | 2.18 | 32.2 |
+| a2bb2o_1 | 13 | 1020 | 100.4 | 1.67 | 17.8 |
+| o311ai_4 | 82 | 2832 | 838.7 | 13.98 | 172.9 |
+| nand2_1 | 15 | 485 | 19.4 | 0.32 | 10.6 |
+| buf_1 | 5 | 108 | 5.5 | 0.09 | 5.5 |
+| ebufn_2 | 11 | 267 | 36.2 | 0.60 | 10.8 |
+| fa_1 (extracted) | 19 | 1530 | 538.5 | 8.97 | 94.0 |
+| total, with the kit step | 183 | 7516 | 1719.5 | 28.66 | 393.8 |
 
-A point is one slew and load, simulated with a rising and a falling input (an enable or disable deck of ebufn_2 runs only the edge that makes its arc), and includes the centre and edge points of grid refinement and the grid that the byte count renders before a round. o311ai_4 is characterised in full before it is left out, so its time counts. clkinv_8 and buf_1 have one arc, so they run one deck at a time on one core. fa_1's decks include the Magic extraction's 86 capacitors and run with its longer settle floor. The peak memory was 105 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
+A point is one slew and load, simulated with a rising and a falling input (an enable or disable deck of ebufn_2 runs only the edge that makes its arc), and includes the centre and edge points of grid refinement, the grids that the byte count renders before a round, and the points where two side states that may merge are compared. o311ai_4 refines 20 of its 60 tables in two rounds, and the points of those grids and their centres make it the largest cell. Since that run, side states are compared on each other's added points only where they agree on the kit grid, which removes some of o311ai_4's comparison points and leaves every written file byte for byte the same. clkinv_8 and buf_1 have one arc, so they run one deck at a time on one core. fa_1's decks include the Magic extraction's 86 capacitors and run with its longer settle floor. The peak memory was 106 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
 
 | model deck | median load and one transient (3 runs) |
 |---|---|
-| trimmed `build/kit/models_tt.spice` | 0.070 s |
-| whole `combined/sky130.lib.spice`, section tt | 4.079 s |
+| trimmed `build/kit/models/tt/clkinv_8.spice` | 0.147 s |
+| whole `combined/sky130.lib.spice`, section tt | 8.803 s |
 
 `bench/capacitance_case.py` prints how much a fixed clkinv_8 driver's delay moves when the mux2i_2 A0 pin capacitance is 25 % high. It is the case behind the rule for the tight capacitance check in the design review.
 

@@ -45,8 +45,10 @@ Design review of the first plan
        ``make release`` runs all of them.
      - The trimmed models are built, and ``tests/test_kit.py`` holds them to
        the whole library within 0.01 % on a clkinv_8 arc and on one deck for
-       each device and size bin that the configured cells use. ``.ci/run`` prints the
-       elapsed time of each step. Not built yet. Monte Carlo is missing.
+       each device and size bin that the configured cells use, with one copy
+       per set of cells that share a deck (R16 below). ``.ci/run`` prints
+       the minutes of each step, and the README gives them for a 2-core
+       run. Not built yet. Monte Carlo is missing.
    * - R3
      - An ebufn_2 enable arc never reaches 50 %, because a disabled Z on a
        capacitor rests near its driven level. A disable arc into a capacitor

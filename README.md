@@ -6,7 +6,7 @@ This version characterises the eight cells of the first set at tt (1.8 V, 25 C):
 
 ## Set-up
 
-You need Python 3.11, ngspice, Magic (for the fa_1 extraction), Icarus Verilog (for the Verilog tests), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need Python 3.11, ngspice, Magic (for the fa_1 extraction), Icarus Verilog (for the Verilog tests), OpenSTA and Yosys (for the tests that read a refined table back and map a design onto it), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
@@ -149,6 +149,20 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 | the channel length of fa_1's carry-path PMOS doubled in the extraction step | `tests/faults/fa1_carry_pmos_length.patch` | signoff `arcs` against its own extraction |
 
 `signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Two such rows stand now, for clkinv_8 A and ebufn_2 TE_B. CI runs the guard before signoff.
+
+## CI
+
+`.ci/run` installs the tools it needs from Debian where one is missing, runs the unit tests, the flow, the own checks, the pending guard and signoff whole, and prints the minutes of each step when it ends. The figures below come from its run on commit aaf17e7, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items.
+
+| step | minutes | what runs |
+|---|---|---|
+| make test | 4.8 | 235 unit tests. `tests/test_flow.py` characterises clkinv_8 and mux2i_2 into the shared simulation cache, and `make` then takes their decks from it |
+| make | 12.1 | the other six cells from an empty cache, o311ai_4 and fa_1 the largest |
+| make check | 1.8 | the tight capacitance check on 42 pin edges, the three-state capacitance check and the 4 disable points |
+| signoff run | 5.3 | every check, 5.0 minutes of it the two faults. The fa_1 fault's build simulates fa_1's decks again and takes the other cells from the cache |
+| total | 24.0 | |
+
+No step runs the flow twice. `make check` reads the library that `make` wrote, because the library is made again only when a source is newer, and the unit test of a two-cell capacitance deck shares its deck with `make check` through the cache.
 
 ## Benchmark
 

@@ -40,7 +40,7 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/`, and `build/verilog/CELL.v` |
 | qa | `osocvgen/qa/` | `build/qa/pincap_tt.json`, `three_state_cap_tt.json`, `disable_tt.json` and the reports under `reports/` |
 
-A trimmed model copy holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that its cells' netlists use, and in each only the size bins that cover their W and L. A deck with it loads and runs in 0.1 s where the whole library takes 5 s (see Benchmark). There is one copy for each set of cells that share a deck, named by the sorted cell names: `build/kit/models/tt/mux2i_2.spice` for an arc deck of mux2i_2, and `build/kit/models/tt/clkinv_8+mux2i_2.spice` for the capacitance deck in which clkinv_8 drives mux2i_2. A deck includes exactly one copy, because two copies define the same device subcircuits twice and ngspice stops with a fatal error. Since the simulation cache keys on every included file, a change to one cell's netlist (the fa_1 fault below) simulates only the decks that hold that cell again. The copy's header lists its cells and every device and size bin that it keeps. Two unit tests hold the copies to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
+A trimmed model copy holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that its cells' netlists use, and in each only the size bins that cover their W and L. A small deck with it loads and runs in 0.15 s where the whole library takes 8.8 s on the benchmark's host (see Benchmark). There is one copy for each set of cells that share a deck, named by the sorted cell names: `build/kit/models/tt/mux2i_2.spice` for an arc deck of mux2i_2, and `build/kit/models/tt/clkinv_8+mux2i_2.spice` for the capacitance deck in which clkinv_8 drives mux2i_2. A deck includes exactly one copy, because two copies define the same device subcircuits twice and ngspice stops with a fatal error. Since the simulation cache keys on every included file, a change to one cell's netlist (the fa_1 fault below) simulates only the decks that hold that cell again. The copy's header lists its cells and every device and size bin that it keeps. Two unit tests hold the copies to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
 
 The extraction step runs before the kit step, and both read netlists through `osocvgen/netlist.py`.
 

@@ -356,9 +356,13 @@ def merge_states(arcs, rel_pct, abs_ps, time_scale, same=None):
         for table in TABLES:
             given = [m["tables"][table] for m in members if table in m["tables"]]
             if given:
-                group["tables"][table] = [[max(t[i][j] for t in given) for j in range(len(row))]
-                                          for i, row in enumerate(given[0])]
+                group["tables"][table] = slowest(given)
     return groups
+
+
+def slowest(tables):
+    """The largest value at every point of tables on one grid."""
+    return [[max(table[i][j] for table in tables) for j in range(len(row))] for i, row in enumerate(tables[0])]
 
 
 def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
@@ -486,8 +490,7 @@ def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floa
                 continue
             grid = union_grid([grids[key][table] for key in members])
             group["grids"][table] = grid
-            group["tables"][table] = [[max(measured[key][(s, l)][table] for key in members) for l in grid["index_2"]]
-                                      for s in grid["index_1"]]
+            group["tables"][table] = slowest([grid_tables(measured[key], grid, (table,))[table] for key in members])
 
     results = [dict(arc, tables={table: grid_tables(measured[key], grid, (table,))[table]
                                  for table, grid in grids[key].items()},
@@ -565,8 +568,9 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         run(table_points(grids))
         misses = table_misses(cell, arcs, measured, grids, refine, accuracy, time_scale)
         tables = len({(m["key"], m["table"]) for m in misses})
+        data = build(grids)
         step = {"round": round_number + 1, "misses": misses, "tables": tables, "added": {}, "stopped": "",
-                "bytes": size_of(build(grids)) if size_of is not None else None}
+                "bytes": size_of(data) if size_of is not None else None}
         history.append(step)
         print(f"  refine {cell} round {round_number + 1}: {len(misses)} centre points of {tables} tables miss"
               + (f", file {step['bytes']} bytes" if step["bytes"] is not None else ""), flush=True)
@@ -611,7 +615,9 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
                   f"{[round(s, 6) for s in sorted(slews)]} and loads {[round(l, 6) for l in sorted(loads)]}",
                   flush=True)
 
-    data = build(grids)
+    # every round ends on the grids that it assembled, but a stopped round simulated probes and trial grids after
+    for key, arc in enumerate(data["arcs"]):
+        arc["simulated"] = sorted(measured[key])
     data.update(added={arc_label(cell, arcs[key]): tables for key, tables in added.items()}, misses=misses,
                 refinement=history)
     out = Path(out_dir) / f"{cell}.json"

@@ -366,3 +366,17 @@ def test_partners_that_part_at_an_added_point_keep_two_groups():
     assert len(data["groups"]) == 2
     points = nominal.table_points(grids, partners, with_centres=False)
     assert (0.255, 0.1) in points[1] and (0.255, 0.1) not in nominal.table_points(grids, with_centres=False)[1]
+
+
+def test_stopped_round_lists_every_simulated_point(monkeypatch, tmp_path):
+    print("nominal: a round stopped at the byte limit still lists its probes and trial grid as simulated")
+    monkeypatch.setattr(nominal, "simulate", fake_simulate)
+    arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
+    kit_grid = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
+    kit_data = {"header": TINY_HEADER, "cells": {"tiny": {"grids": {"Y": kit_grid}}}}
+    data = nominal.characterise("tiny", {"arcs": [arc], "inputs": ["A"]}, kit_data, Corner, "n", "m",
+                                REFINE_SETTINGS, tmp_path,
+                                lambda d: 500 if d["groups"][0]["grids"]["cell_rise"] == kit_grid else 1001)
+    simulated = {tuple(point) for point in data["arcs"][0]["simulated"]}
+    assert "1000-byte limit" in data["refinement"][-1]["stopped"]
+    assert (0.255, 0.001) in simulated and len(simulated) > 5

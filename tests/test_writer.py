@@ -264,3 +264,15 @@ def test_fa_1_fits_at_the_kit_grid(header):
     size = len(fa1_text(header).encode())
     print(f"writer: fa_1 with 18 timing groups at the kit's 7 x 7 grids comes to {size} bytes")
     assert size <= LIMIT
+
+
+def test_rows_that_do_not_fit_their_grid_are_refused():
+    print("writer: a table of two rows on a grid of three slews is a writer error naming the table")
+    nominal = {"capacitance": {"A": {"capacitance": 0.0024, "rise": 0.0023, "fall": 0.0024}},
+               "kit_grids": {"Y": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}},
+               "groups": [{"pin": "A", "output": "Y", "sense": "negative_unate", "states": [{}], "whens": [""],
+                           "tables": {table: [[0.02, 0.3], [0.2, 0.6]] for table in TABLES},
+                           "grids": {"cell_fall": {"index_1": [0.01, 0.2, 1.5], "index_2": [0.0005, 0.1]}}}]}
+    logic_result = {"inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "(!A)"}}
+    with pytest.raises(liberty.WriterError, match="A->Y cell_fall has 2 rows that do not fit its 3 x 2 grid"):
+        liberty.render_cell("tiny_inv", nominal, logic_result, KIT_CELL, 3.7536)

@@ -61,6 +61,11 @@ def grid_key(grid):
     return tuple(grid["index_1"]), tuple(grid["index_2"])
 
 
+def table_grid(group, table, kit):
+    """A group's grid of one table: its own where it was refined, else the pin's kit grid."""
+    return group.get("grids", {}).get(table, kit)
+
+
 def table_templates(cell, nominal, outputs):
     """A named template for every grid that a table of the cell is written on, in order of first use.
 
@@ -79,7 +84,7 @@ def table_templates(cell, nominal, outputs):
             for table in TABLES:
                 if table not in group["tables"]:
                     continue
-                grid = group.get("grids", {}).get(table, kit)
+                grid = table_grid(group, table, kit)
                 key = grid_key(grid)
                 if key in names:
                     continue
@@ -133,7 +138,7 @@ def render_cell(cell, nominal, logic_result, kit_cell, area, digits=4):
             tables = {}
             for table in TABLES:
                 if table in group["tables"]:
-                    grid = group.get("grids", {}).get(table, kit_grids[out])
+                    grid = table_grid(group, table, kit_grids[out])
                     rows = group["tables"][table]
                     if len(rows) != len(grid["index_1"]) or any(len(row) != len(grid["index_2"]) for row in rows):
                         raise WriterError(f"{cell}: {group['pin']}->{out} {table} has {len(rows)} rows that do not "

@@ -5,10 +5,11 @@ CORNER ?= tt
 VENV := build/venv
 PY := $(VENV)/bin/python
 LIB := build/lib/osocvgen__tt_025C_1v80.lib
+MONTECARLO := build/montecarlo/$(CORNER)/ci.done
 
-.PHONY: all lib test check reports bench signoff clean
+.PHONY: all lib montecarlo release test check reports bench signoff clean
 
-all: lib
+all: lib montecarlo
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,23 +25,48 @@ lib: $(LIB)
 $(LIB): $(VENV)/ready $(SOURCES)
 	$(PY) -m osocvgen --corner $(CORNER)
 
+# Monte Carlo on the CI sample, then the side files and plots from its stored samples
+montecarlo: $(MONTECARLO)
+
+$(MONTECARLO): $(LIB)
+	rm -f $@
+	$(PY) -m osocvgen.montecarlo --corner $(CORNER)
+	$(PY) -m osocvgen.ocv --corner $(CORNER)
+	$(PY) -m osocvgen.qa.plots --corner $(CORNER)
+	touch $@
+
+# every arc of every cell, with the same checks
+release: $(LIB)
+	rm -f $(MONTECARLO)
+	$(PY) -m osocvgen.montecarlo --corner $(CORNER) --all
+	$(PY) -m osocvgen.ocv --corner $(CORNER)
+	$(PY) -m osocvgen.qa.plots --corner $(CORNER)
+	$(PY) -m osocvgen.qa.derate_invariants --corner $(CORNER)
+	$(PY) -m osocvgen.qa.derate_tables --corner $(CORNER)
+	$(PY) -m osocvgen.qa.depth_one --corner $(CORNER)
+
 test: $(VENV)/ready
 	$(PY) -m pytest -v -s
 
-check: $(LIB)
+check: $(LIB) $(MONTECARLO)
 	$(PY) -m osocvgen.qa.pincap --corner $(CORNER)
 	$(PY) -m osocvgen.qa.three_state_cap --corner $(CORNER)
 	$(PY) -m osocvgen.qa.disable --corner $(CORNER)
+	$(PY) -m osocvgen.qa.derate_invariants --corner $(CORNER)
+	$(PY) -m osocvgen.qa.derate_tables --corner $(CORNER)
+	$(PY) -m osocvgen.qa.depth_one --corner $(CORNER)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)
 	$(PY) -m osocvgen.qa.kit_correlation --corner $(CORNER)
+	$(PY) -m osocvgen.qa.montecarlo_report --corner $(CORNER)
 
 bench: $(VENV)/ready
 	$(PY) bench/characterise.py
 
-signoff: lib
+signoff: lib montecarlo
 	signoff run signoff/osocvgen.toml
 
 clean:
-	rm -rf build/cells build/lib build/verilog build/logic build/nominal build/kit build/extracted build/runs build/qa
+	rm -rf build/cells build/lib build/verilog build/logic build/nominal build/kit build/extracted build/runs build/qa \
+		build/montecarlo build/aocv build/pocv build/plots

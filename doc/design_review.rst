@@ -7,9 +7,11 @@ makes it fail. The first table holds the findings of the design review of the
 first plan. The second holds four cases of a second review, worked from the
 plan and the specification, which concerned parts not built at the time. The
 third holds a case that the first run of the tight capacitance check found,
-the fourth two cases from building the three-state arcs, and the fifth the
+the fourth two cases from building the three-state arcs, the fifth the
 review of the change to per-table grids, per-set model copies and the pool's
-worker count.
+worker count, and the sixth the cases from building the Monte Carlo chains
+and the review of them. The shared plan numbers the first two cases of the
+second review R12 and R13, and this table keeps those names.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
 yet" and names the missing part.
@@ -46,9 +48,13 @@ Design review of the first plan
      - The trimmed models are built, and ``tests/test_kit.py`` holds them to
        the whole library within 0.01 % on a clkinv_8 arc and on one deck for
        each device and size bin that the configured cells use, with one copy
-       per set of cells that share a deck (R16 below). ``.ci/run`` prints
-       the minutes of each step, and the README gives them for a 2-core
-       run. Not built yet. Monte Carlo is missing.
+       per set of cells that share a deck (R16 below).
+       ``test_trimmed_mismatch_models_match_whole_library_per_bin`` does the
+       same for the tt_mm copies with a fixed seed. A chain sample is one
+       deck, CI runs the three arcs of ``[ci] montecarlo_arcs`` and
+       ``make release`` runs every arc. ``.ci/run`` prints the minutes of
+       each step and the Monte Carlo step's CPU time, and the README gives
+       them for a 2-core run.
    * - R3
      - An ebufn_2 enable arc never reaches 50 %, because a disabled Z on a
        capacitor rests near its driven level. A disable arc into a capacitor
@@ -66,8 +72,11 @@ Design review of the first plan
        the enable deck, finds the ``.ic`` line and runs it with both
        measures triggered, and
        ``test_disable_deck_pulls_to_the_other_rail_and_triggers`` does the
-       same for the disable deck. Not built yet. Three-state Monte Carlo
-       is missing.
+       same for the disable deck. ``make release`` composes the enable and
+       disable tables from single stages (case R23 below), and
+       ``test_three_state_stage_deck_runs`` and
+       ``test_composed_arc_in_the_side_files`` cover the deck and the
+       composition. The CI sample holds no three-state arc.
    * - R4
      - A fault planted in the project's fa_1 extraction cannot fail ``arcs``
        while signoff simulates the same netlist, and the kit median moves
@@ -112,8 +121,13 @@ Design review of the first plan
      - The shape rule is dropped. Every written entry is checked against
        derates recomputed from the stored samples, and late at least 1 and
        early at most 1 stay.
-     - Not built yet. Monte Carlo, the AOCV writer and the reversed and
-       swapped derate faults are missing.
+     - ``osocvgen/qa/derate_tables.py`` and
+       ``osocvgen/qa/derate_invariants.py`` run in ``make check`` in CI.
+       The ``aocv_depth_reversed`` fault fails the table check and passes
+       the invariant check, and the ``derate_swapped`` fault fails both.
+       ``tests/test_derates.py`` holds the table check to the written
+       rounding at the first and the last depth and the invariants to 1
+       from both sides.
    * - R7
      - A sigma bound of one or three sampling errors fails often by chance,
        and with fixed seeds the same failure comes back on every run.
@@ -148,8 +162,8 @@ Design review of the first plan
      - medium
      - LVF, in the next release, gets a single-stage mismatch run at every
        grid point. No ratio is taken of a mean that is not positive.
-     - Not built yet. Monte Carlo and its unit test that a non-positive mean
-       is an error are missing. LVF belongs to the next release.
+     - ``test_non_positive_mean_fails`` (a zero and a negative mean). LVF
+       belongs to the next release.
    * - R11
      - CharLib builds one circuit per point, which takes hours with the
        whole model library, and it does not run with PyPI's PySpice.
@@ -171,7 +185,7 @@ Second review of the plan
      - Severity
      - Rule adopted
      - Covered by
-   * - 1
+   * - R12
      - Depth n is timed from the chain input, so depth 1 spans the driver
        and the first measured stage. A stage of 50 ps mean and 2 ps sigma
        then gives a 2.8 % coefficient and a 1.085 late derate instead of
@@ -180,18 +194,26 @@ Second review of the plan
      - Depth n is timed from the driver stage's output, which is the input
        of measured stage 1, to the output of stage n. One depth-1 mean and
        sigma is checked against a separate single-stage mismatch deck.
-     - Not built yet. Monte Carlo and derates are missing, and the case
-       stands in ``signoff/pending``.
-   * - 2
+     - ``osocvgen/qa/depth_one.py`` in ``make check`` in CI compares every
+       arc and edge of the CI sample with ``osocvgen/decks/single_stage.sp.j2``,
+       a deck of its own with its own measures and seeds.
+       ``test_depth_one_check_passes_equal_runs_and_fails_a_shifted_one``
+       holds the check to equal and shifted runs, and its first CI-sample
+       run found case R21 below.
+   * - R13
      - One mis-measured sample raises both the written sigma and the
        sample kurtosis. The larger kurtosis widens the bound enough to pass
        a sigma 2.2 times too large.
      - high
-     - The kurtosis used in the sigma sampling-error bound is capped at a
-       fixed value near 3. A sample set whose kurtosis exceeds the cap fails
-       until its outlying samples are explained.
-     - Not built yet. The sigma check is missing, and the case stands in
-       ``signoff/pending``.
+     - The kurtosis used in the sigma sampling-error bound is taken from the
+       samples but never above 4. A sample set whose kurtosis exceeds 6
+       fails until its outlying samples are explained.
+     - ``test_kurtosis_past_the_limit_fails`` runs the set of 99 normal
+       samples and one 20 sigma high through ``derates.sigma_error`` and
+       the depth-1 check, which must fail, and
+       ``test_sigma_error_caps_the_kurtosis`` and
+       ``test_samples_with_kurtosis_between_four_and_six_are_capped`` hold
+       the cap. The 200-sample sigma check is ``plan:sigma_check``.
    * - 3
      - If the two fa_1 extractions disagree and signoff is pointed at the
        project's netlist, ``arcs`` compares the tables with the netlist that
@@ -383,3 +405,127 @@ it on this machine.
        edges. The rows state what was seen and the tight check stands in.
        They block a release, so the choice is made again before one.
      - The tight capacitance check on every pin edge in ``make check``.
+
+Monte Carlo chains
+------------------
+
+Building the Monte Carlo step found two more cases, and one reviewer who had
+no part in it then worked cases through the built step on this machine,
+with probes of their own. The rows name the run or probe behind each figure.
+The probes ran on the working tree of the change, before it was committed on
+top of commit 81376a6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - R21
+     - The single-stage deck's load stage drove nothing, while stage 1 of
+       the chain drives a load stage that is itself loaded. In the first
+       run of the depth-1 check on the CI sample, clkinv_8's single-stage
+       rise mean was 28.341 ps against the chain's 28.827 ps, with a bound
+       of 0.104 ps, and the check failed.
+     - high
+     - The load stage drives one more copy of the cell, in the chain and in
+       the single-stage deck, so that stage 8 and the single stage see the
+       load that stage 1 sees. The next run gave 28.849 ps against
+       28.827 ps.
+     - The depth-1 check in ``make check`` in CI.
+   * - R22
+     - A largest transient step of 2 ps costs about twice the CPU time of
+       10 ps on the CI sample (a 40-sample probe of clkinv_8 chains took
+       233 CPU-s at 2 ps and 117 CPU-s at 10 ps on 8 workers).
+     - low
+     - The largest step is 10 ps. In that probe the means of the three CI
+       arcs at depths 1 and 8 moved by at most 0.1 % and sigma / mean by
+       at most 1 % of itself between the two steps.
+     - The probe only. No test in CI compares the two steps.
+   * - R23
+     - ebufn_2's enable and disable arcs have no chain, and each of their
+       side states gives one edge, where the writers and the table check
+       expected both edges for every arc.
+     - medium
+     - Their samples are single stages with TE_B driven through buffer
+       copies of ebufn_2, Z started at the other rail or pulled towards it
+       as in the nominal decks, and one edge per arc. The side files mark
+       them composed, and the cell-level table of an edge is the worst
+       over the arcs that have it.
+     - ``test_three_state_stage_deck_runs``,
+       ``test_composed_arc_in_the_side_files`` and
+       ``test_composed_depths_sum_disjoint_samples``. A run of every arc of
+       ebufn_2 passed the three derate checks. The full release run has not
+       been made (``plan:montecarlo_release``).
+   * - R24
+     - Stage 1 was driven by a cell copy that was driven by an ideal 40 ps
+       ramp, so its input was cleaner than that of every later stage, and
+       the single-stage deck shared the arrangement. In the reviewer's probe
+       on the built clkinv_8 samples, stage 1 rise had a sigma of 0.211 ps
+       against 0.27 to 0.33 ps for the deeper rise stages, and one more
+       copy in front of the driver moved the depth-1 rise mean from 28.827
+       to 29.533 ps and the POCV rise coefficient from 0.00732 to 0.00898.
+     - high
+     - A pre-driver copy drives the driver stage, in the chain and in the
+       single-stage deck. The depth-1 check also compares stage 1 with
+       stage 3 of the same chains, which drives the same edge through two
+       measured stages.
+     - The stage-3 comparison of the depth-1 check in ``make check`` in CI.
+       The run after the change gave clkinv_8 a depth-1 rise mean of
+       29.526 ps and a rise coefficient of 0.01004, and every stage-3
+       comparison passed.
+   * - R25
+     - With the sample kurtosis in the sigma bound, the depth-1 check fails
+       clean data more often than the 1 % that k is set for. A sample
+       kurtosis below 3 narrows the bound, and the limit of 6 fails 0.03 %
+       of clean sets on its own. The reviewer's simulation gave 1.78 % of
+       clean runs of 12 comparisons and 8.4 % for a release run of 232.
+     - medium
+     - Not adopted. The plan fixes the formula (the kurtosis from the
+       samples, never above 4, and a limit of 6), and the reviewer's fix
+       (a floor of 3 and a limit of 8) changes it. Because the seeds are
+       fixed, a false failure would come back on every run and would be
+       listed as a miss with its figures.
+     - ``test_clean_runs_fail_at_most_one_percent`` is a listed miss
+       (strict xfail): 1.93 % of 3000 simulated clean runs of the CI
+       sample's 24 comparisons failed.
+   * - R26
+     - Composing depth n from samples i to i + n - 1 taken round the run
+       reuses each stage sample at every depth, which raised the sampling
+       error of sigma to 11.8 % at depth 4 and 16.6 % at depth 8 in the
+       reviewer's simulation, against the 7.1 % of 100 independent samples,
+       and biased sigma low by 2.2 % and 4.9 %.
+     - medium
+     - A composed arc runs 800 single stages, and depth n of sample i sums
+       stage samples i n to i n + n - 1, so that no stage sample serves
+       twice within a depth. The side files state that the correlation of
+       neighbouring stages is not modelled.
+     - ``test_composed_depths_sum_disjoint_samples``.
+   * - R27
+     - The CI sample's Monte Carlo takes about 20 CPU-minutes on this host
+       (chains of 2.2 to 3.9 CPU-s a sample and single stages of 0.5 to
+       1.0 CPU-s, from the reviewer's probe), against the plan's budget of
+       8 CPU-minutes, which was measured on a host about twice as fast. A
+       200-sample sigma run on chains and a depth-4 replay would add about
+       39 CPU-minutes, and CI would pass 50 minutes on 2 cores.
+     - medium
+     - The CI step's minutes are measured and printed, and the README gives
+       them for a 2-core run. The sigma check can run on the single-stage
+       deck, which the depth-1 check holds equal to the chain's stage 1 (about
+       7 CPU-minutes for 200 samples of the three arcs). That choice belongs
+       to the sigma check's issue.
+     - ``.ci/run`` prints the Monte Carlo step's CPU time.
+   * - R28
+     - A tool that reads the POCV blocks applies the cell's worst arc to
+       every arc. On mux2i_2 the readable fall coefficient came from A0 to
+       Y and was 2.29 times S to Y's own value in the reviewer's reading of
+       the built files.
+     - low
+     - The file header and the README say that the readable values are the
+       worst over the arcs run, and every arc's value stands in a comment
+       line of a fixed layout.
+     - ``tests/test_derates.py`` reads the arc lines back and holds them to
+       the samples.

@@ -4,6 +4,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -129,6 +130,14 @@ def run_one(job, use_cache=True):
     return results
 
 
+def _run_counted(job, use_cache):
+    """A job's measures and the CPU seconds its ngspice run took (0 from the cache)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = run_one(job, use_cache)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def worker_count(config=None):
     """Workers for the pool: [pool] workers of the configuration, or else one per core that this
     process may run on, which under taskset is fewer than the machine has."""
@@ -149,12 +158,16 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
     # name the decks that the cache holds, so that a log shows what was simulated
     cached = [use_cache and cache_file(job).exists() for job in jobs]
     runner = Parallel(n_jobs=min(workers, max(1, len(jobs))), return_as="generator")
-    for result in runner(delayed(run_one)(job, use_cache) for job in jobs):
+    cpu = 0.0
+    for result, seconds in runner(delayed(_run_counted)(job, use_cache) for job in jobs):
         job = jobs[len(results)]
+        cpu += seconds
         source = "cache" if cached[len(results)] else "simulated"
         results.append(result)
         points += job.points
         print(f"  {label}: {len(results)}/{len(jobs)} decks, {points}/{total} points done ({job.name}, {source})",
               flush=True)
-    print(f"  {label}: {len(jobs) - sum(cached)} decks simulated, {sum(cached)} from the cache", flush=True)
+    print(f"  {label}: {len(jobs) - sum(cached)} decks simulated, {sum(cached)} from the cache, "
+          f"{cpu:.1f} CPU-s in ngspice", flush=True)
+    run_jobs.cpu_seconds = cpu
     return results

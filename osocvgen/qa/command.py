@@ -37,9 +37,10 @@ def main(prog, label, run, check_error, argv=None):
     parser.add_argument("--config", default=None)
     parser.add_argument("--pending", default=None)
     args = parser.parse_args(argv)
+    errors = check_error if isinstance(check_error, tuple) else (check_error,)
     try:
         passed = run(args.corner, args.config, args.pending)
-    except (check_error, *ERRORS) as err:
+    except (*errors, *ERRORS) as err:
         print(f"{label}: error: {err}", file=sys.stderr)
         return 1
     return 0 if passed else 1

@@ -1,0 +1,438 @@
+# Monte Carlo step
+
+import argparse
+import csv
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import config as cfg
+from . import kit, logic, pool
+from .lookup import bilinear
+from .nominal import SETTLE_BAND, _fmt, _ramp
+
+BUILD = cfg.ROOT / "build"
+DEPTHS = 8
+OTHER = {"rise": "fall", "fall": "rise"}
+KINDS = ("enable", "disable")
+# the pulse's half period covers this many nominal stage delays per stage of the chain
+SETTLE_SHARE = 1.0
+COLUMNS = ["cell", "arc", "run", "edge", "depth", "seed", "delay"]
+RUNS = ("main", "single")
+
+
+class MonteCarloError(Exception):
+    pass
+
+
+def parse_when(when):
+    """A side state from a Liberty condition such as !S&!A1."""
+    state = {}
+    for term in filter(None, (part.strip() for part in when.split("&"))):
+        pin, bit = (term[1:], 0) if term.startswith("!") else (term, 1)
+        if not pin.replace("_", "").isalnum() or pin in state:
+            raise MonteCarloError(f"side state {when!r} is not a product of pins")
+        state[pin] = bit
+    return state
+
+
+def parse_arc_key(key):
+    """cell, pin, output, side state and kind of a key cell:pin:output:when, or cell:pin:output:when:kind
+    for a three-state arc (kind enable or disable)."""
+    parts = key.split(":")
+    if len(parts) not in (4, 5) or not all(parts[:3]) or (len(parts) == 5 and parts[4] not in KINDS):
+        raise MonteCarloError(f"arc key {key!r} is not cell:pin:output:when or cell:pin:output:when:kind")
+    cell, pin, output, when = parts[:4]
+    kind = f"three_state_{parts[4]}" if len(parts) == 5 else "combinational"
+    return cell, pin, output, parse_when(when), kind
+
+
+def arc_kind(arc):
+    return arc.get("type", "combinational")
+
+
+def arc_name(arc):
+    kind = arc_kind(arc)
+    suffix = "" if kind == "combinational" else " " + kind.replace("three_state_", "")
+    return f"{arc['pin']}->{arc['output']} when {arc['when'] or 'always'}{suffix}"
+
+
+def find_arc(logic_result, pin, output, state, kind="combinational"):
+    found = [arc for arc in logic_result["arcs"]
+             if arc["pin"] == pin and arc["output"] == output and arc["state"] == state and arc_kind(arc) == kind]
+    if len(found) != 1:
+        wanted = "&".join(("" if bit else "!") + name for name, bit in sorted(state.items())) or "always"
+        raise MonteCarloError(f"{logic_result['cell']} has {len(found)} {kind} arcs {pin}->{output} when {wanted}")
+    return found[0]
+
+
+def composed(key):
+    """A three-state arc's depth-n delay is composed from n single-stage samples."""
+    return len(key.split(":")) == 4
+
+
+def node_edges(sense, first, count):
+    """The edge at nodes 0 to count when the source makes its first edge. The source drives a pre-driver
+    copy, whose output drives the driver stage, whose output is node 0."""
+    edges = [first]
+    for _ in range(count + 2):
+        edges.append(edges[-1] if sense == "positive_unate" else OTHER[edges[-1]])
+    return edges[2:]
+
+
+def stage_ports(ports, arc, state, node_in, node_out, spare, side="side"):
+    """One copy of the cell: the arc's pin and output on chain nodes, side inputs on their sources."""
+    wired = []
+    for port in ports:
+        if port == arc["pin"]:
+            wired.append(node_in)
+        elif port == arc["output"]:
+            wired.append(node_out)
+        elif port in state:
+            wired.append(f"{side}_{port}")
+        else:
+            wired.append(f"{spare}_{port}" if port not in SUPPLY_PORTS else port)
+    return wired
+
+
+SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def half_period(settings, nominal, arc, header, stages):
+    """The configured half period, or longer where the arc's nominal stage delay needs it."""
+    found = [item for item in nominal["arcs"] if item["pin"] == arc["pin"] and item["output"] == arc["output"]
+             and item["state"] == arc["state"] and arc_kind(item) == arc_kind(arc)]
+    if len(found) != 1:
+        raise MonteCarloError(f"{nominal['cell']}: {len(found)} nominal arcs {arc_name(arc)}")
+    slew = 2.0 * settings["input_slew_ps"] * 1e-12 / header["time_scale"]
+    load = 2.0 * nominal["capacitance"][arc["pin"]]["capacitance"]
+    stage = 0.0
+    for table in ("cell_rise", "cell_fall"):
+        if table in found[0]["tables"]:
+            grid = found[0]["grids"][table]
+            stage = max(stage, bilinear(grid["index_1"], grid["index_2"], found[0]["tables"][table], slew, load))
+    if not stage > 0.0:
+        raise MonteCarloError(f"{nominal['cell']} {arc_name(arc)}: no positive nominal delay to time the chain by")
+    return max(settings["half_period_ps"] * 1e-12, SETTLE_SHARE * stages * stage * header["time_scale"])
+
+
+def timing(header, vdd, settings, half=None):
+    """Pulse and transient settings shared by the chain and single-stage decks."""
+    lead = settings["lead_ps"] * 1e-12
+    half = half or settings["half_period_ps"] * 1e-12
+    slew_index = settings["input_slew_ps"] * 1e-12 / header["time_scale"]
+    rise, fall = _ramp(slew_index, header, "rise"), _ramp(slew_index, header, "fall")
+    pwl = [0.0, 0.0, lead, 0.0, lead + rise, vdd, lead + half, vdd, lead + half + fall, 0.0,
+           lead + 2 * half, 0.0]
+    tmax = settings["max_step_ps"] * 1e-12
+    return {"pwl": [_fmt(v) for v in pwl], "tstop": _fmt(lead + 2 * half), "tstep": _fmt(tmax),
+            "tmax": _fmt(tmax), "settle_at": [_fmt(lead + 0.98 * half), _fmt(lead + 1.98 * half)],
+            "lead": _fmt(lead), "half": half}
+
+
+def _level(header, name, vdd):
+    return _fmt(header[name] / 100.0 * vdd)
+
+
+def _common(cell, arc, cell_data, header, corner, netlist, models):
+    ports = logic.signal_pins(cell_data, netlist)[0]
+    for port in ports:
+        if port in cell_data["pg_pins"] and port not in SUPPLY_PORTS:
+            raise MonteCarloError(f"{cell}: supply port {port} is not one the chain wires")
+    return ports, {pin: bit * corner.vdd for pin, bit in arc["state"].items()}
+
+
+def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, depths=DEPTHS, half=None):
+    """One sample of an arc's chain: a pre-driver, the driver, measured stages 1 to depths, a load stage and
+    its own load."""
+    ports, sides = _common(cell, arc, cell_data, header, corner, netlist, models)
+    vdd = corner.vdd
+    plan = timing(header, vdd, settings, half)
+    stages = [{"name": "xpre", "ports": stage_ports(ports, arc, arc["state"], "chain_in", "pre_out", "xpre")}]
+    for number in range(depths + 3):
+        node_in = "pre_out" if number == 0 else f"n{number - 1}"
+        stages.append({"name": f"x{number}",
+                       "ports": stage_ports(ports, arc, arc["state"], node_in, f"n{number}", f"x{number}")})
+    edges = []
+    for launch, settle_at in zip(("rise", "fall"), plan["settle_at"]):
+        nodes = node_edges(arc["sense"], launch, depths)
+        edges.append({
+            "name": nodes[1], "start_dir": nodes[0],
+            "start_volts": _level(header, f"input_threshold_pct_{nodes[0]}", vdd),
+            "depths": [{"number": n, "dir": nodes[n],
+                        "volts": _level(header, f"output_threshold_pct_{nodes[n]}", vdd)}
+                       for n in range(1, depths + 1)],
+            "settle_at": settle_at, "settled": vdd if nodes[depths] == "rise" else 0.0})
+    deck = logic.deck_env().get_template("chain.sp.j2").render(
+        cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], seed=seed,
+        models=pool.run_path(models), netlist=pool.run_path(netlist), temp=corner.temp,
+        options=logic.SIM_OPTIONS, supplies=logic.supplies(cell_data, header), sides=sides,
+        launch=("rise", "fall"), stages=stages, depths=depths, edges=edges, **plan)
+    name = f"{cell} {arc_name(arc)} seed {seed}"
+    return pool.Job(name, deck, [models, netlist], [edge["name"] for edge in edges]), edges
+
+
+def single_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, half=None):
+    """One sample of the separate single-stage deck: pre-driver, driver, one measured stage, load stage and
+    its own load."""
+    ports, sides = _common(cell, arc, cell_data, header, corner, netlist, models)
+    vdd = corner.vdd
+    plan = timing(header, vdd, settings, half)
+    edges = []
+    for launch, settle_at in zip(("rise", "fall"), plan["settle_at"]):
+        nodes = node_edges(arc["sense"], launch, 1)
+        edges.append({
+            "name": nodes[1], "start_dir": nodes[0], "end_dir": nodes[1],
+            "start_volts": _level(header, f"input_threshold_pct_{nodes[0]}", vdd),
+            "end_volts": _level(header, f"output_threshold_pct_{nodes[1]}", vdd),
+            "settle_at": settle_at, "settled": vdd if nodes[1] == "rise" else 0.0})
+    state = arc["state"]
+    deck = logic.deck_env().get_template("single_stage.sp.j2").render(
+        cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], seed=seed,
+        models=pool.run_path(models), netlist=pool.run_path(netlist), temp=corner.temp,
+        options=logic.SIM_OPTIONS, supplies=logic.supplies(cell_data, header), sides=sides,
+        pre=stage_ports(ports, arc, state, "chain_in", "pre_out", "xpre"),
+        driver=stage_ports(ports, arc, state, "pre_out", "stage_in", "xdriver"),
+        stage=stage_ports(ports, arc, state, "stage_in", "stage_out", "xstage"),
+        load=stage_ports(ports, arc, state, "stage_out", "load_out", "xload"),
+        end=stage_ports(ports, arc, state, "load_out", "end_out", "xend"),
+        edges=edges, **plan)
+    name = f"{cell} {arc_name(arc)} single stage seed {seed}"
+    return pool.Job(name, deck, [models, netlist], [edge["name"] for edge in edges]), edges
+
+
+def data_arc(logic_result, arc):
+    """The combinational arc of the same output that drives the three-state stage's neighbours."""
+    found = [item for item in logic_result["arcs"] if item["output"] == arc["output"]
+             and arc_kind(item) == "combinational" and item["sense"] == "positive_unate"]
+    if not found:
+        raise MonteCarloError(f"{logic_result['cell']} has no non-inverting arc to {arc['output']} to drive "
+                              f"a three-state stage with")
+    return found[0]
+
+
+def three_state_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, logic_result,
+                    three_state, half=None):
+    """One sample of an enable or disable arc: a driver copy sets the enable pin, and the measured stage's
+    output starts at the other rail (enable) or is pulled towards it (disable)."""
+    ports, sides = _common(cell, arc, cell_data, header, corner, netlist, models)
+    vdd, edge = corner.vdd, arc["edge"]
+    driving = data_arc(logic_result, arc)
+    disable = arc_kind(arc) == "three_state_disable"
+    plan = timing(header, vdd, settings, half)
+    lead, half = settings["lead_ps"] * 1e-12, plan["half"]
+
+    # one edge at the enable pin, from a source that rests at the other level
+    in_dir = "rise" if arc["sense"] == "positive_unate" else "fall"
+    ramp = _ramp(settings["input_slew_ps"] * 1e-12 / header["time_scale"], header, in_dir)
+    start, stop = (0.0, vdd) if in_dir == "rise" else (vdd, 0.0)
+    pwl = [0.0, start, lead, start, lead + ramp, stop, lead + half, stop]
+    other = 0.0 if edge == "rise" else vdd
+    if disable:
+        other = vdd if edge == "rise" else 0.0
+    departure = three_state["departure_pct"] / 100.0 * vdd
+
+    sources = {f"side_{pin}": volts for pin, volts in sides.items()}
+    sources.update({f"data_{pin}": bit * vdd for pin, bit in driving["state"].items()})
+    deck = logic.deck_env().get_template("three_state_stage.sp.j2").render(
+        cell=cell, pin=arc["pin"], output=arc["output"], kind=arc_kind(arc).replace("three_state_", ""),
+        when=arc["when"], seed=seed, models=pool.run_path(models), netlist=pool.run_path(netlist),
+        temp=corner.temp, options=logic.SIM_OPTIONS, supplies=logic.supplies(cell_data, header), sources=sources,
+        pwl=[_fmt(v) for v in pwl], tstep=plan["tstep"], tstop=_fmt(lead + half), tmax=plan["tmax"],
+        pre=stage_ports(ports, driving, driving["state"], "chain_in", "pre_out", "xpre", "data"),
+        driver=stage_ports(ports, driving, driving["state"], "pre_out", "stage_in", "xdriver", "data"),
+        stage=stage_ports(ports, arc, arc["state"], "stage_in", "stage_out", "xstage"),
+        load=stage_ports(ports, driving, driving["state"], "stage_out", "load_out", "xload", "data"),
+        end=stage_ports(ports, driving, driving["state"], "load_out", "end_out", "xend", "data"),
+        disable=disable, rail=_fmt(other), pull_ohms=_fmt(three_state["pull_ohms"]),
+        departure=_fmt(departure if edge == "rise" else -departure), lead=_fmt(lead), edge=edge,
+        start_dir=in_dir, start_volts=_level(header, f"input_threshold_pct_{in_dir}", vdd),
+        end_volts=_level(header, f"output_threshold_pct_{edge}", vdd), settle_at=_fmt(lead + 0.98 * half))
+    # a released output is judged against its driven level as the nominal step does, with a 10 % band,
+    # because the pull resistor draws that level some way from the rail through the stacked output device
+    settled = (vdd if edge == "fall" else 0.0) if disable else (vdd if edge == "rise" else 0.0)
+    band = logic.RAIL_FRACTION if disable else SETTLE_BAND
+    name = f"{cell} {arc_name(arc)} stage seed {seed}"
+    return pool.Job(name, deck, [models, netlist], [edge]), [{"name": edge, "settled": settled, "band": band}]
+
+
+def sample_rows(cell, arc, run, seed, job, edges, result, vdd, depths):
+    """Rows of the samples file from one deck, after its settle and sign checks."""
+    rows = []
+    for edge in edges:
+        values = result[edge["name"]]
+        if abs(values["settle"] - edge["settled"]) > edge.get("band", SETTLE_BAND) * vdd:
+            raise MonteCarloError(f"{job.name}: the last stage did not settle before the next edge "
+                                  f"({edge['name']}, {values['settle']:.3f} V)")
+        for depth in range(1, depths + 1):
+            key = f"d{depth}"
+            if key not in values:
+                raise MonteCarloError(f"{job.name}: no {edge['name']} delay at depth {depth}")
+            if values[key] <= 0.0:
+                raise MonteCarloError(f"{job.name}: {edge['name']} delay at depth {depth} is not positive "
+                                      f"({values[key]:g} s)")
+            rows.append({"cell": cell, "arc": arc_key(arc), "run": run, "edge": edge["name"],
+                         "depth": depth, "seed": seed, "delay": repr(values[key])})
+    return rows
+
+
+def arc_key(arc):
+    kind = arc_kind(arc)
+    suffix = "" if kind == "combinational" else ":" + kind.replace("three_state_", "")
+    return f"{arc['pin']}:{arc['output']}:{arc['when']}{suffix}"
+
+
+def seeds(config, run, count):
+    table = config["seeds"]
+    base, span = table[run], table["span"]
+    if count > span:
+        raise MonteCarloError(f"{count} samples exceed the seed span {span}")
+    return [base + index for index in range(count)]
+
+
+def check_seed_ranges(config):
+    """The runs' seed ranges may not overlap."""
+    table = config["seeds"]
+    span = table["span"]
+    ranges = sorted((table[name], name) for name in table if name != "span")
+    for (low, name), (high, other) in zip(ranges, ranges[1:]):
+        if low + span > high:
+            raise MonteCarloError(f"seed ranges {name} ({low}) and {other} ({high}) overlap within span {span}")
+
+
+def write_samples(path, rows):
+    """The samples file, written whole and then moved into place."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    with open(tmp, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    tmp.replace(path)
+
+
+def read_samples(path):
+    """Rows of a samples file. A missing file, column or value fails."""
+    path = Path(path)
+    if not path.exists():
+        raise MonteCarloError(f"samples file {path} not found")
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COLUMNS:
+            raise MonteCarloError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
+        for number, row in enumerate(reader, 2):
+            try:
+                row["depth"] = int(row["depth"])
+                row["seed"] = int(row["seed"])
+                row["delay"] = float(row["delay"])
+            except (TypeError, ValueError):
+                raise MonteCarloError(f"{path} line {number}: unparsed row {row}") from None
+            if row["edge"] not in OTHER or None in row or None in row.values():
+                raise MonteCarloError(f"{path} line {number}: unparsed row {row}")
+            if not 0.0 < row["delay"] < float("inf"):
+                raise MonteCarloError(f"{path} line {number}: delay {row['delay']!r} is not a positive time")
+            rows.append(row)
+    if not rows:
+        raise MonteCarloError(f"{path} holds no sample")
+    return rows
+
+
+def sample_arcs(config, names):
+    """Arc keys of the run: the CI sample, or every arc of the named cells."""
+    if names == "ci":
+        return list(config["ci"]["montecarlo_arcs"])
+    keys = []
+    for cell in names:
+        logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
+        keys += [f"{cell}:{arc_key(arc)}" for arc in logic_result["arcs"]]
+    return keys
+
+
+def run(corner_name, which="ci", config_path=None, cells=None):
+    config = cfg.load(config_path)
+    corner = cfg.corner_by_name(config, corner_name)
+    settings = config["montecarlo"]
+    check_seed_ranges(config)
+    count = settings["samples"]
+    unknown = sorted(set(cells or []) - set(config["library"]["cells"]))
+    if unknown:
+        raise MonteCarloError(f"cells {', '.join(unknown)} are not in the configured list")
+    names = "ci" if which == "ci" else (cells or config["library"]["cells"])
+    keys = sample_arcs(config, names)
+    cells = sorted({key.split(":")[0] for key in keys})
+    started = time.time()
+
+    # kit data and one mismatch model copy per cell
+    section = f"{corner.process}_mm"
+    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
+    header = prepared["liberty"]["header"]
+    models = {cell: str(kit.trim_models(section, {cell: prepared["netlists"][cell]})) for cell in cells}
+    print(f"montecarlo: corner {corner.name} ({section}), {len(keys)} arcs, {count} samples each, "
+          f"{pool.worker_count(config)} workers", flush=True)
+
+    # decks for every sample of every arc
+    jobs, plans = [], []
+    for key in keys:
+        cell, pin, output, state, kind = parse_arc_key(key)
+        logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
+        nominal = json.loads((BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
+        arc = find_arc(logic_result, pin, output, state, kind)
+        cell_data = prepared["liberty"]["cells"][cell]
+        netlist = prepared["netlists"][cell]
+        common = (header, corner, netlist, models[cell], cell_data, settings)
+        if kind != "combinational":
+            half = half_period(settings, nominal, arc, header, 5)
+            for seed in seeds(config, "main", count * DEPTHS):
+                job, edges = three_state_job(cell, arc, seed, *common, logic_result, config["three_state"], half)
+                jobs.append(job)
+                plans.append((cell, arc, "main", seed, edges, 1))
+            continue
+        half = half_period(settings, nominal, arc, header, DEPTHS + 4)
+        for seed in seeds(config, "main", count):
+            job, edges = chain_job(cell, arc, seed, *common, half=half)
+            jobs.append(job)
+            plans.append((cell, arc, "main", seed, edges, DEPTHS))
+        for seed in seeds(config, "single", count):
+            job, edges = single_job(cell, arc, seed, *common, half=half)
+            jobs.append(job)
+            plans.append((cell, arc, "single", seed, edges, 1))
+    results = pool.run_jobs(jobs, progress="montecarlo")
+
+    # samples files, one per cell
+    rows = {cell: [] for cell in cells}
+    for job, (cell, arc, run_name, seed, edges, depths), result in zip(jobs, plans, results):
+        rows[cell] += sample_rows(cell, arc, run_name, seed, job, edges, result, corner.vdd, depths)
+    out = BUILD / "montecarlo" / corner.name
+    for stale in out.glob("*.csv"):
+        if stale.stem not in cells:
+            stale.unlink()
+    for cell in cells:
+        write_samples(out / f"{cell}.csv", rows[cell])
+        print(f"  write {out / f'{cell}.csv'} ({len(rows[cell])} delays)", flush=True)
+
+    print(f"montecarlo: {len(jobs)} decks in {time.time() - started:.1f} s wall, "
+          f"{pool.run_jobs.cpu_seconds:.1f} CPU-s in ngspice", flush=True)
+    return out, keys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="osocvgen.montecarlo", description="Mismatch chains in ngspice.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=None)
+    parser.add_argument("--all", action="store_true", help="every arc, not the CI sample")
+    parser.add_argument("cells", nargs="*", help="with --all, these cells only (default: every configured cell)")
+    args = parser.parse_args(argv)
+    if args.cells and not args.all:
+        parser.error("cells are named only with --all")
+    try:
+        run(args.corner, "all" if args.all else "ci", args.config, args.cells)
+    except (cfg.ConfigError, kit.KitError, pool.SimError, MonteCarloError) as err:
+        print(f"osocvgen.montecarlo: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

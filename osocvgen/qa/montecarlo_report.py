@@ -1,0 +1,271 @@
+# Monte Carlo report
+
+import argparse
+import json
+import subprocess
+import sys
+
+from .. import config as cfg
+from .. import derates, montecarlo
+
+BUILD = cfg.ROOT / "build"
+REPORTS = cfg.ROOT / "reports"
+COMMAND = "python -m osocvgen.qa.montecarlo_report"
+# the depth-1 check must hold the moments that the samples give now
+MATCH = 1e-9
+
+
+class ReportError(Exception):
+    pass
+
+
+def run_text(root=cfg.ROOT):
+    """The short commit, said to carry uncommitted changes when tracked files under osocvgen/ or config/ differ."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "osocvgen", "config"],
+                                 cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise ReportError(f"cannot name the run: {err}") from None
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
+
+def split_arc(arc):
+    """Pin, output, side state terms and kind of a samples arc key pin:output:when[:kind]."""
+    pin, output, when, *kind = arc.split(":")
+    kind = f"three_state_{kind[0]}" if kind else "combinational"
+    return pin, output, [term for term in when.split("&") if term], kind
+
+
+def same_arc(arc, pin, output, state, kind):
+    """Whether a samples arc key is this arc, whatever the order of the side state's terms."""
+    found_pin, found_output, terms, found_kind = split_arc(arc)
+    return ((found_pin, found_output, montecarlo.parse_when("&".join(terms)), found_kind)
+            == (pin, output, state, kind))
+
+
+def seed_range(rows, arc, run):
+    seeds = sorted({row["seed"] for row in rows if row["run"] == run and row["arc"] == arc})
+    if not seeds:
+        raise ReportError(f"{arc}: the samples hold no {run} run")
+    return len(seeds), seeds[0], seeds[-1]
+
+
+def agrees(written, recomputed):
+    return written["n"] == recomputed["n"] and abs(written["mean"] - recomputed["mean"]) <= MATCH * recomputed["mean"]
+
+
+def read_check(path, corner):
+    if not path.exists():
+        raise ReportError(f"{path} not found; run python -m osocvgen.qa.depth_one --corner {corner} first")
+    try:
+        data = json.loads(path.read_text())
+        return (data["k"], data["comparisons"],
+                {(row["cell"], row["arc"], row["edge"]): row for row in data["rows"]},
+                {(row["cell"], row["arc"], row["edge"]): row for row in data["stage_rows"]})
+    except (json.JSONDecodeError, KeyError, TypeError) as err:
+        raise ReportError(f"{path} is not a depth-1 check: {err}") from None
+
+
+def gather(corner, keys):
+    """Derates, depth-1 figures and seed ranges of every arc of the CI sample. Anything missing fails."""
+    samples_dir = BUILD / "montecarlo" / corner
+    check_path = BUILD / "qa" / f"depth_one_{corner}.json"
+    k, comparisons, check, stage_check = read_check(check_path, corner)
+
+    # samples of each cell
+    loaded = {}
+    for key in keys:
+        cell = montecarlo.parse_arc_key(key)[0]
+        if cell not in loaded:
+            loaded[cell] = derates.derates_from_file(samples_dir / f"{cell}.csv", cell)
+
+    # each arc, its edges and their check rows
+    arcs, runs, sampled = [], {"main": set(), "single": set()}, set()
+    for key in keys:
+        cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
+        rows, cell_arcs = loaded[cell]
+        found = [arc for arc in cell_arcs if same_arc(arc, pin, output, state, kind)]
+        if len(found) != 1:
+            raise ReportError(f"{samples_dir / f'{cell}.csv'} holds no samples of the CI arc {key}")
+        arc = found[0]
+        sampled.add((cell, arc))
+        for run in runs:
+            runs[run].add(seed_range(rows, arc, run))
+        chains, singles = derates.delays_by_arc(rows, "main"), derates.delays_by_arc(rows, "single")
+        edges = {}
+        for edge, table in sorted(cell_arcs[arc].items()):
+            what = f"{cell} {derates.describe(arc)} {edge}"
+            row, stage_row = check.get((cell, arc, edge)), stage_check.get((cell, arc, edge))
+            if row is None or stage_row is None:
+                raise ReportError(f"{check_path} holds no row for {what}")
+            if (arc, edge) not in singles:
+                raise ReportError(f"the samples hold no single-stage run of {what}")
+            chain = derates.moments(chains[(arc, edge)][1], f"{what} chain depth 1")
+            single = derates.moments(singles[(arc, edge)][1], f"{what} single stage")
+            by_depth = chains[(arc, edge)]
+            stage3 = derates.moments([third - second for second, third in zip(by_depth[2], by_depth[3])],
+                                     f"{what} chain stage 3")
+            if not (agrees(row["chain"], chain) and agrees(row["single"], single)
+                    and agrees(stage_row["stage3"], stage3)):
+                raise ReportError(f"{check_path} does not match the samples of {what}; "
+                                  f"run python -m osocvgen.qa.depth_one --corner {corner} again")
+            edges[edge] = {"derates": table, "single": row, "stage3": stage_row}
+        arcs.append({"cell": cell, "arc": arc, "edges": edges})
+
+    # any other arc in these files means the run covered every arc
+    every = any((cell, arc) not in sampled for cell, (_, cell_arcs) in loaded.items() for arc in cell_arcs)
+    return {"k": k, "comparisons": comparisons, "arcs": arcs, "runs": runs, "every": every}
+
+
+def samples_text(runs):
+    def counts(run, kind):
+        return " or ".join(f"{n} {kind} samples with seeds {low} to {high}" for n, low, high in sorted(runs[run]))
+    return f"Each arc and edge has {counts('main', 'chain')} and {counts('single', 'single-stage')}."
+
+
+def derate_rows(arcs):
+    last = montecarlo.DEPTHS - 1
+    lines = []
+    for entry in arcs:
+        for edge, data in entry["edges"].items():
+            table = data["derates"]
+            lines.append(f"| {entry['cell']} | {derates.describe(entry['arc'])} | {edge} | "
+                         f"{table['coefficient']:#.4g} | {table['late'][0]:.4f} | {table['late'][last]:.4f} | "
+                         f"{table['early'][0]:.4f} | {table['early'][last]:.4f} |")
+    return lines
+
+
+def check_rows(arcs, against):
+    lines = []
+    for entry in arcs:
+        for edge, data in entry["edges"].items():
+            row = data[against]
+            chain, single = row["chain"], row[against]
+            bounds = {figure["figure"]: figure["bound"] * 1e12 for figure in row["figures"]}
+            mean_bound = f"{bounds['mean']:.3f}" if "mean" in bounds else "-"
+            sigma_bound = f"{bounds['sigma']:.4f}" if "sigma" in bounds else "-"
+            verdict = row["verdict"] + (f": {row['error']}" if "error" in row else "")
+            lines.append(f"| {entry['cell']} | {derates.describe(entry['arc'])} | {edge} | "
+                         f"{chain['mean'] * 1e12:.3f} | {single['mean'] * 1e12:.3f} | {mean_bound} | "
+                         f"{chain['sigma'] * 1e12:.4f} | {single['sigma'] * 1e12:.4f} | {sigma_bound} | "
+                         f"{chain['kurtosis']:.2f} / {single['kurtosis']:.2f} | {verdict} |")
+    return lines
+
+
+def verdict_text(arcs):
+    verdicts = [data[against]["verdict"] for entry in arcs for data in entry["edges"].values()
+                for against in ("single", "stage3")]
+    passed = verdicts.count("pass")
+    if passed == len(verdicts):
+        return f"All {len(verdicts)} comparisons of arcs and edges of the CI sample pass."
+    return (f"{passed} of the {len(verdicts)} comparisons of arcs and edges of the CI sample pass. The verdict "
+            f"columns name what each of the others needs.")
+
+
+def render(corner, section, data, run):
+    depths = montecarlo.DEPTHS
+    montecarlo_command = f"python -m osocvgen.montecarlo --corner {corner}" + (" --all" if data["every"] else "")
+    check_command = f"python -m osocvgen.qa.depth_one --corner {corner}"
+    lines = [
+        f"# Monte Carlo derates at {corner}",
+        "",
+        f"Each arc of the CI sample is simulated as a chain of copies of its cell with the kit's {section} mismatch "
+        f"models. A pre-driver and a driver stage feed measured stages 1 to {depths}, and a load stage with one "
+        f"more copy as its load ends the chain. Side inputs are tied to the rails as the arc's side state says. Depth n is timed "
+        f"from the driver stage's output to the output of measured stage n, and the edge of a row is the output "
+        f"edge of the first measured stage. In the chain of an inverting arc the stages alternate, so the rise "
+        f"row at depth 2 also holds a falling stage.",
+        "",
+        f"This report is generated by `{COMMAND} --corner {corner}` on {run}. It reads the samples files in "
+        f"`build/montecarlo/{corner}/`, which `{montecarlo_command}` writes, and `build/qa/depth_one_{corner}.json`, "
+        f"which `{check_command}` writes. {samples_text(data['runs'])}",
+        "",
+        "## Derates",
+        "",
+        f"At each depth the late derate is (mean + 3 sigma) / mean of the delay and the early derate is "
+        f"(mean - 3 sigma) / mean, with sigma taken over n - 1. The POCV coefficient is sigma / mean at depth 1. "
+        f"These are the arc values that the AOCV and POCV files list as comments, and each file's lib_cell "
+        f"entries take the worst of them over the cell's arcs.",
+        "",
+        f"| cell | arc | edge | POCV coefficient | late at depth 1 | late at depth {depths} | early at depth 1 "
+        f"| early at depth {depths} |",
+        "|---|---|---|---|---|---|---|---|",
+        *derate_rows(data["arcs"]),
+        "",
+        "## Depth-1 check",
+        "",
+        f"At depth 1 the chain must agree with the separate single-stage deck, in which the pre-driver, the "
+        f"driver, one measured stage and the load stage with its own load are simulated on other seeds, and with "
+        f"stage 3 of the same chains (the depth-3 delay less the depth-2 delay), whose input comes through two "
+        f"measured stages and which drives the same output edge as stage 1. The difference of the means "
+        f"and the difference of the sigmas must each lie within k times the combined sampling error of the two "
+        f"sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is "
+        f"sigma sqrt((kurtosis - 1) / 4n), with the kurtosis capped at {derates.KURTOSIS_CAP:g}. A set whose "
+        f"kurtosis exceeds {derates.KURTOSIS_LIMIT:g} fails, because its outliers must be explained first. "
+        f"k = {data['k']:.3f} keeps the chance of any false failure over the check's {data['comparisons']} "
+        f"comparisons at {derates.FALSE_FAILURE * 100:g} %. {verdict_text(data['arcs'])}",
+        "",
+        "| cell | arc | edge | chain mean ps | single mean ps | mean bound ps | chain sigma ps | single sigma ps "
+        "| sigma bound ps | kurtosis chain / single | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+        *check_rows(data["arcs"], "single"),
+        "",
+        "| cell | arc | edge | chain mean ps | stage 3 mean ps | mean bound ps | chain sigma ps | stage 3 sigma ps "
+        "| sigma bound ps | kurtosis chain / stage 3 | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+        *check_rows(data["arcs"], "stage3"),
+        "",
+        "## Making the figures again",
+        "",
+        "The samples files do not record the commit that made them, so after a change under `osocvgen/` or "
+        "`config/` you run all three commands again, in this order, from the repository root.",
+        "",
+        "```",
+        f"build/venv/bin/{montecarlo_command}",
+        f"build/venv/bin/{check_command}",
+        f"build/venv/bin/{COMMAND} --corner {corner}",
+        "```",
+        "",
+        f"`python -m osocvgen.qa.plots --corner {corner}` draws the late and early derates of every arc in the "
+        f"samples files against depth, one PNG per arc in `build/plots/`.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run(corner_name, config_path=None):
+    config = cfg.load(config_path)
+    corner = cfg.corner_by_name(config, corner_name)
+    keys = config.get("ci", {}).get("montecarlo_arcs")
+    if not keys:
+        raise ReportError("the configuration lists no [ci] montecarlo_arcs")
+    data = gather(corner.name, keys)
+    text = render(corner.name, f"{corner.process}_mm", data, run_text())
+
+    # written whole, then moved into place
+    out = REPORTS / f"montecarlo-{corner.name}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(".tmp")
+    partial.write_text(text)
+    partial.replace(out)
+    print(f"montecarlo report: {len(data['arcs'])} arcs of the CI sample written to {out}", flush=True)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="osocvgen.qa.montecarlo_report")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=None)
+    args = parser.parse_args(argv)
+    try:
+        run(args.corner, args.config)
+    except (ReportError, cfg.ConfigError, derates.DerateError, montecarlo.MonteCarloError, OSError) as err:
+        print(f"montecarlo report: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,8 +1,8 @@
 # osocvgen
 
-osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty and Verilog models with specify blocks for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
+osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty, Verilog models with specify blocks, and AOCV and POCV side files for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The Monte Carlo derates and the AOCV, POCV and SDF views are not built yet. Each missing part stands in `signoff/pending` with its reason.
+This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The SDF view, the independent sigma run and the derate replay are not built yet. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -11,11 +11,12 @@ You need Python 3.11, ngspice, Magic (for the fa_1 extraction), Icarus Verilog (
 On a fresh machine two commands do all the set-up:
 
 ```
-make        # installs the Python packages into build/venv, then characterises the configured cells at tt
+make        # installs the Python packages into build/venv, characterises the configured cells at tt
+            # and runs the Monte Carlo chains of the CI sample
 make test   # runs the unit tests
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib` and one Verilog model per cell in `build/verilog/`. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance and the disable arc check. `make signoff` runs `signoff run signoff/osocvgen.toml`. CI runs `.ci/run`, which calls `make test`, `make` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, and the derate invariant, derate table and depth-1 checks. `make signoff` runs `signoff run signoff/osocvgen.toml`. CI runs `.ci/run`, which calls `make test`, `make lib`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
@@ -38,7 +39,9 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | logic | `osocvgen/logic.py` | `build/logic/CELL.json`: truth table, function, arcs with their side states |
 | nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables and the grid of each, the simulated points, refinement rounds, pin capacitance, timing groups |
 | write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/`, and `build/verilog/CELL.v` |
-| qa | `osocvgen/qa/` | `build/qa/pincap_tt.json`, `three_state_cap_tt.json`, `disable_tt.json` and the reports under `reports/` |
+| montecarlo | `osocvgen/montecarlo.py` | `build/montecarlo/tt/CELL.csv`: the delay of every mismatch sample at every depth |
+| side files | `osocvgen/ocv.py`, `osocvgen/writers/aocv.py`, `osocvgen/writers/pocv.py` | `build/aocv/tt/CELL.aocv` and `build/pocv/tt/CELL.pocv`, from the stored samples only |
+| qa | `osocvgen/qa/` | `build/qa/pincap_tt.json`, `three_state_cap_tt.json`, `disable_tt.json`, `depth_one_tt.json`, the plots in `build/plots/` and the reports under `reports/` |
 
 A trimmed model copy holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that its cells' netlists use, and in each only the size bins that cover their W and L. A small deck with it loads and runs in 0.15 s where the whole library takes 8.8 s on the benchmark's host (see Benchmark). There is one copy for each set of cells that share a deck, named by the sorted cell names: `build/kit/models/tt/mux2i_2.spice` for an arc deck of mux2i_2, and `build/kit/models/tt/clkinv_8+mux2i_2.spice` for the capacitance deck in which clkinv_8 drives mux2i_2. A deck includes exactly one copy, because two copies define the same device subcircuits twice and ngspice stops with a fatal error. Since the simulation cache keys on every included file, a change to one cell's netlist (the fa_1 fault below) simulates only the decks that hold that cell again. The copy's header lists its cells and every device and size bin that it keeps. Two unit tests hold the copies to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
 
@@ -124,6 +127,62 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 
 `build/verilog/CELL.v` holds the cell's function as an `assign` and a `specify` block with one path for each timing group of the Liberty file. A three-state output is `assign Z = (TE_B) ? 1'bz : (A);`, and its enable and disable groups become one path with six delays (01, 10, 0z, z1, 1z, z0). z1 and z0 come from the enable tables and 0z and 1z from the disable tables. TE_B cannot move Z between 0 and 1, so 01 and 10 repeat z1 and z0. A group with a `when` becomes a state-dependent path (`if (!S&!A1) (A0 -=> Y) = (rise, fall);`). The delays are the group's `cell_rise` and `cell_fall`, looked up with the project's bilinear lookup in the written tt Liberty at an input slew of 40 ps and a load of 6 fF, and written with four significant digits in the Liberty time unit. The file's header comment states the reference point. The `timescale` precision is 1 fs, so a simulator keeps every written digit. Icarus Verilog applies the specify delays only with `-gspecify`. signoff's `logic` check simulates these models through every input vector, and its `liberty` check holds every specify delay inside the Liberty tables' range.
 
+### Monte Carlo chains
+
+Variation comes from the kit's mismatch models, the `tt_mm` section of the combined library with `MC_MM_SWITCH=1`, which draw a threshold shift for every transistor instance. The kit step cuts a trimmed copy of that section for each cell (`build/kit/models/tt_mm/CELL.spice`) in the same way as the nominal one, and `tests/test_montecarlo.py` holds it to the whole library within 0.01 % on one mismatch deck for each device and size bin, with the same `.option seed`.
+
+A sample is one deck from `osocvgen/decks/chain.sp.j2` with its own seed. The chain is a pre-driver, a driver stage, eight measured stages, a load stage and one more copy that loads the load stage, all copies of the cell with the side inputs tied as the arc's `when` says. The arc's pin of each stage is driven by the output of the stage before it. The pre-driver and the last copy give stages 1 and 8 the same input and load as the stages between them. One pulse into the pre-driver, a 40 ps ramp up and, a half period later, down, launches both edges, and each half period lets the whole chain settle.
+
+| quantity | definition |
+|---|---|
+| depth n delay | from the driver stage's output crossing `input_threshold_pct_*` to the output of measured stage n crossing `output_threshold_pct_*`, for n from 1 to 8 |
+| edge | the output edge of measured stage 1. In the chain of an inverting arc the stages alternate, so the rise table at depth 2 also holds a falling stage |
+| late derate | (mean + 3 sigma) / mean of the depth-n delay over the samples, sigma with n - 1 |
+| early derate | (mean - 3 sigma) / mean, from the same samples |
+| POCV coefficient | sigma / mean of the depth-1 delay |
+| seed | the run's base in `[seeds]` plus the sample index, below `span`, so that the ranges of the main run (1000), the single-stage check (300000), the sigma run (500000) and the replay (900000) cannot overlap |
+| half period | 2.5 ns, or the arc's nominal delay at twice the input slew and twice its pin capacitance times the number of stages where that is longer |
+| simulator options | `method=gear reltol=1e-4 trtol=0.15` and a largest step of 10 ps |
+
+A measure that does not trigger, a last stage that has not settled before the next edge, a delay that is not positive or an ngspice error fails the sample with a message that names the cell, the arc, the seed and the depth, and the run stops. No sample is dropped or replaced. Every delay of every sample goes to `build/montecarlo/tt/CELL.csv` (columns `cell`, `arc`, `run`, `edge`, `depth`, `seed`, `delay`, the delay in seconds), and every figure after it is computed from that file. A mean that is not positive is an error, because no ratio is taken of it.
+
+The depth-1 check (`osocvgen/qa/depth_one.py`) holds the chain's depth-1 delays against two other sets. The first is the arc's single stage in a deck of its own (`osocvgen/decks/single_stage.sp.j2`, the pre-driver, the driver, the measured stage, the load stage and its load) with 100 samples from the seeds of `[seeds] single`, which catches a depth that spans more than one cell. The second is stage 3 of the same chains (the depth-3 delay less the depth-2 delay), which drives the same output edge as stage 1 and is driven through two measured stages, which catches a stage 1 whose input is cleaner or rougher than the chain's. The mean and the sigma of each pair must agree within k times the combined sampling error of the two sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is sigma sqrt((kurtosis - 1) / (4 n)), with the kurtosis taken from the samples but never above 4, and a set whose kurtosis exceeds 6 fails until its outliers are explained. k is set so that the chance of any false failure over the run's comparisons would be 1 % for normal samples with a known kurtosis (3.53 for the 24 comparisons of the CI sample). With the sample kurtosis in the bound, 1.93 % of 3000 simulated clean runs of the CI sample failed, and `tests/test_depth_one_rate.py` keeps that as a listed miss (see the design review). A listed miss of the check stands in `signoff/pending` as `own:depth_one:CELL/PIN->OUT/WHEN/EDGE/AGAINST/CORNER`, with `AGAINST` either `single` or `stage3`, and does not fail CI.
+
+ebufn_2's enable and disable arcs have no working chain, because a disabled Z rests near its driven level. Each of their samples is one stage from `osocvgen/decks/three_state_stage.sp.j2`. Two copies of ebufn_2 used as buffers drive TE_B, and Z starts at the other rail (enable) or is pulled towards it through 100 kOhm and ends at a 10 % departure (disable), as in the nominal decks. Each such arc has the one edge that its side state gives. Such an arc runs 800 single stages, and depth n of sample i is the sum of stage samples i n to i n + n - 1, so that no stage sample serves twice within a depth and each depth has 100 samples. The side files mark the arc as composed and say that the correlation of neighbouring stages, which a real chain has, is not modelled. The depth-1 check does not apply to them, because their depth 1 is the single-stage deck itself.
+
+### AOCV and POCV files
+
+`python -m osocvgen.ocv` writes one AOCV file and one POCV file for each cell with a samples file, from the stored samples alone, through the Jinja2 templates `osocvgen/templates/cell.aocv.j2` and `cell.pocv.j2`. Each file is written whole and then moved into place, and a file over 50 KB is refused. Values have four significant digits.
+
+| file | content |
+|---|---|
+| `build/aocv/tt/CELL.aocv` | four `lib_cell` tables (late and early, rise and fall) against depth 1 to 8, each the worst over the arcs run: the greatest late and the least early derate at each depth. Then every arc's tables as comment lines, `# arc A0->Y when !A1&!S rise late: 1.035 1.068 ...` |
+| `build/pocv/tt/CELL.pocv` | two `lib_cell` coefficients (rise and fall), each the greatest over the arcs, with `ocvm_type: pocvm`. Then every arc's coefficient per edge as a comment line |
+
+A tool that reads these blocks applies the cell's worst arc to every arc of the cell. On mux2i_2 the readable fall coefficient comes from A0 to Y and is 2.8 times S to Y's own value in the run of `reports/montecarlo-tt.md`, so your own OCV code should read the arc lines where it models arcs apart.
+
+The header comment of each file names the samples file, the sample count, the seeds, the definition of depth and edge, and how many of the cell's arcs were run. In CI that is the CI sample only, so mux2i_2's files cover 2 of its 6 arcs and its `lib_cell` tables are the worst over those two. The blocks follow the `key: value` layout of the AOCV and POCV side files that commercial STA tools read. The arc tables are comment lines, so that a reader of that layout finds one set of tables per cell. No tool on this machine reads either file. OpenSTA 3.1.0 has no AOCV or POCV command and offers only flat derates through `set_timing_derate`, so the project's own reader, `osocvgen/qa/side_files.py`, is the only one that has parsed them, and it fails on any line it cannot parse.
+
+`make check` runs two checks on the written files.
+
+| check | module | bound |
+|---|---|---|
+| derate invariants | `osocvgen/qa/derate_invariants.py` | every late derate at least 1 and every early one at most 1, in every table of every AOCV file |
+| derate tables | `osocvgen/qa/derate_tables.py` | every written AOCV and POCV entry, `lib_cell` and arc, equal to the one recomputed from the samples file within half a unit of its fourth digit, and no table missing or extra |
+
+Both fail on a missing, garbled or unparsed file or row. Swapping late and early breaks both checks. Reversing the depth order keeps every late derate above 1, so only the table check catches it. A shape rule on derate against depth is not used, because in an inverting chain the two edges alternate and a clean table can rise from depth 1 to 2 (mux2i_2 A0 rise late goes from 1.040 to 1.061 in the AOCV file of the run named in `reports/montecarlo-tt.md`).
+
+`python -m osocvgen.qa.plots` draws late and early derate against depth for each arc in `build/plots/`, and `python -m osocvgen.qa.montecarlo_report` writes `reports/montecarlo-tt.md` with the POCV coefficients, the depth-1 and depth-8 derates and the depth-1 check of the CI sample, naming its run.
+
+### Monte Carlo runs
+
+| run | command | arcs | decks |
+|---|---|---|---|
+| CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains and 100 single stages for each arc |
+| release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | 100 chains and 100 single stages for each arc, 800 single stages for each composed arc |
+
+`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its chains would take about 17 CPU-hours here (one chain sample costs about 2 CPU-s on clkinv_8 and about 13 CPU-s on fa_1 and o311ai_4), so it stands in `signoff/pending`. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
+
 ### Committed samples and reports
 
 `lib/tt/` holds the per-cell Liberty files of the run named in `reports/`, and signoff's `rebuilt` check holds them equal to each fresh build within 1 % or 0.5 ps. After a change that moves them, copy `build/cells/tt/*.lib` into `lib/tt/` and commit them with the reports.
@@ -132,12 +191,13 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 |---|---|---|
 | `reports/refinement-tt.md` | `python -m osocvgen.qa.refinement` | added slews and loads per output pin, and why |
 | `reports/kit-correlation-tt.md` | `python -m osocvgen.qa.kit_correlation` | each cell's median error against the kit's tt tables, from signoff's `models/reference.tt.csv`, and signoff's pooled medians |
+| `reports/montecarlo-tt.md` | `python -m osocvgen.qa.montecarlo_report` | POCV coefficients, depth-1 and depth-8 derates and the depth-1 check of each arc of the CI sample |
 
-`make reports` runs both after `make` and `signoff run`. Each report names the commit of the run that made it. In the run on commit d61b1f4, o311ai_4 was the furthest plain cell from the kit's tt tables, with a median of 29.9 %, and the pooled plain median was 22.10 % against the specification's 25 %. mux2i_2 came next at 22.9 %. Extraction from layout is the fix if the pooled median ever misses.
+`make reports` runs all three after `make`, `make check` and `signoff run`. Each report names the commit of the run that made it. In the run on commit d61b1f4, o311ai_4 was the furthest plain cell from the kit's tt tables, with a median of 29.9 %, and the pooled plain median was 22.10 % against the specification's 25 %. mux2i_2 came next at 22.9 %. Extraction from layout is the fix if the pooled median ever misses.
 
 ## Configuration
 
-`config/library.toml` holds the cell list and the cells that are extracted from layout, the corner list, the pool's worker count, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, the disable arc's pull resistor and departure, the settle floor of a slow cell, and the seeds. A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
+`config/library.toml` holds the cell list and the cells that are extracted from layout, the corner list, the pool's worker count, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, the disable arc's pull resistor and departure, the settle floor of a slow cell, the seed bases of the Monte Carlo runs, the chain settings and sample count (`[montecarlo]`), and the CI sample of arcs (`[ci] montecarlo_arcs`, as `cell:pin:output:when`). A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
 
 ## Sign-off
 
@@ -147,6 +207,10 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 |---|---|---|
 | a `when` condition inverted on mux2i_2 | `tests/faults/mux2i_when_inverted.patch` | signoff `arcs` |
 | the channel length of fa_1's carry-path PMOS doubled in the extraction step | `tests/faults/fa1_carry_pmos_length.patch` | signoff `arcs` against its own extraction |
+| late and early derate swapped in the AOCV writer | `tests/faults/derate_swapped.patch` | the own derate invariant check (`osocvgen.qa.derate_invariants`), which must print "late below 1 or early above 1" |
+| the depth order of the AOCV tables reversed | `tests/faults/aocv_depth_reversed.patch` | the own derate table check (`osocvgen.qa.derate_tables`), which must print "differ from the recomputed derates" |
+
+The two AOCV faults rebuild the side files from the stored samples with `python -m osocvgen.ocv`, so they simulate nothing.
 
 `signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Two such rows stand now, for clkinv_8 A and ebufn_2 TE_B. CI runs the guard before signoff.
 

@@ -21,7 +21,7 @@ from joblib.externals.loky import reusable_executor
 
 from osocvgen import __main__ as flow
 from osocvgen import config as cfg
-from osocvgen import kit, logic, netlist, nominal, pool
+from osocvgen import kit, logic, montecarlo, netlist, nominal, pool
 from osocvgen.writers import liberty
 
 CORNER = "tt"
@@ -29,7 +29,7 @@ CELLS = cfg.load()["library"]["cells"]
 LOAD_CELL = "sky130_fd_sc_hd__clkinv_8"
 LOAD_RUNS = 3
 FAILURES = (cfg.ConfigError, kit.KitError, netlist.NetlistError, logic.LogicError, nominal.NominalError, pool.SimError,
-            liberty.WriterError)
+            liberty.WriterError, montecarlo.MonteCarloError)
 
 
 class BenchError(Exception):
@@ -221,6 +221,58 @@ def load_times(scratch):
              "median": statistics.median(times[name])} for name in decks]
 
 
+def chain_times(scratch):
+    """CPU time of one chain sample of each CI arc, with the trimmed mismatch copy and the whole library."""
+    build = scratch / "build"
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, CORNER)
+    section = f"{corner.process}_mm"
+    settings = config["montecarlo"]
+    seed = montecarlo.seeds(config, "main", 1)[0]
+    keys = montecarlo.sample_arcs(config, "ci")
+    cells = sorted({key.split(":")[0] for key in keys})
+    prepared = kit.prepare(corner, cells, kit_dir=build / "kit", extracted=config["library"].get("extracted", []))
+    header = prepared["liberty"]["header"]
+    whole_library = cfg.pdk_root() / "libs.tech/combined/sky130.lib.spice"
+
+    # Decks as the Monte Carlo step builds them
+    decks = []
+    for key in keys:
+        cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
+        if kind != "combinational":
+            raise BenchError(f"{key}: the benchmark times chains only, not {kind} stages")
+        logic_result = json.loads((build / "logic" / f"{cell}.json").read_text())
+        nominal_result = json.loads((build / "nominal" / corner.name / f"{cell}.json").read_text())
+        arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
+        netlist = prepared["netlists"][cell]
+        models = kit.trim_models(section, {cell: netlist}, kit_dir=build / "kit")
+        half = montecarlo.half_period(settings, nominal_result, arc, header, montecarlo.DEPTHS + 4)
+        trimmed, _ = montecarlo.chain_job(cell, arc, seed, header, corner, netlist, str(models),
+                                          prepared["liberty"]["cells"][cell], settings, half=half)
+        include = f'.include "{pool.run_path(models)}"'
+        if trimmed.deck.count(include) != 1:
+            raise BenchError(f"the {trimmed.name} deck does not include {models} once")
+        whole = pool.Job(trimmed.name + " whole library", trimmed.deck.replace(include, kit.whole_models(section)),
+                         [whole_library, netlist], trimmed.expect)
+        decks.append({"key": key, "cell": cell, "arc": arc, "jobs": {"trimmed": trimmed, "whole": whole},
+                      "source": str(models.relative_to(scratch))})
+
+    # One deck at a time, each in one ngspice thread
+    # The decks write their results to a cache in the scratch folder, which nothing reads.
+    with mock.patch.object(pool, "CACHE", scratch / "chain-cache"):
+        for deck in decks:
+            results = {}
+            for name, job in deck["jobs"].items():
+                started = time.perf_counter()
+                results[name], deck[name] = pool._run_counted(job, False)
+                print(f"bench: chain {deck['key']} seed {seed}, {name} models: {deck[name]:.2f} CPU-s, "
+                      f"{time.perf_counter() - started:.2f} s wall", flush=True)
+            trimmed, whole = results["trimmed"], results["whole"]
+            deck["difference"] = max(abs(trimmed[edge][depth] - whole[edge][depth]) / abs(whole[edge][depth])
+                                     for edge in whole for depth in whole[edge] if depth.startswith("d"))
+    return {"seed": seed, "section": section, "whole": kit.kit_name(whole_library), "decks": decks}
+
+
 def table(headings, rows):
     widths = [max(len(str(row[i])) for row in [headings] + rows) for i in range(len(headings))]
     for row in [headings, ["-" * width for width in widths]] + rows:
@@ -228,7 +280,7 @@ def table(headings, rows):
         print("  ".join(cells).rstrip())
 
 
-def report(phases, memory, loads):
+def report(phases, memory, loads, chains):
     print()
     print(f"Characterisation of {len(CELLS)} cells at {CORNER}, empty cache")
     rows = [[phase["name"], phase["decks"], phase["points"], f"{phase['cpu']:.1f}", f"{phase['cpu'] / 60:.2f}",
@@ -248,6 +300,15 @@ def report(phases, memory, loads):
     table(["Models", "Median s", "Runs s", "Source"],
           [[load["name"], f"{load['median']:.3f}", " ".join(f"{t:.3f}" for t in load["times"]), load["source"]]
            for load in loads])
+
+    print()
+    print(f"Monte Carlo chain sample of each CI arc, seed {chains['seed']}, section {chains['section']}, "
+          f"one ngspice thread, no cache")
+    table(["Arc", "Trimmed CPU s", "Whole CPU s", "Delay difference %", "Trimmed source"],
+          [[f"{kit.short_name(deck['cell'])} {montecarlo.arc_name(deck['arc'])}", f"{deck['trimmed']:.2f}",
+            f"{deck['whole']:.2f}", f"{100 * deck['difference']:.2g}", deck["source"]] for deck in chains["decks"]])
+    print(f"The whole library is {chains['whole']}. The difference is the largest of the chain's "
+          f"{2 * montecarlo.DEPTHS} delays between the two runs.")
 
 
 def describe():
@@ -272,12 +333,13 @@ def main():
     try:
         phases, memory = characterise(scratch)
         loads = load_times(scratch)
+        chains = chain_times(scratch)
     except (*FAILURES, BenchError, OSError) as err:
         print(f"bench: error: {err}", file=sys.stderr)
         print(f"bench: kept {scratch.relative_to(cfg.ROOT)} for inspection", file=sys.stderr)
         return 1
     shutil.rmtree(scratch)
-    report(phases, memory, loads)
+    report(phases, memory, loads, chains)
     return 0
 
 

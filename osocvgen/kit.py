@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import os
 import re
 from pathlib import Path
 
@@ -203,7 +204,9 @@ def read_kit_liberty(corner, cells, kit_dir=KIT_DIR, liberty_path=None):
         parsed[cell["name"]] = cell
     data = {"key": key, "header": header, "cells": parsed}
     cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(data, indent=1))
+    tmp = cache.with_name(f"{cache.name}.{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    os.replace(tmp, cache)
     return dict(data, source=kit_name(liberty_path))
 
 

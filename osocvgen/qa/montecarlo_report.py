@@ -159,8 +159,8 @@ def verdict_text(arcs):
                 for against in ("single", "stage3")]
     passed = verdicts.count("pass")
     if passed == len(verdicts):
-        return f"All {len(verdicts)} comparisons of arcs and edges of the CI sample pass."
-    return (f"{passed} of the {len(verdicts)} comparisons of arcs and edges of the CI sample pass. The verdict "
+        return f"All {len(verdicts)} pairs of sample sets of the CI sample pass."
+    return (f"{passed} of the {len(verdicts)} pairs of sample sets of the CI sample pass. The verdict "
             f"columns name what each of the others needs.")
 
 
@@ -202,10 +202,12 @@ def render(corner, section, data, run):
         f"measured stages and which drives the same output edge as stage 1. The difference of the means "
         f"and the difference of the sigmas must each lie within k times the combined sampling error of the two "
         f"sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is "
-        f"sigma sqrt((kurtosis - 1) / 4n), with the kurtosis capped at {derates.KURTOSIS_CAP:g}. A set whose "
-        f"kurtosis exceeds {derates.KURTOSIS_LIMIT:g} fails, because its outliers must be explained first. "
-        f"k = {data['k']:.3f} keeps the chance of any false failure over the check's {data['comparisons']} "
-        f"comparisons at {derates.FALSE_FAILURE * 100:g} %. {verdict_text(data['arcs'])}",
+        f"sigma sqrt((kurtosis - 1) / 4n), with the kurtosis taken from the samples but never above "
+        f"{derates.KURTOSIS_CAP:g}. A set whose kurtosis exceeds {derates.KURTOSIS_LIMIT:g} fails, because its "
+        f"outliers must be explained first. k = {data['k']:.3f} is set for a "
+        f"{derates.FALSE_FAILURE * 100:g} % chance of any false failure over the check's {data['comparisons']} "
+        f"comparisons with a known kurtosis. With the sample kurtosis in the bound, more clean runs fail than "
+        f"that (case R25 of the design review). {verdict_text(data['arcs'])}",
         "",
         "| cell | arc | edge | chain mean ps | single mean ps | mean bound ps | chain sigma ps | single sigma ps "
         "| sigma bound ps | kurtosis chain / single | verdict |",

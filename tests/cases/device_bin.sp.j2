@@ -1,5 +1,9 @@
-* trimmed model check {{ device }} {{ bins }} W={{ width }} L={{ length }}
+* trimmed model check {{ device }} {{ bins }} W={{ width }} L={{ length }}{% if seed is not none %}, seed {{ seed }}{% endif %}
+
 {{ models }}
+{% if seed is not none %}
+.option seed={{ seed }}
+{% endif %}
 .temp {{ temp }}
 .options nomod {{ options }}
 vd d 0 dc {{ source }}

@@ -1,0 +1,233 @@
+# Monte Carlo tests
+
+import json
+from unittest import mock
+
+import pytest
+
+from osocvgen import config as cfg
+from osocvgen import kit, logic, lookup, montecarlo, pool
+
+from device_decks import device_job
+
+LIBRARY = cfg.ROOT / "build" / "lib" / "osocvgen__tt_025C_1v80.lib"
+EDGE_ARC = "sky130_fd_sc_hd__mux2i_2:S:Y:A0&!A1"
+# rise and fall of EDGE_ARC differ by about 45 %, so a swap misses one edge by 30 % or more
+EDGE_TOLERANCE = 0.10
+SHORT_HALF_PS = 100.0
+
+
+@pytest.fixture(scope="module")
+def ci():
+    """Kit data of the CI sample's cells, prepared as the Monte Carlo step prepares them."""
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    keys = montecarlo.sample_arcs(config, "ci")
+    cells = sorted({key.split(":")[0] for key in keys})
+    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
+    return {"config": config, "corner": corner, "keys": keys, "prepared": prepared}
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.fixture(scope="module")
+def flow_jobs():
+    """Every deck of the CI Monte Carlo run by name, built by montecarlo.run itself and not run."""
+    jobs = []
+
+    def capture(batch, *args, **kwargs):
+        jobs.extend(batch)
+        raise Captured
+
+    with mock.patch.object(pool, "run_jobs", capture), pytest.raises(Captured):
+        montecarlo.run("tt")
+    return {job.name: job for job in jobs}
+
+
+def chain(ci, key, seed, models=None, settings=None):
+    """One arc's chain job, built with the flow's models and half period unless told otherwise.
+
+    Other models replace the cell's mismatch copy. Other settings replace the configured ones and
+    then alone time the pulse, without the flow's longer half period from the nominal delay.
+    """
+    config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
+    cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
+    logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
+    arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
+    header = prepared["liberty"]["header"]
+    netlist = prepared["netlists"][cell]
+    if models is None:
+        models = str(kit.trim_models(f"{corner.process}_mm", {cell: netlist}))
+    half = None
+    if settings is None:
+        settings = config["montecarlo"]
+        nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
+        half = montecarlo.half_period(settings, nominal, arc, header, montecarlo.DEPTHS + 4)
+    job, edges = montecarlo.chain_job(cell, arc, seed, header, corner, netlist, models,
+                                      prepared["liberty"]["cells"][cell], settings, half=half)
+    return cell, arc, job, edges
+
+
+def delays(result):
+    return {(edge, key): value for edge, values in result.items() for key, value in values.items()
+            if key.startswith("d")}
+
+
+def test_trimmed_mismatch_models_match_whole_library_per_bin():
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    section = f"{corner.process}_mm"
+    seed = montecarlo.seeds(config, "main", 1)[0]
+    data = kit.prepare(corner, config["library"]["cells"], extracted=config["library"].get("extracted", []))
+    bins = kit.used_bins(section, data["netlists"].values())
+    assert bins, "the configured cells use no model bin"
+    models = kit.trim_models(section, data["netlists"])
+    nominal = kit.models_for(data, data["netlists"])
+    whole_library = cfg.pdk_root() / "libs.tech/combined/sky130.lib.spice"
+
+    # trimmed mismatch and nominal copies
+    trimmed_jobs, nominal_jobs, whole_jobs = [], [], []
+    for device, names, width, length in bins:
+        trimmed_jobs.append(device_job(device, names, width, length, f'.include "{pool.run_path(models)}"',
+                                       [models], corner, "trimmed", seed))
+        nominal_jobs.append(device_job(device, names, width, length, f'.include "{pool.run_path(nominal)}"',
+                                       [nominal], corner, "nominal", seed))
+        whole_jobs.append(device_job(device, names, width, length, kit.whole_models(section),
+                                     [whole_library], corner, "whole library", seed))
+    local = pool.run_jobs(trimmed_jobs + nominal_jobs, progress="mismatch bins")
+    trimmed, nominal_results = local[:len(bins)], local[len(bins):]
+
+    # whole library, fresh
+    # The whole library's cache key covers sky130.lib.spice only, not the files its section includes.
+    whole = pool.run_jobs(whole_jobs, progress="mismatch bins, whole library", use_cache=False)
+
+    worst, shifts, misses = 0.0, [], []
+    for (device, names, width, length), mine, reference, plain in zip(bins, trimmed, whole, nominal_results):
+        assert sorted(mine) == sorted(reference) == sorted(trimmed_jobs[0].expect)
+        for label, values in reference.items():
+            for name, value in values.items():
+                assert value != 0.0, f"{device} {label} {name} is zero"
+                error = abs(mine[label][name] - value) / abs(value)
+                worst = max(worst, error)
+                if error > 1e-4:
+                    misses.append(f"{device} {' '.join(names)} {label} {name}: {100 * error:.3g} %")
+        shifts.append(abs(mine["sat"]["id"] / plain["sat"]["id"] - 1.0))
+    print(f"montecarlo: {len(bins)} bins of {section} at seed {seed}, worst {100 * worst:.2g} % against the "
+          f"whole library, saturation current {100 * min(shifts):.1f} to {100 * max(shifts):.1f} % off nominal")
+    assert not misses, "trimmed mismatch models differ from the whole library: " + "; ".join(misses)
+
+    # a deck that drew no mismatch would match trivially
+    assert min(shifts) > 1e-3, "a bin's mismatch deck gives the nominal saturation current"
+
+
+def test_sample_repeats_by_its_seed(ci, flow_jobs):
+    first, second = montecarlo.seeds(ci["config"], "main", 2)
+    cell, pin, output, state, kind = montecarlo.parse_arc_key(ci["keys"][0])
+    logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
+    arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
+    names = [f"{cell} {montecarlo.arc_name(arc)} seed {seed}" for seed in (first, second)]
+    assert all(name in flow_jobs for name in names), f"the flow builds no deck named {names[0]}"
+    job, other_job = (flow_jobs[name] for name in names)
+    held = pool.cache_file(job).exists()
+    once = pool.run_one(job, use_cache=False)
+    again = pool.run_one(job, use_cache=False)
+    other = pool.run_one(other_job)
+
+    ours, theirs = delays(once), delays(other)
+    moved = [label for label in ours if ours[label] != theirs[label]]
+    shift = max(abs(ours[label] - theirs[label]) / ours[label] for label in ours)
+    print(f"montecarlo: {names[0]} gives the same {len(ours)} delays twice (flow cache entry "
+          f"{'held' if held else 'not held'} before), seed {second} moves {len(moved)} of them, "
+          f"by up to {100 * shift:.1f} %")
+    assert len(ours) == 2 * montecarlo.DEPTHS
+    assert once == again
+    assert len(moved) == len(ours), f"seed {second} leaves {sorted(set(ours) - set(moved))} as seed {first}"
+
+
+def test_measure_that_does_not_trigger_names_the_sample(ci):
+    seed = montecarlo.seeds(ci["config"], "main", 1)[0]
+    settings = dict(ci["config"]["montecarlo"], half_period_ps=SHORT_HALF_PS)
+    cell, arc, job, edges = chain(ci, EDGE_ARC, seed, settings=settings)
+    with pytest.raises((pool.SimError, montecarlo.MonteCarloError)) as caught:
+        result = pool.run_one(job, use_cache=False)
+        montecarlo.sample_rows(cell, arc, "main", seed, job, edges, result, ci["corner"].vdd, montecarlo.DEPTHS)
+    message = str(caught.value)
+    print(f"montecarlo: a {SHORT_HALF_PS:g} ps half period fails the sample with: {message}")
+    assert cell in message and f"{arc['pin']}->{arc['output']}" in message
+    assert f"seed {seed}" in message and "depth" in message
+    assert not pool.cache_file(job).exists(), "a failed sample was cached"
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def liberty_tables(path, cell, pin, output, when):
+    """Pin capacitances and the four tables of one timing group, from a written Liberty file."""
+    library, group, _, scales = kit.read_cell_group(path, cell)
+    templates = {_text(found.args[0]): found for found in library.get_groups("lu_table_template")}
+    pins = {_text(found.args[0]): found for found in group.get_groups("pin")}
+    timings = [found for found in pins[output].get_groups("timing")
+               if _text(found["related_pin"]) == pin and _text(found["when"]) == when]
+    assert len(timings) == 1, f"{path} holds {len(timings)} {cell} {pin}->{output} groups when {when}"
+    tables = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        found = timings[0].get_groups(name)
+        assert len(found) == 1, f"{cell} {pin}->{output} when {when} holds {len(found)} {name} tables"
+        source = found[0] if found[0]["index_1"] is not None else templates[_text(found[0].args[0])]
+        tables[name] = (list(source.get_array("index_1")[0]), list(source.get_array("index_2")[0]),
+                        found[0].get_array("values").tolist())
+    capacitance = float(_text(pins[pin]["capacitance"]))
+    return tables, capacitance, _text(timings[0]["timing_sense"]), scales
+
+
+def stages_ahead(deck, prepared, cell, arc):
+    """Copies of the cell that the deck places between the pulse source and node n0, n0's driver included."""
+    ports = logic.signal_pins(prepared["liberty"]["cells"][cell], prepared["netlists"][cell])[0]
+    pin, output = ports.index(arc["pin"]), ports.index(arc["output"])
+    copies = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == len(ports) + 2 and words[0].lower().startswith("x") and words[-1] == cell:
+            copies[words[1:-1][pin]] = words[1:-1][output]
+    node, count = "chain_in", 0
+    while node != "n0":
+        assert node in copies and count < len(copies), f"no copy of {cell} leads from the source to n0"
+        node, count = copies[node], count + 1
+    return count
+
+
+def test_chain_edges_match_liberty_lookup(ci):
+    assert LIBRARY.exists(), f"{LIBRARY} not found, make lib writes it"
+    assert EDGE_ARC in ci["keys"], f"{EDGE_ARC} is not in the CI sample"
+    cell = EDGE_ARC.split(":")[0]
+    seed = montecarlo.seeds(ci["config"], "main", 1)[0]
+    _, arc, job, edges = chain(ci, EDGE_ARC, seed, models=ci["prepared"]["models"][cell])
+    measured = pool.run_one(job)
+    tables, capacitance, sense, scales = liberty_tables(LIBRARY, cell, arc["pin"], arc["output"], arc["when"])
+    assert sense == arc["sense"] == "positive_unate"
+
+    # transitions of the copies ahead of stage 1, then stage 1 at that slew, each loaded by one S pin
+    ahead = stages_ahead(job.deck, ci["prepared"], cell, arc)
+    slew = ci["config"]["montecarlo"]["input_slew_ps"] * 1e-12 / scales["time"]
+    estimate, error = {}, {}
+    for edge in ("rise", "fall"):
+        transition = slew
+        for _ in range(ahead):
+            transition = lookup.bilinear(*tables[f"{edge}_transition"], transition, capacitance)
+        estimate[edge] = lookup.bilinear(*tables[f"cell_{edge}"], transition, capacitance) * scales["time"]
+        error[edge] = measured[edge]["d1"] / estimate[edge] - 1.0
+    gap = measured["rise"]["d1"] / measured["fall"]["d1"] - 1.0
+    ratio = max(measured["rise"]["d1"], measured["fall"]["d1"]) / min(measured["rise"]["d1"], measured["fall"]["d1"])
+    print(f"montecarlo: {cell} {montecarlo.arc_name(arc)} depth 1 nominal after {ahead} copies, rise "
+          f"{measured['rise']['d1'] * 1e12:.1f} ps against {estimate['rise'] * 1e12:.1f} ps from the Liberty "
+          f"({100 * error['rise']:+.1f} %), fall {measured['fall']['d1'] * 1e12:.1f} ps against "
+          f"{estimate['fall'] * 1e12:.1f} ps ({100 * error['fall']:+.1f} %), rise above fall by {100 * gap:.0f} %")
+
+    # a swap could pass only where the edges differ by less than (1 + t) / (1 - t), 22 % at 10 %
+    assert ratio > (1 + EDGE_TOLERANCE) / (1 - EDGE_TOLERANCE), "rise and fall are too close to catch a swap"
+    for edge in ("rise", "fall"):
+        assert abs(error[edge]) <= EDGE_TOLERANCE, (
+            f"{edge}: chain {measured[edge]['d1']:g} s, Liberty estimate {estimate[edge]:g} s")

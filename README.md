@@ -181,7 +181,7 @@ Both fail on a missing, garbled or unparsed file or row. Swapping late and early
 | CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains and 100 single stages for each arc |
 | release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | 100 chains and 100 single stages for each arc, 800 single stages for each composed arc |
 
-`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its chains would take about 17 CPU-hours here (one chain sample costs about 2 CPU-s on clkinv_8 and about 13 CPU-s on fa_1 and o311ai_4), so it stands in `signoff/pending`. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
+`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its chains would take about 17 CPU-hours here, so it stands in `signoff/pending`. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
 
 ### Committed samples and reports
 
@@ -250,6 +250,16 @@ A point is one slew and load, simulated with a rising and a falling input (an en
 |---|---|
 | trimmed `build/kit/models/tt/clkinv_8.spice` | 0.147 s |
 | whole `combined/sky130.lib.spice`, section tt | 8.803 s |
+
+The benchmark also times one Monte Carlo chain sample of each CI arc, seed 1000 of section tt_mm, in one ngspice thread without the cache. It runs each chain deck once with the cell's trimmed mismatch copy and once with the whole library. The figures below come from its run on commit 81376a6 with uncommitted Monte Carlo work, on the same 8-core Intel Xeon at 2.0 GHz with ngspice-45. That run was held to 2 of the cores with `taskset -c 6,7` while other jobs ran on the remaining cores. In that run each arc's 16 delays were the same with both model sources.
+
+| CI arc | trimmed mismatch copy, CPU s | whole library, CPU s |
+|---|---|---|
+| clkinv_8 A->Y | 2.86 | 14.80 |
+| mux2i_2 A0->Y when !A1&!S | 3.90 | 12.61 |
+| mux2i_2 S->Y when A0&!A1 | 7.32 | 16.05 |
+
+With the whole library a sample takes 2.2 to 5.2 times the CPU time, 9 to 12 CPU-seconds more.
 
 `bench/capacitance_case.py` prints how much a fixed clkinv_8 driver's delay moves when the mux2i_2 A0 pin capacitance is 25 % high. It is the case behind the rule for the tight capacitance check in the design review.
 

@@ -45,7 +45,8 @@ release: $(LIB)
 	$(PY) -m osocvgen.qa.derate_tables --corner $(CORNER)
 	$(PY) -m osocvgen.qa.depth_one --corner $(CORNER)
 
-test: $(VENV)/ready
+# the Monte Carlo tests read the library, the logic and the nominal results that make lib writes
+test: $(LIB)
 	$(PY) -m pytest -v -s
 
 check: $(LIB) $(MONTECARLO)

@@ -13,10 +13,10 @@ On a fresh machine two commands do all the set-up:
 ```
 make        # installs the Python packages into build/venv, characterises the configured cells at tt
             # and runs the Monte Carlo chains of the CI sample
-make test   # runs the unit tests
+make test   # runs the unit tests, after making the library if it is out of date
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, and the derate invariant, derate table and depth-1 checks. `make signoff` runs `signoff run signoff/osocvgen.toml`. CI runs `.ci/run`, which calls `make test`, `make lib`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, and the derate invariant, derate table and depth-1 checks. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 

@@ -19,7 +19,6 @@ KINDS = ("enable", "disable")
 # the pulse's half period covers this many nominal stage delays per stage of the chain
 SETTLE_SHARE = 1.0
 COLUMNS = ["cell", "arc", "run", "edge", "depth", "seed", "delay"]
-RUNS = ("main", "single")
 
 
 class MonteCarloError(Exception):

@@ -3,7 +3,6 @@
 import argparse
 import json
 import sys
-from pathlib import Path
 
 from . import config as cfg
 from . import derates, montecarlo

@@ -216,17 +216,20 @@ The two AOCV faults rebuild the side files from the stored samples with `python 
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, runs the unit tests, the flow, the own checks, the pending guard and signoff whole, and prints the minutes of each step when it ends. The figures below come from its run on commit aaf17e7, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items.
+`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the minutes of each step when it ends. The figures below come from its run on commit 3a2a14c, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items.
 
 | step | minutes | what runs |
 |---|---|---|
-| make test | 4.8 | 235 unit tests. `tests/test_flow.py` characterises clkinv_8 and mux2i_2 into the shared simulation cache, and `make` then takes their decks from it |
-| make | 12.1 | the other six cells from an empty cache, o311ai_4 and fa_1 the largest |
-| make check | 1.8 | the tight capacitance check on 42 pin edges, the three-state capacitance check and the 4 disable points |
-| signoff run | 5.3 | every check, 5.0 minutes of it the two faults. The fa_1 fault's build simulates fa_1's decks again and takes the other cells from the cache |
-| total | 24.0 | |
+| make lib | 17.3 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
+| make test | 3.3 | 325 unit tests and one listed miss. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 13.6 | 600 decks of the CI sample, 1573 CPU-seconds in ngspice, then the side files and plots |
+| make check | 2.6 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, and the derate invariant, derate table and depth-1 checks |
+| signoff run | 7.0 | every check, 6.6 minutes of it the four faults. The fa_1 fault's build simulates fa_1's decks again and takes the other cells from the cache, and the two AOCV faults write the side files again from the stored samples |
+| total | 43.8 | |
 
-No step runs the flow twice. `make check` reads the library that `make` wrote, because the library is made again only when a source is newer, and the unit test of a two-cell capacitance deck shares its deck with `make check` through the cache.
+No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time that ngspice took and the step's wall, user and system time. The samples files of that run were byte for byte those of a run on the working tree that became commit 3294a1e, so a sample depends only on its deck and seed.
+
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes, measured on a host about twice as fast per core. Here it takes 26 CPU-minutes. The independent sigma run and the depth-4 replay of a later issue must fit in the 6 minutes that CI has left below the plan's 50, or the 16 below the 60-minute limit (case R27 of the design review).
 
 ## Benchmark
 

@@ -473,7 +473,10 @@ top of commit 81376a6.
        single-stage deck. The depth-1 check also compares stage 1 with
        stage 3 of the same chains, which drives the same edge through two
        measured stages.
-     - The stage-3 comparison of the depth-1 check in ``make check`` in CI.
+     - The stage-3 comparison of the depth-1 check in ``make check`` in CI,
+       and ``test_depth_one_check_fails_a_first_stage_unlike_stage_three``,
+       where stage 1 and the single-stage deck move together by 5 ps and
+       only the stage-3 comparison fails.
        The run after the change gave clkinv_8 a depth-1 rise mean of
        29.526 ps and a rise coefficient of 0.01004, and every stage-3
        comparison passed.

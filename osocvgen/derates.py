@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.stats import norm
 
-from .montecarlo import DEPTHS, OTHER, arc_name, composed, read_samples
+from .montecarlo import DEPTHS, OTHER, arc_name, composed, read_samples, split_key
 
 SIGMAS = 3.0
 # kurtosis in the sigma error is capped here, and a sample set past the limit fails
@@ -98,6 +98,13 @@ def delays_by_arc(rows, run):
     return tables
 
 
+def stage_delays(by_depth, stage):
+    """Each sample's delay of one measured stage: depth stage less depth stage - 1."""
+    if stage == 1:
+        return list(by_depth[1])
+    return [last - before for before, last in zip(by_depth[stage - 1], by_depth[stage])]
+
+
 def compose(delays, depths=DEPTHS):
     """Depth n of sample i as the sum of single-stage samples i n to i n + n - 1, so that no stage sample
     serves twice within a depth. The run holds depths times the composed sample count."""
@@ -122,11 +129,11 @@ def arc_derates(cell, rows, depths=DEPTHS):
         elif sorted(by_depth) != list(range(1, depths + 1)):
             raise DerateError(f"{cell} {arc} {edge}: depths {sorted(by_depth)} are not 1 to {depths}")
         stats = [moments(by_depth[depth], f"{cell} {arc} {edge} depth {depth}") for depth in range(1, depths + 1)]
+        seeds = _seeds(rows, arc, edge)
         arcs.setdefault(arc, {})[edge] = {
             "late": [late(s) for s in stats], "early": [early(s) for s in stats],
             "coefficient": coefficient(stats[0]), "mean": [s["mean"] for s in stats],
-            "sigma": [s["sigma"] for s in stats], "samples": stats[0]["n"],
-            "seeds": [min(_seeds(rows, arc, edge)), max(_seeds(rows, arc, edge))]}
+            "sigma": [s["sigma"] for s in stats], "samples": stats[0]["n"], "seeds": [min(seeds), max(seeds)]}
     for arc, edges in arcs.items():
         if not composed(arc) and sorted(edges) != sorted(OTHER):
             raise DerateError(f"{cell} {arc}: the samples hold edges {sorted(edges)}, not rise and fall")
@@ -165,7 +172,6 @@ def derates_from_file(path, cell):
 
 def describe(arc_key):
     """The arc as the side files name it; a three-state arc is marked composed."""
-    pin, output, when, *kind = arc_key.split(":")
-    if not kind:
-        return arc_name({"pin": pin, "output": output, "when": when})
-    return arc_name({"pin": pin, "output": output, "when": when, "type": f"three_state_{kind[0]}"}) + " composed"
+    pin, output, when, kind = split_key(arc_key)
+    name = arc_name({"pin": pin, "output": output, "when": when, "type": kind})
+    return name if kind == "combinational" else name + " composed"

@@ -185,7 +185,9 @@ def read_kit_liberty(corner, cells, kit_dir=KIT_DIR, liberty_path=None):
     if not liberty_path.exists():
         raise KitError(f"shipped Liberty {liberty_path} not found")
     key = _file_key(liberty_path) + ":" + ",".join(sorted(cells))
-    cache = Path(kit_dir) / f"liberty_{corner.name}.json"
+    # one cache for each cell set, because the flow, the Monte Carlo step and the tests ask for different sets
+    cells_tag = hashlib.sha256(",".join(sorted(cells)).encode()).hexdigest()[:12]
+    cache = Path(kit_dir) / f"liberty_{corner.name}_{cells_tag}.json"
     if cache.exists():
         data = json.loads(cache.read_text())
         if data.get("key") == key:

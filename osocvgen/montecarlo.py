@@ -36,14 +36,22 @@ def parse_when(when):
     return state
 
 
-def parse_arc_key(key):
-    """cell, pin, output, side state and kind of a key cell:pin:output:when, or cell:pin:output:when:kind
-    for a three-state arc (kind enable or disable)."""
+def split_key(key):
+    """Pin, output, when and kind of a samples arc key pin:output:when, or pin:output:when:kind for a
+    three-state arc (kind enable or disable)."""
     parts = key.split(":")
-    if len(parts) not in (4, 5) or not all(parts[:3]) or (len(parts) == 5 and parts[4] not in KINDS):
-        raise MonteCarloError(f"arc key {key!r} is not cell:pin:output:when or cell:pin:output:when:kind")
-    cell, pin, output, when = parts[:4]
-    kind = f"three_state_{parts[4]}" if len(parts) == 5 else "combinational"
+    if len(parts) not in (3, 4) or not all(parts[:2]) or (len(parts) == 4 and parts[3] not in KINDS):
+        raise MonteCarloError(f"arc key {key!r} is not pin:output:when or pin:output:when:kind")
+    kind = f"three_state_{parts[3]}" if len(parts) == 4 else "combinational"
+    return parts[0], parts[1], parts[2], kind
+
+
+def parse_arc_key(key):
+    """cell, pin, output, side state and kind of a configured key cell:pin:output:when[:kind]."""
+    cell, _, arc = key.partition(":")
+    if not cell:
+        raise MonteCarloError(f"arc key {key!r} names no cell")
+    pin, output, when, kind = split_key(arc)
     return cell, pin, output, parse_when(when), kind
 
 
@@ -68,7 +76,7 @@ def find_arc(logic_result, pin, output, state, kind="combinational"):
 
 def composed(key):
     """A three-state arc's depth-n delay is composed from n single-stage samples."""
-    return len(key.split(":")) == 4
+    return split_key(key)[3] != "combinational"
 
 
 def node_edges(sense, first, count):
@@ -134,7 +142,7 @@ def _level(header, name, vdd):
     return _fmt(header[name] / 100.0 * vdd)
 
 
-def _common(cell, arc, cell_data, header, corner, netlist, models):
+def _common(cell, arc, cell_data, corner, netlist):
     ports = logic.signal_pins(cell_data, netlist)[0]
     for port in ports:
         if port in cell_data["pg_pins"] and port not in SUPPLY_PORTS:
@@ -145,7 +153,7 @@ def _common(cell, arc, cell_data, header, corner, netlist, models):
 def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, depths=DEPTHS, half=None):
     """One sample of an arc's chain: a pre-driver, the driver, measured stages 1 to depths, a load stage and
     its own load."""
-    ports, sides = _common(cell, arc, cell_data, header, corner, netlist, models)
+    ports, sides = _common(cell, arc, cell_data, corner, netlist)
     vdd = corner.vdd
     plan = timing(header, vdd, settings, half)
     stages = [{"name": "xpre", "ports": stage_ports(ports, arc, arc["state"], "chain_in", "pre_out", "xpre")}]
@@ -175,7 +183,7 @@ def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, setti
 def single_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, half=None):
     """One sample of the separate single-stage deck: pre-driver, driver, one measured stage, load stage and
     its own load."""
-    ports, sides = _common(cell, arc, cell_data, header, corner, netlist, models)
+    ports, sides = _common(cell, arc, cell_data, corner, netlist)
     vdd = corner.vdd
     plan = timing(header, vdd, settings, half)
     edges = []
@@ -215,7 +223,7 @@ def three_state_job(cell, arc, seed, header, corner, netlist, models, cell_data,
                     three_state, half=None):
     """One sample of an enable or disable arc: a driver copy sets the enable pin, and the measured stage's
     output starts at the other rail (enable) or is pulled towards it (disable)."""
-    ports, sides = _common(cell, arc, cell_data, header, corner, netlist, models)
+    ports, sides = _common(cell, arc, cell_data, corner, netlist)
     vdd, edge = corner.vdd, arc["edge"]
     driving = data_arc(logic_result, arc)
     disable = arc_kind(arc) == "three_state_disable"

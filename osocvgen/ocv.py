@@ -11,7 +11,7 @@ from .writers import aocv, liberty, pocv
 BUILD = cfg.ROOT / "build"
 
 
-def side_info(cell, corner, rows, arcs, config):
+def side_info(cell, corner, rows, arcs):
     seeds = sorted({row["seed"] for row in rows if row["run"] == "main"})
     counts = {edges[edge]["samples"] for edges in arcs.values() for edge in edges}
     if len(counts) != 1:
@@ -31,7 +31,7 @@ def write_cell(cell, corner, config, samples_dir, out_dir):
     """Derates of one cell from its samples file, written as its AOCV and POCV files."""
     rows, arcs = derates.derates_from_file(samples_dir / f"{cell}.csv", cell)
     cell_table = derates.cell_derates(arcs)
-    info = side_info(cell, corner, rows, arcs, config)
+    info = side_info(cell, corner, rows, arcs)
     digits, max_bytes = config["writer"]["digits"], config["writer"]["max_bytes"]
     written = []
     for kind, writer in (("aocv", aocv), ("pocv", pocv)):

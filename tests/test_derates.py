@@ -23,14 +23,17 @@ SAMPLES = 100
 MAIN, SINGLE = 1000, 300000
 
 
-def synthetic_rows(shift=0.0):
-    """Main chains at depth 1 to 8 and the single-stage deck at depth 1, with normal stage delays."""
+def synthetic_rows(shift=0.0, first_stage_shift=0.0):
+    """Main chains at depth 1 to 8 and the single-stage deck at depth 1, with normal stage delays. The first
+    stage shift moves stage 1 of every chain alone."""
     rng = np.random.default_rng(130)
     rows = []
     for arc, edges in ARCS.items():
         for edge, (mean, sigma) in edges.items():
             for seed in range(MAIN, MAIN + SAMPLES):
-                chain = np.cumsum(rng.normal(mean, sigma, montecarlo.DEPTHS)) * PS
+                stages = rng.normal(mean, sigma, montecarlo.DEPTHS)
+                stages[0] += first_stage_shift
+                chain = np.cumsum(stages) * PS
                 rows += [{"cell": CELL, "arc": arc, "run": "main", "edge": edge, "depth": depth, "seed": seed,
                           "delay": repr(float(delay))} for depth, delay in enumerate(chain, 1)]
             for seed in range(SINGLE, SINGLE + SAMPLES):
@@ -535,3 +538,20 @@ def test_depth_one_check_passes_equal_runs_and_fails_a_shifted_one(written, tmp_
     assert found is passes
     assert report["comparisons"] == 4 * 2 * 2
     assert report["k"] == pytest.approx(derates.multiplier(16), rel=1e-12)
+
+
+@pytest.mark.parametrize("stage_shift, passes", [(0.0, True), (5.0, False)])
+def test_depth_one_check_fails_a_first_stage_unlike_stage_three(written, tmp_path, stage_shift, passes):
+    # stage 1 and the single-stage deck move together, so only the stage-3 comparison can see it
+    montecarlo.write_samples(written["samples"] / f"{CELL}.csv", synthetic_rows(stage_shift, stage_shift))
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    found = depth_one.run("tt", None, pending)
+    report = json.loads((tmp_path / "qa" / "depth_one_tt.json").read_text())
+    single = [row["passed"] for row in report["rows"]]
+    stage3 = [row["passed"] for row in report["stage_rows"]]
+    print(f"depth one: stage 1 {stage_shift} ps off the others gives {found}, single-stage rows {single}, "
+          f"stage-3 rows {stage3}")
+    assert found is passes
+    assert all(single)
+    assert all(stage3) is passes

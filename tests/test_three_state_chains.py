@@ -65,7 +65,7 @@ def test_composed_arc_in_the_side_files(tmp_path, monkeypatch):
         + [("TE_B:Z:!A:enable", "fall", kind) for kind in ("late", "early")])
     assert ("TE_B:Z:!A:enable", "rise") not in coefficients["arcs"]
 
-    # depth 1 of the composed arc by hand, sigma with n - 1 over 20 samples
+    # depth 1 of the composed arc, recomputed here from its first 20 samples with n - 1
     values = [40.0 + (index * 7 % 11) for index in range(20)]
     mean = sum(values) / 20
     sigma = (sum((v - mean) ** 2 for v in values) / 19) ** 0.5

@@ -19,7 +19,7 @@ AGAINST = {"single": "single-stage deck", "stage3": "chain stage 3"}
 
 
 def row_key(cell, arc, edge, against, corner):
-    pin, output, when = arc.split(":", 2)
+    pin, output, when, _ = montecarlo.split_key(arc)
     return f"{cell}/{pin}->{output}/{when or 'always'}/{edge}/{against}/{corner}"
 
 
@@ -36,8 +36,7 @@ def pairs(cell, rows):
     found = []
     for arc, edge in sorted(tables):
         by_depth = tables[(arc, edge)]
-        stage3 = [third - second for second, third in zip(by_depth[2], by_depth[3])]
-        found.append((arc, edge, by_depth[1], single[(arc, edge)], stage3))
+        found.append((arc, edge, by_depth[1], single[(arc, edge)], derates.stage_delays(by_depth, 3)))
     return found
 
 

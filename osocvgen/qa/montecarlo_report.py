@@ -31,18 +31,10 @@ def run_text(root=cfg.ROOT):
     return f"commit {head}" + (" with uncommitted changes" if changed else "")
 
 
-def split_arc(arc):
-    """Pin, output, side state terms and kind of a samples arc key pin:output:when[:kind]."""
-    pin, output, when, *kind = arc.split(":")
-    kind = f"three_state_{kind[0]}" if kind else "combinational"
-    return pin, output, [term for term in when.split("&") if term], kind
-
-
 def same_arc(arc, pin, output, state, kind):
     """Whether a samples arc key is this arc, whatever the order of the side state's terms."""
-    found_pin, found_output, terms, found_kind = split_arc(arc)
-    return ((found_pin, found_output, montecarlo.parse_when("&".join(terms)), found_kind)
-            == (pin, output, state, kind))
+    found_pin, found_output, when, found_kind = montecarlo.split_key(arc)
+    return (found_pin, found_output, montecarlo.parse_when(when), found_kind) == (pin, output, state, kind)
 
 
 def seed_range(rows, arc, run):
@@ -105,8 +97,7 @@ def gather(corner, keys):
             chain = derates.moments(chains[(arc, edge)][1], f"{what} chain depth 1")
             single = derates.moments(singles[(arc, edge)][1], f"{what} single stage")
             by_depth = chains[(arc, edge)]
-            stage3 = derates.moments([third - second for second, third in zip(by_depth[2], by_depth[3])],
-                                     f"{what} chain stage 3")
+            stage3 = derates.moments(derates.stage_delays(by_depth, 3), f"{what} chain stage 3")
             if not (agrees(row["chain"], chain) and agrees(row["single"], single)
                     and agrees(stage_row["stage3"], stage3)):
                 raise ReportError(f"{check_path} does not match the samples of {what}; "

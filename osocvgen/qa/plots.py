@@ -8,7 +8,7 @@ from matplotlib.figure import Figure
 
 from .. import config as cfg
 from .. import derates, montecarlo
-from .montecarlo_report import ReportError, run_text, split_arc
+from .montecarlo_report import ReportError, run_text
 
 BUILD = cfg.ROOT / "build"
 COMMAND = "python -m osocvgen.qa.plots"
@@ -22,7 +22,8 @@ class PlotError(Exception):
 
 def plot_name(corner, cell, arc):
     """derate-CORNER-CELL-PIN-OUTPUT[-TERM...][-KIND].png, with !X written as notX."""
-    pin, output, terms, kind = split_arc(arc)
+    pin, output, when, kind = montecarlo.split_key(arc)
+    terms = [term for term in when.split("&") if term]
     terms = ["not" + term[1:] if term.startswith("!") else term for term in terms]
     kinds = [] if kind == "combinational" else [kind.replace("three_state_", "")]
     return "-".join(["derate", corner, cell, pin, output, *terms, *kinds]) + ".png"

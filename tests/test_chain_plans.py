@@ -1,0 +1,74 @@
+# Chain plan tests
+
+import pytest
+
+from osocvgen import montecarlo
+
+HEADER = {"time_scale": 1e-9}
+SETTINGS = {"half_period_ps": 2500.0, "input_slew_ps": 40.0}
+# one cell_rise and one cell_fall table in ns, on a 2 x 2 grid of slew (ns) and load (pF)
+GRID = {"index_1": [0.01, 1.0], "index_2": [0.001, 0.1]}
+ARC = {"pin": "A", "output": "Y", "state": {}, "when": "", "type": "combinational"}
+
+
+def nominal(rise, fall):
+    tables = {"cell_rise": [[rise, rise], [rise, rise]], "cell_fall": [[fall, fall], [fall, fall]]}
+    return {"cell": "tiny", "capacitance": {"A": {"capacitance": 0.002}},
+            "arcs": [dict(ARC, tables=tables, grids={name: GRID for name in tables})]}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3, 0.1), (0.1, 0.3)])
+def test_half_period_takes_the_slower_edge(rise, fall):
+    half = montecarlo.half_period(SETTINGS, nominal(rise, fall), ARC, HEADER, 12)
+    print(f"chain plans: cell_rise {rise} ns, cell_fall {fall} ns give a half period of {half * 1e12:.0f} ps")
+    assert half == pytest.approx(12 * 0.3e-9)
+
+
+@pytest.mark.parametrize("stage, expected_ps", [(0.2, 2500.0), (0.21, 2520.0)])
+def test_half_period_is_the_configured_one_or_longer(stage, expected_ps):
+    half = montecarlo.half_period(SETTINGS, nominal(stage, stage / 2), ARC, HEADER, 12)
+    print(f"chain plans: a stage of {stage} ns gives {half * 1e12:.0f} ps against the configured 2500 ps")
+    assert half == pytest.approx(expected_ps * 1e-12)
+
+
+def test_half_period_without_the_nominal_arc_fails():
+    print("chain plans: an arc with no nominal tables fails")
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.half_period(SETTINGS, nominal(0.1, 0.1), dict(ARC, pin="B"), HEADER, 12)
+
+
+@pytest.mark.parametrize("single, passes", [(1099, True), (1098, False)])
+def test_seed_ranges_may_not_overlap(single, passes):
+    config = {"seeds": {"main": 1000, "single": single, "span": 99}}
+    print(f"chain plans: main from 1000 and single from {single} with a span of 99")
+    if passes:
+        montecarlo.check_seed_ranges(config)
+    else:
+        with pytest.raises(montecarlo.MonteCarloError, match="overlap"):
+            montecarlo.check_seed_ranges(config)
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.seeds(config, "main", 100)
+
+
+EDGES = [{"name": "rise", "settled": 1.8}]
+JOB = montecarlo.pool.Job("tiny A->Y seed 1000", "", [], ["rise"])
+
+
+@pytest.mark.parametrize("settle, passes", [(1.8 - 0.0359, True), (1.8 - 0.0361, False)])
+def test_sample_settles_within_two_percent(settle, passes):
+    result = {"rise": {"d1": 20e-12, "settle": settle}}
+    print(f"chain plans: a last stage at {settle:.4f} V of 1.8 V")
+    if passes:
+        rows = montecarlo.sample_rows("tiny", ARC, "main", 1000, JOB, EDGES, result, 1.8, 1)
+        assert rows[0]["delay"] == repr(20e-12) and rows[0]["edge"] == "rise"
+    else:
+        with pytest.raises(montecarlo.MonteCarloError, match="did not settle"):
+            montecarlo.sample_rows("tiny", ARC, "main", 1000, JOB, EDGES, result, 1.8, 1)
+
+
+@pytest.mark.parametrize("result", [{"rise": {"d1": 0.0, "settle": 1.8}}, {"rise": {"d1": -1e-12, "settle": 1.8}},
+                                    {"rise": {"settle": 1.8}}], ids=["zero", "negative", "missing"])
+def test_sample_without_a_positive_delay_fails(result):
+    print(f"chain plans: {result} fails")
+    with pytest.raises(montecarlo.MonteCarloError, match="depth 1"):
+        montecarlo.sample_rows("tiny", ARC, "main", 1000, JOB, EDGES, result, 1.8, 1)

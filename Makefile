@@ -25,7 +25,7 @@ lib: $(LIB)
 $(LIB): $(VENV)/ready $(SOURCES)
 	$(PY) -m osocvgen --corner $(CORNER)
 
-# Monte Carlo on the CI sample, then the side files and plots from its stored samples
+# Monte Carlo on the CI sample (main chains, sigma run and replay), then the side files and plots
 montecarlo: $(MONTECARLO)
 
 $(MONTECARLO): $(LIB)
@@ -44,6 +44,8 @@ release: $(LIB)
 	$(PY) -m osocvgen.qa.derate_invariants --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_tables --corner $(CORNER)
 	$(PY) -m osocvgen.qa.depth_one --corner $(CORNER)
+	$(PY) -m osocvgen.qa.sigma_check --corner $(CORNER)
+	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
 
 # the Monte Carlo tests read the library, the logic and the nominal results that make lib writes
 test: $(LIB)
@@ -56,6 +58,8 @@ check: $(LIB) $(MONTECARLO)
 	$(PY) -m osocvgen.qa.derate_invariants --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_tables --corner $(CORNER)
 	$(PY) -m osocvgen.qa.depth_one --corner $(CORNER)
+	$(PY) -m osocvgen.qa.sigma_check --corner $(CORNER)
+	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)

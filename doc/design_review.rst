@@ -9,8 +9,9 @@ plan and the specification, which concerned parts not built at the time. The
 third holds a case that the first run of the tight capacitance check found,
 the fourth two cases from building the three-state arcs, the fifth the
 review of the change to per-table grids, per-set model copies and the pool's
-worker count, and the sixth the cases from building the Monte Carlo chains
-and the review of them. The shared plan numbers the first two cases of the
+worker count, the sixth the cases from building the Monte Carlo chains
+and the review of them, and the seventh the review of the sigma check and the
+depth-4 replay. The shared plan numbers the first two cases of the
 second review R12 and R13, and this table keeps those names.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
@@ -135,8 +136,15 @@ Design review of the first plan
      - The bound is k times the root sum of both runs' sampling errors, with
        k set for a 1 % chance of any false failure in the run. The kurtosis
        in it is capped (case 2 below).
-     - Not built yet. The sigma check, its unit tests at the bound and the
-       sigma times 2 fault are missing.
+     - ``osocvgen/qa/sigma_check.py`` and ``osocvgen/qa/derate_replay.py``
+       in ``make check`` in CI (case R29 below).
+       ``test_sigma_bound_by_hand_at_100_and_200_samples`` holds the bound
+       to a hand calculation, ``test_sigma_check_just_inside_and_past_the_bound``
+       puts a difference one part in a million inside and past it with the
+       runs in both orders, and ``test_replay_just_inside_and_past_its_bound``
+       does the same for the replay. The ``sigma_doubled`` fault fails the
+       sigma check, as ``test_sigma_check_compares_the_written_coefficient``
+       does on one arc line.
    * - R8
      - OpenSTA's default SDF rounding moves a three-stage mux2i_2 path by
        more than 0.5 ps after read-back.
@@ -213,7 +221,12 @@ Second review of the plan
        the depth-1 check, which must fail, and
        ``test_sigma_error_caps_the_kurtosis`` and
        ``test_samples_with_kurtosis_between_four_and_six_are_capped`` hold
-       the cap. The 200-sample sigma check is ``plan:sigma_check``.
+       the cap. In the 200-sample sigma check,
+       ``test_outlier_twenty_sigma_high_fails_the_sigma_check`` runs that
+       set against a clean one and must fail, and
+       ``test_kurtosis_above_six_in_either_run_fails`` and
+       ``test_replay_kurtosis_above_six_fails`` put a kurtosis just past 6
+       into either run.
    * - 3
      - If the two fa_1 extractions disagree and signoff is pointed at the
        project's netlist, ``arcs`` compares the tables with the netlist that
@@ -494,7 +507,8 @@ top of commit 81376a6.
        listed as a miss with its figures.
      - ``test_clean_runs_fail_at_most_one_percent`` is a listed miss
        (strict xfail): 1.93 % of 3000 simulated clean runs of the CI
-       sample's 24 comparisons failed.
+       sample's 24 comparisons failed. Since the depth-1 check reads the
+       200-sample sigma run (case R29), 1.50 % of 3000 fail.
    * - R26
      - Composing depth n from samples i to i + n - 1 taken round the run
        reuses each stage sample at every depth, which raised the sampling
@@ -532,3 +546,147 @@ top of commit 81376a6.
        line of a fixed layout.
      - ``tests/test_derates.py`` reads the arc lines back and holds them to
        the samples.
+
+Sigma check and depth-4 replay
+------------------------------
+
+The design of the sigma check, the replay and their runs was written down
+before it was built, and one reviewer who had no part in it worked cases
+through it with numpy simulations of their own on a copy of the CI sample's
+stored samples, while it was built. The run figures come from the CI sample's
+run on the working tree before it was committed on top of commit 0302c27,
+and the ebufn_2 figures from a run of every arc of ebufn_2 on the same tree
+(6000 decks, 3089 CPU-s on 6 workers), which is not in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - R29
+     - A 200-sample sigma run on chains of depth 8 would add about 2300
+       CPU-s to CI, and CI would pass its 50 minutes on 2 cores (case R27).
+       One sample took 4.1 to 6.4 CPU-s as a chain of depth 8, 1.8 to 3.3
+       as a chain of depth 4 and 1.0 to 1.5 as a single stage on the three
+       CI arcs, on 6 workers.
+     - medium
+     - The sigma run is 200 single-stage decks (the three-state stage deck
+       for an enable or disable arc) from the seeds of ``[seeds] sigma``,
+       because the POCV coefficient is a depth-1 figure and the depth-1
+       check holds that deck to the chain's stage 1. The separate run of
+       100 single stages is dropped, and the depth-1 check reads the sigma
+       run. The replay is 100 chains of depth 4 from the seeds of
+       ``[seeds] replay``, and 400 summed stages for a composed arc. The
+       sigma and replay runs of the CI sample took 753 and 767 CPU-s on 6
+       workers.
+     - ``.ci/run`` prints the CPU time of every step, and the Monte Carlo
+       step prints that of each run and writes it to
+       ``build/montecarlo/tt/run.json`` for the report.
+   * - R30
+     - With each set's own kurtosis in the sigma bound, a set whose
+       kurtosis falls below 3 narrows its own bound. The reviewer's
+       simulation of 100000 clean CI runs (100 against 200 normal
+       samples, 6 comparisons) failed 1.97 % of them. The specification
+       asks for the bound as one figure per arc class.
+     - medium
+     - The kurtosis in the bound is one figure per arc class and run: the
+       greatest over the class's depth-1 sets (depth-4 sets in the
+       replay), never above 4. A set whose own kurtosis passes 6 still
+       fails its arc and edge. The same simulation failed 0.91 % of clean
+       runs. The classes are inverting, non-inverting and three-state, from
+       the sense in the logic step's result. The depth-1 check keeps each
+       set's own kurtosis (case R25).
+     - ``test_class_kurtosis_takes_the_greatest_capped`` in both orders,
+       ``test_arc_class_from_the_sense``, and the rate tests of
+       ``tests/test_variation_rates.py``. Of 3000 simulated clean CI runs
+       of the sigma check 1.20 % failed, and that test is a listed miss
+       (strict xfail). The replay's 0.67 % passes.
+   * - R31
+     - The plan gives the sampling error of sigma only, and the replay
+       compares derates, whose error also holds the error of the mean and
+       its covariance with sigma.
+     - medium
+     - The error of (mean +- 3 sigma) / mean is 3 v sqrt((K - 1) / 4n +
+       v^2 / n - g v / n) with v = sigma / mean and g the skewness, as the
+       README derives. The reviewer's repeated sampling put it within 0.996
+       to 1.005 of the sampled spread for normal and skewed sets, and a
+       bootstrap of every stored depth-4 set within 0.996 to 1.005.
+     - ``test_derate_error_by_hand`` and
+       ``test_derate_error_against_a_bootstrap_of_one_sample_set``, on a
+       wide set where the two small terms move the error by 15 % and on a
+       narrow one.
+   * - R32
+     - The written derate is rounded to four digits, half a unit of which
+       is about 4 % of the replay bound, and a true difference inside the
+       bound can be pushed out by the rounding.
+     - low
+     - Half a unit of the written value's last digit is added to the bound
+       of both checks, as the table check allows it.
+     - ``test_written_rounding_widens_both_bounds_by_itself``.
+   * - R33
+     - Leaving an arc that misses out of the side files lowers the
+       cell's ``lib_cell`` entries, which a tool then applies to that arc
+       too. If mux2i_2 A0 to Y fall were listed, the readable fall
+       coefficient would drop from 0.04608 to S to Y's 0.01649.
+     - high
+     - A cell with an arc listed as a miss of the sigma check, the replay
+       or the depth-1 check (whose deck the sigma check trusts) gets no
+       side files until the row is removed. The checks judge its arcs on
+       the recomputed values and name them held back. A listed arc that
+       passes fails the check, and a miss on a CI sample arc fails CI
+       whether it is listed or not.
+     - ``test_writer_holds_back_a_cell_with_a_listed_arc`` with either arc
+       listed by either check, ``test_depth_one_miss_holds_back_the_cell``,
+       ``test_listed_miss_outside_the_ci_sample_passes_and_a_listed_pass_fails``
+       and ``test_listed_miss_alone_passes_outside_the_ci_sample``.
+   * - R34
+     - The kurtosis limit of 6 fails clean sets that are a little skewed.
+       With lognormal samples of skewness 0.4, the largest skewness seen in
+       the stored sets, 0.77 % of 100-sample sets pass 6, the limit alone
+       fails 6.7 % of clean CI runs and 75 % of clean release runs of 120
+       comparisons. With the kurtosis capped at 4, one sample 9 sigma out
+       already fails the bound by itself.
+     - medium
+     - Not adopted. The plan fixes the limit, and a set past it fails until
+       its outliers are explained. A release run that fails on it is
+       listed with its figures. The stored sets had skewness -0.38 to 0.40,
+       which normal sets of 100 also show.
+     - ``test_sigma_check_clean_skewed_runs_fail_at_most_one_percent`` is
+       a listed miss (strict xfail): 7.80 % of 3000 simulated clean CI runs
+       with skewness 0.4 failed.
+   * - R35
+     - The depth-1 check and the sigma check now read the same sigma run
+       and test nearly the same statistic, so one chance failure can fail
+       both. The reviewer's simulation put any of the three checks failing
+       in 3.6 % of clean CI runs, against 3.9 % with the separate run.
+     - low
+     - Accepted, because both must pass and the separate run bought no
+       lower rate. The sigma check trusts the single-stage deck only while
+       the depth-1 check passes (case R33).
+     - The depth-1 check and the sigma check in ``make check`` in CI.
+   * - R36
+     - A path sigma summed from the POCV coefficients treats the stages as
+       independent, but a slow stage also slows the edge into the next
+       one. On the CI sample the chain's sigma at depth 8 was up to 1.38
+       times the root sum of the stage sigmas from the coefficients
+       (clkinv_8 fall, mux2i_2 S to Y fall). The composed three-state arcs
+       leave that correlation out too.
+     - medium
+     - The POCV header says that the coefficients treat stages as
+       independent, and the Monte Carlo report gives the ratio for every
+       arc and edge of the CI sample. It is reported and not gated. The AOCV
+       derates come from the chains and hold the correlation.
+     - ``test_report_holds_the_sigma_check_and_replay`` holds one ratio to
+       a hand calculation.
+   * - R37
+     - With fixed seeds, a chance failure of a CI sample arc comes back on
+       every run and cannot be listed, because a miss on the CI sample
+       fails CI.
+     - low
+     - Not adopted for now. A new seed base would be a reviewed change of
+       ``[seeds]``, with the failing figures kept in this table.
+     - None. No CI sample arc has failed a variation check.

@@ -19,7 +19,7 @@ class DerateError(Exception):
 
 
 def moments(delays, what):
-    """Count, mean, sigma (n - 1) and kurtosis (normal: 3) of one set of delays."""
+    """Count, mean, sigma (n - 1), skewness and kurtosis (normal: 0 and 3) of one set of delays."""
     values = np.asarray(delays, dtype=float)
     if values.ndim != 1 or len(values) < 4:
         raise DerateError(f"{what}: {values.size} samples are too few for a sigma and a kurtosis")
@@ -34,7 +34,8 @@ def moments(delays, what):
     if not second > 0.0:
         raise DerateError(f"{what}: the samples do not vary")
     kurtosis = float(np.mean(central ** 4)) / second ** 2
-    return {"n": int(len(values)), "mean": mean, "sigma": sigma, "kurtosis": kurtosis}
+    skewness = float(np.mean(central ** 3)) / second ** 1.5
+    return {"n": int(len(values)), "mean": mean, "sigma": sigma, "skewness": skewness, "kurtosis": kurtosis}
 
 
 def late(stats):
@@ -53,13 +54,51 @@ def mean_error(stats):
     return stats["sigma"] / math.sqrt(stats["n"])
 
 
-def sigma_error(stats, what=""):
-    """Sampling error of sigma, with the kurtosis capped. Past the limit the set fails."""
+def check_kurtosis(stats, what=""):
     if stats["kurtosis"] > KURTOSIS_LIMIT:
         raise DerateError(f"{what}: kurtosis {stats['kurtosis']:.2f} exceeds {KURTOSIS_LIMIT:g}, so the "
                           f"samples hold outliers that must be explained before sigma is compared")
-    kurtosis = min(stats["kurtosis"], KURTOSIS_CAP)
-    return stats["sigma"] * math.sqrt((kurtosis - 1.0) / (4.0 * stats["n"]))
+
+
+def relative_sigma_error(kurtosis, count):
+    """Sampling error of sigma over sigma at this count, with the kurtosis capped."""
+    return math.sqrt((min(kurtosis, KURTOSIS_CAP) - 1.0) / (4.0 * count))
+
+
+def sigma_error(stats, what=""):
+    """Sampling error of sigma, with the kurtosis capped. Past the limit the set fails."""
+    check_kurtosis(stats, what)
+    return stats["sigma"] * relative_sigma_error(stats["kurtosis"], stats["n"])
+
+
+def class_kurtosis(sets):
+    """One kurtosis for a class of arcs: the greatest of its sample sets, capped."""
+    if not sets:
+        raise DerateError("no sample set to take a class kurtosis over")
+    return min(max(stats["kurtosis"] for stats in sets), KURTOSIS_CAP)
+
+
+def coefficient_bound(first, second, k, kurtosis):
+    """k times the root sum of both sets' sampling errors of sigma / mean, at the given kurtosis of each."""
+    errors = [coefficient(stats) * relative_sigma_error(value, stats["n"])
+              for stats, value in zip((first, second), kurtosis)]
+    return k * math.hypot(*errors)
+
+
+def derate_error(stats, what="", kurtosis=None):
+    """Sampling error of (mean +- 3 sigma) / mean to first order, at the set's kurtosis or a class's, capped.
+
+    With v = sigma / mean, var = 9 v^2 ((K - 1) / 4n + v^2 / n - skewness v / n), from the variances of the
+    sample sigma and mean and their covariance."""
+    check_kurtosis(stats, what)
+    ratio, count = coefficient(stats), stats["n"]
+    kurtosis = stats["kurtosis"] if kurtosis is None else kurtosis
+    share = ((min(kurtosis, KURTOSIS_CAP) - 1.0) / (4.0 * count) + ratio ** 2 / count
+             - stats["skewness"] * ratio / count)
+    if not share > 0.0:
+        raise DerateError(f"{what}: the sampling error of the derate is not positive (skewness "
+                          f"{stats['skewness']:.2f}, sigma / mean {ratio:.4f})")
+    return SIGMAS * ratio * math.sqrt(share)
 
 
 def multiplier(comparisons):
@@ -115,19 +154,30 @@ def compose(delays, depths=DEPTHS):
             for depth in range(1, depths + 1)}
 
 
+def run_delays(rows, run, depths):
+    """{(arc, edge): {depth: delays}} of one run at depths 1 to depths, a composed arc's summed from its stages."""
+    tables = {}
+    for (arc, edge), by_depth in sorted(delays_by_arc(rows, run).items()):
+        if composed(arc):
+            if sorted(by_depth) != [1]:
+                raise DerateError(f"{arc} {edge}: a composed arc stores depth 1 only, not {sorted(by_depth)}")
+            by_depth = compose(by_depth[1], depths)
+        elif sorted(by_depth) != list(range(1, depths + 1)):
+            raise DerateError(f"{arc} {edge}: run {run} holds depths {sorted(by_depth)}, not 1 to {depths}")
+        tables[(arc, edge)] = by_depth
+    return tables
+
+
 def arc_derates(cell, rows, depths=DEPTHS):
     """Late and early derate at depth 1 to depths and the POCV coefficient, per arc and edge."""
-    tables = delays_by_arc(rows, "main")
+    try:
+        tables = run_delays(rows, "main", depths)
+    except DerateError as err:
+        raise DerateError(f"{cell} {err}") from None
     if not tables:
         raise DerateError(f"{cell}: the samples hold no main run")
     arcs = {}
-    for (arc, edge), by_depth in sorted(tables.items()):
-        if composed(arc):
-            if sorted(by_depth) != [1]:
-                raise DerateError(f"{cell} {arc} {edge}: a composed arc stores depth 1 only, not {sorted(by_depth)}")
-            by_depth = compose(by_depth[1], depths)
-        elif sorted(by_depth) != list(range(1, depths + 1)):
-            raise DerateError(f"{cell} {arc} {edge}: depths {sorted(by_depth)} are not 1 to {depths}")
+    for (arc, edge), by_depth in tables.items():
         stats = [moments(by_depth[depth], f"{cell} {arc} {edge} depth {depth}") for depth in range(1, depths + 1)]
         seeds = _seeds(rows, arc, edge)
         arcs.setdefault(arc, {})[edge] = {
@@ -175,3 +225,47 @@ def describe(arc_key):
     pin, output, when, kind = split_key(arc_key)
     name = arc_name({"pin": pin, "output": output, "when": when, "type": kind})
     return name if kind == "combinational" else name + " composed"
+
+
+def miss_key(cell, arc, edge, corner, derate=None):
+    """Pending key of one arc and edge of the sigma check, or of one derate of the replay."""
+    pin, output, when, kind = split_key(arc)
+    parts = [cell, f"{pin}->{output}", when or "always"]
+    if kind != "combinational":
+        parts.append(kind.replace("three_state_", ""))
+    parts += [edge] + ([derate] if derate else []) + [corner]
+    return "/".join(parts)
+
+
+MISS_CHECKS = ("sigma_check", "derate_replay", "depth_one")
+
+
+def listed_misses(pending, corner):
+    """{check: {key: reason}} of the pending rows of the sigma check, the replay and the depth-1 check."""
+    from .pending import check_file
+    found = {check: {} for check in MISS_CHECKS}
+    for key, reason in check_file(pending):
+        parts = key.split(":")
+        if parts[0] == "own" and len(parts) == 3 and parts[1] in found and parts[2].endswith(f"/{corner}"):
+            found[parts[1]][parts[2]] = reason
+    return found
+
+
+def no_misses():
+    return {check: {} for check in MISS_CHECKS}
+
+
+def left_out(cell, arcs, corner, listed):
+    """Arcs of a cell that stand in the pending list as a miss of the sigma check, the replay or the depth-1
+    check, whose single-stage deck the sigma check trusts."""
+    out = set()
+    for arc, edges in arcs.items():
+        pin, output, when, _ = split_key(arc)
+        keys = [miss_key(cell, arc, edge, corner) for edge in edges]
+        keys += [miss_key(cell, arc, edge, corner, derate) for edge in edges for derate in ("late", "early")]
+        depth_one = [f"{cell}/{pin}->{output}/{when or 'always'}/{edge}/{against}/{corner}"
+                     for edge in edges for against in ("single", "stage3")]
+        if (any(key in listed["sigma_check"] or key in listed["derate_replay"] for key in keys)
+                or any(key in listed["depth_one"] for key in depth_one)):
+            out.add(arc)
+    return out

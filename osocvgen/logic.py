@@ -2,6 +2,7 @@
 
 import itertools
 import json
+from functools import lru_cache
 from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
@@ -19,6 +20,7 @@ class LogicError(Exception):
     pass
 
 
+@lru_cache(maxsize=1)
 def deck_env():
     return Environment(loader=FileSystemLoader(str(DECKS)), undefined=StrictUndefined,
                        trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)

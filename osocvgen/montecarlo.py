@@ -19,6 +19,8 @@ KINDS = ("enable", "disable")
 # the pulse's half period covers this many nominal stage delays per stage of the chain
 SETTLE_SHARE = 1.0
 COLUMNS = ["cell", "arc", "run", "edge", "depth", "seed", "delay"]
+# main chains, the independent depth-1 decks of the sigma check, and the depth-4 replay
+RUNS = ("main", "sigma", "replay")
 
 
 class MonteCarloError(Exception):
@@ -336,7 +338,7 @@ def read_samples(path):
                 row["delay"] = float(row["delay"])
             except (TypeError, ValueError):
                 raise MonteCarloError(f"{path} line {number}: unparsed row {row}") from None
-            if row["edge"] not in OTHER or None in row or None in row.values():
+            if row["edge"] not in OTHER or row["run"] not in RUNS or None in row or None in row.values():
                 raise MonteCarloError(f"{path} line {number}: unparsed row {row}")
             if not 0.0 < row["delay"] < float("inf"):
                 raise MonteCarloError(f"{path} line {number}: delay {row['delay']!r} is not a positive time")
@@ -362,7 +364,10 @@ def run(corner_name, which="ci", config_path=None, cells=None):
     corner = cfg.corner_by_name(config, corner_name)
     settings = config["montecarlo"]
     check_seed_ranges(config)
-    count = settings["samples"]
+    count, sigma_count = settings["samples"], settings["sigma_samples"]
+    replay_count, replay_depth = settings["replay_samples"], settings["replay_depth"]
+    if not 1 <= replay_depth <= DEPTHS:
+        raise MonteCarloError(f"the replay depth {replay_depth} is not one of the chain's depths 1 to {DEPTHS}")
     unknown = sorted(set(cells or []) - set(config["library"]["cells"]))
     if unknown:
         raise MonteCarloError(f"cells {', '.join(unknown)} are not in the configured list")
@@ -376,7 +381,8 @@ def run(corner_name, which="ci", config_path=None, cells=None):
     prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
     header = prepared["liberty"]["header"]
     models = {cell: str(kit.trim_models(section, {cell: prepared["netlists"][cell]})) for cell in cells}
-    print(f"montecarlo: corner {corner.name} ({section}), {len(keys)} arcs, {count} samples each, "
+    print(f"montecarlo: corner {corner.name} ({section}), {len(keys)} arcs, {count} chains of depth {DEPTHS}, "
+          f"{sigma_count} depth-1 decks and {replay_count} replay chains of depth {replay_depth} each, "
           f"{pool.worker_count(config)} workers", flush=True)
 
     # decks for every sample of every arc
@@ -391,21 +397,37 @@ def run(corner_name, which="ci", config_path=None, cells=None):
         common = (header, corner, netlist, models[cell], cell_data, settings)
         if kind != "combinational":
             half = half_period(settings, nominal, arc, header, 5)
-            for seed in seeds(config, "main", count * DEPTHS):
-                job, edges = three_state_job(cell, arc, seed, *common, logic_result, config["three_state"], half)
-                jobs.append(job)
-                plans.append((cell, arc, "main", seed, edges, 1))
+            for run_name, total in (("main", count * DEPTHS), ("sigma", sigma_count),
+                                    ("replay", replay_count * replay_depth)):
+                for seed in seeds(config, run_name, total):
+                    job, edges = three_state_job(cell, arc, seed, *common, logic_result, config["three_state"],
+                                                 half)
+                    jobs.append(job)
+                    plans.append((cell, arc, run_name, seed, edges, 1))
             continue
         half = half_period(settings, nominal, arc, header, DEPTHS + 4)
         for seed in seeds(config, "main", count):
             job, edges = chain_job(cell, arc, seed, *common, half=half)
             jobs.append(job)
             plans.append((cell, arc, "main", seed, edges, DEPTHS))
-        for seed in seeds(config, "single", count):
+        for seed in seeds(config, "sigma", sigma_count):
             job, edges = single_job(cell, arc, seed, *common, half=half)
             jobs.append(job)
-            plans.append((cell, arc, "single", seed, edges, 1))
+            plans.append((cell, arc, "sigma", seed, edges, 1))
+        replay_half = half_period(settings, nominal, arc, header, replay_depth + 4)
+        for seed in seeds(config, "replay", replay_count):
+            job, edges = chain_job(cell, arc, seed, *common, depths=replay_depth, half=replay_half)
+            jobs.append(job)
+            plans.append((cell, arc, "replay", seed, edges, replay_depth))
     results = pool.run_jobs(jobs, progress="montecarlo")
+    spent = {}
+    for run_name in RUNS:
+        spent[run_name] = {
+            "decks": sum(plan[2] == run_name for plan in plans),
+            "cpu_seconds": sum(seconds for seconds, plan in zip(pool.run_jobs.job_seconds, plans)
+                               if plan[2] == run_name)}
+        print(f"montecarlo: run {run_name}, {spent[run_name]['decks']} decks, "
+              f"{spent[run_name]['cpu_seconds']:.1f} CPU-s in ngspice", flush=True)
 
     # samples files, one per cell
     rows = {cell: [] for cell in cells}
@@ -419,7 +441,11 @@ def run(corner_name, which="ci", config_path=None, cells=None):
         write_samples(out / f"{cell}.csv", rows[cell])
         print(f"  write {out / f'{cell}.csv'} ({len(rows[cell])} delays)", flush=True)
 
-    print(f"montecarlo: {len(jobs)} decks in {time.time() - started:.1f} s wall, "
+    wall = time.time() - started
+    summary = {"which": which, "arcs": keys, "workers": pool.worker_count(config), "wall_seconds": wall,
+               "runs": spent, "cached_decks": pool.run_jobs.cached}
+    (out / "run.json").write_text(json.dumps(summary, indent=1))
+    print(f"montecarlo: {len(jobs)} decks in {wall:.1f} s wall, "
           f"{pool.run_jobs.cpu_seconds:.1f} CPU-s in ngspice", flush=True)
     return out, keys
 

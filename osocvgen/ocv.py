@@ -6,6 +6,7 @@ import sys
 
 from . import config as cfg
 from . import derates, montecarlo
+from .pending import PendingError
 from .writers import aocv, liberty, pocv
 
 BUILD = cfg.ROOT / "build"
@@ -27,23 +28,35 @@ def named(arcs):
     return {derates.describe(key): edges for key, edges in sorted(arcs.items())}
 
 
-def write_cell(cell, corner, config, samples_dir, out_dir):
+def held_back(cell, corner, arcs, listed):
+    """Names of the cell's arcs that stand in the pending list as a miss. The lib_cell entries must cover
+    every arc, so a cell with such an arc gets no side files until the miss is resolved."""
+    return [derates.describe(arc) for arc in sorted(derates.left_out(cell, arcs, corner.name,
+                                                                     listed or derates.no_misses()))]
+
+
+def write_cell(cell, corner, config, samples_dir, out_dir, listed=None):
     """Derates of one cell from its samples file, written as its AOCV and POCV files."""
     rows, arcs = derates.derates_from_file(samples_dir / f"{cell}.csv", cell)
-    cell_table = derates.cell_derates(arcs)
     info = side_info(cell, corner, rows, arcs)
+    paths = [out_dir / kind / corner.name / f"{cell}.{kind}" for kind in ("aocv", "pocv")]
+    missed = held_back(cell, corner, arcs, listed)
+    if missed:
+        for path in paths:
+            path.unlink(missing_ok=True)
+        print(f"  hold back the side files of {cell}: {', '.join(missed)} stand in the pending list", flush=True)
+        return []
+    cell_table = derates.cell_derates(arcs)
     digits, max_bytes = config["writer"]["digits"], config["writer"]["max_bytes"]
-    written = []
-    for kind, writer in (("aocv", aocv), ("pocv", pocv)):
-        path = out_dir / kind / corner.name / f"{cell}.{kind}"
+    for path, writer in zip(paths, (aocv, pocv)):
         size = writer.write(path, writer.render(cell, info, named(arcs), cell_table, digits), max_bytes)
         print(f"  write {path} ({size} bytes, {len(arcs)} arcs)", flush=True)
-        written.append(path)
-    return written
+    return paths
 
 
-def run(corner_name, config_path=None):
+def run(corner_name, config_path=None, pending=None):
     config = cfg.load(config_path)
+    listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner_name)
     corner = cfg.corner_by_name(config, corner_name)
     samples_dir = BUILD / "montecarlo" / corner.name
     files = sorted(samples_dir.glob("*.csv"))
@@ -58,17 +71,19 @@ def run(corner_name, config_path=None):
                 stale.unlink()
     print(f"ocv: corner {corner.name}, {len(cells)} cells with samples", flush=True)
     for cell in cells:
-        write_cell(cell, corner, config, samples_dir, BUILD)
+        write_cell(cell, corner, config, samples_dir, BUILD, listed)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="osocvgen.ocv", description="Write AOCV and POCV files from samples.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=None)
+    parser.add_argument("--pending", default=None)
     args = parser.parse_args(argv)
     try:
-        run(args.corner, args.config)
-    except (cfg.ConfigError, montecarlo.MonteCarloError, derates.DerateError, liberty.WriterError) as err:
+        run(args.corner, args.config, args.pending)
+    except (cfg.ConfigError, montecarlo.MonteCarloError, derates.DerateError, liberty.WriterError,
+            PendingError) as err:
         print(f"osocvgen.ocv: error: {err}", file=sys.stderr)
         return 1
     return 0

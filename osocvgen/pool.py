@@ -158,10 +158,11 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
     # name the decks that the cache holds, so that a log shows what was simulated
     cached = [use_cache and cache_file(job).exists() for job in jobs]
     runner = Parallel(n_jobs=min(workers, max(1, len(jobs))), return_as="generator")
-    cpu = 0.0
+    cpu, spent = 0.0, []
     for result, seconds in runner(delayed(_run_counted)(job, use_cache) for job in jobs):
         job = jobs[len(results)]
         cpu += seconds
+        spent.append(seconds)
         source = "cache" if cached[len(results)] else "simulated"
         results.append(result)
         points += job.points
@@ -170,4 +171,6 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
     print(f"  {label}: {len(jobs) - sum(cached)} decks simulated, {sum(cached)} from the cache, "
           f"{cpu:.1f} CPU-s in ngspice", flush=True)
     run_jobs.cpu_seconds = cpu
+    run_jobs.job_seconds = spent
+    run_jobs.cached = sum(cached)
     return results

@@ -19,13 +19,15 @@ CELL = "sky130_fd_sc_hd__mux2i_2"
 # stage mean and sigma in ps of each arc and edge
 ARCS = {"A0:Y:!A1&!S": {"rise": (20.0, 1.0), "fall": (15.0, 1.2)},
         "S:Y:A0&!A1": {"rise": (25.0, 1.1), "fall": (12.0, 0.6)}}
-SAMPLES = 100
-MAIN, SINGLE = 1000, 300000
+SAMPLES, SIGMA_SAMPLES = 100, 200
+MAIN, SIGMA, REPLAY = 1000, 500000, 900000
+REPLAY_DEPTH = 4
 
 
-def synthetic_rows(shift=0.0, first_stage_shift=0.0):
-    """Main chains at depth 1 to 8 and the single-stage deck at depth 1, with normal stage delays. The first
-    stage shift moves stage 1 of every chain alone."""
+def synthetic_rows(shift=0.0, first_stage_shift=0.0, sigma_scale=1.0, replay_scale=1.0):
+    """Main chains at depth 1 to 8, the sigma run's single-stage decks at depth 1 and the replay's chains at
+    depth 1 to 4, with normal stage delays. The first stage shift moves stage 1 of every main chain alone; the
+    scales widen the sigma run's and the replay's spread."""
     rng = np.random.default_rng(130)
     rows = []
     for arc, edges in ARCS.items():
@@ -36,10 +38,14 @@ def synthetic_rows(shift=0.0, first_stage_shift=0.0):
                 chain = np.cumsum(stages) * PS
                 rows += [{"cell": CELL, "arc": arc, "run": "main", "edge": edge, "depth": depth, "seed": seed,
                           "delay": repr(float(delay))} for depth, delay in enumerate(chain, 1)]
-            for seed in range(SINGLE, SINGLE + SAMPLES):
-                delay = rng.normal(mean + shift, sigma) * PS
-                rows.append({"cell": CELL, "arc": arc, "run": "single", "edge": edge, "depth": 1, "seed": seed,
+            for seed in range(SIGMA, SIGMA + SIGMA_SAMPLES):
+                delay = rng.normal(mean + shift, sigma * sigma_scale) * PS
+                rows.append({"cell": CELL, "arc": arc, "run": "sigma", "edge": edge, "depth": 1, "seed": seed,
                              "delay": repr(float(delay))})
+            for seed in range(REPLAY, REPLAY + SAMPLES):
+                chain = np.cumsum(rng.normal(mean, sigma * replay_scale, REPLAY_DEPTH)) * PS
+                rows += [{"cell": CELL, "arc": arc, "run": "replay", "edge": edge, "depth": depth, "seed": seed,
+                          "delay": repr(float(delay))} for depth, delay in enumerate(chain, 1)]
     return rows
 
 
@@ -256,12 +262,12 @@ def chain_rows(depths=(1, 2), seeds=range(1000, 1005)):
 
 
 def test_delays_by_arc_in_seed_order():
-    rows = chain_rows()[::-1] + [dict(row, run="single", delay=1.0) for row in chain_rows(depths=(1,))]
+    rows = chain_rows()[::-1] + [dict(row, run="sigma", delay=1.0) for row in chain_rows(depths=(1,))]
     tables = derates.delays_by_arc(rows, "main")
     print(f"derates: reversed rows give {[round(d / PS, 3) for d in tables[('A:Y:', 'rise')][2]]} ps at depth 2")
     assert list(tables) == [("A:Y:", "rise")]
     assert tables[("A:Y:", "rise")][2] == pytest.approx([40.0 * PS, 41.0 * PS, 42.0 * PS, 43.0 * PS, 44.0 * PS])
-    assert derates.delays_by_arc(rows, "single")[("A:Y:", "rise")][1] == [1.0] * 5
+    assert derates.delays_by_arc(rows, "sigma")[("A:Y:", "rise")][1] == [1.0] * 5
 
 
 def test_seed_missing_at_one_depth_fails():

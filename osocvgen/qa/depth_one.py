@@ -25,12 +25,14 @@ def row_key(cell, arc, edge, against, corner):
 
 def pairs(cell, rows):
     """(arc, edge, chain depth-1 delays, single-stage delays, chain stage-3 delays) for every arc and edge.
+    The single-stage delays are the sigma run's.
 
     Stage 3 drives the same output edge as stage 1 in an inverting and a non-inverting chain, and its
     input comes through two measured stages, so it shows whether stage 1's input is as clean as theirs."""
     tables = {key: by_depth for key, by_depth in derates.delays_by_arc(rows, "main").items()
               if not montecarlo.composed(key[0])}
-    single = {key: by_depth[1] for key, by_depth in derates.delays_by_arc(rows, "single").items()}
+    single = {key: by_depth[1] for key, by_depth in derates.delays_by_arc(rows, "sigma").items()
+              if not montecarlo.composed(key[0])}
     if set(tables) != set(single):
         raise CheckError(f"{cell}: the chain run holds {sorted(tables)} and the single-stage run {sorted(single)}")
     found = []

@@ -4,7 +4,7 @@ import math
 import sys
 
 from .. import config as cfg
-from .. import derates, montecarlo
+from .. import derates, montecarlo, ocv
 from . import command
 from .side_files import SideFileError, read_aocv, read_pocv
 
@@ -65,9 +65,13 @@ def _tables(label, written, wanted, digits):
     return [f for f in failures if f], entries
 
 
-def check_cell(cell, corner, digits):
+def check_cell(cell, corner, digits, listed):
     aocv_path = BUILD / "aocv" / corner.name / f"{cell}.aocv"
     pocv_path = BUILD / "pocv" / corner.name / f"{cell}.pocv"
+    _, arcs = derates.derates_from_file(BUILD / "montecarlo" / corner.name / f"{cell}.csv", cell)
+    if ocv.held_back(cell, corner, arcs, listed):
+        return [f"{path}: written, though a pending row holds the cell back"
+                for path in (aocv_path, pocv_path) if path.exists()], 0
     aocv, pocv = read_aocv(aocv_path), read_pocv(pocv_path)
     aocv_cell, aocv_arcs, pocv_cell, pocv_arcs = expected(cell, corner)
     failures = []
@@ -97,6 +101,7 @@ def run(corner_name, config_path=None, pending=None):
     if not samples:
         raise CheckError(f"no samples file in build/montecarlo/{corner.name}")
     cells = [path.stem for path in samples]
+    listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
     failures = []
 
     # side files with no samples behind them
@@ -108,7 +113,7 @@ def run(corner_name, config_path=None, pending=None):
     print("| cell | entries | failures |")
     print("|---|---|---|")
     for cell in cells:
-        found, entries = check_cell(cell, corner, digits)
+        found, entries = check_cell(cell, corner, digits, listed)
         failures += found
         print(f"| {cell} | {entries} | {len(found)} |", flush=True)
     for line in failures:

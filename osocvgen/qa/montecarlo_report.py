@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import subprocess
 import sys
 
@@ -48,16 +49,34 @@ def agrees(written, recomputed):
     return written["n"] == recomputed["n"] and abs(written["mean"] - recomputed["mean"]) <= MATCH * recomputed["mean"]
 
 
-def read_check(path, corner):
+def read_json(path, command):
     if not path.exists():
-        raise ReportError(f"{path} not found; run python -m osocvgen.qa.depth_one --corner {corner} first")
+        raise ReportError(f"{path} not found; run {command} first")
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise ReportError(f"{path} is not a check result: {err}") from None
+
+
+def read_check(path, corner):
+    data = read_json(path, f"python -m osocvgen.qa.depth_one --corner {corner}")
+    try:
         return (data["k"], data["comparisons"],
                 {(row["cell"], row["arc"], row["edge"]): row for row in data["rows"]},
                 {(row["cell"], row["arc"], row["edge"]): row for row in data["stage_rows"]})
-    except (json.JSONDecodeError, KeyError, TypeError) as err:
+    except (KeyError, TypeError) as err:
         raise ReportError(f"{path} is not a depth-1 check: {err}") from None
+
+
+def read_variation(path, corner, module, fields):
+    """A sigma check or replay result, its rows keyed by the given fields."""
+    data = read_json(path, f"python -m osocvgen.qa.{module} --corner {corner}")
+    try:
+        data["by_key"] = {tuple(row[field] for field in fields): row for row in data["rows"]}
+        data["k"], data["comparisons"]
+    except (KeyError, TypeError) as err:
+        raise ReportError(f"{path} is not a {module} result: {err}") from None
+    return data
 
 
 def gather(corner, keys):
@@ -65,6 +84,11 @@ def gather(corner, keys):
     samples_dir = BUILD / "montecarlo" / corner
     check_path = BUILD / "qa" / f"depth_one_{corner}.json"
     k, comparisons, check, stage_check = read_check(check_path, corner)
+    sigma_path, replay_path = BUILD / "qa" / f"sigma_check_{corner}.json", BUILD / "qa" / f"derate_replay_{corner}.json"
+    sigma_check = read_variation(sigma_path, corner, "sigma_check", ("cell", "arc", "edge"))
+    replay = read_variation(replay_path, corner, "derate_replay", ("cell", "arc", "edge", "kind"))
+    run_path = samples_dir / "run.json"
+    run_summary = read_json(run_path, f"python -m osocvgen.montecarlo --corner {corner}")
 
     # samples of each cell
     loaded = {}
@@ -74,7 +98,7 @@ def gather(corner, keys):
             loaded[cell] = derates.derates_from_file(samples_dir / f"{cell}.csv", cell)
 
     # each arc, its edges and their check rows
-    arcs, runs, sampled = [], {"main": set(), "single": set()}, set()
+    arcs, runs, sampled = [], {run: set() for run in montecarlo.RUNS}, set()
     for key in keys:
         cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
         rows, cell_arcs = loaded[cell]
@@ -85,7 +109,8 @@ def gather(corner, keys):
         sampled.add((cell, arc))
         for run in runs:
             runs[run].add(seed_range(rows, arc, run))
-        chains, singles = derates.delays_by_arc(rows, "main"), derates.delays_by_arc(rows, "single")
+        chains, singles = derates.delays_by_arc(rows, "main"), derates.delays_by_arc(rows, "sigma")
+        replays = derates.run_delays(rows, "replay", replay["depth"])
         edges = {}
         for edge, table in sorted(cell_arcs[arc].items()):
             what = f"{cell} {derates.describe(arc)} {edge}"
@@ -102,18 +127,42 @@ def gather(corner, keys):
                     and agrees(stage_row["stage3"], stage3)):
                 raise ReportError(f"{check_path} does not match the samples of {what}; "
                                   f"run python -m osocvgen.qa.depth_one --corner {corner} again")
-            edges[edge] = {"derates": table, "single": row, "stage3": stage_row}
-        arcs.append({"cell": cell, "arc": arc, "edges": edges})
+            sigma_row = sigma_check["by_key"].get((cell, arc, edge))
+            replay_rows = [replay["by_key"].get((cell, arc, edge, kind)) for kind in ("late", "early")]
+            if sigma_row is None or None in replay_rows:
+                raise ReportError(f"{sigma_path} or {replay_path} holds no row for {what}")
+            replayed = derates.moments(replays[(arc, edge)][replay["depth"]], f"{what} replay")
+            if not (agrees(sigma_row["main"], chain) and agrees(sigma_row["sigma"], single)
+                    and all(agrees(item["replay"], replayed) for item in replay_rows)):
+                raise ReportError(f"{sigma_path} or {replay_path} does not match the samples of {what}; run "
+                                  f"python -m osocvgen.qa.sigma_check and derate_replay --corner {corner} again")
+            edges[edge] = {"derates": table, "single": row, "stage3": stage_row, "sigma": sigma_row,
+                           "replay": replay_rows}
+        arcs.append({"cell": cell, "arc": arc, "edges": edges, "chains": chains_of(chains, arc),
+                     "class": next(iter(edges.values()))["sigma"]["class"]})
 
     # any other arc in these files means the run covered every arc
     every = any((cell, arc) not in sampled for cell, (_, cell_arcs) in loaded.items() for arc in cell_arcs)
-    return {"k": k, "comparisons": comparisons, "arcs": arcs, "runs": runs, "every": every}
+    if every != (run_summary.get("which") == "all"):
+        raise ReportError(f"{run_path} names run {run_summary.get('which')!r}, but the samples hold "
+                          f"{'every' if every else 'the CI sample'} arc")
+    return {"k": k, "comparisons": comparisons, "arcs": arcs, "runs": runs, "every": every, "sigma": sigma_check,
+            "replay": replay, "run": run_summary}
+
+
+def sigma_count(data):
+    return " or ".join(str(n) for n, _, _ in sorted(data["runs"]["sigma"]))
+
+
+def chains_of(chains, arc):
+    return {edge: by_depth for (name, edge), by_depth in chains.items() if name == arc}
 
 
 def samples_text(runs):
     def counts(run, kind):
         return " or ".join(f"{n} {kind} samples with seeds {low} to {high}" for n, low, high in sorted(runs[run]))
-    return f"Each arc and edge has {counts('main', 'chain')} and {counts('single', 'single-stage')}."
+    return (f"Each arc and edge has {counts('main', 'chain')}, {counts('sigma', 'single-stage')} "
+            f"(the sigma run) and {counts('replay', 'replay chain')}.")
 
 
 def derate_rows(arcs):
@@ -155,6 +204,117 @@ def verdict_text(arcs):
             f"columns name what each of the others needs.")
 
 
+def class_rows(classes, other):
+    lines = []
+    for name, figure in classes.items():
+        lines.append(f"| {name} | {figure['arcs']} | {figure['main_samples']} | {figure[other]} | "
+                     f"{figure['kurtosis'][0]:.2f} / {figure['kurtosis'][1]:.2f} | {figure['k']:.3f} | "
+                     f"{100 * figure['share']:.1f} % |")
+    return lines
+
+
+def ratio(row):
+    return "-" if row["difference"] is None else f"{abs(row['difference']) / row['bound']:.2f}"
+
+
+def compared(row):
+    """Difference and bound of a check row as the tables print them."""
+    if row["difference"] is None:
+        return "-", "-"
+    return f"{row['difference']:+.5f}", f"{row['bound']:.5f}"
+
+
+def sigma_rows(arcs):
+    lines = []
+    for entry in arcs:
+        for edge, data in entry["edges"].items():
+            row = data["sigma"]
+            difference, bound = compared(row)
+            lines.append(f"| {entry['cell']} | {derates.describe(entry['arc'])} | {edge} | {row['class']} | "
+                         f"{row['written']:.5f} | {row['sigma_coefficient']:.5f} | {difference} | {bound} | "
+                         f"{ratio(row)} | {row['verdict']} |")
+    return lines
+
+
+def replay_rows(arcs):
+    lines = []
+    for entry in arcs:
+        for edge, data in entry["edges"].items():
+            for row in data["replay"]:
+                difference, bound = compared(row)
+                lines.append(f"| {entry['cell']} | {derates.describe(entry['arc'])} | {edge} | {row['kind']} | "
+                             f"{row['written']:.4f} | {row['replayed']:.5f} | {difference} | {bound} | "
+                             f"{ratio(row)} | {row['verdict']} |")
+    return lines
+
+
+def path_sigma(entry, edge, inverting):
+    """Root sum of the stage sigmas that the POCV coefficients give along the chain, against the chain's own
+    sigma at the last depth: (from the coefficients, measured)."""
+    by_depth, edges = entry["chains"][edge], entry["edges"]
+    stage_edge, total = edge, 0.0
+    for stage in range(1, montecarlo.DEPTHS + 1):
+        delays = derates.stage_delays(by_depth, stage)
+        mean = sum(delays) / len(delays)
+        total += (edges[stage_edge]["derates"]["coefficient"] * mean) ** 2
+        stage_edge = montecarlo.OTHER[stage_edge] if inverting else stage_edge
+    measured = derates.moments(by_depth[montecarlo.DEPTHS], "chain")["sigma"]
+    return math.sqrt(total), measured
+
+
+def path_rows(arcs):
+    lines = []
+    for entry in arcs:
+        inverting = entry["class"] == "inverting"
+        for edge in entry["edges"]:
+            summed, measured = path_sigma(entry, edge, inverting)
+            lines.append(f"| {entry['cell']} | {derates.describe(entry['arc'])} | {edge} | {summed * 1e12:.3f} | "
+                         f"{measured * 1e12:.3f} | {measured / summed:.2f} |")
+    return lines
+
+
+def passed_text(rows, what):
+    failing = [row for row in rows if row["verdict"] != "pass"]
+    if not failing:
+        return f"All {len(rows)} {what} of the CI sample pass."
+    return f"{len(rows) - len(failing)} of the {len(rows)} {what} of the CI sample pass."
+
+
+def cpu_text(run):
+    parts = ", ".join(f"{figures['decks']} decks of the {name} run in {figures['cpu_seconds'] / 60:.1f} CPU-minutes"
+                      for name, figures in run["runs"].items())
+    cached = (f" {run['cached_decks']} decks came from the simulation cache and count no CPU time."
+              if run["cached_decks"] else "")
+    return (f"The Monte Carlo run that wrote these samples simulated {parts} in ngspice, on {run['workers']} "
+            f"workers in {run['wall_seconds'] / 60:.1f} minutes.{cached}")
+
+
+def worst(data, check):
+    rows = [row for row in data[check]["rows"] if row["difference"] is not None]
+    ratios = [abs(row["difference"]) / row["bound"] for row in rows]
+    return (f"{max(ratios):.2f}" if ratios else "-"), sum(row["verdict"] != "pass" for row in data[check]["rows"])
+
+
+def release_text(data):
+    """The release run's summary, or a plain note that the samples hold the CI sample only."""
+    if not data["every"]:
+        return ["`make release` runs the three runs and both checks on every arc of every characterised cell. It "
+                "has not been run on this machine, so these samples hold the CI sample only, and the row "
+                "`plan:montecarlo_release` stands in `signoff/pending`."]
+    arcs = {(row["cell"], row["arc"]) for row in data["sigma"]["rows"]}
+    sigma_worst, sigma_misses = worst(data, "sigma")
+    replay_worst, replay_misses = worst(data, "replay")
+    cpu = sum(figures["cpu_seconds"] for figures in data["run"]["runs"].values())
+    return ["| check | arcs | comparisons | k | worst ratio to bound | not passing |",
+            "|---|---|---|---|---|---|",
+            f"| sigma | {len(arcs)} | {data['sigma']['comparisons']} | {data['sigma']['k']:.3f} | {sigma_worst} | "
+            f"{sigma_misses} |",
+            f"| replay | {len(arcs)} | {data['replay']['comparisons']} | {data['replay']['k']:.3f} | {replay_worst} | "
+            f"{replay_misses} |",
+            "",
+            f"The release run took {cpu / 3600:.1f} CPU-hours in ngspice."]
+
+
 def render(corner, section, data, run):
     depths = montecarlo.DEPTHS
     montecarlo_command = f"python -m osocvgen.montecarlo --corner {corner}" + (" --all" if data["every"] else "")
@@ -187,8 +347,9 @@ def render(corner, section, data, run):
         "",
         "## Depth-1 check",
         "",
-        f"At depth 1 the chain must agree with the separate single-stage deck, in which the pre-driver, the "
-        f"driver, one measured stage and the load stage with its own load are simulated on other seeds, and with "
+        f"At depth 1 the chain must agree with the separate single-stage deck of the sigma run, in which the "
+        f"pre-driver, the driver, one measured stage and the load stage with its own load are simulated on other "
+        f"seeds, and with "
         f"stage 3 of the same chains (the depth-3 delay less the depth-2 delay), whose input comes through two "
         f"measured stages and which drives the same output edge as stage 1. The difference of the means "
         f"and the difference of the sigmas must each lie within k times the combined sampling error of the two "
@@ -210,14 +371,79 @@ def render(corner, section, data, run):
         "|---|---|---|---|---|---|---|---|---|---|---|",
         *check_rows(data["arcs"], "stage3"),
         "",
+        "## Sigma check",
+        "",
+        f"Each POCV coefficient written for an arc and edge is compared with sigma / mean of the sigma run, "
+        f"{sigma_count(data)} single-stage decks on seeds of their own. The difference must lie within k times the "
+        f"root sum of both runs' sampling errors of sigma / mean, which is the coefficient times "
+        f"sqrt((kurtosis - 1) / 4n) for each run. The kurtosis is one figure per arc class and run, the greatest "
+        f"over the class's sample sets and never above {derates.KURTOSIS_CAP:g}, and a set past "
+        f"{derates.KURTOSIS_LIMIT:g} fails. k = {data['sigma']['k']:.3f} keeps the chance of any false failure over "
+        f"the check's {data['sigma']['comparisons']} comparisons at {derates.FALSE_FAILURE * 100:g} %. "
+        f"Half a unit of the written coefficient's last digit is added to each bound. "
+        f"The bound of each class, as a share of the coefficient, is given below. "
+        f"{passed_text([d['sigma'] for e in data['arcs'] for d in e['edges'].values()], 'coefficients')}",
+        "",
+        "| class | arcs and edges | main samples | sigma samples | kurtosis main / sigma | k | bound |",
+        "|---|---|---|---|---|---|---|",
+        *class_rows(data["sigma"]["classes"], "sigma_samples"),
+        "",
+        "| cell | arc | edge | class | written | sigma run | difference | bound | ratio to bound | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+        *sigma_rows(data["arcs"]),
+        "",
+        f"## Depth-{data['replay']['depth']} replay",
+        "",
+        f"No tool here reads the AOCV file, so its depth-{data['replay']['depth']} entries are played back in "
+        f"ngspice on chains of depth {data['replay']['depth']} with seeds of their own. Each written late and "
+        f"early derate must lie within k times the root sum of both runs' sampling errors of "
+        f"(mean +- 3 sigma) / mean, whose derivation the README gives, plus half a unit of the written "
+        f"derate's last digit. The kurtosis is one figure per arc class and run, as in the sigma check, taken over "
+        f"the sets at depth {data['replay']['depth']}. k = {data['replay']['k']:.3f} is set for "
+        f"the check's {data['replay']['comparisons']} comparisons. The class table gives the bound as a share of "
+        f"the late derate's distance from 1, without the two small terms and the rounding. "
+        f"{passed_text([r for e in data['arcs'] for d in e['edges'].values() for r in d['replay']], 'derates')}",
+        "",
+        "| class | arcs and edges | main samples | replay samples | kurtosis main / replay | k "
+        "| bound / (late - 1) |",
+        "|---|---|---|---|---|---|---|",
+        *class_rows(data["replay"]["classes"], "replay_samples"),
+        "",
+        f"| cell | arc | edge | derate | table at depth {data['replay']['depth']} | replayed | difference | bound "
+        f"| ratio to bound | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+        *replay_rows(data["arcs"]),
+        "",
+        "## Path sigma from the coefficients",
+        "",
+        f"A timing tool that sums POCV sigmas along a path treats the stages as independent. In a chain they "
+        f"are not, because a slow stage also slows the edge into the next one. The table sets the root sum of "
+        f"the stage sigmas that the written coefficients give (each coefficient times that stage's mean delay, "
+        f"with the edges alternating in an inverting chain) against the chain's own sigma at depth "
+        f"{montecarlo.DEPTHS}. A ratio above 1 means that a path sigma built from the POCV file is optimistic "
+        f"by that factor, which the AOCV derates, taken from the chains, do not share.",
+        "",
+        f"| cell | arc | edge | from the coefficients ps | chain at depth {montecarlo.DEPTHS} ps | ratio |",
+        "|---|---|---|---|---|---|",
+        *path_rows(data["arcs"]),
+        "",
+        "## Run time and release",
+        "",
+        cpu_text(data["run"]),
+        "",
+        *release_text(data),
+        "",
         "## Making the figures again",
         "",
         "The samples files do not record the commit that made them, so after a change under `osocvgen/` or "
-        "`config/` you run all three commands again, in this order, from the repository root.",
+        "`config/` you run these commands again, in this order, from the repository root.",
         "",
         "```",
         f"build/venv/bin/{montecarlo_command}",
+        f"build/venv/bin/python -m osocvgen.ocv --corner {corner}",
         f"build/venv/bin/{check_command}",
+        f"build/venv/bin/python -m osocvgen.qa.sigma_check --corner {corner}",
+        f"build/venv/bin/python -m osocvgen.qa.derate_replay --corner {corner}",
         f"build/venv/bin/{COMMAND} --corner {corner}",
         "```",
         "",

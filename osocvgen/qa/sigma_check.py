@@ -1,0 +1,137 @@
+# Sigma check against an independent run
+
+import json
+import sys
+
+from .. import config as cfg
+from .. import derates, montecarlo
+from . import command, misses
+from .derate_tables import half_unit
+from .side_files import SideFileError, read_pocv
+
+BUILD = cfg.ROOT / "build"
+SENSES = {"negative_unate": "inverting", "positive_unate": "non-inverting"}
+
+
+class CheckError(Exception):
+    pass
+
+
+def arc_class(cell, arc, logic_result):
+    """inverting, non-inverting or three-state, from the arc's sense in the logic step's result."""
+    if montecarlo.composed(arc):
+        return "three-state"
+    pin, output, when, kind = montecarlo.split_key(arc)
+    found = montecarlo.find_arc(logic_result, pin, output, montecarlo.parse_when(when), kind)
+    if found.get("sense") not in SENSES:
+        raise CheckError(f"{cell} {derates.describe(arc)}: sense {found.get('sense')!r} is not unate")
+    return SENSES[found["sense"]]
+
+
+def sample_sets(cell, rows):
+    """{(arc, edge): (main depth-1 delays, sigma run delays)}. Each arc and edge must be in both runs."""
+    try:
+        main = derates.run_delays(rows, "main", montecarlo.DEPTHS)
+        sigma = derates.run_delays(rows, "sigma", 1)
+    except derates.DerateError as err:
+        raise CheckError(f"{cell} {err}") from None
+    if set(main) != set(sigma):
+        raise CheckError(f"{cell}: the main run holds {sorted(main)} and the sigma run {sorted(sigma)}")
+    return {key: (main[key][1], sigma[key][1]) for key in sorted(main)}
+
+
+def judge(plan, k, kurtosis, rounding=0.0):
+    """The written coefficient against the sigma run's, within the class bound and the written rounding."""
+    main, sigma = plan["main"], plan["sigma"]
+    row = {"written": plan["written"], "main_coefficient": derates.coefficient(main),
+           "sigma_coefficient": derates.coefficient(sigma)}
+    try:
+        derates.check_kurtosis(main, f"{plan['what']} main run")
+        derates.check_kurtosis(sigma, f"{plan['what']} sigma run")
+    except derates.DerateError as err:
+        row.update(difference=None, bound=None, passed=False, error=str(err))
+        return row
+    row["bound"] = derates.coefficient_bound(main, sigma, k, kurtosis) + rounding
+    row["difference"] = plan["written"] - row["sigma_coefficient"]
+    row["passed"] = abs(row["difference"]) <= row["bound"]
+    return row
+
+
+def gather(corner, config, listed):
+    """Every arc and edge of every samples file, with its written coefficient and class."""
+    files = sorted((BUILD / "montecarlo" / corner.name).glob("*.csv"))
+    if not files:
+        raise CheckError(f"no samples file in build/montecarlo/{corner.name}")
+    plans, failures = [], []
+    for path in files:
+        cell = path.stem
+        rows, arcs = derates.derates_from_file(path, cell)
+        held = bool(derates.left_out(cell, arcs, corner.name, listed))
+        written, failure = misses.written_values(BUILD / "pocv" / corner.name / f"{cell}.pocv", read_pocv, held)
+        failures += [failure] if failure else []
+        logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
+        for (arc, edge), (main, sigma) in sample_sets(cell, rows).items():
+            what = f"{cell} {derates.describe(arc)} {edge}"
+            plan = {"cell": cell, "arc": arc, "edge": edge, "what": what,
+                    "class": arc_class(cell, arc, logic_result),
+                    "main": derates.moments(main, f"{what} main run depth 1"),
+                    "sigma": derates.moments(sigma, f"{what} sigma run")}
+            value, note, failure = misses.written_value(
+                f"{what} POCV coefficient", written, (arc, edge), held, derates.coefficient(plan["main"]))
+            plan.update(written=value, note=note)
+            if failure:
+                failures.append(failure)
+            plans.append(plan)
+        extra = sorted(set(written) - {(plan["arc"], plan["edge"]) for plan in plans if plan["cell"] == cell})
+        failures += [f"{cell} {arc} {edge}: written, but the samples hold no such arc" for arc, edge in extra]
+    return plans, failures
+
+
+def print_rows(rows):
+    print("| cell | arc | edge | class | written | sigma run | difference | bound | verdict |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        difference = "-" if row["difference"] is None else f"{row['difference']:+.5f}"
+        bound = "-" if row["bound"] is None else f"{row['bound']:.5f}"
+        text = row["verdict"] + (f": {row['error']}" if "error" in row else "") + \
+            (f" ({row['note']})" if row["note"] else "")
+        print(f"| {row['cell']} | {derates.describe(row['arc'])} | {row['edge']} | {row['class']} | "
+              f"{row['written']:.5f} | {row['sigma_coefficient']:.5f} | {difference} | {bound} | {text} |",
+              flush=True)
+
+
+def run(corner_name, config_path=None, pending=None):
+    config = cfg.load(config_path)
+    corner = cfg.corner_by_name(config, corner_name)
+    listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
+    digits = config["writer"]["digits"]
+    plans, failures = gather(corner, config, listed)
+    comparisons = len(plans)
+    k = derates.multiplier(comparisons)
+    figures = misses.class_figures(plans, k, "sigma", CheckError)
+    print(f"sigma check: {comparisons} arcs and edges, written POCV coefficient against the sigma run, "
+          f"k = {k:.3f}", flush=True)
+    misses.print_figures(figures, "sigma", "bound")
+
+    # each arc and edge against its class bound
+    ci = misses.ci_arcs(config)
+    rows, own = [], listed["sigma_check"]
+    for plan in plans:
+        row = judge(plan, k, figures[plan["class"]]["kurtosis"], half_unit(plan["written"], digits))
+        key = derates.miss_key(plan["cell"], plan["arc"], plan["edge"], corner.name)
+        rows.append(misses.mark(row, plan, "sigma", key, own, ci, failures))
+    print_rows(rows)
+    failures += command.stale_rows(own, rows, "sigma check", "arc and edge")
+    return misses.finish("sigma check", BUILD / "qa" / f"sigma_check_{corner.name}.json",
+                         {"k": k, "comparisons": comparisons, "classes": figures, "rows": rows}, failures,
+                         f"{comparisons} written POCV coefficients agree with the independent sigma run within "
+                         f"the class bounds")
+
+
+def main(argv=None):
+    return command.main("osocvgen.qa.sigma_check", "sigma check", run,
+                        (CheckError, SideFileError, derates.DerateError, montecarlo.MonteCarloError), argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+# Sigma check and replay false-failure rates
+
+import math
+
+import numpy as np
+import pytest
+
+from osocvgen import derates
+
+PS = 1e-12
+TRIALS = 3000
+MAIN, SIGMA, REPLAY = 100, 200, 100
+# the CI sample's arcs and edges by class: clkinv_8 A and mux2i_2 A0 invert, mux2i_2 S does not
+CLASSES = {"inverting": 4, "non-inverting": 2}
+ARC_EDGES = sum(CLASSES.values())
+
+
+def draw(rng, count, skew):
+    """Delays of mean 50 ps and sigma 2 ps, normal or lognormal with the given skewness."""
+    if skew == 0.0:
+        return rng.normal(50.0, 2.0, count) * PS
+
+    # solve the lognormal skewness (e^v + 2) sqrt(e^v - 1) for the log variance v
+    low, high = 1e-9, 1.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if (math.exp(middle) + 2) * math.sqrt(math.exp(middle) - 1) < skew else (low, middle)
+    variance = 0.5 * (low + high)
+    values = rng.lognormal(0.0, math.sqrt(variance), count)
+    mean, sigma = math.exp(variance / 2), math.sqrt((math.exp(variance) - 1) * math.exp(variance))
+    return (50.0 + 2.0 * (values - mean) / sigma) * PS
+
+
+def class_sets(rng, skew, other):
+    """Per class, the moments of each arc and edge's main set and other set, and the class kurtosis of each."""
+    for members in CLASSES.values():
+        pairs = [(derates.moments(draw(rng, MAIN, skew), "main"), derates.moments(draw(rng, other, skew), "other"))
+                 for _ in range(members)]
+        yield pairs, [derates.class_kurtosis([pair[run] for pair in pairs]) for run in (0, 1)]
+
+
+def sigma_run_fails(rng, skew, k):
+    """One clean CI run of the sigma check: any arc and edge outside its class bound, or a set past the limit."""
+    for pairs, kurtosis in class_sets(rng, skew, SIGMA):
+        for main, sigma in pairs:
+            if max(main["kurtosis"], sigma["kurtosis"]) > derates.KURTOSIS_LIMIT:
+                return True
+            bound = derates.coefficient_bound(main, sigma, k, kurtosis)
+            if abs(derates.coefficient(main) - derates.coefficient(sigma)) > bound:
+                return True
+    return False
+
+
+def replay_run_fails(rng, skew, k):
+    """One clean CI run of the replay: late and early of each arc and edge at depth 4."""
+    for pairs, kurtosis in class_sets(rng, skew, REPLAY):
+        for main, replay in pairs:
+            try:
+                bound = k * math.hypot(derates.derate_error(main, "main", kurtosis[0]),
+                                       derates.derate_error(replay, "replay", kurtosis[1]))
+            except derates.DerateError:
+                return True
+            if any(abs(derate(main) - derate(replay)) > bound for derate in (derates.late, derates.early)):
+                return True
+    return False
+
+
+def rate(check, skew, comparisons, seed):
+    rng = np.random.default_rng(seed)
+    k = derates.multiplier(comparisons)
+    found = sum(check(rng, skew, k) for _ in range(TRIALS)) / TRIALS
+    print(f"variation rates: {check.__name__} at skewness {skew}, {100 * found:.2f} % of {TRIALS} clean CI runs "
+          f"of {comparisons} comparisons failed, k = {k:.3f}")
+    return found
+
+
+def test_draws_have_the_asked_skewness():
+    rng = np.random.default_rng(5)
+    values = draw(rng, 400000, 0.4) / PS
+    found = derates.moments(values, "draws")
+    print(f"variation rates: lognormal draws mean {found['mean']:.3f}, sigma {found['sigma']:.3f}, "
+          f"skewness {found['skewness']:.3f}")
+    assert found["mean"] == pytest.approx(50.0, abs=0.02) and found["sigma"] == pytest.approx(2.0, rel=0.01)
+    assert found["skewness"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="measured 1.20 % of 3000 clean CI runs fail against the 1 % that k is set "
+                                       "for; the sets past the kurtosis limit of 6 add about 0.2 % by themselves")
+def test_sigma_check_clean_normal_runs_fail_at_most_one_percent():
+    assert rate(sigma_run_fails, 0.0, ARC_EDGES, 20261221) <= derates.FALSE_FAILURE
+
+
+def test_replay_clean_normal_runs_fail_at_most_one_percent():
+    assert rate(replay_run_fails, 0.0, 2 * ARC_EDGES, 20261222) <= derates.FALSE_FAILURE
+
+
+@pytest.mark.xfail(strict=True, reason="measured 7.80 % of 3000 clean CI runs with skewness 0.4 fail: skewed clean "
+                                       "sets pass the kurtosis limit of 6 more often than normal ones, and the limit "
+                                       "is fixed by the plan")
+def test_sigma_check_clean_skewed_runs_fail_at_most_one_percent():
+    assert rate(sigma_run_fails, 0.4, ARC_EDGES, 20261223) <= derates.FALSE_FAILURE

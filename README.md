@@ -2,7 +2,7 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty, Verilog models with specify blocks, and AOCV and POCV side files for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The SDF view, the independent sigma run and the derate replay are not built yet. Each missing part stands in `signoff/pending` with its reason.
+This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The SDF view is not built yet. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ make        # installs the Python packages into build/venv, characterises the co
 make test   # runs the unit tests, after making the library if it is out of date
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, and the derate invariant, derate table and depth-1 checks. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, and the derate invariant, derate table, depth-1, sigma and replay checks. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
@@ -140,13 +140,13 @@ A sample is one deck from `osocvgen/decks/chain.sp.j2` with its own seed. The ch
 | late derate | (mean + 3 sigma) / mean of the depth-n delay over the samples, sigma with n - 1 |
 | early derate | (mean - 3 sigma) / mean, from the same samples |
 | POCV coefficient | sigma / mean of the depth-1 delay |
-| seed | the run's base in `[seeds]` plus the sample index, below `span`, so that the ranges of the main run (1000), the single-stage check (300000), the sigma run (500000) and the replay (900000) cannot overlap |
+| seed | the run's base in `[seeds]` plus the sample index, below `span`, so that the ranges of the main run (1000), the sigma run (500000) and the replay (900000) cannot overlap |
 | half period | 2.5 ns, or the arc's nominal delay at twice the input slew and twice its pin capacitance times the number of stages where that is longer |
 | simulator options | `method=gear reltol=1e-4 trtol=0.15` and a largest step of 10 ps |
 
 A measure that does not trigger, a last stage that has not settled before the next edge, a delay that is not positive or an ngspice error fails the sample with a message that names the cell, the arc, the seed and the depth, and the run stops. No sample is dropped or replaced. Every delay of every sample goes to `build/montecarlo/tt/CELL.csv` (columns `cell`, `arc`, `run`, `edge`, `depth`, `seed`, `delay`, the delay in seconds), and every figure after it is computed from that file. A mean that is not positive is an error, because no ratio is taken of it.
 
-The depth-1 check (`osocvgen/qa/depth_one.py`) holds the chain's depth-1 delays against two other sets. The first is the arc's single stage in a deck of its own (`osocvgen/decks/single_stage.sp.j2`, the pre-driver, the driver, the measured stage, the load stage and its load) with 100 samples from the seeds of `[seeds] single`, which catches a depth that spans more than one cell. The second is stage 3 of the same chains (the depth-3 delay less the depth-2 delay), which drives the same output edge as stage 1 and is driven through two measured stages, which catches a stage 1 whose input is cleaner or rougher than the chain's. The mean and the sigma of each pair must agree within k times the combined sampling error of the two sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is sigma sqrt((kurtosis - 1) / (4 n)), with the kurtosis taken from the samples but never above 4, and a set whose kurtosis exceeds 6 fails until its outliers are explained. k is set so that the chance of any false failure over the run's comparisons would be 1 % for normal samples with a known kurtosis (3.53 for the 24 comparisons of the CI sample). With the sample kurtosis in the bound, 1.93 % of 3000 simulated clean runs of the CI sample failed, and `tests/test_depth_one_rate.py` keeps that as a listed miss (see the design review). A listed miss of the check stands in `signoff/pending` as `own:depth_one:CELL/PIN->OUT/WHEN/EDGE/AGAINST/CORNER`, with `AGAINST` either `single` or `stage3`, and does not fail CI.
+The depth-1 check (`osocvgen/qa/depth_one.py`) holds the chain's depth-1 delays against two other sets. The first is the arc's single stage in a deck of its own (`osocvgen/decks/single_stage.sp.j2`, the pre-driver, the driver, the measured stage, the load stage and its load), the 200 samples of the sigma run below, which catches a depth that spans more than one cell. The second is stage 3 of the same chains (the depth-3 delay less the depth-2 delay), which drives the same output edge as stage 1 and is driven through two measured stages, which catches a stage 1 whose input is cleaner or rougher than the chain's. The mean and the sigma of each pair must agree within k times the combined sampling error of the two sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is sigma sqrt((kurtosis - 1) / (4 n)), with the kurtosis taken from the samples but never above 4, and a set whose kurtosis exceeds 6 fails until its outliers are explained. k is set so that the chance of any false failure over the run's comparisons would be 1 % for normal samples with a known kurtosis (3.53 for the 24 comparisons of the CI sample). With the sample kurtosis in the bound, 1.50 % of 3000 simulated clean runs of the CI sample failed, and `tests/test_depth_one_rate.py` keeps that as a listed miss (see the design review). A listed miss of the check stands in `signoff/pending` as `own:depth_one:CELL/PIN->OUT/WHEN/EDGE/AGAINST/CORNER`, with `AGAINST` either `single` or `stage3`, and does not fail CI.
 
 ebufn_2's enable and disable arcs have no working chain, because a disabled Z rests near its driven level. Each of their samples is one stage from `osocvgen/decks/three_state_stage.sp.j2`. Two copies of ebufn_2 used as buffers drive TE_B, and Z starts at the other rail (enable) or is pulled towards it through 100 kOhm and ends at a 10 % departure (disable), as in the nominal decks. Each such arc has the one edge that its side state gives. Such an arc runs 800 single stages, and depth n of sample i is the sum of stage samples i n to i n + n - 1, so that no stage sample serves twice within a depth and each depth has 100 samples. The side files mark the arc as composed and say that the correlation of neighbouring stages, which a real chain has, is not modelled. The depth-1 check does not apply to them, because their depth 1 is the single-stage deck itself.
 
@@ -163,7 +163,7 @@ A tool that reads these blocks applies the cell's worst arc to every arc of the 
 
 The header comment of each file names the samples file, the sample count, the seeds, the definition of depth and edge, and how many of the cell's arcs were run. In CI that is the CI sample only, so mux2i_2's files cover 2 of its 6 arcs and its `lib_cell` tables are the worst over those two. The blocks follow the `key: value` layout of the AOCV and POCV side files that commercial STA tools read. The arc tables are comment lines, so that a reader of that layout finds one set of tables per cell. No tool on this machine reads either file. OpenSTA 3.1.0 has no AOCV or POCV command and offers only flat derates through `set_timing_derate`, so the project's own reader, `osocvgen/qa/side_files.py`, is the only one that has parsed them, and it fails on any line it cannot parse.
 
-`make check` runs two checks on the written files.
+`make check` runs two checks on the written tables, and then the sigma check and the replay below.
 
 | check | module | bound |
 |---|---|---|
@@ -172,16 +172,55 @@ The header comment of each file names the samples file, the sample count, the se
 
 Both fail on a missing, garbled or unparsed file or row. Swapping late and early breaks both checks. Reversing the depth order keeps every late derate above 1, so only the table check catches it. A shape rule on derate against depth is not used, because in an inverting chain the two edges alternate and a clean table can rise from depth 1 to 2 (mux2i_2 A0 rise late goes from 1.040 to 1.061 in the AOCV file of the run named in `reports/montecarlo-tt.md`).
 
-`python -m osocvgen.qa.plots` draws late and early derate against depth for each arc in `build/plots/`, and `python -m osocvgen.qa.montecarlo_report` writes `reports/montecarlo-tt.md` with the POCV coefficients, the depth-1 and depth-8 derates and the depth-1 check of the CI sample, naming its run.
+`python -m osocvgen.qa.plots` draws late and early derate against depth for each arc in `build/plots/`, and `python -m osocvgen.qa.montecarlo_report` writes `reports/montecarlo-tt.md` with the POCV coefficients, the depth-1 and depth-8 derates, the depth-1 check, the sigma check and the replay of the CI sample, naming its run.
+
+### Sigma check and depth-4 replay
+
+Two more runs of every arc prove the written values against ngspice on seeds of their own. Both are part of the Monte Carlo step and go to the same samples file, with `run` set to `sigma` or `replay`.
+
+| run | decks | samples per arc | seeds |
+|---|---|---|---|
+| main | chains of depth 8 | 100 | 1000 + i |
+| sigma | the single-stage deck (depth 1), or the three-state stage deck of an enable or disable arc | 200 | 500000 + i |
+| replay | chains of depth 4, or 400 three-state stages summed in disjoint groups of 4 for a composed arc | 100 | 900000 + i |
+
+The sigma run uses the single-stage deck and not the chain because the POCV coefficient is a depth-1 figure, and the depth-1 check holds that deck to the chain's stage 1. 200 chains of depth 8 would cost about four times as much CPU time as 200 single stages (see the design review, case R29).
+
+The sigma check (`osocvgen/qa/sigma_check.py`) reads each arc line of the written POCV file and compares the coefficient with sigma / mean of the sigma run. The bound is
+
+    bound = k sqrt((c_main r_main)^2 + (c_sigma r_sigma)^2),   r = sqrt((K - 1) / (4 n))
+
+where c is each run's coefficient from its samples, r is the relative sampling error of sigma at n samples, and K is one kurtosis per arc class and run: the greatest over the class's depth-1 sample sets, never above 4. Half a unit of the written coefficient's last digit is added. The classes are inverting, non-inverting and three-state arcs. A sample set whose own kurtosis exceeds 6 fails its arc and edge until its outliers are explained. k = norm.isf(0.01 / 2m) keeps the chance of any false failure over the m comparisons of a run at 1 %, which gives 3.14 for the CI sample's 6. At kurtosis 3, r is 7.1 % at 100 samples and 5.0 % at 200, so the bound of a class is k times 8.7 %, about 27 % of the coefficient. The check prints the bound of each class once, as a share of the coefficient, with the counts, the kurtosis of both runs and k. A coefficient written twice too large lies about 100 % off and fails, while one about 30 % too large can pass. With the fault's patch applied to the writer, the least ratio of difference to bound on the CI sample was 2.57 (clkinv_8 A to Y fall), on the samples of the run named in `reports/montecarlo-tt.md`.
+
+The replay (`osocvgen/qa/derate_replay.py`) reads the depth-4 entries of every arc line of the written AOCV file, late and early, and compares each with (mean +- 3 sigma) / mean of the replay run at depth 4. The bound is k times the root sum of both runs' sampling errors of that derate, plus half a unit of the written value's last digit, with k set for the 12 comparisons of the CI sample (3.34) and the kurtosis taken per arc class and run over the depth-4 sets, as in the sigma check. The sampling error follows from the derate D = 1 +- 3 s / m of the sample mean m and sigma s. With v = sigma / mean, skewness g and kurtosis K of the delay, the sample statistics at n samples have, to first order,
+
+| statistic | value |
+|---|---|
+| var(m) | sigma^2 / n |
+| var(s) | sigma^2 (K - 1) / (4 n) |
+| cov(m, s) | g sigma^2 / (2 n) |
+
+The derivative of s / m is 1 / mean in s and -sigma / mean^2 in m, so
+
+    var(s / m) = v^2 ((K - 1) / (4 n) + v^2 / n - g v / n)
+    error of D = 3 v sqrt((K - 1) / (4 n) + v^2 / n - g v / n)
+
+for the late and the early derate alike. Together the second and third terms moved the variance by less than 1 % on every depth-4 set of the CI sample in the run named in `reports/montecarlo-tt.md`, but they are kept. K is the class's kurtosis capped at 4, and a set whose own kurtosis passes 6 fails. `tests/test_variation_checks.py` holds this error to the spread of 8000 bootstrap resamples of one gamma-distributed set within 4 %, on a set with v = 0.36, where the two smaller terms move the error by 15 %, and on one with v = 0.02.
+
+A late derate minus 1 equals 1 minus the early derate of the same samples, so each arc's two replay comparisons carry one statistic, and counting both in m makes k a little larger than needed.
+
+A path sigma summed from the POCV coefficients treats the stages as independent. In a chain they are not, because a slow stage also slows the edge into the next one, so the report sets the root sum of the stage sigmas from the coefficients against the chain's own sigma at depth 8. On the CI sample the chain's sigma was up to 1.38 times that sum (clkinv_8 fall and mux2i_2 S to Y fall), so a path sigma built from the POCV file is optimistic by up to that factor. The AOCV derates come from the chains and hold the correlation. Of 3000 simulated clean CI runs, 1.20 % failed the sigma check and 0.67 % the replay, against the 1 % that k is set for, and `tests/test_variation_rates.py` keeps the first as a listed miss.
+
+An arc outside the CI sample that misses either check stands in `signoff/pending` with its figures, as `own:sigma_check:CELL/PIN->OUT/WHEN/EDGE/CORNER` or `own:derate_replay:CELL/PIN->OUT/WHEN/EDGE/late/CORNER` (three-state arcs add `enable` or `disable` after `WHEN`). Because the `lib_cell` entries must cover every arc of the cell, `python -m osocvgen.ocv` holds back both side files of a cell that has such a row, or a row of the depth-1 check, whose single-stage deck the sigma check trusts. The checks then judge the cell's arcs on their recomputed values and report them as held back. A listed arc that passes fails the check until its row is removed, and a miss on a CI sample arc fails CI whether it is listed or not. The fault `sigma_doubled` (`tests/faults/sigma_doubled.patch`) doubles every coefficient in the POCV writer, and signoff requires the sigma check to fail on the files that it writes.
 
 ### Monte Carlo runs
 
 | run | command | arcs | decks |
 |---|---|---|---|
-| CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains and 100 single stages for each arc |
-| release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | 100 chains and 100 single stages for each arc, 800 single stages for each composed arc |
+| CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains of depth 8, 200 single stages and 100 chains of depth 4 for each arc |
+| release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | as in CI for each arc, and 800, 200 and 400 single stages for each composed arc |
 
-`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its chains would take about 17 CPU-hours here, so it stands in `signoff/pending`. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
+`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its main chains would take about 17 CPU-hours here and its sigma and replay runs about 13 more, so it stands in `signoff/pending`. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks and CPU time of each run, and the report reads it. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
 
 ### Committed samples and reports
 
@@ -191,7 +230,7 @@ Both fail on a missing, garbled or unparsed file or row. Swapping late and early
 |---|---|---|
 | `reports/refinement-tt.md` | `python -m osocvgen.qa.refinement` | added slews and loads per output pin, and why |
 | `reports/kit-correlation-tt.md` | `python -m osocvgen.qa.kit_correlation` | each cell's median error against the kit's tt tables, from signoff's `models/reference.tt.csv`, and signoff's pooled medians |
-| `reports/montecarlo-tt.md` | `python -m osocvgen.qa.montecarlo_report` | POCV coefficients, depth-1 and depth-8 derates and the depth-1 check of each arc of the CI sample |
+| `reports/montecarlo-tt.md` | `python -m osocvgen.qa.montecarlo_report` | POCV coefficients, depth-1 and depth-8 derates, the depth-1 check, the sigma check with its bound per arc class, the depth-4 replay and the CPU time of each run of the CI sample |
 
 `make reports` runs all three after `make`, `make check` and `signoff run`. Each report names the commit of the run that made it. In the run on commit d61b1f4, o311ai_4 was the furthest plain cell from the kit's tt tables, with a median of 29.9 %, and the pooled plain median was 22.10 % against the specification's 25 %. mux2i_2 came next at 22.9 %. Extraction from layout is the fix if the pooled median ever misses.
 

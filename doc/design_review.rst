@@ -690,3 +690,17 @@ and the ebufn_2 figures from a run of every arc of ebufn_2 on the same tree
      - Not adopted for now. A new seed base would be a reviewed change of
        ``[seeds]``, with the failing figures kept in this table.
      - None. No CI sample arc has failed a variation check.
+   * - R38
+     - The first CI run of the change took 52.7 minutes on 2 cores, with the
+       Monte Carlo step at 22.7 minutes (1323 CPU-s for the main chains,
+       663 for the sigma run and 671 for the replay). Each deck ran a full
+       half period after its second edge, although no edge follows it.
+     - medium
+     - A deck ends a tail after its second edge: twice its number of copies
+       times the arc's nominal stage delay, at most a half period, with the
+       second settle check at 98 % of the tail. The pulse keeps its points,
+       so the deck is the same up to the new stop time. In a probe of three
+       samples of each run of each CI arc, every delay equalled the full
+       deck's to the last bit, at 8 % less CPU time in all.
+     - ``test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it`` and
+       ``test_tail_is_twice_the_deck_settling_at_most_a_half_period``.

@@ -16,8 +16,12 @@ BUILD = cfg.ROOT / "build"
 DEPTHS = 8
 OTHER = {"rise": "fall", "fall": "rise"}
 KINDS = ("enable", "disable")
-# the pulse's half period covers this many nominal stage delays per stage of the chain
+# the pulse's half period covers this many nominal stage delays per stage of the chain, and the run ends
+# twice that time after the second edge
 SETTLE_SHARE = 1.0
+TAIL_SHARE = 2.0
+# pre-driver, driver, measured stage, load stage and its load
+SINGLE_STAGES = 5
 COLUMNS = ["cell", "arc", "run", "edge", "depth", "seed", "delay"]
 # main chains, the independent depth-1 decks of the sigma check, and the depth-4 replay
 RUNS = ("main", "sigma", "replay")
@@ -108,8 +112,9 @@ def stage_ports(ports, arc, state, node_in, node_out, spare, side="side"):
 SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
 
-def half_period(settings, nominal, arc, header, stages):
-    """The configured half period, or longer where the arc's nominal stage delay needs it."""
+def stage_delay(settings, nominal, arc, header):
+    """The arc's nominal delay in seconds at twice the input slew and twice its pin capacitance, the larger
+    of rise and fall."""
     found = [item for item in nominal["arcs"] if item["pin"] == arc["pin"] and item["output"] == arc["output"]
              and item["state"] == arc["state"] and arc_kind(item) == arc_kind(arc)]
     if len(found) != 1:
@@ -123,20 +128,32 @@ def half_period(settings, nominal, arc, header, stages):
             stage = max(stage, bilinear(grid["index_1"], grid["index_2"], found[0]["tables"][table], slew, load))
     if not stage > 0.0:
         raise MonteCarloError(f"{nominal['cell']} {arc_name(arc)}: no positive nominal delay to time the chain by")
-    return max(settings["half_period_ps"] * 1e-12, SETTLE_SHARE * stages * stage * header["time_scale"])
+    return stage * header["time_scale"]
 
 
-def timing(header, vdd, settings, half=None):
+def half_period(settings, nominal, arc, header, stages):
+    """The configured half period, or longer where the arc's nominal stage delay needs it."""
+    return max(settings["half_period_ps"] * 1e-12, SETTLE_SHARE * stages * stage_delay(settings, nominal, arc, header))
+
+
+def tail(settings, nominal, arc, header, stages, half):
+    """Time simulated after the second edge, long enough for its own settle check, at most a half period.
+    No edge follows it, so the rest of the half period would only add flat time."""
+    return min(half, TAIL_SHARE * stages * stage_delay(settings, nominal, arc, header))
+
+
+def timing(header, vdd, settings, half=None, tail_time=None):
     """Pulse and transient settings shared by the chain and single-stage decks."""
     lead = settings["lead_ps"] * 1e-12
     half = half or settings["half_period_ps"] * 1e-12
+    tail_time = tail_time or half
     slew_index = settings["input_slew_ps"] * 1e-12 / header["time_scale"]
     rise, fall = _ramp(slew_index, header, "rise"), _ramp(slew_index, header, "fall")
     pwl = [0.0, 0.0, lead, 0.0, lead + rise, vdd, lead + half, vdd, lead + half + fall, 0.0,
            lead + 2 * half, 0.0]
     tmax = settings["max_step_ps"] * 1e-12
-    return {"pwl": [_fmt(v) for v in pwl], "tstop": _fmt(lead + 2 * half), "tstep": _fmt(tmax),
-            "tmax": _fmt(tmax), "settle_at": [_fmt(lead + 0.98 * half), _fmt(lead + 1.98 * half)],
+    return {"pwl": [_fmt(v) for v in pwl], "tstop": _fmt(lead + half + tail_time), "tstep": _fmt(tmax),
+            "tmax": _fmt(tmax), "settle_at": [_fmt(lead + 0.98 * half), _fmt(lead + half + 0.98 * tail_time)],
             "lead": _fmt(lead), "half": half}
 
 
@@ -152,12 +169,13 @@ def _common(cell, arc, cell_data, corner, netlist):
     return ports, {pin: bit * corner.vdd for pin, bit in arc["state"].items()}
 
 
-def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, depths=DEPTHS, half=None):
+def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, depths=DEPTHS, half=None,
+              tail_time=None):
     """One sample of an arc's chain: a pre-driver, the driver, measured stages 1 to depths, a load stage and
     its own load."""
     ports, sides = _common(cell, arc, cell_data, corner, netlist)
     vdd = corner.vdd
-    plan = timing(header, vdd, settings, half)
+    plan = timing(header, vdd, settings, half, tail_time)
     stages = [{"name": "xpre", "ports": stage_ports(ports, arc, arc["state"], "chain_in", "pre_out", "xpre")}]
     for number in range(depths + 3):
         node_in = "pre_out" if number == 0 else f"n{number - 1}"
@@ -182,12 +200,12 @@ def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, setti
     return pool.Job(name, deck, [models, netlist], [edge["name"] for edge in edges]), edges
 
 
-def single_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, half=None):
+def single_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, half=None, tail_time=None):
     """One sample of the separate single-stage deck: pre-driver, driver, one measured stage, load stage and
     its own load."""
     ports, sides = _common(cell, arc, cell_data, corner, netlist)
     vdd = corner.vdd
-    plan = timing(header, vdd, settings, half)
+    plan = timing(header, vdd, settings, half, tail_time)
     edges = []
     for launch, settle_at in zip(("rise", "fall"), plan["settle_at"]):
         nodes = node_edges(arc["sense"], launch, 1)
@@ -406,17 +424,21 @@ def run(corner_name, which="ci", config_path=None, cells=None):
                     plans.append((cell, arc, run_name, seed, edges, 1))
             continue
         half = half_period(settings, nominal, arc, header, DEPTHS + 4)
+        chain_tail = tail(settings, nominal, arc, header, DEPTHS + 4, half)
         for seed in seeds(config, "main", count):
-            job, edges = chain_job(cell, arc, seed, *common, half=half)
+            job, edges = chain_job(cell, arc, seed, *common, half=half, tail_time=chain_tail)
             jobs.append(job)
             plans.append((cell, arc, "main", seed, edges, DEPTHS))
+        single_tail = tail(settings, nominal, arc, header, SINGLE_STAGES, half)
         for seed in seeds(config, "sigma", sigma_count):
-            job, edges = single_job(cell, arc, seed, *common, half=half)
+            job, edges = single_job(cell, arc, seed, *common, half=half, tail_time=single_tail)
             jobs.append(job)
             plans.append((cell, arc, "sigma", seed, edges, 1))
         replay_half = half_period(settings, nominal, arc, header, replay_depth + 4)
+        replay_tail = tail(settings, nominal, arc, header, replay_depth + 4, replay_half)
         for seed in seeds(config, "replay", replay_count):
-            job, edges = chain_job(cell, arc, seed, *common, depths=replay_depth, half=replay_half)
+            job, edges = chain_job(cell, arc, seed, *common, depths=replay_depth, half=replay_half,
+                                   tail_time=replay_tail)
             jobs.append(job)
             plans.append((cell, arc, "replay", seed, edges, replay_depth))
     results = pool.run_jobs(jobs, progress="montecarlo")

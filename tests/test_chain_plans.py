@@ -72,3 +72,26 @@ def test_sample_without_a_positive_delay_fails(result):
     print(f"chain plans: {result} fails")
     with pytest.raises(montecarlo.MonteCarloError, match="depth 1"):
         montecarlo.sample_rows("tiny", ARC, "main", 1000, JOB, EDGES, result, 1.8, 1)
+
+
+@pytest.mark.parametrize("stage, stages, expected_ps", [(0.05, 5, 500.0), (0.05, 12, 1200.0), (0.2, 12, 2500.0)])
+def test_tail_is_twice_the_deck_settling_at_most_a_half_period(stage, stages, expected_ps):
+    data = nominal(stage, stage / 2)
+    half = montecarlo.half_period(SETTINGS, data, ARC, HEADER, 12)
+    tail = montecarlo.tail(SETTINGS, data, ARC, HEADER, stages, half)
+    print(f"chain plans: a stage of {stage} ns and {stages} stages give a tail of {tail * 1e12:.0f} ps "
+          f"after a half period of {half * 1e12:.0f} ps")
+    assert tail == pytest.approx(expected_ps * 1e-12)
+
+
+def test_timing_ends_a_tail_after_the_second_edge():
+    settings = dict(SETTINGS, lead_ps=50.0, max_step_ps=10.0)
+    plan = montecarlo.timing({"time_scale": 1e-9, "input_threshold_pct_rise": 50.0,
+                              "input_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 10.0,
+                              "slew_upper_threshold_pct_rise": 90.0, "slew_lower_threshold_pct_fall": 10.0,
+                              "slew_upper_threshold_pct_fall": 90.0, "slew_derate_from_library": 1.0},
+                             1.8, settings, 2500e-12, 600e-12)
+    print(f"chain plans: stop at {plan['tstop']}, settle checks at {plan['settle_at']}")
+    assert float(plan["tstop"]) == pytest.approx(3150e-12)
+    assert [float(value) for value in plan["settle_at"]] == pytest.approx([2500e-12, 3138e-12])
+    assert float(plan["pwl"][-2]) == pytest.approx(5050e-12)

@@ -231,3 +231,25 @@ def test_chain_edges_match_liberty_lookup(ci):
     for edge in ("rise", "fall"):
         assert abs(error[edge]) <= EDGE_TOLERANCE, (
             f"{edge}: chain {measured[edge]['d1']:g} s, Liberty estimate {estimate[edge]:g} s")
+
+
+def test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it(ci):
+    # the flow's chain of depth 4 for clkinv_8 ends a short tail after its second edge
+    config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
+    cell, pin, output, state, kind = montecarlo.parse_arc_key(ci["keys"][0])
+    logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
+    nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
+    arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
+    settings, header = config["montecarlo"], prepared["liberty"]["header"]
+    models = str(kit.trim_models(f"{corner.process}_mm", {cell: prepared["netlists"][cell]}))
+    common = (header, corner, prepared["netlists"][cell], models, prepared["liberty"]["cells"][cell], settings)
+    half = montecarlo.half_period(settings, nominal, arc, header, 8)
+    tail = montecarlo.tail(settings, nominal, arc, header, 8, half)
+    seed = montecarlo.seeds(config, "replay", 1)[0]
+    full, _ = montecarlo.chain_job(cell, arc, seed, *common, depths=4, half=half)
+    cut, _ = montecarlo.chain_job(cell, arc, seed, *common, depths=4, half=half, tail_time=tail)
+    found = pool.run_jobs([full, cut], progress="tail cut", use_cache=False)
+    print(f"montecarlo: tail {tail * 1e12:.0f} ps against a half period of {half * 1e12:.0f} ps, "
+          f"{len(delays(found[0]))} delays")
+    assert tail < half
+    assert delays(found[0]) == delays(found[1])

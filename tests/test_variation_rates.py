@@ -1,6 +1,7 @@
 # Sigma check and replay false-failure rates
 
 import math
+from functools import lru_cache
 
 import numpy as np
 import pytest
@@ -15,17 +16,21 @@ CLASSES = {"inverting": 4, "non-inverting": 2}
 ARC_EDGES = sum(CLASSES.values())
 
 
-def draw(rng, count, skew):
-    """Delays of mean 50 ps and sigma 2 ps, normal or lognormal with the given skewness."""
-    if skew == 0.0:
-        return rng.normal(50.0, 2.0, count) * PS
-
-    # solve the lognormal skewness (e^v + 2) sqrt(e^v - 1) for the log variance v
+@lru_cache(maxsize=None)
+def log_variance(skew):
+    """The lognormal log variance v whose skewness (e^v + 2) sqrt(e^v - 1) is skew."""
     low, high = 1e-9, 1.0
     for _ in range(60):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if (math.exp(middle) + 2) * math.sqrt(math.exp(middle) - 1) < skew else (low, middle)
-    variance = 0.5 * (low + high)
+    return 0.5 * (low + high)
+
+
+def draw(rng, count, skew):
+    """Delays of mean 50 ps and sigma 2 ps, normal or lognormal with the given skewness."""
+    if skew == 0.0:
+        return rng.normal(50.0, 2.0, count) * PS
+    variance = log_variance(skew)
     values = rng.lognormal(0.0, math.sqrt(variance), count)
     mean, sigma = math.exp(variance / 2), math.sqrt((math.exp(variance) - 1) * math.exp(variance))
     return (50.0 + 2.0 * (values - mean) / sigma) * PS

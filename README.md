@@ -142,6 +142,7 @@ A sample is one deck from `osocvgen/decks/chain.sp.j2` with its own seed. The ch
 | POCV coefficient | sigma / mean of the depth-1 delay |
 | seed | the run's base in `[seeds]` plus the sample index, below `span`, so that the ranges of the main run (1000), the sigma run (500000) and the replay (900000) cannot overlap |
 | half period | 2.5 ns, or the arc's nominal delay at twice the input slew and twice its pin capacitance times the number of stages where that is longer |
+| tail | the run ends this long after the second edge: twice the deck's number of copies times that nominal delay, at most a half period. No edge follows, so the rest of the half period would add only flat time, and a probe of three samples of each run of the CI sample gave the same delays to the last bit as the full decks at 8 % less CPU time |
 | simulator options | `method=gear reltol=1e-4 trtol=0.15` and a largest step of 10 ps |
 
 A measure that does not trigger, a last stage that has not settled before the next edge, a delay that is not positive or an ngspice error fails the sample with a message that names the cell, the arc, the seed and the depth, and the run stops. No sample is dropped or replaced. Every delay of every sample goes to `build/montecarlo/tt/CELL.csv` (columns `cell`, `arc`, `run`, `edge`, `depth`, `seed`, `delay`, the delay in seconds), and every figure after it is computed from that file. A mean that is not positive is an error, because no ratio is taken of it.
@@ -220,7 +221,7 @@ An arc outside the CI sample that misses either check stands in `signoff/pending
 | CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains of depth 8, 200 single stages and 100 chains of depth 4 for each arc |
 | release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | as in CI for each arc, and 800, 200 and 400 single stages for each composed arc |
 
-`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its main chains would take about 17 CPU-hours here and its sigma and replay runs about 13 more, so it stands in `signoff/pending`. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks and CPU time of each run, and the report reads it. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
+`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its main chains would take about 17 CPU-hours here and its sigma and replay runs about as many again (on the CI sample they took 1.03 times the CPU time of the main chains), so it stands in `signoff/pending`. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks and CPU time of each run, and the report reads it. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
 
 ### Committed samples and reports
 

@@ -701,6 +701,11 @@ and the ebufn_2 figures from a run of every arc of ebufn_2 on the same tree
        second settle check at 98 % of the tail. The pulse keeps its points,
        so the deck is the same up to the new stop time. In a probe of three
        samples of each run of each CI arc, every delay equalled the full
-       deck's to the last bit, at 8 % less CPU time in all.
+       deck's to the last bit, at 8 % less CPU time in all. Two other
+       savings were probed and not adopted: a largest step of 25 or 50 ps
+       saved 3 to 24 % of a deck's CPU time but moved paired delays by up
+       to 0.10 %, and the KLU solver ran a single-stage deck no faster.
+       The CI run on commit 383a13d still took 53.1 minutes, so
+       ``plan:ci_minutes`` stands in ``signoff/pending``.
      - ``test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it`` and
        ``test_tail_is_twice_the_deck_settling_at_most_a_half_period``.

@@ -191,7 +191,7 @@ The sigma check (`osocvgen/qa/sigma_check.py`) reads each arc line of the writte
 
     bound = k sqrt((c_main r_main)^2 + (c_sigma r_sigma)^2),   r = sqrt((K - 1) / (4 n))
 
-where c is each run's coefficient from its samples, r is the relative sampling error of sigma at n samples, and K is one kurtosis per arc class and run: the greatest over the class's depth-1 sample sets, never above 4. Half a unit of the written coefficient's last digit is added. The classes are inverting, non-inverting and three-state arcs. A sample set whose own kurtosis exceeds 6 fails its arc and edge until its outliers are explained. k = norm.isf(0.01 / 2m) keeps the chance of any false failure over the m comparisons of a run at 1 %, which gives 3.14 for the CI sample's 6. At kurtosis 3, r is 7.1 % at 100 samples and 5.0 % at 200, so the bound of a class is k times 8.7 %, about 27 % of the coefficient. The check prints the bound of each class once, as a share of the coefficient, with the counts, the kurtosis of both runs and k. A coefficient written twice too large lies about 100 % off and fails, while one about 30 % too large can pass. With the fault's patch applied to the writer, the least ratio of difference to bound on the CI sample was 2.57 (clkinv_8 A to Y fall), on the samples of the run named in `reports/montecarlo-tt.md`.
+where c is each run's coefficient from its samples, r is the relative sampling error of sigma at n samples, and K is one kurtosis per arc class and run: the greatest over the class's depth-1 sample sets, never above 4. Half a unit of the written coefficient's last digit is added. The classes are inverting, non-inverting and three-state arcs. A sample set whose own kurtosis exceeds 6 fails its arc and edge until its outliers are explained. k = norm.isf(0.01 / 2m) keeps the chance of any false failure over the m comparisons of a run at 1 %, which gives 3.14 for the CI sample's 6. At kurtosis 3, r is 7.1 % at 100 samples and 5.0 % at 200, so the bound of a class is k times 8.7 %, about 27 % of the coefficient. The check prints the bound of each class once, as a share of the coefficient, with the counts, the kurtosis of both runs and k. A coefficient written twice too large lies about 100 % off and fails, while one about 30 % too large can pass. With the fault's patch applied to the writer, the least ratio of difference to bound on the CI sample was 2.56 (clkinv_8 A to Y fall), on the samples of the run named in `reports/montecarlo-tt.md`.
 
 The replay (`osocvgen/qa/derate_replay.py`) reads the depth-4 entries of every arc line of the written AOCV file, late and early, and compares each with (mean +- 3 sigma) / mean of the replay run at depth 4. The bound is k times the root sum of both runs' sampling errors of that derate, plus half a unit of the written value's last digit, with k set for the 12 comparisons of the CI sample (3.34) and the kurtosis taken per arc class and run over the depth-4 sets, as in the sigma check. The sampling error follows from the derate D = 1 +- 3 s / m of the sample mean m and sigma s. With v = sigma / mean, skewness g and kurtosis K of the delay, the sample statistics at n samples have, to first order,
 
@@ -208,9 +208,9 @@ The derivative of s / m is 1 / mean in s and -sigma / mean^2 in m, so
 
 for the late and the early derate alike. Together the second and third terms moved the variance by less than 1 % on every depth-4 set of the CI sample in the run named in `reports/montecarlo-tt.md`, but they are kept. K is the class's kurtosis capped at 4, and a set whose own kurtosis passes 6 fails. `tests/test_variation_checks.py` holds this error to the spread of 8000 bootstrap resamples of one gamma-distributed set within 4 %, on a set with v = 0.36, where the two smaller terms move the error by 15 %, and on one with v = 0.02.
 
-A late derate minus 1 equals 1 minus the early derate of the same samples, so each arc's two replay comparisons carry one statistic, and counting both in m makes k a little larger than needed.
+A late derate minus 1 equals 1 minus the early derate of the same samples, so each arc's two replay comparisons carry one statistic, and counting both in m makes k a little larger than needed. Of 3000 simulated clean CI runs, 1.20 % failed the sigma check and 0.67 % the replay, against the 1 % that k is set for, and `tests/test_variation_rates.py` keeps the first as a listed miss.
 
-A path sigma summed from the POCV coefficients treats the stages as independent. In a chain they are not, because a slow stage also slows the edge into the next one, so the report sets the root sum of the stage sigmas from the coefficients against the chain's own sigma at depth 8. On the CI sample the chain's sigma was up to 1.38 times that sum (clkinv_8 fall and mux2i_2 S to Y fall), so a path sigma built from the POCV file is optimistic by up to that factor. The AOCV derates come from the chains and hold the correlation. Of 3000 simulated clean CI runs, 1.20 % failed the sigma check and 0.67 % the replay, against the 1 % that k is set for, and `tests/test_variation_rates.py` keeps the first as a listed miss.
+A path sigma summed from the POCV coefficients treats the stages as independent. In a chain they are not, because a slow stage also slows the edge into the next one, so the report sets the root sum of the stage sigmas from the coefficients against the chain's own sigma at depth 8. On the CI sample the chain's sigma was up to 1.38 times that sum (clkinv_8 fall and mux2i_2 S to Y fall), so a path sigma built from the POCV file is optimistic by up to that factor. The AOCV derates come from the chains and hold the correlation.
 
 An arc outside the CI sample that misses either check stands in `signoff/pending` with its figures, as `own:sigma_check:CELL/PIN->OUT/WHEN/EDGE/CORNER` or `own:derate_replay:CELL/PIN->OUT/WHEN/EDGE/late/CORNER` (three-state arcs add `enable` or `disable` after `WHEN`). Because the `lib_cell` entries must cover every arc of the cell, `python -m osocvgen.ocv` holds back both side files of a cell that has such a row, or a row of the depth-1 check, whose single-stage deck the sigma check trusts. The checks then judge the cell's arcs on their recomputed values and report them as held back. A listed arc that passes fails the check until its row is removed, and a miss on a CI sample arc fails CI whether it is listed or not. The fault `sigma_doubled` (`tests/faults/sigma_doubled.patch`) doubles every coefficient in the POCV writer, and signoff requires the sigma check to fail on the files that it writes.
 
@@ -221,7 +221,7 @@ An arc outside the CI sample that misses either check stands in `signoff/pending
 | CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains of depth 8, 200 single stages and 100 chains of depth 4 for each arc |
 | release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | as in CI for each arc, and 800, 200 and 400 single stages for each composed arc |
 
-`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its main chains would take about 17 CPU-hours here and its sigma and replay runs about as many again (on the CI sample they took 1.03 times the CPU time of the main chains), so it stands in `signoff/pending`. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks and CPU time of each run, and the report reads it. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
+`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its main chains would take about 17 CPU-hours here and its sigma and replay runs about as many again (on the CI sample they took 0.92 times the CPU time of the main chains in the run named in `reports/montecarlo-tt.md`), so it stands in `signoff/pending`. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks and CPU time of each run, and the report reads it. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
 
 ### Committed samples and reports
 
@@ -256,20 +256,22 @@ The two AOCV faults rebuild the side files from the stored samples with `python 
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the minutes of each step when it ends. The figures below come from its run on commit 3a2a14c, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items.
+`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit 383a13d, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items.
 
-| step | minutes | what runs |
-|---|---|---|
-| make lib | 17.3 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
-| make test | 3.3 | 325 unit tests and one listed miss. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 13.6 | 600 decks of the CI sample, 1573 CPU-seconds in ngspice, then the side files and plots |
-| make check | 2.6 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, and the derate invariant, derate table and depth-1 checks |
-| signoff run | 7.0 | every check, 6.6 minutes of it the four faults. The fa_1 fault's build simulates fa_1's decks again and takes the other cells from the cache, and the two AOCV faults write the side files again from the stored samples |
-| total | 43.8 | |
+| step | minutes | CPU-s | what runs |
+|---|---|---|---|
+| make lib | 17.9 | 1936 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
+| make test | 4.0 | 288 | 408 unit tests and three listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 21.9 | 2614 | 1200 decks of the CI sample (main chains 1338, sigma run 588 and replay 643 CPU-s in ngspice), then the side files and plots |
+| make check | 2.7 | 293 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, and the derate invariant, derate table, depth-1, sigma and replay checks |
+| signoff run | 6.7 | 736 | every check, 6.3 minutes of it the five faults. The fa_1 fault's build simulates fa_1's decks again and takes the other cells from the cache, and the three side-file faults write the side files again from the stored samples |
+| total | 53.1 | 5867 | |
 
-No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time that ngspice took and the step's wall, user and system time. The samples files of that run were byte for byte those of a run on the working tree that became commit 3294a1e, so a sample depends only on its deck and seed.
+That is more than the 50 minutes that the plan allows CI on 2 cores, and `signoff/pending` holds the row `plan:ci_minutes` until a run meets it. The host's speed varied between runs: the same decks of `make lib` took 1477, 1641 and 1842 CPU-s in ngspice on commits 0302c27, eff7cdd and 383a13d, and `make lib` took 14.6, 16.0 and 17.9 minutes. Scaled by the ratio of the first to the last of those CPU times, the run above would take about 43 minutes.
 
-The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes, measured on a host about twice as fast per core. Here it takes 26 CPU-minutes. The independent sigma run and the depth-4 replay of a later issue must fit in the 6 minutes that CI has left below the plan's 50, or the 16 below the 60-minute limit (case R27 of the design review).
+No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
+
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 20 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run takes 22 CPU-minutes and the other two 21 (case R29 of the design review).
 
 ## Benchmark
 

@@ -6,6 +6,7 @@ import numpy as np
 from scipy.stats import norm
 
 from .montecarlo import DEPTHS, OTHER, arc_name, composed, read_samples, split_key
+from .pending import check_file
 
 SIGMAS = 3.0
 # kurtosis in the sigma error is capped here, and a sample set past the limit fails
@@ -228,7 +229,8 @@ def describe(arc_key):
 
 
 def miss_key(cell, arc, edge, corner, derate=None):
-    """Pending key of one arc and edge of the sigma check, or of one derate of the replay."""
+    """Pending key of one arc and edge of the sigma check, of one derate of the replay (derate late or early),
+    or of one comparison of the depth-1 check (derate single or stage3)."""
     pin, output, when, kind = split_key(arc)
     parts = [cell, f"{pin}->{output}", when or "always"]
     if kind != "combinational":
@@ -242,7 +244,6 @@ MISS_CHECKS = ("sigma_check", "derate_replay", "depth_one")
 
 def listed_misses(pending, corner):
     """{check: {key: reason}} of the pending rows of the sigma check, the replay and the depth-1 check."""
-    from .pending import check_file
     found = {check: {} for check in MISS_CHECKS}
     for key, reason in check_file(pending):
         parts = key.split(":")
@@ -258,14 +259,7 @@ def no_misses():
 def left_out(cell, arcs, corner, listed):
     """Arcs of a cell that stand in the pending list as a miss of the sigma check, the replay or the depth-1
     check, whose single-stage deck the sigma check trusts."""
-    out = set()
-    for arc, edges in arcs.items():
-        pin, output, when, _ = split_key(arc)
-        keys = [miss_key(cell, arc, edge, corner) for edge in edges]
-        keys += [miss_key(cell, arc, edge, corner, derate) for edge in edges for derate in ("late", "early")]
-        depth_one = [f"{cell}/{pin}->{output}/{when or 'always'}/{edge}/{against}/{corner}"
-                     for edge in edges for against in ("single", "stage3")]
-        if (any(key in listed["sigma_check"] or key in listed["derate_replay"] for key in keys)
-                or any(key in listed["depth_one"] for key in depth_one)):
-            out.add(arc)
-    return out
+    suffixes = {"sigma_check": [None], "derate_replay": ["late", "early"], "depth_one": ["single", "stage3"]}
+    return {arc for arc, edges in arcs.items()
+            if any(miss_key(cell, arc, edge, corner, suffix) in listed[check]
+                   for check, found in suffixes.items() for suffix in found for edge in edges)}

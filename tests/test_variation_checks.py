@@ -142,13 +142,13 @@ def test_class_kurtosis_of_no_set_fails():
 @pytest.mark.parametrize("arc, expected", [(A0_ARC, "inverting"), (S_ARC, "non-inverting"),
                                            ("TE_B:Z:A:disable", "three-state")])
 def test_arc_class_from_the_sense(arc, expected):
-    assert sigma_check.arc_class(CELL, arc, LOGIC) == expected
+    assert misses.arc_class(CELL, arc, LOGIC, sigma_check.CheckError) == expected
 
 
 def test_arc_class_of_a_non_unate_arc_fails():
     logic = {"cell": CELL, "arcs": [dict(LOGIC["arcs"][0], sense="non_unate")]}
     with pytest.raises(sigma_check.CheckError):
-        sigma_check.arc_class(CELL, A0_ARC, logic)
+        misses.arc_class(CELL, A0_ARC, logic, sigma_check.CheckError)
 
 
 # replay bound

@@ -18,11 +18,6 @@ class CheckError(Exception):
 AGAINST = {"single": "single-stage deck", "stage3": "chain stage 3"}
 
 
-def row_key(cell, arc, edge, against, corner):
-    pin, output, when, _ = montecarlo.split_key(arc)
-    return f"{cell}/{pin}->{output}/{when or 'always'}/{edge}/{against}/{corner}"
-
-
 def pairs(cell, rows):
     """(arc, edge, chain depth-1 delays, single-stage delays, chain stage-3 delays) for every arc and edge.
     The single-stage delays are the sigma run's.
@@ -99,7 +94,7 @@ def run(corner_name, config_path=None, pending=None):
     for cell, arc, edge, chain, single, stage3 in plans:
         for against, other in (("single", single), ("stage3", stage3)):
             row = judge(cell, arc, edge, chain, other, k, against)
-            row["key"] = row_key(cell, arc, edge, against, corner.name)
+            row["key"] = derates.miss_key(cell, arc, edge, corner.name, against)
             row["verdict"], fails = verdict(row["passed"], row["key"] in listed)
             if fails:
                 failed.append(row["key"])

@@ -1,11 +1,10 @@
 # Depth-4 derate replay
 
-import json
 import sys
 
 from .. import config as cfg
 from .. import derates, montecarlo
-from . import command, misses, sigma_check
+from . import command, misses
 from .derate_tables import half_unit
 from .side_files import SideFileError, read_aocv
 
@@ -15,18 +14,6 @@ KINDS = {"late": derates.late, "early": derates.early}
 
 class CheckError(Exception):
     pass
-
-
-def sample_sets(cell, rows, depth):
-    """{(arc, edge): (main delays at depth, replay delays at depth)}. Each arc and edge must be in both runs."""
-    try:
-        main = derates.run_delays(rows, "main", montecarlo.DEPTHS)
-        replay = derates.run_delays(rows, "replay", depth)
-    except derates.DerateError as err:
-        raise CheckError(f"{cell} {err}") from None
-    if set(main) != set(replay):
-        raise CheckError(f"{cell}: the main run holds {sorted(main)} and the replay run {sorted(replay)}")
-    return {key: (main[key][depth], replay[key][depth]) for key in sorted(main)}
 
 
 def judge(written, main, replay, kind, k, kurtosis, what="", rounding=0.0):
@@ -56,21 +43,14 @@ def at_depth(path, depth):
 
 def gather(corner, depth, listed):
     """Every arc, edge and derate type of every samples file, with the written depth entry."""
-    files = sorted((BUILD / "montecarlo" / corner.name).glob("*.csv"))
-    if not files:
-        raise CheckError(f"no samples file in build/montecarlo/{corner.name}")
     plans, failures = [], []
-    for path in files:
-        cell = path.stem
-        rows, arcs = derates.derates_from_file(path, cell)
+    for cell, rows, held, logic_result in misses.cells(BUILD, corner, listed, CheckError):
         aocv_path = BUILD / "aocv" / corner.name / f"{cell}.aocv"
-        held = bool(derates.left_out(cell, arcs, corner.name, listed))
         written, failure = misses.written_values(aocv_path, lambda path: at_depth(path, depth), held)
         failures += [failure] if failure else []
-        logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
-        for (arc, edge), (main, replay) in sample_sets(cell, rows, depth).items():
+        for (arc, edge), (main, replay) in misses.sample_pairs(cell, rows, "replay", depth, CheckError).items():
             what = f"{cell} {derates.describe(arc)} {edge}"
-            arc_class = sigma_check.arc_class(cell, arc, logic_result)
+            arc_class = misses.arc_class(cell, arc, logic_result, CheckError)
             main_stats = derates.moments(main, f"{what} main run depth {depth}")
             replay_stats = derates.moments(replay, f"{what} replay depth {depth}")
             for kind in KINDS:
@@ -92,13 +72,11 @@ def print_rows(rows, depth):
           f"main / replay | verdict |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
-        difference = "-" if row["difference"] is None else f"{row['difference']:+.5f}"
-        bound = "-" if row["bound"] is None else f"{row['bound']:.5f}"
-        text = row["verdict"] + (f": {row['error']}" if "error" in row else "") + \
-            (f" ({row['note']})" if row["note"] else "")
+        difference, bound = misses.compared(row)
         print(f"| {row['cell']} | {derates.describe(row['arc'])} | {row['edge']} | {row['kind']} | "
               f"{row['written']:.5f} | {row['replayed']:.5f} | {difference} | {bound} | "
-              f"{row['main']['kurtosis']:.2f} / {row['replay']['kurtosis']:.2f} | {text} |", flush=True)
+              f"{row['main']['kurtosis']:.2f} / {row['replay']['kurtosis']:.2f} | {misses.verdict_text(row)} |",
+              flush=True)
 
 
 def run(corner_name, config_path=None, pending=None):

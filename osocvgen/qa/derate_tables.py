@@ -31,9 +31,8 @@ def compare(label, written, recomputed, digits):
     return None
 
 
-def expected(cell, corner):
-    """Every entry the side files of a cell must hold, recomputed from its samples file."""
-    _, arcs = derates.derates_from_file(BUILD / "montecarlo" / corner.name / f"{cell}.csv", cell)
+def expected(arcs):
+    """Every entry the side files of a cell must hold, from the derates recomputed from its samples file."""
     table = derates.cell_derates(arcs)
     aocv_cell = {(edge, kind): table[edge][kind] for edge in ("rise", "fall") for kind in ("late", "early")}
     aocv_arcs = {(arc, edge, kind): edges[edge][kind]
@@ -73,7 +72,7 @@ def check_cell(cell, corner, digits, listed):
         return [f"{path}: written, though a pending row holds the cell back"
                 for path in (aocv_path, pocv_path) if path.exists()], 0
     aocv, pocv = read_aocv(aocv_path), read_pocv(pocv_path)
-    aocv_cell, aocv_arcs, pocv_cell, pocv_arcs = expected(cell, corner)
+    aocv_cell, aocv_arcs, pocv_cell, pocv_arcs = expected(arcs)
     failures = []
     depths = list(range(1, montecarlo.DEPTHS + 1))
     if aocv["depths"] != depths:

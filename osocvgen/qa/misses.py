@@ -6,6 +6,53 @@ import math
 from .. import derates, montecarlo
 
 CLASSES = ("inverting", "non-inverting", "three-state")
+SENSES = {"negative_unate": "inverting", "positive_unate": "non-inverting"}
+
+
+def arc_class(cell, arc, logic_result, error):
+    """inverting, non-inverting or three-state, from the arc's sense in the logic step's result."""
+    if montecarlo.composed(arc):
+        return "three-state"
+    pin, output, when, kind = montecarlo.split_key(arc)
+    found = montecarlo.find_arc(logic_result, pin, output, montecarlo.parse_when(when), kind)
+    if found.get("sense") not in SENSES:
+        raise error(f"{cell} {derates.describe(arc)}: sense {found.get('sense')!r} is not unate")
+    return SENSES[found["sense"]]
+
+
+def cells(build, corner, listed, error):
+    """(cell, samples rows, held back, logic result) of every samples file."""
+    files = sorted((build / "montecarlo" / corner.name).glob("*.csv"))
+    if not files:
+        raise error(f"no samples file in build/montecarlo/{corner.name}")
+    for path in files:
+        rows, arcs = derates.derates_from_file(path, path.stem)
+        held = bool(derates.left_out(path.stem, arcs, corner.name, listed))
+        yield path.stem, rows, held, json.loads((build / "logic" / f"{path.stem}.json").read_text())
+
+
+def sample_pairs(cell, rows, other, depth, error):
+    """{(arc, edge): (main run delays, other run delays)} at one depth. Each arc and edge must be in both."""
+    try:
+        main = derates.run_delays(rows, "main", montecarlo.DEPTHS)
+        found = derates.run_delays(rows, other, depth)
+    except derates.DerateError as err:
+        raise error(f"{cell} {err}") from None
+    if set(main) != set(found):
+        raise error(f"{cell}: the main run holds {sorted(main)} and the {other} run {sorted(found)}")
+    return {key: (main[key][depth], found[key][depth]) for key in sorted(main)}
+
+
+def compared(row):
+    """Difference and bound of a check row as the tables print them."""
+    if row["difference"] is None:
+        return "-", "-"
+    return f"{row['difference']:+.5f}", f"{row['bound']:.5f}"
+
+
+def verdict_text(row):
+    error = f": {row['error']}" if "error" in row else ""
+    return row["verdict"] + error + (f" ({row['note']})" if row["note"] else "")
 
 
 def ci_arcs(config):

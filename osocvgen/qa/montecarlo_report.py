@@ -8,6 +8,7 @@ import sys
 
 from .. import config as cfg
 from .. import derates, montecarlo
+from . import misses
 
 BUILD = cfg.ROOT / "build"
 REPORTS = cfg.ROOT / "reports"
@@ -217,19 +218,12 @@ def ratio(row):
     return "-" if row["difference"] is None else f"{abs(row['difference']) / row['bound']:.2f}"
 
 
-def compared(row):
-    """Difference and bound of a check row as the tables print them."""
-    if row["difference"] is None:
-        return "-", "-"
-    return f"{row['difference']:+.5f}", f"{row['bound']:.5f}"
-
-
 def sigma_rows(arcs):
     lines = []
     for entry in arcs:
         for edge, data in entry["edges"].items():
             row = data["sigma"]
-            difference, bound = compared(row)
+            difference, bound = misses.compared(row)
             lines.append(f"| {entry['cell']} | {derates.describe(entry['arc'])} | {edge} | {row['class']} | "
                          f"{row['written']:.5f} | {row['sigma_coefficient']:.5f} | {difference} | {bound} | "
                          f"{ratio(row)} | {row['verdict']} |")
@@ -241,7 +235,7 @@ def replay_rows(arcs):
     for entry in arcs:
         for edge, data in entry["edges"].items():
             for row in data["replay"]:
-                difference, bound = compared(row)
+                difference, bound = misses.compared(row)
                 lines.append(f"| {entry['cell']} | {derates.describe(entry['arc'])} | {edge} | {row['kind']} | "
                              f"{row['written']:.4f} | {row['replayed']:.5f} | {difference} | {bound} | "
                              f"{ratio(row)} | {row['verdict']} |")

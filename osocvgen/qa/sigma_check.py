@@ -1,6 +1,5 @@
 # Sigma check against an independent run
 
-import json
 import sys
 
 from .. import config as cfg
@@ -10,34 +9,10 @@ from .derate_tables import half_unit
 from .side_files import SideFileError, read_pocv
 
 BUILD = cfg.ROOT / "build"
-SENSES = {"negative_unate": "inverting", "positive_unate": "non-inverting"}
 
 
 class CheckError(Exception):
     pass
-
-
-def arc_class(cell, arc, logic_result):
-    """inverting, non-inverting or three-state, from the arc's sense in the logic step's result."""
-    if montecarlo.composed(arc):
-        return "three-state"
-    pin, output, when, kind = montecarlo.split_key(arc)
-    found = montecarlo.find_arc(logic_result, pin, output, montecarlo.parse_when(when), kind)
-    if found.get("sense") not in SENSES:
-        raise CheckError(f"{cell} {derates.describe(arc)}: sense {found.get('sense')!r} is not unate")
-    return SENSES[found["sense"]]
-
-
-def sample_sets(cell, rows):
-    """{(arc, edge): (main depth-1 delays, sigma run delays)}. Each arc and edge must be in both runs."""
-    try:
-        main = derates.run_delays(rows, "main", montecarlo.DEPTHS)
-        sigma = derates.run_delays(rows, "sigma", 1)
-    except derates.DerateError as err:
-        raise CheckError(f"{cell} {err}") from None
-    if set(main) != set(sigma):
-        raise CheckError(f"{cell}: the main run holds {sorted(main)} and the sigma run {sorted(sigma)}")
-    return {key: (main[key][1], sigma[key][1]) for key in sorted(main)}
 
 
 def judge(plan, k, kurtosis, rounding=0.0):
@@ -57,23 +32,16 @@ def judge(plan, k, kurtosis, rounding=0.0):
     return row
 
 
-def gather(corner, config, listed):
+def gather(corner, listed):
     """Every arc and edge of every samples file, with its written coefficient and class."""
-    files = sorted((BUILD / "montecarlo" / corner.name).glob("*.csv"))
-    if not files:
-        raise CheckError(f"no samples file in build/montecarlo/{corner.name}")
     plans, failures = [], []
-    for path in files:
-        cell = path.stem
-        rows, arcs = derates.derates_from_file(path, cell)
-        held = bool(derates.left_out(cell, arcs, corner.name, listed))
+    for cell, rows, held, logic_result in misses.cells(BUILD, corner, listed, CheckError):
         written, failure = misses.written_values(BUILD / "pocv" / corner.name / f"{cell}.pocv", read_pocv, held)
         failures += [failure] if failure else []
-        logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
-        for (arc, edge), (main, sigma) in sample_sets(cell, rows).items():
+        for (arc, edge), (main, sigma) in misses.sample_pairs(cell, rows, "sigma", 1, CheckError).items():
             what = f"{cell} {derates.describe(arc)} {edge}"
             plan = {"cell": cell, "arc": arc, "edge": edge, "what": what,
-                    "class": arc_class(cell, arc, logic_result),
+                    "class": misses.arc_class(cell, arc, logic_result, CheckError),
                     "main": derates.moments(main, f"{what} main run depth 1"),
                     "sigma": derates.moments(sigma, f"{what} sigma run")}
             value, note, failure = misses.written_value(
@@ -91,13 +59,10 @@ def print_rows(rows):
     print("| cell | arc | edge | class | written | sigma run | difference | bound | verdict |")
     print("|---|---|---|---|---|---|---|---|---|")
     for row in rows:
-        difference = "-" if row["difference"] is None else f"{row['difference']:+.5f}"
-        bound = "-" if row["bound"] is None else f"{row['bound']:.5f}"
-        text = row["verdict"] + (f": {row['error']}" if "error" in row else "") + \
-            (f" ({row['note']})" if row["note"] else "")
+        difference, bound = misses.compared(row)
         print(f"| {row['cell']} | {derates.describe(row['arc'])} | {row['edge']} | {row['class']} | "
-              f"{row['written']:.5f} | {row['sigma_coefficient']:.5f} | {difference} | {bound} | {text} |",
-              flush=True)
+              f"{row['written']:.5f} | {row['sigma_coefficient']:.5f} | {difference} | {bound} | "
+              f"{misses.verdict_text(row)} |", flush=True)
 
 
 def run(corner_name, config_path=None, pending=None):
@@ -105,7 +70,7 @@ def run(corner_name, config_path=None, pending=None):
     corner = cfg.corner_by_name(config, corner_name)
     listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
     digits = config["writer"]["digits"]
-    plans, failures = gather(corner, config, listed)
+    plans, failures = gather(corner, listed)
     comparisons = len(plans)
     k = derates.multiplier(comparisons)
     figures = misses.class_figures(plans, k, "sigma", CheckError)

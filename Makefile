@@ -35,7 +35,7 @@ $(MONTECARLO): $(LIB)
 	$(PY) -m osocvgen.qa.plots --corner $(CORNER)
 	touch $@
 
-# every arc of every cell, with the same checks
+# every arc of every cell, with the same checks, then the committed record and side files in lib/
 release: $(LIB)
 	rm -f $(MONTECARLO)
 	$(PY) -m osocvgen.montecarlo --corner $(CORNER) --all
@@ -46,6 +46,7 @@ release: $(LIB)
 	$(PY) -m osocvgen.qa.depth_one --corner $(CORNER)
 	$(PY) -m osocvgen.qa.sigma_check --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
+	$(PY) -m osocvgen.qa.release_record write --corner $(CORNER)
 
 # the Monte Carlo tests read the library, the logic and the nominal results that make lib writes
 test: $(LIB)
@@ -60,6 +61,7 @@ check: $(LIB) $(MONTECARLO)
 	$(PY) -m osocvgen.qa.depth_one --corner $(CORNER)
 	$(PY) -m osocvgen.qa.sigma_check --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
+	$(PY) -m osocvgen.qa.release_record check --corner $(CORNER)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)

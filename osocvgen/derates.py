@@ -256,10 +256,21 @@ def no_misses():
     return {check: {} for check in MISS_CHECKS}
 
 
-def left_out(cell, arcs, corner, listed):
-    """Arcs of a cell that stand in the pending list as a miss of the sigma check, the replay or the depth-1
-    check, whose single-stage deck the sigma check trusts."""
+def holding_rows(cell, arcs, corner, listed):
+    """The pending keys own:CHECK:KEY that list a miss of the cell's arcs in the sigma check, the replay or the
+    depth-1 check, whose single-stage deck the sigma check trusts, by arc."""
     suffixes = {"sigma_check": [None], "derate_replay": ["late", "early"], "depth_one": ["single", "stage3"]}
-    return {arc for arc, edges in arcs.items()
-            if any(miss_key(cell, arc, edge, corner, suffix) in listed[check]
-                   for check, found in suffixes.items() for suffix in found for edge in edges)}
+    found = {}
+    for arc, edges in arcs.items():
+        for check, names in suffixes.items():
+            for suffix in names:
+                for edge in edges:
+                    key = miss_key(cell, arc, edge, corner, suffix)
+                    if key in listed[check]:
+                        found.setdefault(arc, []).append(f"own:{check}:{key}")
+    return found
+
+
+def left_out(cell, arcs, corner, listed):
+    """Arcs of a cell that stand in the pending list as a miss, so that its side files are held back."""
+    return set(holding_rows(cell, arcs, corner, listed))

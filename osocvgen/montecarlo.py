@@ -2,7 +2,9 @@
 
 import argparse
 import csv
+import hashlib
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -16,10 +18,11 @@ BUILD = cfg.ROOT / "build"
 DEPTHS = 8
 OTHER = {"rise": "fall", "fall": "rise"}
 KINDS = ("enable", "disable")
-# the pulse's half period covers this many nominal stage delays per stage of the chain, and the run ends
-# twice that time after the second edge
+# the pulse's half period covers this many nominal stage delays per copy of the cell in the deck, and the
+# run ends a half period after the second edge
 SETTLE_SHARE = 1.0
-TAIL_SHARE = 2.0
+# half periods are whole steps of this, so that a small change of a nominal delay leaves the deck text alone
+TIME_GRAIN = 100e-12
 # pre-driver, driver, measured stage, load stage and its load
 SINGLE_STAGES = 5
 COLUMNS = ["cell", "arc", "run", "edge", "depth", "seed", "delay"]
@@ -131,21 +134,38 @@ def stage_delay(settings, nominal, arc, header):
     return stage * header["time_scale"]
 
 
-def half_period(settings, nominal, arc, header, stages):
-    """The configured half period, or longer where the arc's nominal stage delay needs it."""
-    return max(settings["half_period_ps"] * 1e-12, SETTLE_SHARE * stages * stage_delay(settings, nominal, arc, header))
+def whole_grain(seconds):
+    """Seconds rounded up to a whole time grain, one grain at least."""
+    return max(1, math.ceil(round(seconds / TIME_GRAIN, 6))) * TIME_GRAIN
 
 
-def tail(settings, nominal, arc, header, stages, half):
-    """Time simulated after the second edge, long enough for its own settle check, at most a half period.
-    No edge follows it, so the rest of the half period would only add flat time."""
-    return min(half, TAIL_SHARE * stages * stage_delay(settings, nominal, arc, header))
+def half_period(settings, nominal, arc, header, copies):
+    """The arc's nominal stage delay for every copy of the cell in the deck, rounded up to a whole grain."""
+    return whole_grain(SETTLE_SHARE * copies * stage_delay(settings, nominal, arc, header))
 
 
-def timing(header, vdd, settings, half=None, tail_time=None):
-    """Pulse and transient settings shared by the chain and single-stage decks."""
+def deck_times(settings, nominal, arc, header, copies):
+    """Half period and tail of a chain, single-stage or replay deck with this many copies of the cell.
+
+    Every deck of an arc takes the main chain's half period, because a shorter one moved the single-stage
+    deck's second-edge delay on mux2i_2 by 0.2 ps against the chain's, five times the settings study's limit.
+    The run then ends the deck's own settling time after the second edge."""
+    half = half_period(settings, nominal, arc, header, DEPTHS + 4)
+    return half, min(half, half_period(settings, nominal, arc, header, copies))
+
+
+def options(settings):
+    """Simulator options of the chain, single-stage and replay decks."""
+    trtol = settings["trtol"]
+    if isinstance(trtol, bool) or not isinstance(trtol, (int, float)) or not trtol > 0:
+        raise MonteCarloError(f"[montecarlo] trtol must be a positive number, not {trtol!r}")
+    return f"method=gear reltol=1e-4 trtol={trtol:g}"
+
+
+def timing(header, vdd, settings, half, tail_time=None):
+    """Pulse and transient settings shared by the chain and single-stage decks. The run ends tail_time,
+    by default a half period, after the second edge."""
     lead = settings["lead_ps"] * 1e-12
-    half = half or settings["half_period_ps"] * 1e-12
     tail_time = tail_time or half
     slew_index = settings["input_slew_ps"] * 1e-12 / header["time_scale"]
     rise, fall = _ramp(slew_index, header, "rise"), _ramp(slew_index, header, "fall")
@@ -169,7 +189,7 @@ def _common(cell, arc, cell_data, corner, netlist):
     return ports, {pin: bit * corner.vdd for pin, bit in arc["state"].items()}
 
 
-def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, depths=DEPTHS, half=None,
+def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, half, depths=DEPTHS,
               tail_time=None):
     """One sample of an arc's chain: a pre-driver, the driver, measured stages 1 to depths, a load stage and
     its own load."""
@@ -194,13 +214,13 @@ def chain_job(cell, arc, seed, header, corner, netlist, models, cell_data, setti
     deck = logic.deck_env().get_template("chain.sp.j2").render(
         cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], seed=seed,
         models=pool.run_path(models), netlist=pool.run_path(netlist), temp=corner.temp,
-        options=logic.SIM_OPTIONS, supplies=logic.supplies(cell_data, header), sides=sides,
+        options=options(settings), supplies=logic.supplies(cell_data, header), sides=sides,
         launch=("rise", "fall"), stages=stages, depths=depths, edges=edges, **plan)
     name = f"{cell} {arc_name(arc)} seed {seed}"
     return pool.Job(name, deck, [models, netlist], [edge["name"] for edge in edges]), edges
 
 
-def single_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, half=None, tail_time=None):
+def single_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, half, tail_time=None):
     """One sample of the separate single-stage deck: pre-driver, driver, one measured stage, load stage and
     its own load."""
     ports, sides = _common(cell, arc, cell_data, corner, netlist)
@@ -218,7 +238,7 @@ def single_job(cell, arc, seed, header, corner, netlist, models, cell_data, sett
     deck = logic.deck_env().get_template("single_stage.sp.j2").render(
         cell=cell, pin=arc["pin"], output=arc["output"], when=arc["when"], seed=seed,
         models=pool.run_path(models), netlist=pool.run_path(netlist), temp=corner.temp,
-        options=logic.SIM_OPTIONS, supplies=logic.supplies(cell_data, header), sides=sides,
+        options=options(settings), supplies=logic.supplies(cell_data, header), sides=sides,
         pre=stage_ports(ports, arc, state, "chain_in", "pre_out", "xpre"),
         driver=stage_ports(ports, arc, state, "pre_out", "stage_in", "xdriver"),
         stage=stage_ports(ports, arc, state, "stage_in", "stage_out", "xstage"),
@@ -240,15 +260,16 @@ def data_arc(logic_result, arc):
 
 
 def three_state_job(cell, arc, seed, header, corner, netlist, models, cell_data, settings, logic_result,
-                    three_state, half=None):
+                    three_state, half):
     """One sample of an enable or disable arc: a driver copy sets the enable pin, and the measured stage's
     output starts at the other rail (enable) or is pulled towards it (disable)."""
     ports, sides = _common(cell, arc, cell_data, corner, netlist)
     vdd, edge = corner.vdd, arc["edge"]
     driving = data_arc(logic_result, arc)
     disable = arc_kind(arc) == "three_state_disable"
-    plan = timing(header, vdd, settings, half)
-    lead, half = settings["lead_ps"] * 1e-12, plan["half"]
+    # three-state stages keep the settings that the nominal decks use, which the settings study did not cover
+    plan = timing(header, vdd, dict(settings, max_step_ps=settings["three_state_max_step_ps"]), half)
+    lead = settings["lead_ps"] * 1e-12
 
     # one edge at the enable pin, from a source that rests at the other level
     in_dir = "rise" if arc["sense"] == "positive_unate" else "fall"
@@ -282,6 +303,17 @@ def three_state_job(cell, arc, seed, header, corner, netlist, models, cell_data,
     band = logic.RAIL_FRACTION if disable else SETTLE_BAND
     name = f"{cell} {arc_name(arc)} stage seed {seed}"
     return pool.Job(name, deck, [models, netlist], [edge]), [{"name": edge, "settled": settled, "band": band}]
+
+
+def deck_hashes(jobs, plans):
+    """{cell:arc key: {run: SHA-256 over the cache keys of the run's decks in seed order}}, which changes with
+    a deck's text, an included file or the ngspice version."""
+    keys = {}
+    for job, (cell, arc, run_name, seed, _, _) in zip(jobs, plans):
+        keys.setdefault(f"{cell}:{arc_key(arc)}", {}).setdefault(run_name, []).append((seed, pool.cache_key(job)))
+    return {arc: {run_name: hashlib.sha256("\n".join(key for _, key in sorted(found)).encode()).hexdigest()
+                  for run_name, found in runs.items()}
+            for arc, runs in keys.items()}
 
 
 def sample_rows(cell, arc, run, seed, job, edges, result, vdd, depths):
@@ -414,7 +446,7 @@ def run(corner_name, which="ci", config_path=None, cells=None):
         netlist = prepared["netlists"][cell]
         common = (header, corner, netlist, models[cell], cell_data, settings)
         if kind != "combinational":
-            half = half_period(settings, nominal, arc, header, 5)
+            half = half_period(settings, nominal, arc, header, SINGLE_STAGES)
             for run_name, total in (("main", count * DEPTHS), ("sigma", sigma_count),
                                     ("replay", replay_count * replay_depth)):
                 for seed in seeds(config, run_name, total):
@@ -423,24 +455,22 @@ def run(corner_name, which="ci", config_path=None, cells=None):
                     jobs.append(job)
                     plans.append((cell, arc, run_name, seed, edges, 1))
             continue
-        half = half_period(settings, nominal, arc, header, DEPTHS + 4)
-        chain_tail = tail(settings, nominal, arc, header, DEPTHS + 4, half)
+        half, chain_tail = deck_times(settings, nominal, arc, header, DEPTHS + 4)
         for seed in seeds(config, "main", count):
-            job, edges = chain_job(cell, arc, seed, *common, half=half, tail_time=chain_tail)
+            job, edges = chain_job(cell, arc, seed, *common, half, tail_time=chain_tail)
             jobs.append(job)
             plans.append((cell, arc, "main", seed, edges, DEPTHS))
-        single_tail = tail(settings, nominal, arc, header, SINGLE_STAGES, half)
+        half, single_tail = deck_times(settings, nominal, arc, header, SINGLE_STAGES)
         for seed in seeds(config, "sigma", sigma_count):
-            job, edges = single_job(cell, arc, seed, *common, half=half, tail_time=single_tail)
+            job, edges = single_job(cell, arc, seed, *common, half, tail_time=single_tail)
             jobs.append(job)
             plans.append((cell, arc, "sigma", seed, edges, 1))
-        replay_half = half_period(settings, nominal, arc, header, replay_depth + 4)
-        replay_tail = tail(settings, nominal, arc, header, replay_depth + 4, replay_half)
+        half, replay_tail = deck_times(settings, nominal, arc, header, replay_depth + 4)
         for seed in seeds(config, "replay", replay_count):
-            job, edges = chain_job(cell, arc, seed, *common, depths=replay_depth, half=replay_half,
-                                   tail_time=replay_tail)
+            job, edges = chain_job(cell, arc, seed, *common, half, depths=replay_depth, tail_time=replay_tail)
             jobs.append(job)
             plans.append((cell, arc, "replay", seed, edges, replay_depth))
+    hashes = deck_hashes(jobs, plans)
     results = pool.run_jobs(jobs, progress="montecarlo")
     spent = {}
     for run_name in RUNS:
@@ -465,7 +495,7 @@ def run(corner_name, which="ci", config_path=None, cells=None):
 
     wall = time.time() - started
     summary = {"which": which, "arcs": keys, "workers": pool.worker_count(config), "wall_seconds": wall,
-               "runs": spent, "cached_decks": pool.run_jobs.cached}
+               "runs": spent, "cached_decks": pool.run_jobs.cached, "deck_hashes": hashes}
     (out / "run.json").write_text(json.dumps(summary, indent=1))
     print(f"montecarlo: {len(jobs)} decks in {wall:.1f} s wall, "
           f"{pool.run_jobs.cpu_seconds:.1f} CPU-s in ngspice", flush=True)

@@ -46,11 +46,11 @@ def flow_jobs():
     return {job.name: job for job in jobs}
 
 
-def chain(ci, key, seed, models=None, settings=None):
+def chain(ci, key, seed, models=None, half=None):
     """One arc's chain job, built with the flow's models and half period unless told otherwise.
 
-    Other models replace the cell's mismatch copy. Other settings replace the configured ones and
-    then alone time the pulse, without the flow's longer half period from the nominal delay.
+    Other models replace the cell's mismatch copy, and another half period replaces the one from the
+    arc's nominal delay.
     """
     config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
     cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
@@ -58,15 +58,14 @@ def chain(ci, key, seed, models=None, settings=None):
     arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
     header = prepared["liberty"]["header"]
     netlist = prepared["netlists"][cell]
+    settings = config["montecarlo"]
     if models is None:
         models = str(kit.trim_models(f"{corner.process}_mm", {cell: netlist}))
-    half = None
-    if settings is None:
-        settings = config["montecarlo"]
+    if half is None:
         nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
         half = montecarlo.half_period(settings, nominal, arc, header, montecarlo.DEPTHS + 4)
     job, edges = montecarlo.chain_job(cell, arc, seed, header, corner, netlist, models,
-                                      prepared["liberty"]["cells"][cell], settings, half=half)
+                                      prepared["liberty"]["cells"][cell], settings, half)
     return cell, arc, job, edges
 
 
@@ -148,8 +147,7 @@ def test_sample_repeats_by_its_seed(ci, flow_jobs):
 
 def test_measure_that_does_not_trigger_names_the_sample(ci):
     seed = montecarlo.seeds(ci["config"], "main", 1)[0]
-    settings = dict(ci["config"]["montecarlo"], half_period_ps=SHORT_HALF_PS)
-    cell, arc, job, edges = chain(ci, EDGE_ARC, seed, settings=settings)
+    cell, arc, job, edges = chain(ci, EDGE_ARC, seed, half=SHORT_HALF_PS * 1e-12)
     with pytest.raises((pool.SimError, montecarlo.MonteCarloError)) as caught:
         result = pool.run_one(job, use_cache=False)
         montecarlo.sample_rows(cell, arc, "main", seed, job, edges, result, ci["corner"].vdd, montecarlo.DEPTHS)
@@ -233,8 +231,41 @@ def test_chain_edges_match_liberty_lookup(ci):
             f"{edge}: chain {measured[edge]['d1']:g} s, Liberty estimate {estimate[edge]:g} s")
 
 
+def test_small_nominal_change_leaves_the_chain_deck_alone(ci):
+    config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
+    header = prepared["liberty"]["header"]
+    for key in ci["keys"]:
+        cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
+        logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
+        nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
+        arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
+        models = str(kit.trim_models(f"{corner.process}_mm", {cell: prepared["netlists"][cell]}))
+        common = (header, corner, prepared["netlists"][cell], models, prepared["liberty"]["cells"][cell],
+                  config["montecarlo"])
+
+        # every delay table of the arc 0.1 ps slower
+        shifted = json.loads(json.dumps(nominal))
+        step = 0.1e-12 / header["time_scale"]
+        for item in shifted["arcs"]:
+            if item["pin"] == arc["pin"] and item["output"] == arc["output"] and item["state"] == arc["state"]:
+                for name in ("cell_rise", "cell_fall"):
+                    item["tables"][name] = [[value + step for value in row] for row in item["tables"][name]]
+        before = montecarlo.stage_delay(config["montecarlo"], nominal, arc, header)
+        after = montecarlo.stage_delay(config["montecarlo"], shifted, arc, header)
+        for copies, depths in ((montecarlo.DEPTHS + 4, montecarlo.DEPTHS), (8, 4)):
+            decks = []
+            for data in (nominal, shifted):
+                half, tail = montecarlo.deck_times(config["montecarlo"], data, arc, header, copies)
+                decks.append(montecarlo.chain_job(cell, arc, 1000, *common, half, depths=depths,
+                                                  tail_time=tail)[0].deck)
+            print(f"montecarlo: {key} stage delay {before * 1e12:.4f} ps and {after * 1e12:.4f} ps give "
+                  f"{'the same' if decks[0] == decks[1] else 'another'} depth-{depths} deck")
+            assert after - before == pytest.approx(0.1e-12, rel=1e-3)
+            assert decks[0] == decks[1]
+
+
 def test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it(ci):
-    # the flow's chain of depth 4 for clkinv_8 ends a short tail after its second edge
+    # the flow's chain of depth 4 for clkinv_8 ends its own tail after the second edge
     config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
     cell, pin, output, state, kind = montecarlo.parse_arc_key(ci["keys"][0])
     logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
@@ -243,11 +274,10 @@ def test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it(ci):
     settings, header = config["montecarlo"], prepared["liberty"]["header"]
     models = str(kit.trim_models(f"{corner.process}_mm", {cell: prepared["netlists"][cell]}))
     common = (header, corner, prepared["netlists"][cell], models, prepared["liberty"]["cells"][cell], settings)
-    half = montecarlo.half_period(settings, nominal, arc, header, 8)
-    tail = montecarlo.tail(settings, nominal, arc, header, 8, half)
+    half, tail = montecarlo.deck_times(settings, nominal, arc, header, 8)
     seed = montecarlo.seeds(config, "replay", 1)[0]
-    full, _ = montecarlo.chain_job(cell, arc, seed, *common, depths=4, half=half)
-    cut, _ = montecarlo.chain_job(cell, arc, seed, *common, depths=4, half=half, tail_time=tail)
+    full, _ = montecarlo.chain_job(cell, arc, seed, *common, half, depths=4)
+    cut, _ = montecarlo.chain_job(cell, arc, seed, *common, half, depths=4, tail_time=tail)
     found = pool.run_jobs([full, cut], progress="tail cut", use_cache=False)
     print(f"montecarlo: tail {tail * 1e12:.0f} ps against a half period of {half * 1e12:.0f} ps, "
           f"{len(delays(found[0]))} delays")

@@ -307,16 +307,16 @@ def _short_hash(lines):
 
 
 GARBLED = {
-    "unparsed line": (lambda lines: lines.insert(12, "garbage"), "line 13: unparsed row of 1 columns"),
-    "blank line": (lambda lines: lines.insert(13, ""), "unparsed line ''"),
+    "unparsed line": (lambda lines: lines.insert(13, "garbage"), "line 14: unparsed row of 1 columns"),
+    "blank line": (lambda lines: lines.insert(14, ""), "unparsed line ''"),
     "missing column": (_drop_last_column, "unparsed row of 26 columns, not the 27"),
     "bad number": (_bad_number, "late_1 .* is not a number"),
     "number not as written": (_trailing_zero, "is not written as the side-file writers write it"),
     "short hash": (_short_hash, "deck hashes are neither empty nor three"),
     "missing header line": (lambda lines: lines.pop(4), "no header line commit"),
     "unknown header line": (lambda lines: lines.insert(3, "# owner: osocvgen"), "unparsed header line"),
-    "column line": (lambda lines: lines.__setitem__(9, lines[9].replace("late_1", "late1")), "not the column line"),
-    "row given twice": (lambda lines: lines.append(lines[10]), "given again"),
+    "column line": (lambda lines: lines.__setitem__(10, lines[10].replace("late_1", "late1")), "not the column line"),
+    "row given twice": (lambda lines: lines.append(lines[11]), "given again"),
     "title": (lambda lines: lines.pop(0), "not the title line"),
 }
 
@@ -327,7 +327,7 @@ def test_garbled_record_fails(release, monkeypatch, capsys, case):
     capsys.readouterr()
     edit, message = GARBLED[case]
     lines = release["record"].read_text().splitlines()
-    assert lines[9].startswith("cell,arc,edge")
+    assert lines[10].startswith("cell,arc,edge")
     edit(lines)
     release["record"].write_text("\n".join(lines) + "\n")
     with pytest.raises(RecordError, match=message):
@@ -517,3 +517,42 @@ def test_worst_takes_greatest_late_least_early_greatest_coefficient(order):
     assert found == {"late": [1.05, 1.03], "early": [0.95, 0.96], "coefficient": 0.017}
     with pytest.raises(RecordError, match="no arc of c has a fall edge"):
         release_record.worst(rows, "fall")
+
+
+# a release with cells listed as not run
+
+NOT_RUN = f"plan:montecarlo_release:{EBUF}/tt  not run: the release run stopped before this cell\n"
+
+
+def test_cell_listed_as_not_run_is_left_out_of_the_record(release, capsys):
+    release["make"](listed=NOT_RUN, drop={(EBUF, arc) for arc in ARCS[EBUF]})
+    assert release["write"]() is True
+    record = release_record.read_record(release["record"])
+    print(f"release record: ebufn_2 listed as not run, record cells {sorted(record['cells'])}, "
+          f"not_run {record['header']['not_run']}")
+    assert EBUF not in record["cells"] and record["header"]["not_run"] == EBUF
+    assert not (release["lib"] / "tt" / f"{EBUF}.aocv").exists()
+    assert release["check"]() is True
+    assert f"| {EBUF} | not run in a release, listed |" in replay_output(capsys)
+
+
+def test_cell_listed_as_not_run_that_was_run_fails(release, capsys):
+    release["make"](listed=NOT_RUN)
+    with pytest.raises(RecordError, match="listed as not run, so its pending row must go") as caught:
+        release["write"]()
+    print(f"release record: refused: {caught.value}")
+    release["make"]()
+    assert release["write"]() is True
+    release["pending"].write_text(NOT_RUN)
+    print("release record: ebufn_2 in the record and listed as not run")
+    assert release["check"]() is False
+    assert f"{EBUF}: in the record, so its pending row plan:montecarlo_release:{EBUF}/tt must go" in \
+        replay_output(capsys)
+
+
+def test_cell_neither_run_nor_listed_fails(release):
+    release["make"](listed=NOT_RUN, drop={(EBUF, arc) for arc in ARCS[EBUF]})
+    assert release["write"]() is True
+    release["pending"].write_text("")
+    print("release record: ebufn_2 neither in the record nor listed as not run")
+    assert release["check"]() is False

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .. import config as cfg
 from .. import derates, montecarlo
+from ..pending import check_file
 from ..writers import liberty
 from . import command
 from .side_files import SideFileError, read_aocv, read_pocv
@@ -21,7 +22,7 @@ LIB = cfg.ROOT / "lib"
 RECORD = "montecarlo_record.csv"
 PROG = "osocvgen.qa.release_record"
 TITLE = "# osocvgen Monte Carlo release record"
-HEADER_KEYS = ("corner", "generator", "run", "commit", "tree", "digits", "values", "hashes")
+HEADER_KEYS = ("corner", "generator", "run", "commit", "tree", "digits", "not_run", "values", "hashes")
 TREES = ("clean", "uncommitted changes")
 EDGES = ("rise", "fall")
 KINDS = ("late", "early")
@@ -57,6 +58,16 @@ def ci_arcs(config):
     if not keys:
         raise RecordError("the configuration names no CI sample arc ([ci] montecarlo_arcs)")
     return {identity(key): key for key in keys}
+
+
+def not_run(pending, corner):
+    """Cells that stand in the pending list as not yet run in a release, plan:montecarlo_release:CELL/CORNER."""
+    found = set()
+    for key, _ in check_file(pending):
+        parts = key.split(":")
+        if parts[:2] == ["plan", "montecarlo_release"] and len(parts) == 3 and parts[2].endswith(f"/{corner}"):
+            found.add(parts[2][:-len(corner) - 1])
+    return found
 
 
 def git_state(repo):
@@ -345,14 +356,19 @@ def parsed(rows):
 
 # write
 
-def whole_release(config, corner, build):
-    """{cell: arcs} of every configured cell. A samples file or arc that the release lacks fails, named."""
+def whole_release(config, corner, build, unrun=frozenset()):
+    """{cell: arcs} of every configured cell but those listed as not run. A samples file or arc that the
+    release lacks fails, named, and so does a listed cell that the samples hold."""
     samples = build / "montecarlo" / corner.name
     cells = config["library"]["cells"]
     missing, extra, found = [], [], {}
     extra += [f"{path.stem} (not a configured cell)" for path in sorted(samples.glob("*.csv"))
               if path.stem not in cells]
+    extra += [f"{cell} (listed as not run, so its pending row must go)" for cell in sorted(unrun)
+              if (samples / f"{cell}.csv").exists()]
     for cell in cells:
+        if cell in unrun:
+            continue
         logic_path = build / "logic" / f"{cell}.json"
         if not logic_path.exists():
             raise RecordError(f"{logic_path} not found, so the arcs of {cell} are unknown")
@@ -371,6 +387,8 @@ def whole_release(config, corner, build):
     if extra:
         raise RecordError(f"the samples in {samples} hold what the configuration and the logic step do not "
                           f"list: {'; '.join(extra)}")
+    if not found:
+        raise RecordError(f"the samples in {samples} hold no cell of the release")
     return found
 
 
@@ -387,11 +405,13 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
     digits, max_bytes = config["writer"]["digits"], config["writer"]["max_bytes"]
-    listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
+    pending = pending or cfg.ROOT / "signoff" / "pending"
+    listed = derates.listed_misses(pending, corner.name)
+    unrun = not_run(pending, corner.name)
     ci = ci_arcs(config)
 
-    # every arc of every configured cell, and the run that made them
-    cells = whole_release(config, corner, build)
+    # every arc of every configured cell not listed as not run, and the run that made them
+    cells = whole_release(config, corner, build, unrun)
     run_path = build / "montecarlo" / corner.name / "run.json"
     summary = read_run(run_path)
     keys = {identity(f"{cell}:{arc}"): f"{cell}:{arc}" for cell, arcs in cells.items() for arc in arcs}
@@ -440,6 +460,7 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
     # record, committed side files, stale side files
     header = {"corner": corner.name, "generator": f"python -m {PROG} write --corner {corner.name}",
               "run": run_text(summary, run_path), "commit": commit, "tree": tree, "digits": str(digits),
+              "not_run": " ".join(sorted(unrun)) or "none",
               "values": f"late and early derates at depth 1 to {montecarlo.DEPTHS} and the POCV coefficient of "
                         f"each arc and edge, written as the AOCV and POCV writers write them",
               "hashes": "SHA-256 over the cache keys of each CI sample arc's main, sigma and replay decks in "
@@ -585,8 +606,14 @@ def check(corner_name, config_path=None, pending=None, build=None, lib=None):
     print("| cell | status | arcs and edges | committed AOCV and POCV | verdict |")
     print("|---|---|---|---|---|")
     cells = config["library"]["cells"]
+    unrun = not_run(pending or cfg.ROOT / "signoff" / "pending", corner.name)
     failures += [f"{cell}: configured, but the record holds no row of it" for cell in cells
-                 if cell not in record["cells"]]
+                 if cell not in record["cells"] and cell not in unrun]
+    failures += [f"{cell}: in the record, so its pending row plan:montecarlo_release:{cell}/{corner.name} must go"
+                 for cell in sorted(unrun) if cell in record["cells"]]
+    for cell in sorted(unrun):
+        if cell not in record["cells"]:
+            print(f"| {cell} | not run in a release, listed | 0 | none | listed |", flush=True)
     failures += [f"{cell}: in the record, but not a configured cell" for cell in record["cells"] if cell not in cells]
     for kind in ("aocv", "pocv"):
         failures += [f"{stale}: committed, but the record holds no row of {stale.stem}"

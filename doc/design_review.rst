@@ -217,16 +217,18 @@ Second review of the plan
        samples but never above 4. A sample set whose kurtosis exceeds 6
        fails until its outlying samples are explained.
      - ``test_kurtosis_past_the_limit_fails`` runs the set of 99 normal
-       samples and one 20 sigma high through ``derates.sigma_error`` and
+       samples and one 20 sigma high through ``derates.check_kurtosis`` and
        the depth-1 check, which must fail, and
        ``test_sigma_error_caps_the_kurtosis`` and
-       ``test_samples_with_kurtosis_between_four_and_six_are_capped`` hold
+       ``test_samples_with_kurtosis_above_four_are_capped`` hold
        the cap. In the 200-sample sigma check,
        ``test_outlier_twenty_sigma_high_fails_the_sigma_check`` runs that
        set against a clean one and must fail, and
-       ``test_kurtosis_above_six_in_either_run_fails`` and
-       ``test_replay_kurtosis_above_six_fails`` put a kurtosis just past 6
-       into either run.
+       ``test_kurtosis_just_inside_and_past_the_limit_in_either_run`` and
+       ``test_replay_kurtosis_just_inside_and_past_the_limit`` put a
+       kurtosis just inside and just past the run's limit into either run.
+       The fixed limit of 6 has since given way to a limit computed for the
+       run's number of sets (``tests/test_kurtosis_limit.py``).
    * - 3
      - If the two fa_1 extractions disagree and signoff is pointed at the
        project's netlist, ``arcs`` compares the tables with the netlist that
@@ -508,7 +510,10 @@ top of commit 81376a6.
      - ``test_clean_runs_fail_at_most_one_percent`` is a listed miss
        (strict xfail): 1.93 % of 3000 simulated clean runs of the CI
        sample's 24 comparisons failed. Since the depth-1 check reads the
-       200-sample sigma run (case R29), 1.50 % of 3000 fail.
+       200-sample sigma run (case R29), 1.50 % of 3000 fail. Since it takes
+       one kurtosis per arc class and run and the kurtosis limit is computed
+       for the run's number of sets, 0.93 % fail, and the test is a plain
+       one.
    * - R26
      - Composing depth n from samples i to i + n - 1 taken round the run
        reuses each stage sample at every depth, which raised the sampling
@@ -604,7 +609,8 @@ and the ebufn_2 figures from a run of every arc of ebufn_2 on the same tree
        ``test_arc_class_from_the_sense``, and the rate tests of
        ``tests/test_variation_rates.py``. Of 3000 simulated clean CI runs
        of the sigma check 1.20 % failed, and that test is a listed miss
-       (strict xfail). The replay's 0.67 % passes.
+       (strict xfail). The replay's 0.67 % passes. With the kurtosis limit
+       computed for the run's number of sets, 1.03 % and 0.37 % fail.
    * - R31
      - The plan gives the sampling error of sigma only, and the replay
        compares derates, whose error also holds the error of the mean and
@@ -657,7 +663,8 @@ and the ebufn_2 figures from a run of every arc of ebufn_2 on the same tree
        which normal sets of 100 also show.
      - ``test_sigma_check_clean_skewed_runs_fail_at_most_one_percent`` is
        a listed miss (strict xfail): 7.80 % of 3000 simulated clean CI runs
-       with skewness 0.4 failed.
+       with skewness 0.4 failed. With the limit computed for the run's
+       number of sets (9.77 for the CI sample's sets of 100), 1.57 % fail.
    * - R35
      - The depth-1 check and the sigma check now read the same sigma run
        and test nearly the same statistic, so one chance failure can fail

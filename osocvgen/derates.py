@@ -1,18 +1,33 @@
 # Derates and sampling errors
 
+import hashlib
+import json
 import math
+import os
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 from .montecarlo import DEPTHS, OTHER, arc_name, composed, read_samples, split_key
 from .pending import check_file
 
 SIGMAS = 3.0
-# kurtosis in the sigma error is capped here, and a sample set past the limit fails
+# kurtosis in the sigma error is capped here
 KURTOSIS_CAP = 4.0
-KURTOSIS_LIMIT = 6.0
 FALSE_FAILURE = 0.01
+
+# outlier limit from clean lognormal sets as skewed as the stored ones, simulated in chunks from one seed
+LIMIT_SKEWNESS = 0.4
+LIMIT_SETS = 500_000
+LIMIT_CHUNK = 10_000
+LIMIT_SEED = 20261224
+# half of the simulated sets carry one sample moved this many log sigmas up (see simulated_limit)
+LIMIT_SHIFT = 4.5
+LIMIT_SHARE = 0.5
+_limits = {}
 
 
 class DerateError(Exception):
@@ -55,10 +70,15 @@ def mean_error(stats):
     return stats["sigma"] / math.sqrt(stats["n"])
 
 
-def check_kurtosis(stats, what=""):
-    if stats["kurtosis"] > KURTOSIS_LIMIT:
-        raise DerateError(f"{what}: kurtosis {stats['kurtosis']:.2f} exceeds {KURTOSIS_LIMIT:g}, so the "
-                          f"samples hold outliers that must be explained before sigma is compared")
+def check_kurtosis(stats, limits, what=""):
+    """A set whose own kurtosis passes the run's limit for its size holds outliers and fails."""
+    limit = limits.get(stats["n"])
+    if limit is None:
+        raise DerateError(f"{what}: no kurtosis limit was set for sets of {stats['n']} samples")
+    if stats["kurtosis"] > limit:
+        raise DerateError(f"{what}: kurtosis {stats['kurtosis']:.2f} exceeds the limit {limit:.2f} for sets of "
+                          f"{stats['n']}, so the samples hold outliers that must be explained before sigma is "
+                          f"compared")
 
 
 def relative_sigma_error(kurtosis, count):
@@ -66,10 +86,10 @@ def relative_sigma_error(kurtosis, count):
     return math.sqrt((min(kurtosis, KURTOSIS_CAP) - 1.0) / (4.0 * count))
 
 
-def sigma_error(stats, what=""):
-    """Sampling error of sigma, with the kurtosis capped. Past the limit the set fails."""
-    check_kurtosis(stats, what)
-    return stats["sigma"] * relative_sigma_error(stats["kurtosis"], stats["n"])
+def sigma_error(stats, kurtosis=None):
+    """Sampling error of sigma at the set's kurtosis or a class's, capped."""
+    kurtosis = stats["kurtosis"] if kurtosis is None else kurtosis
+    return stats["sigma"] * relative_sigma_error(kurtosis, stats["n"])
 
 
 def class_kurtosis(sets):
@@ -91,7 +111,6 @@ def derate_error(stats, what="", kurtosis=None):
 
     With v = sigma / mean, var = 9 v^2 ((K - 1) / 4n + v^2 / n - skewness v / n), from the variances of the
     sample sigma and mean and their covariance."""
-    check_kurtosis(stats, what)
     ratio, count = coefficient(stats), stats["n"]
     kurtosis = stats["kurtosis"] if kurtosis is None else kurtosis
     share = ((min(kurtosis, KURTOSIS_CAP) - 1.0) / (4.0 * count) + ratio ** 2 / count
@@ -109,15 +128,139 @@ def multiplier(comparisons):
     return float(norm.isf(FALSE_FAILURE / (2.0 * comparisons)))
 
 
-def compare(first, second, k, what=""):
-    """Mean and sigma of two sample sets against k times their combined sampling errors."""
+def compare(first, second, k, kurtosis):
+    """Mean and sigma of two sample sets against k times their combined sampling errors, the sigma errors at
+    the given kurtosis of each set's class."""
     rows = []
-    for name, error in (("mean", mean_error), ("sigma", lambda s: sigma_error(s, what))):
-        bound = k * math.hypot(error(first), error(second))
+    errors = {"mean": (mean_error(first), mean_error(second)),
+              "sigma": (sigma_error(first, kurtosis[0]), sigma_error(second, kurtosis[1]))}
+    for name, pair in errors.items():
+        bound = k * math.hypot(*pair)
         difference = first[name] - second[name]
         rows.append({"figure": name, "first": first[name], "second": second[name], "difference": difference,
                      "bound": bound, "passes": abs(difference) <= bound})
     return rows
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def log_sigma(skewness):
+    """Sigma of the log of a lognormal delay of this skewness, from (e^v + 2) sqrt(e^v - 1) = skewness."""
+    if not 0.0 < skewness < 6.0:
+        raise DerateError(f"a lognormal skewness of {skewness!r} is outside 0 to 6")
+    return math.sqrt(brentq(lambda v: (math.exp(v) + 2.0) * math.sqrt(math.expm1(v)) - skewness, 1e-12, 1.0))
+
+
+def simulated_limit(size, exceedance, skewness=LIMIT_SKEWNESS, sets=LIMIT_SETS, seed=LIMIT_SEED):
+    """The kurtosis (m4 / m2^2, as moments takes it) that clean lognormal sets of this size and skewness pass
+    with the given chance.
+
+    So rare a kurtosis comes from one far sample, which plain draws seldom hold: from 2,000,000 plain sets the
+    limit for sets of 100 in a run of 600 sets moved by 0.3 between seeds. Half of the simulated sets therefore
+    get one sample moved LIMIT_SHIFT log sigmas up, and each set is weighted by its density among clean sets
+    over its density as drawn. The estimate stays unbiased, and from 500,000 sets it moved by 0.035."""
+    if not 0.0 < exceedance < 1.0:
+        raise DerateError(f"a chance of {exceedance!r} to pass the kurtosis limit is outside 0 to 1")
+    width = log_sigma(skewness)
+    streams = np.random.SeedSequence(seed).spawn(-(-sets // LIMIT_CHUNK))
+    counts = [min(LIMIT_CHUNK, sets - start) for start in range(0, sets, LIMIT_CHUNK)]
+    with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as threads:
+        chunks = list(threads.map(lambda stream, count: _chunk(stream, count, size, width), streams, counts))
+
+    # the least kurtosis that the weighted share above it keeps within the chance
+    kurtosis, weights = (np.concatenate(parts) for parts in zip(*chunks))
+    order = np.argsort(kurtosis)[::-1]
+    index = int(np.searchsorted(np.cumsum(weights[order]) / sets, exceedance))
+    if index == 0 or index >= sets:
+        raise DerateError(f"{sets} simulated sets of {size} cannot resolve a chance of {exceedance:.3g}")
+    return float(kurtosis[order][index])
+
+
+def _chunk(stream, count, size, width):
+    """Kurtosis and weight of each of count simulated sets."""
+    rng = np.random.default_rng(stream)
+    draws = rng.standard_normal((count, size))
+
+    # move one sample of the chosen sets and weight every set
+    moved = np.flatnonzero(rng.random(count) < LIMIT_SHARE)
+    draws[moved, rng.integers(0, size, moved.size)] += LIMIT_SHIFT
+    ratio = np.exp(LIMIT_SHIFT * draws - LIMIT_SHIFT ** 2 / 2.0).mean(axis=1)
+    weights = 1.0 / (1.0 - LIMIT_SHARE + LIMIT_SHARE * ratio)
+
+    # biased sample kurtosis of each set
+    values = np.exp(width * draws)
+    values -= values.mean(axis=1, keepdims=True)
+    np.square(values, out=values)
+    second = values.mean(axis=1)
+    np.square(values, out=values)
+    return values.mean(axis=1) / second ** 2, weights
+
+
+def kurtosis_limits(counts, cache=None):
+    """{size: limit} for a run that judges counts[size] sample sets of each size. Each set passes its limit by
+    chance with 1 % over the run's number of sets, so that clean sets of skewness LIMIT_SKEWNESS fail at most
+    1 % of runs. Each limit is kept in a file under cache, named by its inputs."""
+    if not isinstance(counts, dict) or not counts:
+        raise DerateError(f"no count of sample sets to set a kurtosis limit for: {counts!r}")
+    for size, number in counts.items():
+        if not whole(size) or size < 4:
+            raise DerateError(f"a sample set size must be a whole number of 4 or more, not {size!r}")
+        if not whole(number) or number < 1:
+            raise DerateError(f"the number of sets of {size} must be a whole number of 1 or more, not {number!r}")
+    total = sum(counts.values())
+    return {size: _limit(size, total, cache) for size in sorted(counts)}
+
+
+def _limit(size, total, cache):
+    inputs = {"size": size, "run_sets": total, "false_failure": FALSE_FAILURE, "skewness": LIMIT_SKEWNESS,
+              "sets": LIMIT_SETS, "chunk": LIMIT_CHUNK, "seed": LIMIT_SEED, "shift": LIMIT_SHIFT,
+              "share": LIMIT_SHARE}
+    key = json.dumps(inputs, sort_keys=True)
+    if key in _limits:
+        return _limits[key]
+    path = None
+    if cache is not None:
+        path = cache / f"kurtosis_limit_{size}_{total}_{hashlib.sha256(key.encode()).hexdigest()[:12]}.json"
+    if path is not None and path.exists():
+        try:
+            stored = json.loads(path.read_text())
+            limit = stored["limit"] if stored["inputs"] == inputs else None
+        except (json.JSONDecodeError, KeyError, TypeError):
+            limit = None
+        if not isinstance(limit, float) or not math.isfinite(limit):
+            raise DerateError(f"{path} holds no kurtosis limit of these inputs; remove it")
+    else:
+        limit = simulated_limit(size, FALSE_FAILURE / total)
+        if path is not None:
+            # written whole, then moved into place
+            path.parent.mkdir(parents=True, exist_ok=True)
+            partial = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+            partial.write_text(json.dumps({"inputs": inputs, "limit": limit}, indent=1))
+            os.replace(partial, path)
+    _limits[key] = limit
+    return limit
+
+
+def set_sizes(rows, depth):
+    """{size: count} of the sample sets of one samples file that the variation checks judge. A plain arc and
+    edge has the main run's depth-1, stage-3 and depth-`depth` sets, the sigma run's set and the replay's
+    depth-`depth` set. A composed arc has no stage 3."""
+    runs = {"main": run_delays(rows, "main", DEPTHS), "sigma": run_delays(rows, "sigma", 1),
+            "replay": run_delays(rows, "replay", depth)}
+    keys = set().union(*runs.values())
+    sizes = Counter()
+    for arc, edge in sorted(keys):
+        missing = [run for run, tables in runs.items() if (arc, edge) not in tables]
+        if missing:
+            raise DerateError(f"{arc} {edge}: the samples hold no {' or '.join(missing)} run")
+        main = runs["main"][(arc, edge)]
+        sets = [main[1], main[depth], runs["sigma"][(arc, edge)][1], runs["replay"][(arc, edge)][depth]]
+        if not composed(arc):
+            sets.append(stage_delays(main, 3))
+        sizes.update(len(delays) for delays in sets)
+    return dict(sizes)
 
 
 def delays_by_arc(rows, run):

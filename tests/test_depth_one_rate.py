@@ -1,42 +1,56 @@
 # Depth-1 check false-failure rate
 
 import numpy as np
-import pytest
 
 from osocvgen import derates
+
+from test_derates import CI_COUNTS
 
 PS = 1e-12
 TRIALS = 3000
 SAMPLES, SINGLE_SAMPLES = 100, 200
-# the CI sample: three arcs, two edges, each against the sigma run's single-stage deck and against stage 3
-ARC_EDGES = 6
+# the CI sample's arcs and edges by class: clkinv_8 A and mux2i_2 A0 invert, mux2i_2 S does not. Each is held
+# against the sigma run's single-stage deck and against stage 3
+CLASSES = {"inverting": 4, "non-inverting": 2}
+ARC_EDGES = sum(CLASSES.values())
 COMPARISONS = 4 * ARC_EDGES
+AGAINST = ("single", "stage3")
+
+
+def run_fails(rng, k, limits):
+    """One clean run of the check on normal samples: a set past its limit, or a mean or sigma outside the
+    bound at the class kurtosis of each run."""
+    failed = False
+    for members in CLASSES.values():
+        sets = []
+        for _ in range(members):
+            chain = derates.moments(rng.normal(50.0, 2.0, SAMPLES) * PS, "chain")
+            single = derates.moments(rng.normal(50.0, 2.0, SINGLE_SAMPLES) * PS, "single")
+            stage3 = derates.moments(rng.normal(50.0, 2.0, SAMPLES) * PS, "stage3")
+            sets.append({"chain": chain, "single": single, "stage3": stage3})
+        kurtosis = {run: derates.class_kurtosis([found[run] for found in sets]) for run in ("chain", *AGAINST)}
+        for found in sets:
+            for against in AGAINST:
+                try:
+                    derates.check_kurtosis(found["chain"], limits, "chain")
+                    derates.check_kurtosis(found[against], limits, against)
+                except derates.DerateError:
+                    failed = True
+                    continue
+                figures = derates.compare(found["chain"], found[against], k,
+                                          (kurtosis["chain"], kurtosis[against]))
+                failed |= not all(figure["passes"] for figure in figures)
+    return failed
 
 
 def failing_runs(trials, seed):
-    """Runs of the check on normal samples with no real difference in which any comparison fails."""
+    """Share of clean runs of the check in which any comparison fails."""
     rng = np.random.default_rng(seed)
     k = derates.multiplier(COMPARISONS)
-    failed = 0
-    for _ in range(trials):
-        run_failed = False
-        for _ in range(ARC_EDGES):
-            chain = derates.moments(rng.normal(50.0, 2.0, SAMPLES) * PS, "chain")
-            for count in (SINGLE_SAMPLES, SAMPLES):
-                other = derates.moments(rng.normal(50.0, 2.0, count) * PS, "other")
-                try:
-                    figures = derates.compare(chain, other, k, "clean")
-                except derates.DerateError:
-                    run_failed = True
-                    continue
-                run_failed |= not all(figure["passes"] for figure in figures)
-        failed += run_failed
-    return failed / trials
+    limits = derates.kurtosis_limits(CI_COUNTS)
+    return sum(run_fails(rng, k, limits) for _ in range(trials)) / trials
 
 
-@pytest.mark.xfail(strict=True, reason="measured 1.50 % of 3000 clean CI runs fail against the 1 % that k is set for: "
-                                       "a sample kurtosis below 3 narrows the sigma bound, and sets past the "
-                                       "kurtosis limit of 6 fail outright; the bound's formula is fixed by the plan")
 def test_clean_runs_fail_at_most_one_percent():
     rate = failing_runs(TRIALS, 20261220)
     print(f"depth-1 rate: {100 * rate:.2f} % of {TRIALS} clean runs of {COMPARISONS} comparisons failed, "

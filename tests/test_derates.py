@@ -22,6 +22,16 @@ ARCS = {"A0:Y:!A1&!S": {"rise": (20.0, 1.0), "fall": (15.0, 1.2)},
 SAMPLES, SIGMA_SAMPLES = 100, 200
 MAIN, SIGMA, REPLAY = 1000, 500000, 900000
 REPLAY_DEPTH = 4
+# mux2i_2's arcs: A0 to Y inverts, S to Y with A0 high and A1 low follows S
+LOGIC = {"cell": CELL, "arcs": [
+    {"pin": "A0", "output": "Y", "state": {"A1": 0, "S": 0}, "when": "!A1&!S", "sense": "negative_unate"},
+    {"pin": "S", "output": "Y", "state": {"A0": 1, "A1": 0}, "when": "A0&!A1", "sense": "positive_unate"},
+    {"pin": "A1", "output": "Y", "state": {"A0": 0, "S": 1}, "when": "!A0&S", "sense": "negative_unate"},
+    {"pin": "S", "output": "Y", "state": {"A0": 0, "A1": 1}, "when": "!A0&A1", "sense": "negative_unate"},
+    {"pin": "A0", "output": "Y", "state": {"A1": 1, "S": 0}, "when": "A1&!S", "sense": "negative_unate"},
+    {"pin": "A1", "output": "Y", "state": {"A0": 1, "S": 1}, "when": "A0&S", "sense": "negative_unate"}]}
+# sets of each size in a CI run of the three-arc sample
+CI_COUNTS = {100: 24, 200: 6}
 
 
 def synthetic_rows(shift=0.0, first_stage_shift=0.0, sigma_scale=1.0, replay_scale=1.0):
@@ -65,7 +75,7 @@ def written(tmp_path, monkeypatch):
 
     logic = tmp_path / "logic" / f"{CELL}.json"
     logic.parent.mkdir(parents=True)
-    logic.write_text(json.dumps({"cell": CELL, "arcs": [{"number": n} for n in range(6)]}))
+    logic.write_text(json.dumps(LOGIC))
     samples = tmp_path / "montecarlo" / corner.name
     montecarlo.write_samples(samples / f"{CELL}.csv", synthetic_rows())
     aocv_path, pocv_path = ocv.write_cell(CELL, corner, config, samples, tmp_path)
@@ -160,7 +170,7 @@ def test_mean_bound_just_inside_and_past(difference, passes):
     # mean errors 3 / sqrt(50) and 4 / sqrt(50) ps combine to sqrt(0.5) ps; k = 2 gives sqrt(2) ps
     second = dict(SECOND, mean=(100.0 + difference) * PS)
     for one, other in ((FIRST, second), (second, FIRST)):
-        row = derates.compare(one, other, 2.0, "mean")[0]
+        row = derates.compare(one, other, 2.0, (3.0, 3.0))[0]
         assert row["figure"] == "mean"
         assert row["bound"] == pytest.approx(1.4142135623730951 * PS, rel=1e-9)
         assert row["passes"] is passes
@@ -169,9 +179,10 @@ def test_mean_bound_just_inside_and_past(difference, passes):
 
 @pytest.mark.parametrize("k, passes", [(2.0001, True), (1.9999, False)])
 def test_sigma_bound_just_inside_and_past(k, passes):
-    # sigma errors with kurtosis 3 are sigma * sqrt(2 / 200) = 0.3 and 0.4 ps, combined 0.5 ps
-    for one, other in ((FIRST, SECOND), (SECOND, FIRST)):
-        row = derates.compare(one, other, k, "sigma")[1]
+    # sigma errors at class kurtosis 3 are sigma * sqrt(2 / 200) = 0.3 and 0.4 ps, combined 0.5 ps, whatever
+    # each set's own kurtosis
+    for one, other in ((FIRST, SECOND), (SECOND, FIRST), (dict(FIRST, kurtosis=2.0), dict(SECOND, kurtosis=5.0))):
+        row = derates.compare(one, other, k, (3.0, 3.0))[1]
         assert row["figure"] == "sigma"
         assert abs(row["difference"]) == pytest.approx(1.0 * PS, rel=1e-9)
         assert row["bound"] == pytest.approx(k * 0.5 * PS, rel=1e-9)
@@ -183,22 +194,34 @@ def test_sigma_bound_just_inside_and_past(k, passes):
 def test_sigma_error_caps_the_kurtosis(n, kurtosis):
     # capped at 4: 2 ps * sqrt(3 / 300) = 0.2 ps; kurtosis 3: 2 ps * sqrt(2 / 200) = 0.2 ps
     stats = {"n": n, "mean": 50.0 * PS, "sigma": 2.0 * PS, "kurtosis": kurtosis}
-    found = derates.sigma_error(stats, "stated")
+    found = derates.sigma_error(stats)
     print(f"derates: n {n}, kurtosis {kurtosis} give a sigma error of {found / PS:.6g} ps")
     assert found == pytest.approx(0.2 * PS, rel=1e-9)
+    assert derates.sigma_error(dict(stats, kurtosis=2.0), kurtosis) == pytest.approx(0.2 * PS, rel=1e-9)
 
 
-def test_samples_with_kurtosis_between_four_and_six_are_capped():
+def depth_one_plan(chain, single):
+    what = f"{CELL} A->Y rise"
+    return {"cell": CELL, "arc": "A:Y:", "edge": "rise", "what": what, "class": "inverting",
+            "main": derates.moments(chain, f"{what} chain"), "single": derates.moments(single, f"{what} single")}
+
+
+def test_samples_with_kurtosis_above_four_are_capped():
     rng = np.random.default_rng(7)
     delays = np.append(rng.normal(20.0, 1.0, 99), 24.0) * PS
     stats = derates.moments(delays, "one 4 sigma sample")
-    found = derates.sigma_error(stats, "capped")
+    limits = derates.kurtosis_limits(CI_COUNTS)
+    found = derates.sigma_error(stats)
     print(f"derates: 99 normal samples and one 4 sigma high have kurtosis {stats['kurtosis']:.3f}, "
-          f"sigma error {found / PS:.5f} ps")
-    assert 4.0 < stats["kurtosis"] < 6.0
+          f"sigma error {found / PS:.5f} ps, limit {limits[100]:.2f}")
+    assert 4.0 < stats["kurtosis"] < limits[100]
     assert found == pytest.approx(stats["sigma"] * math.sqrt(3.0 / 400.0), rel=1e-9)
-    row = depth_one.judge(CELL, "A:Y:", "rise", delays, rng.normal(20.0, 1.0, 100) * PS, 3.0)
+    plan = depth_one_plan(delays, rng.normal(20.0, 1.0, 200) * PS)
+    row = depth_one.judge(plan, "single", 3.0, (derates.class_kurtosis([plan["main"]]), 3.0), limits)
     assert "error" not in row and len(row["figures"]) == 2
+    assert row["figures"][1]["bound"] == pytest.approx(
+        3.0 * math.hypot(stats["sigma"] * math.sqrt(3.0 / 400.0), plan["single"]["sigma"] * math.sqrt(2.0 / 800.0)),
+        rel=1e-9)
 
 
 def test_kurtosis_past_the_limit_fails():
@@ -207,15 +230,18 @@ def test_kurtosis_past_the_limit_fails():
     outlier = np.append(normal, normal.mean() + 20.0 * normal.std(ddof=1)) * PS
     clean = rng.normal(20.0, 1.0, 100) * PS
     stats = derates.moments(outlier, "outlier")
-    print(f"derates: 99 normal samples and one 20 sigma high have kurtosis {stats['kurtosis']:.1f}, "
-          "which fails the sigma error and the depth-1 row")
+    limits = derates.kurtosis_limits(CI_COUNTS)
+    print(f"derates: 99 normal samples and one 20 sigma high have kurtosis {stats['kurtosis']:.1f} against the "
+          f"limit {limits[100]:.2f}, which fails the set and the depth-1 row")
     assert stats["kurtosis"] > 20.0
     with pytest.raises(derates.DerateError, match="kurtosis"):
-        derates.sigma_error(stats, "outlier")
-    with pytest.raises(derates.DerateError, match="kurtosis"):
-        derates.sigma_error(dict(stats, kurtosis=6.01), "just past")
+        derates.check_kurtosis(stats, limits, "outlier")
+    with pytest.raises(derates.DerateError, match="exceeds the limit"):
+        derates.check_kurtosis(dict(stats, kurtosis=limits[100] * (1.0 + 1e-9)), limits, "just past")
+    derates.check_kurtosis(dict(stats, kurtosis=limits[100]), limits, "at the limit")
     for chain, single in ((outlier, clean), (clean, outlier)):
-        row = depth_one.judge(CELL, "A:Y:", "rise", chain, single, 3.0)
+        plan = dict(depth_one_plan(chain, clean), single=derates.moments(single, "single"))
+        row = depth_one.judge(plan, "single", 3.0, (4.0, 4.0), limits)
         assert row["passed"] is False and "kurtosis" in row["error"] and row["figures"] == []
 
 
@@ -540,10 +566,24 @@ def test_depth_one_check_passes_equal_runs_and_fails_a_shifted_one(written, tmp_
     found = depth_one.run("tt", None, pending)
     report = json.loads((tmp_path / "qa" / "depth_one_tt.json").read_text())
     print(f"depth one: single stage {shift} ps off the chain gives {found}, k = {report['k']:.3f} "
-          f"over {report['comparisons']} comparisons")
+          f"over {report['comparisons']} comparisons, limits {report['kurtosis_limits']}")
     assert found is passes
     assert report["comparisons"] == 4 * 2 * 2
     assert report["k"] == pytest.approx(derates.multiplier(16), rel=1e-12)
+
+    # two arcs and edges of each class; 16 sets of 100 and 4 of 200 in the run
+    limits = derates.kurtosis_limits({100: 16, 200: 4})
+    assert report["kurtosis_limits"] == {str(size): {"sets": {100: 16, 200: 4}[size], "limit": limit}
+                                         for size, limit in limits.items()}
+    for against, count in (("single", SIGMA_SAMPLES), ("stage3", SAMPLES)):
+        for name, figure in report["classes"][against].items():
+            rows = [row for row in report["rows" if against == "single" else "stage_rows"]
+                    if row["arc"] == {"inverting": "A0:Y:!A1&!S", "non-inverting": "S:Y:A0&!A1"}[name]]
+            expected = [min(max(row[key]["kurtosis"] for row in rows), derates.KURTOSIS_CAP)
+                        for key in ("chain", against)]
+            assert (figure["arcs"], figure["main_samples"], figure[f"{against}_samples"]) == (2, SAMPLES, count)
+            assert figure["kurtosis"] == pytest.approx(expected, rel=1e-12)
+            assert all(row["kurtosis"] == figure["kurtosis"] for row in rows)
 
 
 @pytest.mark.parametrize("stage_shift, passes", [(0.0, True), (5.0, False)])

@@ -162,9 +162,20 @@ def test_report_holds_the_sigma_check_and_replay(build):
 
     # four sets of kurtosis 2 per run: k(4 comparisons) times sqrt(1 / 16 + 1 / 16) of the coefficient
     share = derates.multiplier(4) * math.sqrt(2.0) / 4.0
-    figure = next(line for line in lines if line.startswith("| inverting |"))
+    sigma_section = lines[lines.index("## Sigma check"):]
+    figure = next(line for line in sigma_section if line.startswith("| inverting |"))
     print(f"montecarlo report: {figure}")
     assert figure == f"| inverting | 4 | 4 | 4 | 2.00 / 2.00 | {derates.multiplier(4):.3f} | {100 * share:.1f} % |"
+
+    # the depth-1 check's class bounds at the same kurtosis, k for 16 comparisons, and the run's limit
+    depth_one_section = lines[lines.index("## Depth-1 check"):lines.index("## Sigma check")]
+    figures = [line for line in depth_one_section if line.startswith("| inverting |")]
+    share = derates.multiplier(16) * math.sqrt(2.0) / 4.0
+    print(f"montecarlo report: depth-1 class rows {figures}")
+    row = f"| inverting | 4 | 4 | 4 | 2.00 / 2.00 | {derates.multiplier(16):.3f} | {100 * share:.1f} % |"
+    assert figures == [row, row]
+    limit = derates.kurtosis_limits({4: 20})[4]
+    assert any(f"this run's limit is {limit:.2f} for its 20 sets of 4 samples." in line for line in depth_one_section)
 
     # A->Y rise: both runs give sqrt(2 / 3) / 10 = 0.08165
     row = next(line for line in lines if line.startswith("| tiny_nand | A->Y when B | rise | inverting |"))

@@ -13,21 +13,17 @@ from osocvgen import derates, montecarlo, ocv
 from osocvgen.qa import derate_replay, derate_tables, misses, sigma_check
 from osocvgen.qa.side_files import read_aocv, read_pocv
 
-from test_derates import CELL, PS, REPLAY_DEPTH, edit_comment, synthetic_rows
+from test_derates import CELL, CI_COUNTS, LOGIC, PS, REPLAY_DEPTH, edit_comment, synthetic_rows
 
-# mux2i_2's arcs of the synthetic samples: A0 to Y inverts, S to Y with A0 high and A1 low follows S
-LOGIC = {"cell": CELL, "arcs": [
-    {"pin": "A0", "output": "Y", "state": {"A1": 0, "S": 0}, "when": "!A1&!S", "sense": "negative_unate"},
-    {"pin": "S", "output": "Y", "state": {"A0": 1, "A1": 0}, "when": "A0&!A1", "sense": "positive_unate"},
-    {"pin": "A1", "output": "Y", "state": {"A0": 0, "S": 1}, "when": "!A0&S", "sense": "negative_unate"},
-    {"pin": "S", "output": "Y", "state": {"A0": 0, "A1": 1}, "when": "!A0&A1", "sense": "negative_unate"},
-    {"pin": "A0", "output": "Y", "state": {"A1": 1, "S": 0}, "when": "A1&!S", "sense": "negative_unate"},
-    {"pin": "A1", "output": "Y", "state": {"A0": 1, "S": 1}, "when": "A0&S", "sense": "negative_unate"}]}
 A0_ARC, S_ARC = "A0:Y:!A1&!S", "S:Y:A0&!A1"
 
 
 def stats(n, mean, sigma, kurtosis=3.0, skewness=0.0):
     return {"n": n, "mean": mean, "sigma": sigma, "kurtosis": kurtosis, "skewness": skewness}
+
+
+def ci_limits():
+    return derates.kurtosis_limits(CI_COUNTS)
 
 
 def config_file(tmp_path, ci_arcs):
@@ -96,21 +92,28 @@ def test_sigma_check_just_inside_and_past_the_bound(factor, passes, order):
     high = stats(200, 50 * PS, boundary_sigma(low, k, kurtosis) * factor)
     main, sigma = (low, high) if order == "main first" else (high, low)
     plan = {"main": main, "sigma": sigma, "written": derates.coefficient(main), "what": "test arc"}
-    row = sigma_check.judge(plan, k, kurtosis)
+    row = sigma_check.judge(plan, k, kurtosis, ci_limits())
     print(f"sigma check: {order}, difference {row['difference']:+.7f} against bound {row['bound']:.7f}, "
           f"passes {row['passed']}")
     assert row["passed"] is passes
 
 
+@pytest.mark.parametrize("factor, passes", [(1.0 - 1e-9, True), (1.0 + 1e-9, False)])
 @pytest.mark.parametrize("run", ["main", "sigma"])
-def test_kurtosis_above_six_in_either_run_fails(run):
+def test_kurtosis_just_inside_and_past_the_limit_in_either_run(run, factor, passes):
+    limits = ci_limits()
     sets = {"main": stats(100, 50 * PS, 1.0 * PS), "sigma": stats(200, 50 * PS, 1.0 * PS)}
-    sets[run] = dict(sets[run], kurtosis=6.01)
+    sets[run] = dict(sets[run], kurtosis=limits[sets[run]["n"]] * factor)
     plan = dict(sets, written=derates.coefficient(sets["main"]), what="test arc")
-    row = sigma_check.judge(plan, 3.0, (4.0, 4.0))
-    print(f"sigma check: kurtosis 6.01 in the {run} run gives {row.get('error')}")
-    assert row["passed"] is False and "kurtosis 6.01 exceeds 6" in row["error"]
-    assert sigma_check.judge(dict(plan, **{run: dict(sets[run], kurtosis=6.0)}), 3.0, (4.0, 4.0))["passed"]
+    row = sigma_check.judge(plan, 3.0, (4.0, 4.0), limits)
+    print(f"sigma check: kurtosis {sets[run]['kurtosis']:.9f} in the {run} run against the limit "
+          f"{limits[sets[run]['n']]:.9f} passes {row['passed']} {row.get('error', '')}")
+    assert row["passed"] is passes
+    if not passes:
+        limit = limits[sets[run]["n"]]
+        assert row["error"] == (f"test arc {run} run: kurtosis {limit * factor:.2f} exceeds the limit {limit:.2f} "
+                                f"for sets of {sets[run]['n']}, so the samples hold outliers that must be explained "
+                                f"before sigma is compared")
 
 
 def test_outlier_twenty_sigma_high_fails_the_sigma_check():
@@ -120,7 +123,7 @@ def test_outlier_twenty_sigma_high_fails_the_sigma_check():
     main = derates.moments(delays, "outlier set")
     sigma = derates.moments(rng.normal(50.0, 1.0, 200) * PS, "clean set")
     plan = {"main": main, "sigma": sigma, "written": derates.coefficient(main), "what": "outlier arc"}
-    row = sigma_check.judge(plan, derates.multiplier(6), (4.0, derates.class_kurtosis([sigma])))
+    row = sigma_check.judge(plan, derates.multiplier(6), (4.0, derates.class_kurtosis([sigma])), ci_limits())
     print(f"sigma check: outlier set sigma {main['sigma'] / PS:.2f} ps, kurtosis {main['kurtosis']:.1f}, "
           f"passes {row['passed']}")
     assert main["kurtosis"] > 40.0 and row["passed"] is False
@@ -188,26 +191,42 @@ def test_replay_just_inside_and_past_its_bound(kind, factor, passes, sign):
     k = derates.multiplier(12)
     bound = k * math.hypot(derates.derate_error(main), derates.derate_error(replay))
     written = derate_replay.KINDS[kind](replay) + sign * bound * factor
-    row = derate_replay.judge(written, main, replay, kind, k, (3.2, 2.8), "test arc")
+    row = derate_replay.judge(written, main, replay, kind, k, (3.2, 2.8), ci_limits(), "test arc")
     print(f"derate replay: {kind} difference {row['difference']:+.7f} against {row['bound']:.7f}, "
           f"passes {row['passed']}")
     assert row["bound"] == pytest.approx(bound, rel=1e-12)
     assert row["passed"] is passes
 
 
+@pytest.mark.parametrize("factor, passes", [(1.0 - 1e-9, True), (1.0 + 1e-9, False)])
 @pytest.mark.parametrize("run", ["main", "replay"])
-def test_replay_kurtosis_above_six_fails(run):
+def test_replay_kurtosis_just_inside_and_past_the_limit(run, factor, passes):
+    limits = ci_limits()
     sets = {"main": stats(100, 200 * PS, 4 * PS), "replay": stats(100, 200 * PS, 4 * PS)}
-    sets[run] = dict(sets[run], kurtosis=6.5)
-    row = derate_replay.judge(1.06, sets["main"], sets["replay"], "late", 3.0, (3.0, 3.0), "test arc")
-    assert row["passed"] is False and "exceeds 6" in row["error"]
+    sets[run] = dict(sets[run], kurtosis=limits[100] * factor)
+    row = derate_replay.judge(1.06, sets["main"], sets["replay"], "late", 3.0, (3.0, 3.0), limits, "test arc")
+    print(f"derate replay: kurtosis {limits[100] * factor:.9f} in the {run} run passes {row['passed']} "
+          f"{row.get('error', '')}")
+    assert row["passed"] is passes
+    assert passes or f"exceeds the limit {limits[100]:.2f} for sets of 100" in row["error"]
 
 
 # checks on written files
 
-def test_sigma_check_passes_clean_files_and_names_the_classes(build):
+def test_sigma_check_passes_clean_files_and_names_the_classes(build, capsys):
     assert sigma_check.run("tt", None, build["pending"])
+    out = capsys.readouterr().out
     report = json.loads((build["build"] / "qa" / "sigma_check_tt.json").read_text())
+
+    # two arcs of two edges: four sets of 100 and one of 200 each, limits printed and kept
+    limits = derates.kurtosis_limits({100: 16, 200: 4})
+    with capsys.disabled():
+        print(f"sigma check: limits {report['kurtosis_limits']}")
+    assert report["kurtosis_limits"] == {"100": {"sets": 16, "limit": limits[100]},
+                                         "200": {"sets": 4, "limit": limits[200]}}
+    assert (f"sigma check: kurtosis limit {limits[100]:.2f} for the 16 sets of 100 samples and {limits[200]:.2f} "
+            f"for the 4 sets of 200 samples, so that clean sets of skewness 0.4 fail at most 1 % of runs of 20 "
+            f"sets") in out
     shares = {name: round(figure["share"], 4) for name, figure in report["classes"].items()}
     print(f"sigma check: {report['comparisons']} comparisons, k = {report['k']:.3f}, class bounds {shares}")
     assert report["comparisons"] == 4 and sorted(report["classes"]) == ["inverting", "non-inverting"]
@@ -346,9 +365,10 @@ def test_replay_depth_outside_the_chain_is_refused(tmp_path, depth):
 def test_written_rounding_widens_both_bounds_by_itself():
     main, other = stats(100, 50 * PS, 1.0 * PS), stats(200, 50 * PS, 1.0 * PS)
     plan = {"main": main, "sigma": other, "written": derates.coefficient(main), "what": "test arc"}
-    plain = sigma_check.judge(plan, 3.0, (3.0, 3.0))["bound"]
-    assert sigma_check.judge(plan, 3.0, (3.0, 3.0), 5e-7)["bound"] == pytest.approx(plain + 5e-7, rel=1e-12)
-    replay = derate_replay.judge(1.06, main, other, "late", 3.0, (3.0, 3.0), "test arc")["bound"]
-    widened = derate_replay.judge(1.06, main, other, "late", 3.0, (3.0, 3.0), "test arc", 0.0005)["bound"]
+    limits = ci_limits()
+    plain = sigma_check.judge(plan, 3.0, (3.0, 3.0), limits)["bound"]
+    assert sigma_check.judge(plan, 3.0, (3.0, 3.0), limits, 5e-7)["bound"] == pytest.approx(plain + 5e-7, rel=1e-12)
+    replay = derate_replay.judge(1.06, main, other, "late", 3.0, (3.0, 3.0), limits, "test arc")["bound"]
+    widened = derate_replay.judge(1.06, main, other, "late", 3.0, (3.0, 3.0), limits, "test arc", 0.0005)["bound"]
     print(f"variation checks: replay bound {replay:.6f} plain, {widened:.6f} with half a unit of 1.060")
     assert widened == pytest.approx(replay + 0.0005, rel=1e-12)

@@ -8,6 +8,8 @@ import pytest
 
 from osocvgen import derates
 
+from test_derates import CI_COUNTS
+
 PS = 1e-12
 TRIALS = 3000
 MAIN, SIGMA, REPLAY = 100, 200, 100
@@ -44,11 +46,11 @@ def class_sets(rng, skew, other):
         yield pairs, [derates.class_kurtosis([pair[run] for pair in pairs]) for run in (0, 1)]
 
 
-def sigma_run_fails(rng, skew, k):
-    """One clean CI run of the sigma check: any arc and edge outside its class bound, or a set past the limit."""
+def sigma_run_fails(rng, skew, k, limits):
+    """One clean CI run of the sigma check: any arc and edge outside its class bound, or a set past its limit."""
     for pairs, kurtosis in class_sets(rng, skew, SIGMA):
         for main, sigma in pairs:
-            if max(main["kurtosis"], sigma["kurtosis"]) > derates.KURTOSIS_LIMIT:
+            if main["kurtosis"] > limits[MAIN] or sigma["kurtosis"] > limits[SIGMA]:
                 return True
             bound = derates.coefficient_bound(main, sigma, k, kurtosis)
             if abs(derates.coefficient(main) - derates.coefficient(sigma)) > bound:
@@ -56,11 +58,13 @@ def sigma_run_fails(rng, skew, k):
     return False
 
 
-def replay_run_fails(rng, skew, k):
-    """One clean CI run of the replay: late and early of each arc and edge at depth 4."""
+def replay_run_fails(rng, skew, k, limits):
+    """One clean CI run of the replay: late and early of each arc and edge at depth 4, or a set past its limit."""
     for pairs, kurtosis in class_sets(rng, skew, REPLAY):
         for main, replay in pairs:
             try:
+                derates.check_kurtosis(main, limits, "main")
+                derates.check_kurtosis(replay, limits, "replay")
                 bound = k * math.hypot(derates.derate_error(main, "main", kurtosis[0]),
                                        derates.derate_error(replay, "replay", kurtosis[1]))
             except derates.DerateError:
@@ -71,11 +75,14 @@ def replay_run_fails(rng, skew, k):
 
 
 def rate(check, skew, comparisons, seed):
+    """Share of clean CI runs that fail, with the kurtosis limits of the CI run's sets."""
     rng = np.random.default_rng(seed)
     k = derates.multiplier(comparisons)
-    found = sum(check(rng, skew, k) for _ in range(TRIALS)) / TRIALS
+    limits = derates.kurtosis_limits(CI_COUNTS)
+    found = sum(check(rng, skew, k, limits) for _ in range(TRIALS)) / TRIALS
     print(f"variation rates: {check.__name__} at skewness {skew}, {100 * found:.2f} % of {TRIALS} clean CI runs "
-          f"of {comparisons} comparisons failed, k = {k:.3f}")
+          f"of {comparisons} comparisons failed, k = {k:.3f}, kurtosis limits {limits[MAIN]:.2f} and "
+          f"{limits[SIGMA]:.2f} for sets of {MAIN} and {SIGMA}")
     return found
 
 
@@ -89,8 +96,9 @@ def test_draws_have_the_asked_skewness():
     assert found["skewness"] == pytest.approx(0.4, abs=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="measured 1.20 % of 3000 clean CI runs fail against the 1 % that k is set "
-                                       "for; the sets past the kurtosis limit of 6 add about 0.2 % by themselves")
+@pytest.mark.xfail(strict=True, reason="measured 1.03 % of 3000 clean CI runs fail against the 1 % that k is set "
+                                       "for, all of them on the bound at the class kurtosis; no normal set passed the "
+                                       "CI run's kurtosis limits (9.77 for sets of 100, 8.15 for 200)")
 def test_sigma_check_clean_normal_runs_fail_at_most_one_percent():
     assert rate(sigma_run_fails, 0.0, ARC_EDGES, 20261221) <= derates.FALSE_FAILURE
 
@@ -99,8 +107,9 @@ def test_replay_clean_normal_runs_fail_at_most_one_percent():
     assert rate(replay_run_fails, 0.0, 2 * ARC_EDGES, 20261222) <= derates.FALSE_FAILURE
 
 
-@pytest.mark.xfail(strict=True, reason="measured 7.80 % of 3000 clean CI runs with skewness 0.4 fail: skewed clean "
-                                       "sets pass the kurtosis limit of 6 more often than normal ones, and the limit "
-                                       "is fixed by the plan")
+@pytest.mark.xfail(strict=True, reason="measured 1.57 % of 3000 clean CI runs with skewness 0.4 fail against the "
+                                       "1 % that k is set for: 0.80 % fail the bound alone and 0.70 % the CI run's "
+                                       "kurtosis limits (9.77 for sets of 100, 8.15 for 200), because k and the limits "
+                                       "are each set for 1 % of runs")
 def test_sigma_check_clean_skewed_runs_fail_at_most_one_percent():
     assert rate(sigma_run_fails, 0.4, ARC_EDGES, 20261223) <= derates.FALSE_FAILURE

@@ -2,10 +2,11 @@
 
 import json
 import sys
+from collections import Counter
 
 from .. import config as cfg
 from .. import derates, montecarlo
-from . import command
+from . import command, misses
 from .pincap import verdict
 
 BUILD = cfg.ROOT / "build"
@@ -37,17 +38,33 @@ def pairs(cell, rows):
     return found
 
 
-def judge(cell, arc, edge, chain, other, k, against="single"):
-    """One arc and edge: both sets' figures, the bounds and whether each figure lies inside."""
-    what = f"{cell} {derates.describe(arc)} {edge}"
-    first = derates.moments(chain, f"{what} chain depth 1")
-    second = derates.moments(other, f"{what} {AGAINST[against]}")
-    row = {"cell": cell, "arc": arc, "edge": edge, "against": against, "chain": first, against: second, "k": k}
+def cell_plans(cell, rows, logic_result):
+    """Every plain arc and edge with its class and the moments of its chain depth-1, single-stage and chain
+    stage-3 sets."""
+    plans = []
+    for arc, edge, chain, single, stage3 in pairs(cell, rows):
+        what = f"{cell} {derates.describe(arc)} {edge}"
+        plans.append({"cell": cell, "arc": arc, "edge": edge, "what": what,
+                      "class": misses.arc_class(cell, arc, logic_result, CheckError),
+                      "main": derates.moments(chain, f"{what} chain depth 1"),
+                      "single": derates.moments(single, f"{what} {AGAINST['single']}"),
+                      "stage3": derates.moments(stage3, f"{what} {AGAINST['stage3']}")})
+    return plans
+
+
+def judge(plan, against, k, kurtosis, limits):
+    """One arc and edge against one other set: both sets' figures, the bounds at the class kurtosis of each
+    set's run and whether each figure lies inside. A set past its kurtosis limit fails."""
+    first, second = plan["main"], plan[against]
+    row = {"cell": plan["cell"], "arc": plan["arc"], "edge": plan["edge"], "against": against, "chain": first,
+           against: second, "k": k, "kurtosis": list(kurtosis)}
     try:
-        row["figures"] = derates.compare(first, second, k, what)
+        derates.check_kurtosis(first, limits, f"{plan['what']} chain depth 1")
+        derates.check_kurtosis(second, limits, f"{plan['what']} {AGAINST[against]}")
     except derates.DerateError as err:
         row.update(figures=[], error=str(err), passed=False)
         return row
+    row["figures"] = derates.compare(first, second, k, kurtosis)
     row["passed"] = all(figure["passes"] for figure in row["figures"])
     return row
 
@@ -73,12 +90,15 @@ def run(corner_name, config_path=None, pending=None):
     if not files:
         raise CheckError(f"no samples file in build/montecarlo/{corner.name}")
     listed = command.own_rows(pending or cfg.ROOT / "signoff" / "pending", "depth_one", corner.name)
+    depth = config["montecarlo"]["replay_depth"]
 
     # every arc and edge against both, two figures each
-    plans, skipped = [], set()
+    plans, skipped, counts = [], set(), Counter()
     for path in files:
         rows = montecarlo.read_samples(path)
-        plans += [(path.stem, *pair) for pair in pairs(path.stem, rows)]
+        logic_result = json.loads((BUILD / "logic" / f"{path.stem}.json").read_text())
+        plans += cell_plans(path.stem, rows, logic_result)
+        counts.update(misses.set_sizes(path.stem, rows, depth, CheckError))
         skipped |= {(path.stem, row["arc"]) for row in rows if montecarlo.composed(row["arc"])}
     for cell, arc in sorted(skipped):
         print(f"depth-1 check: {cell} {derates.describe(arc)} has no chain, and its depth 1 is the single-stage "
@@ -91,10 +111,17 @@ def run(corner_name, config_path=None, pending=None):
     results, failed = {"single": [], "stage3": []}, []
     print(f"depth-1 check: {len(plans)} arcs and edges against the single-stage deck and against stage 3 of "
           f"the chain, {comparisons} comparisons, k = {k:.3f}", flush=True)
-    for cell, arc, edge, chain, single, stage3 in plans:
-        for against, other in (("single", single), ("stage3", stage3)):
-            row = judge(cell, arc, edge, chain, other, k, against)
-            row["key"] = derates.miss_key(cell, arc, edge, corner.name, against)
+    limits, limit_record = misses.kurtosis_limits(counts, BUILD, "depth-1 check")
+
+    # one kurtosis per arc class and run in the sigma bounds
+    figures = {against: misses.class_figures(plans, k, against, CheckError) for against in AGAINST}
+    for against in AGAINST:
+        misses.print_figures(figures[against], against, "sigma bound / sigma")
+
+    for plan in plans:
+        for against in AGAINST:
+            row = judge(plan, against, k, figures[against][plan["class"]]["kurtosis"], limits)
+            row["key"] = derates.miss_key(plan["cell"], plan["arc"], plan["edge"], corner.name, against)
             row["verdict"], fails = verdict(row["passed"], row["key"] in listed)
             if fails:
                 failed.append(row["key"])
@@ -106,13 +133,14 @@ def run(corner_name, config_path=None, pending=None):
 
     out = BUILD / "qa" / f"depth_one_{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"k": k, "comparisons": comparisons, "rows": results["single"],
+    out.write_text(json.dumps({"k": k, "comparisons": comparisons, "classes": figures,
+                               "kurtosis_limits": limit_record, "rows": results["single"],
                                "stage_rows": results["stage3"]}, indent=1))
     if failed:
         print(f"depth-1 check: FAILED, {len(failed)} of {len(judged)} comparisons of arcs and edges", flush=True)
         return False
     print(f"depth-1 check: {len(plans)} arcs and edges agree with the single-stage deck and with stage 3 of the "
-          f"chain within k = {k:.3f} times the combined sampling error", flush=True)
+          f"chain within k = {k:.3f} times the combined sampling error at the class kurtosis", flush=True)
     return True
 
 

@@ -1,6 +1,7 @@
 # Depth-4 derate replay
 
 import sys
+from collections import Counter
 
 from .. import config as cfg
 from .. import derates, montecarlo
@@ -16,11 +17,13 @@ class CheckError(Exception):
     pass
 
 
-def judge(written, main, replay, kind, k, kurtosis, what="", rounding=0.0):
+def judge(written, main, replay, kind, k, kurtosis, limits, what="", rounding=0.0):
     """A written derate against the replayed one, within k times the combined sampling error at the class
-    kurtosis of each run, and the written rounding."""
+    kurtosis of each run, and the written rounding. A set past its kurtosis limit fails."""
     row = {"kind": kind, "written": written, "table": KINDS[kind](main), "replayed": KINDS[kind](replay)}
     try:
+        derates.check_kurtosis(main, limits, f"{what} main run")
+        derates.check_kurtosis(replay, limits, f"{what} replay")
         errors = [derates.derate_error(main, f"{what} main run", kurtosis[0]),
                   derates.derate_error(replay, f"{what} replay", kurtosis[1])]
     except derates.DerateError as err:
@@ -41,10 +44,11 @@ def at_depth(path, depth):
     return {"arcs": {key: values[index] for key, values in aocv["arcs"].items()}}
 
 
-def gather(corner, depth, listed):
-    """Every arc, edge and derate type of every samples file, with the written depth entry."""
+def gather(corner, depth, listed, counts):
+    """Every arc, edge and derate type of every samples file, with the written depth entry. The sizes of the
+    run's sets are added to counts."""
     plans, failures = [], []
-    for cell, rows, held, logic_result in misses.cells(BUILD, corner, listed, CheckError):
+    for cell, rows, held, logic_result in misses.cells(BUILD, corner, listed, CheckError, depth, counts):
         aocv_path = BUILD / "aocv" / corner.name / f"{cell}.aocv"
         written, failure = misses.written_values(aocv_path, lambda path: at_depth(path, depth), held)
         failures += [failure] if failure else []
@@ -85,12 +89,14 @@ def run(corner_name, config_path=None, pending=None):
     depth = config["montecarlo"]["replay_depth"]
     listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
     digits = config["writer"]["digits"]
-    plans, failures = gather(corner, depth, listed)
+    counts = Counter()
+    plans, failures = gather(corner, depth, listed, counts)
     comparisons = len(plans)
     k = derates.multiplier(comparisons)
     figures = misses.class_figures([plan for plan in plans if plan["kind"] == "late"], k, "replay", CheckError)
     print(f"derate replay: {comparisons} written derates at depth {depth} against a replay in ngspice with other "
           f"seeds, k = {k:.3f}", flush=True)
+    limits, limit_record = misses.kurtosis_limits(counts, BUILD, "derate replay")
     misses.print_figures(figures, "replay", "bound / (late - 1)")
 
     # each written derate against the replay
@@ -98,13 +104,14 @@ def run(corner_name, config_path=None, pending=None):
     rows, own = [], listed["derate_replay"]
     for plan in plans:
         row = judge(plan["written"], plan["main"], plan["replay"], plan["kind"], k,
-                    figures[plan["class"]]["kurtosis"], plan["what"], half_unit(plan["written"], digits))
+                    figures[plan["class"]]["kurtosis"], limits, plan["what"], half_unit(plan["written"], digits))
         key = derates.miss_key(plan["cell"], plan["arc"], plan["edge"], corner.name, plan["kind"])
         rows.append(misses.mark(row, plan, "replay", key, own, ci, failures))
     print_rows(rows, depth)
     failures += command.stale_rows(own, rows, "derate replay", "derate")
     return misses.finish("derate replay", BUILD / "qa" / f"derate_replay_{corner.name}.json",
-                         {"k": k, "comparisons": comparisons, "depth": depth, "classes": figures, "rows": rows},
+                         {"k": k, "comparisons": comparisons, "depth": depth, "classes": figures,
+                          "kurtosis_limits": limit_record, "rows": rows},
                          failures, f"{comparisons} written derates at depth {depth} agree with the replay within "
                          f"k times the combined sampling error")
 

@@ -20,15 +20,24 @@ def arc_class(cell, arc, logic_result, error):
     return SENSES[found["sense"]]
 
 
-def cells(build, corner, listed, error):
-    """(cell, samples rows, held back, logic result) of every samples file."""
+def cells(build, corner, listed, error, depth, counts):
+    """(cell, samples rows, held back, logic result) of every samples file. The sizes of the sets that the
+    variation checks judge in each file, with the replay at this depth, are added to counts."""
     files = sorted((build / "montecarlo" / corner.name).glob("*.csv"))
     if not files:
         raise error(f"no samples file in build/montecarlo/{corner.name}")
     for path in files:
         rows, arcs = derates.derates_from_file(path, path.stem)
         held = bool(derates.left_out(path.stem, arcs, corner.name, listed))
+        counts.update(set_sizes(path.stem, rows, depth, error))
         yield path.stem, rows, held, json.loads((build / "logic" / f"{path.stem}.json").read_text())
+
+
+def set_sizes(cell, rows, depth, error):
+    try:
+        return derates.set_sizes(rows, depth)
+    except derates.DerateError as err:
+        raise error(f"{cell} {err}") from None
 
 
 def sample_pairs(cell, rows, other, depth, error):
@@ -94,6 +103,17 @@ def written_value(label, table, key, held, recomputed):
     if key not in table:
         return recomputed, "not written", f"{label}: not written"
     return table[key], "", None
+
+
+def kurtosis_limits(counts, build, label):
+    """The outlier limit for each set size of the run, printed. Returns the limits and their record for the
+    check's result."""
+    limits = derates.kurtosis_limits(dict(counts), build / "qa")
+    sizes = " and ".join(f"{limit:.2f} for the {counts[size]} sets of {size} samples"
+                         for size, limit in limits.items())
+    print(f"{label}: kurtosis limit {sizes}, so that clean sets of skewness {derates.LIMIT_SKEWNESS:g} fail at "
+          f"most {100 * derates.FALSE_FAILURE:g} % of runs of {sum(counts.values())} sets", flush=True)
+    return limits, {str(size): {"sets": counts[size], "limit": limit} for size, limit in limits.items()}
 
 
 def class_figures(plans, k, other, error):

@@ -64,7 +64,9 @@ def read_check(path, corner):
     try:
         return (data["k"], data["comparisons"],
                 {(row["cell"], row["arc"], row["edge"]): row for row in data["rows"]},
-                {(row["cell"], row["arc"], row["edge"]): row for row in data["stage_rows"]})
+                {(row["cell"], row["arc"], row["edge"]): row for row in data["stage_rows"]},
+                {"classes": {against: data["classes"][against] for against in ("single", "stage3")},
+                 "limits": data["kurtosis_limits"]})
     except (KeyError, TypeError) as err:
         raise ReportError(f"{path} is not a depth-1 check: {err}") from None
 
@@ -84,7 +86,7 @@ def gather(corner, keys):
     """Derates, depth-1 figures and seed ranges of every arc of the CI sample. Anything missing fails."""
     samples_dir = BUILD / "montecarlo" / corner
     check_path = BUILD / "qa" / f"depth_one_{corner}.json"
-    k, comparisons, check, stage_check = read_check(check_path, corner)
+    k, comparisons, check, stage_check, depth_one = read_check(check_path, corner)
     sigma_path, replay_path = BUILD / "qa" / f"sigma_check_{corner}.json", BUILD / "qa" / f"derate_replay_{corner}.json"
     sigma_check = read_variation(sigma_path, corner, "sigma_check", ("cell", "arc", "edge"))
     replay = read_variation(replay_path, corner, "derate_replay", ("cell", "arc", "edge", "kind"))
@@ -148,7 +150,7 @@ def gather(corner, keys):
         raise ReportError(f"{run_path} names run {run_summary.get('which')!r}, but the samples hold "
                           f"{'every' if every else 'the CI sample'} arc")
     return {"k": k, "comparisons": comparisons, "arcs": arcs, "runs": runs, "every": every, "sigma": sigma_check,
-            "replay": replay, "run": run_summary}
+            "replay": replay, "run": run_summary, "depth_one": depth_one}
 
 
 def sigma_count(data):
@@ -193,6 +195,22 @@ def check_rows(arcs, against):
                          f"{chain['sigma'] * 1e12:.4f} | {single['sigma'] * 1e12:.4f} | {sigma_bound} | "
                          f"{chain['kurtosis']:.2f} / {single['kurtosis']:.2f} | {verdict} |")
     return lines
+
+
+def limits_text(limits):
+    """The run's kurtosis limits as a sentence."""
+    try:
+        parts = [f"{float(figure['limit']):.2f} for its {int(figure['sets'])} sets of {int(size)} samples"
+                 for size, figure in sorted(limits.items(), key=lambda item: int(item[0]))]
+    except (KeyError, TypeError, ValueError) as err:
+        raise ReportError(f"the depth-1 check holds no kurtosis limits: {err}") from None
+    if not parts:
+        raise ReportError("the depth-1 check holds no kurtosis limits")
+    total = sum(int(figure["sets"]) for figure in limits.values())
+    return (f"A set whose own kurtosis exceeds the limit for its size fails until its outliers are explained. The "
+            f"limit is set for the run's {total} sets, so that clean lognormal sets of skewness "
+            f"{derates.LIMIT_SKEWNESS:g} fail at most {derates.FALSE_FAILURE * 100:g} % of runs, and this run's "
+            f"limit is {' and '.join(parts)}.")
 
 
 def verdict_text(arcs):
@@ -348,12 +366,21 @@ def render(corner, section, data, run):
         f"measured stages and which drives the same output edge as stage 1. The difference of the means "
         f"and the difference of the sigmas must each lie within k times the combined sampling error of the two "
         f"sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is "
-        f"sigma sqrt((kurtosis - 1) / 4n), with the kurtosis taken from the samples but never above "
-        f"{derates.KURTOSIS_CAP:g}. A set whose kurtosis exceeds {derates.KURTOSIS_LIMIT:g} fails, because its "
-        f"outliers must be explained first. k = {data['k']:.3f} is set for a "
+        f"sigma sqrt((kurtosis - 1) / 4n). The kurtosis is one figure per arc class and run (chain depth 1, "
+        f"single stage, stage 3), the greatest over the class's sample sets and never above "
+        f"{derates.KURTOSIS_CAP:g}. {limits_text(data['depth_one']['limits'])} k = {data['k']:.3f} is set for a "
         f"{derates.FALSE_FAILURE * 100:g} % chance of any false failure over the check's {data['comparisons']} "
-        f"comparisons with a known kurtosis. With the sample kurtosis in the bound, more clean runs fail than "
-        f"that (case R25 of the design review). {verdict_text(data['arcs'])}",
+        f"comparisons. The class tables give the sigma bound as a share of sigma. {verdict_text(data['arcs'])}",
+        "",
+        "| class | arcs and edges | chain samples | single samples | kurtosis chain / single | k "
+        "| sigma bound / sigma |",
+        "|---|---|---|---|---|---|---|",
+        *class_rows(data["depth_one"]["classes"]["single"], "single_samples"),
+        "",
+        "| class | arcs and edges | chain samples | stage 3 samples | kurtosis chain / stage 3 | k "
+        "| sigma bound / sigma |",
+        "|---|---|---|---|---|---|---|",
+        *class_rows(data["depth_one"]["classes"]["stage3"], "stage3_samples"),
         "",
         "| cell | arc | edge | chain mean ps | single mean ps | mean bound ps | chain sigma ps | single sigma ps "
         "| sigma bound ps | kurtosis chain / single | verdict |",
@@ -371,9 +398,9 @@ def render(corner, section, data, run):
         f"{sigma_count(data)} single-stage decks on seeds of their own. The difference must lie within k times the "
         f"root sum of both runs' sampling errors of sigma / mean, which is the coefficient times "
         f"sqrt((kurtosis - 1) / 4n) for each run. The kurtosis is one figure per arc class and run, the greatest "
-        f"over the class's sample sets and never above {derates.KURTOSIS_CAP:g}, and a set past "
-        f"{derates.KURTOSIS_LIMIT:g} fails. k = {data['sigma']['k']:.3f} keeps the chance of any false failure over "
-        f"the check's {data['sigma']['comparisons']} comparisons at {derates.FALSE_FAILURE * 100:g} %. "
+        f"over the class's sample sets and never above {derates.KURTOSIS_CAP:g}, and a set past its kurtosis "
+        f"limit fails, as in the depth-1 check. k = {data['sigma']['k']:.3f} keeps the chance of any false failure "
+        f"over the check's {data['sigma']['comparisons']} comparisons at {derates.FALSE_FAILURE * 100:g} %. "
         f"Half a unit of the written coefficient's last digit is added to each bound. "
         f"The bound of each class, as a share of the coefficient, is given below. "
         f"{passed_text([d['sigma'] for e in data['arcs'] for d in e['edges'].values()], 'coefficients')}",

@@ -1,6 +1,7 @@
 # Sigma check against an independent run
 
 import sys
+from collections import Counter
 
 from .. import config as cfg
 from .. import derates, montecarlo
@@ -15,14 +16,15 @@ class CheckError(Exception):
     pass
 
 
-def judge(plan, k, kurtosis, rounding=0.0):
-    """The written coefficient against the sigma run's, within the class bound and the written rounding."""
+def judge(plan, k, kurtosis, limits, rounding=0.0):
+    """The written coefficient against the sigma run's, within the class bound and the written rounding. A set
+    past its kurtosis limit fails."""
     main, sigma = plan["main"], plan["sigma"]
     row = {"written": plan["written"], "main_coefficient": derates.coefficient(main),
            "sigma_coefficient": derates.coefficient(sigma)}
     try:
-        derates.check_kurtosis(main, f"{plan['what']} main run")
-        derates.check_kurtosis(sigma, f"{plan['what']} sigma run")
+        derates.check_kurtosis(main, limits, f"{plan['what']} main run")
+        derates.check_kurtosis(sigma, limits, f"{plan['what']} sigma run")
     except derates.DerateError as err:
         row.update(difference=None, bound=None, passed=False, error=str(err))
         return row
@@ -32,10 +34,11 @@ def judge(plan, k, kurtosis, rounding=0.0):
     return row
 
 
-def gather(corner, listed):
-    """Every arc and edge of every samples file, with its written coefficient and class."""
+def gather(corner, depth, listed, counts):
+    """Every arc and edge of every samples file, with its written coefficient and class. The sizes of the
+    run's sets are added to counts."""
     plans, failures = [], []
-    for cell, rows, held, logic_result in misses.cells(BUILD, corner, listed, CheckError):
+    for cell, rows, held, logic_result in misses.cells(BUILD, corner, listed, CheckError, depth, counts):
         written, failure = misses.written_values(BUILD / "pocv" / corner.name / f"{cell}.pocv", read_pocv, held)
         failures += [failure] if failure else []
         for (arc, edge), (main, sigma) in misses.sample_pairs(cell, rows, "sigma", 1, CheckError).items():
@@ -70,25 +73,28 @@ def run(corner_name, config_path=None, pending=None):
     corner = cfg.corner_by_name(config, corner_name)
     listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
     digits = config["writer"]["digits"]
-    plans, failures = gather(corner, listed)
+    counts = Counter()
+    plans, failures = gather(corner, config["montecarlo"]["replay_depth"], listed, counts)
     comparisons = len(plans)
     k = derates.multiplier(comparisons)
     figures = misses.class_figures(plans, k, "sigma", CheckError)
     print(f"sigma check: {comparisons} arcs and edges, written POCV coefficient against the sigma run, "
           f"k = {k:.3f}", flush=True)
+    limits, limit_record = misses.kurtosis_limits(counts, BUILD, "sigma check")
     misses.print_figures(figures, "sigma", "bound")
 
     # each arc and edge against its class bound
     ci = misses.ci_arcs(config)
     rows, own = [], listed["sigma_check"]
     for plan in plans:
-        row = judge(plan, k, figures[plan["class"]]["kurtosis"], half_unit(plan["written"], digits))
+        row = judge(plan, k, figures[plan["class"]]["kurtosis"], limits, half_unit(plan["written"], digits))
         key = derates.miss_key(plan["cell"], plan["arc"], plan["edge"], corner.name)
         rows.append(misses.mark(row, plan, "sigma", key, own, ci, failures))
     print_rows(rows)
     failures += command.stale_rows(own, rows, "sigma check", "arc and edge")
     return misses.finish("sigma check", BUILD / "qa" / f"sigma_check_{corner.name}.json",
-                         {"k": k, "comparisons": comparisons, "classes": figures, "rows": rows}, failures,
+                         {"k": k, "comparisons": comparisons, "classes": figures, "kurtosis_limits": limit_record,
+                          "rows": rows}, failures,
                          f"{comparisons} written POCV coefficients agree with the independent sigma run within "
                          f"the class bounds")
 

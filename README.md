@@ -147,7 +147,7 @@ A sample is one deck from `osocvgen/decks/chain.sp.j2` with its own seed. The ch
 
 A measure that does not trigger, a last stage that has not settled before the next edge, a delay that is not positive or an ngspice error fails the sample with a message that names the cell, the arc, the seed and the depth, and the run stops. No sample is dropped or replaced. Every delay of every sample goes to `build/montecarlo/tt/CELL.csv` (columns `cell`, `arc`, `run`, `edge`, `depth`, `seed`, `delay`, the delay in seconds), and every figure after it is computed from that file. A mean that is not positive is an error, because no ratio is taken of it.
 
-The depth-1 check (`osocvgen/qa/depth_one.py`) holds the chain's depth-1 delays against two other sets. The first is the arc's single stage in a deck of its own (`osocvgen/decks/single_stage.sp.j2`, the pre-driver, the driver, the measured stage, the load stage and its load), the 200 samples of the sigma run below, which catches a depth that spans more than one cell. The second is stage 3 of the same chains (the depth-3 delay less the depth-2 delay), which drives the same output edge as stage 1 and is driven through two measured stages, which catches a stage 1 whose input is cleaner or rougher than the chain's. The mean and the sigma of each pair must agree within k times the combined sampling error of the two sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is sigma sqrt((kurtosis - 1) / (4 n)), with the kurtosis taken from the samples but never above 4, and a set whose kurtosis exceeds 6 fails until its outliers are explained. k is set so that the chance of any false failure over the run's comparisons would be 1 % for normal samples with a known kurtosis (3.53 for the 24 comparisons of the CI sample). With the sample kurtosis in the bound, 1.50 % of 3000 simulated clean runs of the CI sample failed, and `tests/test_depth_one_rate.py` keeps that as a listed miss (see the design review). A listed miss of the check stands in `signoff/pending` as `own:depth_one:CELL/PIN->OUT/WHEN/EDGE/AGAINST/CORNER`, with `AGAINST` either `single` or `stage3`, and does not fail CI.
+The depth-1 check (`osocvgen/qa/depth_one.py`) holds the chain's depth-1 delays against two other sets. The first is the arc's single stage in a deck of its own (`osocvgen/decks/single_stage.sp.j2`, the pre-driver, the driver, the measured stage, the load stage and its load), the 200 samples of the sigma run below, which catches a depth that spans more than one cell. The second is stage 3 of the same chains (the depth-3 delay less the depth-2 delay), which drives the same output edge as stage 1 and is driven through two measured stages, which catches a stage 1 whose input is cleaner or rougher than the chain's. The mean and the sigma of each pair must agree within k times the combined sampling error of the two sets. The sampling error of a mean is sigma / sqrt(n) and that of a sigma is sigma sqrt((K - 1) / (4 n)). K is one kurtosis per arc class (inverting or non-inverting) and run (chain depth 1, single stage, stage 3), the greatest over the class's sets and never above 4, as in the sigma check below. A set whose own kurtosis passes the run's outlier limit (see Outlier limit below) fails until its outliers are explained. k is set so that the chance of any false failure over the run's comparisons would be 1 % for normal samples with a known kurtosis (3.53 for the 24 comparisons of the CI sample). Of 3000 simulated clean runs of the CI sample, 0.93 % failed (`tests/test_depth_one_rate.py`). The check prints the bound of each class once, as a share of sigma, with the counts, the kurtosis of both runs and k, and `build/qa/depth_one_tt.json` keeps these figures and the limits. A listed miss of the check stands in `signoff/pending` as `own:depth_one:CELL/PIN->OUT/WHEN/EDGE/AGAINST/CORNER`, with `AGAINST` either `single` or `stage3`, and does not fail CI.
 
 ebufn_2's enable and disable arcs have no working chain, because a disabled Z rests near its driven level. Each of their samples is one stage from `osocvgen/decks/three_state_stage.sp.j2`. Two copies of ebufn_2 used as buffers drive TE_B, and Z starts at the other rail (enable) or is pulled towards it through 100 kOhm and ends at a 10 % departure (disable), as in the nominal decks. Each such arc has the one edge that its side state gives. Such an arc runs 800 single stages, and depth n of sample i is the sum of stage samples i n to i n + n - 1, so that no stage sample serves twice within a depth and each depth has 100 samples. The side files mark the arc as composed and say that the correlation of neighbouring stages, which a real chain has, is not modelled. The depth-1 check does not apply to them, because their depth 1 is the single-stage deck itself.
 
@@ -191,7 +191,7 @@ The sigma check (`osocvgen/qa/sigma_check.py`) reads each arc line of the writte
 
     bound = k sqrt((c_main r_main)^2 + (c_sigma r_sigma)^2),   r = sqrt((K - 1) / (4 n))
 
-where c is each run's coefficient from its samples, r is the relative sampling error of sigma at n samples, and K is one kurtosis per arc class and run: the greatest over the class's depth-1 sample sets, never above 4. Half a unit of the written coefficient's last digit is added. The classes are inverting, non-inverting and three-state arcs. A sample set whose own kurtosis exceeds 6 fails its arc and edge until its outliers are explained. k = norm.isf(0.01 / 2m) keeps the chance of any false failure over the m comparisons of a run at 1 %, which gives 3.14 for the CI sample's 6. At kurtosis 3, r is 7.1 % at 100 samples and 5.0 % at 200, so the bound of a class is k times 8.7 %, about 27 % of the coefficient. The check prints the bound of each class once, as a share of the coefficient, with the counts, the kurtosis of both runs and k. A coefficient written twice too large lies about 100 % off and fails, while one about 30 % too large can pass. With the fault's patch applied to the writer, the least ratio of difference to bound on the CI sample was 2.56 (clkinv_8 A to Y fall), on the samples of the run named in `reports/montecarlo-tt.md`.
+where c is each run's coefficient from its samples, r is the relative sampling error of sigma at n samples, and K is one kurtosis per arc class and run: the greatest over the class's depth-1 sample sets, never above 4. Half a unit of the written coefficient's last digit is added. The classes are inverting, non-inverting and three-state arcs. A sample set whose own kurtosis passes the run's outlier limit fails its arc and edge until its outliers are explained. k = norm.isf(0.01 / 2m) keeps the chance of any false failure over the m comparisons of a run at 1 %, which gives 3.14 for the CI sample's 6. At kurtosis 3, r is 7.1 % at 100 samples and 5.0 % at 200, so the bound of a class is k times 8.7 %, about 27 % of the coefficient. The check prints the bound of each class once, as a share of the coefficient, with the counts, the kurtosis of both runs and k. A coefficient written twice too large lies about 100 % off and fails, while one about 30 % too large can pass. With the fault's patch applied to the writer, the least ratio of difference to bound on the CI sample was 2.56 (clkinv_8 A to Y fall), on the samples of the run named in `reports/montecarlo-tt.md`.
 
 The replay (`osocvgen/qa/derate_replay.py`) reads the depth-4 entries of every arc line of the written AOCV file, late and early, and compares each with (mean +- 3 sigma) / mean of the replay run at depth 4. The bound is k times the root sum of both runs' sampling errors of that derate, plus half a unit of the written value's last digit, with k set for the 12 comparisons of the CI sample (3.34) and the kurtosis taken per arc class and run over the depth-4 sets, as in the sigma check. The sampling error follows from the derate D = 1 +- 3 s / m of the sample mean m and sigma s. With v = sigma / mean, skewness g and kurtosis K of the delay, the sample statistics at n samples have, to first order,
 
@@ -206,13 +206,31 @@ The derivative of s / m is 1 / mean in s and -sigma / mean^2 in m, so
     var(s / m) = v^2 ((K - 1) / (4 n) + v^2 / n - g v / n)
     error of D = 3 v sqrt((K - 1) / (4 n) + v^2 / n - g v / n)
 
-for the late and the early derate alike. Together the second and third terms moved the variance by less than 1 % on every depth-4 set of the CI sample in the run named in `reports/montecarlo-tt.md`, but they are kept. K is the class's kurtosis capped at 4, and a set whose own kurtosis passes 6 fails. `tests/test_variation_checks.py` holds this error to the spread of 8000 bootstrap resamples of one gamma-distributed set within 4 %, on a set with v = 0.36, where the two smaller terms move the error by 15 %, and on one with v = 0.02.
+for the late and the early derate alike. Together the second and third terms moved the variance by less than 1 % on every depth-4 set of the CI sample in the run named in `reports/montecarlo-tt.md`, but they are kept. K is the class's kurtosis capped at 4, and a set whose own kurtosis passes the outlier limit fails. `tests/test_variation_checks.py` holds this error to the spread of 8000 bootstrap resamples of one gamma-distributed set within 4 %, on a set with v = 0.36, where the two smaller terms move the error by 15 %, and on one with v = 0.02.
 
-A late derate minus 1 equals 1 minus the early derate of the same samples, so each arc's two replay comparisons carry one statistic, and counting both in m makes k a little larger than needed. Of 3000 simulated clean CI runs, 1.20 % failed the sigma check and 0.67 % the replay, against the 1 % that k is set for, and `tests/test_variation_rates.py` keeps the first as a listed miss.
+A late derate minus 1 equals 1 minus the early derate of the same samples, so each arc's two replay comparisons carry one statistic, and counting both in m makes k a little larger than needed. Of 3000 simulated clean CI runs of normal samples, 1.03 % failed the sigma check and 0.37 % the replay, against the 1 % that k is set for. With skewness 0.4, 1.57 % failed the sigma check, 0.80 % on the bound alone and 0.70 % on the outlier limits alone, because k and the limits are each set for 1 % of runs. `tests/test_variation_rates.py` keeps both sigma check rates as listed misses.
 
 A path sigma summed from the POCV coefficients treats the stages as independent. In a chain they are not, because a slow stage also slows the edge into the next one, so the report sets the root sum of the stage sigmas from the coefficients against the chain's own sigma at depth 8. On the CI sample the chain's sigma was up to 1.38 times that sum (clkinv_8 fall and mux2i_2 S to Y fall), so a path sigma built from the POCV file is optimistic by up to that factor. The AOCV derates come from the chains and hold the correlation.
 
 An arc outside the CI sample that misses either check stands in `signoff/pending` with its figures, as `own:sigma_check:CELL/PIN->OUT/WHEN/EDGE/CORNER` or `own:derate_replay:CELL/PIN->OUT/WHEN/EDGE/late/CORNER` (three-state arcs add `enable` or `disable` after `WHEN`). Because the `lib_cell` entries must cover every arc of the cell, `python -m osocvgen.ocv` holds back both side files of a cell that has such a row, or a row of the depth-1 check, whose single-stage deck the sigma check trusts. The checks then judge the cell's arcs on their recomputed values and report them as held back. A listed arc that passes fails the check until its row is removed, and a miss on a CI sample arc fails CI whether it is listed or not. The fault `sigma_doubled` (`tests/faults/sigma_doubled.patch`) doubles every coefficient in the POCV writer, and signoff requires the sigma check to fail on the files that it writes.
+
+### Outlier limit
+
+One far sample lifts a set's sigma and its kurtosis together, and the cap of 4 keeps it from widening the bound. Each sample set is therefore also judged on its own. A set whose kurtosis (m4 / m2^2, the biased sample figure) passes the run's limit for its size fails its arc and edge, with a message that names the kurtosis and the limit, until its outliers are explained. The depth-1 check, the sigma check and the replay count the same sets over every samples file of the corner (`build/montecarlo/tt/*.csv`), so all three use the same limits.
+
+| arc | sets of the main run's size (100) | sets of the sigma run's size (200) |
+|---|---|---|
+| plain arc, each edge | main depth 1, main stage 3, main depth 4, replay depth 4 | sigma run |
+| composed three-state arc | main depth 1, main depth 4, replay depth 4 | sigma run |
+
+With N sets in the run, each set may pass its limit by chance with p = 0.01 / N, so that clean sets fail at most 1 % of runs. The limit for n samples is the (1 - p) quantile of the kurtosis of clean lognormal sets of n samples with skewness 0.4, the largest skewness of the stored sets. `derates.simulated_limit` estimates it from 500,000 simulated sets with a fixed seed. A kurtosis that rare comes from one far sample, which plain draws seldom hold, so half of the simulated sets get one sample moved 4.5 log sigmas up, and each set is weighted by its density among clean sets over its density as drawn. Between seeds, the release limit for sets of 100 moved by 0.035 (standard deviation), where 2,000,000 plain draws moved it by 0.3. The limits of a run take about 9 s on 2 cores, and each is kept in `build/qa/kurtosis_limit_SIZE_SETS_HASH.json`, named by its inputs. Each check prints them.
+
+| run | sets of 100 | sets of 200 | limit for 100 | limit for 200 |
+|---|---|---|---|---|
+| CI sample | 24 | 6 | 9.77 | 8.15 |
+| release | 476 | 120 | 14.57 | 12.06 |
+
+`tests/test_kurtosis_limit.py` holds the limits to a plain simulation of its own. 1.10 % of 20,000 clean CI runs and 1.10 % of 2000 clean release runs failed, both within three standard errors of 1 %. One sample 8 sigma from the mean of 99 clean samples (in their own sigma) lifts the kurtosis to 15.8 or more in every one of 20,000 sets, past the limits of both runs. One sample 7 sigma out lifts sigma 1.22 times and the kurtosis to about 12. It fails the CI sample's limit but passes a release run's in 99.9 % of sets, and the test that asks for it to fail there is a listed miss, because a limit that caught it would fail more than 1 % of clean release runs.
 
 ### Monte Carlo runs
 

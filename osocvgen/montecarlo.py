@@ -474,12 +474,15 @@ def run(corner_name, which="ci", config_path=None, cells=None):
     results = pool.run_jobs(jobs, progress="montecarlo")
     spent = {}
     for run_name in RUNS:
+        mine = [index for index, plan in enumerate(plans) if plan[2] == run_name]
+        earlier = [pool.run_jobs.stored_seconds[index] for index in mine if pool.run_jobs.from_cache[index]]
         spent[run_name] = {
-            "decks": sum(plan[2] == run_name for plan in plans),
-            "cpu_seconds": sum(seconds for seconds, plan in zip(pool.run_jobs.job_seconds, plans)
-                               if plan[2] == run_name)}
+            "decks": len(mine), "cpu_seconds": sum(pool.run_jobs.job_seconds[index] for index in mine),
+            "cached_cpu_seconds": sum(value for value in earlier if value is not None),
+            "cached_without_cpu": sum(value is None for value in earlier)}
         print(f"montecarlo: run {run_name}, {spent[run_name]['decks']} decks, "
-              f"{spent[run_name]['cpu_seconds']:.1f} CPU-s in ngspice", flush=True)
+              f"{spent[run_name]['cpu_seconds']:.1f} CPU-s in ngspice, and {spent[run_name]['cached_cpu_seconds']:.1f} "
+              f"CPU-s when the cached decks ran", flush=True)
 
     # samples files, one per cell
     rows = {cell: [] for cell in cells}

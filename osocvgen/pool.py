@@ -130,12 +130,31 @@ def run_one(job, use_cache=True):
     return results
 
 
+def cpu_file(job):
+    """The CPU seconds of a cached deck's run sit beside its measures."""
+    return cache_file(job).with_suffix(".cpu")
+
+
+def stored_cpu(job):
+    """CPU seconds of the run that filled a deck's cache entry, or None where none were stored."""
+    path = cpu_file(job)
+    if not path.exists():
+        return None
+    try:
+        return float(path.read_text())
+    except ValueError:
+        raise SimError(f"{job.name}: {path} holds no CPU time") from None
+
+
 def _run_counted(job, use_cache):
     """A job's measures and the CPU seconds its ngspice run took (0 from the cache)."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = run_one(job, use_cache)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if seconds > 0.0:
+        cpu_file(job).write_text(repr(seconds))
+    return result, seconds
 
 
 def worker_count(config=None):
@@ -170,7 +189,11 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
               flush=True)
     print(f"  {label}: {len(jobs) - sum(cached)} decks simulated, {sum(cached)} from the cache, "
           f"{cpu:.1f} CPU-s in ngspice", flush=True)
+    # CPU time of the cached decks as their own runs took it
+    earlier = [stored_cpu(job) if from_cache else None for job, from_cache in zip(jobs, cached)]
     run_jobs.cpu_seconds = cpu
     run_jobs.job_seconds = spent
     run_jobs.cached = sum(cached)
+    run_jobs.stored_seconds = earlier
+    run_jobs.from_cache = cached
     return results

@@ -113,3 +113,22 @@ def test_log_names_simulated_and_cached_decks(arc_deck, tmp_path, monkeypatch, c
     assert f"({arc_deck.name}, simulated)" in out and f"({arc_deck.name}, cache)" in out
     assert "log test: 1 decks simulated, 0 from the cache" in out
     assert "log test: 0 decks simulated, 1 from the cache" in out
+
+
+def test_cached_deck_reports_the_cpu_time_of_its_run(arc_deck, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "CACHE", tmp_path / "cache")
+    pool.run_jobs([arc_deck], workers=1, progress="cpu test")
+    ran = pool.run_jobs.job_seconds[0]
+    pool.run_jobs([arc_deck], workers=1, progress="cpu test")
+    print(f"pool: the deck ran in {ran:.3f} CPU-s, and the cached deck reports {pool.run_jobs.stored_seconds[0]} "
+          f"CPU-s and {pool.run_jobs.job_seconds[0]} CPU-s now")
+    assert ran > 0.0 and pool.run_jobs.from_cache == [True]
+    assert pool.run_jobs.stored_seconds[0] == ran and pool.run_jobs.job_seconds[0] == 0.0
+
+    # a cached deck without a stored time, and a garbled one
+    pool.cpu_file(arc_deck).unlink()
+    pool.run_jobs([arc_deck], workers=1, progress="cpu test")
+    assert pool.run_jobs.stored_seconds == [None]
+    pool.cpu_file(arc_deck).write_text("soon")
+    with pytest.raises(pool.SimError, match="holds no CPU time"):
+        pool.run_jobs([arc_deck], workers=1, progress="cpu test")

@@ -205,3 +205,44 @@ def test_report_fails_without_a_variation_check(build, capsys, result):
     with capsys.disabled():
         print(f"montecarlo report: exit {code} with no {result} result ({error})")
     assert code == 1 and f"{result}_tt.json not found" in error
+
+
+def release_data(first, second):
+    """A release of two inverting arcs and one non-inverting arc with the given sigma-check ratios of the two
+    inverting ones."""
+    classes = {("c__inv", "A:Y:"): "inverting", ("c__inv", "B:Y:"): "inverting", ("c__buf", "A:X:"): "non-inverting"}
+    sigma = [{"cell": cell, "arc": arc, "edge": "rise", "class": group, "verdict": "pass", "difference": 0.01,
+              "bound": 0.01 / value} for (cell, arc), group, value in
+             zip(classes, classes.values(), (first, second, 0.5))]
+    replay = [dict(row, kind="late", difference=None, bound=None, verdict="FAIL") for row in sigma]
+    depth = [{"cell": cell, "arc": arc, "edge": "rise", "against": "single", "verdict": "pass",
+              "figures": [{"difference": 1.0, "bound": 4.0}, {"difference": -1.0, "bound": 2.0}]}
+             for cell, arc in classes]
+    runs = {run: {"decks": 10, "cpu_seconds": 360.0, "cached_cpu_seconds": 3240.0, "cached_without_cpu": 2}
+            for run in montecarlo.RUNS}
+    return {"every": True, "sigma": {"rows": sigma, "k": 3.5, "comparisons": 3},
+            "replay": {"rows": replay, "k": 3.6, "comparisons": 6}, "depth_rows": depth, "k": 3.7,
+            "comparisons": 12, "depth_one": {"limits": {"100": {"sets": 9, "limit": 9.5}, "200": {"sets": 3,
+                                                                                                 "limit": 8.0}}},
+            "run": {"runs": runs, "wall_seconds": 120.0, "workers": 6}}
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.3), (0.3, 0.9)])
+def test_release_summary_takes_each_class_worst(first, second):
+    lines = montecarlo_report.release_text(release_data(first, second))
+    text = "\n".join(lines)
+    print(f"montecarlo report: release summary with inverting ratios {first} and {second}:\n{text}")
+    inverting = [line for line in lines if line.startswith("| sigma | inverting |")]
+    worst = "inv A->Y when always rise" if first > second else "inv B->Y when always rise"
+    assert inverting == [f"| sigma | inverting | 2 | 3 | 3.500 | 0.90 | {worst} | 0 |"]
+    assert "| sigma | non-inverting | 1 | 3 | 3.500 | 0.50 | buf A->X when always rise | 0 |" in lines
+    assert "| replay | inverting | 2 | 6 | 3.600 | - | - | 2 |" in lines
+    assert "| depth-1 | inverting | 2 | 12 | 3.700 | 0.50 | inv A->Y when always rise against single | 0 |" in lines
+    assert "9.50 for its 9 sets of 100 and 8.00 for its 3 sets of 200, out of 12 sets" in text
+    assert "30 decks took 3.0 CPU-hours in ngspice as each was simulated, leaving out 6 decks" in text
+
+
+def test_release_summary_of_the_ci_sample_says_so():
+    assert montecarlo_report.release_text({"every": False}) == [
+        "`make release` runs the three runs and every check on every arc of every characterised cell. These samples "
+        "hold the CI sample only."]

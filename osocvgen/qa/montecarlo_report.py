@@ -150,7 +150,8 @@ def gather(corner, keys):
         raise ReportError(f"{run_path} names run {run_summary.get('which')!r}, but the samples hold "
                           f"{'every' if every else 'the CI sample'} arc")
     return {"k": k, "comparisons": comparisons, "arcs": arcs, "runs": runs, "every": every, "sigma": sigma_check,
-            "replay": replay, "run": run_summary, "depth_one": depth_one}
+            "replay": replay, "run": run_summary, "depth_one": depth_one,
+            "depth_rows": list(check.values()) + list(stage_check.values())}
 
 
 def sigma_count(data):
@@ -301,30 +302,68 @@ def cpu_text(run):
             f"workers in {run['wall_seconds'] / 60:.1f} minutes.{cached}")
 
 
-def worst(data, check):
-    rows = [row for row in data[check]["rows"] if row["difference"] is not None]
-    ratios = [abs(row["difference"]) / row["bound"] for row in rows]
-    return (f"{max(ratios):.2f}" if ratios else "-"), sum(row["verdict"] != "pass" for row in data[check]["rows"])
+def depth_ratio(row):
+    """Largest ratio of difference to bound over a depth-1 row's mean and sigma, or None where none was taken."""
+    figures = row.get("figures") or []
+    return max(abs(figure["difference"]) / figure["bound"] for figure in figures) if figures else None
+
+
+def variation_ratio(row):
+    return None if row["difference"] is None else abs(row["difference"]) / row["bound"]
+
+
+def class_summary(name, rows, ratio, class_of, k, comparisons):
+    """One line per arc class of a check: arcs and edges, the worst ratio to bound and where, and misses."""
+    lines = []
+    for group in misses.CLASSES:
+        members = [row for row in rows if class_of[(row["cell"], row["arc"])] == group]
+        if not members:
+            continue
+        judged = [(ratio(row), row) for row in members if ratio(row) is not None]
+        value, where = max(judged, key=lambda item: item[0]) if judged else (None, None)
+        place = "-" if where is None else (f"{where['cell'].split('__')[-1]} {derates.describe(where['arc'])} "
+                                           f"{where['edge']}" + (f" {where['kind']}" if "kind" in where else "")
+                                           + (f" against {where['against']}" if "against" in where else ""))
+        failing = sum(row["verdict"] != "pass" for row in members)
+        lines.append(f"| {name} | {group} | {len({(row['cell'], row['arc'], row['edge']) for row in members})} | "
+                     f"{comparisons} | {k:.3f} | {'-' if value is None else f'{value:.2f}'} | {place} | {failing} |")
+    return lines
 
 
 def release_text(data):
     """The release run's summary, or a plain note that the samples hold the CI sample only."""
     if not data["every"]:
-        return ["`make release` runs the three runs and both checks on every arc of every characterised cell. It "
-                "has not been run on this machine, so these samples hold the CI sample only, and the row "
-                "`plan:montecarlo_release` stands in `signoff/pending`."]
-    arcs = {(row["cell"], row["arc"]) for row in data["sigma"]["rows"]}
-    sigma_worst, sigma_misses = worst(data, "sigma")
-    replay_worst, replay_misses = worst(data, "replay")
-    cpu = sum(figures["cpu_seconds"] for figures in data["run"]["runs"].values())
-    return ["| check | arcs | comparisons | k | worst ratio to bound | not passing |",
-            "|---|---|---|---|---|---|",
-            f"| sigma | {len(arcs)} | {data['sigma']['comparisons']} | {data['sigma']['k']:.3f} | {sigma_worst} | "
-            f"{sigma_misses} |",
-            f"| replay | {len(arcs)} | {data['replay']['comparisons']} | {data['replay']['k']:.3f} | {replay_worst} | "
-            f"{replay_misses} |",
-            "",
-            f"The release run took {cpu / 3600:.1f} CPU-hours in ngspice."]
+        return ["`make release` runs the three runs and every check on every arc of every characterised cell. "
+                "These samples hold the CI sample only."]
+    class_of = {(row["cell"], row["arc"]): row["class"] for row in data["sigma"]["rows"]}
+    arcs = sorted(class_of)
+    cells = sorted({cell for cell, _ in arcs})
+    run = data["run"]
+    cpu = sum(figures["cpu_seconds"] + figures.get("cached_cpu_seconds", 0.0) for figures in run["runs"].values())
+    unknown = sum(figures.get("cached_without_cpu", 0) for figures in run["runs"].values())
+    decks = sum(figures["decks"] for figures in run["runs"].values())
+    limits = data["depth_one"]["limits"]
+    sets = sum(int(figure["sets"]) for figure in limits.values())
+    limits = " and ".join(f"{float(figure['limit']):.2f} for its {int(figure['sets'])} sets of {int(size)}"
+                          for size, figure in sorted(limits.items(), key=lambda item: int(item[0])))
+    lines = [f"These samples hold every arc of {len(cells)} cells, {len(arcs)} arcs in all "
+             f"({', '.join(cell.split('__')[-1] for cell in cells)}). The table gives each check's worst ratio of "
+             f"difference to bound in each arc class, with k set for the check's comparisons over the whole run.",
+             "",
+             "| check | class | arcs and edges | comparisons | k | worst ratio to bound | where | not passing |",
+             "|---|---|---|---|---|---|---|---|",
+             *class_summary("depth-1", data["depth_rows"], depth_ratio, class_of, data["k"], data["comparisons"]),
+             *class_summary("sigma", data["sigma"]["rows"], variation_ratio, class_of, data["sigma"]["k"],
+                            data["sigma"]["comparisons"]),
+             *class_summary("replay", data["replay"]["rows"], variation_ratio, class_of, data["replay"]["k"],
+                            data["replay"]["comparisons"]),
+             "",
+             f"The kurtosis limits of this run are {limits}, out of {sets} sets. "
+             f"Its {decks} decks took {cpu / 3600:.1f} CPU-hours in ngspice as each was simulated"
+             + (f", leaving out {unknown} decks whose CPU time was not stored" if unknown else "")
+             + f". The pass that wrote these samples took {run['wall_seconds'] / 60:.1f} minutes on "
+             f"{run['workers']} workers, and the rest of its decks came from the simulation cache."]
+    return lines
 
 
 def render(corner, section, data, run):

@@ -216,8 +216,8 @@ def ordered(results):
 
 def commit():
     found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=cfg.ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=cfg.ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports",
+                            ":(exclude)lib"], cwd=cfg.ROOT, capture_output=True, text=True).stdout.strip()
     return found.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 

@@ -10,8 +10,9 @@ third holds a case that the first run of the tight capacitance check found,
 the fourth two cases from building the three-state arcs, the fifth the
 review of the change to per-table grids, per-set model copies and the pool's
 worker count, the sixth the cases from building the Monte Carlo chains
-and the review of them, and the seventh the review of the sigma check and the
-depth-4 replay. The shared plan numbers the first two cases of the
+and the review of them, the seventh the review of the sigma check and the
+depth-4 replay, and the eighth the fourth review of the shared plan, which
+made the release run fit one machine, with the cases found while building it. The shared plan numbers the first two cases of the
 second review R12 and R13, and this table keeps those names.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
@@ -715,4 +716,114 @@ and the ebufn_2 figures from a run of every arc of ebufn_2 on the same tree
        The CI run on commit 383a13d still took 53.1 minutes, so
        ``plan:ci_minutes`` stands in ``signoff/pending``.
      - ``test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it`` and
-       ``test_tail_is_twice_the_deck_settling_at_most_a_half_period``.
+       ``test_every_deck_takes_the_chain_half_period_and_its_own_tail``
+       (the tail is now the deck's own copies' stage delays in whole
+       100 ps, case R40).
+
+Release run and cheaper decks
+-----------------------------
+
+The shared plan's fourth review found R39 to R43 before the change was built.
+R44 to R46 came from the settings study and the release run. The study's
+figures come from ``reports/montecarlo-settings-tt.md``, generated on commit
+a67d0a2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - R39
+     - A Dask worker runs tasks as threads of one process, so decks of one
+       worker would share a run folder and its ``deck.sp``, and a sample
+       could be filed under another seed's deck.
+     - high
+     - Each job gets a run folder of its own (host, process and thread) and
+       its CPU time from its own child process, with the Dask backend.
+     - Not built yet. The Dask backend comes with the ss and ff corners.
+       The pool runs joblib's process workers, one folder each.
+   * - R40
+     - Without a floor, a half period of twelve stage delays moves by about
+       1 ps when a nominal delay moves by 0.1 ps, which moved second-edge
+       delays by up to 0.05 ps and a written coefficient's last digit.
+     - high
+     - Half periods and tails are whole 100 ps of the arc's stage delay
+       times the deck's copies, and the record of the release holds each CI
+       arc's deck hashes, so that a difference names the decks that changed.
+     - ``test_small_nominal_change_leaves_the_chain_deck_alone`` (every CI
+       arc, depth 8 and 4), ``test_half_period_is_whole_grains_of_the_stage_delays``
+       and the record check in ``make check``
+       (``tests/test_release_record.py``).
+   * - R41
+     - A study that bounds the mean shift as a share of the mean lets a chain
+       shifted 0.45 % against the single-stage deck through, and the
+       depth-1 check then fails on every run.
+     - medium
+     - The study bounds the paired sigma ratio of candidate to present
+       (within 1 %, paired standard error below 0.5 %) and the difference of
+       the chain's and the single-stage deck's depth-1 mean shifts (below a
+       tenth of the depth-1 check's mean bound), and reports every shift.
+     - ``bench/montecarlo_settings.py`` and its report. At 40 seeds the
+       20 ps largest step passed (worst ratio 0.9945, shift difference 0.07
+       of its limit) and was adopted. Every trtol above 0.15 missed.
+   * - R42
+     - No limit in robust sigmas meets both aims, and the fixed kurtosis
+       limit of 6 fails clean skewed sets (case R34).
+     - medium
+     - The kurtosis limit is computed for the run's number of sets of each
+       size: 9.77 (sets of 100) and 8.15 (sets of 200) for the CI sample,
+       14.57 and 12.06 for a release of 476 and 120 sets.
+     - ``tests/test_kurtosis_limit.py``: the limit against a plain
+       simulation, sets just inside and past it, one sample 8 sigma out
+       (fails), and the 7-sigma set that passes, a listed miss.
+   * - R43
+     - A release arc outside the CI sample that misses a check holds back
+       its cell's side files, so a check of committed side files would fail
+       on a missing file and a listed miss would fail CI.
+     - medium
+     - The release commits ``lib/tt/montecarlo_record.csv`` with every arc's
+       values, held-back cells marked, and the record check reports a
+       held-back cell as held back.
+     - ``test_held_back_cell_passes`` and the failing cases of
+       ``tests/test_release_record.py``.
+   * - R44
+     - With each deck on a half period of its own copies, the single-stage
+       deck's second edge came 0.6 ns after the first, against the chain's
+       1.4 ns, and on mux2i_2 A0 to Y rise the two depth-1 mean shifts
+       differed by 0.20 ps against the study's limit of 0.041 ps (20 seeds).
+     - high
+     - Every deck of an arc takes the main chain's half period (twelve
+       copies), and ends its own copies' settling time after the second
+       edge. The same comparison then gave 0.0055 ps.
+     - The settings study's depth-1 shift table, and
+       ``test_every_deck_takes_the_chain_half_period_and_its_own_tail``.
+   * - R45
+     - One deck of each run of the 55 arcs outside the CI cells took 1251
+       CPU-s on 3 workers beside the settings study, with a 10 ps step.
+       Scaled to 100 chains, 200 single stages and 100 replay chains, the
+       release comes to about 39 CPU-hours on a loaded host, past one
+       session of 300 minutes on the host's 8 cores.
+     - high
+     - The release runs cell by cell in a fixed order (CI cells, then the
+       cheap cells, o311ai_4 and fa_1), every deck goes to the simulation
+       cache with its CPU time, and a cell that a run did not reach stands in
+       ``signoff/pending`` as ``plan:montecarlo_release:CELL/tt``. The record
+       holds the cells that were run whole, and its check fails on a cell
+       that is neither in the record nor listed.
+     - ``test_cell_listed_as_not_run_is_left_out_of_the_record`` and the two
+       failing cases beside it.
+   * - R46
+     - The three-state stage decks keep the nominal decks' integration
+       settings, which the study did not cover. A released output on the
+       100 kOhm pull settles slowly, so the 2.5 ns floor was kept for them
+       at first.
+     - low
+     - A probe of four seeds of each of ebufn_2's four enable and disable
+       arcs settled within its band on five stage delays in whole 100 ps
+       (0.6 to 1.0 ns), so those decks lost their floor too.
+     - The settle check of every three-state sample in the release run.
+

@@ -409,6 +409,15 @@ def sample_arcs(config, names):
     return keys
 
 
+def release_order(config):
+    """The configured cells in the order a release runs them, so that whole cells finish early."""
+    order = config["montecarlo"].get("release_order")
+    cells = config["library"]["cells"]
+    if not isinstance(order, list) or sorted(order) != sorted(cells) or len(set(order)) != len(order):
+        raise MonteCarloError(f"[montecarlo] release_order {order!r} does not name every configured cell once")
+    return order
+
+
 def run(corner_name, which="ci", config_path=None, cells=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
@@ -421,7 +430,7 @@ def run(corner_name, which="ci", config_path=None, cells=None):
     unknown = sorted(set(cells or []) - set(config["library"]["cells"]))
     if unknown:
         raise MonteCarloError(f"cells {', '.join(unknown)} are not in the configured list")
-    names = "ci" if which == "ci" else (cells or config["library"]["cells"])
+    names = "ci" if which == "ci" else (cells or release_order(config))
     keys = sample_arcs(config, names)
     cells = sorted({key.split(":")[0] for key in keys})
     started = time.time()

@@ -112,3 +112,15 @@ def test_timing_ends_a_tail_after_the_second_edge():
     assert float(plan["tstop"]) == pytest.approx(3150e-12)
     assert [float(value) for value in plan["settle_at"]] == pytest.approx([2500e-12, 3138e-12])
     assert float(plan["pwl"][-2]) == pytest.approx(5050e-12)
+
+
+@pytest.mark.parametrize("order, passes", [(["b", "a", "c"], True), (["b", "a"], False), (["b", "a", "c", "a"], False),
+                                           (["b", "a", "d"], False), (None, False)])
+def test_release_order_names_every_cell_once(order, passes):
+    config = {"library": {"cells": ["a", "b", "c"]}, "montecarlo": {"release_order": order}}
+    print(f"chain plans: release order {order} of cells a, b and c")
+    if passes:
+        assert montecarlo.release_order(config) == order
+    else:
+        with pytest.raises(montecarlo.MonteCarloError, match="release_order"):
+            montecarlo.release_order(config)

@@ -2,7 +2,7 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty, Verilog models with specify blocks, and AOCV and POCV side files for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The SDF view is not built yet. Each missing part stands in `signoff/pending` with its reason.
+This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The release's AOCV and POCV files are committed under `lib/tt/` with a record of every arc's values. The SDF view is not built yet. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ make        # installs the Python packages into build/venv, characterises the co
 make test   # runs the unit tests, after making the library if it is out of date
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, and the derate invariant, derate table, depth-1, sigma and replay checks. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, the derate invariant, derate table, depth-1, sigma and replay checks, and the check of CI's values against the release record. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
@@ -133,6 +133,8 @@ Variation comes from the kit's mismatch models, the `tt_mm` section of the combi
 
 A sample is one deck from `osocvgen/decks/chain.sp.j2` with its own seed. The chain is a pre-driver, a driver stage, eight measured stages, a load stage and one more copy that loads the load stage, all copies of the cell with the side inputs tied as the arc's `when` says. The arc's pin of each stage is driven by the output of the stage before it. The pre-driver and the last copy give stages 1 and 8 the same input and load as the stages between them. One pulse into the pre-driver, a 40 ps ramp up and, a half period later, down, launches both edges, and each half period lets the whole chain settle.
 
+The half period and the tail are whole multiples of 100 ps so that a small change of a nominal delay leaves the deck text, its cache key and the samples alone. A change of 0.1 ps to a stage delay would otherwise move the half period by about 1 ps, which moves second-edge delays by up to 0.05 ps and can change a written value's last digit. Every deck of an arc takes the main chain's half period, because a single-stage deck on a half period of its own five copies moved mux2i_2 A0 to Y's second-edge delay by 0.2 ps against the chain's (case R44 of the design review). A deck whose last stage has not settled to within 2 % of its rail before the next edge, or at the end, fails.
+
 | quantity | definition |
 |---|---|
 | depth n delay | from the driver stage's output crossing `input_threshold_pct_*` to the output of measured stage n crossing `output_threshold_pct_*`, for n from 1 to 8 |
@@ -141,9 +143,9 @@ A sample is one deck from `osocvgen/decks/chain.sp.j2` with its own seed. The ch
 | early derate | (mean - 3 sigma) / mean, from the same samples |
 | POCV coefficient | sigma / mean of the depth-1 delay |
 | seed | the run's base in `[seeds]` plus the sample index, below `span`, so that the ranges of the main run (1000), the sigma run (500000) and the replay (900000) cannot overlap |
-| half period | 2.5 ns, or the arc's nominal delay at twice the input slew and twice its pin capacitance times the number of stages where that is longer |
-| tail | the run ends this long after the second edge: twice the deck's number of copies times that nominal delay, at most a half period. No edge follows, so the rest of the half period would add only flat time, and a probe of three samples of each run of the CI sample gave the same delays to the last bit as the full decks at 8 % less CPU time |
-| simulator options | `method=gear reltol=1e-4 trtol=0.15` and a largest step of 10 ps |
+| half period | the arc's nominal delay at twice the input slew and twice its pin capacitance, once for each of the main chain's twelve copies, rounded up to a whole 100 ps. The single-stage and replay decks of the arc take the same half period |
+| tail | the run ends this long after the second edge: the nominal delay once for each copy in the deck, rounded up to a whole 100 ps, at most a half period |
+| simulator options | `method=gear reltol=1e-4 trtol=0.15` and a largest step of 20 ps (`[montecarlo] trtol` and `max_step_ps`, from the settings study below) |
 
 A measure that does not trigger, a last stage that has not settled before the next edge, a delay that is not positive or an ngspice error fails the sample with a message that names the cell, the arc, the seed and the depth, and the run stops. No sample is dropped or replaced. Every delay of every sample goes to `build/montecarlo/tt/CELL.csv` (columns `cell`, `arc`, `run`, `edge`, `depth`, `seed`, `delay`, the delay in seconds), and every figure after it is computed from that file. A mean that is not positive is an error, because no ratio is taken of it.
 
@@ -239,19 +241,57 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 | CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains of depth 8, 200 single stages and 100 chains of depth 4 for each arc |
 | release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | as in CI for each arc, and 800, 200 and 400 single stages for each composed arc |
 
-`make release` runs the same steps and checks on every arc. `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The release run has not been made on this machine, because its main chains would take about 17 CPU-hours here and its sigma and replay runs about as many again (on the CI sample they took 0.92 times the CPU time of the main chains in the run named in `reports/montecarlo-tt.md`), so it stands in `signoff/pending`. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks and CPU time of each run, and the report reads it. One chain sample costs 2.9 CPU-s on clkinv_8 (see Benchmark), and a probe of one sample each on this host took 12.1 CPU-s on o311ai_4 A1 to Y and 13.2 CPU-s on fa_1 A to SUM, whose half period is 7.6 ns. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
+`make release` runs the same steps and checks on every arc, then writes the release record and copies the side files into `lib/tt/` (see Release record). `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only, in the order given. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks, the CPU time of each run and the deck hashes of every arc. The pool stores each deck's CPU time beside its cache entry, so a run that takes most decks from the cache still reports what they cost when they were simulated. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
+
+A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. Run the cells in the order CI cells, cheap cells, o311ai_4, fa_1, so that whole cells finish early. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and the record holds the cells that were run.
+
+### Settings study
+
+`bench/montecarlo_settings.py` chose the chain, single-stage and replay decks' integration settings. It runs the three CI arcs' decks on the flow's own seeds with the present settings and with each candidate, so that every pair shares its mismatch draws, and writes `reports/montecarlo-settings-tt.md`. A candidate is adopted when at every depth and edge of every deck its paired sigma ratio to the present settings lies within 1 % of 1 with a paired standard error below 0.5 %, and the chain's and the single-stage deck's depth-1 mean shifts differ by less than a tenth of the depth-1 check's mean bound (0.013 to 0.17 ps on the CI arcs). The study adds 20 seeds at a time while a ratio error is too wide, up to 40. The figures below are from its run on commit a67d0a2, with the decks simulated on 8 workers on a loaded host.
+
+| setting | trtol | largest step | worst sigma ratio | largest ratio error | CI arcs' release CPU-h | verdict |
+|---|---|---|---|---|---|---|
+| present | 0.15 | 10 ps | | | 0.88 | reference |
+| 20 ps | 0.15 | 20 ps | 0.9945 | 0.42 % | 0.82 | pass, adopted |
+| 50 ps | 0.15 | 50 ps | 1.0075 | 0.58 % | 0.78 | miss |
+| trtol 0.3 | 0.3 | 10 ps | 1.0110 | 0.57 % | 0.68 | miss |
+| trtol 0.5 | 0.5 | 10 ps | 0.9772 | 1.00 % | 0.60 | miss |
+| trtol 1 | 1 | 10 ps | 0.9804 | 1.41 % | 0.49 | miss |
+| trtol 1, 20 ps | 1 | 20 ps | 1.0387 | 1.49 % | 0.50 | miss |
+
+Loosening `trtol` moved clkinv_8's depth-1 sigma by more than 1 % at every value tried, so it stays at 0.15. The CPU time per sample of each CI arc, before the time axis was rounded and with the adopted settings, was as follows.
+
+| CI arc | chain before | chain now | single stage before | single stage now | replay before | replay now |
+|---|---|---|---|---|---|---|
+| clkinv_8 A to Y | 4.35 s | 3.66 s | 0.98 s | 0.74 s | 2.07 s | 1.60 s |
+| mux2i_2 A0 to Y | 5.53 s | 4.50 s | 1.19 s | 0.90 s | 2.65 s | 2.06 s |
+| mux2i_2 S to Y | 9.12 s | 7.81 s | 1.70 s | 1.44 s | 4.12 s | 3.62 s |
+
+The rounded time axis itself is part of the plan and is not judged by these limits. The report gives every shift it makes against the decks before it. The first edge of every deck is unchanged. The second edge's sigma moved by at most 0.9 % and its mean by at most 0.15 %, both on mux2i_2 A0 to Y rise, and the chain's and the single-stage deck's depth-1 shifts differed by at most 0.004 ps.
 
 ### Committed samples and reports
 
 `lib/tt/` holds the per-cell Liberty files of the run named in `reports/`, and signoff's `rebuilt` check holds them equal to each fresh build within 1 % or 0.5 ps. After a change that moves them, copy `build/cells/tt/*.lib` into `lib/tt/` and commit them with the reports.
 
+### Release record
+
+`lib/tt/` also holds the release's AOCV and POCV files of every cell that it ran whole and did not hold back, and `lib/tt/montecarlo_record.csv`. `python -m osocvgen.qa.release_record write --corner tt`, the last step of `make release`, writes both. The record has one row for each arc and edge of every cell the release ran, held-back cells included and marked with the pending rows that hold them, with the late and early derates at depths 1 to 8 and the POCV coefficient exactly as the side files write them. Its header names the generator, the commit, the run and its CPU time, and the cells not run. For each CI sample arc it also holds the SHA-256 over the cache keys of the arc's main, sigma and replay decks in seed order. No tool reads the record as a side file.
+
+Because the seeds are fixed and the decks of the CI sample are the release's own, CI's values for those arcs must equal the record's digit for digit. `make check` runs `python -m osocvgen.qa.release_record check --corner tt`, which compares the side files that CI wrote with the record, and CI's deck hashes with the record's. A difference fails CI, names the arc, edge, depth and both values, names the decks whose hash changed (or says that none did), and says that the release must be run again. A CI arc missing from the record, a garbled record, a committed side file that differs from the record or is missing, a configured cell that is neither in the record nor listed as not run, and a listed cell that is in the record also fail. A CI arc whose cell the record holds back is reported as held back and passes.
+
+| file | generator | content |
+|---|---|---|
+| `lib/tt/CELL.aocv`, `lib/tt/CELL.pocv` | `make release` | the side files of each cell that the release ran whole and did not hold back |
+| `lib/tt/montecarlo_record.csv` | `python -m osocvgen.qa.release_record write --corner tt` | every arc's derates and coefficients, and the deck hashes of the CI sample arcs |
+
 | report | generator | content |
 |---|---|---|
 | `reports/refinement-tt.md` | `python -m osocvgen.qa.refinement` | added slews and loads per output pin, and why |
 | `reports/kit-correlation-tt.md` | `python -m osocvgen.qa.kit_correlation` | each cell's median error against the kit's tt tables, from signoff's `models/reference.tt.csv`, and signoff's pooled medians |
-| `reports/montecarlo-tt.md` | `python -m osocvgen.qa.montecarlo_report` | POCV coefficients, depth-1 and depth-8 derates, the depth-1 check, the sigma check with its bound per arc class, the depth-4 replay and the CPU time of each run of the CI sample |
+| `reports/montecarlo-tt.md` | `python -m osocvgen.qa.montecarlo_report` | POCV coefficients, depth-1 and depth-8 derates, the depth-1 check, the sigma check with its bound per arc class, the depth-4 replay and the CPU time of each run of the CI sample, and after a release its summary |
+| `reports/montecarlo-settings-tt.md` | `bench/montecarlo_settings.py` | the settings study of the Monte Carlo decks |
 
-`make reports` runs all three after `make`, `make check` and `signoff run`. Each report names the commit of the run that made it. In the run on commit d61b1f4, o311ai_4 was the furthest plain cell from the kit's tt tables, with a median of 29.9 %, and the pooled plain median was 22.10 % against the specification's 25 %. mux2i_2 came next at 22.9 %. Extraction from layout is the fix if the pooled median ever misses.
+`make reports` runs the first three after `make`, `make check` and `signoff run`. Each report names the commit of the run that made it. In the run on commit d61b1f4, o311ai_4 was the furthest plain cell from the kit's tt tables, with a median of 29.9 %, and the pooled plain median was 22.10 % against the specification's 25 %. mux2i_2 came next at 22.9 %. Extraction from layout is the fix if the pooled median ever misses.
 
 ## Configuration
 

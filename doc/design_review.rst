@@ -715,10 +715,12 @@ and the ebufn_2 figures from a run of every arc of ebufn_2 on the same tree
        to 0.10 %, and the KLU solver ran a single-stage deck no faster.
        The CI run on commit 383a13d still took 53.1 minutes, so
        ``plan:ci_minutes`` stands in ``signoff/pending``.
-     - ``test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it`` and
-       ``test_every_deck_takes_the_chain_half_period_and_its_own_tail``
+     - ``test_every_deck_takes_the_chain_half_period_and_its_own_tail``
        (the tail is now the deck's own copies' stage delays in whole
-       100 ps, case R40).
+       100 ps, case R40). ``test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it``
+       is a listed miss (strict xfail) since the 20 ps largest step was
+       adopted: the cut tail moves clkinv_8's replay delays by up to 2e-5 of
+       their value. The settings study ran every deck with its tail.
 
 Release run and cheaper decks
 -----------------------------

@@ -36,9 +36,11 @@ $(MONTECARLO): $(LIB)
 	touch $@
 
 # every arc of every cell, with the same checks, then the committed record and side files in lib/
+# (RELEASE_CELLS names the cells of a release that stops short; the others must be listed as not run)
+RELEASE_CELLS ?=
 release: $(LIB)
 	rm -f $(MONTECARLO)
-	$(PY) -m osocvgen.montecarlo --corner $(CORNER) --all
+	$(PY) -m osocvgen.montecarlo --corner $(CORNER) --all $(RELEASE_CELLS)
 	$(PY) -m osocvgen.ocv --corner $(CORNER)
 	$(PY) -m osocvgen.qa.plots --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_invariants --corner $(CORNER)

@@ -243,7 +243,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 `make release` runs the same steps and checks on every arc, then writes the release record and copies the side files into `lib/tt/` (see Release record). `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only, in the order given. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks, the CPU time of each run and the deck hashes of every arc. The pool stores each deck's CPU time beside its cache entry, so a run that takes most decks from the cache still reports what they cost when they were simulated. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
 
-A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. Run the cells in the order CI cells, cheap cells, o311ai_4, fa_1, so that whole cells finish early. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and the record holds the cells that were run.
+A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds.
 
 ### Settings study
 

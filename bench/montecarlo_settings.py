@@ -123,6 +123,12 @@ def judge(results, config, reference="present", names=None):
     return verdicts
 
 
+def adopt(verdicts, hours):
+    """The cheapest passing candidate that costs less than the present settings, or None."""
+    passing = [name for name, verdict in verdicts.items() if verdict["passes"] and hours[name] < hours["present"]]
+    return min(passing, key=lambda name: hours[name]) if passing else None
+
+
 def floor_times(settings, nominal, arc, header, copies):
     """Half period and tail as the decks had them before the study. The single-stage deck shared the
     chain's half period."""
@@ -364,9 +370,7 @@ def main(argv=None):
     # adopt the cheapest passing candidate that costs less than the present settings
     hours = {setting["name"]: sum(release_cost(context["cpu"], key, setting["name"], config)
                                   for key in config["ci"]["montecarlo_arcs"]) / 3600.0 for setting in SETTINGS}
-    passing = [setting["name"] for setting in CANDIDATES
-               if verdicts[setting["name"]]["passes"] and hours[setting["name"]] < hours["present"]]
-    adopted = min(passing, key=lambda name: hours[name]) if passing else None
+    adopted = adopt(verdicts, hours)
     axis = judge(ordered(context["results"]), config, reference="before", names=["present"])["present"]
     data = {"commit": commit(), "workers": pool.worker_count(config), "seeds": done, "verdicts": verdicts,
             "axis": axis, "cpu": context["cpu"], "release_hours": hours, "adopted": adopted, "settings": SETTINGS}

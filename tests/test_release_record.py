@@ -72,7 +72,8 @@ def deck_hashes(keys, changed=()):
 
 def run_summary(which, arcs, hashed):
     return {"which": which, "arcs": arcs, "workers": 2, "wall_seconds": 10.0, "cached_decks": 0,
-            "runs": {run: {"decks": 100, "cpu_seconds": 250.0} for run in montecarlo.RUNS},
+            "runs": {run: {"decks": 100, "cpu_seconds": 250.0, "cached_cpu_seconds": 50.0, "cached_without_cpu": 0}
+                     for run in montecarlo.RUNS},
             "deck_hashes": deck_hashes(hashed)}
 
 
@@ -174,6 +175,7 @@ def test_clean_record_passes(release, capsys):
     assert len(rows) == 11
     assert header["generator"] == "python -m osocvgen.qa.release_record write --corner tt"
     assert header["digits"] == "4" and header["corner"] == "tt"
+    assert "main 100 decks 300 CPU-s, sigma 100 decks 300 CPU-s" in header["run"]
 
     # every value as the writers write it, from the samples
     for cell in ARCS:

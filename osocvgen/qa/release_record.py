@@ -122,9 +122,12 @@ def run_text(summary, path):
     """The release run as the record's header names it."""
     try:
         runs = ", ".join(f"{name} {summary['runs'][name]['decks']} decks "
-                         f"{summary['runs'][name]['cpu_seconds']:.0f} CPU-s" for name in montecarlo.RUNS)
+                         f"{summary['runs'][name]['cpu_seconds'] + summary['runs'][name]['cached_cpu_seconds']:.0f} "
+                         f"CPU-s" for name in montecarlo.RUNS)
         cells = {key.split(":")[0] for key in summary["arcs"]}
-        return f"osocvgen.montecarlo --{summary['which']}, {len(summary['arcs'])} arcs of {len(cells)} cells, {runs}"
+        unknown = sum(summary["runs"][name]["cached_without_cpu"] for name in montecarlo.RUNS)
+        return (f"osocvgen.montecarlo --{summary['which']}, {len(summary['arcs'])} arcs of {len(cells)} cells, "
+                f"{runs} as each deck was simulated" + (f", {unknown} decks without a stored time" if unknown else ""))
     except (KeyError, TypeError, ValueError, AttributeError) as err:
         raise RecordError(f"{path}: the run's arcs, decks or CPU time are garbled ({err!r})") from None
 

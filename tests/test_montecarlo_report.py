@@ -62,9 +62,12 @@ def build(tmp_path, monkeypatch):
     montecarlo.write_samples(samples / f"{CELL}.csv", rows)
     (samples / "run.json").write_text(json.dumps({
         "which": "ci", "arcs": [f"{CELL}:{arc}" for arc in ARCS], "workers": 2, "wall_seconds": 90.0,
-        "cached_decks": 0, "runs": {"main": {"decks": 16, "cpu_seconds": 60.0},
-                                    "sigma": {"decks": 16, "cpu_seconds": 12.0},
-                                    "replay": {"decks": 16, "cpu_seconds": 30.0}}}))
+        "cached_decks": 4, "runs": {"main": {"decks": 16, "cpu_seconds": 48.0, "cached_cpu_seconds": 12.0,
+                                             "cached_without_cpu": 1},
+                                    "sigma": {"decks": 16, "cpu_seconds": 12.0, "cached_cpu_seconds": 0.0,
+                                              "cached_without_cpu": 0},
+                                    "replay": {"decks": 16, "cpu_seconds": 30.0, "cached_cpu_seconds": 0.0,
+                                               "cached_without_cpu": 0}}}))
     logic = tmp_path / "build" / "logic" / f"{CELL}.json"
     logic.parent.mkdir(parents=True)
     logic.write_text(json.dumps({"cell": CELL, "arcs": [
@@ -187,7 +190,8 @@ def test_report_holds_the_sigma_check_and_replay(build):
     replay = next(line for line in lines if line.startswith("| tiny_nand | A->Y when B | rise | late |"))
     print(f"montecarlo report: {replay}")
     assert replay.startswith("| tiny_nand | A->Y when B | rise | late | 1.0610 | 1.06124 |")
-    assert any("has not been run on this machine" in line for line in lines)
+    assert any("These samples hold the CI sample only." in line for line in lines)
+    assert any("4 of its decks came from the simulation cache" in line and "except for 1 decks" in line for line in lines)
 
     # path sigma, A->Y rise: eight stages of mean 10 ps alternating rise (0.08165) and fall (0.040825),
     # sqrt(4 x 0.8165^2 + 4 x 0.40825^2) = 1.826 ps, against the chain's sqrt(2 / 3) = 0.816 ps at depth 8

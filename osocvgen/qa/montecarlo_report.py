@@ -294,12 +294,15 @@ def passed_text(rows, what):
 
 
 def cpu_text(run):
-    parts = ", ".join(f"{figures['decks']} decks of the {name} run in {figures['cpu_seconds'] / 60:.1f} CPU-minutes"
+    parts = ", ".join(f"{figures['decks']} decks of the {name} run in "
+                      f"{(figures['cpu_seconds'] + figures['cached_cpu_seconds']) / 60:.1f} CPU-minutes"
                       for name, figures in run["runs"].items())
-    cached = (f" {run['cached_decks']} decks came from the simulation cache and count no CPU time."
-              if run["cached_decks"] else "")
-    return (f"The Monte Carlo run that wrote these samples simulated {parts} in ngspice, on {run['workers']} "
-            f"workers in {run['wall_seconds'] / 60:.1f} minutes.{cached}")
+    unknown = sum(figures["cached_without_cpu"] for figures in run["runs"].values())
+    cached = (f" {run['cached_decks']} of its decks came from the simulation cache, and their CPU time is the one "
+              f"stored when they were simulated" + (f", except for {unknown} decks with none stored" if unknown else "")
+              + "." if run["cached_decks"] else "")
+    return (f"The Monte Carlo run that wrote these samples took {parts} in ngspice, on {run['workers']} workers in "
+            f"{run['wall_seconds'] / 60:.1f} minutes.{cached}")
 
 
 def depth_ratio(row):

@@ -307,10 +307,11 @@ Because the seeds are fixed and the decks of the CI sample are the release's own
 | the channel length of fa_1's carry-path PMOS doubled in the extraction step | `tests/faults/fa1_carry_pmos_length.patch` | signoff `arcs` against its own extraction |
 | late and early derate swapped in the AOCV writer | `tests/faults/derate_swapped.patch` | the own derate invariant check (`osocvgen.qa.derate_invariants`), which must print "late below 1 or early above 1" |
 | the depth order of the AOCV tables reversed | `tests/faults/aocv_depth_reversed.patch` | the own derate table check (`osocvgen.qa.derate_tables`), which must print "differ from the recomputed derates" |
+| every POCV coefficient doubled in the POCV writer | `tests/faults/sigma_doubled.patch` | the own sigma check (`osocvgen.qa.sigma_check`), which must print "outside the bound" |
 
-The two AOCV faults rebuild the side files from the stored samples with `python -m osocvgen.ocv`, so they simulate nothing.
+The two AOCV faults and the sigma fault rebuild the side files from the stored samples with `python -m osocvgen.ocv`, so they simulate nothing.
 
-`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Two such rows stand now, for clkinv_8 A and ebufn_2 TE_B. CI runs the guard before signoff.
+`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Two such rows stand now, for clkinv_8 A and ebufn_2 TE_B. A cell that no release has run whole stands as `plan:montecarlo_release:CELL/tt`, and the release record check reads those rows. CI runs the guard before signoff.
 
 ## CI
 

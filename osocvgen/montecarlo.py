@@ -18,8 +18,7 @@ BUILD = cfg.ROOT / "build"
 DEPTHS = 8
 OTHER = {"rise": "fall", "fall": "rise"}
 KINDS = ("enable", "disable")
-# the pulse's half period covers this many nominal stage delays per copy of the cell in the deck, and the
-# run ends a half period after the second edge
+# a deck settles in this many nominal stage delays per copy of the cell
 SETTLE_SHARE = 1.0
 # half periods are whole steps of this, so that a small change of a nominal delay leaves the deck text alone
 TIME_GRAIN = 100e-12

@@ -726,7 +726,9 @@ Release run and cheaper decks
 -----------------------------
 
 The shared plan's fourth review found R39 to R43 before the change was built.
-R44 to R46 came from the settings study and the release run. The study's
+R44 to R46 came from the settings study and the release run. R47 to R53 came
+from one reviewer who had no part in the change and worked cases through the
+built code with probes of its own, without ngspice. The study's
 figures come from ``reports/montecarlo-settings-tt.md``, generated on commit
 a67d0a2.
 
@@ -828,4 +830,72 @@ a67d0a2.
        arcs settled within its band on five stage delays in whole 100 ps
        (0.6 to 1.0 ns), so those decks lost their floor too.
      - The settle check of every three-state sample in the release run.
+   * - R47
+     - A release miss listed for an arc outside the CI sample (mux2i_2 A1 to
+       Y) names nothing that CI's three-arc run judges, so the sigma check,
+       the replay and the depth-1 check failed it as a stale row, and a
+       held-back cell could never pass CI.
+     - high
+     - A listed row of an arc that the logic step knows but the run did not
+       simulate is printed and kept. A row of an arc that the run simulated
+       and did not judge, or of an arc that the logic step does not know,
+       still fails.
+     - ``test_release_miss_of_an_arc_that_the_run_did_not_simulate_stands``
+       for the three checks.
+   * - R48
+     - The record held deck hashes of the CI arcs alone, so a nominal change
+       of 0.73 ps to mux2i_2 A0 to Y with A1 high and S low moves its half
+       period from 1600 to 1700 ps and its committed rows go stale while CI
+       passes.
+     - medium
+     - The record holds, for every arc, the SHA-256 over the first seed's
+       deck of each run, and the record check renders those decks (without
+       simulating them) and fails on any arc whose decks changed.
+     - ``test_changed_decks_of_an_arc_outside_the_ci_sample_fail`` and
+       ``test_first_decks_of_a_first_only_build_equal_the_full_run``.
+   * - R49
+     - The outlier limit judges the depth-1, stage-3 and depth-4 sets, and
+       one sample 20 stage sigmas high at stage 6 left every judged set under
+       the CI limit while its depth-6 set passed it in 94 % of the
+       reviewer's trials and lifted the written depth-6 late derate from
+       about 1.049 to 1.063.
+     - medium
+     - Not adopted in this change. Judging every written depth set changes
+       the set counts that the limits are computed for and every check's
+       verdicts, and it goes with the next change of the variation checks.
+     - None yet. The case stands in the closing note of this change.
+   * - R50
+     - A grain crossing of one arc fails the record check with the decks that
+       changed, but the advice was a whole ``make release`` of about 30
+       CPU-hours.
+     - low
+     - The advice names ``RELEASE_CELLS`` for a release that stops short.
+       The half periods themselves are not stored in the record.
+     - ``test_changed_digit_or_hash_fails_and_names_the_deck``.
+   * - R51
+     - A cached deck's stored CPU time was written whenever a worker's clock
+       moved, so the first cached deck of each worker took the time of the
+       ``ngspice --version`` call, and a file cut short by a stopped run made
+       every later run fail.
+     - low
+     - The version is asked before the clock starts, the time is stored only
+       when the deck was simulated, under a name of the process's own and
+       then moved into place, and an unreadable time counts as not stored.
+       Stored times that earlier passes of this kind overwrote were removed
+       from the cache, so those decks count as without a stored time.
+     - ``test_cached_deck_reports_the_cpu_time_of_its_run``.
+   * - R52
+     - Two runs sharing the cache wrote the same ``.tmp`` file for a deck,
+       and the later move could fail with an error outside the pool's.
+     - low
+     - Cache files are written under a temporary name of the process's own.
+       Runs are not locked against each other, so a deck that both run is
+       simulated twice.
+     - ``test_log_names_simulated_and_cached_decks``.
+   * - R53
+     - A ``plan:montecarlo_release`` row for a cell that is not configured was
+       accepted and passed forever.
+     - low
+     - The record's write and check fail on such a row.
+     - ``test_not_run_row_of_a_cell_that_is_not_configured_fails``.
 

@@ -382,6 +382,15 @@ def miss_key(cell, arc, edge, corner, derate=None):
     return "/".join(parts)
 
 
+def arc_prefix(cell, arc):
+    """The part of an arc's pending keys ahead of the edge, with its closing slash."""
+    pin, output, when, kind = split_key(arc)
+    parts = [cell, f"{pin}->{output}", when or "always"]
+    if kind != "combinational":
+        parts.append(kind.replace("three_state_", ""))
+    return "/".join(parts) + "/"
+
+
 MISS_CHECKS = ("sigma_check", "derate_replay", "depth_one")
 
 

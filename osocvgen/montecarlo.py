@@ -417,6 +417,73 @@ def release_order(config):
     return order
 
 
+def build_jobs(config, corner, keys, first_only=False):
+    """Decks of every sample of every arc, with their plans (cell, arc, run, seed, edges, depths). With
+    first_only, only the deck of each run's first seed, as the release record's check renders them."""
+    settings = config["montecarlo"]
+    count, sigma_count = settings["samples"], settings["sigma_samples"]
+    replay_count, replay_depth = settings["replay_samples"], settings["replay_depth"]
+    cells = sorted({key.split(":")[0] for key in keys})
+
+    # kit data and one mismatch model copy per cell
+    section = f"{corner.process}_mm"
+    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
+    header = prepared["liberty"]["header"]
+    models = {cell: str(kit.trim_models(section, {cell: prepared["netlists"][cell]})) for cell in cells}
+
+    def chosen(run_name, total):
+        return seeds(config, run_name, total)[:1] if first_only else seeds(config, run_name, total)
+
+    # decks for every sample of every arc
+    jobs, plans = [], []
+    for key in keys:
+        cell, pin, output, state, kind = parse_arc_key(key)
+        logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
+        nominal = json.loads((BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
+        arc = find_arc(logic_result, pin, output, state, kind)
+        cell_data = prepared["liberty"]["cells"][cell]
+        netlist = prepared["netlists"][cell]
+        common = (header, corner, netlist, models[cell], cell_data, settings)
+        if kind != "combinational":
+            half = half_period(settings, nominal, arc, header, SINGLE_STAGES)
+            for run_name, total in (("main", count * DEPTHS), ("sigma", sigma_count),
+                                    ("replay", replay_count * replay_depth)):
+                for seed in chosen(run_name, total):
+                    job, edges = three_state_job(cell, arc, seed, *common, logic_result, config["three_state"],
+                                                 half)
+                    jobs.append(job)
+                    plans.append((cell, arc, run_name, seed, edges, 1))
+            continue
+        half, chain_tail = deck_times(settings, nominal, arc, header, DEPTHS + 4)
+        for seed in chosen("main", count):
+            job, edges = chain_job(cell, arc, seed, *common, half, tail_time=chain_tail)
+            jobs.append(job)
+            plans.append((cell, arc, "main", seed, edges, DEPTHS))
+        half, single_tail = deck_times(settings, nominal, arc, header, SINGLE_STAGES)
+        for seed in chosen("sigma", sigma_count):
+            job, edges = single_job(cell, arc, seed, *common, half, tail_time=single_tail)
+            jobs.append(job)
+            plans.append((cell, arc, "sigma", seed, edges, 1))
+        half, replay_tail = deck_times(settings, nominal, arc, header, replay_depth + 4)
+        for seed in chosen("replay", replay_count):
+            job, edges = chain_job(cell, arc, seed, *common, half, depths=replay_depth, tail_time=replay_tail)
+            jobs.append(job)
+            plans.append((cell, arc, "replay", seed, edges, replay_depth))
+    return jobs, plans
+
+
+def first_decks(jobs, plans):
+    """{cell:arc key: SHA-256 over the cache keys of the first seed's deck of each run}, which changes when any
+    deck of the arc would, because a run's decks differ only in their seed."""
+    first = {}
+    for job, (cell, arc, run_name, seed, _, _) in zip(jobs, plans):
+        found = first.setdefault(f"{cell}:{arc_key(arc)}", {})
+        if run_name not in found or seed < found[run_name][0]:
+            found[run_name] = (seed, pool.cache_key(job))
+    return {arc: hashlib.sha256("\n".join(found[run_name][1] for run_name in RUNS).encode()).hexdigest()
+            for arc, found in first.items()}
+
+
 def run(corner_name, which="ci", config_path=None, cells=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
@@ -434,50 +501,10 @@ def run(corner_name, which="ci", config_path=None, cells=None):
     cells = sorted({key.split(":")[0] for key in keys})
     started = time.time()
 
-    # kit data and one mismatch model copy per cell
-    section = f"{corner.process}_mm"
-    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
-    header = prepared["liberty"]["header"]
-    models = {cell: str(kit.trim_models(section, {cell: prepared["netlists"][cell]})) for cell in cells}
-    print(f"montecarlo: corner {corner.name} ({section}), {len(keys)} arcs, {count} chains of depth {DEPTHS}, "
-          f"{sigma_count} depth-1 decks and {replay_count} replay chains of depth {replay_depth} each, "
+    print(f"montecarlo: corner {corner.name} ({corner.process}_mm), {len(keys)} arcs, {count} chains of depth "
+          f"{DEPTHS}, {sigma_count} depth-1 decks and {replay_count} replay chains of depth {replay_depth} each, "
           f"{pool.worker_count(config)} workers", flush=True)
-
-    # decks for every sample of every arc
-    jobs, plans = [], []
-    for key in keys:
-        cell, pin, output, state, kind = parse_arc_key(key)
-        logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
-        nominal = json.loads((BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
-        arc = find_arc(logic_result, pin, output, state, kind)
-        cell_data = prepared["liberty"]["cells"][cell]
-        netlist = prepared["netlists"][cell]
-        common = (header, corner, netlist, models[cell], cell_data, settings)
-        if kind != "combinational":
-            half = half_period(settings, nominal, arc, header, SINGLE_STAGES)
-            for run_name, total in (("main", count * DEPTHS), ("sigma", sigma_count),
-                                    ("replay", replay_count * replay_depth)):
-                for seed in seeds(config, run_name, total):
-                    job, edges = three_state_job(cell, arc, seed, *common, logic_result, config["three_state"],
-                                                 half)
-                    jobs.append(job)
-                    plans.append((cell, arc, run_name, seed, edges, 1))
-            continue
-        half, chain_tail = deck_times(settings, nominal, arc, header, DEPTHS + 4)
-        for seed in seeds(config, "main", count):
-            job, edges = chain_job(cell, arc, seed, *common, half, tail_time=chain_tail)
-            jobs.append(job)
-            plans.append((cell, arc, "main", seed, edges, DEPTHS))
-        half, single_tail = deck_times(settings, nominal, arc, header, SINGLE_STAGES)
-        for seed in seeds(config, "sigma", sigma_count):
-            job, edges = single_job(cell, arc, seed, *common, half, tail_time=single_tail)
-            jobs.append(job)
-            plans.append((cell, arc, "sigma", seed, edges, 1))
-        half, replay_tail = deck_times(settings, nominal, arc, header, replay_depth + 4)
-        for seed in seeds(config, "replay", replay_count):
-            job, edges = chain_job(cell, arc, seed, *common, half, depths=replay_depth, tail_time=replay_tail)
-            jobs.append(job)
-            plans.append((cell, arc, "replay", seed, edges, replay_depth))
+    jobs, plans = build_jobs(config, corner, keys)
     hashes = deck_hashes(jobs, plans)
     results = pool.run_jobs(jobs, progress="montecarlo")
     spent = {}
@@ -506,7 +533,8 @@ def run(corner_name, which="ci", config_path=None, cells=None):
 
     wall = time.time() - started
     summary = {"which": which, "arcs": keys, "workers": pool.worker_count(config), "wall_seconds": wall,
-               "runs": spent, "cached_decks": pool.run_jobs.cached, "deck_hashes": hashes}
+               "runs": spent, "cached_decks": pool.run_jobs.cached, "deck_hashes": hashes,
+               "first_decks": first_decks(jobs, plans)}
     (out / "run.json").write_text(json.dumps(summary, indent=1))
     print(f"montecarlo: {len(jobs)} decks in {wall:.1f} s wall, "
           f"{pool.run_jobs.cpu_seconds:.1f} CPU-s in ngspice", flush=True)

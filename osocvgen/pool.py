@@ -105,8 +105,18 @@ def cache_file(job):
     return CACHE / key[:2] / f"{key}.json"
 
 
+def write_atomic(path, text):
+    """A cache file written whole and then moved into place, under a name of this process's own."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+    partial.write_text(text)
+    partial.replace(path)
+
+
 def run_one(job, use_cache=True):
+    """A job's measures, from the cache or from a fresh ngspice run. run_one.simulated says which."""
     cached = cache_file(job)
+    run_one.simulated = False
     if use_cache and cached.exists():
         return json.loads(cached.read_text())
     folder = RUNS / f"worker-{os.getpid()}"
@@ -123,10 +133,8 @@ def run_one(job, use_cache=True):
         tail = [line for line in text.splitlines() if TROUBLE.search(line)][:3]
         raise SimError(f"{job.name}: ngspice exited with {proc.returncode}: {'; '.join(tail)}")
     results = parse_output(job.name, text, job.expect)
-    cached.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cached.with_suffix(".tmp")
-    tmp.write_text(json.dumps(results))
-    tmp.replace(cached)
+    write_atomic(cached, json.dumps(results))
+    run_one.simulated = True
     return results
 
 
@@ -136,24 +144,27 @@ def cpu_file(job):
 
 
 def stored_cpu(job):
-    """CPU seconds of the run that filled a deck's cache entry, or None where none were stored."""
+    """CPU seconds of the run that filled a deck's cache entry, or None where none were stored or the file
+    does not hold a time (a run stopped while writing it)."""
     path = cpu_file(job)
-    if not path.exists():
-        return None
     try:
-        return float(path.read_text())
-    except ValueError:
-        raise SimError(f"{job.name}: {path} holds no CPU time") from None
+        seconds = float(path.read_text())
+    except (FileNotFoundError, ValueError):
+        return None
+    return seconds if seconds > 0.0 else None
 
 
 def _run_counted(job, use_cache):
     """A job's measures and the CPU seconds its ngspice run took (0 from the cache)."""
+    # ask the version before the clock starts, because the cache key holds it
+    ngspice_version()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = run_one(job, use_cache)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not run_one.simulated:
+        return result, 0.0
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if seconds > 0.0:
-        cpu_file(job).write_text(repr(seconds))
+    write_atomic(cpu_file(job), repr(seconds))
     return result, seconds
 
 

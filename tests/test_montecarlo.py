@@ -287,3 +287,24 @@ def test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it(ci):
           f"{len(delays(found[0]))} delays")
     assert tail < half
     assert delays(found[0]) == delays(found[1])
+
+
+def test_first_decks_of_a_first_only_build_equal_the_full_run(ci):
+    config, corner = ci["config"], ci["corner"]
+    jobs, plans = montecarlo.build_jobs(config, corner, ci["keys"])
+    first_jobs, first_plans = montecarlo.build_jobs(config, corner, ci["keys"], first_only=True)
+    full, first = montecarlo.first_decks(jobs, plans), montecarlo.first_decks(first_jobs, first_plans)
+    print(f"montecarlo: {len(jobs)} decks of the CI sample and {len(first_jobs)} first decks give the same "
+          f"first-deck hashes for {sorted(full) == sorted(first) and all(full[key] == first[key] for key in full)}")
+    assert len(first_jobs) == 3 * len(ci["keys"])
+    assert full == first
+
+    # one changed sigma deck changes its arc's hash alone
+    index = next(number for number, plan in enumerate(first_plans) if plan[2] == "sigma")
+    changed = list(first_jobs)
+    changed[index] = pool.Job(first_jobs[index].name, first_jobs[index].deck + "* changed\n",
+                              first_jobs[index].includes, first_jobs[index].expect)
+    moved = montecarlo.first_decks(changed, first_plans)
+    key = f"{first_plans[index][0]}:{montecarlo.arc_key(first_plans[index][1])}"
+    assert moved[key] != first[key]
+    assert all(moved[other] == first[other] for other in first if other != key)

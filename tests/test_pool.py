@@ -129,6 +129,8 @@ def test_cached_deck_reports_the_cpu_time_of_its_run(arc_deck, tmp_path, monkeyp
     pool.cpu_file(arc_deck).unlink()
     pool.run_jobs([arc_deck], workers=1, progress="cpu test")
     assert pool.run_jobs.stored_seconds == [None]
-    pool.cpu_file(arc_deck).write_text("soon")
-    with pytest.raises(pool.SimError, match="holds no CPU time"):
+    for garbled in ("soon", ""):
+        pool.cpu_file(arc_deck).write_text(garbled)
         pool.run_jobs([arc_deck], workers=1, progress="cpu test")
+        print(f"pool: a CPU file holding {garbled!r} counts as no stored time")
+        assert pool.run_jobs.stored_seconds == [None] and pool.cpu_file(arc_deck).read_text() == garbled

@@ -70,8 +70,13 @@ def deck_hashes(keys, changed=()):
                   .hexdigest() for run in montecarlo.RUNS} for key in keys}
 
 
+def first_deck(key):
+    return hashlib.sha256(f"{key} first decks".encode()).hexdigest()
+
+
 def run_summary(which, arcs, hashed):
     return {"which": which, "arcs": arcs, "workers": 2, "wall_seconds": 10.0, "cached_decks": 0,
+            "first_decks": {key: first_deck(key) for key in hashed},
             "runs": {run: {"decks": 100, "cpu_seconds": 250.0, "cached_cpu_seconds": 50.0, "cached_without_cpu": 0}
                      for run in montecarlo.RUNS},
             "deck_hashes": deck_hashes(hashed)}
@@ -138,10 +143,16 @@ def release(tmp_path, monkeypatch):
     def write():
         return release_record.write("tt", config, pending, tmp_path / "release", lib)
 
+    changed = set()
+
+    def render(settings, corner, keys):
+        return {key: first_deck(key + (" changed" if key in changed else "")) for key in keys}
+
     def check():
-        return release_record.check("tt", config, pending, tmp_path / "ci", lib)
+        return release_record.check("tt", config, pending, tmp_path / "ci", lib, render)
 
     return {"make": make, "write": write, "check": check, "config": config, "pending": pending, "lib": lib,
+            "changed": changed,
             "record": lib / "tt" / release_record.RECORD, "release": tmp_path / "release", "ci": tmp_path / "ci",
             "tmp": tmp_path}
 
@@ -231,7 +242,7 @@ def test_changed_digit_or_hash_fails_and_names_the_deck(release, capsys, step, r
         assert f"release record: {CLKINV} A->Y when always: the {release_record.DECKS[run]} changed" in out
     else:
         assert "release record: no deck hash changed" in out
-    assert "run the release again: make release, then python -m osocvgen.qa.release_record write --corner tt" in out
+    assert "run the release again: make release (with RELEASE_CELLS naming the cells of the record" in out
 
 
 @pytest.mark.parametrize("step", [1, -1])
@@ -303,22 +314,25 @@ def _trailing_zero(lines):
     lines[index] = ",".join(fields)
 
 
-def _short_hash(lines):
+def _short_hash(lines, column="replay_hash"):
     index = next(i for i, line in enumerate(lines) if line.startswith(CLKINV))
-    lines[index] = lines[index][:-1]
+    fields = lines[index].split(",")
+    fields[release_record.COLUMNS.index(column)] = fields[release_record.COLUMNS.index(column)][:-1]
+    lines[index] = ",".join(fields)
 
 
 GARBLED = {
-    "unparsed line": (lambda lines: lines.insert(13, "garbage"), "line 14: unparsed row of 1 columns"),
-    "blank line": (lambda lines: lines.insert(14, ""), "unparsed line ''"),
-    "missing column": (_drop_last_column, "unparsed row of 26 columns, not the 27"),
+    "unparsed line": (lambda lines: lines.insert(14, "garbage"), "line 15: unparsed row of 1 columns"),
+    "blank line": (lambda lines: lines.insert(15, ""), "unparsed line ''"),
+    "missing column": (_drop_last_column, "unparsed row of 27 columns, not the 28"),
     "bad number": (_bad_number, "late_1 .* is not a number"),
     "number not as written": (_trailing_zero, "is not written as the side-file writers write it"),
     "short hash": (_short_hash, "deck hashes are neither empty nor three"),
+    "short first-deck hash": (lambda lines: _short_hash(lines, "decks"), "is not a SHA-256 hex digest"),
     "missing header line": (lambda lines: lines.pop(4), "no header line commit"),
     "unknown header line": (lambda lines: lines.insert(3, "# owner: osocvgen"), "unparsed header line"),
-    "column line": (lambda lines: lines.__setitem__(10, lines[10].replace("late_1", "late1")), "not the column line"),
-    "row given twice": (lambda lines: lines.append(lines[11]), "given again"),
+    "column line": (lambda lines: lines.__setitem__(11, lines[11].replace("late_1", "late1")), "not the column line"),
+    "row given twice": (lambda lines: lines.append(lines[12]), "given again"),
     "title": (lambda lines: lines.pop(0), "not the title line"),
 }
 
@@ -329,7 +343,7 @@ def test_garbled_record_fails(release, monkeypatch, capsys, case):
     capsys.readouterr()
     edit, message = GARBLED[case]
     lines = release["record"].read_text().splitlines()
-    assert lines[10].startswith("cell,arc,edge")
+    assert lines[11].startswith("cell,arc,edge")
     edit(lines)
     release["record"].write_text("\n".join(lines) + "\n")
     with pytest.raises(RecordError, match=message):
@@ -558,3 +572,36 @@ def test_cell_neither_run_nor_listed_fails(release):
     release["pending"].write_text("")
     print("release record: ebufn_2 neither in the record nor listed as not run")
     assert release["check"]() is False
+
+
+def test_not_run_row_of_a_cell_that_is_not_configured_fails(release):
+    release["make"](listed=NOT_RUN, drop={(EBUF, arc) for arc in ARCS[EBUF]})
+    assert release["write"]() is True
+    release["pending"].write_text(NOT_RUN + NOT_RUN.replace(EBUF, "sky130_fd_sc_hd__nokit_1"))
+    print("release record: a not-run row for a cell that is not configured")
+    with pytest.raises(RecordError, match="not configured: sky130_fd_sc_hd__nokit_1"):
+        release["check"]()
+    with pytest.raises(RecordError, match="not configured"):
+        release["write"]()
+
+
+def test_changed_decks_of_an_arc_outside_the_ci_sample_fail(release, capsys):
+    written(release)
+    release["changed"].add(f"{MUX}:A1:Y:!A0&S")
+    print("release record: mux2i_2 A1->Y now renders other decks than the release's")
+    assert release["check"]() is False
+    out = replay_output(capsys)
+    assert f"{MUX} A1:Y:!A0&S: its decks changed since the release, so its record rows and committed side files " \
+           f"are stale" in out
+    assert "the first decks of 5 of the 6 recorded arcs are the ones this checkout renders" in out
+
+
+def test_write_refuses_a_run_json_without_first_decks(release):
+    release["make"]()
+    path = release["release"] / "montecarlo" / "tt" / "run.json"
+    summary = json.loads(path.read_text())
+    del summary["first_decks"][f"{MUX}:A1:Y:!A0&S"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(RecordError, match="first_decks does not name every arc") as caught:
+        release["write"]()
+    print(f"release record: refused: {caught.value}")

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from osocvgen import config as cfg
 from osocvgen import derates, montecarlo, ocv
-from osocvgen.qa import derate_replay, derate_tables, misses, sigma_check
+from osocvgen.qa import depth_one, derate_replay, derate_tables, misses, sigma_check
 from osocvgen.qa.side_files import read_aocv, read_pocv
 
 from test_derates import CELL, CI_COUNTS, LOGIC, PS, REPLAY_DEPTH, edit_comment, synthetic_rows
@@ -40,7 +40,7 @@ def config_file(tmp_path, ci_arcs):
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     """Samples of CELL's two arcs with all three runs, its logic result and its side files under tmp_path."""
-    for module in (ocv, derate_tables, sigma_check, derate_replay):
+    for module in (ocv, derate_tables, sigma_check, derate_replay, depth_one):
         monkeypatch.setattr(module, "BUILD", tmp_path)
     config = cfg.load()
     corner = cfg.corner_by_name(config, "tt")
@@ -337,6 +337,20 @@ def test_listed_miss_alone_passes_outside_the_ci_sample(build):
     build["write"](rows, listed)
     assert sigma_check.run("tt", build["noci"], build["pending"])
     assert sigma_check.run("tt", None, build["pending"]) is False
+
+
+@pytest.mark.parametrize("check, derate", [("sigma_check", None), ("derate_replay", "late"), ("depth_one", "single")])
+def test_release_miss_of_an_arc_that_the_run_did_not_simulate_stands(build, check, derate):
+    # mux2i_2 A1 to Y is an arc of the logic step that these samples, like a CI run's, do not hold
+    listed = row_for(check, "A1:Y:!A0&S", "rise", derate, "a release miss")
+    build["write"](None, listed)
+    module = {"sigma_check": sigma_check, "derate_replay": derate_replay, "depth_one": depth_one}[check]
+    print(f"variation checks: {check} with {listed.split()[0]} listed")
+    assert module.run("tt", None, build["pending"])
+
+    # the same row for an arc that the logic step does not know fails
+    build["pending"].write_text(listed.replace("A1->Y/!A0&S", "A1->Y/A0&S&A1"))
+    assert module.run("tt", None, build["pending"]) is False
 
 
 def test_stale_pending_row_fails(build):

@@ -22,11 +22,21 @@ def own_rows(path, check, corner):
     return found
 
 
-def stale_rows(listed, rows, label, what):
-    """Pending rows that name nothing the check judged, which fail so that they are removed."""
-    stale = sorted(set(listed) - {row["key"] for row in rows})
-    for key in stale:
+def stale_rows(listed, rows, label, what, simulated=(), known=()):
+    """Pending rows that name nothing the check judged, which fail so that they are removed.
+
+    A row of a known arc (known holds the key prefixes of the logic step's arcs) that the run did not simulate
+    (simulated holds those of the run's samples) is printed and kept, because a CI run of three arcs must
+    leave a release's listed misses standing."""
+    stale = []
+    for key in sorted(set(listed) - {row["key"] for row in rows}):
+        if (any(key.startswith(prefix) for prefix in known)
+                and not any(key.startswith(prefix) for prefix in simulated)):
+            print(f"{label}: pending row for {key} names an arc that this run did not simulate, so it stands",
+                  flush=True)
+            continue
         print(f"{label}: pending row for {key} names no {what} that was checked", flush=True)
+        stale.append(key)
     return stale
 
 

@@ -129,7 +129,9 @@ def run(corner_name, config_path=None, pending=None):
     for against in ("single", "stage3"):
         print_rows(results[against], against)
     judged = results["single"] + results["stage3"]
-    failed += command.stale_rows(listed, judged, "depth-1 check", "arc")
+    failed += command.stale_rows(listed, judged, "depth-1 check", "arc",
+                                 {derates.arc_prefix(plan["cell"], plan["arc"]) for plan in plans},
+                                 misses.known_prefixes(BUILD, listed))
 
     out = BUILD / "qa" / f"depth_one_{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)

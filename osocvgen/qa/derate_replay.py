@@ -108,7 +108,9 @@ def run(corner_name, config_path=None, pending=None):
         key = derates.miss_key(plan["cell"], plan["arc"], plan["edge"], corner.name, plan["kind"])
         rows.append(misses.mark(row, plan, "replay", key, own, ci, failures))
     print_rows(rows, depth)
-    failures += command.stale_rows(own, rows, "derate replay", "derate")
+    failures += command.stale_rows(own, rows, "derate replay", "derate",
+                                   {derates.arc_prefix(plan["cell"], plan["arc"]) for plan in plans},
+                                   misses.known_prefixes(BUILD, own))
     return misses.finish("derate replay", BUILD / "qa" / f"derate_replay_{corner.name}.json",
                          {"k": k, "comparisons": comparisons, "depth": depth, "classes": figures,
                           "kurtosis_limits": limit_record, "rows": rows},

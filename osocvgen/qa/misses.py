@@ -40,6 +40,17 @@ def set_sizes(cell, rows, depth, error):
         raise error(f"{cell} {err}") from None
 
 
+def known_prefixes(build, keys):
+    """Key prefixes of every arc of the cells that the pending keys name, from the logic step's results."""
+    prefixes = set()
+    for cell in sorted({key.split("/")[0] for key in keys}):
+        path = build / "logic" / f"{cell}.json"
+        if path.exists():
+            prefixes |= {derates.arc_prefix(cell, montecarlo.arc_key(arc))
+                         for arc in json.loads(path.read_text())["arcs"]}
+    return prefixes
+
+
 def sample_pairs(cell, rows, other, depth, error):
     """{(arc, edge): (main run delays, other run delays)} at one depth. Each arc and edge must be in both."""
     try:

@@ -22,14 +22,14 @@ LIB = cfg.ROOT / "lib"
 RECORD = "montecarlo_record.csv"
 PROG = "osocvgen.qa.release_record"
 TITLE = "# osocvgen Monte Carlo release record"
-HEADER_KEYS = ("corner", "generator", "run", "commit", "tree", "digits", "not_run", "values", "hashes")
+HEADER_KEYS = ("corner", "generator", "run", "commit", "tree", "digits", "not_run", "values", "hashes", "decks")
 TREES = ("clean", "uncommitted changes")
 EDGES = ("rise", "fall")
 KINDS = ("late", "early")
 DEPTHS = range(1, montecarlo.DEPTHS + 1)
 VALUE_COLUMNS = [f"{kind}_{depth}" for kind in KINDS for depth in DEPTHS] + ["coefficient"]
 HASH_COLUMNS = [f"{run}_hash" for run in montecarlo.RUNS]
-COLUMNS = ["cell", "arc", "edge", "status", "pending", "samples", "seeds"] + VALUE_COLUMNS + HASH_COLUMNS
+COLUMNS = ["cell", "arc", "edge", "status", "pending", "samples", "seeds"] + VALUE_COLUMNS + HASH_COLUMNS + ["decks"]
 COMMITTED, HELD_BACK = "committed", "held back"
 DECKS = {"main": "main chain decks", "sigma": "sigma single-stage decks", "replay": "replay decks"}
 DIGEST = re.compile(r"[0-9a-f]{64}")
@@ -42,7 +42,8 @@ class RecordError(Exception):
 
 
 def rerun(corner):
-    return f"run the release again: make release, then python -m {PROG} write --corner {corner}"
+    return (f"run the release again: make release (with RELEASE_CELLS naming the cells of the record where a "
+            f"release stops short), which ends with python -m {PROG} write --corner {corner}")
 
 
 def identity(key):
@@ -60,13 +61,18 @@ def ci_arcs(config):
     return {identity(key): key for key in keys}
 
 
-def not_run(pending, corner):
-    """Cells that stand in the pending list as not yet run in a release, plan:montecarlo_release:CELL/CORNER."""
+def not_run(pending, corner, cells):
+    """Cells that stand in the pending list as not yet run in a release, plan:montecarlo_release:CELL/CORNER.
+    A row that names no configured cell fails."""
     found = set()
     for key, _ in check_file(pending):
         parts = key.split(":")
         if parts[:2] == ["plan", "montecarlo_release"] and len(parts) == 3 and parts[2].endswith(f"/{corner}"):
             found.add(parts[2][:-len(corner) - 1])
+    unknown = sorted(found - set(cells))
+    if unknown:
+        raise RecordError(f"{pending}: plan:montecarlo_release rows name cells that are not configured: "
+                          f"{', '.join(unknown)}")
     return found
 
 
@@ -172,12 +178,14 @@ def _row(path, number, fields, digits):
     hashes = {run: texts[f"{run}_hash"] for run in montecarlo.RUNS}
     if any(hashes.values()) and not all(DIGEST.fullmatch(value) for value in hashes.values()):
         raise RecordError(f"{path} line {number}: the deck hashes are neither empty nor three SHA-256 hex digests")
+    if not DIGEST.fullmatch(texts["decks"]):
+        raise RecordError(f"{path} line {number}: decks {texts['decks']!r} is not a SHA-256 hex digest")
     values = {column: _value(path, number, column, texts[column], digits) for column in VALUE_COLUMNS}
     return {"line": number, "cell": texts["cell"], "arc": texts["arc"], "edge": texts["edge"],
             "status": texts["status"], "pending": pending, "samples": int(texts["samples"]), "seeds": texts["seeds"],
             "texts": texts, "late": [values[f"late_{depth}"] for depth in DEPTHS],
             "early": [values[f"early_{depth}"] for depth in DEPTHS], "coefficient": values["coefficient"],
-            "hashes": hashes if any(hashes.values()) else {}}
+            "hashes": hashes if any(hashes.values()) else {}, "decks": texts["decks"]}
 
 
 def read_record(path):
@@ -248,7 +256,7 @@ def render_record(header, rows):
     return out.getvalue()
 
 
-def record_rows(cell, arcs, holding, hashes, digits):
+def record_rows(cell, arcs, holding, hashes, digits, first):
     """Rows of one cell's arcs and edges, each value written as the side-file writers write it."""
     keys = sorted({key for found in holding.values() for key in found})
     rows = []
@@ -266,6 +274,7 @@ def record_rows(cell, arcs, holding, hashes, digits):
                 row.update({f"{kind}_{depth}": liberty.number(value, digits)
                             for depth, value in zip(DEPTHS, table[kind])})
             row.update({f"{run}_hash": arc_hashes.get(run, "") for run in montecarlo.RUNS})
+            row["decks"] = first[f"{cell}:{arc}"]
             rows.append(row)
     return rows
 
@@ -410,7 +419,7 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
     digits, max_bytes = config["writer"]["digits"], config["writer"]["max_bytes"]
     pending = pending or cfg.ROOT / "signoff" / "pending"
     listed = derates.listed_misses(pending, corner.name)
-    unrun = not_run(pending, corner.name)
+    unrun = not_run(pending, corner.name, config["library"]["cells"])
     ci = ci_arcs(config)
 
     # every arc of every configured cell not listed as not run, and the run that made them
@@ -432,6 +441,9 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
     if absent:
         raise RecordError(f"{run_path}: no deck hashes of the CI sample arcs {', '.join(absent)}")
     ci_hashes = {arc: summary["hashes"][arc] for arc in ci}
+    first = summary.get("first_decks")
+    if not isinstance(first, dict) or sorted(first) != sorted(keys.values()):
+        raise RecordError(f"{run_path}: first_decks does not name every arc of the release once")
     commit, tree = git_state(repo)
 
     # record rows, cell by cell
@@ -442,7 +454,7 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
     rows, held, failures = [], {}, []
     for cell, arcs in cells.items():
         holding = derates.holding_rows(cell, arcs, corner.name, listed)
-        found = record_rows(cell, arcs, holding, ci_hashes, digits)
+        found = record_rows(cell, arcs, holding, ci_hashes, digits, first)
         rows += found
         keys_text = found[0]["pending"] or "-"
         held[cell] = bool(holding)
@@ -467,7 +479,9 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
               "values": f"late and early derates at depth 1 to {montecarlo.DEPTHS} and the POCV coefficient of "
                         f"each arc and edge, written as the AOCV and POCV writers write them",
               "hashes": "SHA-256 over the cache keys of each CI sample arc's main, sigma and replay decks in "
-                        "seed order, from run.json"}
+                        "seed order, from run.json",
+              "decks": "SHA-256 over the cache keys of the first seed's main, sigma and replay decks of every "
+                       "arc, from run.json"}
     out = lib / corner.name
     path = out / RECORD
     size = liberty.write_atomic(path, render_record(header, rows), float("inf"))
@@ -527,8 +541,15 @@ def compare_arc(rows, tables):
     return differences, count
 
 
-def check(corner_name, config_path=None, pending=None, build=None, lib=None):
-    """CI's values and deck hashes of the CI sample arcs against the record, and the committed side files."""
+def rendered_decks(config, corner, keys):
+    """{cell:arc key: the first-deck hash} of each arc's decks as this checkout renders them, simulating none."""
+    jobs, plans = montecarlo.build_jobs(config, corner, keys, first_only=True)
+    return montecarlo.first_decks(jobs, plans)
+
+
+def check(corner_name, config_path=None, pending=None, build=None, lib=None, render=rendered_decks):
+    """CI's values and deck hashes of the CI sample arcs against the record, the decks of every recorded arc
+    against this checkout's, and the committed side files."""
     build, lib = Path(build or BUILD), Path(lib or LIB)
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
@@ -609,7 +630,7 @@ def check(corner_name, config_path=None, pending=None, build=None, lib=None):
     print("| cell | status | arcs and edges | committed AOCV and POCV | verdict |")
     print("|---|---|---|---|---|")
     cells = config["library"]["cells"]
-    unrun = not_run(pending or cfg.ROOT / "signoff" / "pending", corner.name)
+    unrun = not_run(pending or cfg.ROOT / "signoff" / "pending", corner.name, cells)
     failures += [f"{cell}: configured, but the record holds no row of it" for cell in cells
                  if cell not in record["cells"] and cell not in unrun]
     failures += [f"{cell}: in the record, so its pending row plan:montecarlo_release:{cell}/{corner.name} must go"
@@ -633,6 +654,15 @@ def check(corner_name, config_path=None, pending=None, build=None, lib=None):
         failures += found
         print(f"| {cell} | {rows[0]['status']} | {len(rows)} | {files} | {'FAIL' if found else 'pass'} |",
               flush=True)
+
+    # decks of every recorded arc, rendered again
+    arcs = {f"{row['cell']}:{row['arc']}": row["decks"] for row in record["rows"]}
+    found = render(config, corner, sorted(arcs))
+    stale = sorted(key for key, digest in arcs.items() if found.get(key) != digest)
+    print(f"release record: the first decks of {len(arcs) - len(stale)} of the {len(arcs)} recorded arcs are the "
+          f"ones this checkout renders", flush=True)
+    failures += [f"{key.replace(':', ' ', 1)}: its decks changed since the release, so its record rows and "
+                 f"committed side files are stale" for key in stale]
 
     # verdict
     failures = value_failures + failures

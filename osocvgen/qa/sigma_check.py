@@ -91,7 +91,9 @@ def run(corner_name, config_path=None, pending=None):
         key = derates.miss_key(plan["cell"], plan["arc"], plan["edge"], corner.name)
         rows.append(misses.mark(row, plan, "sigma", key, own, ci, failures))
     print_rows(rows)
-    failures += command.stale_rows(own, rows, "sigma check", "arc and edge")
+    failures += command.stale_rows(own, rows, "sigma check", "arc and edge",
+                                   {derates.arc_prefix(plan["cell"], plan["arc"]) for plan in plans},
+                                   misses.known_prefixes(BUILD, own))
     return misses.finish("sigma check", BUILD / "qa" / f"sigma_check_{corner.name}.json",
                          {"k": k, "comparisons": comparisons, "classes": figures, "kurtosis_limits": limit_record,
                           "rows": rows}, failures,

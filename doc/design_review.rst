@@ -863,7 +863,8 @@ a67d0a2.
      - Not adopted in this change. Judging every written depth set changes
        the set counts that the limits are computed for and every check's
        verdicts, and it goes with the next change of the variation checks.
-     - None yet. The case stands in the closing note of this change.
+     - ``test_an_outlier_at_stage_six_fails_a_judged_set`` is a listed miss
+       (strict xfail).
    * - R50
      - A grain crossing of one arc fails the record check with the decks that
        changed, but the advice was a whole ``make release`` of about 30
@@ -891,7 +892,8 @@ a67d0a2.
      - Cache files are written under a temporary name of the process's own.
        Runs are not locked against each other, so a deck that both run is
        simulated twice.
-     - ``test_log_names_simulated_and_cached_decks``.
+     - Every deck of the pool tests is written that way. No test runs two
+       processes on one cache.
    * - R53
      - A ``plan:montecarlo_release`` row for a cell that is not configured was
        accepted and passed forever.

@@ -222,3 +222,21 @@ def test_sets_counted_per_samples_file():
     with pytest.raises(derates.DerateError, match="no replay run"):
         derates.set_sizes([row for row in plain if not (row["run"] == "replay" and row["edge"] == "rise")], 4)
     assert montecarlo.composed("TE_B:Z:A:disable")
+
+
+@pytest.mark.xfail(strict=True, reason="case R49 of the design review: the judged sets are depth 1, stage 3 and "
+                                       "depth 4, so one sample 20 stage sigmas high at stage 6 passes every "
+                                       "judged set (kurtosis at most 6.2 in the reviewer's 2000 trials against "
+                                       "the CI limit of 9.77) while it lifts the written depth-6 late derate")
+def test_an_outlier_at_stage_six_fails_a_judged_set():
+    rng = np.random.default_rng(20261226)
+    stages = rng.normal(50.0, 2.0, (100, montecarlo.DEPTHS))
+    stages[17, 5] += 20 * 2.0
+    chains = np.cumsum(stages, axis=1) * PS
+    limits = derates.kurtosis_limits(CI_COUNTS)
+    judged = {"depth 1": chains[:, 0], "stage 3": chains[:, 2] - chains[:, 1], "depth 4": chains[:, 3]}
+    found = {name: derates.moments(values, name)["kurtosis"] for name, values in judged.items()}
+    depth6 = derates.moments(chains[:, 5], "depth 6")["kurtosis"]
+    print(f"kurtosis limit: judged sets {', '.join(f'{name} {value:.2f}' for name, value in found.items())}, "
+          f"depth 6 {depth6:.2f}, limit {limits[100]:.2f}")
+    assert max(found.values()) > limits[100]

@@ -245,6 +245,8 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds.
 
+The release on this host was started on commit d76510e with 6 workers. It ran clkinv_8, mux2i_2, nand2_1, buf_1, ebufn_2 and a2bb2o_1 whole (27 arcs, 14800 decks) in 51 minutes, 4.7 CPU-hours as each deck was simulated, and every check passed on them. Their side files and record rows are committed from the release pass on commit 3bcc6dc, and `reports/montecarlo-tt.md` gives each check's worst ratio to its bound per arc class. o311ai_4 and fa_1 had not been run whole when the record was written, so they stand in `signoff/pending` with their estimates.
+
 ### Settings study
 
 `bench/montecarlo_settings.py` chose the chain, single-stage and replay decks' integration settings. It runs the three CI arcs' decks on the flow's own seeds with the present settings and with each candidate, so that every pair shares its mismatch draws, and writes `reports/montecarlo-settings-tt.md`. A candidate is adopted when at every depth and edge of every deck its paired sigma ratio to the present settings lies within 1 % of 1 with a paired standard error below 0.5 %, and the chain's and the single-stage deck's depth-1 mean shifts differ by less than a tenth of the depth-1 check's mean bound (0.013 to 0.17 ps on the CI arcs). The study adds 20 seeds at a time while a ratio error is too wide, up to 40. The figures below are from its run on commit a67d0a2, with the decks simulated on 8 workers on a loaded host.
@@ -315,22 +317,22 @@ The two AOCV faults and the sigma fault rebuild the side files from the stored s
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit 383a13d, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items.
+`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit e057f57, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below, while the release run kept the other six cores busy. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, and faults passed 5 of 5.
 
 | step | minutes | CPU-s | what runs |
 |---|---|---|---|
-| make lib | 17.9 | 1936 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
-| make test | 4.0 | 288 | 408 unit tests and three listed misses. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 21.9 | 2614 | 1200 decks of the CI sample (main chains 1338, sigma run 588 and replay 643 CPU-s in ngspice), then the side files and plots |
-| make check | 2.7 | 293 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, and the derate invariant, derate table, depth-1, sigma and replay checks |
-| signoff run | 6.7 | 736 | every check, 6.3 minutes of it the five faults. The fa_1 fault's build simulates fa_1's decks again and takes the other cells from the cache, and the three side-file faults write the side files again from the stored samples |
-| total | 53.1 | 5867 | |
+| make lib | 17.9 | 1885 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
+| make test | 5.3 | 389 | 543 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 23.1 | 2691 | 1200 decks of the CI sample (main chains 1479, sigma run 553 and replay 605 CPU-s in ngspice), then the side files and plots |
+| make check | 3.9 | 420 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and the release record check |
+| signoff run | 7.5 | 821 | every check, 7.0 minutes of it the five faults |
+| total | 57.7 | 6207 | |
 
-That is more than the 50 minutes that the plan allows CI on 2 cores, and `signoff/pending` holds the row `plan:ci_minutes` until a run meets it. The host's speed varied between runs: the same decks of `make lib` took 1477, 1641 and 1842 CPU-s in ngspice on commits 0302c27, eff7cdd and 383a13d, and `make lib` took 14.6, 16.0 and 17.9 minutes. Scaled by the ratio of the first to the last of those CPU times, the run above would take about 43 minutes.
+That is more than the 50 minutes that the plan allows CI on 2 cores, and more than the plan's 10 minutes for `make montecarlo`, so `signoff/pending` holds the row `plan:ci_minutes`. The settings study cut the CI arcs' CPU time per sample by about 17 % against the decks before it on a loaded host, but the run above took 2637 CPU-s in ngspice for the Monte Carlo decks against 2569 on commit 383a13d, whose other six cores were idle. The same decks cost more CPU time when the other cores are busy, by about 1.36 times in the settings study against that earlier run, so the two runs cannot be compared directly. `trtol` cannot be loosened under the study's limits, so the Monte Carlo step's share of CI will not shrink below about 17 minutes on 2 idle cores with the present sample of three arcs.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 
-The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 20 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run takes 22 CPU-minutes and the other two 21 (case R29 of the design review).
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 20 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 25 CPU-minutes and the other two 19 in the run above (case R29 of the design review).
 
 ## Benchmark
 

@@ -328,7 +328,7 @@ The two AOCV faults and the sigma fault rebuild the side files from the stored s
 | signoff run | 7.5 | 821 | every check, 7.0 minutes of it the five faults |
 | total | 57.7 | 6207 | |
 
-That is more than the 50 minutes that the plan allows CI on 2 cores, and more than the plan's 10 minutes for `make montecarlo`, so `signoff/pending` holds the row `plan:ci_minutes`. The settings study cut the CI arcs' CPU time per sample by about 17 % against the decks before it on a loaded host, but the run above took 2637 CPU-s in ngspice for the Monte Carlo decks against 2569 on commit 383a13d, whose other six cores were idle. The same decks cost more CPU time when the other cores are busy, by about 1.36 times in the settings study against that earlier run, so the two runs cannot be compared directly. `trtol` cannot be loosened under the study's limits, so the Monte Carlo step's share of CI will not shrink below about 17 minutes on 2 idle cores with the present sample of three arcs.
+That is more than the 50 minutes that the plan allows CI on 2 cores, and more than the plan's 10 minutes for `make montecarlo`, so `signoff/pending` holds the row `plan:ci_minutes`. The settings study cut the CI arcs' CPU time per sample by about 17 % against the decks before it on a loaded host, but the run above took 2637 CPU-s in ngspice for the Monte Carlo decks against 2569 on commit 383a13d, whose other six cores were idle. The same decks cost more CPU time when the other cores are busy, by about 1.36 times in the settings study against that earlier run, so the two runs cannot be compared directly. `trtol` cannot be loosened under the study's limits. Scaled by that factor, the run above's 2637 CPU-s come to about 16 minutes on 2 idle cores, still above the plan's 10 for the present sample of three arcs.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 

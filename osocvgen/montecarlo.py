@@ -304,15 +304,15 @@ def three_state_job(cell, arc, seed, header, corner, netlist, models, cell_data,
     return pool.Job(name, deck, [models, netlist], [edge]), [{"name": edge, "settled": settled, "band": band}]
 
 
-def deck_hashes(jobs, plans):
+def deck_hashes(jobs, plans, keys=None):
     """{cell:arc key: {run: SHA-256 over the cache keys of the run's decks in seed order}}, which changes with
-    a deck's text, an included file or the ngspice version."""
-    keys = {}
-    for job, (cell, arc, run_name, seed, _, _) in zip(jobs, plans):
-        keys.setdefault(f"{cell}:{arc_key(arc)}", {}).setdefault(run_name, []).append((seed, pool.cache_key(job)))
-    return {arc: {run_name: hashlib.sha256("\n".join(key for _, key in sorted(found)).encode()).hexdigest()
-                  for run_name, found in runs.items()}
-            for arc, runs in keys.items()}
+    a deck's text, an included file or the ngspice version. keys, where given, are the jobs' cache keys."""
+    found = {}
+    for job, key, (cell, arc, run_name, seed, _, _) in zip(jobs, keys or map(pool.cache_key, jobs), plans):
+        found.setdefault(f"{cell}:{arc_key(arc)}", {}).setdefault(run_name, []).append((seed, key))
+    return {arc: {run_name: hashlib.sha256("\n".join(key for _, key in sorted(seeds)).encode()).hexdigest()
+                  for run_name, seeds in runs.items()}
+            for arc, runs in found.items()}
 
 
 def sample_rows(cell, arc, run, seed, job, edges, result, vdd, depths):
@@ -472,14 +472,15 @@ def build_jobs(config, corner, keys, first_only=False):
     return jobs, plans
 
 
-def first_decks(jobs, plans):
+def first_decks(jobs, plans, keys=None):
     """{cell:arc key: SHA-256 over the cache keys of the first seed's deck of each run}, which changes when any
-    deck of the arc would, because a run's decks differ only in their seed."""
+    deck of the arc would, because a run's decks differ only in their seed. keys, where given, are the jobs'
+    cache keys."""
     first = {}
-    for job, (cell, arc, run_name, seed, _, _) in zip(jobs, plans):
+    for job, key, (cell, arc, run_name, seed, _, _) in zip(jobs, keys or map(pool.cache_key, jobs), plans):
         found = first.setdefault(f"{cell}:{arc_key(arc)}", {})
         if run_name not in found or seed < found[run_name][0]:
-            found[run_name] = (seed, pool.cache_key(job))
+            found[run_name] = (seed, key)
     return {arc: hashlib.sha256("\n".join(found[run_name][1] for run_name in RUNS).encode()).hexdigest()
             for arc, found in first.items()}
 
@@ -505,8 +506,9 @@ def run(corner_name, which="ci", config_path=None, cells=None):
           f"{DEPTHS}, {sigma_count} depth-1 decks and {replay_count} replay chains of depth {replay_depth} each, "
           f"{pool.worker_count(config)} workers", flush=True)
     jobs, plans = build_jobs(config, corner, keys)
-    hashes = deck_hashes(jobs, plans)
-    results = pool.run_jobs(jobs, progress="montecarlo")
+    cache_keys = [pool.cache_key(job) for job in jobs]
+    hashes = deck_hashes(jobs, plans, cache_keys)
+    results = pool.run_jobs(jobs, progress="montecarlo", keys=cache_keys)
     spent = {}
     for run_name in RUNS:
         mine = [index for index, plan in enumerate(plans) if plan[2] == run_name]
@@ -534,7 +536,7 @@ def run(corner_name, which="ci", config_path=None, cells=None):
     wall = time.time() - started
     summary = {"which": which, "arcs": keys, "workers": pool.worker_count(config), "wall_seconds": wall,
                "runs": spent, "cached_decks": pool.run_jobs.cached, "deck_hashes": hashes,
-               "first_decks": first_decks(jobs, plans)}
+               "first_decks": first_decks(jobs, plans, cache_keys)}
     (out / "run.json").write_text(json.dumps(summary, indent=1))
     print(f"montecarlo: {len(jobs)} decks in {wall:.1f} s wall, "
           f"{pool.run_jobs.cpu_seconds:.1f} CPU-s in ngspice", flush=True)

@@ -100,8 +100,8 @@ def parse_output(name, text, expect):
     return results
 
 
-def cache_file(job):
-    key = cache_key(job)
+def cache_file(job, key=None):
+    key = key or cache_key(job)
     return CACHE / key[:2] / f"{key}.json"
 
 
@@ -114,11 +114,14 @@ def write_atomic(path, text):
 
 
 def run_one(job, use_cache=True):
-    """A job's measures, from the cache or from a fresh ngspice run. run_one.simulated says which."""
-    cached = cache_file(job)
-    run_one.simulated = False
+    """A job's measures, from the cache or from a fresh ngspice run."""
+    return _measure(job, use_cache, cache_file(job))[0]
+
+
+def _measure(job, use_cache, cached):
+    """A job's measures and whether ngspice ran for them, with its cache file given."""
     if use_cache and cached.exists():
-        return json.loads(cached.read_text())
+        return json.loads(cached.read_text()), False
     folder = RUNS / f"worker-{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -134,19 +137,18 @@ def run_one(job, use_cache=True):
         raise SimError(f"{job.name}: ngspice exited with {proc.returncode}: {'; '.join(tail)}")
     results = parse_output(job.name, text, job.expect)
     write_atomic(cached, json.dumps(results))
-    run_one.simulated = True
-    return results
+    return results, True
 
 
-def cpu_file(job):
+def cpu_file(job, key=None):
     """The CPU seconds of a cached deck's run sit beside its measures."""
-    return cache_file(job).with_suffix(".cpu")
+    return cache_file(job, key).with_suffix(".cpu")
 
 
-def stored_cpu(job):
+def stored_cpu(job, key=None):
     """CPU seconds of the run that filled a deck's cache entry, or None where none were stored or the file
     does not hold a time (a run stopped while writing it)."""
-    path = cpu_file(job)
+    path = cpu_file(job, key)
     try:
         seconds = float(path.read_text())
     except (FileNotFoundError, ValueError):
@@ -154,17 +156,17 @@ def stored_cpu(job):
     return seconds if seconds > 0.0 else None
 
 
-def _run_counted(job, use_cache):
+def _run_counted(job, use_cache, key=None):
     """A job's measures and the CPU seconds its ngspice run took (0 from the cache)."""
-    # ask the version before the clock starts, because the cache key holds it
-    ngspice_version()
+    # key before the clock starts, because it asks the version
+    cached = cache_file(job, key)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = run_one(job, use_cache)
+    result, simulated = _measure(job, use_cache, cached)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if not run_one.simulated:
+    if not simulated:
         return result, 0.0
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    write_atomic(cpu_file(job), repr(seconds))
+    write_atomic(cached.with_suffix(".cpu"), repr(seconds))
     return result, seconds
 
 
@@ -177,8 +179,8 @@ def worker_count(config=None):
     return configured or len(os.sched_getaffinity(0))
 
 
-def run_jobs(jobs, workers=None, progress=None, use_cache=True):
-    """Run every job, in order of the list, on one worker per core."""
+def run_jobs(jobs, workers=None, progress=None, use_cache=True, keys=None):
+    """Run every job, in order of the list, on one worker per core. keys, where given, are the jobs' cache keys."""
     workers = workers or worker_count()
     label = progress or "jobs"
     results = []
@@ -186,10 +188,13 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
     points = 0
 
     # name the decks that the cache holds, so that a log shows what was simulated
-    cached = [use_cache and cache_file(job).exists() for job in jobs]
+    keys = keys or [cache_key(job) for job in jobs]
+    if len(keys) != len(jobs):
+        raise SimError(f"{len(keys)} cache keys for {len(jobs)} jobs")
+    cached = [use_cache and cache_file(job, key).exists() for job, key in zip(jobs, keys)]
     runner = Parallel(n_jobs=min(workers, max(1, len(jobs))), return_as="generator")
     cpu, spent = 0.0, []
-    for result, seconds in runner(delayed(_run_counted)(job, use_cache) for job in jobs):
+    for result, seconds in runner(delayed(_run_counted)(job, use_cache, key) for job, key in zip(jobs, keys)):
         job = jobs[len(results)]
         cpu += seconds
         spent.append(seconds)
@@ -201,7 +206,7 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True):
     print(f"  {label}: {len(jobs) - sum(cached)} decks simulated, {sum(cached)} from the cache, "
           f"{cpu:.1f} CPU-s in ngspice", flush=True)
     # CPU time of the cached decks as their own runs took it
-    earlier = [stored_cpu(job) if from_cache else None for job, from_cache in zip(jobs, cached)]
+    earlier = [stored_cpu(job, key) if from_cache else None for job, key, from_cache in zip(jobs, keys, cached)]
     run_jobs.cpu_seconds = cpu
     run_jobs.job_seconds = spent
     run_jobs.cached = sum(cached)

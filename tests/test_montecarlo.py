@@ -299,6 +299,11 @@ def test_first_decks_of_a_first_only_build_equal_the_full_run(ci):
     assert len(first_jobs) == 3 * len(ci["keys"])
     assert full == first
 
+    # the keys the run hands over give the same hashes as keys made here
+    keys = [pool.cache_key(job) for job in jobs]
+    assert montecarlo.first_decks(jobs, plans, keys) == full
+    assert montecarlo.deck_hashes(jobs, plans, keys) == montecarlo.deck_hashes(jobs, plans)
+
     # one changed sigma deck changes its arc's hash alone
     index = next(number for number, plan in enumerate(first_plans) if plan[2] == "sigma")
     changed = list(first_jobs)

@@ -268,3 +268,14 @@ def test_report_holds_the_settings_study_and_fails_without_it(build, capsys):
     (build["root"] / "reports" / "montecarlo-settings-tt.md").unlink()
     assert montecarlo_report.main(["--corner", "tt", "--config", build["config"]]) == 1
     assert "montecarlo-settings-tt.md not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("title, message", [("## Candidates", "holds no candidates table"),
+                                            ("## CPU per sample", "holds no CPU table")])
+def test_settings_study_without_a_section_fails(build, capsys, title, message):
+    run_checks(build)
+    path = build["root"] / "reports" / "montecarlo-settings-tt.md"
+    path.write_text(path.read_text().replace(title + "\n", "## Something else\n"))
+    print(f"montecarlo report: the settings study without its section {title!r}")
+    assert montecarlo_report.main(["--corner", "tt", "--config", build["config"]]) == 1
+    assert message in capsys.readouterr().err

@@ -115,6 +115,16 @@ def test_log_names_simulated_and_cached_decks(arc_deck, tmp_path, monkeypatch, c
     assert "log test: 0 decks simulated, 1 from the cache" in out
 
 
+def test_given_keys_name_the_cache_entries_and_a_short_list_fails(arc_deck, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "CACHE", tmp_path / "cache")
+    key = pool.cache_key(arc_deck)
+    print(f"pool: a run given the deck's key {key[:12]} fills that cache entry; a run given no key for it fails")
+    pool.run_jobs([arc_deck], workers=1, progress="key test", keys=[key])
+    assert pool.cache_file(arc_deck).exists() and pool.cpu_file(arc_deck, key).exists()
+    with pytest.raises(pool.SimError, match="1 cache keys for 2 jobs"):
+        pool.run_jobs([arc_deck, arc_deck], workers=1, progress="key test", keys=[key])
+
+
 def test_cached_deck_reports_the_cpu_time_of_its_run(arc_deck, tmp_path, monkeypatch):
     monkeypatch.setattr(pool, "CACHE", tmp_path / "cache")
     pool.run_jobs([arc_deck], workers=1, progress="cpu test")

@@ -277,9 +277,9 @@ The rounded time axis itself is part of the plan and is not judged by these limi
 
 ### Release record
 
-`lib/tt/` also holds the release's AOCV and POCV files of every cell that it ran whole and did not hold back, and `lib/tt/montecarlo_record.csv`. `python -m osocvgen.qa.release_record write --corner tt`, the last step of `make release`, writes both. The record has one row for each arc and edge of every cell the release ran, held-back cells included and marked with the pending rows that hold them, with the late and early derates at depths 1 to 8 and the POCV coefficient exactly as the side files write them. Its header names the generator, the commit, the run and its CPU time, and the cells not run. For each CI sample arc it also holds the SHA-256 over the cache keys of the arc's main, sigma and replay decks in seed order, and for every arc the SHA-256 over the cache keys of the first seed's deck of each run (the `decks` column). No tool reads the record as a side file.
+`lib/tt/` also holds the release's AOCV and POCV files of every cell that it ran whole and did not hold back, and `lib/tt/montecarlo_record.csv`. `python -m osocvgen.qa.release_record write --corner tt`, the last step of `make release`, writes both. The record has one row for each arc and edge of every cell the release ran, held-back cells included and marked with the pending rows that hold them, with the late and early derates at depths 1 to 8 and the POCV coefficient exactly as the side files write them. Its header names the generator, the commit, the run and its CPU time, and the cells not run. For each CI sample arc it also holds the SHA-256 over the cache keys of the arc's main, sigma and replay decks in seed order, and for every arc the SHA-256 over the cache keys of the first seed's deck of each run (the `decks` column). No tool reads the record as a side file. Each committed side file is the release's own with one more header line after its generator line, `# release run on commit ... (clean), recorded in montecarlo_record.csv beside this file`, which names the same commit and tree as the record.
 
-Because the seeds are fixed and the decks of the CI sample are the release's own, CI's values for those arcs must equal the record's digit for digit. `make check` runs `python -m osocvgen.qa.release_record check --corner tt`, which compares the side files that CI wrote with the record, and CI's deck hashes with the record's. A difference fails CI, names the arc, edge, depth and both values, names the decks whose hash changed (or says that none did), and says that the release must be run again. The check also renders the first decks of every recorded arc as the checkout would, without simulating them, and an arc whose decks changed since the release fails, because its record rows and committed side files are then stale. A CI arc missing from the record, a garbled record, a committed side file that differs from the record or is missing, a configured cell that is neither in the record nor listed as not run, and a listed cell that is in the record also fail. A CI arc whose cell the record holds back is reported as held back and passes.
+Because the seeds are fixed and the decks of the CI sample are the release's own, CI's values for those arcs must equal the record's digit for digit. `make check` runs `python -m osocvgen.qa.release_record check --corner tt`, which compares the side files that CI wrote with the record, and CI's deck hashes with the record's. A difference fails CI, names the arc, edge, depth and both values, names the decks whose hash changed (or says that none did), and says that the release must be run again. The check also renders the first decks of every recorded arc as the checkout would, without simulating them, and an arc whose decks changed since the release fails, because its record rows and committed side files are then stale. A CI arc missing from the record, a garbled record, a committed side file that differs from the record, is missing or names another release run in its header, a configured cell that is neither in the record nor listed as not run, and a listed cell that is in the record also fail. A CI arc whose cell the record holds back is reported as held back and passes.
 
 | file | generator | content |
 |---|---|---|

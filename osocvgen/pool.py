@@ -192,13 +192,19 @@ def run_jobs(jobs, workers=None, progress=None, use_cache=True, keys=None):
     if len(keys) != len(jobs):
         raise SimError(f"{len(keys)} cache keys for {len(jobs)} jobs")
     cached = [use_cache and cache_file(job, key).exists() for job, key in zip(jobs, keys)]
-    runner = Parallel(n_jobs=min(workers, max(1, len(jobs))), return_as="generator")
+
+    # fresh decks one at a time per worker, cached ones read here
+    fresh = [index for index, hit in enumerate(cached) if not hit]
+    ran = iter(())
+    if fresh:
+        runner = Parallel(n_jobs=min(workers, len(fresh)), return_as="generator", batch_size=1)
+        ran = runner(delayed(_run_counted)(jobs[index], use_cache, keys[index]) for index in fresh)
     cpu, spent = 0.0, []
-    for result, seconds in runner(delayed(_run_counted)(job, use_cache, key) for job, key in zip(jobs, keys)):
-        job = jobs[len(results)]
+    for job, key, hit in zip(jobs, keys, cached):
+        result, seconds = (json.loads(cache_file(job, key).read_text()), 0.0) if hit else next(ran)
         cpu += seconds
         spent.append(seconds)
-        source = "cache" if cached[len(results)] else "simulated"
+        source = "cache" if hit else "simulated"
         results.append(result)
         points += job.points
         print(f"  {label}: {len(results)}/{len(jobs)} decks, {points}/{total} points done ({job.name}, {source})",

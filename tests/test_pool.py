@@ -1,6 +1,7 @@
 # Job pool tests
 
 import os
+import re
 import subprocess
 import sys
 
@@ -123,6 +124,24 @@ def test_given_keys_name_the_cache_entries_and_a_short_list_fails(arc_deck, tmp_
     assert pool.cache_file(arc_deck).exists() and pool.cpu_file(arc_deck, key).exists()
     with pytest.raises(pool.SimError, match="1 cache keys for 2 jobs"):
         pool.run_jobs([arc_deck, arc_deck], workers=1, progress="key test", keys=[key])
+
+
+def test_cached_and_fresh_decks_come_back_in_order(arc_deck, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(pool, "CACHE", tmp_path / "cache")
+    jobs = [pool.Job(f"{arc_deck.name} copy {number}", arc_deck.deck + f"* copy {number}\n", arc_deck.includes,
+                     arc_deck.expect) for number in range(4)]
+    # one worker runs in this process, where the cache folder is the test's own
+    first = pool.run_jobs([jobs[0], jobs[2]], workers=1, progress="order test")
+    capsys.readouterr()
+    print("pool: copies 0 and 2 cached, 1 and 3 fresh")
+    found = pool.run_jobs(jobs, workers=1, progress="order test")
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert [found[0], found[2]] == first and found[1] == found[0] and found[3] == found[0]
+    assert pool.run_jobs.from_cache == [True, False, True, False]
+    assert pool.run_jobs.job_seconds[0] == 0.0 and pool.run_jobs.job_seconds[1] > 0.0
+    sources = re.findall(r"\((.+ copy \d), (cache|simulated)\)", out)
+    assert sources == [(job.name, source) for job, source in zip(jobs, ["cache", "simulated"] * 2)]
 
 
 def test_cached_deck_reports_the_cpu_time_of_its_run(arc_deck, tmp_path, monkeypatch):

@@ -728,7 +728,8 @@ Release run and cheaper decks
 The shared plan's fourth review found R39 to R43 before the change was built.
 R44 to R46 came from the settings study and the release run. R47 to R53 came
 from one reviewer who had no part in the change and worked cases through the
-built code with probes of its own, without ngspice. The study's
+built code with probes of its own, without ngspice. R54 came from the release
+run of fa_1. The study's
 figures come from ``reports/montecarlo-settings-tt.md``, generated on commit
 a67d0a2.
 
@@ -900,4 +901,14 @@ a67d0a2.
      - low
      - The record's write and check fail on such a row.
      - ``test_not_run_row_of_a_cell_that_is_not_configured_fails``.
+   * - R54
+     - A release resumed from the cache sent every deck to the workers.
+       joblib sized its batches on the fast cached decks, so fa_1's last
+       300 or so fresh decks sat in one worker's batch and ran on one core
+       while the other seven stood idle.
+     - medium
+     - The pool reads cached decks in the calling process and sends only
+       fresh decks to the workers, one at a time.
+     - ``test_cached_and_fresh_decks_come_back_in_order``, and the release
+       pass on commit 1695952, which ran fa_1's last decks on 8 workers.
 

@@ -475,7 +475,7 @@ top of commit 81376a6.
        ``test_composed_arc_in_the_side_files`` and
        ``test_composed_depths_sum_disjoint_samples``. A run of every arc of
        ebufn_2 passed the three derate checks, and so did the release pass
-       on commit c4e2339, whose four composed arcs are committed.
+       on commit d717f90, whose four composed arcs are committed.
    * - R24
      - Stage 1 was driven by a cell copy that was driven by an ideal 40 ps
        ramp, so its input was cleaner than that of every later stage, and

@@ -245,7 +245,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds.
 
-The release on this host was started on commit d76510e with 6 workers. It ran clkinv_8, mux2i_2, nand2_1, buf_1, ebufn_2 and a2bb2o_1 whole (27 arcs, 14800 decks) in 51 minutes and o311ai_4 (17 arcs, 6800 decks) in the next 101 minutes, after 2 more workers had run o311ai_4's last decks for 10 minutes at the start. The 44 arcs took 14.6 CPU-hours as each deck was simulated, and every check passed on them. Their side files and record rows are committed from the release pass on commit c4e2339, and `reports/montecarlo-tt.md` gives each check's worst ratio to its bound per arc class. fa_1 had not been run whole when the record was written, so it stands in `signoff/pending` with its estimate.
+The release on this host was started on commit d76510e with 6 workers. It ran clkinv_8, mux2i_2, nand2_1, buf_1, ebufn_2 and a2bb2o_1 whole (27 arcs, 14800 decks) in 51 minutes and o311ai_4 (17 arcs, 6800 decks) in the next 101 minutes, after 2 more workers had run o311ai_4's last decks for 10 minutes at the start. fa_1 (18 arcs, 7200 decks) followed: 3223 of its decks in 77 minutes on 6 workers until the session ended, and the rest in the next session on 8 workers, from the cache, in 78 minutes. In that second part joblib had sized its batches on the fast cached decks, so fa_1's last decks ran on one worker for about 12 minutes before the run was stopped and started again with the pool of commit 1695952, which reads cached decks itself (case R54 of the design review). fa_1 took 15.7 CPU-hours, against the estimate of 13, and the 62 arcs of the eight cells 30.3 CPU-hours as each deck was simulated, leaving out 127 decks whose CPU time was not stored. Every check passed on every arc, so no cell is held back. The side files and the record come from the release pass on commit d717f90, which took every deck from the cache, and `reports/montecarlo-tt.md` gives each check's worst ratio to its bound per arc class.
 
 ### Settings study
 

@@ -440,11 +440,29 @@ def test_write_refuses_a_side_file_over_the_limit(release, tmp_path, capsys, ove
     (tmp_path / "limit").mkdir()
     config = config_file(tmp_path / "limit", ARCS, largest - over)
     print(f"release record: largest side file {largest} bytes against a limit of {largest - over}")
+    with pytest.raises(RecordError, match="findings on the release's side files" if over else
+                       "bytes with the release line is over the"):
+        release_record.write("tt", config, release["pending"], release["release"], release["lib"])
+    assert not release["record"].exists()
     if over:
-        with pytest.raises(RecordError, match="findings on the release's side files"):
+        assert f"bytes is over the {largest - 1}-byte limit" in replay_output(capsys)
+
+
+@pytest.mark.parametrize("over", [0, 1])
+def test_committed_side_file_with_its_release_line_against_the_limit(release, tmp_path, over):
+    release["make"]()
+    commit, tree = release_record.git_state(cfg.ROOT)
+    line = len(release_record.release_line({"commit": commit, "tree": tree})) + 1
+    largest = max(path.stat().st_size for kind in ("aocv", "pocv")
+                  for path in (release["release"] / kind / "tt").glob(f"*.{kind}")) + line
+    (tmp_path / "limit").mkdir()
+    config = config_file(tmp_path / "limit", ARCS, largest - over)
+    print(f"release record: largest committed side file {largest} bytes against a limit of {largest - over}")
+    if over:
+        with pytest.raises(RecordError, match=f"{largest} bytes with the release line is over the "
+                                              f"{largest - 1}-byte limit"):
             release_record.write("tt", config, release["pending"], release["release"], release["lib"])
         assert not release["record"].exists()
-        assert f"bytes is over the {largest - 1}-byte limit" in replay_output(capsys)
     else:
         assert release_record.write("tt", config, release["pending"], release["release"], release["lib"]) is True
 

@@ -506,6 +506,10 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
     out = lib / corner.name
     copies = [(source, target, stamped(source, release_line(header))) for cell in cells if not held[cell]
               for source, target in zip(side_paths(build, corner.name, cell), committed_paths(lib, corner.name, cell))]
+    over = [f"{target}: {len(text.encode())} bytes with the release line is over the {max_bytes}-byte limit"
+            for _, target, text in copies if len(text.encode()) > max_bytes]
+    if over:
+        raise RecordError("; ".join(over) + ", so no record is written")
     path = out / RECORD
     size = liberty.write_atomic(path, render_record(header, rows), float("inf"))
     print(f"  write {path} ({size} bytes, {len(rows)} arcs and edges)", flush=True)

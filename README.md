@@ -317,22 +317,22 @@ The two AOCV faults and the sigma fault rebuild the side files from the stored s
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit e057f57, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below, while the release run kept the other six cores busy. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, and faults passed 5 of 5.
+`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit cae52c4, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below, with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, and faults passed 5 of 5.
 
 | step | minutes | CPU-s | what runs |
 |---|---|---|---|
-| make lib | 17.9 | 1885 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
-| make test | 5.3 | 389 | 543 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 23.1 | 2691 | 1200 decks of the CI sample (main chains 1479, sigma run 553 and replay 605 CPU-s in ngspice), then the side files and plots |
-| make check | 3.9 | 420 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and the release record check |
-| signoff run | 7.5 | 821 | every check, 7.0 minutes of it the five faults |
-| total | 57.7 | 6207 | |
+| make lib | 16.6 | 1805 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
+| make test | 4.9 | 357 | 552 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 19.1 | 2270 | 1200 decks of the CI sample (main chains 1187, sigma run 455 and replay 586 CPU-s in ngspice), then the side files and plots |
+| make check | 3.0 | 316 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and the release record check |
+| signoff run | 7.2 | 801 | every check, 6.8 minutes of it the five faults |
+| total | 50.8 | 5548 | |
 
-That is more than the 50 minutes that the plan allows CI on 2 cores, and more than the plan's 10 minutes for `make montecarlo`, so `signoff/pending` holds the row `plan:ci_minutes`. The settings study cut the CI arcs' CPU time per sample by about 17 % against the decks before it on a loaded host, but the run above took 2637 CPU-s in ngspice for the Monte Carlo decks against 2569 on commit 383a13d, whose other six cores were idle. The same decks cost more CPU time when the other cores are busy, by about 1.36 times in the settings study against that earlier run, so the two runs cannot be compared directly. `trtol` cannot be loosened under the study's limits. Scaled by that factor, the run above's 2637 CPU-s come to about 16 minutes on 2 idle cores, still above the plan's 10 for the present sample of three arcs.
+That is more than the 45 minutes that the plan allows CI on 2 cores before the mapping, SDF and path checks, and more than the 50 it allows with them. `make montecarlo` took 19.1 minutes against the plan's 10, so `signoff/pending` holds the row `plan:ci_minutes`. Its decks took 2227 CPU-s in ngspice, against 2637 in the run on commit e057f57 while the release kept the other six cores busy, and 2569 on commit 383a13d with the decks before the settings study and the other cores idle. So the study's settings cut the CI sample's ngspice time by about 13 % on an idle host. `trtol` cannot be loosened under the study's limits, and the sample of three arcs then needs about twice the plan's minutes.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 
-The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 20 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 25 CPU-minutes and the other two 19 in the run above (case R29 of the design review).
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 20 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 20 CPU-minutes and the other two 17 in the run above (case R29 of the design review).
 
 ## Benchmark
 

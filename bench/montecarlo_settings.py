@@ -185,7 +185,7 @@ def simulate(context, counts):
     # A deck run here still goes to the flow's cache, so the adopted setting's decks serve the flow.
     stored = json.loads(CPU_STORE.read_text()) if CPU_STORE.exists() else {}
     keys = [pool.cache_key(job) for job in jobs]
-    fresh = [index for index, key in enumerate(keys) if key not in stored or not pool.cache_file(jobs[index]).exists()]
+    fresh = [index for index, key in enumerate(keys) if key not in stored or not pool.cache_file(jobs[index], key).exists()]
     print(f"bench: {len(fresh)} of {len(jobs)} decks to simulate, the rest from the cache with stored CPU times",
           flush=True)
     found = [None] * len(jobs)

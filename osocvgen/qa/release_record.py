@@ -3,7 +3,6 @@
 import csv
 import io
 import json
-import os
 import re
 import subprocess
 import sys
@@ -425,13 +424,6 @@ def stamped(source, release):
     return "".join(lines[:at + 1] + [release + "\n"] + lines[at + 1:])
 
 
-def write_text_atomic(target, text):
-    target.parent.mkdir(parents=True, exist_ok=True)
-    tmp = target.with_name(target.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, target)
-
-
 def write(corner_name, config_path=None, pending=None, build=None, lib=None, repo=None):
     """Write the record of a whole release and commit its side files into the lib folder."""
     build, lib, repo = Path(build or BUILD), Path(lib or LIB), Path(repo or cfg.ROOT)
@@ -514,8 +506,8 @@ def write(corner_name, config_path=None, pending=None, build=None, lib=None, rep
     size = liberty.write_atomic(path, render_record(header, rows), float("inf"))
     print(f"  write {path} ({size} bytes, {len(rows)} arcs and edges)", flush=True)
     for source, target, text in copies:
-        write_text_atomic(target, text)
-        print(f"  copy {source.name} to {target} with the release line ({target.stat().st_size} bytes)", flush=True)
+        size = liberty.write_atomic(target, text, max_bytes)
+        print(f"  copy {source.name} to {target} with the release line ({size} bytes)", flush=True)
     for kind in ("aocv", "pocv"):
         for stale in sorted(out.glob(f"*.{kind}")):
             if stale.stem not in cells or held[stale.stem]:

@@ -1,0 +1,421 @@
+# Design mapping and SDF
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+from string import Template
+
+from . import config as cfg
+
+BUILD = cfg.ROOT / "build"
+DESIGNS = cfg.ROOT / "designs"
+TCL = cfg.ROOT / "tcl"
+BOUND_PS = Decimal("0.1")
+TIMEOUT_S = 600
+UNIT_PS = {"fs": Decimal("0.001"), "ps": Decimal(1), "ns": Decimal(1000), "us": Decimal(10) ** 6,
+           "ms": Decimal(10) ** 9, "s": Decimal(10) ** 12}
+DELAYS = ("max", "min")
+SECTIONS = ("units", "unannotated max", "unannotated min", "read_sdf", "annotated max", "annotated min",
+            "annotation")
+
+MARKER = re.compile(r"^osocvgen: (begin|end) (.+)$")
+UNIT_LINE = re.compile(r"^ (\w+) (\d+(?:\.\d+)?)?([A-Za-z]+)$")
+POINT_LINE = re.compile(r"^Startpoint: (\S+) \((.+)\)$")
+END_LINE = re.compile(r"^Endpoint: (\S+) \((.+)\)$")
+GROUP_LINE = re.compile(r"^Path Group: (\S+)$")
+TYPE_LINE = re.compile(r"^Path Type: (max|min)$")
+HEADER_LINE = re.compile(r"^\s+Delay\s+Time\s+Description$")
+RULE_LINE = re.compile(r"^-+$")
+STEP_LINE = re.compile(r"^\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) ([v^]) (\S.*)$")
+ARRIVAL_LINE = re.compile(r"^\s+(-?\d+\.\d+)\s+data arrival time$")
+UNCONSTRAINED_LINE = "(Path is unconstrained)"
+COUNT_HEADER = (re.compile(r"^\s+Not\s*$"), re.compile(r"^Delay type\s+Total\s+Annotated\s+Annotated\s*$"))
+COUNT_LINE = re.compile(r"^([a-z][a-z ]*[a-z])\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
+TOTAL_LINE = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
+UNANNOTATED_TITLE = "Unannotated Arcs"
+UNANNOTATED_LINE = re.compile(r"^ (\w+)\s+(\S+) -> (\S+)\s*$")
+
+
+class MapError(Exception):
+    pass
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise MapError(f"{name} is not on PATH")
+    return path
+
+
+def run_tool(words, log, env=None):
+    """Run a tool, write its whole output to log and return its exit code and output."""
+    log.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        found = subprocess.run([str(word) for word in words], env=env, capture_output=True, text=True,
+                               timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        log.write_text(f"timed out after {TIMEOUT_S} s\n")
+        raise MapError(f"{Path(words[0]).name} timed out after {TIMEOUT_S} s (log {log})") from None
+    text = found.stdout + found.stderr
+    log.write_text(text)
+    return found.returncode, text
+
+
+def library_cells(path):
+    text = Path(path).read_text()
+    cells = set(re.findall(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", text, re.M))
+    if not cells:
+        raise MapError(f"{path} holds no cell")
+    return cells
+
+
+def corner_libraries(corner, lib_dir=BUILD / "lib"):
+    """Every library written for the corner, the corner's own first, with the folder name of its outputs."""
+    own = Path(lib_dir) / f"{corner.lib_name}.lib"
+    if not own.exists():
+        raise MapError(f"the library of corner {corner.name} ({own}) is missing; run make lib first")
+    others = sorted(path for path in Path(lib_dir).glob(f"osocvgen__{corner.name}_*.lib") if path != own)
+    return [(own, "")] + [(path, path.stem) for path in others]
+
+
+# Yosys
+
+def yosys_failures(code, text):
+    failures = [f"Yosys exited with {code}"] if code else []
+    for line in text.splitlines():
+        if "ERROR" in line or "ABC: Error" in line or "ABC failed" in line:
+            failures.append(line.strip())
+    return failures
+
+
+def yosys_warnings(text):
+    return [line.strip() for line in text.splitlines() if "Warning" in line]
+
+
+def mapped_cells(json_path, design):
+    """Cell types and their counts in the design's module of a Yosys JSON netlist."""
+    try:
+        modules = json.loads(Path(json_path).read_text())["modules"]
+        cells = modules[design]["cells"]
+        return Counter(cell["type"] for cell in cells.values())
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as err:
+        raise MapError(f"{design}: no readable netlist of module {design} in {json_path} ({err})") from None
+
+
+def netlist_failures(design, cells, library):
+    """Internal cells left, cells that are not in the library, and an empty mapping."""
+    failures = []
+    internal = sorted(name for name in cells if name.startswith("$"))
+    foreign = sorted(name for name in cells if not name.startswith("$") and name not in library)
+    if internal:
+        failures.append(f"{design}: Yosys internal cells left: {', '.join(internal)}")
+    if foreign:
+        failures.append(f"{design}: cells not in the library: {', '.join(foreign)}")
+    if not cells:
+        failures.append(f"{design}: maps to no cell at all (finding R1 of the design review)")
+    return failures
+
+
+def map_design(design, source, liberty, out_dir):
+    """Map one design with Yosys and ABC and return the count of each library cell."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist, json_path = out_dir / f"{design}.v", out_dir / f"{design}.json"
+    script, log = out_dir / f"{design}.ys", out_dir / f"{design}.yosys.log"
+
+    # clear the last run's outputs
+    for stale in (netlist, json_path):
+        stale.unlink(missing_ok=True)
+
+    # render the script
+    template = Template((TCL / "map.ys").read_text())
+    script.write_text(template.substitute(design=design, source=Path(source).resolve(),
+                                          liberty=Path(liberty).resolve(), tbuf_map=TCL / "tbuf_map.v",
+                                          netlist=netlist.resolve(), json=json_path.resolve()))
+
+    # Give ABC a short TMPDIR, because Yosys's abc hangs when the temporary path is long.
+    env = dict(os.environ, TMPDIR="/tmp")
+    code, text = run_tool([tool("yosys"), "-s", script], log, env)
+    failures = yosys_failures(code, text)
+    if failures:
+        raise MapError(f"{design}: Yosys failed on {Path(liberty).name} (log {log}): " + "; ".join(failures))
+    if not netlist.exists():
+        raise MapError(f"{design}: Yosys wrote no netlist {netlist}")
+    for warning in yosys_warnings(text):
+        print(f"  yosys: {warning}", flush=True)
+
+    cells = mapped_cells(json_path, design)
+    failures = netlist_failures(design, cells, library_cells(liberty))
+    if failures:
+        raise MapError("; ".join(failures))
+    return cells
+
+
+# OpenSTA
+
+def sta_env(design, liberty, netlist, sdf):
+    return dict(os.environ, OSOCVGEN_DESIGN=design, OSOCVGEN_LIBERTY=str(Path(liberty).resolve()),
+                OSOCVGEN_NETLIST=str(Path(netlist).resolve()), OSOCVGEN_SDF=str(Path(sdf).resolve()))
+
+
+def write_sdf(design, liberty, netlist, sdf):
+    """Write the design's SDF with OpenSTA, which must print nothing."""
+    sdf = Path(sdf)
+    sdf.parent.mkdir(parents=True, exist_ok=True)
+    sdf.unlink(missing_ok=True)
+    log = sdf.with_suffix(".sta.log")
+    code, text = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", TCL / "sdf.tcl"], log,
+                          sta_env(design, liberty, netlist, sdf))
+    printed = [line for line in text.splitlines() if line.strip()]
+    if code or printed:
+        raise MapError(f"{design}: OpenSTA write_sdf exited with {code} and printed {printed[:5]} (log {log})")
+    if not sdf.exists() or f'(DESIGN "{design}")' not in sdf.read_text():
+        raise MapError(f"{design}: OpenSTA wrote no SDF of {design} at {sdf}")
+
+
+def read_back(design, liberty, netlist, sdf):
+    """Run the read-back script and return its whole output."""
+    sdf = Path(sdf)
+    if not sdf.exists():
+        raise MapError(f"{design}: SDF file {sdf} is missing")
+    log = sdf.with_suffix(".readback.log")
+    code, text = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", TCL / "sdf_readback.tcl"], log,
+                          sta_env(design, liberty, netlist, sdf))
+    if code:
+        raise MapError(f"{design}: OpenSTA read-back exited with {code} (log {log}): {text.strip()[-300:]}")
+    return text
+
+
+# read-back log
+
+def split_sections(text):
+    """The lines of each marked section. A line outside a section or a misplaced marker is an error."""
+    sections, name, body = {}, None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        marker = MARKER.match(line)
+        if marker and marker.group(1) == "begin" and name is None:
+            name, body = marker.group(2), []
+            if name in sections:
+                raise MapError(f"line {number}: section {name} appears twice")
+        elif marker and marker.group(1) == "end" and marker.group(2) == name:
+            sections[name] = body
+            name = None
+        elif name is None or marker:
+            raise MapError(f"line {number}: unexpected line {line!r}")
+        else:
+            body.append((number, line))
+    if name is not None:
+        raise MapError(f"section {name} has no end marker")
+    order = [section for section in sections]
+    if order != list(SECTIONS):
+        missing = [section for section in SECTIONS if section not in sections]
+        raise MapError(f"sections {order} differ from {list(SECTIONS)}"
+                       + (f", missing {missing}" if missing else ""))
+    return sections
+
+
+def parse_units(lines):
+    units = {}
+    for number, line in lines:
+        found = UNIT_LINE.match(line)
+        if not found:
+            raise MapError(f"line {number}: unexpected line in units {line!r}")
+        units[found.group(1)] = (Decimal(found.group(2) or 1), found.group(3))
+    if "time" not in units or units["time"][1] not in UNIT_PS:
+        raise MapError(f"units give no known time unit: {units.get('time')}")
+    scale, unit = units["time"]
+    return scale * UNIT_PS[unit]
+
+
+def parse_path(lines, delay):
+    """Startpoint, endpoint and arrival of the one path of a report_checks section."""
+    forms = [("start", POINT_LINE), ("end", END_LINE), ("group", GROUP_LINE), ("type", TYPE_LINE),
+             ("blank", None), ("header", HEADER_LINE), ("rule", RULE_LINE)]
+    found, steps, rest = {}, [], list(lines)
+    if not rest:
+        raise MapError(f"the {delay} path report is empty")
+    for key, form in forms:
+        if not rest:
+            raise MapError(f"the {delay} path report ends before its {key} line")
+        number, line = rest.pop(0)
+        match = form.match(line) if form else (None if line.strip() else True)
+        if not match:
+            raise MapError(f"line {number}: unexpected line in the {delay} path report {line!r}")
+        found[key] = match
+    if found["type"].group(1) != delay:
+        raise MapError(f"the {delay} section reports a {found['type'].group(1)} path")
+
+    # steps up to the arrival line
+    while rest and STEP_LINE.match(rest[0][1]):
+        steps.append(STEP_LINE.match(rest.pop(0)[1]))
+    tail = [("arrival", ARRIVAL_LINE), ("rule", RULE_LINE)]
+    for key, form in tail:
+        if not rest:
+            raise MapError(f"the {delay} path report ends before its {key} line")
+        number, line = rest.pop(0)
+        match = form.match(line)
+        if not match:
+            raise MapError(f"line {number}: unexpected line in the {delay} path report {line!r}")
+        found[key] = match
+    if not rest or rest.pop(0)[1] != UNCONSTRAINED_LINE:
+        raise MapError(f"the {delay} path report does not end with {UNCONSTRAINED_LINE!r}")
+    for number, line in rest:
+        if line.strip():
+            raise MapError(f"line {number}: unexpected line after the {delay} path report {line!r}")
+    if not steps:
+        raise MapError(f"the {delay} path report has no step")
+    try:
+        arrival = Decimal(found["arrival"].group(1))
+    except InvalidOperation:
+        raise MapError(f"the {delay} arrival {found['arrival'].group(1)!r} is not a number") from None
+    return {"start": found["start"].group(1), "end": found["end"].group(1), "arrival": arrival,
+            "steps": len(steps)}
+
+
+def parse_annotation(lines):
+    """Arc counts of report_annotated_delay and the arcs it lists as not annotated."""
+    rest = list(lines)
+    for form in COUNT_HEADER + (RULE_LINE,):
+        number, line = rest.pop(0) if rest else (None, "")
+        if not form.match(line):
+            raise MapError(f"line {number}: unexpected line in the annotation report {line!r}")
+    counts = {}
+    while rest and COUNT_LINE.match(rest[0][1]):
+        found = COUNT_LINE.match(rest.pop(0)[1])
+        counts[found.group(1)] = tuple(int(found.group(k)) for k in (2, 3, 4))
+    for form in (RULE_LINE, TOTAL_LINE):
+        number, line = rest.pop(0) if rest else (None, "")
+        if not form.match(line):
+            raise MapError(f"line {number}: unexpected line in the annotation report {line!r}")
+    while rest and not rest[0][1].strip():
+        rest.pop(0)
+    if not rest or rest.pop(0)[1] != UNANNOTATED_TITLE:
+        raise MapError(f"the annotation report has no {UNANNOTATED_TITLE!r} list")
+    unannotated = []
+    for number, line in rest:
+        found = UNANNOTATED_LINE.match(line)
+        if not found:
+            raise MapError(f"line {number}: unexpected line in the annotation report {line!r}")
+        unannotated.append(f"{found.group(2)} -> {found.group(3)}")
+    if "cell arcs" not in counts:
+        raise MapError("the annotation report gives no count of cell arcs")
+    return {"counts": counts, "unannotated": unannotated}
+
+
+def judge_readback(text):
+    """Both paths before and after read_sdf, their differences in ps and the verdict."""
+    sections = split_sections(text)
+    if sections["read_sdf"]:
+        number, line = sections["read_sdf"][0]
+        raise MapError(f"line {number}: read_sdf printed {line!r}")
+    unit_ps = parse_units(sections["units"])
+    annotation = parse_annotation(sections["annotation"])
+    total, annotated, _ = annotation["counts"]["cell arcs"]
+    if annotated == 0:
+        raise MapError(f"the SDF annotates none of the {total} cell arcs")
+
+    figures = {"annotation": annotation, "paths": {}}
+    for delay in DELAYS:
+        before = parse_path(sections[f"unannotated {delay}"], delay)
+        after = parse_path(sections[f"annotated {delay}"], delay)
+        difference = (after["arrival"] - before["arrival"]) * unit_ps
+        figures["paths"][delay] = {
+            "start": before["start"], "end": before["end"],
+            "annotated_start": after["start"], "annotated_end": after["end"],
+            "unannotated_ps": before["arrival"] * unit_ps, "annotated_ps": after["arrival"] * unit_ps,
+            "difference_ps": difference, "passed": abs(difference) <= BOUND_PS}
+    figures["passed"] = all(path["passed"] for path in figures["paths"].values())
+    return figures
+
+
+# flow step
+
+def design_files(designs_dir=DESIGNS):
+    found = sorted(Path(designs_dir).glob("*.v"))
+    if not found:
+        raise MapError(f"no design in {designs_dir}")
+    return found
+
+
+def check_design(source, liberty, map_dir, sdf_dir):
+    """Map, write the SDF and read it back for one design, and return what was found."""
+    design = Path(source).stem
+    cells = map_design(design, source, liberty, map_dir)
+    print(f"  cells: {', '.join(f'{name} x{count}' for name, count in sorted(cells.items()))}", flush=True)
+    netlist, sdf = Path(map_dir) / f"{design}.v", Path(sdf_dir) / f"{design}.sdf"
+    write_sdf(design, liberty, netlist, sdf)
+    print(f"  sdf: {sdf}", flush=True)
+    try:
+        figures = judge_readback(read_back(design, liberty, netlist, sdf))
+    except MapError as err:
+        raise MapError(f"{design}: read-back of {sdf}: {err}") from None
+
+    # print the figures
+    for delay, path in figures["paths"].items():
+        print(f"  read-back {delay}: {path['start']} to {path['end']}, unannotated {path['unannotated_ps']:.3f} ps, "
+              f"annotated {path['annotated_ps']:.3f} ps, difference {path['difference_ps']:+.3f} ps, "
+              f"{'pass' if path['passed'] else 'FAIL'} (bound {BOUND_PS} ps)", flush=True)
+    total, annotated, missing = figures["annotation"]["counts"]["cell arcs"]
+    print(f"  annotated cell arcs: {annotated} of {total}" +
+          (f", not annotated: {', '.join(figures['annotation']['unannotated'])}" if missing else ""), flush=True)
+    if not figures["passed"]:
+        raise MapError(f"{design}: the annotated path differs from the unannotated one by more than {BOUND_PS} ps")
+    return {"cells": dict(sorted(cells.items())), "sdf": str(sdf), **{
+        delay: {key: str(value) if isinstance(value, Decimal) else value for key, value in path.items()}
+        for delay, path in figures["paths"].items()},
+        "annotated_cell_arcs": [annotated, total], "unannotated": figures["annotation"]["unannotated"]}
+
+
+def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_dir=BUILD / "map",
+        sdf_dir=BUILD / "sdf"):
+    """Map every design onto every library of the corner. Returns the failures."""
+    corner = cfg.corner_by_name(cfg.load(config_path), corner_name)
+    designs = designs or design_files()
+    libraries = corner_libraries(corner, lib_dir)
+    results, failures = {}, []
+    started = time.time()
+    for liberty, folder in libraries:
+        for source in designs:
+            design = Path(source).stem
+            print(f"map: {design} onto {liberty.name}", flush=True)
+            try:
+                results[f"{liberty.stem}/{design}"] = check_design(source, liberty, Path(map_dir) / folder,
+                                                                   Path(sdf_dir) / folder)
+            except MapError as err:
+                message = str(err) if str(err).startswith(design) else f"{design}: {err}"
+                print(f"  FAIL {message}", flush=True)
+                failures.append(f"{message} (library {liberty.name})")
+
+    summary = Path(map_dir) / f"map_{corner.name}.json"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    summary.write_text(json.dumps({"results": results, "failures": failures}, indent=1) + "\n")
+    print(f"map: {len(designs)} designs on {len(libraries)} libraries, {len(failures)} failed, "
+          f"{time.time() - started:.1f} s, summary {summary}", flush=True)
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="osocvgen.map")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=None)
+    args = parser.parse_args(argv)
+    try:
+        failures = run(args.corner, args.config)
+    except (MapError, cfg.ConfigError, OSError) as err:
+        print(f"map: error: {err}", file=sys.stderr)
+        return 1
+    for failure in failures:
+        print(f"map: error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,38 @@
+# SDF read-back of a mapped design
+
+proc section {name body} {
+  puts "osocvgen: begin $name"
+  uplevel 1 $body
+  puts "osocvgen: end $name"
+}
+
+read_liberty $env(OSOCVGEN_LIBERTY)
+read_verilog $env(OSOCVGEN_NETLIST)
+link_design $env(OSOCVGEN_DESIGN)
+source [file join [file dirname [info script]] design_constraints.tcl]
+
+section units {
+  report_units
+}
+
+# time the worst paths from the library
+foreach delay {max min} {
+  section "unannotated $delay" {
+    report_checks -unconstrained -path_delay $delay -digits 6
+  }
+}
+
+section read_sdf {
+  read_sdf $env(OSOCVGEN_SDF)
+}
+
+# time them again from the SDF
+foreach delay {max min} {
+  section "annotated $delay" {
+    report_checks -unconstrained -path_delay $delay -digits 6
+  }
+}
+
+section annotation {
+  report_annotated_delay -report_unannotated
+}

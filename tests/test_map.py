@@ -1,0 +1,246 @@
+# Mapping, SDF and read-back tests
+
+import shutil
+from collections import Counter
+from decimal import Decimal
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from osocvgen import config as cfg
+from osocvgen import map as mapping
+
+CASES = Path(__file__).resolve().parent / "cases" / "map"
+DESIGNS = cfg.ROOT / "designs"
+LIBRARY = cfg.ROOT / "build" / "lib" / f"{cfg.corner_by_name(cfg.load(), 'tt').lib_name}.lib"
+READBACK = Template((CASES / "readback.txt").read_text())
+
+# equal arrivals in ns, as the read-back case starts
+EQUAL = {"time_unit": "1ns", "max_before": "0.164792", "max_after": "0.164792",
+         "min_before": "0.114115", "min_after": "0.114115"}
+
+
+def readback_text(**changes):
+    return READBACK.substitute({**EQUAL, **changes})
+
+
+def corner_library(tmp_path, source):
+    """A library folder that holds source under the tt corner's library name."""
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    shutil.copy(source, folder / LIBRARY.name)
+    return folder
+
+
+def run_step(tmp_path, designs, source):
+    failures = mapping.run("tt", designs=designs, lib_dir=corner_library(tmp_path, source),
+                           map_dir=tmp_path / "map", sdf_dir=tmp_path / "sdf")
+    print(f"map step failures: {failures}", flush=True)
+    return failures
+
+
+# mapping onto the built library
+
+def test_adder_maps_onto_the_built_library_and_reads_back(tmp_path):
+    assert LIBRARY.exists(), f"{LIBRARY} is missing; make lib writes it before the tests"
+
+    # map the adder
+    cells = mapping.map_design("adder4", DESIGNS / "adder4.v", LIBRARY, tmp_path)
+    print(f"adder4 maps to {dict(cells)}", flush=True)
+    assert cells and set(cells) <= mapping.library_cells(LIBRARY)
+    assert sum(cells.values()) > 4
+
+    # write the SDF and read it back
+    sdf = tmp_path / "adder4.sdf"
+    mapping.write_sdf("adder4", LIBRARY, tmp_path / "adder4.v", sdf)
+    figures = mapping.judge_readback(mapping.read_back("adder4", LIBRARY, tmp_path / "adder4.v", sdf))
+    for delay, path in figures["paths"].items():
+        print(f"adder4 {delay}: {path['unannotated_ps']} ps before, {path['annotated_ps']} ps after", flush=True)
+    assert figures["passed"]
+    assert figures["paths"]["max"]["unannotated_ps"] > figures["paths"]["min"]["unannotated_ps"] > 0
+    assert figures["annotation"]["counts"]["cell arcs"][2] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 write_sdf gives ebufn_2 one IOPATH TE_B Z with the enable "
+                   "delays only, so its three_state_disable arcs keep their library delays after read_sdf")
+def test_every_cell_arc_of_the_bus_driver_is_annotated(tmp_path):
+    mapping.map_design("bus_driver", DESIGNS / "bus_driver.v", LIBRARY, tmp_path)
+    sdf = tmp_path / "bus_driver.sdf"
+    mapping.write_sdf("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf)
+    figures = mapping.judge_readback(mapping.read_back("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf))
+    print(f"bus_driver not annotated: {figures['annotation']['unannotated']}", flush=True)
+    assert figures["annotation"]["unannotated"] == []
+
+
+def test_missing_library_fails(tmp_path):
+    corner = cfg.corner_by_name(cfg.load(), "tt")
+    with pytest.raises(mapping.MapError, match="missing"):
+        mapping.corner_libraries(corner, tmp_path)
+
+
+def test_missing_yosys_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(mapping.MapError, match="yosys is not on PATH"):
+        mapping.map_design("mux4", DESIGNS / "mux4.v", CASES / "tiny_gates.lib", tmp_path)
+
+
+# mapping failures
+
+def test_abc_failure_fails_the_step(tmp_path):
+    failures = run_step(tmp_path, [DESIGNS / "adder4.v"], CASES / "tiny_tristate.lib")
+    assert len(failures) == 1
+    assert failures[0].startswith("adder4: Yosys failed")
+    assert "ABC" in failures[0]
+    assert not (tmp_path / "map" / "adder4.v").exists()
+
+
+def test_cell_not_in_the_library_fails_the_step(tmp_path):
+    # the three-state map places ebufn_2, which the tiny library does not hold
+    failures = run_step(tmp_path, [DESIGNS / "bus_driver.v", DESIGNS / "mux4.v"], CASES / "tiny_gates.lib")
+    assert len(failures) == 1
+    assert failures[0].startswith("bus_driver: cells not in the library: sky130_fd_sc_hd__ebufn_2")
+    assert (tmp_path / "sdf" / "mux4.sdf").exists()
+
+
+def test_design_that_maps_to_nothing_fails_the_step(tmp_path):
+    failures = run_step(tmp_path, [CASES / "wires.v"], CASES / "tiny_gates.lib")
+    assert len(failures) == 1
+    assert "wires: maps to no cell at all" in failures[0]
+
+
+def test_netlist_judge():
+    library = {"tiny_inv", "tiny_nand2"}
+    assert mapping.netlist_failures("d", Counter({"tiny_inv": 2, "tiny_nand2": 1}), library) == []
+    internal = mapping.netlist_failures("d", Counter({"tiny_inv": 2, "$_XOR_": 1}), library)
+    foreign = mapping.netlist_failures("d", Counter({"tiny_inv": 2, "nokit_inv": 1}), library)
+    print(f"netlist judge: {internal} {foreign}", flush=True)
+    assert internal == ["d: Yosys internal cells left: $_XOR_"]
+    assert foreign == ["d: cells not in the library: nokit_inv"]
+    assert mapping.netlist_failures("d", Counter(), library) != []
+
+
+def test_yosys_log_judge():
+    assert mapping.yosys_failures(0, "ABC: Warning: The network is combinational\n") == []
+    assert mapping.yosys_failures(0, "ERROR: Abc failed with status B.\n") != []
+    assert mapping.yosys_failures(0, "ABC: Error: Current library is not available.\n") != []
+    assert mapping.yosys_failures(1, "") == ["Yosys exited with 1"]
+
+
+def test_garbled_netlist_json_fails(tmp_path):
+    path = tmp_path / "d.json"
+    path.write_text('{"modules": {"d": {"cells": ')
+    with pytest.raises(mapping.MapError, match="no readable netlist"):
+        mapping.mapped_cells(path, "d")
+    path.write_text('{"modules": {"other": {"cells": {}}}}')
+    with pytest.raises(mapping.MapError, match="no readable netlist"):
+        mapping.mapped_cells(path, "d")
+
+
+# SDF writing and reading
+
+def test_sdf_run_that_fails_to_link_fails(tmp_path):
+    netlist = tmp_path / "d.v"
+    netlist.write_text("module d(a, y);\n  input a;\n  output y;\n\n  nokit_inv u1 (.A(a), .Y(y));\nendmodule\n")
+    with pytest.raises(mapping.MapError, match="write_sdf exited"):
+        mapping.write_sdf("d", CASES / "tiny_gates.lib", netlist, tmp_path / "d.sdf")
+
+
+def test_missing_sdf_fails(tmp_path):
+    with pytest.raises(mapping.MapError, match="is missing"):
+        mapping.read_back("mux4", CASES / "tiny_gates.lib", tmp_path / "mux4.v", tmp_path / "mux4.sdf")
+
+
+def test_garbled_sdf_fails(tmp_path):
+    mapping.map_design("mux4", DESIGNS / "mux4.v", CASES / "tiny_gates.lib", tmp_path)
+    sdf = tmp_path / "mux4.sdf"
+    sdf.write_text('(DELAYFILE\n (SDFVERSION "3.0")\n (DESIGN "mux4"\n')
+    with pytest.raises(mapping.MapError, match="read-back exited"):
+        mapping.read_back("mux4", CASES / "tiny_gates.lib", tmp_path / "mux4.v", sdf)
+
+
+# read-back judge
+
+def test_equal_arrivals_pass():
+    figures = mapping.judge_readback(readback_text())
+    assert figures["passed"]
+    assert figures["paths"]["max"]["unannotated_ps"] == Decimal("164.792")
+    assert figures["annotation"]["unannotated"] == ["u3/TE_B -> u3/Z", "u3/TE_B -> u3/Z"]
+
+
+@pytest.mark.parametrize("delay", ["max", "min"])
+@pytest.mark.parametrize("after, passed", [
+    ("0.1647920", True),    # equal
+    ("0.1648920", True),    # annotated 0.1 ps above
+    ("0.1648921", False),   # 0.1001 ps above
+    ("0.1646920", True),    # annotated 0.1 ps below
+    ("0.1646919", False),   # 0.1001 ps below
+])
+def test_arrival_bound(delay, after, passed):
+    figures = mapping.judge_readback(readback_text(**{f"{delay}_before": "0.1647920", f"{delay}_after": after}))
+    path = figures["paths"][delay]
+    print(f"{delay}: difference {path['difference_ps']} ps, passed {path['passed']}", flush=True)
+    assert path["passed"] is passed
+    assert figures["passed"] is passed
+
+
+def test_arrival_bound_in_picoseconds():
+    assert mapping.judge_readback(readback_text(time_unit="1ps", max_before="164.7920", max_after="164.8920"))["passed"]
+    assert not mapping.judge_readback(readback_text(time_unit="1ps", max_before="164.7920",
+                                                    max_after="164.8921"))["passed"]
+
+
+@pytest.mark.parametrize("before, after", [
+    ("osocvgen: end units\n", "osocvgen: end units\nWarning: sdf_readback.tcl line 12, unknown pin\n"),
+    ("Path Type: min\n\n", "Path Type: min\nWarning: path delay adjusted\n"),
+    ("osocvgen: begin read_sdf\n", "osocvgen: begin read_sdf\nWarning: mux4.sdf line 20, instance _9_ not found.\n"),
+    ("Unannotated Arcs\n", "Unannotated Arcs\nError: annotation lost\n"),
+])
+def test_unexpected_line_fails(before, after):
+    text = readback_text()
+    assert before in text
+    with pytest.raises(mapping.MapError, match="line"):
+        mapping.judge_readback(text.replace(before, after, 1))
+
+
+@pytest.mark.parametrize("section", mapping.SECTIONS)
+def test_missing_section_fails(section):
+    text = readback_text()
+    start = text.index(f"osocvgen: begin {section}\n")
+    end = text.index(f"osocvgen: end {section}\n") + len(f"osocvgen: end {section}\n")
+    with pytest.raises(mapping.MapError, match="missing"):
+        mapping.judge_readback(text[:start] + text[end:])
+
+
+@pytest.mark.parametrize("before, after", [
+    ("0.164792   data arrival time", "0.16479z   data arrival time"),
+    ("0.073412    0.073412 v u1/Y", "0.073412    0.073412 x u1/Y"),
+    ("Path Type: max", "Path Type: maximum"),
+    ("cell arcs                             6           4           2", "cell arcs  6  4  two"),
+    (" time 1ns", " time"),
+    ("(Path is unconstrained)", "(Path is constrained)"),
+])
+def test_garbled_line_fails(before, after):
+    text = readback_text()
+    assert before in text
+    with pytest.raises(mapping.MapError):
+        mapping.judge_readback(text.replace(before, after, 1))
+
+
+def test_report_of_the_other_delay_fails():
+    text = readback_text()
+    start = text.index("osocvgen: begin annotated min")
+    with pytest.raises(mapping.MapError, match="reports a max path"):
+        mapping.judge_readback(text[:start] + text[start:].replace("Path Type: min", "Path Type: max", 1))
+
+
+def test_sdf_that_annotates_nothing_fails():
+    text = readback_text().replace("cell arcs                             6           4           2",
+                                   "cell arcs                             6           0           6")
+    with pytest.raises(mapping.MapError, match="annotates none"):
+        mapping.judge_readback(text)
+
+
+def test_empty_log_fails():
+    with pytest.raises(mapping.MapError, match="missing"):
+        mapping.judge_readback("")

@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 LIB := build/lib/osocvgen__tt_025C_1v80.lib
 MONTECARLO := build/montecarlo/$(CORNER)/ci.done
 
-.PHONY: all lib montecarlo release test check reports bench signoff clean
+.PHONY: all lib montecarlo release test check map reports bench signoff clean
 
 all: lib montecarlo
 
@@ -65,6 +65,10 @@ check: $(LIB) $(MONTECARLO)
 	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
 	$(PY) -m osocvgen.qa.release_record check --corner $(CORNER)
 
+# Yosys netlists of designs/*.v on the corner's library, their SDF from OpenSTA and the SDF read-back
+map: $(LIB)
+	$(PY) -m osocvgen.map --corner $(CORNER)
+
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)
 	$(PY) -m osocvgen.qa.kit_correlation --corner $(CORNER)
@@ -78,4 +82,4 @@ signoff: lib montecarlo
 
 clean:
 	rm -rf build/cells build/lib build/verilog build/logic build/nominal build/kit build/extracted build/runs build/qa \
-		build/montecarlo build/aocv build/pocv build/plots
+		build/montecarlo build/aocv build/pocv build/plots build/map build/sdf

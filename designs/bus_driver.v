@@ -5,6 +5,6 @@ module bus_driver(a, b, enable, bus);
   input enable;
   output [3:0] bus;
 
-  // drive the sum bits onto the bus while enable is high
+  // drive a xor b onto the bus while enable is high
   assign bus = enable ? a ^ b : 4'bz;
 endmodule

@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 from collections import Counter
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 from string import Template
 
@@ -23,7 +23,7 @@ TIMEOUT_S = 600
 UNIT_PS = {"fs": Decimal("0.001"), "ps": Decimal(1), "ns": Decimal(1000), "us": Decimal(10) ** 6,
            "ms": Decimal(10) ** 9, "s": Decimal(10) ** 12}
 DELAYS = ("max", "min")
-SECTIONS = ("units", "unannotated max", "unannotated min", "read_sdf", "annotated max", "annotated min",
+SECTIONS = ("units", "outputs", "unannotated max", "unannotated min", "read_sdf", "annotated max", "annotated min",
             "annotation")
 
 MARKER = re.compile(r"^osocvgen: (begin|end) (.+)$")
@@ -236,12 +236,10 @@ def parse_units(lines):
 
 
 def parse_path(lines, delay):
-    """Startpoint, endpoint and arrival of the one path of a report_checks section."""
+    """Startpoint, endpoint and arrival of one path of a report_checks section."""
     forms = [("start", POINT_LINE), ("end", END_LINE), ("group", GROUP_LINE), ("type", TYPE_LINE),
              ("blank", None), ("header", HEADER_LINE), ("rule", RULE_LINE)]
     found, steps, rest = {}, [], list(lines)
-    if not rest:
-        raise MapError(f"the {delay} path report is empty")
     for key, form in forms:
         if not rest:
             raise MapError(f"the {delay} path report ends before its {key} line")
@@ -256,8 +254,7 @@ def parse_path(lines, delay):
     # steps up to the arrival line
     while rest and STEP_LINE.match(rest[0][1]):
         steps.append(STEP_LINE.match(rest.pop(0)[1]))
-    tail = [("arrival", ARRIVAL_LINE), ("rule", RULE_LINE)]
-    for key, form in tail:
+    for key, form in (("arrival", ARRIVAL_LINE), ("rule", RULE_LINE)):
         if not rest:
             raise MapError(f"the {delay} path report ends before its {key} line")
         number, line = rest.pop(0)
@@ -272,12 +269,40 @@ def parse_path(lines, delay):
             raise MapError(f"line {number}: unexpected line after the {delay} path report {line!r}")
     if not steps:
         raise MapError(f"the {delay} path report has no step")
-    try:
-        arrival = Decimal(found["arrival"].group(1))
-    except InvalidOperation:
-        raise MapError(f"the {delay} arrival {found['arrival'].group(1)!r} is not a number") from None
-    return {"start": found["start"].group(1), "end": found["end"].group(1), "arrival": arrival,
-            "steps": len(steps)}
+    return {"start": found["start"].group(1), "end": found["end"].group(1),
+            "arrival": Decimal(found["arrival"].group(1))}
+
+
+def parse_paths(lines, delay):
+    """The paths of a report_checks section by endpoint. Each endpoint must appear once."""
+    blocks = []
+    for number, line in lines:
+        if line.startswith("Startpoint: "):
+            blocks.append([])
+        elif not blocks:
+            raise MapError(f"line {number}: unexpected line before the first {delay} path {line!r}")
+        blocks[-1].append((number, line))
+    if not blocks:
+        raise MapError(f"the {delay} section reports no path")
+    paths = {}
+    for block in blocks:
+        path = parse_path(block, delay)
+        if path["end"] in paths:
+            raise MapError(f"line {block[0][0]}: the {delay} section reports {path['end']} twice")
+        paths[path["end"]] = path
+    return paths
+
+
+def parse_outputs(lines):
+    if len(lines) != 1 or not re.fullmatch(r"[1-9]\d*", lines[0][1]):
+        raise MapError(f"the outputs section gives no count of outputs: {[line for _, line in lines]}")
+    return int(lines[0][1])
+
+
+def worst(paths, delay):
+    """The path of the latest arrival for max and of the earliest for min."""
+    pick = max if delay == "max" else min
+    return pick(paths.values(), key=lambda path: path["arrival"])
 
 
 def parse_annotation(lines):
@@ -322,16 +347,28 @@ def judge_readback(text):
     if annotated == 0:
         raise MapError(f"the SDF annotates none of the {total} cell arcs")
 
-    figures = {"annotation": annotation, "paths": {}}
+    outputs = parse_outputs(sections["outputs"])
+    figures = {"annotation": annotation, "outputs": outputs, "paths": {}}
     for delay in DELAYS:
-        before = parse_path(sections[f"unannotated {delay}"], delay)
-        after = parse_path(sections[f"annotated {delay}"], delay)
-        difference = (after["arrival"] - before["arrival"]) * unit_ps
+        before = parse_paths(sections[f"unannotated {delay}"], delay)
+        after = parse_paths(sections[f"annotated {delay}"], delay)
+        for label, paths in (("unannotated", before), ("annotated", after)):
+            if len(paths) != outputs:
+                raise MapError(f"the {label} {delay} section reports {len(paths)} paths for {outputs} outputs")
+        if set(before) != set(after):
+            raise MapError(f"the {delay} endpoints differ after read_sdf: {sorted(set(before) ^ set(after))}")
+
+        # compare each output, then the worst paths
+        differences = {end: (after[end]["arrival"] - before[end]["arrival"]) * unit_ps for end in before}
+        largest = max(differences, key=lambda end: (abs(differences[end]), end))
+        first, second = worst(before, delay), worst(after, delay)
+        difference = (second["arrival"] - first["arrival"]) * unit_ps
         figures["paths"][delay] = {
-            "start": before["start"], "end": before["end"],
-            "annotated_start": after["start"], "annotated_end": after["end"],
-            "unannotated_ps": before["arrival"] * unit_ps, "annotated_ps": after["arrival"] * unit_ps,
-            "difference_ps": difference, "passed": abs(difference) <= BOUND_PS}
+            "start": first["start"], "end": first["end"],
+            "annotated_start": second["start"], "annotated_end": second["end"],
+            "unannotated_ps": first["arrival"] * unit_ps, "annotated_ps": second["arrival"] * unit_ps,
+            "difference_ps": difference, "largest_output": largest, "largest_difference_ps": differences[largest],
+            "passed": abs(difference) <= BOUND_PS and all(abs(value) <= BOUND_PS for value in differences.values())}
     figures["passed"] = all(path["passed"] for path in figures["paths"].values())
     return figures
 
@@ -361,13 +398,14 @@ def check_design(source, liberty, map_dir, sdf_dir):
     # print the figures
     for delay, path in figures["paths"].items():
         print(f"  read-back {delay}: {path['start']} to {path['end']}, unannotated {path['unannotated_ps']:.3f} ps, "
-              f"annotated {path['annotated_ps']:.3f} ps, difference {path['difference_ps']:+.3f} ps, "
-              f"{'pass' if path['passed'] else 'FAIL'} (bound {BOUND_PS} ps)", flush=True)
+              f"annotated {path['annotated_ps']:.3f} ps, difference {path['difference_ps']:+.3f} ps; "
+              f"largest of {figures['outputs']} outputs {path['largest_difference_ps']:+.3f} ps at "
+              f"{path['largest_output']}, {'pass' if path['passed'] else 'FAIL'} (bound {BOUND_PS} ps)", flush=True)
     total, annotated, missing = figures["annotation"]["counts"]["cell arcs"]
     print(f"  annotated cell arcs: {annotated} of {total}" +
           (f", not annotated: {', '.join(figures['annotation']['unannotated'])}" if missing else ""), flush=True)
     if not figures["passed"]:
-        raise MapError(f"{design}: the annotated path differs from the unannotated one by more than {BOUND_PS} ps")
+        raise MapError(f"{design}: an annotated path differs from the unannotated one by more than {BOUND_PS} ps")
     return {"cells": dict(sorted(cells.items())), "sdf": str(sdf), **{
         delay: {key: str(value) if isinstance(value, Decimal) else value for key, value in path.items()}
         for delay, path in figures["paths"].items()},
@@ -394,11 +432,15 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
                 print(f"  FAIL {message}", flush=True)
                 failures.append(f"{message} (library {liberty.name})")
 
+    # record the tools beside the figures
+    versions = {}
+    for name, flag in (("yosys", "-V"), ("sta", "-version")):
+        code, text = run_tool([tool(name), flag], Path(map_dir) / f"{name}.version.log")
+        versions[name] = text.strip() if code == 0 else f"exit {code}"
     summary = Path(map_dir) / f"map_{corner.name}.json"
-    summary.parent.mkdir(parents=True, exist_ok=True)
-    summary.write_text(json.dumps({"results": results, "failures": failures}, indent=1) + "\n")
-    print(f"map: {len(designs)} designs on {len(libraries)} libraries, {len(failures)} failed, "
-          f"{time.time() - started:.1f} s, summary {summary}", flush=True)
+    summary.write_text(json.dumps({"tools": versions, "results": results, "failures": failures}, indent=1) + "\n")
+    print(f"map: {len(designs)} designs on {len(libraries)} {'library' if len(libraries) == 1 else 'libraries'}, "
+          f"{len(failures)} failed, {time.time() - started:.1f} s, summary {summary}", flush=True)
     return failures
 
 

@@ -14,11 +14,15 @@ source [file join [file dirname [info script]] design_constraints.tcl]
 section units {
   report_units
 }
+section outputs {
+  puts [llength [all_outputs]]
+}
 
-# time the worst paths from the library
+# time the worst path to every output from the library
+set paths [expr {[llength [all_outputs]] + 1}]
 foreach delay {max min} {
   section "unannotated $delay" {
-    report_checks -unconstrained -path_delay $delay -digits 6
+    report_checks -unconstrained -path_delay $delay -group_path_count $paths -endpoint_path_count 1 -digits 6
   }
 }
 
@@ -29,7 +33,7 @@ section read_sdf {
 # time them again from the SDF
 foreach delay {max min} {
   section "annotated $delay" {
-    report_checks -unconstrained -path_delay $delay -digits 6
+    report_checks -unconstrained -path_delay $delay -group_path_count $paths -endpoint_path_count 1 -digits 6
   }
 }
 

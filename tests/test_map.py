@@ -17,8 +17,9 @@ LIBRARY = cfg.ROOT / "build" / "lib" / f"{cfg.corner_by_name(cfg.load(), 'tt').l
 READBACK = Template((CASES / "readback.txt").read_text())
 
 # equal arrivals in ns, as the read-back case starts
-EQUAL = {"time_unit": "1ns", "max_before": "0.164792", "max_after": "0.164792",
-         "min_before": "0.114115", "min_after": "0.114115"}
+ARRIVALS = {"max_y": "0.164792", "max_z": "0.068207", "min_y": "0.114115", "min_z": "0.059163"}
+EQUAL = {"time_unit": "1ns", **{f"{key}_{tag}": value for key, value in ARRIVALS.items()
+                                for tag in ("before", "after")}}
 
 
 def readback_text(**changes):
@@ -164,11 +165,13 @@ def test_garbled_sdf_fails(tmp_path):
 def test_equal_arrivals_pass():
     figures = mapping.judge_readback(readback_text())
     assert figures["passed"]
+    assert figures["outputs"] == 2
     assert figures["paths"]["max"]["unannotated_ps"] == Decimal("164.792")
-    assert figures["annotation"]["unannotated"] == ["u3/TE_B -> u3/Z", "u3/TE_B -> u3/Z"]
+    assert (figures["paths"]["max"]["end"], figures["paths"]["min"]["end"]) == ("y", "z")
+    assert figures["annotation"]["unannotated"] == ["u4/TE_B -> u4/Z", "u4/TE_B -> u4/Z"]
 
 
-@pytest.mark.parametrize("delay", ["max", "min"])
+@pytest.mark.parametrize("key", sorted(ARRIVALS))
 @pytest.mark.parametrize("after, passed", [
     ("0.1647920", True),    # equal
     ("0.1648920", True),    # annotated 0.1 ps above
@@ -176,18 +179,69 @@ def test_equal_arrivals_pass():
     ("0.1646920", True),    # annotated 0.1 ps below
     ("0.1646919", False),   # 0.1001 ps below
 ])
-def test_arrival_bound(delay, after, passed):
-    figures = mapping.judge_readback(readback_text(**{f"{delay}_before": "0.1647920", f"{delay}_after": after}))
-    path = figures["paths"][delay]
-    print(f"{delay}: difference {path['difference_ps']} ps, passed {path['passed']}", flush=True)
+def test_arrival_bound(key, after, passed):
+    figures = mapping.judge_readback(readback_text(**{f"{key}_before": "0.1647920", f"{key}_after": after}))
+    path = figures["paths"][key[:3]]
+    print(f"{key}: largest difference {path['largest_difference_ps']} ps at {path['largest_output']}, "
+          f"passed {path['passed']}", flush=True)
+    assert after == "0.1647920" or path["largest_output"] == key[-1]
     assert path["passed"] is passed
     assert figures["passed"] is passed
 
 
+@pytest.mark.parametrize("delay, y, z, end", [
+    ("max", "0.164792", "0.068207", "y"),
+    ("max", "0.068207", "0.164792", "z"),
+    ("min", "0.114115", "0.059163", "z"),
+    ("min", "0.059163", "0.114115", "y"),
+])
+def test_worst_path_in_both_orders(delay, y, z, end):
+    figures = mapping.judge_readback(readback_text(**{f"{delay}_y_before": y, f"{delay}_y_after": y,
+                                                      f"{delay}_z_before": z, f"{delay}_z_after": z}))
+    path = figures["paths"][delay]
+    assert (path["end"], path["annotated_end"]) == (end, end)
+    assert path["unannotated_ps"] == Decimal(y if end == "y" else z) * 1000
+
+
 def test_arrival_bound_in_picoseconds():
-    assert mapping.judge_readback(readback_text(time_unit="1ps", max_before="164.7920", max_after="164.8920"))["passed"]
-    assert not mapping.judge_readback(readback_text(time_unit="1ps", max_before="164.7920",
-                                                    max_after="164.8921"))["passed"]
+    assert mapping.judge_readback(readback_text(time_unit="1ps", max_y_before="164.7920",
+                                                max_y_after="164.8920"))["passed"]
+    assert not mapping.judge_readback(readback_text(time_unit="1ps", max_y_before="164.7920",
+                                                    max_y_after="164.8921"))["passed"]
+
+
+def annotated_section(text, delay):
+    start = text.index(f"osocvgen: begin annotated {delay}\n")
+    end = text.index(f"osocvgen: end annotated {delay}\n")
+    return start, end
+
+
+def test_missing_output_path_fails():
+    text = readback_text()
+    start, end = annotated_section(text, "max")
+    second = text.index("Startpoint: b", start)
+    with pytest.raises(mapping.MapError, match="reports 1 paths for 2 outputs"):
+        mapping.judge_readback(text[:second] + text[end:])
+
+
+def test_output_count_that_differs_fails():
+    text = readback_text().replace("osocvgen: begin outputs\n2\n", "osocvgen: begin outputs\n3\n")
+    with pytest.raises(mapping.MapError, match="2 paths for 3 outputs"):
+        mapping.judge_readback(text)
+
+
+def test_other_endpoint_after_read_sdf_fails():
+    text = readback_text()
+    start, end = annotated_section(text, "min")
+    with pytest.raises(mapping.MapError, match="endpoints differ"):
+        mapping.judge_readback(text[:start] + text[start:end].replace("Endpoint: z", "Endpoint: w") + text[end:])
+
+
+def test_endpoint_reported_twice_fails():
+    text = readback_text()
+    start, end = annotated_section(text, "min")
+    with pytest.raises(mapping.MapError, match="twice"):
+        mapping.judge_readback(text[:start] + text[start:end].replace("Endpoint: z", "Endpoint: y") + text[end:])
 
 
 @pytest.mark.parametrize("before, after", [
@@ -214,6 +268,7 @@ def test_missing_section_fails(section):
 
 @pytest.mark.parametrize("before, after", [
     ("0.164792   data arrival time", "0.16479z   data arrival time"),
+    ("osocvgen: begin outputs\n2\n", "osocvgen: begin outputs\ntwo\n"),
     ("0.073412    0.073412 v u1/Y", "0.073412    0.073412 x u1/Y"),
     ("Path Type: max", "Path Type: maximum"),
     ("cell arcs                             6           4           2", "cell arcs  6  4  two"),
@@ -229,7 +284,7 @@ def test_garbled_line_fails(before, after):
 
 def test_report_of_the_other_delay_fails():
     text = readback_text()
-    start = text.index("osocvgen: begin annotated min")
+    start, end = annotated_section(text, "min")
     with pytest.raises(mapping.MapError, match="reports a max path"):
         mapping.judge_readback(text[:start] + text[start:].replace("Path Type: min", "Path Type: max", 1))
 
@@ -244,3 +299,31 @@ def test_sdf_that_annotates_nothing_fails():
 def test_empty_log_fails():
     with pytest.raises(mapping.MapError, match="missing"):
         mapping.judge_readback("")
+
+
+# command line
+
+def test_every_library_of_the_corner_is_mapped(tmp_path):
+    folder = corner_library(tmp_path, CASES / "tiny_gates.lib")
+    shutil.copy(CASES / "tiny_gates.lib", folder / "osocvgen__tt_other.lib")
+    failures = mapping.run("tt", designs=[DESIGNS / "mux4.v"], lib_dir=folder, map_dir=tmp_path / "map",
+                           sdf_dir=tmp_path / "sdf")
+    assert failures == []
+    assert (tmp_path / "sdf" / "mux4.sdf").exists()
+    assert (tmp_path / "sdf" / "osocvgen__tt_other" / "mux4.sdf").exists()
+
+
+def test_command_exits_non_zero_and_names_the_design(monkeypatch, capsys):
+    monkeypatch.setattr(mapping, "run", lambda *args: ["adder4: maps to no cell at all (library x.lib)"])
+    assert mapping.main(["--corner", "tt"]) == 1
+    assert "map: error: adder4: maps to no cell" in capsys.readouterr().err
+    monkeypatch.setattr(mapping, "run", lambda *args: [])
+    assert mapping.main(["--corner", "tt"]) == 0
+
+
+def test_command_fails_when_the_step_cannot_run(monkeypatch, capsys):
+    def missing(*args):
+        raise mapping.MapError("the library of corner tt (build/lib/x.lib) is missing; run make lib first")
+    monkeypatch.setattr(mapping, "run", missing)
+    assert mapping.main(["--corner", "tt"]) == 1
+    assert "is missing" in capsys.readouterr().err

@@ -13,11 +13,15 @@ from decimal import Decimal
 from pathlib import Path
 from string import Template
 
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
 from . import config as cfg
 
 BUILD = cfg.ROOT / "build"
 DESIGNS = cfg.ROOT / "designs"
 TCL = cfg.ROOT / "tcl"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+MAX_INPUT_BITS = 16
 BOUND_PS = Decimal("0.1")
 TIMEOUT_S = 600
 UNIT_PS = {"fs": Decimal("0.001"), "ps": Decimal(1), "ns": Decimal(1000), "us": Decimal(10) ** 6,
@@ -42,6 +46,7 @@ COUNT_LINE = re.compile(r"^([a-z][a-z ]*[a-z])\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
 TOTAL_LINE = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
 UNANNOTATED_TITLE = "Unannotated Arcs"
 UNANNOTATED_LINE = re.compile(r"^ (\w+)\s+(\S+) -> (\S+)\s*$")
+SIMULATION_LINE = re.compile(r"^osocvgen: (\d+) vectors, (\d+) mismatches$")
 
 
 class MapError(Exception):
@@ -157,6 +162,83 @@ def map_design(design, source, liberty, out_dir):
     if failures:
         raise MapError("; ".join(failures))
     return cells
+
+
+# every input vector
+
+def design_ports(json_path, design):
+    """Inputs and outputs of the mapped module with their widths, in the netlist's order."""
+    try:
+        ports = json.loads(Path(json_path).read_text())["modules"][design]["ports"]
+        found = [(name, port["direction"], len(port["bits"])) for name, port in ports.items()]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as err:
+        raise MapError(f"{design}: no readable ports in {json_path} ({err})") from None
+    odd = [name for name, direction, _ in found
+           if direction not in ("input", "output") or not re.fullmatch(r"[A-Za-z_]\w*", name)]
+    if odd:
+        raise MapError(f"{design}: ports {odd} are not plain inputs or outputs, so the vectors cannot be applied")
+    return found
+
+
+def testbench(design, ports):
+    connections, widths = [], {"vector": 0, "expected": 0}
+    for name, direction, width in ports:
+        net = "vector" if direction == "input" else "expected"
+        low = widths[net]
+        widths[net] += width
+        bits = f"[{low}]" if width == 1 else f"[{low + width - 1}:{low}]"
+        connections.append({"name": name, "net": net, "bits": bits})
+    if not widths["expected"]:
+        raise MapError(f"{design} has no output")
+    if widths["vector"] > MAX_INPUT_BITS:
+        raise MapError(f"{design} has {widths['vector']} input bits, more than the {MAX_INPUT_BITS} "
+                       "whose every vector is simulated")
+    if not widths["vector"]:
+        raise MapError(f"{design} has no input")
+    env = Environment(loader=FileSystemLoader(str(TEMPLATES)), undefined=StrictUndefined, keep_trailing_newline=True)
+    text = env.get_template("map_testbench.v.j2").render(design=design, ports=connections, width=widths["vector"],
+                                                         output_width=widths["expected"])
+    return text, 2 ** widths["vector"]
+
+
+def simulate(design, source, out_dir, models_dir, cells):
+    """Apply every input vector to the design and to its mapped netlist in Icarus Verilog."""
+    out_dir = Path(out_dir)
+    folder = out_dir / "sim"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = [Path(models_dir) / f"{cell}.v" for cell in sorted(cells)]
+    missing = [path.name for path in models if not path.exists()]
+    if missing:
+        raise MapError(f"{design}: no Verilog model {', '.join(missing)} in {models_dir}")
+
+    # rename the mapped module beside the source's own
+    netlist, count = re.subn(rf"^module {re.escape(design)}\(", f"module {design}__mapped(",
+                             (out_dir / f"{design}.v").read_text(), count=1, flags=re.M)
+    if count != 1:
+        raise MapError(f"{design}: the mapped netlist has no module {design}")
+    bench = folder / f"{design}.testbench.v"
+    text, expected = testbench(design, design_ports(out_dir / f"{design}.json", design))
+    bench.write_text(text + "\n" + netlist)
+
+    # compile and run
+    program, log = folder / f"{design}.vvp", folder / f"{design}.sim.log"
+    code, text = run_tool([tool("iverilog"), "-g2005", "-s", "testbench", "-o", program, bench,
+                           Path(source).resolve(), *models], folder / f"{design}.iverilog.log")
+    if code:
+        raise MapError(f"{design}: iverilog exited with {code}: {text.strip()[-300:]}")
+    code, text = run_tool([tool("vvp"), "-n", program], log)
+    found = [SIMULATION_LINE.match(line) for line in text.splitlines()]
+    summary = [match for match in found if match]
+    mismatches = [line for line in text.splitlines() if line.startswith("osocvgen: mismatch")]
+    if code or len(summary) != 1:
+        raise MapError(f"{design}: the simulation exited with {code} and gave no summary (log {log})")
+    vectors, failed = int(summary[0].group(1)), int(summary[0].group(2))
+    if vectors != expected:
+        raise MapError(f"{design}: the simulation applied {vectors} of {expected} input vectors (log {log})")
+    if failed or mismatches:
+        raise MapError(f"{design}: the mapped netlist differs from the design in {failed} of {vectors} vectors: "
+                       + "; ".join(mismatches[:3]))
+    return vectors
 
 
 # OpenSTA
@@ -382,11 +464,13 @@ def design_files(designs_dir=DESIGNS):
     return found
 
 
-def check_design(source, liberty, map_dir, sdf_dir):
+def check_design(source, liberty, map_dir, sdf_dir, models_dir):
     """Map, write the SDF and read it back for one design, and return what was found."""
     design = Path(source).stem
     cells = map_design(design, source, liberty, map_dir)
     print(f"  cells: {', '.join(f'{name} x{count}' for name, count in sorted(cells.items()))}", flush=True)
+    vectors = simulate(design, source, map_dir, models_dir, cells)
+    print(f"  simulation: mapped netlist equals the design in all {vectors} input vectors", flush=True)
     netlist, sdf = Path(map_dir) / f"{design}.v", Path(sdf_dir) / f"{design}.sdf"
     write_sdf(design, liberty, netlist, sdf)
     print(f"  sdf: {sdf}", flush=True)
@@ -406,14 +490,14 @@ def check_design(source, liberty, map_dir, sdf_dir):
           (f", not annotated: {', '.join(figures['annotation']['unannotated'])}" if missing else ""), flush=True)
     if not figures["passed"]:
         raise MapError(f"{design}: an annotated path differs from the unannotated one by more than {BOUND_PS} ps")
-    return {"cells": dict(sorted(cells.items())), "sdf": str(sdf), **{
+    return {"cells": dict(sorted(cells.items())), "vectors": vectors, "sdf": str(sdf), **{
         delay: {key: str(value) if isinstance(value, Decimal) else value for key, value in path.items()}
         for delay, path in figures["paths"].items()},
         "annotated_cell_arcs": [annotated, total], "unannotated": figures["annotation"]["unannotated"]}
 
 
 def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_dir=BUILD / "map",
-        sdf_dir=BUILD / "sdf"):
+        sdf_dir=BUILD / "sdf", models_dir=BUILD / "verilog"):
     """Map every design onto every library of the corner. Returns the failures."""
     corner = cfg.corner_by_name(cfg.load(config_path), corner_name)
     designs = designs or design_files()
@@ -426,7 +510,7 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
             print(f"map: {design} onto {liberty.name}", flush=True)
             try:
                 results[f"{liberty.stem}/{design}"] = check_design(source, liberty, Path(map_dir) / folder,
-                                                                   Path(sdf_dir) / folder)
+                                                                   Path(sdf_dir) / folder, models_dir)
             except MapError as err:
                 message = str(err) if str(err).startswith(design) else f"{design}: {err}"
                 print(f"  FAIL {message}", flush=True)

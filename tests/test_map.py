@@ -34,9 +34,9 @@ def corner_library(tmp_path, source):
     return folder
 
 
-def run_step(tmp_path, designs, source):
+def run_step(tmp_path, designs, source, models=CASES / "models"):
     failures = mapping.run("tt", designs=designs, lib_dir=corner_library(tmp_path, source),
-                           map_dir=tmp_path / "map", sdf_dir=tmp_path / "sdf")
+                           map_dir=tmp_path / "map", sdf_dir=tmp_path / "sdf", models_dir=models)
     print(f"map step failures: {failures}", flush=True)
     return failures
 
@@ -46,11 +46,12 @@ def run_step(tmp_path, designs, source):
 def test_adder_maps_onto_the_built_library_and_reads_back(tmp_path):
     assert LIBRARY.exists(), f"{LIBRARY} is missing; make lib writes it before the tests"
 
-    # map the adder
+    # map the adder and simulate it
     cells = mapping.map_design("adder4", DESIGNS / "adder4.v", LIBRARY, tmp_path)
     print(f"adder4 maps to {dict(cells)}", flush=True)
     assert cells and set(cells) <= mapping.library_cells(LIBRARY)
     assert sum(cells.values()) > 4
+    assert mapping.simulate("adder4", DESIGNS / "adder4.v", tmp_path, cfg.ROOT / "build" / "verilog", cells) == 512
 
     # write the SDF and read it back
     sdf = tmp_path / "adder4.sdf"
@@ -136,6 +137,38 @@ def test_garbled_netlist_json_fails(tmp_path):
     path.write_text('{"modules": {"other": {"cells": {}}}}')
     with pytest.raises(mapping.MapError, match="no readable netlist"):
         mapping.mapped_cells(path, "d")
+
+
+# every input vector
+
+def test_mapped_netlist_that_differs_from_the_design_fails(tmp_path):
+    failures = run_step(tmp_path, [DESIGNS / "mux4.v"], CASES / "tiny_gates.lib", CASES / "wrong_models")
+    assert len(failures) == 1
+    assert "mux4: the mapped netlist differs from the design in" in failures[0]
+
+
+def test_missing_cell_model_fails(tmp_path):
+    failures = run_step(tmp_path, [DESIGNS / "mux4.v"], CASES / "tiny_gates.lib", tmp_path)
+    assert len(failures) == 1
+    assert "mux4: no Verilog model tiny_" in failures[0]
+
+
+def test_testbench_limits():
+    text, vectors = mapping.testbench("d", [("a", "input", 16), ("y", "output", 1)])
+    assert vectors == 65536 and ".a(vector[15:0])" in text and ".y(found[0])" in text
+    with pytest.raises(mapping.MapError, match="17 input bits"):
+        mapping.testbench("d", [("a", "input", 16), ("b", "input", 1), ("y", "output", 1)])
+    with pytest.raises(mapping.MapError, match="no output"):
+        mapping.testbench("d", [("a", "input", 2)])
+    with pytest.raises(mapping.MapError, match="no input"):
+        mapping.testbench("d", [("y", "output", 2)])
+
+
+def test_port_that_is_not_plain_fails(tmp_path):
+    path = tmp_path / "d.json"
+    path.write_text('{"modules": {"d": {"ports": {"a": {"direction": "inout", "bits": [2]}}}}}')
+    with pytest.raises(mapping.MapError, match="not plain inputs or outputs"):
+        mapping.design_ports(path, "d")
 
 
 # SDF writing and reading
@@ -307,7 +340,7 @@ def test_every_library_of_the_corner_is_mapped(tmp_path):
     folder = corner_library(tmp_path, CASES / "tiny_gates.lib")
     shutil.copy(CASES / "tiny_gates.lib", folder / "osocvgen__tt_other.lib")
     failures = mapping.run("tt", designs=[DESIGNS / "mux4.v"], lib_dir=folder, map_dir=tmp_path / "map",
-                           sdf_dir=tmp_path / "sdf")
+                           sdf_dir=tmp_path / "sdf", models_dir=CASES / "models")
     assert failures == []
     assert (tmp_path / "sdf" / "mux4.sdf").exists()
     assert (tmp_path / "sdf" / "osocvgen__tt_other" / "mux4.sdf").exists()

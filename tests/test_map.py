@@ -1,5 +1,6 @@
 # Mapping, SDF and read-back tests
 
+import re
 import shutil
 from collections import Counter
 from decimal import Decimal
@@ -178,6 +179,26 @@ def test_sdf_run_that_fails_to_link_fails(tmp_path):
     netlist.write_text("module d(a, y);\n  input a;\n  output y;\n\n  nokit_inv u1 (.A(a), .Y(y));\nendmodule\n")
     with pytest.raises(mapping.MapError, match="write_sdf exited"):
         mapping.write_sdf("d", CASES / "tiny_gates.lib", netlist, tmp_path / "d.sdf")
+
+
+def test_sdf_one_picosecond_slow_fails_the_read_back(tmp_path):
+    library = CASES / "tiny_gates.lib"
+    mapping.map_design("mux4", DESIGNS / "mux4.v", library, tmp_path)
+    sdf = tmp_path / "mux4.sdf"
+    mapping.write_sdf("mux4", library, tmp_path / "mux4.v", sdf)
+    assert mapping.judge_readback(mapping.read_back("mux4", library, tmp_path / "mux4.v", sdf))["passed"]
+
+    # add 1 ps to every IOPATH value
+    def slower(line):
+        return re.sub(r"\d+\.\d{6}", lambda number: f"{float(number.group()) + 0.001:.6f}", line)
+    text = sdf.read_text()
+    sdf.write_text("\n".join(slower(line) if "IOPATH" in line else line for line in text.splitlines()) + "\n")
+    assert sdf.read_text() != text
+    figures = mapping.judge_readback(mapping.read_back("mux4", library, tmp_path / "mux4.v", sdf))
+    for delay, path in figures["paths"].items():
+        print(f"mux4 {delay} with a slower SDF: difference {path['difference_ps']} ps", flush=True)
+    assert not figures["passed"]
+    assert figures["paths"]["max"]["difference_ps"] >= 1
 
 
 def test_missing_sdf_fails(tmp_path):

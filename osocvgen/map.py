@@ -467,11 +467,12 @@ def design_files(designs_dir=DESIGNS):
 def check_design(source, liberty, map_dir, sdf_dir, models_dir):
     """Map, write the SDF and read it back for one design, and return what was found."""
     design = Path(source).stem
+    netlist, sdf = Path(map_dir) / f"{design}.v", Path(sdf_dir) / f"{design}.sdf"
+    sdf.unlink(missing_ok=True)
     cells = map_design(design, source, liberty, map_dir)
     print(f"  cells: {', '.join(f'{name} x{count}' for name, count in sorted(cells.items()))}", flush=True)
     vectors = simulate(design, source, map_dir, models_dir, cells)
     print(f"  simulation: mapped netlist equals the design in all {vectors} input vectors", flush=True)
-    netlist, sdf = Path(map_dir) / f"{design}.v", Path(sdf_dir) / f"{design}.sdf"
     write_sdf(design, liberty, netlist, sdf)
     print(f"  sdf: {sdf}", flush=True)
     try:
@@ -520,7 +521,9 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
     versions = {}
     for name, flag in (("yosys", "-V"), ("sta", "-version")):
         code, text = run_tool([tool(name), flag], Path(map_dir) / f"{name}.version.log")
-        versions[name] = text.strip() if code == 0 else f"exit {code}"
+        if code or not text.strip():
+            raise MapError(f"{name} {flag} exited with {code} and printed {text.strip()!r}")
+        versions[name] = text.strip()
     summary = Path(map_dir) / f"map_{corner.name}.json"
     summary.write_text(json.dumps({"tools": versions, "results": results, "failures": failures}, indent=1) + "\n")
     print(f"map: {len(designs)} designs on {len(libraries)} {'library' if len(libraries) == 1 else 'libraries'}, "

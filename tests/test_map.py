@@ -98,6 +98,14 @@ def test_abc_failure_fails_the_step(tmp_path):
     assert not (tmp_path / "map" / "adder4.v").exists()
 
 
+def test_failed_mapping_leaves_no_earlier_sdf(tmp_path):
+    stale = tmp_path / "sdf" / "adder4.sdf"
+    stale.parent.mkdir()
+    stale.write_text('(DELAYFILE\n (DESIGN "adder4")\n)\n')
+    assert run_step(tmp_path, [DESIGNS / "adder4.v"], CASES / "tiny_tristate.lib")
+    assert not stale.exists()
+
+
 def test_cell_not_in_the_library_fails_the_step(tmp_path):
     # the three-state map places ebufn_2, which the tiny library does not hold
     failures = run_step(tmp_path, [DESIGNS / "bus_driver.v", DESIGNS / "mux4.v"], CASES / "tiny_gates.lib")

@@ -23,7 +23,6 @@ TCL = cfg.ROOT / "tcl"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 MAX_INPUT_BITS = 16
 BOUND_PS = Decimal("0.1")
-TIMEOUT_S = 600
 UNIT_PS = {"fs": Decimal("0.001"), "ps": Decimal(1), "ns": Decimal(1000), "us": Decimal(10) ** 6,
            "ms": Decimal(10) ** 9, "s": Decimal(10) ** 12}
 DELAYS = ("max", "min")
@@ -63,12 +62,7 @@ def tool(name):
 def run_tool(words, log, env=None):
     """Run a tool, write its whole output to log and return its exit code and output."""
     log.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        found = subprocess.run([str(word) for word in words], env=env, capture_output=True, text=True,
-                               timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        log.write_text(f"timed out after {TIMEOUT_S} s\n")
-        raise MapError(f"{Path(words[0]).name} timed out after {TIMEOUT_S} s (log {log})") from None
+    found = subprocess.run([str(word) for word in words], env=env, capture_output=True, text=True)
     text = found.stdout + found.stderr
     log.write_text(text)
     return found.returncode, text

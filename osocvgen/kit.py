@@ -150,14 +150,22 @@ def parse_cell(group):
     return cell
 
 
-def read_cell_group(path, cell):
-    """One cell's group of a Liberty file, with the library, its time unit and its time and capacitance scales."""
+def parse_library(path):
     try:
-        library = parse_liberty(Path(path).read_text())
+        return parse_liberty(Path(path).read_text())
     except FileNotFoundError:
         raise KitError(f"{path} not found") from None
     except Exception as err:
         raise KitError(f"{path}: the Liberty parser failed: {err}") from None
+
+
+def read_cell_group(path, cell, library=None):
+    """One cell's group of a Liberty file, with the library, its time unit and its time and capacitance scales.
+
+    A library that the caller has parsed already is passed as library, so that a file is parsed once for all
+    of its cells."""
+    if library is None:
+        library = parse_library(path)
     time_unit = _text(library["time_unit"])
     cap = library["capacitive_load_unit"]
     try:

@@ -27,10 +27,10 @@ def verilog_boolean(expression, pins):
     return " ".join(expression.split())
 
 
-def read_cell(path, cell):
-    """Pins, functions, units and timing groups of one cell from a Liberty file."""
+def read_cell(path, cell, library=None):
+    """Pins, functions, units and timing groups of one cell from a Liberty file (or its parsed library)."""
     try:
-        library, found, time_unit, scales = read_cell_group(path, cell)
+        library, found, time_unit, scales = read_cell_group(path, cell, library)
     except KitError as err:
         raise WriterError(str(err)) from None
     templates = {}
@@ -61,7 +61,8 @@ def read_cell(path, cell):
                 tables[table] = (*index, values.get_array("values").tolist())
             timing.append({"pin": _text(group["related_pin"]), "sense": _text(group["timing_sense"]),
                            "type": _text(group["timing_type"]) or "combinational",
-                           "when": _text(group["when"]) or "", "tables": tables})
+                           "when": _text(group["when"]) or "", "sdf_cond": _text(group["sdf_cond"]) or "",
+                           "tables": tables})
         outputs.append({"name": name, "function": _text(pin["function"]),
                         "three_state": _text(pin["three_state"]) or "", "timing": timing})
     return {"cell": cell, "time_unit": time_unit, "time_scale": scales["time"], "cap_scale": scales["cap"],

@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 LIB := build/lib/osocvgen__tt_025C_1v80.lib
 MONTECARLO := build/montecarlo/$(CORNER)/ci.done
 
-.PHONY: all lib montecarlo release test check reports bench signoff clean
+.PHONY: all lib montecarlo release test check views reports bench signoff clean
 
 all: lib montecarlo
 
@@ -64,6 +64,10 @@ check: $(LIB) $(MONTECARLO)
 	$(PY) -m osocvgen.qa.sigma_check --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
 	$(PY) -m osocvgen.qa.release_record check --corner $(CORNER)
+
+# every SDF value of the mapped designs and every specify delay against the Liberty lookup
+views: $(LIB)
+	$(PY) -m osocvgen.qa.views_agree --corner $(CORNER)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)

@@ -3,6 +3,7 @@
 import copy
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -469,3 +470,58 @@ def test_garbled_specify_fails(tmp_path, library, change):
     path.write_text(written.replace(change[0], change[1], 1))
     with pytest.raises(views.CheckError):
         views.read_specify(path)
+
+
+# OpenSTA behaviour around the check
+
+def test_escaped_instance_names_agree(tmp_path, library):
+    netlist = tmp_path / "tiny.v"
+    netlist.write_text(NETLIST.read_text().replace("u_inv (", "\\u_inv[0] (").replace("u_out (", "\\top.u_out$1 ("))
+    script = tmp_path / "sdf.tcl"
+    script.write_text(f"read_liberty {LIBERTY}\nread_verilog {netlist}\nlink_design tiny\n"
+                      f"source {views.DCALC_TCL.parent / 'design_constraints.tcl'}\n"
+                      f"write_sdf -digits 6 {tmp_path / 'tiny.sdf'}\n")
+    print("views: OpenSTA SDF and delay calculation of the case design with escaped names", flush=True)
+    subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], check=True, capture_output=True)
+    blocks = views.read_dcalc(views.run_dcalc("tiny", netlist, LIBERTY, tmp_path / "tiny.dcalc"))
+    sdf, instances = views.read_sdf(tmp_path / "tiny.sdf"), views.read_instances(netlist)
+    assert {"u_inv[0]", "top.u_out$1"} <= set(instances)
+    result = compare(library, sdf, instances, blocks)
+    assert result["failures"] == [] and result["entries"] == 60
+
+
+def test_opensta_failure_fails(tmp_path):
+    garbled = tmp_path / "tiny_views.lib"
+    garbled.write_text(LIBERTY.read_text().replace("cell (\"tiny_inv\") {", "cell (\"tiny_inv\") {{", 1))
+    with pytest.raises(views.CheckError, match="OpenSTA on tiny"):
+        views.run_dcalc("tiny", NETLIST, garbled, tmp_path / "tiny.dcalc")
+
+
+def test_groups_without_sdf_cond_fail(library, parsed):
+    # OpenSTA writes no COND for a group without sdf_cond, so two groups of one pin pair cannot be told apart
+    name, cells = copy.deepcopy(library)
+    sdf, instances, blocks = copy.deepcopy(parsed)
+    for group in cells["tiny_mux2i"]["groups"]:
+        group["sdf_cond"] = ""
+    for path in next(c for c in sdf["cells"] if c["instance"] == "u_mux")["paths"]:
+        path["cond"] = ""
+    result = views.compare_design("tiny", sdf, instances, blocks, name, cells)
+    assert_fails(result, "IOPATH A0 Y with no COND matches 2 timing groups")
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 write_sdf writes one IOPATH for a three-state pin, with the "
+                                       "three_state_enable rise and fall only. By the SDF rule for two values a "
+                                       "reader takes them for 0Z and 1Z too, so the disable delays of the Liberty "
+                                       "are lost.")
+def test_sdf_carries_the_disable_delays(library, parsed):
+    name, cells = library
+    sdf, instances, blocks = parsed
+    path = path_of(sdf, "u_ebuf", "TE_B")
+    disable = next(g for g in cells["tiny_ebuf"]["groups"] if g["type"] == "three_state_disable")
+    arc = dcalc_arc(blocks, "u_ebuf", "TE_B", "max", "0Z")
+    part = arc["delay_table"]
+    expected = views.bilinear(*disable["tables"]["cell_rise"], part["slew"][0], part["load"][0])
+    # two values stand for (01, 10, 0Z, Z1, 1Z, Z0) as (rise, fall, rise, rise, fall, fall)
+    implied = path["delays"]["rise"][1][0]
+    print(f"views: 0Z in the SDF {implied:.6f}, disable cell_rise {expected:.6f}", flush=True)
+    assert abs(implied - expected) <= 0.5e-6 + 1e-7

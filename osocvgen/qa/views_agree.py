@@ -837,7 +837,8 @@ def check_designs(corner, liberty, library_name, cells, sdf_dir, map_dir, work_d
               flush=True)
         if result["not_written"]:
             print(f"views: design {design}: {len(result['not_written'])} three_state_disable groups have no "
-                  f"IOPATH, because OpenSTA writes none for them: {', '.join(result['not_written'])}", flush=True)
+                  f"IOPATH, because OpenSTA writes none for them, so an SDF reader takes the enable delays for "
+                  f"0Z and 1Z too: {', '.join(result['not_written'])}", flush=True)
     return failures, total
 
 

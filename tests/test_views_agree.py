@@ -126,6 +126,17 @@ def test_box_least_and_greatest_in_both_orders(order):
     assert (low, high) == pytest.approx(brute, abs=1e-12)
 
 
+def test_float_allowance_inside_and_past_the_grid():
+    table = (INDEX_1, INDEX_2, PEAK)
+    ulps = views.FLOAT_ULPS * views.FLOAT_EPSILON
+    inside = views.float_allowance(table, 0.13, 0.011)
+    # past the last slew and load, u = 1.5 and v = 1.2 of the last rectangle give weights of 2.8 in all
+    past = views.float_allowance(table, 0.275, 0.023)
+    print(f"views: single-precision allowance {inside:.3e} inside, {past:.3e} past the grid", flush=True)
+    assert inside == pytest.approx(ulps * 0.061, rel=1e-12)
+    assert past == pytest.approx(ulps * 0.061 * 2.8, rel=1e-12)
+
+
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_worst_entry_in_both_orders(order):
     entries = {1: (2e-7, 5e-7, "small"), 2: (-4e-7, 5e-7, "large")}

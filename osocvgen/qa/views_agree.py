@@ -610,6 +610,7 @@ def compare_design(design, sdf, instances, blocks, library_name, cells, corner=N
                     failures.append(f"{path['where']}: no {edge} value")
                     continue
                 for min_max, (value, text) in zip(("min", "max"), pair):
+                    entries += 1
                     try:
                         difference, bound = _judge(instance, celltype, group, edge, min_max, value, text,
                                                    sdf["timescale"] / data["time_scale"], by_arc, conditions,
@@ -617,7 +618,6 @@ def compare_design(design, sdf, instances, blocks, library_name, cells, corner=N
                     except CheckError as err:
                         failures.append(str(err))
                         continue
-                    entries += 1
                     worst = worse(worst, (difference, bound, f"{instance} {group_label(celltype, group)} "
                                                              f"{edge} {min_max}"))
     for instance, celltype in sorted(instances.items()):

@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 LIB := build/lib/osocvgen__tt_025C_1v80.lib
 MONTECARLO := build/montecarlo/$(CORNER)/ci.done
 
-.PHONY: all lib montecarlo release test check map reports bench signoff clean
+.PHONY: all lib montecarlo release test check map views paths reports bench signoff clean
 
 all: lib montecarlo
 
@@ -68,6 +68,10 @@ check: $(LIB) $(MONTECARLO)
 # Yosys netlists of designs/*.v on the corner's library, their SDF from OpenSTA and the SDF read-back
 map: $(LIB)
 	$(PY) -m osocvgen.map --corner $(CORNER)
+
+# every SDF value of the mapped designs and every specify delay against the Liberty lookup
+views: map
+	$(PY) -m osocvgen.qa.views_agree --corner $(CORNER)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)

@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 LIB := build/lib/osocvgen__tt_025C_1v80.lib
 MONTECARLO := build/montecarlo/$(CORNER)/ci.done
 
-.PHONY: all lib montecarlo release test check reports bench signoff clean
+.PHONY: all lib montecarlo release test check paths reports bench signoff clean
 
 all: lib montecarlo
 
@@ -64,6 +64,10 @@ check: $(LIB) $(MONTECARLO)
 	$(PY) -m osocvgen.qa.sigma_check --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
 	$(PY) -m osocvgen.qa.release_record check --corner $(CORNER)
+
+# three-stage chains timed by OpenSTA against one ngspice run each, within 10 % per chain and edge
+paths: $(LIB)
+	$(PY) -m osocvgen.qa.paths --corner $(CORNER)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -165,7 +166,9 @@ def state_label(state):
 def interval_class(index, value):
     """first, middle or last interval of an index that holds value strictly inside, or None."""
     for number, (low, high) in enumerate(zip(index, index[1:])):
-        if low < value < high:
+        # a value converted from ps or fF may sit a rounding error off a grid point, which counts as on it
+        slack = 1e-9 * max(abs(low), abs(high))
+        if low + slack < value < high - slack:
             if number == 0:
                 return "first"
             return "last" if number == len(index) - 2 else "middle"
@@ -224,10 +227,10 @@ def side_port(number, pin):
     return f"s{number}_{pin}"
 
 
-def chain_nodes(number):
-    """Input and output node of stage number (1 to 3)."""
+def chain_nodes(number, count=STAGES):
+    """Input and output node of stage number (1 to count)."""
     node_in = "path_in" if number == 1 else f"n{number - 1}"
-    node_out = "path_out" if number == STAGES else f"n{number}"
+    node_out = "path_out" if number == count else f"n{number}"
     return node_in, node_out
 
 
@@ -238,9 +241,10 @@ def chain_verilog(path):
     ports = ["path_in", *sides, "path_out"]
     lines = [f"module {path['name']} ({', '.join(ports)});", "  input path_in;"]
     lines += [f"  input {port};" for port in sides]
-    lines += ["  output path_out;", "  wire " + ", ".join(f"n{n}" for n in range(1, STAGES)) + ";"]
+    count = len(path["stages"])
+    lines += ["  output path_out;", "  wire " + ", ".join(f"n{n}" for n in range(1, count)) + ";"]
     for number, stage in enumerate(path["stages"], 1):
-        node_in, node_out = chain_nodes(number)
+        node_in, node_out = chain_nodes(number, count)
         pins = [f".{stage['input']}({node_in})"]
         pins += [f".{pin}({side_port(number, pin)})" for pin in sorted(stage["sides"])]
         pins.append(f".{stage['output']}({node_out})")
@@ -274,7 +278,7 @@ def run_sta(listing, script=SCRIPT):
         raise PathError("OpenSTA (sta) is not on PATH")
     if not Path(script).exists():
         raise PathError(f"{script} not found")
-    env = {"OSOCVGEN_PATH_LIST": str(Path(listing).resolve()), "PATH": "/usr/bin:/bin"}
+    env = dict(os.environ, OSOCVGEN_PATH_LIST=str(Path(listing).resolve()))
     try:
         found = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                                env=env, timeout=STA_TIMEOUT_S, check=False)
@@ -337,7 +341,7 @@ def parse_report(lines, path, edge):
     if rows[0]["edge"] != edge or rows[-1]["time"] != arrival:
         raise PathError(f"{where}: the path does not start with a {edge} input or end at its arrival time")
     stages = []
-    for number in range(STAGES):
+    for number in range(len(path["stages"])):
         pin_row, out_row = rows[1 + 2 * number], rows[2 + 2 * number]
         if out_row["cap"] is None:
             raise PathError(f"{where}: stage {number + 1} output has no load")
@@ -369,15 +373,16 @@ def parse_sta(text, paths):
         sections[current].append(line)
     if current != "end":
         raise PathError("OpenSTA stopped before the end of the chain list")
+    wanted = {(path["name"], edge) for path in paths for edge in EDGES}
+    extra = set(sections) - wanted
+    if extra:
+        raise PathError(f"OpenSTA reported chains that are not in the list: {sorted(extra)}")
     found = {}
     for path in paths:
         for edge in EDGES:
             if (path["name"], edge) not in sections:
                 raise PathError(f"OpenSTA: no report for {path['name']} ({edge} input)")
             found[path["name"], edge] = parse_report(sections[path["name"], edge], path, edge)
-    extra = set(sections) - set(found)
-    if extra:
-        raise PathError(f"OpenSTA reported chains that are not in the list: {sorted(extra)}")
     return found
 
 
@@ -533,6 +538,13 @@ def spice_figures(name, result, plan, header, vdd):
             "stages": [{"delay": s["delay"] / scale, "slew_out": s["slew_out"] / scale} for s in stages]}
 
 
+def deck_seconds():
+    """CPU seconds of the last pool run's decks as each was simulated, None where a cached deck has none."""
+    spent = [stored if cached else seconds for seconds, stored, cached in
+             zip(pool.run_jobs.job_seconds, pool.run_jobs.stored_seconds, pool.run_jobs.from_cache)]
+    return None if None in spent else sum(spent)
+
+
 # gate
 
 def error_pct(sta, spice):
@@ -591,6 +603,7 @@ def run(corner_name, config_path=None):
     results = pool.run_jobs(jobs, progress="paths")
 
     rows, failed = [], []
+    to_ps = header["time_scale"] / 1e-12
     for job, (path, edge, plan), result in zip(jobs, plans, results):
         try:
             spice = spice_figures(job.name, result, plan, header, corner.vdd)
@@ -603,16 +616,15 @@ def run(corner_name, config_path=None):
                "error_pct": error, "passed": passed}
         rows.append(row)
         verdict = "pass" if passed else "FAIL"
-        print(f"paths: {path['name']} {edge} input: OpenSTA {row['sta']['delay'] * 1e3:.2f} ps, ngspice "
-              f"{spice['delay'] * 1e3:.2f} ps (time unit ns), error {error:+.2f} %, {verdict}", flush=True)
+        print(f"paths: {path['name']} {edge} input: OpenSTA {row['sta']['delay'] * to_ps:.2f} ps, ngspice "
+              f"{spice['delay'] * to_ps:.2f} ps, error {error:+.2f} %, {verdict}", flush=True)
         if not passed:
             failed.append(f"{path['name']} {edge} ({error:+.2f} %)")
 
     out = out_dir / f"{corner.name}.json"
-    out.write_text(json.dumps({"run": run_name(), "bound_pct": BOUND_PCT, "time_unit": prepared["liberty"]["header"]
-                               ["time_unit"], "cpu_seconds": pool.run_jobs.cpu_seconds,
-                               "stored_cpu_seconds": [s for s in pool.run_jobs.stored_seconds],
-                               "paths": paths, "rows": rows, "failed": failed}, indent=1))
+    out.write_text(json.dumps({"run": run_name(), "bound_pct": BOUND_PCT, "time_scale": header["time_scale"],
+                               "deck_cpu_seconds": deck_seconds(), "paths": paths, "rows": rows,
+                               "failed": failed}, indent=1))
     worst = max(rows, key=lambda r: abs(r["error_pct"]), default=None)
     if worst:
         print(f"paths: worst {worst['path']} {worst['edge']} {worst['error_pct']:+.2f} % against {BOUND_PCT:g} %",

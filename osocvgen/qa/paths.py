@@ -337,7 +337,8 @@ def parse_report(lines, path, edge):
                      (f"stage{number}/{stage['output']}", stage["cell"])]
     expected.append(("path_out", "out"))
     if [(row["pin"], row["kind"]) for row in rows] != expected:
-        raise PathError(f"{where}: the path runs through {[row['pin'] for row in rows]}, not {[p for p, _ in expected]}")
+        raise PathError(f"{where}: the path runs through {[row['pin'] for row in rows]}, "
+                        f"not {[pin for pin, _ in expected]}")
     if rows[0]["edge"] != edge or rows[-1]["time"] != arrival:
         raise PathError(f"{where}: the path does not start with a {edge} input or end at its arrival time")
     stages = []
@@ -451,6 +452,7 @@ def path_job(path, edge, prepared, corner, settings, ideal_caps=None):
                 wired.append(f"s{number}_open_{port}")
             else:
                 raise PathError(f"path {path['name']} stage {number}: port {port} of {stage['cell']} has no net")
+        first, last = ("lower", "upper") if out_dir == "rise" else ("upper", "lower")
         stage_load = load if number == STAGES else None
         ideal = ""
         if ideal_caps and number < STAGES:
@@ -461,8 +463,8 @@ def path_job(path, edge, prepared, corner, settings, ideal_caps=None):
             "ideal": ideal, "in_dir": in_dir, "out_dir": out_dir,
             "in_volts": nominal._fmt(level("input_threshold_pct", in_dir)),
             "out_volts": nominal._fmt(level("output_threshold_pct", out_dir)),
-            "slew_from": nominal._fmt(level(f"slew_{'lower' if out_dir == 'rise' else 'upper'}_threshold_pct", out_dir)),
-            "slew_to": nominal._fmt(level(f"slew_{'upper' if out_dir == 'rise' else 'lower'}_threshold_pct", out_dir))})
+            "slew_from": nominal._fmt(level(f"slew_{first}_threshold_pct", out_dir)),
+            "slew_to": nominal._fmt(level(f"slew_{last}_threshold_pct", out_dir))})
         floor = nominal.settle_floor(stage["cell"], settings)
         # a pin load is not known before the run, so its settling takes the largest written capacitance
         pin_load = stage_load if stage_load is not None else max_pin_capacitance(corner, path, number)
@@ -589,9 +591,13 @@ def run(corner_name, config_path=None):
     print(f"paths: OpenSTA on {len(paths)} chains, both input edges", flush=True)
     listing = write_sta_inputs(paths, out_dir / corner.name, library, header)
     sta = parse_sta(run_sta(listing), paths)
+    to_ps = header["time_scale"] / 1e-12
     for path in paths:
         for edge in EDGES:
-            check_lookups(path, edge, sta[path["name"], edge], groups)
+            report = sta[path["name"], edge]
+            check_lookups(path, edge, report, groups)
+            print(f"paths: {path['name']} {edge} input: OpenSTA {report['delay'] * to_ps:.2f} ps, stages "
+                  + ", ".join(f"{stage['delay'] * to_ps:.2f}" for stage in report["stages"]) + " ps", flush=True)
 
     # ngspice, one deck per chain and edge
     jobs, plans = [], []
@@ -603,7 +609,6 @@ def run(corner_name, config_path=None):
     results = pool.run_jobs(jobs, progress="paths")
 
     rows, failed = [], []
-    to_ps = header["time_scale"] / 1e-12
     for job, (path, edge, plan), result in zip(jobs, plans, results):
         try:
             spice = spice_figures(job.name, result, plan, header, corner.vdd)
@@ -616,8 +621,9 @@ def run(corner_name, config_path=None):
                "error_pct": error, "passed": passed}
         rows.append(row)
         verdict = "pass" if passed else "FAIL"
+        stages = ", ".join(f"{stage['delay'] * to_ps:.2f}" for stage in spice["stages"])
         print(f"paths: {path['name']} {edge} input: OpenSTA {row['sta']['delay'] * to_ps:.2f} ps, ngspice "
-              f"{spice['delay'] * to_ps:.2f} ps, error {error:+.2f} %, {verdict}", flush=True)
+              f"{spice['delay'] * to_ps:.2f} ps (stages {stages} ps), error {error:+.2f} %, {verdict}", flush=True)
         if not passed:
             failed.append(f"{path['name']} {edge} ({error:+.2f} %)")
 

@@ -92,6 +92,17 @@ def ideal_jobs(rows, by_name, prepared, corner, config, lib_dir):
     return jobs, plans
 
 
+def sign_text(rows, mean):
+    above = sum(1 for row in rows if row["error_pct"] > 0.0)
+    below = len(rows) - above
+    largest = max(TERMS, key=lambda term: abs(mean[term]))
+    if above and below:
+        return (f"OpenSTA lies above ngspice on {above} chain edges and below it on {below}, so it is neither "
+                f"consistently pessimistic nor optimistic.")
+    return (f"OpenSTA is {'pessimistic' if above else 'optimistic'} on every chain edge, and the {largest} term "
+            f"contributes most on average.")
+
+
 def stage_text(stage):
     name = stage["cell"].split("__", 1)[-1]
     return f"{name} {stage['input']}->{stage['output']} ({paths.state_label(stage['sides'])})"
@@ -160,7 +171,8 @@ def write_report(corner_name, config_path=None):
                if misses else "Every chain edge lies within the bound.")
             + f" The largest error is {worst['error_pct']:+.2f} % ({worst['path']}, {worst['edge']} input).", ""]
 
-    text += ["## Chains", "", "| chain | input slew ps | load fF | stage 1 | stage 2 | stage 3 |", "|---|---|---|---|---|---|"]
+    text += ["## Chains", "", "| chain | input slew ps | load fF | stage 1 | stage 2 | stage 3 |",
+             "|---|---|---|---|---|---|"]
     for path in configured:
         text.append(f"| {path['name']} | {path['input_slew_ps']:g} | {path['load_ff']:g} | "
                     + " | ".join(stage_text(s) for s in path["stages"]) + " |")
@@ -180,9 +192,11 @@ def write_report(corner_name, config_path=None):
              "by an ideal capacitor of that pin's written capacitance for the edge, and drives the next stage from a "
              "copy of that node. Each stage's OpenSTA less ngspice delay then splits into three terms. The slew term "
              "is OpenSTA's delay less the stage's own table at the input slew of the ideal-capacitor run. The table "
-             "term is that lookup less the stage's delay into the ideal capacitor. The capacitance term is the delay "
-             "into the ideal capacitor less the delay into the real pin. The terms below are summed over the three "
-             "stages, in percent of ngspice's path delay, with the largest single stage term.", "",
+             "term is that lookup less the stage's delay into the ideal capacitor, so it also holds the difference "
+             "between the real input waveform and the ramp that the table was characterised with. The capacitance "
+             "term is the delay into the ideal capacitor less the delay into the real pin. The terms below are "
+             "summed over the three stages, in percent of ngspice's path delay, with the largest single stage "
+             "term.", "",
              "| chain | input | error % | slew % | table % | capacitance % | largest stage term |",
              "|---|---|---|---|---|---|---|"]
     for row, _, summed, (term, number), value in lines_rows:
@@ -190,10 +204,11 @@ def write_report(corner_name, config_path=None):
         text.append(f"| {row['path']} | {row['edge']} | {row['error_pct']:+.2f} | {summed['slew'] * scale:+.2f} | "
                     f"{summed['table'] * scale:+.2f} | {summed['capacitance'] * scale:+.2f} | "
                     f"{term}, stage {number + 1}, {value * to_ps:+.2f} ps |")
-    text += ["", f"Over the {len(rows)} chain edges the mean error is "
-             f"{sum(r['error_pct'] for r in rows) / len(rows):+.2f} %, of which the slew term is {mean['slew']:+.2f} %, "
+    average = sum(row["error_pct"] for row in rows) / len(rows)
+    text += ["", f"Over the {len(rows)} chain edges the mean error is {average:+.2f} %, of which the slew term is "
+             f"{mean['slew']:+.2f} %, "
              f"the table term {mean['table']:+.2f} % and the capacitance term {mean['capacitance']:+.2f} %. "
-             f"The own lookup's errors lie between {min(owns):+.2f} % and {max(owns):+.2f} %."]
+             f"The own lookup's errors lie between {min(owns):+.2f} % and {max(owns):+.2f} %. " + sign_text(rows, mean)]
 
     text += ["", "## OpenSTA's slew merge", "",
              "OpenSTA 3.1.0 gives an output pin the largest slew over every timing arc into it, including the arcs "

@@ -165,6 +165,11 @@ def write_report(corner_name, config_path=None):
             f"`python -m osocvgen.qa.paths --corner {corner.name}` on commit {made_by.replace('-dirty', '')} "
             + ("(the tree held uncommitted changes)" if made_by.endswith("-dirty") else "(clean tree)")
             + f", and this report was written by `{COMMAND.format(corner=corner.name)}` on the same checkout.", "",
+            "The list covers every configured cell as a middle stage, every side state that a written `when` "
+            "allows, and the first, a middle and the last interval of the first stage's slew index and of the last "
+            "stage's load index, and the check fails when it stops doing so. The enable and disable arcs of ebufn_2 "
+            "are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, "
+            "because it needs its output started at the other rail.", "",
             f"{len(configured)} chains give {len(rows)} chain edges. "
             + (f"{len(misses)} of them miss the bound: "
                + ", ".join(f"{r['path']} {r['edge']} ({r['error_pct']:+.2f} %)" for r in misses) + "."

@@ -171,7 +171,7 @@ def write_report(corner_name, config_path=None):
             "are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, "
             "because it needs its output started at the other rail.", "",
             f"{len(configured)} chains give {len(rows)} chain edges. "
-            + (f"{len(misses)} of them miss the bound: "
+            + (f"{len(misses)} of them {'misses' if len(misses) == 1 else 'miss'} the bound: "
                + ", ".join(f"{r['path']} {r['edge']} ({r['error_pct']:+.2f} %)" for r in misses) + "."
                if misses else "Every chain edge lies within the bound.")
             + f" The largest error is {worst['error_pct']:+.2f} % ({worst['path']}, {worst['edge']} input).", ""]

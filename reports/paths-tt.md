@@ -1,10 +1,10 @@
 # Three-stage paths at tt
 
-Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit 5b07fb4 (clean tree), and this report was written by `python -m osocvgen.qa.paths --corner tt --report` on the same checkout.
+Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit 93f79ca (clean tree), and this report was written by `python -m osocvgen.qa.paths --corner tt --report` on the same checkout.
 
 The list covers every configured cell as a middle stage, every side state that a written `when` allows, and the first, a middle and the last interval of the first stage's slew index and of the last stage's load index, and the check fails when it stops doing so. The enable and disable arcs of ebufn_2 are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, because it needs its output started at the other rail.
 
-20 chains give 40 chain edges. 1 of them miss the bound: path10 fall (+10.05 %). The largest error is +10.05 % (path10, fall input).
+20 chains give 40 chain edges. 1 of them misses the bound: path10 fall (+10.05 %). The largest error is +10.05 % (path10, fall input).
 
 ## Chains
 

@@ -73,6 +73,10 @@ map: $(LIB)
 views: map
 	$(PY) -m osocvgen.qa.views_agree --corner $(CORNER)
 
+# three-stage chains timed by OpenSTA against one ngspice run each, within 10 % per chain and edge
+paths: $(LIB)
+	$(PY) -m osocvgen.qa.paths --corner $(CORNER)
+
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)
 	$(PY) -m osocvgen.qa.kit_correlation --corner $(CORNER)

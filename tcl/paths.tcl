@@ -5,11 +5,17 @@ source $::env(OSOCVGEN_PATH_LIST)
 read_liberty $library
 
 foreach chain $chains {
-  lassign $chain name netlist slew load cases
+  lassign $chain name netlist slew load cases quiet
   read_verilog $netlist
   link_design $name
   foreach {port level} $cases {
     set_case_analysis $level [get_ports $port]
+  }
+
+  # disable the side inputs' arcs too, because OpenSTA 3.1.0 still takes the largest slew over
+  # arcs that case analysis holds constant when it passes a slew to the next stage
+  foreach {instance pin output} $quiet {
+    set_disable_timing -from $pin -to $output [get_cells $instance]
   }
   set_input_transition $slew [get_ports path_in]
   set_load $load [get_ports path_out]

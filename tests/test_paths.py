@@ -1,6 +1,7 @@
 # Path check tests
 
 import copy
+import re
 import shutil
 from pathlib import Path
 
@@ -147,9 +148,6 @@ def test_hand_path_lies_off_the_grid_in_both_axes():
         assert paths.interval_class(LOADS, cap) is not None and paths.interval_class(SLEWS, passed) is not None
 
 
-@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 gives a pin the largest slew over every arc into it, the "
-                   "B arc included, although case analysis holds B at 1, so it passes on a slew that the A arc does "
-                   "not give (The-OpenROAD-Project/OpenSTA pull request 401 leaves such arcs out)")
 def test_passed_slew_is_the_active_arcs_own(hand_sta):
     listed, text = hand_sta
     found = paths.parse_sta(text, listed)["merge", "fall"]
@@ -157,6 +155,20 @@ def test_passed_slew_is_the_active_arcs_own(hand_sta):
     print(f"paths: nand2 A fall into the inverter, own rise transition {own:.6f} ns, "
           f"OpenSTA {found['stages'][0]['slew_out']:.6f} ns")
     assert found["stages"][0]["slew_out"] == pytest.approx(own, abs=ROUNDING)
+
+
+def test_case_analysis_alone_passes_the_held_arcs_slew(hand_sta, tmp_path):
+    # without the disabled side arcs, OpenSTA 3.1.0 passes on the B arc's larger slew
+    listed, _ = hand_sta
+    listing = paths.write_sta_inputs(listed, tmp_path, HAND, HEADER)
+    text = listing.read_text()
+    kept = re.sub(r" \{stage\d[^{}]*\}\}$", " {}}", text, flags=re.M)
+    assert kept != text
+    listing.write_text(kept)
+    found = paths.parse_sta(paths.run_sta(listing), listed)["merge", "fall"]
+    own = hand_lookup(NAND_A_TABLES["rise_transition"], 0.03, INV_A_CAP["rise"])
+    print(f"paths: case analysis alone, own rise transition {own:.6f} ns, OpenSTA {found['stages'][0]['slew_out']:.6f} ns")
+    assert found["stages"][0]["slew_out"] > own + 10 * ROUNDING
 
 
 def test_lookup_check_catches_a_stage_delay_off_its_group(hand_sta, hand_groups):

@@ -263,9 +263,11 @@ def write_sta_inputs(paths, out_dir, library, header):
         netlist.write_text(chain_verilog(path))
         cases = " ".join(f"{side_port(number, pin)} {bit}" for number, stage in enumerate(path["stages"], 1)
                          for pin, bit in sorted(stage["sides"].items()))
+        quiet = " ".join(f"stage{number} {pin} {stage['output']}" for number, stage in enumerate(path["stages"], 1)
+                         for pin in sorted(stage["sides"]))
         slew = path["input_slew_ps"] * 1e-12 / header["time_scale"]
         load = path["load_ff"] * 1e-15 / header["cap_scale"]
-        entries.append(f"  {{{path['name']} {{{netlist.resolve()}}} {slew!r} {load!r} {{{cases}}}}}")
+        entries.append(f"  {{{path['name']} {{{netlist.resolve()}}} {slew!r} {load!r} {{{cases}}} {{{quiet}}}}}")
     listing = out_dir / "chains.tcl"
     listing.write_text(f"set library {{{Path(library).resolve()}}}\nset chains {{\n" + "\n".join(entries) + "\n}\n")
     return listing

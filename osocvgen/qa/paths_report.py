@@ -216,15 +216,18 @@ def write_report(corner_name, config_path=None):
              f"The own lookup's errors lie between {min(owns):+.2f} % and {max(owns):+.2f} %. " + sign_text(rows, mean)]
 
     text += ["", "## OpenSTA's slew merge", "",
-             "OpenSTA 3.1.0 gives an output pin the largest slew over every timing arc into it, including the arcs "
-             "from side inputs that case analysis holds constant, with those inputs' zero slew. Its path delays use "
-             "the right timing group at each stage, because the project's own lookup of that group at OpenSTA's "
-             "printed slew and load gives each stage delay, but the slew passed on to the next stage can be another "
-             "arc's. Where a constant side input's arc is slower, as on o311ai_4 where the A inputs switch through "
-             "the PMOS stack, the next stage sees a slower input than the cell gives, and OpenSTA is pessimistic. "
-             "Later OpenSTA versions leave such arcs out of the slew (The-OpenROAD-Project/OpenSTA pull request "
-             "401, \"dcalc: no slew merge for constant disabled arcs\"). The own lookup column shows the path delay "
-             "without it.", ""]
+             "OpenSTA 3.1.0 gives an output pin the largest slew over every timing arc into it. That includes the "
+             "arcs from side inputs that case analysis holds constant, taken at those inputs' zero slew, and the "
+             "other timing groups of the same pin pair. Where a held side input's arc is slower, as on o311ai_4 where "
+             "the A inputs switch through the PMOS stack, the next stage sees a slower input than the cell gives. "
+             "On path10 with a falling input this put 132.6 ps from the A1 arc on fa_1's CIN where ngspice gave "
+             "30.6 ps, and the path came out 10.05 % above ngspice. Later OpenSTA versions leave held arcs out "
+             "of the slew (The-OpenROAD-Project/OpenSTA pull request 401, \"dcalc: no slew merge for constant "
+             "disabled arcs\"). `tcl/paths.tcl` therefore disables the side inputs' arcs of every stage with "
+             "`set_disable_timing` beside the case analysis. The merge over the timing groups of the active pin "
+             "pair remains, and it is the slew term above. Each stage delay is still the lookup of the stage's own "
+             "timing group at OpenSTA's printed slew and load, which the check proves. The own lookup column gives "
+             "the path delay with each stage's own transition table instead.", ""]
     text += ["## Cost", "",
              f"The check's {len(rows)} decks took {result['deck_cpu_seconds']:.0f} CPU-s in ngspice and the "
              f"{len(jobs)} decks of this report {ideal_cpu:.0f} CPU-s, as each was simulated."

@@ -199,8 +199,8 @@ def stages_ahead(deck, prepared, cell, arc):
 
 def test_chain_edges_match_liberty_lookup(ci):
     assert LIBRARY.exists(), f"{LIBRARY} not found, make lib writes it"
-    assert EDGE_ARC in ci["keys"], f"{EDGE_ARC} is not in the CI sample"
     cell = EDGE_ARC.split(":")[0]
+    assert cell in ci["prepared"]["netlists"], f"{cell} is not a cell of the CI sample"
     seed = montecarlo.seeds(ci["config"], "main", 1)[0]
     _, arc, job, edges = chain(ci, EDGE_ARC, seed, models=ci["prepared"]["models"][cell])
     measured = pool.run_one(job)

@@ -83,10 +83,13 @@ def run_summary(which, arcs, hashed):
 
 
 def config_file(tmp_path, cells, max_bytes=None):
-    """The project's configuration with another cell list."""
+    """The project's configuration with another cell list and the synthetic CI sample."""
     text = (cfg.ROOT / "config" / "library.toml").read_text()
     listed = ", ".join(f'"{cell}"' for cell in cells)
     text, count = re.subn(r"\ncells = \[[^\]]*\]", f"\ncells = [{listed}]", text)
+    assert count == 1
+    arcs = f'"{CLKINV}:A:Y:", "{MUX}:A0:Y:!S&!A1", "{MUX}:S:Y:A0&!A1"'
+    text, count = re.subn(r"montecarlo_arcs = \[[^\]]*\]", f"montecarlo_arcs = [{arcs}]", text)
     assert count == 1
     if max_bytes is not None:
         text, count = re.subn(r"max_bytes = \d+", f"max_bytes = {max_bytes}", text)

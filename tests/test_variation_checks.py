@@ -57,9 +57,12 @@ def build(tmp_path, monkeypatch):
         ocv.run("tt", None, pending)
 
     write()
+    s_folder = tmp_path / "s_in_ci"
+    s_folder.mkdir()
     return {"config": config, "corner": corner, "samples": samples, "pending": pending, "write": write,
             "aocv": tmp_path / "aocv" / "tt" / f"{CELL}.aocv", "pocv": tmp_path / "pocv" / "tt" / f"{CELL}.pocv",
-            "build": tmp_path, "noci": config_file(tmp_path, ["sky130_fd_sc_hd__clkinv_8:A:Y:"])}
+            "build": tmp_path, "noci": config_file(tmp_path, ["sky130_fd_sc_hd__clkinv_8:A:Y:"]),
+            "s_in_ci": config_file(s_folder, [f"{CELL}:{A0_ARC}", f"{CELL}:{S_ARC}"])}
 
 
 # sigma bound
@@ -336,7 +339,7 @@ def test_listed_miss_alone_passes_outside_the_ci_sample(build):
     listed = "".join(row_for("sigma_check", S_ARC, edge) for edge in ("rise", "fall"))
     build["write"](rows, listed)
     assert sigma_check.run("tt", build["noci"], build["pending"])
-    assert sigma_check.run("tt", None, build["pending"]) is False
+    assert sigma_check.run("tt", build["s_in_ci"], build["pending"]) is False
 
 
 @pytest.mark.parametrize("check, derate", [("sigma_check", None), ("derate_replay", "late"), ("depth_one", "single")])

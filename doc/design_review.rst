@@ -12,7 +12,9 @@ review of the change to per-table grids, per-set model copies and the pool's
 worker count, the sixth the cases from building the Monte Carlo chains
 and the review of them, the seventh the review of the sigma check and the
 depth-4 replay, and the eighth the fourth review of the shared plan, which
-made the release run fit one machine, with the cases found while building it. The shared plan numbers the first two cases of the
+made the release run fit one machine, with the cases found while building it.
+The ninth holds the review of the change to the CI sample and the cases found
+while building the mapping, SDF and path checks. The shared plan numbers the first two cases of the
 second review R12 and R13, and this table keeps those names.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
@@ -37,8 +39,11 @@ Design review of the first plan
      - nand2_1 and buf_1 join the first set, so the locked cell list holds
        eight cells.
      - nand2_1 and buf_1 are characterised in CI and written into the
-       library. Not built yet. The designs and the Yosys mapping job are
-       missing.
+       library. ``make map`` maps the four designs of ``designs/`` onto every
+       library in ``build/lib/`` in CI and fails on an ABC error, a cell
+       outside the library or an empty netlist. ``tests/test_map.py`` maps
+       the adder onto a hand-written library without a NAND, AND or buffer
+       and requires the ABC failure.
    * - R2
      - Monte Carlo as first planned needs several times the CI budget,
        because every transistor expands all 48 model bins and six chains
@@ -152,8 +157,12 @@ Design review of the first plan
      - medium
      - The SDF is written with ``-digits 6``, and SDF values are compared
        within the written rounding.
-     - Not built yet. The Yosys mapping, the SDF and its read-back check are
-       missing.
+     - The SDF read-back in ``make map`` on every design in CI (bound
+       0.1 ps, 0.002 ps the largest move on commit 3286797), and the
+       views-agree check in ``make views``, which holds 768 SDF values to
+       the Liberty lookup within the sixth decimal.
+       ``tests/test_map.py`` and ``tests/test_views_agree.py`` hold both
+       checks to cases just past their bounds.
    * - R9
      - o311ai_4 differs from the kit's tables by up to 42 %, so its own
        median can miss the bound, and mux2i_2 has little margin.
@@ -912,3 +921,102 @@ a67d0a2.
      - ``test_cached_and_fresh_decks_come_back_in_order``, and the release
        pass on commit 1695952, which ran fa_1's last decks on 8 workers.
 
+CI sample, mapping, SDF and paths
+---------------------------------
+
+R55 to R58 came from one reviewer who had no part in the change of the CI
+sample, given the specification, the plan and the change, who worked cases
+through it in copies of the project with decks read from the simulation cache.
+R59 to R62 came from building the mapping, SDF, views-agree and path checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - R55
+     - With buf_1 A to X in place of mux2i_2 S to Y in ``[ci]
+       montecarlo_arcs``, 54 unit tests failed, because the release record
+       tests built a release of clkinv_8 and mux2i_2 but read the real CI
+       sample, and a listed-miss test took S to Y for a CI arc.
+     - high
+     - The release record tests write their own configuration with the CI
+       arcs they build, and the listed-miss test names S to Y as a CI arc in
+       a configuration of its own. The test that catches swapped edges stays
+       on S to Y, whose rise and fall differ by 45 %, where buf_1's differ by
+       0.2 %.
+     - ``tests/test_release_record.py``,
+       ``test_listed_miss_alone_passes_outside_the_ci_sample`` and
+       ``test_chain_edges_match_liberty_lookup``.
+   * - R56
+     - The saving was given from the release's stored CPU times, which run
+       about 1.2 times CI's, so the change saves about 7.9 minutes of CI
+       rather than 9.5, and CI stays above the plan's 45 minutes.
+     - medium
+     - The change is kept for its measured saving, and ``plan:ci_minutes``
+       keeps the figures of a timed CI run.
+     - The CI run named in the README's CI table.
+   * - R57
+     - With buf_1 fourth in ``release_order``, a release that stopped after
+       the third cell could not write its record, because a CI arc was not
+       among its arcs.
+     - low
+     - buf_1 runs third, after the other CI sample cells.
+     - ``[montecarlo] release_order`` in ``config/library.toml``.
+   * - R58
+     - The Monte Carlo report called the settings study's CPU table one of
+       "each CI arc" and so named mux2i_2 S to Y as a CI arc.
+     - low
+     - The report names the study's arcs as the CI sample of the study's
+       commit.
+     - ``reports/montecarlo-tt.md`` from the release pass on a27ebae.
+   * - R59
+     - OpenSTA 3.1.0 passes on the largest slew over every arc into a pin,
+       including arcs from side inputs that case analysis holds constant. On
+       path10 with a falling input it put o311ai_4's A1 arc slew (132.6 ps)
+       on fa_1's CIN where ngspice gave 30.6 ps, and the path came out
+       +10.05 %, past the 10 % bound.
+     - high
+     - ``tcl/paths.tcl`` disables the side inputs' arcs of every stage with
+       ``set_disable_timing`` beside the case analysis. path10 fall then lies
+       at -1.03 %. The merge over the timing groups of the active pin pair
+       remains and is reported as the slew term.
+     - ``test_passed_slew_is_the_active_arcs_own`` and
+       ``test_case_analysis_alone_passes_the_held_arcs_slew``, and ``make
+       paths`` in CI.
+   * - R60
+     - OpenSTA 3.1.0 writes one ``IOPATH TE_B Z`` for ebufn_2 with the
+       enable delays only, so an SDF reader takes them for 0Z and 1Z, and
+       ``read_sdf`` leaves the disable arcs at their library delays. The
+       bus driver's worst max path runs through such an arc, where the
+       read-back cannot see an SDF error.
+     - medium
+     - Not fixed. ``plan:sdf_disable_delays`` stands in
+       ``signoff/pending``, the views-agree check prints every disable group
+       without an IOPATH, and the read-back compares the worst path to every
+       output, max and min.
+     - The listed misses ``test_sdf_carries_the_disable_delays`` and
+       ``test_every_cell_arc_of_the_bus_driver_is_annotated``.
+   * - R61
+     - ABC maps the adder, the multiplexer tree and the bus driver onto
+       clkinv_8, nand2_1, mux2i_2 and ebufn_2 only, so fa_1, o311ai_4,
+       a2bb2o_1 and buf_1 never reached an SDF or the views-agree check.
+     - medium
+     - ``designs/cell_chain.v`` instantiates every library cell, and the map
+       script reads the library as cells before the design.
+     - ``make views`` in CI, 216 SDF values of ``cell_chain``.
+   * - R62
+     - OpenSTA adds a three-state output's own pin capacitance to its load.
+       ebufn_2 Z with 6 fF at the port is timed at 9.17 fF rising, so its
+       SDF delay from A to Z lies above the specify block's. In path07
+       (fa_1, ebufn_2, mux2i_2) OpenSTA times ebufn_2 into 8.43 fF, 3.17 fF
+       of it Z's own, and with a rising input that chain is OpenSTA's most
+       pessimistic at +7.09 %.
+     - low
+     - Kept. The Liberty must carry the three-state pin's capacitance with
+       the driver off, and the README says how OpenSTA uses it.
+     - ``reports/paths-tt.md`` on commit b2a3f54 and the views-agree check.

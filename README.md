@@ -2,7 +2,7 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty, Verilog models with specify blocks, and AOCV and POCV side files for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The release's AOCV and POCV files are committed under `lib/tt/` with a record of every arc's values. The SDF view is not built yet. Each missing part stands in `signoff/pending` with its reason.
+This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The release's AOCV and POCV files are committed under `lib/tt/` with a record of every arc's values. Yosys maps four small designs onto the written library, OpenSTA writes their SDF, and the project checks that the Liberty, the specify blocks and the SDF carry the same numbers and that OpenSTA's delays of twenty three-stage chains agree with ngspice within 10 %. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ make        # installs the Python packages into build/venv, characterises the co
 make test   # runs the unit tests, after making the library if it is out of date
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, the derate invariant, derate table, depth-1, sigma and replay checks, and the check of CI's values against the release record. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make map` maps the designs in `designs/` onto the library with Yosys and writes their SDF with OpenSTA, `make views` (which runs `make map` first) holds every SDF value and specify delay to the Liberty lookup, and `make paths` times the three-stage chains in OpenSTA and ngspice. `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, the derate invariant, derate table, depth-1, sigma and replay checks, and the check of CI's values against the release record. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make views`, `make paths`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
@@ -39,6 +39,7 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | logic | `osocvgen/logic.py` | `build/logic/CELL.json`: truth table, function, arcs with their side states |
 | nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables and the grid of each, the simulated points, refinement rounds, pin capacitance, timing groups |
 | write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/`, and `build/verilog/CELL.v` |
+| map | `osocvgen/map.py`, `tcl/map.ys`, `tcl/sdf.tcl`, `tcl/sdf_readback.tcl` | `build/map/DESIGN.v` from Yosys and `build/sdf/DESIGN.sdf` from OpenSTA |
 | montecarlo | `osocvgen/montecarlo.py` | `build/montecarlo/tt/CELL.csv`: the delay of every mismatch sample at every depth |
 | side files | `osocvgen/ocv.py`, `osocvgen/writers/aocv.py`, `osocvgen/writers/pocv.py` | `build/aocv/tt/CELL.aocv` and `build/pocv/tt/CELL.pocv`, from the stored samples only |
 | qa | `osocvgen/qa/` | `build/qa/pincap_tt.json`, `three_state_cap_tt.json`, `disable_tt.json`, `depth_one_tt.json`, the plots in `build/plots/` and the reports under `reports/` |
@@ -127,6 +128,44 @@ The extracted fa_1's SUM output ends its falling edge about 530 ps after the inp
 
 `build/verilog/CELL.v` holds the cell's function as an `assign` and a `specify` block with one path for each timing group of the Liberty file. A three-state output is `assign Z = (TE_B) ? 1'bz : (A);`, and its enable and disable groups become one path with six delays (01, 10, 0z, z1, 1z, z0). z1 and z0 come from the enable tables and 0z and 1z from the disable tables. TE_B cannot move Z between 0 and 1, so 01 and 10 repeat z1 and z0. A group with a `when` becomes a state-dependent path (`if (!S&!A1) (A0 -=> Y) = (rise, fall);`). The delays are the group's `cell_rise` and `cell_fall`, looked up with the project's bilinear lookup in the written tt Liberty at an input slew of 40 ps and a load of 6 fF, and written with four significant digits in the Liberty time unit. The file's header comment states the reference point. The `timescale` precision is 1 fs, so a simulator keeps every written digit. Icarus Verilog applies the specify delays only with `-gspecify`. signoff's `logic` check simulates these models through every input vector, and its `liberty` check holds every specify delay inside the Liberty tables' range.
 
+### Mapped designs and SDF
+
+`designs/` holds four combinational designs: a four-bit ripple adder (`adder4`), a four-to-one multiplexer tree (`mux4`), a three-state bus driver (`bus_driver`) and a structural chain of every library cell (`cell_chain`). ABC never picks fa_1 (a cell with two outputs), and the other designs use only clkinv_8, nand2_1, mux2i_2 and ebufn_2, so `cell_chain` instantiates all eight cells to bring every cell's arcs into an SDF. `make map` runs Yosys on each design and on each library of the corner in `build/lib/` (`read_liberty -lib`, `tribuf`, `synth -flatten`, `abc -liberty`) and writes `build/map/DESIGN.v`. ABC never picks a three-state cell, so `tcl/tbuf_map.v` places ebufn_2 for each three-state buffer. Icarus Verilog then simulates every input vector of the design against the mapped netlist with the cells' Verilog models. OpenSTA reads the merged library and the netlist, applies `tcl/design_constraints.tcl` (a 40 ps input transition on every input and 6 fF on every output), and writes `build/sdf/DESIGN.sdf` with `write_sdf -digits 6`, because the default three decimals in ns move a path by up to 0.5 ps an arc (case R8 of the design review).
+
+A second OpenSTA run reports the worst max and min path to every output, reads the SDF and reports them again. The read-back passes when every line of that run's log is an expected report line and every arrival moves by 0.1 ps or less. The step fails on a Yosys or ABC error, a cell that is not in the library, an internal cell left in the netlist, a design that maps to no cell, a mismatch in the simulation, or any unexpected line of an OpenSTA log. It prints both arrivals of every design, and `build/map/map_tt.json` keeps them with the tool versions.
+
+| design | cells | max path before and after `read_sdf`, ps | annotated cell arcs |
+|---|---|---|---|
+| adder4 | clkinv_8 x20, nand2_1 x28 | 1298.191, 1298.193 | 76 of 76 |
+| mux4 | mux2i_2 x3 | 208.958, 208.958 | 18 of 18 |
+| bus_driver | clkinv_8 x12, nand2_1 x12, ebufn_2 x4 | 241.950, 241.950 | 40 of 48 |
+| cell_chain | every cell, clkinv_8 twice | 1252.463, 1252.462 | 53 of 55 |
+
+These figures come from `make map` on commit 3286797. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only. The disable arcs then keep their Liberty delays after `read_sdf`, and an SDF reader takes the enable delays for the 0Z and 1Z transitions too (about 93 ps where the Liberty's disable rise is 179 ps at 40 ps and 6 fF). That gap stands in `signoff/pending` as `plan:sdf_disable_delays`, and two listed misses hold it. Only `cell_chain` uses every cell of the library, so a library written without one of the eight cells fails the map step there.
+
+### Views agree
+
+`make views` (`osocvgen/qa/views_agree.py`) holds the three views to each other. For each design in `build/sdf/` it runs OpenSTA once with `tcl/dcalc.tcl`, which applies the same constraints and prints OpenSTA's delay calculation for every arc of every instance with the input slew, the load and the timing group's `when`. Each IOPATH value (min and max, rise and fall) is matched to exactly one Liberty timing group by its pins and `sdf_cond`, and to exactly one calculated arc. The project's bilinear lookup of that group's table, taken over every slew and load that round to the printed ones, must hold the SDF value within half a unit of its sixth decimal plus OpenSTA's single-precision error (8 units in the last place of the table's largest value, because OpenSTA interpolates in 32-bit floats). OpenSTA's own delay must equal the SDF value within both roundings. For every `build/verilog/CELL.v`, each specify delay must equal the lookup at 40 ps and 6 fF within half a unit of its fourth significant digit, and every timing group must have exactly one path. A missing instance, cell, pin or COND, a value with fewer than six decimals, a non-zero INTERCONNECT or a line that the readers do not understand fails the check.
+
+| view | values compared | worst difference | bound |
+|---|---|---|---|
+| SDF of the four designs | 768 | 0.94 of the bound (adder4, clkinv_8 A to Y fall) | half a unit of the sixth decimal in ns, plus OpenSTA's rounding |
+| specify blocks of the eight cells | 110 | 1.00 of the bound (a2bb2o_1, 0.0498 ps) | half a unit of the fourth significant digit |
+
+The figures come from `make views` on commit 3286797. Note that OpenSTA adds a three-state output's own pin capacitance to its load, so ebufn_2 Z with 6 fF at the port is timed at 9.17 fF rising and 8.94 fF falling, and its SDF delay from A to Z lies above the specify block's. The specify part is judged only at the `[verilog]` corner. `tests/test_views_agree.py` holds the check to cases one unit past the rounding in both directions, swapped rise and fall, swapped CONDs, instances missing on either side, garbled or missing files, and one SDF value worked by hand.
+
+### Three-stage paths
+
+`make paths` (`osocvgen/qa/paths.py`) times each chain of `[[path]]` in `config/library.toml` with OpenSTA on the merged library and with one ngspice run of the same three cells (`osocvgen/decks/path.sp.j2`), for a rising and a falling input. Each stage's output drives the next stage's input pin, fa_1 is its extracted netlist, and the deck includes one trimmed model copy for its set of cells. The ngspice input is a straight ramp with OpenSTA's input transition, the final load is an ideal capacitor of the same value, and the side inputs are tied by DC sources. OpenSTA holds the side inputs by `set_case_analysis` and also disables their arcs with `set_disable_timing`, because OpenSTA 3.1.0 otherwise passes on the largest slew over every arc into a pin, held arcs included (case R59 of the design review). The check fails when OpenSTA's path delay differs from ngspice's by more than 10 % on any chain and edge. This is an accuracy gate, so a miss fails CI and never stands in `signoff/pending`.
+
+Before it times anything, the check proves that the list makes every cell a middle stage, covers every side state that a written `when` allows, and has input slews and final loads in the first, a middle and the last interval of the written tables. It also proves that each OpenSTA stage delay is the lookup of that stage's own timing group at the printed slew and load. `python -m osocvgen.qa.path_list` wrote the list from the written Liberty. ebufn_2's enable and disable arcs are no stage, because a disabled output cannot drive the next stage.
+
+| chains | chain edges | worst error | mean error | decks |
+|---|---|---|---|---|
+| 20 | 40 | +7.09 % (path07, rising input) | -0.68 % | 40, 230 CPU-s in ngspice |
+
+`python -m osocvgen.qa.paths --corner tt --report` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit b2a3f54. OpenSTA lies above ngspice on 12 chain edges and below it on 28. path07 rise, the worst, comes mostly from the table term of ebufn_2 A to Z driven by fa_1's COUT. `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
+
 ### Monte Carlo chains
 
 Variation comes from the kit's mismatch models, the `tt_mm` section of the combined library with `MC_MM_SWITCH=1`, which draw a threshold shift for every transistor instance. The kit step cuts a trimmed copy of that section for each cell (`build/kit/models/tt_mm/CELL.spice`) in the same way as the nominal one, and `tests/test_montecarlo.py` holds it to the whole library within 0.01 % on one mismatch deck for each device and size bin, with the same `.option seed`.
@@ -162,7 +201,7 @@ ebufn_2's enable and disable arcs have no working chain, because a disabled Z re
 | `build/aocv/tt/CELL.aocv` | four `lib_cell` tables (late and early, rise and fall) against depth 1 to 8, each the worst over the arcs run: the greatest late and the least early derate at each depth. Then every arc's tables as comment lines, `# arc A0->Y when !A1&!S rise late: 1.035 1.068 ...` |
 | `build/pocv/tt/CELL.pocv` | two `lib_cell` coefficients (rise and fall), each the greatest over the arcs, with `ocvm_type: pocvm`. Then every arc's coefficient per edge as a comment line |
 
-A tool that reads these blocks applies the cell's worst arc to every arc of the cell. On mux2i_2 the readable fall coefficient comes from A0 to Y and is 2.8 times S to Y's own value in the run of `reports/montecarlo-tt.md`, so your own OCV code should read the arc lines where it models arcs apart.
+A tool that reads these blocks applies the cell's worst arc to every arc of the cell. On mux2i_2 the readable fall coefficient comes from A0 to Y and is 2.8 times S to Y's own value in the committed `lib/tt/sky130_fd_sc_hd__mux2i_2.pocv`, so your own OCV code should read the arc lines where it models arcs apart.
 
 The header comment of each file names the samples file, the sample count, the seeds, the definition of depth and edge, and how many of the cell's arcs were run. In CI that is the CI sample only, so mux2i_2's files cover 2 of its 6 arcs and its `lib_cell` tables are the worst over those two. The blocks follow the `key: value` layout of the AOCV and POCV side files that commercial STA tools read. The arc tables are comment lines, so that a reader of that layout finds one set of tables per cell. No tool on this machine reads either file. OpenSTA 3.1.0 has no AOCV or POCV command and offers only flat derates through `set_timing_derate`, so the project's own reader, `osocvgen/qa/side_files.py`, is the only one that has parsed them, and it fails on any line it cannot parse.
 
@@ -212,7 +251,7 @@ for the late and the early derate alike. Together the second and third terms mov
 
 A late derate minus 1 equals 1 minus the early derate of the same samples, so each arc's two replay comparisons carry one statistic, and counting both in m makes k a little larger than needed. Of 3000 simulated clean CI runs of normal samples, 1.03 % failed the sigma check and 0.37 % the replay, against the 1 % that k is set for. With skewness 0.4, 1.57 % failed the sigma check, 0.80 % on the bound alone and 0.70 % on the outlier limits alone, because k and the limits are each set for 1 % of runs. `tests/test_variation_rates.py` keeps both sigma check rates as listed misses.
 
-A path sigma summed from the POCV coefficients treats the stages as independent. In a chain they are not, because a slow stage also slows the edge into the next one, so the report sets the root sum of the stage sigmas from the coefficients against the chain's own sigma at depth 8. On the CI sample the chain's sigma was up to 1.38 times that sum (clkinv_8 fall and mux2i_2 S to Y fall), so a path sigma built from the POCV file is optimistic by up to that factor. The AOCV derates come from the chains and hold the correlation.
+A path sigma summed from the POCV coefficients treats the stages as independent. In a chain they are not, because a slow stage also slows the edge into the next one, so the report sets the root sum of the stage sigmas from the coefficients against the chain's own sigma at depth 8. On the CI sample the chain's sigma was up to 1.38 times that sum (clkinv_8 fall), so a path sigma built from the POCV file is optimistic by up to that factor. The AOCV derates come from the chains and hold the correlation.
 
 An arc outside the CI sample that misses either check stands in `signoff/pending` with its figures, as `own:sigma_check:CELL/PIN->OUT/WHEN/EDGE/CORNER` or `own:derate_replay:CELL/PIN->OUT/WHEN/EDGE/late/CORNER` (three-state arcs add `enable` or `disable` after `WHEN`). Because the `lib_cell` entries must cover every arc of the cell, `python -m osocvgen.ocv` holds back both side files of a cell that has such a row, or a row of the depth-1 check, whose single-stage deck the sigma check trusts. The checks then judge the cell's arcs on their recomputed values and report them as held back. A listed arc that passes fails the check until its row is removed, and a miss on a CI sample arc fails CI whether it is listed or not. The fault `sigma_doubled` (`tests/faults/sigma_doubled.patch`) doubles every coefficient in the POCV writer, and signoff requires the sigma check to fail on the files that it writes.
 
@@ -238,18 +277,18 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 | run | command | arcs | decks |
 |---|---|---|---|
-| CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, mux2i_2 S to Y with A0 high and A1 low (`[ci] montecarlo_arcs`) | 100 chains of depth 8, 200 single stages and 100 chains of depth 4 for each arc |
+| CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, buf_1 A to X (`[ci] montecarlo_arcs`) | 100 chains of depth 8, 200 single stages and 100 chains of depth 4 for each arc |
 | release | `make release` | every arc of every configured cell, 62 in all, ebufn_2's four enable and disable arcs composed | as in CI for each arc, and 800, 200 and 400 single stages for each composed arc |
 
 `make release` runs the same steps and checks on every arc, then writes the release record and copies the side files into `lib/tt/` (see Release record). `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only, in the order given. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks, the CPU time of each run and the deck hashes of every arc. The pool stores each deck's CPU time beside its cache entry, so a run that takes most decks from the cache still reports what they cost when they were simulated. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
 
-A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds.
+A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early and a release that stops after the CI sample's cells can still write its record. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds.
 
-The release on this host was started on commit d76510e with 6 workers. It ran clkinv_8, mux2i_2, nand2_1, buf_1, ebufn_2 and a2bb2o_1 whole (27 arcs, 14800 decks) in 51 minutes and o311ai_4 (17 arcs, 6800 decks) in the next 101 minutes, after 2 more workers had run o311ai_4's last decks for 10 minutes at the start. fa_1 (18 arcs, 7200 decks) followed: 3223 of its decks in 77 minutes on 6 workers until the session ended, and the rest in the next session on 8 workers, from the cache, in 78 minutes. In that second part joblib had sized its batches on the fast cached decks, so fa_1's last decks ran on one worker for about 12 minutes before the run was stopped and started again with the pool of commit 1695952, which reads cached decks itself (case R54 of the design review). fa_1 took 15.7 CPU-hours, against the estimate of 13, and the 62 arcs of the eight cells 30.3 CPU-hours as each deck was simulated, leaving out 127 decks whose CPU time was not stored. Every check passed on every arc, so no cell is held back. The side files and the record come from the release pass on commit d717f90, which took every deck from the cache, and `reports/montecarlo-tt.md` gives each check's worst ratio to its bound per arc class.
+The release on this host was started on commit d76510e with 6 workers. It ran clkinv_8, mux2i_2, nand2_1, buf_1, ebufn_2 and a2bb2o_1 whole (27 arcs, 14800 decks) in 51 minutes and o311ai_4 (17 arcs, 6800 decks) in the next 101 minutes, after 2 more workers had run o311ai_4's last decks for 10 minutes at the start. fa_1 (18 arcs, 7200 decks) followed: 3223 of its decks in 77 minutes on 6 workers until the session ended, and the rest in the next session on 8 workers, from the cache, in 78 minutes. In that second part joblib had sized its batches on the fast cached decks, so fa_1's last decks ran on one worker for about 12 minutes before the run was stopped and started again with the pool of commit 1695952, which reads cached decks itself (case R54 of the design review). fa_1 took 15.7 CPU-hours, against the estimate of 13, and the 62 arcs of the eight cells 30.3 CPU-hours as each deck was simulated, leaving out 127 decks whose CPU time was not stored. Every check passed on every arc, so no cell is held back. The side files and the record come from the release pass on commit a27ebae, which took every deck from the cache after buf_1 A to X had replaced mux2i_2 S to Y in the CI sample, and `reports/montecarlo-tt.md` gives each check's worst ratio to its bound per arc class. The pass before it, on commit d717f90, had written the same values, and the record changed only in its commit and in the CI sample's deck hashes.
 
 ### Settings study
 
-`bench/montecarlo_settings.py` chose the chain, single-stage and replay decks' integration settings. It runs the three CI arcs' decks on the flow's own seeds with the present settings and with each candidate, so that every pair shares its mismatch draws, and writes `reports/montecarlo-settings-tt.md`. A candidate is adopted when at every depth and edge of every deck its paired sigma ratio to the present settings lies within 1 % of 1 with a paired standard error below 0.5 %, and the chain's and the single-stage deck's depth-1 mean shifts differ by less than a tenth of the depth-1 check's mean bound (0.013 to 0.17 ps on the CI arcs). The study adds 20 seeds at a time while a ratio error is too wide, up to 40. The figures below are from its run on commit a67d0a2, with the decks simulated on 8 workers on a loaded host.
+`bench/montecarlo_settings.py` chose the chain, single-stage and replay decks' integration settings. It ran the decks of the three arcs that were the CI sample at the time (clkinv_8 A to Y, mux2i_2 A0 to Y and mux2i_2 S to Y) on the flow's own seeds with the present settings and with each candidate, so that every pair shares its mismatch draws, and writes `reports/montecarlo-settings-tt.md`. A candidate is adopted when at every depth and edge of every deck its paired sigma ratio to the present settings lies within 1 % of 1 with a paired standard error below 0.5 %, and the chain's and the single-stage deck's depth-1 mean shifts differ by less than a tenth of the depth-1 check's mean bound (0.013 to 0.17 ps on the CI arcs). The study adds 20 seeds at a time while a ratio error is too wide, up to 40. The figures below are from its run on commit a67d0a2, with the decks simulated on 8 workers on a loaded host.
 
 | setting | trtol | largest step | worst sigma ratio | largest ratio error | CI arcs' release CPU-h | verdict |
 |---|---|---|---|---|---|---|
@@ -261,9 +300,9 @@ The release on this host was started on commit d76510e with 6 workers. It ran cl
 | trtol 1 | 1 | 10 ps | 0.9804 | 1.41 % | 0.49 | miss |
 | trtol 1, 20 ps | 1 | 20 ps | 1.0387 | 1.49 % | 0.50 | miss |
 
-Loosening `trtol` moved clkinv_8's depth-1 sigma by more than 1 % at every value tried, so it stays at 0.15. The CPU time per sample of each CI arc, before the time axis was rounded and with the adopted settings, was as follows.
+Loosening `trtol` moved clkinv_8's depth-1 sigma by more than 1 % at every value tried, so it stays at 0.15. The CPU time per sample of each arc of the study, before the time axis was rounded and with the adopted settings, was as follows.
 
-| CI arc | chain before | chain now | single stage before | single stage now | replay before | replay now |
+| arc | chain before | chain now | single stage before | single stage now | replay before | replay now |
 |---|---|---|---|---|---|---|
 | clkinv_8 A to Y | 4.35 s | 3.66 s | 0.98 s | 0.74 s | 2.07 s | 1.60 s |
 | mux2i_2 A0 to Y | 5.53 s | 4.50 s | 1.19 s | 0.90 s | 2.65 s | 2.06 s |

@@ -31,7 +31,6 @@ THREE_STATE = ("three_state_enable", "three_state_disable")
 # OpenSTA prints six decimals, so a stage delay may differ from the project's lookup by the rounding of its
 # input slew and load through the table's slopes, and by the rounding of the delay itself
 DIGIT = 0.5e-6
-STA_TIMEOUT_S = 300
 # The nominal decks' step rule gives 0.1 ps at a pin load. 1 ps moved path01's delay by 0.002 % against
 # 0.1 ps and ran ten times faster, so a path deck takes the rule at its input ramp and final load, at most 1 ps.
 PATH_STEP_S = 1e-12
@@ -281,11 +280,8 @@ def run_sta(listing, script=SCRIPT):
     if not Path(script).exists():
         raise PathError(f"{script} not found")
     env = dict(os.environ, OSOCVGEN_PATH_LIST=str(Path(listing).resolve()))
-    try:
-        found = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                               env=env, timeout=STA_TIMEOUT_S, check=False)
-    except subprocess.TimeoutExpired:
-        raise PathError(f"OpenSTA did not finish within {STA_TIMEOUT_S} s") from None
+    found = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                           env=env, check=False)
     text = found.stdout + found.stderr
     (Path(listing).parent / "sta.log").write_text(text)
     if found.returncode != 0:

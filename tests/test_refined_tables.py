@@ -219,7 +219,8 @@ def test_yosys_maps_onto_a_library_with_a_refined_table(tmp_path):
 
     # map the adder with Yosys and ABC
     netlist, log = tmp_path / "mapped.v", tmp_path / "yosys.log"
-    script = (f"read_verilog {CASES / 'refined_design.v'}; synth -flatten -top top; abc -liberty {merged}; "
+    design = cfg.ROOT / "designs" / "adder4.v"
+    script = (f"read_verilog {design}; synth -flatten -top adder4; abc -liberty {merged}; "
               f"opt_clean; stat -liberty {merged}; write_verilog -noattr {netlist}")
     # Run with a short TMPDIR because Yosys's abc hangs when the temporary path is long.
     env = dict(os.environ, TMPDIR="/tmp")
@@ -230,7 +231,7 @@ def test_yosys_maps_onto_a_library_with_a_refined_table(tmp_path):
     complaints = [line for line in output.splitlines() if "Warning" in line]
     assert complaints == [], f"Yosys warned: {complaints}"
     assert "ABC failed" not in log.read_text()
-    area = re.search(r"Chip area for module '\\top':\s*([\d.]+)", log.read_text())
+    area = re.search(r"Chip area for module '\\adder4':\s*([\d.]+)", log.read_text())
     print(f"yosys: chip area {area.group(1) if area else 'not reported'}")
 
     # check the mapped cells

@@ -9,13 +9,14 @@ import subprocess
 import sys
 import time
 from collections import Counter
-from decimal import Decimal
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 from string import Template
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from . import config as cfg
+from .qa import views_agree as views
 
 BUILD = cfg.ROOT / "build"
 DESIGNS = cfg.ROOT / "designs"
@@ -46,6 +47,19 @@ TOTAL_LINE = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
 UNANNOTATED_TITLE = "Unannotated Arcs"
 UNANNOTATED_LINE = re.compile(r"^ (\w+)\s+(\S+) -> (\S+)\s*$")
 SIMULATION_LINE = re.compile(r"^osocvgen: (\d+) vectors, (\d+) mismatches$")
+SDF_DECIMAL = Decimal("0.000001")
+DCALC_DECIMAL = Decimal("0.000000001")
+SDF_NUMBER = r"-?\d+\.\d+"
+TWO_VALUE_PATH = re.compile(rf"^(\s*)\(IOPATH (\S+) (\S+) \(({SDF_NUMBER})::({SDF_NUMBER})\) "
+                            rf"\(({SDF_NUMBER})::({SDF_NUMBER})\)\)$")
+IOPATH_LINE = re.compile(r"^\s*\(IOPATH (\S+) (\S+) ")
+CELLTYPE_LINE = re.compile(r'^\s*\(CELLTYPE "([^"]+)"\)$')
+INSTANCE_LINE = re.compile(r"^\s*\(INSTANCE(?:\s+(\S+))?\)$")
+COND_LINE = re.compile(r"^\s*\(COND ")
+# the one comment line of a completed SDF, followed by the completed IOPATHs as CELL FROM TO
+SIX_VALUE_NOTE = ("// osocvgen completed these IOPATHs to six values (01 10 0Z Z1 1Z Z0), 0Z and 1Z from "
+                  "OpenSTA's delay calculation of the three_state_disable arc, rounded half up, and 01 and 10 "
+                  "repeating Z1 and Z0: ")
 
 
 class MapError(Exception):
@@ -255,6 +269,151 @@ def write_sdf(design, liberty, netlist, sdf):
         raise MapError(f"{design}: OpenSTA write_sdf exited with {code} and printed {printed[:5]} (log {log})")
     if not sdf.exists() or f'(DESIGN "{design}")' not in sdf.read_text():
         raise MapError(f"{design}: OpenSTA wrote no SDF of {design} at {sdf}")
+
+    # Complete the three-state IOPATHs, and remove the file when that fails, so that no SDF is left
+    # whose disable delays an SDF reader would take from the enable ones.
+    try:
+        pairs = three_state_pairs(liberty)
+        text = sdf.read_text()
+        delays = {}
+        if set(re.findall(r'\(CELLTYPE "([^"]+)"\)', text)) & set(pairs):
+            delays = calculated_delays(disable_dcalc(design, liberty, netlist, sdf.with_suffix(".dcalc")), pairs)
+        sdf.write_text(complete_three_state(text, pairs, delays, design))
+    except MapError:
+        sdf.unlink(missing_ok=True)
+        raise
+
+
+# three-state IOPATHs
+
+_PAIRS = {}
+
+
+def three_state_pairs(liberty):
+    """The pin pairs of each cell's three_state_disable groups, each with exactly one enable group beside it."""
+    path = Path(liberty).resolve()
+    stat = path.stat()
+    key = (str(path), stat.st_mtime_ns, stat.st_size)
+    if key in _PAIRS:
+        return _PAIRS[key]
+    try:
+        _, cells = views.read_library(path)
+    except views.CheckError as err:
+        raise MapError(f"cannot read the timing groups of {path}: {err}") from None
+    pairs = {}
+    for cell, data in sorted(cells.items()):
+        for group in data["groups"]:
+            if group["type"] != "three_state_disable":
+                continue
+            pair = (group["pin"], group["output"])
+            behind = [other for other in data["groups"] if (other["pin"], other["output"]) == pair
+                      and other["type"] in ("three_state_enable", "three_state_disable")]
+            kinds = sorted(other["type"] for other in behind)
+            if kinds != ["three_state_disable", "three_state_enable"] or any(other["when"] for other in behind):
+                raise MapError(f"{cell} {pair[0]}->{pair[1]} has the three-state groups {kinds} "
+                               f"{'with a when' if any(other['when'] for other in behind) else ''}, where a "
+                               "six-value IOPATH needs exactly one enable and one disable group without when")
+            pairs.setdefault(cell, set()).add(pair)
+    _PAIRS[key] = pairs
+    return pairs
+
+
+def disable_dcalc(design, liberty, netlist, out_path):
+    """OpenSTA's delay calculation of every arc of the design, read from tcl/dcalc.tcl's report."""
+    try:
+        return views.read_dcalc(views.run_dcalc(design, Path(netlist).resolve(), Path(liberty).resolve(),
+                                                out_path))
+    except views.CheckError as err:
+        raise MapError(f"{design}: OpenSTA delay calculation for the three-state IOPATHs: {err}") from None
+
+
+def calculated_delays(blocks, pairs):
+    """The delay texts of each three-state pin pair of each instance, by min or max and transition."""
+    edges = {"tristate disable": ("0Z", "1Z"), "tristate enable": ("Z1", "Z0")}
+    found = {}
+    for block in blocks:
+        if block["role"] not in edges or (block["from"], block["to"]) not in pairs.get(block["cell"], ()):
+            continue
+        entry = found.setdefault((block["instance"], block["from"], block["to"]), {})
+        for arc in block["arcs"]:
+            slot = (block["min_max"], arc["to_edge"])
+            if arc["to_edge"] not in edges[block["role"]] or slot in entry or block["when"]:
+                raise MapError(f"{arc['where']}: unexpected {block['role']} arc {arc['from_edge']} -> "
+                               f"{arc['to_edge']} of {block['instance']} {block['from']}->{block['to']} "
+                               f"{block['min_max']}{' when ' + block['when'] if block['when'] else ''}")
+            text = arc["delay_table"]["delay"][1]
+            if not re.fullmatch(r"-?\d+\.\d{9}", text):
+                raise MapError(f"{arc['where']}: the delay {text} does not have the nine decimals of -digits 9")
+            entry[slot] = Decimal(text)
+    return found
+
+
+def complete_three_state(text, pairs, delays, design):
+    """The SDF text with each unconditional IOPATH of a three-state pin pair in the six-value form."""
+    lines, done, completed = [], [], set()
+    celltype, instance, conditional = None, None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("//"):
+            raise MapError(f"{design}: SDF line {number} is a comment, which OpenSTA does not write: "
+                           f"{line.strip()!r}")
+        if CELLTYPE_LINE.match(line):
+            celltype, instance = CELLTYPE_LINE.match(line).group(1), None
+        elif INSTANCE_LINE.match(line):
+            instance = views._unescape(INSTANCE_LINE.match(line).group(1) or "")
+        elif COND_LINE.match(line):
+            conditional = True
+        elif IOPATH_LINE.match(line):
+            pair = IOPATH_LINE.match(line).groups()
+            if not conditional and pair in pairs.get(celltype, ()):
+                line = six_values(line, number, celltype, instance, delays, design)
+                done.append((instance, *pair))
+                completed.add(f"{celltype} {pair[0]} {pair[1]}")
+            conditional = False
+        lines.append(line)
+
+    # every three-state arc of the delay calculation needs exactly one IOPATH
+    twice = sorted({key for key in done if done.count(key) > 1})
+    missing = sorted(set(delays) - set(done))
+    if twice or missing:
+        raise MapError(f"{design}: three-state IOPATHs written twice {twice} or not at all {missing}")
+    if not done:
+        return text
+
+    # add the note behind the header
+    first_cell = next(index for index, line in enumerate(lines) if line.strip() == "(CELL")
+    lines.insert(first_cell, " " + SIX_VALUE_NOTE + ", ".join(sorted(completed)))
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
+def six_values(line, number, celltype, instance, delays, design):
+    """One IOPATH line of OpenSTA's two-value form in the six-value form (01 10 0Z Z1 1Z Z0)."""
+    match = TWO_VALUE_PATH.match(line)
+    where = f"{design}: SDF line {number}, IOPATH of {instance} ({celltype})"
+    if not match:
+        raise MapError(f"{where} is not in OpenSTA's two-value form: {line.strip()!r}")
+    indent, source, sink, *written = match.groups()
+    enable = {("min", "Z1"): written[0], ("max", "Z1"): written[1], ("min", "Z0"): written[2],
+              ("max", "Z0"): written[3]}
+    calculated = delays.get((instance, source, sink), {})
+    lacking = [f"{edge} {min_max}" for min_max in ("min", "max") for edge in ("0Z", "1Z", "Z1", "Z0")
+               if (min_max, edge) not in calculated]
+    if lacking:
+        raise MapError(f"{where}: OpenSTA's delay calculation gives no {', '.join(lacking)} delay of "
+                       f"{source}->{sink}")
+
+    # hold OpenSTA's own enable values to the calculation, so that both runs and their units agree
+    for slot, value in enable.items():
+        if abs(Decimal(value) - calculated[slot]) > (SDF_DECIMAL + DCALC_DECIMAL) / 2:
+            raise MapError(f"{where}: write_sdf gives {slot[1]} {slot[0]} {value}, the delay calculation "
+                           f"{calculated[slot]}")
+
+    def pair(edge):
+        if edge in ("Z1", "Z0"):
+            return f"({enable[('min', edge)]}::{enable[('max', edge)]})"
+        low, high = (calculated[(min_max, edge)].quantize(SDF_DECIMAL, ROUND_HALF_UP) for min_max in ("min", "max"))
+        return f"({low:f}::{high:f})"
+
+    return f"{indent}(IOPATH {source} {sink} {' '.join(pair(edge) for edge in ('Z1', 'Z0', '0Z', 'Z1', '1Z', 'Z0'))})"
 
 
 def read_back(design, liberty, netlist, sdf):

@@ -1,5 +1,6 @@
 # Mapping, SDF and read-back tests
 
+import copy
 import re
 import shutil
 from collections import Counter
@@ -11,8 +12,10 @@ import pytest
 
 from osocvgen import config as cfg
 from osocvgen import map as mapping
+from osocvgen.qa import views_agree as views
 
 CASES = Path(__file__).resolve().parent / "cases" / "map"
+VIEWS = CASES.parent / "views"
 DESIGNS = cfg.ROOT / "designs"
 LIBRARY = cfg.ROOT / "build" / "lib" / f"{cfg.corner_by_name(cfg.load(), 'tt').lib_name}.lib"
 READBACK = Template((CASES / "readback.txt").read_text())
@@ -65,15 +68,15 @@ def test_adder_maps_onto_the_built_library_and_reads_back(tmp_path):
     assert figures["annotation"]["counts"]["cell arcs"][2] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 write_sdf gives ebufn_2 one IOPATH TE_B Z with the enable "
-                   "delays only, so its three_state_disable arcs keep their library delays after read_sdf")
 def test_every_cell_arc_of_the_bus_driver_is_annotated(tmp_path):
     mapping.map_design("bus_driver", DESIGNS / "bus_driver.v", LIBRARY, tmp_path)
     sdf = tmp_path / "bus_driver.sdf"
     mapping.write_sdf("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf)
     figures = mapping.judge_readback(mapping.read_back("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf))
-    print(f"bus_driver not annotated: {figures['annotation']['unannotated']}", flush=True)
+    print(f"bus_driver cell arcs {figures['annotation']['counts']['cell arcs']}, not annotated: "
+          f"{figures['annotation']['unannotated']}", flush=True)
     assert figures["annotation"]["unannotated"] == []
+    assert figures["annotation"]["counts"]["cell arcs"] == (48, 48, 0)
 
 
 def test_missing_library_fails(tmp_path):
@@ -220,6 +223,189 @@ def test_garbled_sdf_fails(tmp_path):
     sdf.write_text('(DELAYFILE\n (SDFVERSION "3.0")\n (DESIGN "mux4"\n')
     with pytest.raises(mapping.MapError, match="read-back exited"):
         mapping.read_back("mux4", CASES / "tiny_gates.lib", tmp_path / "mux4.v", sdf)
+
+
+# three-state IOPATHs
+
+TWO_VALUE_PATH = "(IOPATH TE_B Z (0.499244::0.499244) (0.507366::0.507366))"
+SIX_VALUE_PATH = ("(IOPATH TE_B Z (0.499244::0.499244) (0.507366::0.507366) (0.531704::0.531704) "
+                  "(0.499244::0.499244) (0.539820::0.539820) (0.507366::0.507366))")
+CONDITIONAL_PATH = "(IOPATH A Z (0.626028::0.634107) (0.648455::0.651693)))"
+
+
+@pytest.fixture(scope="module")
+def tiny_case():
+    print("map: reading the tiny case library and its delay calculation", flush=True)
+    pairs = mapping.three_state_pairs(VIEWS / "tiny_views.lib")
+    return pairs, mapping.calculated_delays(views.read_dcalc(VIEWS / "tiny.dcalc"), pairs)
+
+
+def complete(tiny_case, text=None, change=None):
+    pairs, delays = tiny_case
+    delays = copy.deepcopy(delays)
+    if change:
+        change(delays[("u_ebuf", "TE_B", "Z")])
+    text = (CASES / "tiny_two_value.sdf").read_text() if text is None else text
+    return mapping.complete_three_state(text, pairs, delays, "tiny")
+
+
+def without_date(text):
+    return re.sub(r'\(DATE "[^"]*"\)', "(DATE)", text)
+
+
+def test_three_state_iopath_completed_as_the_views_case(tiny_case):
+    assert tiny_case[0] == {"tiny_ebuf": {("TE_B", "Z")}}
+    text = complete(tiny_case)
+    print(f"map: {next(line.strip() for line in text.splitlines() if 'IOPATH TE_B' in line)}", flush=True)
+    assert without_date(text) == without_date((VIEWS / "tiny.sdf").read_text())
+    assert SIX_VALUE_PATH in text and TWO_VALUE_PATH not in text
+    assert text.count("//") == 1
+    assert text.index(" // osocvgen completed") > text.index("(TIMESCALE 1ns)")
+
+
+def test_conditional_iopath_of_the_output_is_left_alone(tiny_case):
+    before = (CASES / "tiny_two_value.sdf").read_text().splitlines()
+    after = complete(tiny_case).splitlines()
+    changed = [(old, new) for old, new in zip(before, after[:12] + after[13:]) if old != new]
+    print(f"map: changed lines {changed}", flush=True)
+    assert len(after) == len(before) + 1
+    assert [old.strip() for old, _ in changed] == [TWO_VALUE_PATH]
+    assert any(line.strip() == CONDITIONAL_PATH for line in after)
+
+
+@pytest.mark.parametrize("low, high", [("0.600000400", "0.500000500"), ("0.500000500", "0.600000400")])
+def test_unequal_min_and_max_keep_their_order(tiny_case, low, high):
+    def change(delays):
+        delays[("min", "0Z")], delays[("max", "0Z")] = Decimal(low), Decimal(high)
+        delays[("min", "1Z")], delays[("max", "1Z")] = Decimal(high), Decimal(low)
+    text = complete(tiny_case, change=change)
+    rounded = {"0.600000400": "0.600000", "0.500000500": "0.500001"}
+    expected = f"({rounded[low]}::{rounded[high]})"
+    swapped = f"({rounded[high]}::{rounded[low]})"
+    print(f"map: 0Z {expected}, 1Z {swapped}", flush=True)
+    assert f"(0.507366::0.507366) {expected} (0.499244::0.499244) {swapped} (0.507366" in text
+
+
+@pytest.mark.parametrize("calculated, written", [("0.531704499", "0.531704"), ("0.531704500", "0.531705")])
+def test_disable_delay_rounded_once_half_up(tiny_case, calculated, written):
+    def change(delays):
+        delays[("max", "0Z")] = Decimal(calculated)
+    text = complete(tiny_case, change=change)
+    assert f"(0.531704::{written}) (0.499244::0.499244)" in text
+
+
+@pytest.mark.parametrize("calculated, passes", [
+    ("0.499244500", True), ("0.499244501", False), ("0.499243500", True), ("0.499243499", False)])
+def test_enable_delay_against_the_calculation(tiny_case, calculated, passes):
+    def change(delays):
+        delays[("max", "Z1")] = Decimal(calculated)
+    if passes:
+        assert SIX_VALUE_PATH in complete(tiny_case, change=change)
+    else:
+        with pytest.raises(mapping.MapError, match="write_sdf gives Z1 max 0.499244"):
+            complete(tiny_case, change=change)
+
+
+@pytest.mark.parametrize("slot", [("min", "0Z"), ("max", "1Z"), ("max", "Z0")])
+def test_disable_arc_without_calculated_delay_fails(tiny_case, slot):
+    with pytest.raises(mapping.MapError, match=f"gives no {slot[1]} {slot[0]} delay"):
+        complete(tiny_case, change=lambda delays: delays.pop(slot))
+
+
+def test_instance_without_calculation_fails(tiny_case):
+    pairs, _ = tiny_case
+    with pytest.raises(mapping.MapError, match="gives no 0Z min, 1Z min"):
+        mapping.complete_three_state((CASES / "tiny_two_value.sdf").read_text(), pairs, {}, "tiny")
+
+
+def test_calculation_without_iopath_fails(tiny_case):
+    text = (CASES / "tiny_two_value.sdf").read_text().replace("    " + TWO_VALUE_PATH + "\n", "")
+    with pytest.raises(mapping.MapError, match=r"not at all \[\('u_ebuf', 'TE_B', 'Z'\)\]"):
+        complete(tiny_case, text)
+
+
+def test_iopath_twice_fails(tiny_case):
+    text = (CASES / "tiny_two_value.sdf").read_text().replace(TWO_VALUE_PATH, TWO_VALUE_PATH + "\n    "
+                                                               + TWO_VALUE_PATH)
+    with pytest.raises(mapping.MapError, match="written twice"):
+        complete(tiny_case, text)
+
+
+@pytest.mark.parametrize("path", [
+    SIX_VALUE_PATH,
+    "(IOPATH TE_B Z (0.499244::0.499244))",
+    "(IOPATH TE_B Z (0.499244::0.499244) (0.507366::0.507366) (0.507366::0.507366))",
+    "(IOPATH TE_B Z (0.499244:0.499244:0.499244) (0.507366::0.507366))",
+])
+def test_iopath_not_in_the_two_value_form_fails(tiny_case, path):
+    text = (CASES / "tiny_two_value.sdf").read_text().replace(TWO_VALUE_PATH, path)
+    with pytest.raises(mapping.MapError, match="is not in OpenSTA's two-value form"):
+        complete(tiny_case, text)
+
+
+def test_comment_in_the_written_sdf_fails(tiny_case):
+    with pytest.raises(mapping.MapError, match="is a comment"):
+        complete(tiny_case, (VIEWS / "tiny.sdf").read_text())
+
+
+@pytest.mark.parametrize("text", ["0.5317", "0.53170430e0", "0.5317043070", "nan"])
+def test_calculated_delay_without_nine_decimals_fails(tiny_case, text):
+    pairs, _ = tiny_case
+    blocks = views.read_dcalc(VIEWS / "tiny.dcalc")
+    arc = next(arc for block in blocks if block["role"] == "tristate disable" for arc in block["arcs"])
+    arc["delay_table"]["delay"] = (0.5317043, text)
+    with pytest.raises(mapping.MapError, match="nine decimals"):
+        mapping.calculated_delays(blocks, pairs)
+
+
+def test_disable_arc_of_an_enable_role_fails(tiny_case):
+    pairs, _ = tiny_case
+    blocks = views.read_dcalc(VIEWS / "tiny.dcalc")
+    block = next(block for block in blocks if block["role"] == "tristate enable")
+    block["arcs"][0]["to_edge"] = "0Z"
+    with pytest.raises(mapping.MapError, match="unexpected tristate enable arc"):
+        mapping.calculated_delays(blocks, pairs)
+
+
+@pytest.mark.parametrize("change", [
+    ("timing_type : three_state_enable;", "timing_type : combinational;"),
+    ("timing_type : three_state_disable;", "timing_type : three_state_disable;\n        when : \"A\";"),
+])
+def test_disable_group_without_one_enable_group_fails(tmp_path, change):
+    text = (VIEWS / "tiny_views.lib").read_text()
+    assert change[0] in text
+    library = tmp_path / "tiny_views.lib"
+    library.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(mapping.MapError, match="needs exactly one enable and one disable group"):
+        mapping.three_state_pairs(library)
+
+
+def test_unequal_min_and_max_agree_with_the_views(tmp_path):
+    library, netlist, sdf = CASES / "tiny_minmax.lib", CASES / "minmax.v", tmp_path / "minmax.sdf"
+    mapping.write_sdf("minmax", library, netlist, sdf)
+    line = next(line for line in sdf.read_text().splitlines() if "IOPATH TE_B" in line)
+    values = [pair.split("::") for pair in re.findall(r"\(([-\d.:]+)\)", line)]
+    print(f"map: {line.strip()}", flush=True)
+    assert float(values[2][0]) < float(values[2][1]) and float(values[4][0]) > float(values[4][1])
+
+    # the views check and the read-back take both orders
+    name, cells = views.read_library(library)
+    blocks = views.read_dcalc(views.run_dcalc("minmax", netlist, library, tmp_path / "check.dcalc"))
+    result = views.compare_design("minmax", views.read_sdf(sdf), views.read_instances(netlist), blocks, name, cells)
+    print(f"map: views {result['entries']} values, failures {result['failures']}", flush=True)
+    assert result["failures"] == [] and result["entries"] == 20
+    figures = mapping.judge_readback(mapping.read_back("minmax", library, netlist, sdf))
+    assert figures["passed"] and figures["annotation"]["counts"]["cell arcs"] == (5, 5, 0)
+
+
+def test_failed_completion_leaves_no_sdf(tmp_path):
+    library = tmp_path / "tiny_views.lib"
+    library.write_text((VIEWS / "tiny_views.lib").read_text().replace("timing_type : three_state_enable;",
+                                                                      "timing_type : combinational;", 1))
+    sdf = tmp_path / "tiny.sdf"
+    with pytest.raises(mapping.MapError, match="needs exactly one enable"):
+        mapping.write_sdf("tiny", library, VIEWS / "tiny.v", sdf)
+    assert not sdf.exists()
 
 
 # read-back judge

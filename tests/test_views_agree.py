@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from osocvgen import map as mapping
 from osocvgen.qa import views_agree as views
 from osocvgen.writers import verilog
 
@@ -202,11 +203,10 @@ def test_garbled_dcalc_fails(tmp_path, change):
 
 def test_case_design_agrees(library, parsed):
     result = compare(library, *parsed)
-    print(f"views: {result['entries']} values, worst {result['worst']}, not written {result['not_written']}",
-          flush=True)
+    print(f"views: {result['entries']} values, worst {result['worst']}", flush=True)
     assert result["failures"] == []
-    assert result["entries"] == 15 * 4
-    assert result["not_written"] == ["u_ebuf tiny_ebuf TE_B->Z three_state_disable"]
+    assert result["entries"] == 16 * 4
+    assert parsed[0]["note"] == ["tiny_ebuf TE_B Z"]
 
 
 def test_hand_calculation_of_one_entry(parsed):
@@ -385,7 +385,7 @@ def test_designs_without_sdf_fail(tmp_path, library):
     shutil.copy(NETLIST, map_dir / "other.v")
     failures, total = views.check_designs(None, LIBERTY, name, cells, sdf_dir, map_dir, tmp_path)
     print(f"views: {total} values, failures {failures}", flush=True)
-    assert total == 60
+    assert total == 64
     assert failures == [f"other: {map_dir / 'other.v'} has no SDF in {sdf_dir}"]
 
 
@@ -487,18 +487,17 @@ def test_garbled_specify_fails(tmp_path, library, change):
 
 def test_escaped_instance_names_agree(tmp_path, library):
     netlist = tmp_path / "tiny.v"
-    netlist.write_text(NETLIST.read_text().replace("u_inv (", "\\u_inv[0] (").replace("u_out (", "\\top.u_out$1 ("))
-    script = tmp_path / "sdf.tcl"
-    script.write_text(f"read_liberty {LIBERTY}\nread_verilog {netlist}\nlink_design tiny\n"
-                      f"source {views.DCALC_TCL.parent / 'design_constraints.tcl'}\n"
-                      f"write_sdf -digits 6 {tmp_path / 'tiny.sdf'}\n")
-    print("views: OpenSTA SDF and delay calculation of the case design with escaped names", flush=True)
-    subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], check=True, capture_output=True)
+    netlist.write_text(NETLIST.read_text().replace("u_inv (", "\\u_inv[0] (").replace("u_out (", "\\top.u_out$1 (")
+                       .replace("u_ebuf (", "\\bus.u_ebuf[0] ("))
+    print("views: SDF of the map step and OpenSTA delay calculation of the case design with escaped names",
+          flush=True)
+    mapping.write_sdf("tiny", LIBERTY, netlist, tmp_path / "tiny.sdf")
     blocks = views.read_dcalc(views.run_dcalc("tiny", netlist, LIBERTY, tmp_path / "tiny.dcalc"))
     sdf, instances = views.read_sdf(tmp_path / "tiny.sdf"), views.read_instances(netlist)
-    assert {"u_inv[0]", "top.u_out$1"} <= set(instances)
+    assert {"u_inv[0]", "top.u_out$1", "bus.u_ebuf[0]"} <= set(instances)
+    assert "(INSTANCE bus\\.u_ebuf\\[0\\])" in (tmp_path / "tiny.sdf").read_text()
     result = compare(library, sdf, instances, blocks)
-    assert result["failures"] == [] and result["entries"] == 60
+    assert result["failures"] == [] and result["entries"] == 64
 
 
 def test_opensta_failure_fails(tmp_path):
@@ -520,10 +519,6 @@ def test_groups_without_sdf_cond_fail(library, parsed):
     assert_fails(result, "IOPATH A0 Y with no COND matches 2 timing groups")
 
 
-@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 write_sdf writes one IOPATH for a three-state pin, with the "
-                                       "three_state_enable rise and fall only. By the SDF rule for two values a "
-                                       "reader takes them for 0Z and 1Z too, so the disable delays of the Liberty "
-                                       "are lost.")
 def test_sdf_carries_the_disable_delays(library, parsed):
     name, cells = library
     sdf, instances, blocks = parsed
@@ -532,7 +527,152 @@ def test_sdf_carries_the_disable_delays(library, parsed):
     arc = dcalc_arc(blocks, "u_ebuf", "TE_B", "max", "0Z")
     part = arc["delay_table"]
     expected = views.bilinear(*disable["tables"]["cell_rise"], part["slew"][0], part["load"][0])
-    # two values stand for (01, 10, 0Z, Z1, 1Z, Z0) as (rise, fall, rise, rise, fall, fall)
-    implied = path["delays"]["rise"][1][0]
-    print(f"views: 0Z in the SDF {implied:.6f}, disable cell_rise {expected:.6f}", flush=True)
-    assert abs(implied - expected) <= 0.5e-6 + 1e-7
+    # six values stand for (01, 10, 0Z, Z1, 1Z, Z0), and the reader keeps 0Z and 1Z apart
+    written = path["disable"]["rise"][1][0]
+    print(f"views: 0Z in the SDF {written:.6f}, disable cell_rise {expected:.6f}", flush=True)
+    assert abs(written - expected) <= 0.5e-6 + 1e-7
+
+
+# Three-state IOPATHs of the map step
+
+def test_hand_calculation_of_the_disable_delay(parsed):
+    # u_ebuf TE_B->Z 0Z: report_dcalc prints a slew of 0.040000003 ns and a load of 0.0073 pF (6 fF at
+    # the port and Z's own 1.3 fF), so the point lies at u = (0.04 - 0.01) / 0.04 = 0.75 of the first slew
+    # interval and v = (0.0073 - 0.005) / 0.015 of the last load interval of the disable cell_rise
+    u, v = 0.75, (0.0073 - 0.005) / 0.015
+    rise = (1 - u) * (1 - v) * 0.392 + (1 - u) * v * 0.7977 + u * (1 - v) * 0.4903 + u * v * 0.9288
+    part = dcalc_arc(parsed[2], "u_ebuf", "TE_B", "max", "0Z")["delay_table"]
+    written = path_of(parsed[0], "u_ebuf", "TE_B")["disable"]["rise"]
+    print(f"views: hand 0Z {rise:.7f} at slew {part['slew'][1]} and load {part['load'][1]}, SDF "
+          f"{written[0][1]}::{written[1][1]}", flush=True)
+    assert (part["slew"][1], part["load"][1]) == ("0.040000003", "0.007300000")
+    assert rise == pytest.approx(0.53170433, abs=1e-8)
+    for value, text in written:
+        assert text == "0.531704" and abs(value - rise) <= 0.5e-6 + 4e-8
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("where", ["inside above", "past above", "inside below", "past below"])
+def test_disable_value_at_the_rounding(library, parsed, where, edge):
+    name, cells = library
+    sdf, instances, blocks = copy.deepcopy(parsed)
+    group = next(g for g in cells["tiny_ebuf"]["groups"] if g["type"] == "three_state_disable")
+    arc = dcalc_arc(blocks, "u_ebuf", "TE_B", "min", {"rise": "0Z", "fall": "1Z"}[edge])
+    part = arc["delay_table"]
+    slew, load = part["slew"][0], part["load"][0]
+    table = group["tables"][f"cell_{edge}"]
+    low, high = views.lookup_range(table, slew, load, 5e-10 + 2 * 2.0 ** -24 * slew, 5e-10 + 2 * 2.0 ** -24 * load)
+    slack = 0.5e-6 + views.float_allowance(table, slew, load)
+    greatest, least = math.floor((high + slack) * 1e6) / 1e6, math.ceil((low - slack) * 1e6) / 1e6
+    value = {"inside above": greatest, "past above": greatest + 1e-6,
+             "inside below": least, "past below": least - 1e-6}[where]
+    text = f"{value:.6f}"
+    path = path_of(sdf, "u_ebuf", "TE_B")
+    path["disable"][edge] = ((float(text), text), path["disable"][edge][1])
+    arc["delay_table"]["delay"] = (float(text), text)
+    result = compare(library, sdf, instances, blocks)
+    print(f"views: disable {edge} {where}: SDF {text} between {least:.6f} and {greatest:.6f}", flush=True)
+    if where.startswith("inside"):
+        assert result["failures"] == []
+    else:
+        assert_fails(result, f"tiny_ebuf TE_B->Z three_state_disable {edge} min: SDF {text} against the lookup")
+
+
+def test_disable_values_swapped_fail(library, parsed):
+    sdf, instances, blocks = copy.deepcopy(parsed)
+    path = path_of(sdf, "u_ebuf", "TE_B")
+    path["disable"] = {"rise": path["disable"]["fall"], "fall": path["disable"]["rise"]}
+    result = compare(library, sdf, instances, blocks)
+    assert_fails(result, "u_ebuf tiny_ebuf TE_B->Z three_state_disable rise min: SDF 0.539820")
+    assert_fails(result, "u_ebuf tiny_ebuf TE_B->Z three_state_disable fall max: SDF 0.531704")
+
+
+@pytest.mark.parametrize("edge, slot", [("rise", "01"), ("fall", "10")])
+@pytest.mark.parametrize("position", [0, 1])
+def test_repeat_that_differs_fails(library, parsed, edge, slot, position):
+    sdf, instances, blocks = copy.deepcopy(parsed)
+    path = path_of(sdf, "u_ebuf", "TE_B")
+    pair = list(path["repeats"][edge])
+    value, text = pair[position]
+    pair[position] = (value, f"{value + 1e-6:.6f}")
+    path["repeats"][edge] = tuple(pair)
+    result = compare(library, sdf, instances, blocks)
+    assert_fails(result, f"{slot} is ")
+    assert_fails(result, "no IOPATH for u_ebuf tiny_ebuf TE_B->Z three_state_disable")
+
+
+def sdf_case(tmp_path, old, new):
+    text = SDF.read_text()
+    assert old in text
+    path = tmp_path / "tiny.sdf"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+SIX_VALUE_PATH = ("(IOPATH TE_B Z (0.499244::0.499244) (0.507366::0.507366) (0.531704::0.531704) "
+                  "(0.499244::0.499244) (0.539820::0.539820) (0.507366::0.507366))")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("// osocvgen completed these IOPATHs", "// osocvgen completed the IOPATHs"),
+    ("repeating Z1 and Z0: tiny_ebuf TE_B Z", "repeating Z1 and Z0: tiny_ebuf TE_B"),
+    ("repeating Z1 and Z0: tiny_ebuf TE_B Z", "repeating Z1 and Z0: tiny_ebuf TE_B Z,"),
+    (" // osocvgen", " / osocvgen"),
+    (" (CELL\n  (CELLTYPE \"tiny_aoi21\")", " // another note\n (CELL\n  (CELLTYPE \"tiny_aoi21\")"),
+    ("  (CELLTYPE \"tiny_aoi21\")", "  // osocvgen completed these IOPATHs to six values (01 10 0Z Z1 1Z Z0), 0Z "
+     "and 1Z from OpenSTA's delay calculation of the three_state_disable arc, rounded half up, and 01 and 10 "
+     "repeating Z1 and Z0: tiny_ebuf TE_B Z\n  (CELLTYPE \"tiny_aoi21\")"),
+])
+def test_garbled_note_fails(tmp_path, old, new):
+    path = sdf_case(tmp_path, old, new)
+    print(f"views: SDF note with {new[:60]!r}", flush=True)
+    with pytest.raises(views.CheckError, match="not understood"):
+        views.read_sdf(path)
+
+
+def test_second_note_fails(tmp_path):
+    note = next(line for line in SDF.read_text().splitlines() if line.startswith(" //"))
+    with pytest.raises(views.CheckError, match="not understood"):
+        views.read_sdf(sdf_case(tmp_path, note, note + "\n" + note))
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ("repeating Z1 and Z0: tiny_ebuf TE_B Z", "repeating Z1 and Z0: tiny_mux2i S Y",
+     "the SDF note names the six-value IOPATHs ['tiny_mux2i S Y']"),
+    ("repeating Z1 and Z0: tiny_ebuf TE_B Z", "repeating Z1 and Z0: tiny_ebuf TE_B Z, tiny_ebuf TE_B Z",
+     "names an IOPATH twice"),
+])
+def test_note_that_differs_from_the_file_fails(tmp_path, library, parsed, old, new, text):
+    path = sdf_case(tmp_path, old, new)
+    assert_fails(compare(library, views.read_sdf(path), parsed[1], parsed[2]), text)
+
+
+def test_note_missing_fails(tmp_path, library, parsed):
+    note = next(line for line in SDF.read_text().splitlines() if line.startswith(" //"))
+    sdf = views.read_sdf(sdf_case(tmp_path, note + "\n", ""))
+    assert sdf["note"] is None
+    assert_fails(compare(library, sdf, parsed[1], parsed[2]), "the file holds ['tiny_ebuf TE_B Z']")
+
+
+def test_two_value_three_state_iopath_fails(library, parsed):
+    # OpenSTA's own SDF of the case design, before the map step completes it
+    sdf = views.read_sdf(CASES.parent / "map" / "tiny_two_value.sdf")
+    result = compare(library, sdf, parsed[1], parsed[2])
+    assert_fails(result, "tiny: no IOPATH for u_ebuf tiny_ebuf TE_B->Z three_state_disable")
+    assert len(result["failures"]) == 1
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ("(IOPATH A Y (0.057309::0.057309) (0.063902::0.063902))",
+     "(IOPATH A Y (0.057309::0.057309) (0.063902::0.063902) (0.057309::0.057309) (0.057309::0.057309) "
+     "(0.063902::0.063902) (0.063902::0.063902))", "found a combinational group"),
+    ("    " + SIX_VALUE_PATH, "    (COND A == 1'b1\n     " + SIX_VALUE_PATH + ")", "matches 0 timing groups"),
+])
+def test_six_values_outside_a_three_state_pair_fail(tmp_path, library, parsed, old, new, text):
+    sdf = views.read_sdf(sdf_case(tmp_path, old, new))
+    assert_fails(compare(library, sdf, parsed[1], parsed[2]), text)
+
+
+def test_six_values_with_an_empty_disable_value_fail(tmp_path, library, parsed):
+    sdf = views.read_sdf(sdf_case(tmp_path, "(0.531704::0.531704) (0.499244", "() (0.499244"))
+    assert_fails(compare(library, sdf, parsed[1], parsed[2]), "no rise value for tiny_ebuf TE_B->Z three_state_disable")

@@ -206,6 +206,10 @@ SDF_HEADER = re.compile(r"\((SDFVERSION|DESIGN|DATE|VENDOR|PROGRAM|VERSION|DIVID
 SDF_PATH = re.compile(r"\(IOPATH\s+(\S+)\s+(\S+)\s+((?:\([^()]*\)\s*)+)\)(\)?)")
 SDF_INTERCONNECT = re.compile(r"\(INTERCONNECT\s+(\S+)\s+(\S+)\s+((?:\([^()]*\)\s*)+)\)")
 SDF_COND = re.compile(r"\(COND\s+(.+)")
+# the map step's note on the IOPATHs that it completed to six values, each CELL FROM TO
+SDF_NOTE = re.compile(r"// osocvgen completed these IOPATHs to six values \(01 10 0Z Z1 1Z Z0\), 0Z and 1Z from "
+                      r"OpenSTA's delay calculation of the three_state_disable arc, rounded half up, and 01 and 10 "
+                      r"repeating Z1 and Z0: ([^\s,]+ [^\s,]+ [^\s,]+(?:, [^\s,]+ [^\s,]+ [^\s,]+)*)")
 
 
 def _tuples(text, where):
@@ -241,7 +245,7 @@ def read_sdf(path):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise CheckError(f"{path} not found") from None
-    header, cells, interconnects = {}, [], []
+    header, cells, interconnects, note = {}, [], [], None
     stack, cell, condition = [], None, None
     for number, raw in enumerate(lines, 1):
         line = raw.strip()
@@ -263,6 +267,8 @@ def read_sdf(path):
             if key in header:
                 raise CheckError(f"{where}: a second {key}")
             header[key] = value.strip().strip('"')
+        elif context == "DELAYFILE" and SDF_NOTE.fullmatch(line) and note is None and not cells:
+            note = SDF_NOTE.fullmatch(line).group(1).split(", ")
         elif context == "DELAYFILE" and line == "(CELL":
             cell = {"celltype": None, "instance": None, "paths": [], "line": number}
             cells.append(cell)
@@ -297,20 +303,28 @@ def read_sdf(path):
             raise CheckError(f"{path}: no {key} in the header")
     if header["TIMESCALE"].replace(" ", "") not in TIME_UNITS:
         raise CheckError(f"{path}: TIMESCALE {header['TIMESCALE']} not understood")
-    return {"header": header, "cells": cells, "interconnects": interconnects,
+    return {"header": header, "cells": cells, "interconnects": interconnects, "note": note,
             "timescale": TIME_UNITS[header["TIMESCALE"].replace(" ", "")]}
 
 
 def _path(match, condition, where):
     source, sink, values = match.group(1), match.group(2), match.group(3)
     tuples = _tuples(values, where)
+    disable = repeats = None
     if len(tuples) == 1:
         delays = {"rise": tuples[0], "fall": tuples[0]}
     elif len(tuples) == 2:
         delays = dict(zip(EDGES, tuples))
+    elif len(tuples) == 6:
+        # the map step's three-state form: 01 10 0Z Z1 1Z Z0
+        repeats = dict(zip(EDGES, tuples[0:2]))
+        delays = {"rise": tuples[3], "fall": tuples[5]}
+        disable = {"rise": tuples[2], "fall": tuples[4]}
     else:
-        raise CheckError(f"{where}: IOPATH {source} {sink} with {len(tuples)} values, which OpenSTA does not write")
-    return {"from": source, "to": sink, "cond": condition, "delays": delays, "where": where}
+        raise CheckError(f"{where}: IOPATH {source} {sink} with {len(tuples)} values, which neither OpenSTA nor "
+                         "the map step writes")
+    return {"from": source, "to": sink, "cond": condition, "delays": delays, "disable": disable,
+            "repeats": repeats, "where": where}
 
 
 # Mapped netlist
@@ -565,7 +579,7 @@ def compare_design(design, sdf, instances, blocks, library_name, cells, corner=N
             if pair is not None and any(value != 0.0 for value, _ in pair):
                 failures.append(f"{design}: INTERCONNECT {link['from']} {link['to']} carries "
                                 f"{pair[0][1]}::{pair[1][1]}, but the designs have no wire model or parasitics")
-    seen_instances, carried, not_written = {}, set(), []
+    seen_instances, carried, completed = {}, set(), set()
     for entry in sdf["cells"]:
         instance, celltype = entry["instance"], entry["celltype"]
         where = f"{design}: CELL {celltype} INSTANCE {instance or '(top)'}"
@@ -597,29 +611,44 @@ def compare_design(design, sdf, instances, blocks, library_name, cells, corner=N
         for path in entry["paths"]:
             try:
                 group = _group_of_path(celltype, data, path, conditions)
-                key = (instance, group["index"])
-                if key in carried:
-                    raise CheckError(f"{path['where']}: a second IOPATH for {group_label(celltype, group)}")
-                carried.add(key)
+                judged = [(group, path["delays"])]
+                if path["disable"] is not None:
+                    judged.append((_disable_group(celltype, data, path, group), path["disable"]))
+                    _check_repeats(path)
+                    completed.add(f"{celltype} {path['from']} {path['to']}")
+                for found, _ in judged:
+                    key = (instance, found["index"])
+                    if key in carried:
+                        raise CheckError(f"{path['where']}: a second IOPATH for {group_label(celltype, found)}")
+                    carried.add(key)
             except CheckError as err:
                 failures.append(str(err))
                 continue
-            for edge in EDGES:
-                pair = path["delays"][edge]
-                if pair is None:
-                    failures.append(f"{path['where']}: no {edge} value")
-                    continue
-                for min_max, (value, text) in zip(("min", "max"), pair):
-                    entries += 1
-                    try:
-                        difference, bound = _judge(instance, celltype, group, edge, min_max, value, text,
-                                                   sdf["timescale"] / data["time_scale"], by_arc, conditions,
-                                                   path["where"])
-                    except CheckError as err:
-                        failures.append(str(err))
+            for group, delays in judged:
+                for edge in EDGES:
+                    pair = delays[edge]
+                    if pair is None:
+                        failures.append(f"{path['where']}: no {edge} value for {group_label(celltype, group)}")
                         continue
-                    worst = worse(worst, (difference, bound, f"{instance} {group_label(celltype, group)} "
-                                                             f"{edge} {min_max}"))
+                    for min_max, (value, text) in zip(("min", "max"), pair):
+                        entries += 1
+                        try:
+                            difference, bound = _judge(instance, celltype, group, edge, min_max, value, text,
+                                                       sdf["timescale"] / data["time_scale"], by_arc, conditions,
+                                                       path["where"])
+                        except CheckError as err:
+                            failures.append(str(err))
+                            continue
+                        worst = worse(worst, (difference, bound, f"{instance} {group_label(celltype, group)} "
+                                                                 f"{edge} {min_max}"))
+
+    # the note must name exactly the completed IOPATHs
+    noted = set(sdf.get("note") or ())
+    if sdf.get("note") is not None and len(noted) != len(sdf["note"]):
+        failures.append(f"{design}: the SDF note names an IOPATH twice: {sdf['note']}")
+    if noted != completed:
+        failures.append(f"{design}: the SDF note names the six-value IOPATHs {sorted(noted)}, the file holds "
+                        f"{sorted(completed)}")
     for instance, celltype in sorted(instances.items()):
         data = cells.get(celltype)
         if data is None:
@@ -630,14 +659,30 @@ def compare_design(design, sdf, instances, blocks, library_name, cells, corner=N
             failures.append(f"{design}: netlist instance {instance} ({celltype}) has timing arcs but is not in the SDF")
             continue
         for group in groups:
-            if (instance, group["index"]) in carried:
-                continue
-            if group["type"] == "three_state_disable":
-                not_written.append(f"{instance} {group_label(celltype, group)}")
-            else:
+            if (instance, group["index"]) not in carried:
                 failures.append(f"{design}: no IOPATH for {instance} {group_label(celltype, group)}")
     return {"design": design, "entries": entries, "worst": worst, "failures": failures,
-            "not_written": not_written, "instances": len(seen_instances)}
+            "instances": len(seen_instances)}
+
+
+def _disable_group(cell, data, path, enable):
+    """The three_state_disable group that a six-value IOPATH carries beside its enable group."""
+    found = [g for g in data["groups"] if g["pin"] == path["from"] and g["output"] == path["to"]
+             and g["type"] == "three_state_disable" and not g["when"]]
+    if path["cond"] or enable["type"] != "three_state_enable" or len(found) != 1:
+        raise CheckError(f"{path['where']}: a six-value IOPATH {path['from']} {path['to']} needs no COND, an "
+                         f"enable group and one disable group, found a {enable['type']} group, "
+                         f"{'a COND and ' if path['cond'] else ''}{len(found)} disable groups")
+    return found[0]
+
+
+def _check_repeats(path):
+    """01 and 10 of a six-value IOPATH must be the texts of Z1 and Z0."""
+    for edge, slot, repeated in (("rise", "01", "Z1"), ("fall", "10", "Z0")):
+        written, expected = path["repeats"][edge], path["delays"][edge]
+        texts = [None if pair is None else [text for _, text in pair] for pair in (written, expected)]
+        if texts[0] != texts[1]:
+            raise CheckError(f"{path['where']}: {slot} is {texts[0]}, where it must repeat {repeated} {texts[1]}")
 
 
 def _judge(instance, cell, group, edge, min_max, value, text, sdf_scale, by_arc, conditions, where):
@@ -835,10 +880,6 @@ def check_designs(corner, liberty, library_name, cells, sdf_dir, map_dir, work_d
         print(f"views: design {design}: {result['instances']} instances, {result['entries']} SDF values against "
               f"the Liberty lookup and report_dcalc, {_worst_text(result['worst'], time_unit)}, {verdict}",
               flush=True)
-        if result["not_written"]:
-            print(f"views: design {design}: {len(result['not_written'])} three_state_disable groups have no "
-                  f"IOPATH, because OpenSTA writes none for them, so an SDF reader takes the enable delays for "
-                  f"0Z and 1Z too: {', '.join(result['not_written'])}", flush=True)
     return failures, total
 
 

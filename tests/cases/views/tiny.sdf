@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "tiny")
- (DATE "Mon Dec 21 09:40:00 2026")
+ (DATE "Mon Dec 21 09:38:30 2026")
  (VENDOR "Parallax")
  (PROGRAM "STA")
  (VERSION "3.1.0")
@@ -10,6 +10,7 @@
  (PROCESS "1.000::1.000")
  (TEMPERATURE 25.000::25.000)
  (TIMESCALE 1ns)
+ // osocvgen completed these IOPATHs to six values (01 10 0Z Z1 1Z Z0), 0Z and 1Z from OpenSTA's delay calculation of the three_state_disable arc, rounded half up, and 01 and 10 repeating Z1 and Z0: tiny_ebuf TE_B Z
  (CELL
   (CELLTYPE "tiny")
   (INSTANCE)
@@ -54,7 +55,7 @@
    (ABSOLUTE
     (COND TE_B == 1'b0
      (IOPATH A Z (0.626028::0.634107) (0.648455::0.651693)))
-    (IOPATH TE_B Z (0.499244::0.499244) (0.507366::0.507366))
+    (IOPATH TE_B Z (0.499244::0.499244) (0.507366::0.507366) (0.531704::0.531704) (0.499244::0.499244) (0.539820::0.539820) (0.507366::0.507366))
    )
   )
  )

@@ -581,6 +581,9 @@ def judge_readback(text):
     total, annotated, _ = annotation["counts"]["cell arcs"]
     if annotated == 0:
         raise MapError(f"the SDF annotates none of the {total} cell arcs")
+    if annotated != total or annotation["unannotated"]:
+        raise MapError(f"the SDF annotates {annotated} of {total} cell arcs, not annotated: "
+                       f"{', '.join(annotation['unannotated']) or 'none listed'}")
 
     outputs = parse_outputs(sections["outputs"])
     figures = {"annotation": annotation, "outputs": outputs, "paths": {}}
@@ -639,9 +642,8 @@ def check_design(source, liberty, map_dir, sdf_dir, models_dir):
               f"annotated {path['annotated_ps']:.3f} ps, difference {path['difference_ps']:+.3f} ps; "
               f"largest of {figures['outputs']} outputs {path['largest_difference_ps']:+.3f} ps at "
               f"{path['largest_output']}, {'pass' if path['passed'] else 'FAIL'} (bound {BOUND_PS} ps)", flush=True)
-    total, annotated, missing = figures["annotation"]["counts"]["cell arcs"]
-    print(f"  annotated cell arcs: {annotated} of {total}" +
-          (f", not annotated: {', '.join(figures['annotation']['unannotated'])}" if missing else ""), flush=True)
+    total, annotated, _ = figures["annotation"]["counts"]["cell arcs"]
+    print(f"  annotated cell arcs: {annotated} of {total}", flush=True)
     if not figures["passed"]:
         raise MapError(f"{design}: an annotated path differs from the unannotated one by more than {BOUND_PS} ps")
     return {"cells": dict(sorted(cells.items())), "vectors": vectors, "sdf": str(sdf), **{

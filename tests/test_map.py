@@ -416,7 +416,21 @@ def test_equal_arrivals_pass():
     assert figures["outputs"] == 2
     assert figures["paths"]["max"]["unannotated_ps"] == Decimal("164.792")
     assert (figures["paths"]["max"]["end"], figures["paths"]["min"]["end"]) == ("y", "z")
-    assert figures["annotation"]["unannotated"] == ["u4/TE_B -> u4/Z", "u4/TE_B -> u4/Z"]
+    assert figures["annotation"]["unannotated"] == []
+
+
+@pytest.mark.parametrize("counts, listed", [
+    ("6           5           1", " delay              u4/TE_B -> u4/Z \n"),
+    ("6           4           2", " delay              u4/TE_B -> u4/Z \n delay              u4/TE_B -> u4/Z \n"),
+    ("6           5           1", ""),
+    ("6           6           0", " delay              u4/TE_B -> u4/Z \n"),
+])
+def test_cell_arc_left_unannotated_fails(counts, listed):
+    text = readback_text().replace("cell arcs                             6           6           0",
+                                   f"cell arcs                             {counts}")
+    text = text.replace("Unannotated Arcs\n", "Unannotated Arcs\n" + listed)
+    with pytest.raises(mapping.MapError, match=r"annotates \d of 6 cell arcs"):
+        mapping.judge_readback(text)
 
 
 @pytest.mark.parametrize("key", sorted(ARRIVALS))
@@ -519,7 +533,7 @@ def test_missing_section_fails(section):
     ("osocvgen: begin outputs\n2\n", "osocvgen: begin outputs\ntwo\n"),
     ("0.073412    0.073412 v u1/Y", "0.073412    0.073412 x u1/Y"),
     ("Path Type: max", "Path Type: maximum"),
-    ("cell arcs                             6           4           2", "cell arcs  6  4  two"),
+    ("cell arcs                             6           6           0", "cell arcs  6  6  zero"),
     (" time 1ns", " time"),
     ("(Path is unconstrained)", "(Path is constrained)"),
 ])
@@ -538,7 +552,7 @@ def test_report_of_the_other_delay_fails():
 
 
 def test_sdf_that_annotates_nothing_fails():
-    text = readback_text().replace("cell arcs                             6           4           2",
+    text = readback_text().replace("cell arcs                             6           6           0",
                                    "cell arcs                             6           0           6")
     with pytest.raises(mapping.MapError, match="annotates none"):
         mapping.judge_readback(text)

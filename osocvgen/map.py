@@ -309,10 +309,11 @@ def three_state_pairs(liberty):
             behind = [other for other in data["groups"] if (other["pin"], other["output"]) == pair
                       and other["type"] in ("three_state_enable", "three_state_disable")]
             kinds = sorted(other["type"] for other in behind)
-            if kinds != ["three_state_disable", "three_state_enable"] or any(other["when"] for other in behind):
-                raise MapError(f"{cell} {pair[0]}->{pair[1]} has the three-state groups {kinds} "
-                               f"{'with a when' if any(other['when'] for other in behind) else ''}, where a "
-                               "six-value IOPATH needs exactly one enable and one disable group without when")
+            conditional = any(other["when"] for other in behind)
+            if kinds != ["three_state_disable", "three_state_enable"] or conditional:
+                raise MapError(f"{cell} {pair[0]}->{pair[1]} has the three-state groups {kinds}"
+                               f"{' with a when' if conditional else ''}, where a six-value IOPATH needs "
+                               "exactly one enable and one disable group without when")
             pairs.setdefault(cell, set()).add(pair)
     _PAIRS[key] = pairs
     return pairs

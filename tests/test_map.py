@@ -79,6 +79,30 @@ def test_every_cell_arc_of_the_bus_driver_is_annotated(tmp_path):
     assert figures["annotation"]["counts"]["cell arcs"] == (48, 48, 0)
 
 
+def test_slower_disable_delays_fail_the_bus_driver_read_back(tmp_path):
+    # the worst max path runs from enable through an ebufn_2 TE_B->Z disable arc
+    mapping.map_design("bus_driver", DESIGNS / "bus_driver.v", LIBRARY, tmp_path)
+    sdf = tmp_path / "bus_driver.sdf"
+    mapping.write_sdf("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf)
+
+    # add 1 ps to 0Z and 1Z alone
+    def slower(match):
+        values = match.group(2).split(" ")
+        for slot in (2, 4):
+            values[slot] = re.sub(r"\d+\.\d{6}", lambda number: f"{float(number.group()) + 0.001:.6f}", values[slot])
+        return match.group(1) + " ".join(values) + ")"
+    text = sdf.read_text()
+    changed = re.sub(r"(\(IOPATH TE_B Z )(.*)\)$", slower, text, flags=re.M)
+    assert changed.count("IOPATH TE_B Z") == 4 and changed != text
+    sdf.write_text(changed)
+    figures = mapping.judge_readback(mapping.read_back("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf))
+    path = figures["paths"]["max"]
+    print(f"bus_driver max with slower disable delays: {path['start']} to {path['end']}, difference "
+          f"{path['difference_ps']} ps", flush=True)
+    assert not figures["passed"]
+    assert path["difference_ps"] == pytest.approx(1, abs=0.002)
+
+
 def test_missing_library_fails(tmp_path):
     corner = cfg.corner_by_name(cfg.load(), "tt")
     with pytest.raises(mapping.MapError, match="missing"):

@@ -928,6 +928,9 @@ R55 to R58 came from one reviewer who had no part in the change of the CI
 sample, given the specification, the plan and the change, who worked cases
 through it in copies of the project with decks read from the simulation cache.
 R59 to R62 came from building the mapping, SDF, views-agree and path checks.
+R63 to R66 came from a second reviewer of the change that completes the SDF's
+three-state IOPATHs (R60), who ran OpenSTA on copies of the SDF before it was
+built.
 
 .. list-table::
    :header-rows: 1
@@ -991,16 +994,18 @@ R59 to R62 came from building the mapping, SDF, views-agree and path checks.
    * - R60
      - OpenSTA 3.1.0 writes one ``IOPATH TE_B Z`` for ebufn_2 with the
        enable delays only, so an SDF reader takes them for 0Z and 1Z, and
-       ``read_sdf`` leaves the disable arcs at their library delays. The
-       bus driver's worst max path runs through such an arc, where the
-       read-back cannot see an SDF error.
+       ``read_sdf`` annotates neither TE_B to Z edge from it. The bus
+       driver's worst max path runs through a disable arc, where the
+       read-back could not see an SDF error.
      - medium
-     - Not fixed. ``plan:sdf_disable_delays`` stands in
-       ``signoff/pending``, the views-agree check prints every disable group
-       without an IOPATH, and the read-back compares the worst path to every
-       output, max and min.
-     - The listed misses ``test_sdf_carries_the_disable_delays`` and
-       ``test_every_cell_arc_of_the_bus_driver_is_annotated``.
+     - The map step completes each three-state IOPATH to six values with
+       OpenSTA's own disable delays and one comment line (R63 to R66). The
+       read-back fails on any unannotated cell arc, and the views-agree
+       check judges 0Z and 1Z against the disable tables.
+     - ``test_every_cell_arc_of_the_bus_driver_is_annotated``,
+       ``test_slower_disable_delays_fail_the_bus_driver_read_back``,
+       ``test_sdf_carries_the_disable_delays`` and the three-state tests of
+       ``tests/test_map.py`` and ``tests/test_views_agree.py``.
    * - R61
      - ABC maps the adder, the multiplexer tree and the bus driver onto
        clkinv_8, nand2_1, mux2i_2 and ebufn_2 only, so fa_1, o311ai_4,
@@ -1008,7 +1013,7 @@ R59 to R62 came from building the mapping, SDF, views-agree and path checks.
      - medium
      - ``designs/cell_chain.v`` instantiates every library cell, and the map
        script reads the library as cells before the design.
-     - ``make views`` in CI, 216 SDF values of ``cell_chain``.
+     - ``make views`` in CI, 220 SDF values of ``cell_chain``.
    * - R62
      - OpenSTA adds a three-state output's own pin capacitance to its load.
        ebufn_2 Z with 6 fF at the port is timed at 9.17 fF rising, so its
@@ -1020,3 +1025,39 @@ R59 to R62 came from building the mapping, SDF, views-agree and path checks.
      - Kept. The Liberty must carry the three-state pin's capacitance with
        the driver off, and the README says how OpenSTA uses it.
      - ``reports/paths-tt.md`` on commit b2a3f54 and the views-agree check.
+   * - R63
+     - A rule that completes every IOPATH ending on a pin with disable arcs
+       also takes ebufn_2's ``(COND TE_B == 1'b0 (IOPATH A Z ...))``, which
+       has no disable arc.
+     - medium
+     - The rewrite selects by pin pair: the IOPATH without a COND from a
+       disable group's related pin, with exactly one enable and one disable
+       group behind it.
+     - ``test_conditional_iopath_of_the_output_is_left_alone``.
+   * - R64
+     - Every TE_B IOPATH of the four designs has equal min and max, so a
+       rewrite that swapped them or wrote max twice would pass. Where TE_B
+       is driven by a cell, OpenSTA gives 1Z a min above its max, because
+       the disable cell_fall falls with slew.
+     - medium
+     - min and max are written as calculated, unsorted, and no check
+       requires min at most max.
+     - ``test_unequal_min_and_max_keep_their_order`` and
+       ``test_unequal_min_and_max_agree_with_the_views`` on
+       ``tests/cases/map/tiny_minmax.lib``, with min below max on 0Z and
+       above it on 1Z.
+   * - R65
+     - OpenSTA never reads the 01 and 10 slots of a six-value IOPATH, so a
+       wrong repeat passes the read-back.
+     - low
+     - The views-agree check requires 01 to equal Z1 and 10 to equal Z0.
+     - ``test_repeat_that_differs_fails``.
+   * - R66
+     - ``report_dcalc`` prints two decimals by default, 3.2 ps off for
+       ``_48_``, and the SDF run fails on any printed line.
+     - low
+     - The disable delays come from ``tcl/dcalc.tcl`` with nine decimals,
+       in a run of their own, rounded once to six.
+     - ``test_disable_delay_rounded_once_half_up``,
+       ``test_hand_calculation_of_the_disable_delay`` and the views-agree
+       check on every design.

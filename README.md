@@ -138,21 +138,21 @@ A second OpenSTA run reports the worst max and min path to every output, reads t
 |---|---|---|---|
 | adder4 | clkinv_8 x20, nand2_1 x28 | 1298.191, 1298.193 | 76 of 76 |
 | mux4 | mux2i_2 x3 | 208.958, 208.958 | 18 of 18 |
-| bus_driver | clkinv_8 x12, nand2_1 x12, ebufn_2 x4 | 241.950, 241.950 | 40 of 48 |
-| cell_chain | every cell, clkinv_8 twice | 1252.463, 1252.462 | 53 of 55 |
+| bus_driver | clkinv_8 x12, nand2_1 x12, ebufn_2 x4 | 241.950, 241.950 | 48 of 48 |
+| cell_chain | every cell, clkinv_8 twice | 1252.463, 1252.462 | 55 of 55 |
 
-These figures come from `make map` on commit 3286797. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only. The disable arcs then keep their Liberty delays after `read_sdf`, and an SDF reader takes the enable delays for the 0Z and 1Z transitions too (about 93 ps where the Liberty's disable rise is 179 ps at 40 ps and 6 fF). That gap stands in `signoff/pending` as `plan:sdf_disable_delays`, and two listed misses hold it. Only `cell_chain` uses every cell of the library, so a library written without one of the eight cells fails the map step there.
+These figures come from `make views` on commit a1e5711. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only, and an SDF reader would take them for 0Z and 1Z too. The map step therefore completes each such IOPATH to six values (01, 10, 0Z, Z1, 1Z, Z0), in the order of the specify block. Z1 and Z0 are OpenSTA's own values, and 01 and 10 repeat them. 0Z and 1Z are OpenSTA's delay calculation of the instance's three_state_disable arc, 0Z from cell_rise and 1Z from cell_fall, printed by `tcl/dcalc.tcl` with nine decimals and rounded once to six. Min and max are kept as calculated, so min can lie above max where the disable delay falls with slew. One comment line after the header names the completed IOPATHs. The step fails when such an IOPATH is not in OpenSTA's two-value form or a disable arc has no calculated delay, and the read-back fails when any cell arc stays unannotated. Note that the SDF's 0Z lies about 20 % above the specify block's 0z (215 ps against 178.6 ps on `cell_chain`), because OpenSTA adds ebufn_2 Z's own 3.17 fF to the 6 fF at the port. Only `cell_chain` uses every cell of the library, so a library written without one of the eight cells fails the map step there.
 
 ### Views agree
 
-`make views` (`osocvgen/qa/views_agree.py`) holds the three views to each other. For each design in `build/sdf/` it runs OpenSTA once with `tcl/dcalc.tcl`, which applies the same constraints and prints OpenSTA's delay calculation for every arc of every instance with the input slew, the load and the timing group's `when`. Each IOPATH value (min and max, rise and fall) is matched to exactly one Liberty timing group by its pins and `sdf_cond`, and to exactly one calculated arc. The project's bilinear lookup of that group's table, taken over every slew and load that round to the printed ones, must hold the SDF value within half a unit of its sixth decimal plus OpenSTA's single-precision error (8 units in the last place of the table's largest value, because OpenSTA interpolates in 32-bit floats). OpenSTA's own delay must equal the SDF value within both roundings. For every `build/verilog/CELL.v`, each specify delay must equal the lookup at 40 ps and 6 fF within half a unit of its fourth significant digit, and every timing group must have exactly one path. A missing instance, cell, pin or COND, a value with fewer than six decimals, a non-zero INTERCONNECT or a line that the readers do not understand fails the check.
+`make views` (`osocvgen/qa/views_agree.py`) holds the three views to each other. For each design in `build/sdf/` it runs OpenSTA once with `tcl/dcalc.tcl`, which applies the same constraints and prints OpenSTA's delay calculation for every arc of every instance with the input slew, the load and the timing group's `when`. Each IOPATH value (min and max, rise and fall) is matched to exactly one Liberty timing group by its pins and `sdf_cond`, and to exactly one calculated arc. The project's bilinear lookup of that group's table, taken over every slew and load that round to the printed ones, must hold the SDF value within half a unit of its sixth decimal plus OpenSTA's single-precision error (8 units in the last place of the table's largest value, because OpenSTA interpolates in 32-bit floats). OpenSTA's own delay must equal the SDF value within both roundings. For every `build/verilog/CELL.v`, each specify delay must equal the lookup at 40 ps and 6 fF within half a unit of its fourth significant digit, and every timing group must have exactly one path. A six-value IOPATH is accepted only without a COND, for a pin pair with one enable and one disable group, and with the map step's one comment line, which must name exactly the completed IOPATHs. Its 0Z and 1Z are judged against the disable group's tables by the same rule as every value, and its 01 and 10 must repeat Z1 and Z0 exactly. A timing group without an IOPATH, a missing instance, cell, pin or COND, a value with fewer than six decimals, a non-zero INTERCONNECT or a line that the readers do not understand fails the check.
 
 | view | values compared | worst difference | bound |
 |---|---|---|---|
-| SDF of the four designs | 768 | 0.94 of the bound (adder4, clkinv_8 A to Y fall) | half a unit of the sixth decimal in ns, plus OpenSTA's rounding |
+| SDF of the four designs | 788 | 0.94 of the bound (adder4, clkinv_8 A to Y fall) | half a unit of the sixth decimal in ns, plus OpenSTA's rounding |
 | specify blocks of the eight cells | 110 | 1.00 of the bound (a2bb2o_1, 0.0498 ps) | half a unit of the fourth significant digit |
 
-The figures come from `make views` on commit 3286797. Note that OpenSTA adds a three-state output's own pin capacitance to its load, so ebufn_2 Z with 6 fF at the port is timed at 9.17 fF rising and 8.94 fF falling, and its SDF delay from A to Z lies above the specify block's. The specify part is judged only at the `[verilog]` corner. `tests/test_views_agree.py` holds the check to cases one unit past the rounding in both directions, swapped rise and fall, swapped CONDs, instances missing on either side, garbled or missing files, and one SDF value worked by hand.
+The figures come from `make views` on commit a1e5711. Note that OpenSTA adds a three-state output's own pin capacitance to its load, so ebufn_2 Z with 6 fF at the port is timed at 9.17 fF rising and 8.94 fF falling, and its SDF delay from A to Z lies above the specify block's. The specify part is judged only at the `[verilog]` corner. `tests/test_views_agree.py` holds the check to cases one unit past the rounding in both directions, swapped rise and fall, swapped CONDs, instances missing on either side, garbled or missing files, and one SDF value worked by hand.
 
 ### Three-stage paths
 

@@ -20,9 +20,12 @@ from .qa import views_agree as views
 
 BUILD = cfg.ROOT / "build"
 DESIGNS = cfg.ROOT / "designs"
+PENDING = cfg.ROOT / "signoff" / "pending"
 TCL = cfg.ROOT / "tcl"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 MAX_INPUT_BITS = 16
+VERILOG_WORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "always", "initial", "genvar",
+                 "generate", "for", "if", "else", "begin", "end"}
 BOUND_PS = Decimal("0.1")
 UNIT_PS = {"fs": Decimal("0.001"), "ps": Decimal(1), "ns": Decimal(1000), "us": Decimal(10) ** 6,
            "ms": Decimal(10) ** 9, "s": Decimal(10) ** 12}
@@ -88,6 +91,25 @@ def library_cells(path):
     if not cells:
         raise MapError(f"{path} holds no cell")
     return cells
+
+
+def instantiated_cells(source):
+    """Names of the modules that a design instantiates and does not define itself."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(source).read_text(), flags=re.S)
+    defined = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
+    used = set(re.findall(r"^\s*([A-Za-z_][\w$]*)\s+(?:#\s*\(.*?\)\s*)?[A-Za-z_\\][\w$]*\s*\(", text, re.M))
+    return sorted(used - defined - VERILOG_WORDS)
+
+
+def left_out_rows(cells, corner, pending=PENDING):
+    """The pending rows that list cells as left out of the corner's library, and the cells without one."""
+    try:
+        keys = {line.split()[0] for line in Path(pending).read_text().splitlines() if line.strip()}
+    except FileNotFoundError:
+        raise MapError(f"{pending} not found") from None
+    rows = {cell: f"osocvgen:liberty:{cell}/{corner}/present" for cell in cells}
+    return {cell: key for cell, key in rows.items() if key in keys}, [cell for cell, key in rows.items()
+                                                                      if key not in keys]
 
 
 def corner_libraries(corner, lib_dir=BUILD / "lib"):
@@ -654,7 +676,7 @@ def check_design(source, liberty, map_dir, sdf_dir, models_dir):
 
 
 def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_dir=BUILD / "map",
-        sdf_dir=BUILD / "sdf", models_dir=BUILD / "verilog"):
+        sdf_dir=BUILD / "sdf", models_dir=BUILD / "verilog", pending=PENDING):
     """Map every design onto every library of the corner. Returns the failures."""
     corner = cfg.corner_by_name(cfg.load(config_path), corner_name)
     designs = designs or design_files()
@@ -665,6 +687,23 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
         for source in designs:
             design = Path(source).stem
             print(f"map: {design} onto {liberty.name}", flush=True)
+
+            # a design that instantiates a cell left out of the library is not mapped, when the cell is listed
+            missing = sorted(set(instantiated_cells(source)) - library_cells(liberty))
+            if missing:
+                listed, unlisted = left_out_rows(missing, corner.name, pending)
+                if unlisted:
+                    message = (f"{design}: instantiates {', '.join(unlisted)}, which {liberty.name} does not hold "
+                               f"and {Path(pending).name} does not list as left out")
+                    print(f"  FAIL {message}", flush=True)
+                    failures.append(message)
+                    continue
+                for stale in (Path(map_dir) / folder / f"{design}.v", Path(sdf_dir) / folder / f"{design}.sdf"):
+                    stale.unlink(missing_ok=True)
+                print(f"  not mapped: {', '.join(missing)} left out of the library "
+                      f"({', '.join(listed.values())})", flush=True)
+                results[f"{liberty.stem}/{design}"] = {"left_out": listed}
+                continue
             try:
                 results[f"{liberty.stem}/{design}"] = check_design(source, liberty, Path(map_dir) / folder,
                                                                    Path(sdf_dir) / folder, models_dir)

@@ -613,3 +613,35 @@ def test_command_fails_when_the_step_cannot_run(monkeypatch, capsys):
     monkeypatch.setattr(mapping, "run", missing)
     assert mapping.main(["--corner", "tt"]) == 1
     assert "is missing" in capsys.readouterr().err
+
+
+# designs that instantiate a cell left out of the library
+
+def test_instantiated_cells_are_the_modules_a_design_does_not_define():
+    found = mapping.instantiated_cells(DESIGNS / "cell_chain.v")
+    print(f"cell_chain instantiates {found}", flush=True)
+    assert len(found) == 8 and all(name.startswith("sky130_fd_sc_hd__") for name in found)
+    assert mapping.instantiated_cells(DESIGNS / "adder4.v") == []
+
+
+@pytest.mark.parametrize("listed", [True, False])
+def test_design_with_a_cell_left_out_of_the_library(tmp_path, listed):
+    pending = tmp_path / "pending"
+    row = "osocvgen:liberty:tiny_xor2/tt/present  a made-up cell left out\n"
+    pending.write_text(row if listed else "plan:other  not built\n")
+    library = corner_library(tmp_path, CASES / "tiny_gates.lib")
+    failures = mapping.run("tt", designs=[CASES / "left_out.v"], lib_dir=library, map_dir=tmp_path / "map",
+                           sdf_dir=tmp_path / "sdf", models_dir=CASES / "models", pending=pending)
+    print(f"left_out with the cell {'listed' if listed else 'not listed'}: failures {failures}", flush=True)
+    if listed:
+        assert failures == []
+        assert not (tmp_path / "map" / "left_out.v").exists()
+    else:
+        assert len(failures) == 1 and "tiny_xor2" in failures[0] and "does not list" in failures[0]
+
+
+def test_missing_pending_file_fails_a_design_with_a_left_out_cell(tmp_path):
+    with pytest.raises(mapping.MapError, match="not found"):
+        mapping.run("tt", designs=[CASES / "left_out.v"], lib_dir=corner_library(tmp_path, CASES / "tiny_gates.lib"),
+                    map_dir=tmp_path / "map", sdf_dir=tmp_path / "sdf", models_dir=CASES / "models",
+                    pending=tmp_path / "no_pending")

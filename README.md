@@ -141,7 +141,7 @@ A second OpenSTA run reports the worst max and min path to every output, reads t
 | bus_driver | clkinv_8 x12, nand2_1 x12, ebufn_2 x4 | 241.950, 241.950 | 48 of 48 |
 | cell_chain | every cell, clkinv_8 twice | 1252.463, 1252.462 | 55 of 55 |
 
-These figures come from `make views` on commit a1e5711. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only, and an SDF reader would take them for 0Z and 1Z too. The map step therefore completes each such IOPATH to six values (01, 10, 0Z, Z1, 1Z, Z0), in the order of the specify block. Z1 and Z0 are OpenSTA's own values, and 01 and 10 repeat them. 0Z and 1Z are OpenSTA's delay calculation of the instance's three_state_disable arc, 0Z from cell_rise and 1Z from cell_fall, printed by `tcl/dcalc.tcl` with nine decimals and rounded once to six. Min and max are kept as calculated, so min can lie above max where the disable delay falls with slew. One comment line after the header names the completed IOPATHs. The step fails when such an IOPATH is not in OpenSTA's two-value form or a disable arc has no calculated delay, and the read-back fails when any cell arc stays unannotated. Note that the SDF's 0Z lies about 20 % above the specify block's 0z (215 ps against 178.6 ps on `cell_chain`), because OpenSTA adds ebufn_2 Z's own 3.17 fF to the 6 fF at the port. Only `cell_chain` uses every cell of the library, so a library written without one of the eight cells fails the map step there.
+These figures come from `make views` on commit a1e5711. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only, and an SDF reader would take them for 0Z and 1Z too. The map step therefore completes each such IOPATH to six values (01, 10, 0Z, Z1, 1Z, Z0), in the order of the specify block. Z1 and Z0 are OpenSTA's own values, and 01 and 10 repeat them. 0Z and 1Z are OpenSTA's delay calculation of the instance's three_state_disable arc, 0Z from cell_rise and 1Z from cell_fall, printed by `tcl/dcalc.tcl` with nine decimals and rounded once to six. Min and max are kept as calculated, so min can lie above max where the disable delay falls with slew. One comment line after the header names the completed IOPATHs. The step fails when such an IOPATH is not in OpenSTA's two-value form or a disable arc has no calculated delay, and the read-back fails when any cell arc stays unannotated. Note that the SDF's 0Z lies about 20 % above the specify block's 0z (215 ps against 178.6 ps on `cell_chain`), because OpenSTA adds ebufn_2 Z's own 3.17 fF to the 6 fF at the port. A design that instantiates a cell that the library does not hold fails the step, unless `signoff/pending` lists the cell as left out of the library (`osocvgen:liberty:CELL/tt/present`). The step then reports the design as not mapped onto that library and names the row.
 
 ### Views agree
 

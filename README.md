@@ -356,22 +356,24 @@ The two AOCV faults and the sigma fault rebuild the side files from the stored s
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit cae52c4, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below, with the other six cores idle. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, and faults passed 5 of 5.
+`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the mapping, SDF and views checks, the path check, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit 3286797, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below. Other jobs ran on cores 2 to 7 for part of the run. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, and faults passed 5 of 5.
 
 | step | minutes | CPU-s | what runs |
 |---|---|---|---|
-| make lib | 16.6 | 1805 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
-| make test | 4.9 | 357 | 552 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 19.1 | 2270 | 1200 decks of the CI sample (main chains 1187, sigma run 455 and replay 586 CPU-s in ngspice), then the side files and plots |
-| make check | 3.0 | 316 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and the release record check |
-| signoff run | 7.2 | 801 | every check, 6.8 minutes of it the five faults |
-| total | 50.8 | 5548 | |
+| make lib | 17.4 | 1882 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
+| make views | 0.1 | 8 | Yosys mapping of the four designs, their SDF, the read-back and the views-agree check |
+| make paths | 2.5 | 281 | 40 path decks and one OpenSTA run |
+| make test | 5.6 | 402 | 752 unit tests and seven listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 10.9 | 1285 | 1200 decks of the CI sample (main chains 630, sigma run 284 and replay 333 CPU-s in ngspice), then the side files and plots |
+| make check | 3.5 | 368 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and the release record check |
+| signoff run | 8.2 | 905 | every check, 7.8 minutes of it the five faults |
+| total | 48.2 | 5132 | |
 
-That is more than the 45 minutes that the plan allows CI on 2 cores before the mapping, SDF and path checks, and more than the 50 it allows with them. `make montecarlo` took 19.1 minutes against the plan's 10, so `signoff/pending` holds the row `plan:ci_minutes`. Its decks took 2227 CPU-s in ngspice, against 2637 in the run on commit e057f57 while the release kept the other six cores busy, and 2569 on commit 383a13d with the decks before the settings study and the other cores idle. So the study's settings cut the CI sample's ngspice time by about 13 % on an idle host. `trtol` cannot be loosened under the study's limits, and the sample of three arcs then needs about twice the plan's minutes.
+That is more than the 45 minutes that the plan allows CI on 2 cores before the mapping, SDF and path checks, and within the 50 it allows with them. `make montecarlo` took 10.9 minutes against the plan's 10, so `signoff/pending` keeps the row `plan:ci_minutes`. The CI sample's buf_1 A to X took the place of mux2i_2 S to Y, whose three runs had cost about half of the sample's ngspice time (case R56 of the design review). On commit cae52c4, with S to Y, the Monte Carlo step took 19.1 minutes and the whole run 50.8. The same work took 50.8 to 59.0 minutes in three runs on this host, so its speed varies by about 15 %.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 
-The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 20 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 20 CPU-minutes and the other two 17 in the run above (case R29 of the design review).
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 10 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 10.5 CPU-minutes and the other two 10.3 in the run above (case R29 of the design review).
 
 ## Benchmark
 

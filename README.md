@@ -6,7 +6,7 @@ This version characterises the eight cells of the first set at tt (1.8 V, 25 C):
 
 ## Set-up
 
-You need Python 3.11, ngspice, Magic (for the fa_1 extraction), Icarus Verilog (for the Verilog tests), OpenSTA and Yosys (for the tests that read a refined table back and map a design onto it), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need Python 3.11, ngspice, Magic (for the fa_1 extraction), Icarus Verilog (for the Verilog tests and the map step's simulation), OpenSTA and Yosys (for the map, views and path checks and their tests), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 

@@ -16,6 +16,7 @@ from string import Template
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from . import config as cfg
+from .pending import PendingError, check_file
 from .qa import views_agree as views
 
 BUILD = cfg.ROOT / "build"
@@ -104,9 +105,9 @@ def instantiated_cells(source):
 def left_out_rows(cells, corner, pending=PENDING):
     """The pending rows that list cells as left out of the corner's library, and the cells without one."""
     try:
-        keys = {line.split()[0] for line in Path(pending).read_text().splitlines() if line.strip()}
-    except FileNotFoundError:
-        raise MapError(f"{pending} not found") from None
+        keys = {key for key, _ in check_file(pending)}
+    except PendingError as err:
+        raise MapError(str(err)) from None
     rows = {cell: f"osocvgen:liberty:{cell}/{corner}/present" for cell in cells}
     return {cell: key for cell, key in rows.items() if key in keys}, [cell for cell, key in rows.items()
                                                                       if key not in keys]

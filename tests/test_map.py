@@ -640,6 +640,15 @@ def test_design_with_a_cell_left_out_of_the_library(tmp_path, listed):
         assert len(failures) == 1 and "tiny_xor2" in failures[0] and "does not list" in failures[0]
 
 
+def test_garbled_pending_file_fails_a_design_with_a_left_out_cell(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("osocvgen:liberty:tiny_xor2/tt/present\n")
+    print("left_out with a pending row that has no reason", flush=True)
+    with pytest.raises(mapping.MapError, match="garbled row"):
+        mapping.run("tt", designs=[CASES / "left_out.v"], lib_dir=corner_library(tmp_path, CASES / "tiny_gates.lib"),
+                    map_dir=tmp_path / "map", sdf_dir=tmp_path / "sdf", models_dir=CASES / "models", pending=pending)
+
+
 def test_missing_pending_file_fails_a_design_with_a_left_out_cell(tmp_path):
     with pytest.raises(mapping.MapError, match="not found"):
         mapping.run("tt", designs=[CASES / "left_out.v"], lib_dir=corner_library(tmp_path, CASES / "tiny_gates.lib"),

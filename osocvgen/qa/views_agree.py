@@ -236,15 +236,20 @@ def _unescape(name):
     return re.sub(r"\\(.)", r"\1", name)
 
 
+def read_text(path):
+    """A file's text; a missing file fails the check."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{path} not found") from None
+
+
 def read_sdf(path):
     """The header, the IOPATH entries by instance and the INTERCONNECT entries of an SDF file.
 
     Reads the subset that OpenSTA's write_sdf writes, line by line, and fails on any other line."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CheckError(f"{path} not found") from None
+    lines = read_text(path).splitlines()
     header, cells, interconnects, note = {}, [], [], None
     stack, cell, condition = [], None, None
     for number, raw in enumerate(lines, 1):
@@ -337,10 +342,7 @@ INSTANCE = re.compile(r"\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\
 def read_instances(path):
     """Instance name to cell name of every instance in a Verilog netlist."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CheckError(f"{path} not found") from None
+    text = read_text(path)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     instances = {}
     for line in text.splitlines():
@@ -390,10 +392,7 @@ def read_dcalc(path):
     transition: the input slew, the load and the delay, the 2 x 2 part of the table that OpenSTA
     interpolated, and its scale factor. Any line that is not understood fails."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CheckError(f"{path} not found") from None
+    lines = read_text(path).splitlines()
     blocks, block, arc, section, ended = [], None, None, None, False
     for number, raw in enumerate(lines, 1):
         line = raw.strip()
@@ -731,10 +730,7 @@ REFERENCE = re.compile(r"looked up at\s*\n// input slew (\S+) ps and load (\S+) 
 def read_specify(path):
     """The module name, time unit, stated reference point and specify paths of a written Verilog model."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CheckError(f"{path} not found") from None
+    text = read_text(path)
     timescale = re.search(r"^`timescale\s+(\d+\s*\w+)\s*/", text, re.M)
     module = re.search(r"^module\s+(\w+)", text, re.M)
     reference = REFERENCE.search(text)

@@ -16,8 +16,8 @@ from string import Template
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from . import config as cfg
+from . import dcalc
 from .pending import PendingError, check_file
-from .qa import views_agree as views
 
 BUILD = cfg.ROOT / "build"
 DESIGNS = cfg.ROOT / "designs"
@@ -320,8 +320,8 @@ def three_state_pairs(liberty):
     if key in _PAIRS:
         return _PAIRS[key]
     try:
-        _, cells = views.read_library(path)
-    except views.CheckError as err:
+        _, cells = dcalc.read_library(path)
+    except dcalc.ReadError as err:
         raise MapError(f"cannot read the timing groups of {path}: {err}") from None
     pairs = {}
     for cell, data in sorted(cells.items()):
@@ -345,9 +345,9 @@ def three_state_pairs(liberty):
 def disable_dcalc(design, liberty, netlist, out_path):
     """OpenSTA's delay calculation of every arc of the design, read from tcl/dcalc.tcl's report."""
     try:
-        return views.read_dcalc(views.run_dcalc(design, Path(netlist).resolve(), Path(liberty).resolve(),
+        return dcalc.read_dcalc(dcalc.run_dcalc(design, Path(netlist).resolve(), Path(liberty).resolve(),
                                                 out_path))
-    except views.CheckError as err:
+    except dcalc.ReadError as err:
         raise MapError(f"{design}: OpenSTA delay calculation for the three-state IOPATHs: {err}") from None
 
 
@@ -383,7 +383,7 @@ def complete_three_state(text, pairs, delays, design):
         if CELLTYPE_LINE.match(line):
             celltype, instance = CELLTYPE_LINE.match(line).group(1), None
         elif INSTANCE_LINE.match(line):
-            instance = views._unescape(INSTANCE_LINE.match(line).group(1) or "")
+            instance = dcalc.unescape(INSTANCE_LINE.match(line).group(1) or "")
         elif COND_LINE.match(line):
             conditional = True
         elif IOPATH_LINE.match(line):

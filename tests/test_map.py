@@ -11,6 +11,7 @@ from string import Template
 import pytest
 
 from osocvgen import config as cfg
+from osocvgen import dcalc
 from osocvgen import map as mapping
 from osocvgen.qa import views_agree as views
 
@@ -261,7 +262,7 @@ CONDITIONAL_PATH = "(IOPATH A Z (0.626028::0.634107) (0.648455::0.651693)))"
 def tiny_case():
     print("map: reading the tiny case library and its delay calculation", flush=True)
     pairs = mapping.three_state_pairs(VIEWS / "tiny_views.lib")
-    return pairs, mapping.calculated_delays(views.read_dcalc(VIEWS / "tiny.dcalc"), pairs)
+    return pairs, mapping.calculated_delays(dcalc.read_dcalc(VIEWS / "tiny.dcalc"), pairs)
 
 
 def complete(tiny_case, text=None, change=None):
@@ -375,7 +376,7 @@ def test_comment_in_the_written_sdf_fails(tiny_case):
 @pytest.mark.parametrize("text", ["0.5317", "0.53170430e0", "0.5317043070", "nan"])
 def test_calculated_delay_without_nine_decimals_fails(tiny_case, text):
     pairs, _ = tiny_case
-    blocks = views.read_dcalc(VIEWS / "tiny.dcalc")
+    blocks = dcalc.read_dcalc(VIEWS / "tiny.dcalc")
     arc = next(arc for block in blocks if block["role"] == "tristate disable" for arc in block["arcs"])
     arc["delay_table"]["delay"] = (0.5317043, text)
     with pytest.raises(mapping.MapError, match="nine decimals"):
@@ -384,7 +385,7 @@ def test_calculated_delay_without_nine_decimals_fails(tiny_case, text):
 
 def test_disable_arc_of_an_enable_role_fails(tiny_case):
     pairs, _ = tiny_case
-    blocks = views.read_dcalc(VIEWS / "tiny.dcalc")
+    blocks = dcalc.read_dcalc(VIEWS / "tiny.dcalc")
     block = next(block for block in blocks if block["role"] == "tristate enable")
     block["arcs"][0]["to_edge"] = "0Z"
     with pytest.raises(mapping.MapError, match="unexpected tristate enable arc"):
@@ -413,8 +414,8 @@ def test_unequal_min_and_max_agree_with_the_views(tmp_path):
     assert float(values[2][0]) < float(values[2][1]) and float(values[4][0]) > float(values[4][1])
 
     # the views check and the read-back take both orders
-    name, cells = views.read_library(library)
-    blocks = views.read_dcalc(views.run_dcalc("minmax", netlist, library, tmp_path / "check.dcalc"))
+    name, cells = dcalc.read_library(library)
+    blocks = dcalc.read_dcalc(dcalc.run_dcalc("minmax", netlist, library, tmp_path / "check.dcalc"))
     result = views.compare_design("minmax", views.read_sdf(sdf), views.read_instances(netlist), blocks, name, cells)
     print(f"map: views {result['entries']} values, failures {result['failures']}", flush=True)
     assert result["failures"] == [] and result["entries"] == 20

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from osocvgen import dcalc
 from osocvgen import map as mapping
 from osocvgen.qa import views_agree as views
 from osocvgen.writers import verilog
@@ -22,13 +23,13 @@ DCALC = CASES / "tiny.dcalc"
 @pytest.fixture(scope="module")
 def library():
     print("views: reading the case library", flush=True)
-    return views.read_library(LIBERTY)
+    return dcalc.read_library(LIBERTY)
 
 
 @pytest.fixture(scope="module")
 def parsed():
     print("views: reading the case SDF, netlist and report_dcalc text", flush=True)
-    return views.read_sdf(SDF), views.read_instances(NETLIST), views.read_dcalc(DCALC)
+    return views.read_sdf(SDF), views.read_instances(NETLIST), dcalc.read_dcalc(DCALC)
 
 
 def compare(library, sdf, instances, blocks):
@@ -178,7 +179,7 @@ def test_garbled_sdf_fails(tmp_path, change):
 
 
 def test_missing_files_fail(tmp_path):
-    for reader in (views.read_sdf, views.read_dcalc, views.read_instances, views.read_specify):
+    for reader in (views.read_sdf, dcalc.read_dcalc, views.read_instances, views.read_specify):
         with pytest.raises(views.CheckError, match="not found"):
             reader(tmp_path / "nokit")
 
@@ -195,8 +196,8 @@ def test_garbled_dcalc_fails(tmp_path, change):
     garbled = tmp_path / "tiny.dcalc"
     garbled.write_text(text.replace(change[0], change[1], 1))
     print(f"views: report_dcalc text with {change[1] or 'no END'!r}", flush=True)
-    with pytest.raises(views.CheckError):
-        views.read_dcalc(garbled)
+    with pytest.raises(dcalc.ReadError):
+        dcalc.read_dcalc(garbled)
 
 
 # SDF against the Liberty
@@ -366,8 +367,8 @@ def test_missing_dcalc_block_fails(library, parsed):
 
 def test_opensta_run_agrees_with_the_case(tmp_path, library, parsed):
     print("views: OpenSTA delay calculation of the case design", flush=True)
-    out = views.run_dcalc("tiny", NETLIST, LIBERTY, tmp_path / "tiny.dcalc")
-    blocks = views.read_dcalc(out)
+    out = dcalc.run_dcalc("tiny", NETLIST, LIBERTY, tmp_path / "tiny.dcalc")
+    blocks = dcalc.read_dcalc(out)
     assert len(blocks) == len(parsed[2])
     result = compare(library, parsed[0], parsed[1], blocks)
     assert result["failures"] == []
@@ -492,7 +493,7 @@ def test_escaped_instance_names_agree(tmp_path, library):
     print("views: SDF of the map step and OpenSTA delay calculation of the case design with escaped names",
           flush=True)
     mapping.write_sdf("tiny", LIBERTY, netlist, tmp_path / "tiny.sdf")
-    blocks = views.read_dcalc(views.run_dcalc("tiny", netlist, LIBERTY, tmp_path / "tiny.dcalc"))
+    blocks = dcalc.read_dcalc(dcalc.run_dcalc("tiny", netlist, LIBERTY, tmp_path / "tiny.dcalc"))
     sdf, instances = views.read_sdf(tmp_path / "tiny.sdf"), views.read_instances(netlist)
     assert {"u_inv[0]", "top.u_out$1", "bus.u_ebuf[0]"} <= set(instances)
     assert "(INSTANCE bus\\.u_ebuf\\[0\\])" in (tmp_path / "tiny.sdf").read_text()
@@ -503,8 +504,8 @@ def test_escaped_instance_names_agree(tmp_path, library):
 def test_opensta_failure_fails(tmp_path):
     garbled = tmp_path / "tiny_views.lib"
     garbled.write_text(LIBERTY.read_text().replace("cell (\"tiny_inv\") {", "cell (\"tiny_inv\") {{", 1))
-    with pytest.raises(views.CheckError, match="OpenSTA on tiny"):
-        views.run_dcalc("tiny", NETLIST, garbled, tmp_path / "tiny.dcalc")
+    with pytest.raises(dcalc.ReadError, match="OpenSTA on tiny"):
+        dcalc.run_dcalc("tiny", NETLIST, garbled, tmp_path / "tiny.dcalc")
 
 
 def test_groups_without_sdf_cond_fail(library, parsed):

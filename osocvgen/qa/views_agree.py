@@ -1,22 +1,19 @@
 # Liberty, specify and SDF agreement
 
 import itertools
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .. import config as cfg
-from ..kit import KitError, parse_library
+from ..dcalc import NUMBER, read_dcalc, read_library, read_text, run_dcalc, unescape
+from ..dcalc import ReadError as CheckError
 from ..lookup import TableError, _interval, bilinear
-from ..writers.liberty import WriterError
-from ..writers.verilog import POLARITY, read_cell
+from ..writers.verilog import POLARITY
 from . import command
 from .derate_tables import half_unit
 
 BUILD = cfg.ROOT / "build"
-DCALC_TCL = cfg.ROOT / "tcl" / "dcalc.tcl"
 EDGES = ("rise", "fall")
 # OpenSTA writes SDF delays with write_sdf -digits 6, so every delay carries six decimals
 SDF_DECIMALS = 6
@@ -30,10 +27,6 @@ ROLES = {"combinational": "combinational", "three_state_enable": "tristate enabl
 TO_EDGES = {"^": "rise", "v": "fall", "Z1": "rise", "Z0": "fall", "0Z": "rise", "1Z": "fall"}
 TIME_UNITS = {"1fs": 1e-15, "10fs": 1e-14, "100fs": 1e-13, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10,
               "1ns": 1e-9, "10ns": 1e-8, "100ns": 1e-7, "1us": 1e-6, "10us": 1e-5, "100us": 1e-4}
-
-
-class CheckError(Exception):
-    pass
 
 
 # Boolean conditions
@@ -131,29 +124,6 @@ def _unary(tokens, position, values, text):
 
 # Liberty
 
-def read_library(path):
-    """Every cell of a written Liberty file, as the Verilog writer reads it, from one parse."""
-    try:
-        library = parse_library(path)
-        names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
-        cells = {name: read_cell(path, name, library) for name in names}
-    except (KitError, WriterError) as err:
-        raise CheckError(str(err)) from None
-    if not cells:
-        raise CheckError(f"{path} holds no cell")
-    for data in cells.values():
-        data["groups"] = groups_of(data)
-    return str(library.args[0]).strip('"'), cells
-
-
-def groups_of(data):
-    """Every timing group of a cell with its output pin and its place in the cell."""
-    groups = [dict(group, output=out["name"]) for out in data["outputs"] for group in out["timing"]]
-    for index, group in enumerate(groups):
-        group["index"] = index
-    return groups
-
-
 def group_label(cell, group):
     condition = f" when {group['when']}" if group["when"] else ""
     kind = "" if group["type"] == "combinational" else f" {group['type']}"
@@ -199,7 +169,6 @@ def decimals_unit(text):
 
 # SDF
 
-NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 TUPLE = re.compile(rf"\((?:(?P<min>{NUMBER})?(?::(?P<typ>{NUMBER})?:(?P<max>{NUMBER})?)?)\)")
 SDF_HEADER = re.compile(r"\((SDFVERSION|DESIGN|DATE|VENDOR|PROGRAM|VERSION|DIVIDER|VOLTAGE|PROCESS|TEMPERATURE"
                         r"|TIMESCALE)\s+(.*)\)")
@@ -230,18 +199,6 @@ def _tuples(text, where):
     if text[position:].strip() or not found:
         raise CheckError(f"{where}: cannot read the values {text!r}")
     return found
-
-
-def _unescape(name):
-    return re.sub(r"\\(.)", r"\1", name)
-
-
-def read_text(path):
-    """A file's text; a missing file fails the check."""
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise CheckError(f"{path} not found") from None
 
 
 def read_sdf(path):
@@ -282,7 +239,7 @@ def read_sdf(path):
             cell["celltype"] = re.fullmatch(r'\(CELLTYPE\s+"([^"]+)"\)', line).group(1)
         elif context == "CELL" and re.fullmatch(r"\(INSTANCE(\s+\S+)?\)", line) and cell["instance"] is None:
             name = re.fullmatch(r"\(INSTANCE(\s+\S+)?\)", line).group(1)
-            cell["instance"] = _unescape(name.strip()) if name else ""
+            cell["instance"] = unescape(name.strip()) if name else ""
         elif context == "CELL" and line == "(DELAY":
             stack.append("DELAY")
         elif context == "DELAY" and line == "(ABSOLUTE":
@@ -350,152 +307,13 @@ def read_instances(path):
         match = INSTANCE.match(line)
         if not match or match.group(1) in KEYWORDS:
             continue
-        cell, name = _unescape(match.group(1)), _unescape(match.group(2))
+        cell, name = unescape(match.group(1)), unescape(match.group(2))
         if name in instances:
             raise CheckError(f"{path}: instance {name} appears twice")
         instances[name] = cell
     if not instances:
         raise CheckError(f"{path}: no instance found")
     return instances
-
-
-# report_dcalc
-
-DCALC_LINES = [
-    ("arc", re.compile(r"ARC (\S+) (\S+) (\S+) (min|max) role \{([^{}]*)\} when \{([^{}]*)\}")),
-    ("library", re.compile(r"Library: (\S+)")),
-    ("cell", re.compile(r"Cell: (\S+)")),
-    ("sense", re.compile(r"Arc sense: (\S+)")),
-    ("type", re.compile(r"Arc type: (.+)")),
-    ("transition", re.compile(r"(\S+) (\^|v) -> (\S+) (\^|v|0Z|1Z|Z0|Z1)")),
-    ("pvt", re.compile(rf"P = ({NUMBER}) V = ({NUMBER}) T = ({NUMBER})")),
-    ("slew", re.compile(rf"------- input_net_transition = ({NUMBER})")),
-    ("load", re.compile(rf"\|\s+total_output_net_capacitance = ({NUMBER})")),
-    ("columns", re.compile(rf"\|\s+({NUMBER})\s+({NUMBER})")),
-    ("rule", re.compile(r"v\s+-+")),
-    ("row", re.compile(rf"({NUMBER}) \|\s+({NUMBER})\s+({NUMBER})")),
-    ("table_value", re.compile(rf"Table value = ({NUMBER})")),
-    ("constant", re.compile(rf"Table value constant = ({NUMBER})")),
-    ("scale", re.compile(rf"PVT scale factor = ({NUMBER})")),
-    ("delay", re.compile(rf"Delay = ({NUMBER})")),
-    ("out_slew", re.compile(rf"Slew = ({NUMBER})")),
-    ("driver_slew", re.compile(rf"Driver waveform slew = ({NUMBER})")),
-    ("separator", re.compile(r"\.{20,}")),
-    ("end", re.compile(r"END")),
-]
-
-
-def read_dcalc(path):
-    """Every arc of the delay calculation report that tcl/dcalc.tcl writes.
-
-    Each block is one timing arc set of one instance at min or max, with one entry for each output
-    transition: the input slew, the load and the delay, the 2 x 2 part of the table that OpenSTA
-    interpolated, and its scale factor. Any line that is not understood fails."""
-    path = Path(path)
-    lines = read_text(path).splitlines()
-    blocks, block, arc, section, ended = [], None, None, None, False
-    for number, raw in enumerate(lines, 1):
-        line = raw.strip()
-        where = f"{path}:{number}"
-        if not line:
-            continue
-        if ended:
-            raise CheckError(f"{where}: a line after END: {line!r}")
-        kind, match = next(((k, p.fullmatch(line)) for k, p in DCALC_LINES if p.fullmatch(line)), (None, None))
-        if kind is None:
-            raise CheckError(f"{where}: report_dcalc line not understood: {line!r}")
-        values = match.groups()
-        if kind == "end":
-            ended = True
-        elif kind == "arc":
-            block = {"instance": values[0], "from": values[1], "to": values[2], "min_max": values[3],
-                     "role": values[4], "when": values[5], "arcs": [], "where": where}
-            blocks.append(block)
-            arc = section = None
-        elif block is None:
-            raise CheckError(f"{where}: report_dcalc text before the first ARC line")
-        elif kind in ("library", "cell", "sense", "type"):
-            if arc is not None or kind in block:
-                raise CheckError(f"{where}: {line!r} out of place")
-            block[kind] = values[0]
-        elif kind == "transition":
-            if values[0] != block["from"] or values[2] != block["to"]:
-                raise CheckError(f"{where}: {line!r} is not an arc of {block['from']} to {block['to']}")
-            arc = {"from_edge": values[1], "to_edge": values[3], "delay_table": None, "where": where}
-            block["arcs"].append(arc)
-            section = None
-        elif arc is None:
-            raise CheckError(f"{where}: {line!r} before the arc's transition line")
-        elif kind == "pvt":
-            arc["pvt"] = tuple(float(v) for v in values)
-        elif kind == "slew":
-            section = {"slew": (float(values[0]), values[0]), "rows": []}
-        elif kind == "constant":
-            section = {"constant": float(values[0])}
-        elif section is None:
-            raise CheckError(f"{where}: {line!r} outside a table")
-        elif kind == "load":
-            section["load"] = (float(values[0]), values[0])
-        elif kind == "columns":
-            section["columns"] = [float(v) for v in values]
-        elif kind == "rule":
-            pass
-        elif kind == "row":
-            section["rows"].append([float(v) for v in values])
-        elif kind in ("table_value", "scale"):
-            section[kind] = float(values[0])
-        elif kind == "delay":
-            if arc["delay_table"] is not None:
-                raise CheckError(f"{where}: a second delay for one arc")
-            _complete(section, where)
-            section["delay"] = (float(values[0]), values[0])
-            arc["delay_table"] = section
-            section = None
-        elif kind in ("out_slew", "driver_slew"):
-            section[kind] = float(values[0])
-        elif kind == "separator":
-            if arc["delay_table"] is None:
-                raise CheckError(f"{where}: the arc {block['from']} {arc['from_edge']} -> {block['to']} "
-                                 f"{arc['to_edge']} of {block['instance']} has no delay")
-            arc = section = None
-    if not ended:
-        raise CheckError(f"{path}: the report ends without END, so the OpenSTA run did not finish")
-    for block in blocks:
-        for key in ("library", "cell", "type"):
-            if key not in block:
-                raise CheckError(f"{block['where']}: the block has no {key} line")
-        if not block["arcs"]:
-            raise CheckError(f"{block['where']}: the block has no arc")
-        if block["type"] != block["role"]:
-            raise CheckError(f"{block['where']}: arc type {block['type']} under role {block['role']}")
-        if block["arcs"][-1]["delay_table"] is None:
-            raise CheckError(f"{block['where']}: the last arc has no delay")
-    return blocks
-
-
-def _complete(section, where):
-    for key in ("slew", "load", "columns", "table_value", "scale"):
-        if key not in section:
-            raise CheckError(f"{where}: the delay table has no {key} line")
-    if len(section["rows"]) != 2:
-        raise CheckError(f"{where}: the delay table has {len(section['rows'])} rows, not 2")
-
-
-def run_dcalc(design, netlist, liberty, out_path):
-    """One OpenSTA run of tcl/dcalc.tcl on a mapped design, its report written to out_path."""
-    env = dict(os.environ, VIEWS_LIBERTY=str(liberty), VIEWS_NETLIST=str(netlist), VIEWS_DESIGN=design)
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(DCALC_TCL)], env=env,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CheckError("OpenSTA (sta) is not on PATH") from None
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(result.stdout)
-    if result.returncode != 0 or result.stderr.strip():
-        raise CheckError(f"OpenSTA on {design} ended with status {result.returncode}: "
-                         f"{(result.stderr.strip() or result.stdout.strip()[-400:])}")
-    return out_path
 
 
 # SDF against the Liberty

@@ -2,7 +2,6 @@
 
 import copy
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -70,11 +69,8 @@ def full_list():
 
 
 @pytest.fixture(scope="module")
-def hand_groups(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hand")
-    for cell in (INV, NAND):
-        shutil.copy(HAND, folder / f"{cell}.lib")
-    return paths.read_groups(folder, [INV, NAND])
+def hand_groups():
+    return paths.read_groups(HAND, [INV, NAND])
 
 
 @pytest.fixture(scope="module")
@@ -86,6 +82,46 @@ def hand_sta(tmp_path_factory):
     listing = paths.write_sta_inputs(listed, folder, HAND, HEADER)
     text = paths.run_sta(listing)
     return listed, text
+
+
+# merged library
+
+def test_missing_merged_library_fails(tmp_path):
+    print("paths: no merged library, or a pin capacitance asked of one that is missing, fails")
+    with pytest.raises(paths.PathError, match="not found; run make lib first"):
+        paths.read_groups(tmp_path / "osocvgen__tt_025C_1v80.lib", [INV])
+    with pytest.raises(paths.PathError, match="not found"):
+        paths.written_pin_caps(INV, tmp_path / "osocvgen__tt_025C_1v80.lib")
+
+
+def test_cell_missing_from_the_merged_library_fails(tmp_path):
+    print("paths: a configured cell that the merged library does not hold fails")
+    with pytest.raises(paths.PathError, match="holds 0 cells named hand_nor2"):
+        paths.read_groups(HAND, [INV, "hand_nor2"])
+    with pytest.raises(paths.PathError, match="holds 0 cells named hand_nor2"):
+        paths.written_pin_caps("hand_nor2", HAND)
+    garbled = tmp_path / "hand.lib"
+    garbled.write_text(HAND.read_text().replace('cell ("hand_nand2") {', 'cell ("hand_nand2") {{', 1))
+    with pytest.raises(paths.PathError, match="parser failed"):
+        paths.read_groups(garbled, [INV])
+
+
+def test_written_pin_capacitance_comes_from_the_merged_library():
+    found = paths.written_pin_caps(NAND, HAND)
+    print(f"paths: {NAND} A from the merged library, {found['A']}")
+    assert found["A"] == {edge: pytest.approx(value * 1e-12, rel=1e-12) for edge, value in NAND_A_CAP.items()}
+
+
+def test_every_configured_cell_is_read_from_the_merged_library():
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    library = paths.merged_library(corner)
+    assert library == cfg.ROOT / "build" / "lib" / f"{corner.lib_name}.lib"
+    assert library.exists(), "run make lib first"
+    cells = config["library"]["cells"]
+    groups = paths.read_groups(library, cells)
+    print(f"paths: {len(groups)} of {len(cells)} configured cells read from {library.name}")
+    assert sorted(groups) == sorted(cells) and all(groups[cell]["groups"] for cell in cells)
 
 
 # gate

@@ -7,7 +7,6 @@ import sys
 from .. import config as cfg
 from . import paths
 
-BUILD = cfg.ROOT / "build"
 # a final load above this needs tens of nanoseconds to settle in the deck, so such a last interval is left
 # to a cell with a lighter load index
 HEAVY_LOAD_PF = 0.5
@@ -108,7 +107,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     config = cfg.load()
     cells = config["library"]["cells"]
-    groups = paths.read_groups(BUILD / "cells" / args.corner, cells)
+    groups = paths.read_groups(paths.merged_library(cfg.corner_by_name(config, args.corner)), cells)
     sys.stdout.write(toml_text(make_list(groups, cells)))
     return 0
 

@@ -12,7 +12,8 @@ from pathlib import Path
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
 from ..lookup import TableError, bilinear
-from ..montecarlo import MonteCarloError, SUPPLY_PORTS, parse_when
+from ..montecarlo import MonteCarloError, SUPPLY_PORTS
+from ..montecarlo import when_states as montecarlo_when_states
 from ..writers.liberty import WriterError
 from ..writers.verilog import read_cell
 from .pincap import CheckError, written_capacitance
@@ -38,6 +39,9 @@ PATH_STEP_S = 1e-12
 
 class PathError(Exception):
     pass
+
+
+ERRORS = (PathError, cfg.ConfigError, kit.KitError, logic.LogicError, pool.SimError, OSError, json.JSONDecodeError)
 
 
 # chain list
@@ -90,29 +94,34 @@ def read_paths(config):
 
 def when_states(when):
     """The side states that a written when allows, one for each term of a sum."""
-    if not when:
-        return [{}]
-    states = []
-    for term in when.split("|"):
-        term = term.strip()
-        if term.startswith("(") and term.endswith(")"):
-            term = term[1:-1]
-        try:
-            states.append(parse_when(term))
-        except MonteCarloError as err:
-            raise PathError(f"cannot read the when {when!r}: {err}") from None
-    return states
+    try:
+        return montecarlo_when_states(when)
+    except MonteCarloError as err:
+        raise PathError(f"cannot read the when {when!r}: {err}") from None
 
 
-def read_groups(lib_dir, cells):
-    """Each cell's inputs and written timing groups, each with the side states that its when allows."""
+def merged_library(corner):
+    return BUILD / "lib" / f"{corner.lib_name}.lib"
+
+
+def parse_merged(path):
+    """The parsed merged library, which holds every cell, sample or taken from the release."""
+    if not Path(path).exists():
+        raise PathError(f"{path} not found; run make lib first")
+    try:
+        return kit.parse_library(path)
+    except kit.KitError as err:
+        raise PathError(str(err)) from None
+
+
+def read_groups(path, cells):
+    """Each cell's inputs and written timing groups in the merged library, each group with the side states
+    that its when allows."""
+    library = parse_merged(path)
     found = {}
     for cell in cells:
-        path = Path(lib_dir) / f"{cell}.lib"
-        if not path.exists():
-            raise PathError(f"{path} not found; run make lib first")
         try:
-            data = read_cell(path, cell)
+            data = read_cell(path, cell, library)
         except WriterError as err:
             raise PathError(str(err)) from None
         groups = []
@@ -501,19 +510,19 @@ def read_logic_arcs(cell):
 def max_pin_capacitance(corner, path, number):
     """The next stage's input pin capacitance as written, in farads."""
     stage = path["stages"][number]
-    written = written_pin_caps(stage["cell"], BUILD / "cells" / corner.name)
+    written = written_pin_caps(stage["cell"], merged_library(corner))
     return max(written[stage["input"]].values())
 
 
 _CAPS = {}
 
 
-def written_pin_caps(cell, lib_dir):
-    """rise and fall capacitance of every input pin of a written cell, in farads."""
-    key = (cell, str(lib_dir))
+def written_pin_caps(cell, library):
+    """rise and fall capacitance of every input pin of a cell in the merged library, in farads."""
+    key = (cell, str(library))
     if key not in _CAPS:
         try:
-            _CAPS[key] = written_capacitance(Path(lib_dir) / f"{cell}.lib", cell)
+            _CAPS[key] = written_capacitance(library, cell)
         except CheckError as err:
             raise PathError(str(err)) from None
     return _CAPS[key]
@@ -563,7 +572,7 @@ def prepare(corner_name, config_path=None):
     corner = cfg.corner_by_name(config, corner_name)
     cells = config["library"]["cells"]
     paths = read_paths(config)
-    groups = read_groups(BUILD / "cells" / corner.name, cells)
+    groups = read_groups(merged_library(corner), cells)
     missing, notes = coverage(paths, groups, read_logic(BUILD / "logic", cells), cells)
     for note in notes:
         print(f"paths: {note}", flush=True)
@@ -581,9 +590,7 @@ def run(corner_name, config_path=None):
     config, corner, paths, groups, prepared = prepare(corner_name, config_path)
     header = prepared["liberty"]["header"]
     out_dir = BUILD / "paths"
-    library = BUILD / "lib" / f"{corner.lib_name}.lib"
-    if not library.exists():
-        raise PathError(f"{library} not found; run make lib first")
+    library = merged_library(corner)
 
     # OpenSTA, one run for every chain
     print(f"paths: OpenSTA on {len(paths)} chains, both input edges", flush=True)
@@ -644,16 +651,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="osocvgen.qa.paths")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=None)
-    parser.add_argument("--report", action="store_true", help="write reports/paths-CORNER.md from the last run")
     args = parser.parse_args(argv)
     try:
-        if args.report:
-            from .paths_report import write_report
-            write_report(args.corner, args.config)
-            return 0
         return 0 if run(args.corner, args.config) else 1
-    except (PathError, cfg.ConfigError, kit.KitError, logic.LogicError, pool.SimError, OSError,
-            json.JSONDecodeError) as err:
+    except ERRORS as err:
         print(f"paths: error: {err}", file=sys.stderr)
         return 1
 

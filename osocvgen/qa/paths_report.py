@@ -1,7 +1,8 @@
 # Path check report
 
+import argparse
 import json
-from pathlib import Path
+import sys
 
 from .. import pool
 from ..kit import KitError, read_cell_group
@@ -9,7 +10,7 @@ from ..lookup import TableError, bilinear
 from . import paths
 from .refinement import run_name
 
-COMMAND = "python -m osocvgen.qa.paths --corner {corner} --report"
+COMMAND = "python -m osocvgen.qa.paths_report --corner {corner}"
 TERMS = ("slew", "table", "capacitance")
 
 
@@ -17,10 +18,11 @@ def _text(value):
     return str(value).strip().strip('"') if value is not None else ""
 
 
-def read_transitions(lib_dir, cell):
-    """rise_transition and fall_transition tables of every timing group, by (pin, output, when)."""
+def read_transitions(path, cell, library):
+    """rise_transition and fall_transition tables of every timing group of a cell in the parsed merged library,
+    by (pin, output, when)."""
     try:
-        library, group, _, _ = read_cell_group(Path(lib_dir) / f"{cell}.lib", cell)
+        library, group, _, _ = read_cell_group(path, cell, library)
     except KitError as err:
         raise paths.PathError(str(err)) from None
     templates = {_text(t.args[0]): (list(t.get_array("index_1")[0]), list(t.get_array("index_2")[0]))
@@ -77,7 +79,7 @@ def decompose(path, report, spice, ideal, groups, ideal_slew_in):
     return found
 
 
-def ideal_jobs(rows, by_name, prepared, corner, config, lib_dir):
+def ideal_jobs(rows, by_name, prepared, corner, config, library):
     jobs, plans = [], []
     for row in rows:
         path = by_name[row["path"]]
@@ -85,7 +87,7 @@ def ideal_jobs(rows, by_name, prepared, corner, config, lib_dir):
         for number in range(1, paths.STAGES):
             following = path["stages"][number]
             edge = row["sta"]["stages"][number - 1]["out_edge"]
-            caps.append(paths.written_pin_caps(following["cell"], lib_dir)[following["input"]][edge])
+            caps.append(paths.written_pin_caps(following["cell"], library)[following["input"]][edge])
         job, plan = paths.path_job(path, row["edge"], prepared, corner, config, ideal_caps=caps)
         jobs.append(job)
         plans.append(plan)
@@ -127,12 +129,13 @@ def write_report(corner_name, config_path=None):
     if {(row["path"], row["edge"]) for row in rows} != expected:
         raise paths.PathError(f"{source} lacks a chain edge; the check failed to time it, so the report is not made")
     by_name = {path["name"]: path for path in configured}
-    lib_dir = paths.BUILD / "cells" / corner.name
-    transitions = {cell: read_transitions(lib_dir, cell) for cell in config["library"]["cells"]}
+    library = paths.merged_library(corner)
+    parsed = paths.parse_merged(library)
+    transitions = {cell: read_transitions(library, cell, parsed) for cell in config["library"]["cells"]}
 
     # stage loads as ideal capacitors, for the report only
     print(f"paths report: {len(rows)} decks with each stage load an ideal capacitor", flush=True)
-    jobs, plans = ideal_jobs(rows, by_name, prepared, corner, config, lib_dir)
+    jobs, plans = ideal_jobs(rows, by_name, prepared, corner, config, library)
     results = pool.run_jobs(jobs, progress="paths ideal")
     ideal_cpu = paths.deck_seconds()
 
@@ -237,3 +240,20 @@ def write_report(corner_name, config_path=None):
     out.write_text("\n".join(text))
     print(f"paths report: wrote {out}", flush=True)
     return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="osocvgen.qa.paths_report")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=None)
+    args = parser.parse_args(argv)
+    try:
+        write_report(args.corner, args.config)
+    except paths.ERRORS as err:
+        print(f"paths report: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -365,9 +365,8 @@ def slowest(tables):
     return [[max(table[i][j] for table in tables) for j in range(len(row))] for i, row in enumerate(tables[0])]
 
 
-def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
-    """Simulate the points that each arc still lacks and add them to measured. wanted maps an arc's
-    position in arcs to its points."""
+def point_jobs(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
+    """One deck for each arc that still lacks some of its wanted points, with the arc's position and runs."""
     jobs, plans = [], []
     for key, arc in enumerate(arcs):
         missing = [p for p in dict.fromkeys(wanted.get(key, [])) if p not in measured[key]]
@@ -376,6 +375,13 @@ def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, mea
         job, runs = arc_job(cell, arc, missing, header, corner, netlist, models, cell_data, settings)
         jobs.append(job)
         plans.append((key, runs))
+    return jobs, plans
+
+
+def simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
+    """Simulate the points that each arc still lacks and add them to measured. wanted maps an arc's
+    position in arcs to its points."""
+    jobs, plans = point_jobs(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings)
     if not jobs:
         return
     total = sum(len({(r["slew"], r["load"]) for r in runs}) for _, runs in plans)
@@ -528,6 +534,30 @@ def table_additions(misses, measured, grids, refine, accuracy, time_scale):
     return additions
 
 
+def start_grids(cell, arcs, cell_data):
+    """Each output pin's kit grid, and every table of every arc on its output's kit grid."""
+    kit_grids = {}
+    for arc in arcs:
+        grid = cell_data["grids"].get(arc["output"])
+        if grid is None:
+            raise NominalError(f"{cell}: the kit has no index grid for output {arc['output']}")
+        kit_grids[arc["output"]] = {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"])}
+    grids = {key: {table: dict(kit_grids[arc["output"]]) for table in arc_tables(arc)} for key, arc in enumerate(arcs)}
+    return kit_grids, grids
+
+
+def first_round_jobs(cell, logic_result, kit_data, corner, netlist, models, settings):
+    """The decks of the first refinement round, rendered and not simulated: one for each arc and side state,
+    on its output's kit grid with the centres."""
+    arcs = logic_result["arcs"]
+    cell_data = kit_data["cells"][cell]
+    _, grids = start_grids(cell, arcs, cell_data)
+    measured = {key: {} for key in range(len(arcs))}
+    jobs, _ = point_jobs(cell, arcs, table_points(grids), kit_data["header"], corner, netlist, models, cell_data,
+                         measured, settings)
+    return jobs
+
+
 def characterise(cell, logic_result, kit_data, corner, netlist, models, settings, out_dir, size_of=None):
     """Characterise every arc and side state, and refine each table on its own where it is too coarse.
 
@@ -542,15 +572,9 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
     accuracy = settings["accuracy"]
     max_bytes = settings["writer"]["max_bytes"]
     time_scale = header["time_scale"]
-    kit_grids = {}
-    for arc in arcs:
-        grid = cell_data["grids"].get(arc["output"])
-        if grid is None:
-            raise NominalError(f"{cell}: the kit has no index grid for output {arc['output']}")
-        kit_grids[arc["output"]] = {"index_1": list(grid["index_1"]), "index_2": list(grid["index_2"])}
+    kit_grids, grids = start_grids(cell, arcs, cell_data)
     floating = output_capacitance(cell, logic_result, header, corner, netlist, models, cell_data, kit_grids)
     measured = {key: {} for key in range(len(arcs))}
-    grids = {key: {table: dict(kit_grids[arc["output"]]) for table in arc_tables(arc)} for key, arc in enumerate(arcs)}
     added = {key: {table: {"index_1": [], "index_2": []} for table in grids[key]} for key in grids}
 
     def run(wanted):

@@ -1,8 +1,11 @@
 # Nominal step tests
 
+import json
+
 import pytest
 
-from osocvgen import nominal
+from osocvgen import config as cfg
+from osocvgen import kit, nominal, pool
 
 TIME_SCALE = 1e-9
 REL_PCT, ABS_PS = 2.0, 0.5
@@ -380,3 +383,32 @@ def test_stopped_round_lists_every_simulated_point(monkeypatch, tmp_path):
     simulated = {tuple(point) for point in data["arcs"][0]["simulated"]}
     assert "1000-byte limit" in data["refinement"][-1]["stopped"]
     assert (0.255, 0.001) in simulated and len(simulated) > 5
+
+
+class FirstRound(Exception):
+    pass
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__mux2i_2",
+                                  "sky130_fd_sc_hd__ebufn_2"])
+def test_first_round_decks_are_the_ones_characterise_runs_first(monkeypatch, tmp_path, cell):
+    config = cfg.load()
+    corner = cfg.corner_by_name(config, "tt")
+    prepared = kit.prepare(corner, config["library"]["cells"], extracted=config["library"].get("extracted", []))
+    logic_result = json.loads((cfg.ROOT / "build" / "logic" / f"{cell}.json").read_text())
+    common = (cell, logic_result, prepared["liberty"], corner, prepared["netlists"][cell], prepared["models"][cell])
+    rendered = [(job.name, pool.cache_key(job)) for job in nominal.first_round_jobs(*common, config)]
+
+    # stop characterise at its first simulation of arc decks
+    first = []
+
+    def capture(jobs, **options):
+        first.extend((job.name, pool.cache_key(job)) for job in jobs)
+        raise FirstRound
+
+    monkeypatch.setattr(nominal, "output_capacitance", lambda *args: {})
+    monkeypatch.setattr(pool, "run_jobs", capture)
+    with pytest.raises(FirstRound):
+        nominal.characterise(*common, config, tmp_path)
+    print(f"nominal: {cell} renders {len(rendered)} first-round decks, the ones characterise simulates first")
+    assert rendered == first and len({name for name, _ in rendered}) == len(logic_result["arcs"])

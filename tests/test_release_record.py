@@ -5,12 +5,13 @@ import json
 import math
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from osocvgen import config as cfg
-from osocvgen import derates, montecarlo, ocv
+from osocvgen import derates, montecarlo, ocv, sources
 from osocvgen.qa import release_record
 from osocvgen.qa.release_record import RecordError
 from osocvgen.writers import liberty
@@ -86,7 +87,8 @@ def config_file(tmp_path, cells, max_bytes=None):
     """The project's configuration with another cell list and the synthetic CI sample."""
     text = (cfg.ROOT / "config" / "library.toml").read_text()
     listed = ", ".join(f'"{cell}"' for cell in cells)
-    text, count = re.subn(r"\ncells = \[[^\]]*\]", f"\ncells = [{listed}]", text)
+    # the [library] cell list comes first, ahead of the CI sample's
+    text, count = re.subn(r"\ncells = \[[^\]]*\]", f"\ncells = [{listed}]", text, count=1)
     assert count == 1
     arcs = f'"{CLKINV}:A:Y:", "{MUX}:A0:Y:!S&!A1", "{MUX}:S:Y:A0&!A1"'
     text, count = re.subn(r"montecarlo_arcs = \[[^\]]*\]", f"montecarlo_arcs = [{arcs}]", text)
@@ -151,13 +153,32 @@ def release(tmp_path, monkeypatch):
     def render(settings, corner, keys):
         return {key: first_deck(key + (" changed" if key in changed else "")) for key in keys}
 
-    def check():
-        return release_record.check("tt", config, pending, tmp_path / "ci", lib, render)
+    def check(root=None):
+        return release_record.check("tt", config, pending, tmp_path / "ci", lib, render, root)
 
     return {"make": make, "write": write, "check": check, "config": config, "pending": pending, "lib": lib,
             "changed": changed,
             "record": lib / "tt" / release_record.RECORD, "release": tmp_path / "release", "ci": tmp_path / "ci",
             "tmp": tmp_path}
+
+
+CHECKOUT_SOURCES = {}
+
+
+@pytest.fixture(autouse=True)
+def checkout_hashed_once(monkeypatch):
+    """Hash this checkout's Monte Carlo sources once for the module, because each hashing imports the package
+    in a fresh interpreter. A copy elsewhere is hashed on every call."""
+    hash_sources = sources.montecarlo_sources
+
+    def hashed(root=cfg.ROOT):
+        if Path(root).resolve() != cfg.ROOT.resolve():
+            return hash_sources(root)
+        if not CHECKOUT_SOURCES:
+            CHECKOUT_SOURCES.update(hash_sources(root))
+        return dict(CHECKOUT_SOURCES)
+
+    monkeypatch.setattr(sources, "montecarlo_sources", hashed)
 
 
 def written(release):
@@ -210,6 +231,12 @@ def test_clean_record_passes(release, capsys):
     hashed = {f"{row['cell']}:{row['arc']}" for row in rows if row["hashes"]}
     print(f"release record: deck hashes of {sorted(hashed)}")
     assert hashed == CI_KEYS
+
+    # SHA-256 of every Monte Carlo module and template
+    print(f"release record: {len(record['sources'])} Monte Carlo sources")
+    assert record["sources"] == sources.montecarlo_sources(cfg.ROOT)
+    assert {"osocvgen/derates.py", "osocvgen/ocv.py", "osocvgen/writers/aocv.py",
+            "osocvgen/decks/chain.sp.j2", "osocvgen/templates/cell.pocv.j2"} <= set(record["sources"])
 
     # committed side files, the release's with the line that names its run after the generator line
     named = (f"# release run on commit {header['commit']} ({header['tree']}), recorded in montecarlo_record.csv "
@@ -304,6 +331,24 @@ def test_missing_record_fails(release, monkeypatch, capsys):
     assert "montecarlo_record.csv not found; run the release again: make release" in err
 
 
+def column_line(lines):
+    return next(index for index, line in enumerate(lines) if line.startswith("cell,arc,edge"))
+
+
+def _source_lines(lines):
+    return [index for index, line in enumerate(lines) if line.startswith("# source: ")]
+
+
+def _drop_sources(lines):
+    for index in reversed(_source_lines(lines)):
+        del lines[index]
+
+
+def _short_source(lines):
+    index = _source_lines(lines)[2]
+    lines[index] = lines[index][:-1]
+
+
 def _drop_last_column(lines):
     index = next(i for i, line in enumerate(lines) if line.startswith(EBUF))
     lines[index] = lines[index].rsplit(",", 1)[0]
@@ -331,8 +376,8 @@ def _short_hash(lines, column="replay_hash"):
 
 
 GARBLED = {
-    "unparsed line": (lambda lines: lines.insert(14, "garbage"), "line 15: unparsed row of 1 columns"),
-    "blank line": (lambda lines: lines.insert(15, ""), "unparsed line ''"),
+    "unparsed line": (lambda lines: lines.insert(column_line(lines) + 3, "garbage"), "unparsed row of 1 columns"),
+    "blank line": (lambda lines: lines.insert(column_line(lines) + 4, ""), "unparsed line ''"),
     "missing column": (_drop_last_column, "unparsed row of 27 columns, not the 28"),
     "bad number": (_bad_number, "late_1 .* is not a number"),
     "number not as written": (_trailing_zero, "is not written as the side-file writers write it"),
@@ -340,9 +385,16 @@ GARBLED = {
     "short first-deck hash": (lambda lines: _short_hash(lines, "decks"), "is not a SHA-256 hex digest"),
     "missing header line": (lambda lines: lines.pop(4), "no header line commit"),
     "unknown header line": (lambda lines: lines.insert(3, "# owner: osocvgen"), "unparsed header line"),
-    "column line": (lambda lines: lines.__setitem__(11, lines[11].replace("late_1", "late1")), "not the column line"),
-    "row given twice": (lambda lines: lines.append(lines[12]), "given again"),
+    "column line": (lambda lines: lines.__setitem__(column_line(lines), lines[column_line(lines)].replace(
+        "late_1", "late1")), "not the column line"),
+    "row given twice": (lambda lines: lines.append(lines[column_line(lines) + 1]), "given again"),
     "title": (lambda lines: lines.pop(0), "not the title line"),
+    "no source line": (_drop_sources, "no source line"),
+    "short source digest": (_short_source, "unparsed or repeated source line"),
+    "source without a path": (lambda lines: lines.__setitem__(_source_lines(lines)[0], "# source: " + "0" * 64),
+                              "unparsed or repeated source line"),
+    "source given twice": (lambda lines: lines.insert(_source_lines(lines)[0], lines[_source_lines(lines)[1]]),
+                           "unparsed or repeated source line"),
 }
 
 
@@ -352,7 +404,6 @@ def test_garbled_record_fails(release, monkeypatch, capsys, case):
     capsys.readouterr()
     edit, message = GARBLED[case]
     lines = release["record"].read_text().splitlines()
-    assert lines[11].startswith("cell,arc,edge")
     edit(lines)
     release["record"].write_text("\n".join(lines) + "\n")
     with pytest.raises(RecordError, match=message):
@@ -363,6 +414,74 @@ def test_garbled_record_fails(release, monkeypatch, capsys, case):
     err = capsys.readouterr().err
     print(f"release record: {case}, exit {status}: {err.strip()}")
     assert status == 1 and "release record: error:" in err
+
+
+# Monte Carlo sources
+
+OTHER_DIGEST = "0" * 64
+SOURCES_EDITED = {
+    "differs": (lambda lines: [lines.__setitem__(index, line.rsplit(" ", 1)[0] + " " + OTHER_DIGEST)
+                               for index, line in enumerate(lines) if line.startswith("# source: osocvgen/ocv.py ")],
+                "osocvgen/ocv.py differs from the record"),
+    "gone": (lambda lines: lines.insert(_source_lines(lines)[0], f"# source: osocvgen/gone.py {OTHER_DIGEST}"),
+             "osocvgen/gone.py is recorded but no longer a source"),
+    "new": (lambda lines: lines.pop(next(index for index, line in enumerate(lines)
+                                         if line.startswith("# source: osocvgen/writers/aocv.py "))),
+            "osocvgen/writers/aocv.py is a source that the record does not hold"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SOURCES_EDITED))
+def test_source_unlike_the_record_fails_and_is_named(release, capsys, case):
+    written(release)
+    edit, message = SOURCES_EDITED[case]
+    lines = release["record"].read_text().splitlines()
+    edit(lines)
+    release["record"].write_text("\n".join(lines) + "\n")
+    print(f"release record: a source that {case} in the record")
+    assert release["check"]() is False
+    out = replay_output(capsys)
+    assert f"release record: Monte Carlo source {message}" in out
+    assert "FAILED, 1 findings; run the release again: make release" in out
+
+
+def package_copy(tmp_path):
+    """The package and configuration copied to a folder of their own, as a checkout with changes would hold them."""
+    root = tmp_path / "checkout"
+    for folder in ("osocvgen", "config"):
+        shutil.copytree(cfg.ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return root
+
+
+def test_changed_compose_in_a_copy_fails(release, tmp_path, capsys):
+    written(release)
+    root = package_copy(tmp_path)
+    assert release["check"](root) is True
+    assert f"Monte Carlo sources in {root}, 0 unlike the record's" in replay_output(capsys)
+
+    # stages shared between samples, one line of derates.compose
+    path = root / "osocvgen" / "derates.py"
+    old = "sum(delays[index * depth:(index + 1) * depth])"
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, "sum(delays[index:index + depth])"))
+    print(f"release record: derates.compose changed in {root}")
+    assert release["check"](root) is False
+    out = replay_output(capsys)
+    assert "release record: Monte Carlo source osocvgen/derates.py differs from the record" in out
+    assert "FAILED, 1 findings; run the release again: make release" in out
+
+
+def test_copy_that_cannot_be_imported_fails(release, tmp_path):
+    written(release)
+    root = package_copy(tmp_path)
+    path = root / "osocvgen" / "ocv.py"
+    path.write_text(path.read_text() + "\nimport osocvgen.no_such_module\n")
+    print(f"release record: osocvgen.ocv cannot be imported in {root}")
+    with pytest.raises(RecordError, match="cannot hash the Monte Carlo sources of") as caught:
+        release["check"](root)
+    print(f"release record: {caught.value}")
+    assert "No module named 'osocvgen.no_such_module'" in str(caught.value)
 
 
 # held-back cells

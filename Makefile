@@ -17,13 +17,15 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install --disable-pip-version-check --no-cache-dir -q -r $(VENV)/requirements.txt
 	touch $@
 
-# the library is made again when a source or the configuration changes (rm -r build/lib forces it)
-SOURCES := $(shell find osocvgen config tcl -type f -not -name '*.pyc')
+# the library is made again when a source, the configuration or a released cell changes (rm -r build/lib
+# forces it); SAMPLE=--sample characterises the CI sample and takes every other cell from lib/
+SOURCES := $(shell find osocvgen config tcl -type f -not -name '*.pyc') $(wildcard lib/$(CORNER)/*.lib)
+SAMPLE ?=
 
 lib: $(LIB)
 
 $(LIB): $(VENV)/ready $(SOURCES)
-	$(PY) -m osocvgen --corner $(CORNER)
+	$(PY) -m osocvgen --corner $(CORNER) $(SAMPLE)
 
 # Monte Carlo on the CI sample (main chains, sigma run and replay), then the side files and plots
 montecarlo: $(MONTECARLO)
@@ -35,10 +37,13 @@ $(MONTECARLO): $(LIB)
 	$(PY) -m osocvgen.qa.plots --corner $(CORNER)
 	touch $@
 
-# every arc of every cell, with the same checks, then the committed record and side files in lib/
-# (RELEASE_CELLS names the cells of a release that stops short; the others must be listed as not run)
+# every cell and every arc, with the same checks, then the committed Liberty files, side files and records
+# in lib/ (RELEASE_CELLS names the cells of a Monte Carlo release that stops short; the others must be
+# listed as not run)
 RELEASE_CELLS ?=
-release: $(LIB)
+release: $(VENV)/ready
+	$(PY) -m osocvgen --corner $(CORNER)
+	$(PY) -m osocvgen.qa.nominal_record write --corner $(CORNER)
 	rm -f $(MONTECARLO)
 	$(PY) -m osocvgen.montecarlo --corner $(CORNER) --all $(RELEASE_CELLS)
 	$(PY) -m osocvgen.ocv --corner $(CORNER)
@@ -64,6 +69,7 @@ check: $(LIB) $(MONTECARLO)
 	$(PY) -m osocvgen.qa.sigma_check --corner $(CORNER)
 	$(PY) -m osocvgen.qa.derate_replay --corner $(CORNER)
 	$(PY) -m osocvgen.qa.release_record check --corner $(CORNER)
+	$(PY) -m osocvgen.qa.nominal_record check --corner $(CORNER)
 
 # Yosys netlists of designs/*.v on the corner's library, their SDF from OpenSTA and the SDF read-back
 map: $(LIB)

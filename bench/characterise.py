@@ -233,6 +233,7 @@ def chain_times(scratch):
     cells = sorted({key.split(":")[0] for key in keys})
     prepared = kit.prepare(corner, cells, kit_dir=build / "kit", extracted=config["library"].get("extracted", []))
     header = prepared["liberty"]["header"]
+    written = montecarlo.written_cells(build / "lib" / f"{corner.lib_name}.lib", cells)
     whole_library = cfg.pdk_root() / "libs.tech/combined/sky130.lib.spice"
 
     # Decks as the Monte Carlo step builds them
@@ -242,11 +243,10 @@ def chain_times(scratch):
         if kind != "combinational":
             raise BenchError(f"{key}: the benchmark times chains only, not {kind} stages")
         logic_result = json.loads((build / "logic" / f"{cell}.json").read_text())
-        nominal_result = json.loads((build / "nominal" / corner.name / f"{cell}.json").read_text())
         arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
         netlist = prepared["netlists"][cell]
         models = kit.trim_models(section, {cell: netlist}, kit_dir=build / "kit")
-        half = montecarlo.half_period(settings, nominal_result, arc, header, montecarlo.DEPTHS + 4)
+        half = montecarlo.half_period(settings, written[cell], arc, header, montecarlo.DEPTHS + 4)
         trimmed, _ = montecarlo.chain_job(cell, arc, seed, header, corner, netlist, str(models),
                                           prepared["liberty"]["cells"][cell], settings, half=half)
         include = f'.include "{pool.run_path(models)}"'

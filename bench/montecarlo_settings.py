@@ -129,10 +129,10 @@ def adopt(verdicts, hours):
     return min(passing, key=lambda name: hours[name]) if passing else None
 
 
-def floor_times(settings, nominal, arc, header, copies):
+def floor_times(settings, written, arc, header, copies):
     """Half period and tail as the decks had them before the study. The single-stage deck shared the
     chain's half period."""
-    stage = montecarlo.stage_delay(settings, nominal, arc, header)
+    stage = montecarlo.stage_delay(settings, written, arc, header)
     timed = montecarlo.DEPTHS + 4 if copies == montecarlo.SINGLE_STAGES else copies
     half = max(FLOOR_HALF_S, montecarlo.SETTLE_SHARE * timed * stage)
     return half, min(half, FLOOR_TAIL_SHARE * copies * stage)
@@ -145,7 +145,7 @@ def arc_jobs(key, setting, seeds_by_kind, context):
     if kind != "combinational":
         raise StudyError(f"{key}: the study covers chain decks, not {kind} stages")
     logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
-    nominal = json.loads((BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
+    written = context["written"][cell]
     arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
     header = prepared["liberty"]["header"]
     settings = dict(config["montecarlo"], trtol=setting["trtol"], max_step_ps=setting["max_step_ps"])
@@ -155,9 +155,9 @@ def arc_jobs(key, setting, seeds_by_kind, context):
     jobs = []
     for deck_kind, seeds in seeds_by_kind.items():
         if setting["axis"] == "floor":
-            half, tail = floor_times(settings, nominal, arc, header, copies[deck_kind])
+            half, tail = floor_times(settings, written, arc, header, copies[deck_kind])
         else:
-            half, tail = montecarlo.deck_times(settings, nominal, arc, header, copies[deck_kind])
+            half, tail = montecarlo.deck_times(settings, written, arc, header, copies[deck_kind])
         for seed in seeds:
             if deck_kind == "single":
                 depths = 1
@@ -347,7 +347,9 @@ def main(argv=None):
     prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
     section = f"{corner.process}_mm"
     models = {cell: str(kit.trim_models(section, {cell: prepared["netlists"][cell]})) for cell in cells}
-    context = {"config": config, "corner": corner, "prepared": prepared, "models": models, "results": {}, "cpu": {}}
+    written = montecarlo.written_cells(BUILD / "lib" / f"{corner.lib_name}.lib", cells)
+    context = {"config": config, "corner": corner, "prepared": prepared, "models": models, "written": written,
+               "results": {}, "cpu": {}}
 
     # add seeds until every candidate's ratio errors are small enough
     done, count = 0, FIRST_SEEDS

@@ -3,39 +3,97 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from . import config as cfg
 from . import extract, kit, logic, netlist, nominal, pool
+from .pending import PendingError, left_out_cells
+from .records import RecordError, release_commits
 from .writers import liberty, verilog
 
 BUILD = cfg.ROOT / "build"
+LIB = cfg.ROOT / "lib"
+PENDING = cfg.ROOT / "signoff" / "pending"
 
 
-def run(corner_name, cells, config_path=None):
+def chosen_cells(config, cells, sample):
+    """The cells that this run characterises: the CI sample, the named cells, or every configured cell."""
+    configured = config["library"]["cells"]
+    if sample and cells:
+        raise cfg.ConfigError("name cells or the CI sample, not both")
+    chosen = cfg.ci_cells(config) if sample else list(cells or configured)
+    unknown = sorted(set(chosen) - set(configured))
+    if unknown:
+        raise cfg.ConfigError(f"cells {', '.join(unknown)} are not in the configured list")
+    return [cell for cell in configured if cell in chosen]
+
+
+def released_cells(config, corner, chosen, lib_dir=None, pending=None):
+    """{cell: committed Liberty file} of every configured cell that this run does not characterise. A cell
+    with no committed file must be listed as left out of the library."""
+    lib_dir, pending = lib_dir or LIB, pending or PENDING
+    found, missing = {}, []
+    try:
+        left_out = left_out_cells(pending, corner.name)
+    except PendingError as err:
+        raise cfg.ConfigError(str(err)) from None
+    for cell in config["library"]["cells"]:
+        if cell in chosen:
+            continue
+        path = Path(lib_dir) / corner.name / f"{cell}.lib"
+        if path.exists():
+            found[cell] = path
+        elif cell not in left_out:
+            missing.append(cell)
+    if missing:
+        raise cfg.ConfigError(f"{', '.join(missing)}: not characterised in this run, not committed under "
+                              f"{Path(lib_dir) / corner.name} and not listed as left out in {pending}; "
+                              "run make release")
+    return found
+
+
+def drop_stale(folder, keep, suffix):
+    """Remove files of cells that this run did not make, so that a folder holds only this run's results."""
+    for path in Path(folder).glob(f"*{suffix}"):
+        if path.name[:-len(suffix)] not in keep:
+            path.unlink()
+
+
+def run(corner_name, cells, config_path=None, sample=False):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
-    cells = cells or config["library"]["cells"]
+    configured = config["library"]["cells"]
+    chosen = chosen_cells(config, cells, sample)
+    released = released_cells(config, corner, chosen)
+    commits = release_commits(corner, released)
     started = time.time()
 
-    print(f"kit: corner {corner.name}, {len(cells)} cells", flush=True)
-    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
+    # kit and logic of every configured cell, because the checks render every cell's decks
+    print(f"kit: corner {corner.name}, {len(configured)} cells, {len(chosen)} to characterise", flush=True)
+    prepared = kit.prepare(corner, configured, extracted=config["library"].get("extracted", []))
     header = prepared["liberty"]["header"]
     condition = header["operating_conditions"][header["default_operating_conditions"]]
     if abs(condition["voltage"] - corner.vdd) > 1e-9 or abs(condition["temperature"] - corner.temp) > 1e-9:
         raise cfg.ConfigError(f"corner {corner.name} ({corner.vdd} V, {corner.temp} C) differs from "
                               f"the shipped Liberty's operating condition {condition}")
+    results = {}
+    for cell in configured:
+        results[cell] = logic.analyse(cell, prepared["liberty"]["cells"][cell], header, prepared["netlists"][cell],
+                                      prepared["models"][cell], corner, BUILD / "logic")
 
     header_text = liberty.render_header(header, corner.lib_name, prepared["liberty"]["source"],
                                         config["writer"]["digits"])
     settings = config["verilog"]
-    written, left_out = [], {}
-    for number, cell in enumerate(cells, 1):
-        print(f"cell {number}/{len(cells)}: {cell}", flush=True)
+    cells_dir = BUILD / "cells" / corner.name
+    drop_stale(cells_dir, chosen, ".lib")
+    drop_stale(BUILD / "nominal" / corner.name, chosen, ".json")
+    written, left_out = {}, {}
+    for number, cell in enumerate(chosen, 1):
+        print(f"cell {number}/{len(chosen)}: {cell}", flush=True)
         netlist = prepared["netlists"][cell]
         kit_cell = prepared["liberty"]["cells"][cell]
         models = prepared["models"][cell]
-        logic_result = logic.analyse(cell, kit_cell, header, netlist, models, corner,
-                                     BUILD / "logic")
+        logic_result = results[cell]
         area = kit.cell_area(cell)
         digits = config["writer"]["digits"]
 
@@ -45,8 +103,7 @@ def run(corner_name, cells, config_path=None):
 
         measured = nominal.characterise(cell, logic_result, prepared["liberty"], corner, netlist,
                                         models, config, BUILD / "nominal" / corner.name, size_of)
-        path = BUILD / "cells" / corner.name / f"{cell}.lib"
-        model = BUILD / "verilog" / f"{cell}.v"
+        path = cells_dir / f"{cell}.lib"
         reason = None
         if measured["misses"]:
             worst = nominal.worst_miss(measured["misses"])
@@ -66,14 +123,25 @@ def run(corner_name, cells, config_path=None):
         if reason:
             left_out[cell] = reason
             print(f"  left out {cell}: {reason}", flush=True)
-            for stale in (path, model):
+            for stale in (path, BUILD / "verilog" / f"{cell}.v"):
                 stale.unlink(missing_ok=True)
             continue
         print(f"  write {path} ({size} bytes)", flush=True)
-        written.append(path)
+        written[cell] = path
 
-        if corner.name == settings["corner"]:
-            size = verilog.write_cell(path, cell, model, kit.kit_name(path), corner.name,
+    # every cell's Verilog model from the file that the library holds
+    sources = {**written, **released}
+    notes = {cell: "characterised in this run" for cell in written}
+    for cell, path in released.items():
+        notes[cell] = f"taken from {kit.kit_name(path)}, the release of commit {commits[cell]}"
+        print(f"cell {cell}: {notes[cell]}", flush=True)
+    drop_stale(BUILD / "verilog", sources, ".v")
+    if corner.name == settings["corner"]:
+        for cell in configured:
+            if cell not in sources:
+                continue
+            model = BUILD / "verilog" / f"{cell}.v"
+            size = verilog.write_cell(sources[cell], cell, model, kit.kit_name(sources[cell]), corner.name,
                                       settings["slew_ps"] * 1e-12, settings["load_ff"] * 1e-15,
                                       config["writer"]["digits"], config["writer"]["max_bytes"])
             print(f"  write {model} ({size} bytes)", flush=True)
@@ -81,8 +149,9 @@ def run(corner_name, cells, config_path=None):
     if left_out:
         print(f"left out of the library, to be listed in signoff/pending: {', '.join(left_out)}", flush=True)
     merged = BUILD / "lib" / f"{corner.lib_name}.lib"
-    liberty.merge(written, merged, corner.lib_name)
-    print(f"merged {len(written)} cells into {merged} "
+    order = [cell for cell in configured if cell in sources]
+    liberty.merge([sources[cell] for cell in order], merged, corner.lib_name, [notes[cell] for cell in order])
+    print(f"merged {len(written)} cells made in this run and {len(released)} released cells into {merged} "
           f"in {time.time() - started:.1f} s", flush=True)
     return merged
 
@@ -91,12 +160,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="osocvgen", description="Characterise cells in ngspice.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=None)
-    parser.add_argument("cells", nargs="*", help="cells to characterise (default: the configured list)")
+    parser.add_argument("--sample", action="store_true",
+                        help="characterise the CI sample ([ci] cells) and take every other cell from lib/")
+    parser.add_argument("cells", nargs="*",
+                        help="cells to characterise, the others taken from lib/ (default: every configured cell)")
     args = parser.parse_args(argv)
     try:
-        run(args.corner, args.cells, args.config)
+        run(args.corner, args.cells, args.config, args.sample)
     except (cfg.ConfigError, extract.ExtractError, kit.KitError, netlist.NetlistError, logic.LogicError,
-            nominal.NominalError, pool.SimError, liberty.WriterError) as err:
+            nominal.NominalError, pool.SimError, liberty.WriterError, RecordError) as err:
         print(f"osocvgen: error: {err}", file=sys.stderr)
         return 1
     return 0

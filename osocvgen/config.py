@@ -81,6 +81,25 @@ def load(path=None):
     return data
 
 
+def ci_cells(config):
+    """The nominal sample that CI characterises afresh. Each must be a configured cell, and each cell of the
+    Monte Carlo sample must be one of them, so that CI renders those decks from tables it made."""
+    cells = config.get("ci", {}).get("cells")
+    configured = config["library"]["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ConfigError("[ci] cells must list the cells that CI characterises")
+    if len(set(cells)) != len(cells):
+        raise ConfigError(f"[ci] cells names a cell twice: {cells}")
+    unknown = sorted(set(cells) - set(configured))
+    if unknown:
+        raise ConfigError(f"[ci] cells names cells that are not configured: {', '.join(unknown)}")
+    arcs = config.get("ci", {}).get("montecarlo_arcs", [])
+    outside = sorted({str(key).split(":")[0] for key in arcs} - set(cells))
+    if outside:
+        raise ConfigError(f"[ci] montecarlo_arcs names cells outside [ci] cells: {', '.join(outside)}")
+    return [cell for cell in configured if cell in cells]
+
+
 def corner_by_name(config, name):
     for corner in config["corners"]:
         if corner.name == name:

@@ -13,6 +13,8 @@ from . import config as cfg
 from . import kit, logic, pool
 from .lookup import bilinear
 from .nominal import SETTLE_BAND, _fmt, _ramp
+from .writers.liberty import WriterError
+from .writers.verilog import read_cell
 
 BUILD = cfg.ROOT / "build"
 DEPTHS = 8
@@ -114,22 +116,68 @@ def stage_ports(ports, arc, state, node_in, node_out, spare, side="side"):
 SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
 
-def stage_delay(settings, nominal, arc, header):
-    """The arc's nominal delay in seconds at twice the input slew and twice its pin capacitance, the larger
-    of rise and fall."""
-    found = [item for item in nominal["arcs"] if item["pin"] == arc["pin"] and item["output"] == arc["output"]
-             and item["state"] == arc["state"] and arc_kind(item) == arc_kind(arc)]
+def when_states(when):
+    """The side states that a written when allows, one for each term of a sum."""
+    if not when:
+        return [{}]
+    states = []
+    for term in when.split("|"):
+        term = term.strip()
+        if term.startswith("(") and term.endswith(")"):
+            term = term[1:-1]
+        states.append(parse_when(term))
+    return states
+
+
+def written_cells(lib_path, cells):
+    """Each cell's timing groups and input capacitances as a Liberty file writes them."""
+    library = kit.parse_library(lib_path)
+    found = {}
+    for cell in cells:
+        try:
+            found[cell] = read_cell(lib_path, cell, library)
+        except WriterError as err:
+            raise MonteCarloError(str(err)) from None
+    return found
+
+
+def written_group(written, arc):
+    """The written timing group that holds the arc's side state. An enable or disable group has no when,
+    so it is found by its pins and type."""
+    kind = arc_kind(arc)
+    found = []
+    for out in written["outputs"]:
+        if out["name"] != arc["output"]:
+            continue
+        for group in out["timing"]:
+            if group["pin"] != arc["pin"] or group["type"] != kind:
+                continue
+            if kind != "combinational" or arc["state"] in when_states(group["when"]):
+                found.append(group)
     if len(found) != 1:
-        raise MonteCarloError(f"{nominal['cell']}: {len(found)} nominal arcs {arc_name(arc)}")
+        raise MonteCarloError(f"{written['cell']}: {len(found)} written timing groups hold {arc_name(arc)}")
+    return found[0]
+
+
+def stage_delay(settings, written, arc, header):
+    """The delay of the arc's written timing group in seconds at twice the input slew and twice the pin's
+    written capacitance, the larger of rise and fall. An enable or disable arc takes its own edge's table,
+    because the group's other table comes from another side state."""
+    group = written_group(written, arc)
+    if written["time_scale"] != header["time_scale"]:
+        raise MonteCarloError(f"{written['cell']}: the written time unit {written['time_unit']} is not the kit's")
+    try:
+        load = 2.0 * written["capacitance"][arc["pin"]]
+    except KeyError:
+        raise MonteCarloError(f"{written['cell']}: input {arc['pin']} has no written capacitance") from None
     slew = 2.0 * settings["input_slew_ps"] * 1e-12 / header["time_scale"]
-    load = 2.0 * nominal["capacitance"][arc["pin"]]["capacitance"]
+    tables = ("cell_rise", "cell_fall") if arc_kind(arc) == "combinational" else (f"cell_{arc['edge']}",)
     stage = 0.0
-    for table in ("cell_rise", "cell_fall"):
-        if table in found[0]["tables"]:
-            grid = found[0]["grids"][table]
-            stage = max(stage, bilinear(grid["index_1"], grid["index_2"], found[0]["tables"][table], slew, load))
+    for table in tables:
+        index_1, index_2, values = group["tables"][table]
+        stage = max(stage, bilinear(index_1, index_2, values, slew, load))
     if not stage > 0.0:
-        raise MonteCarloError(f"{nominal['cell']} {arc_name(arc)}: no positive nominal delay to time the chain by")
+        raise MonteCarloError(f"{written['cell']} {arc_name(arc)}: no positive written delay to time the chain by")
     return stage * header["time_scale"]
 
 
@@ -138,19 +186,19 @@ def whole_grain(seconds):
     return max(1, math.ceil(round(seconds / TIME_GRAIN, 6))) * TIME_GRAIN
 
 
-def half_period(settings, nominal, arc, header, copies):
-    """The arc's nominal stage delay for every copy of the cell in the deck, rounded up to a whole grain."""
-    return whole_grain(SETTLE_SHARE * copies * stage_delay(settings, nominal, arc, header))
+def half_period(settings, written, arc, header, copies):
+    """The arc's written stage delay for every copy of the cell in the deck, rounded up to a whole grain."""
+    return whole_grain(SETTLE_SHARE * copies * stage_delay(settings, written, arc, header))
 
 
-def deck_times(settings, nominal, arc, header, copies):
+def deck_times(settings, written, arc, header, copies):
     """Half period and tail of a chain, single-stage or replay deck with this many copies of the cell.
 
     Every deck of an arc takes the main chain's half period, because a shorter one moved the single-stage
     deck's second-edge delay on mux2i_2 by 0.2 ps against the chain's, five times the settings study's limit.
     The run then ends the deck's own settling time after the second edge."""
-    half = half_period(settings, nominal, arc, header, DEPTHS + 4)
-    return half, min(half, half_period(settings, nominal, arc, header, copies))
+    half = half_period(settings, written, arc, header, DEPTHS + 4)
+    return half, min(half, half_period(settings, written, arc, header, copies))
 
 
 def options(settings):
@@ -430,6 +478,7 @@ def build_jobs(config, corner, keys, first_only=False):
     prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
     header = prepared["liberty"]["header"]
     models = {cell: str(kit.trim_models(section, {cell: prepared["netlists"][cell]})) for cell in cells}
+    written = written_cells(BUILD / "lib" / f"{corner.lib_name}.lib", cells)
 
     def chosen(run_name, total):
         return seeds(config, run_name, total)[:1] if first_only else seeds(config, run_name, total)
@@ -439,13 +488,12 @@ def build_jobs(config, corner, keys, first_only=False):
     for key in keys:
         cell, pin, output, state, kind = parse_arc_key(key)
         logic_result = json.loads((BUILD / "logic" / f"{cell}.json").read_text())
-        nominal = json.loads((BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
         arc = find_arc(logic_result, pin, output, state, kind)
         cell_data = prepared["liberty"]["cells"][cell]
         netlist = prepared["netlists"][cell]
         common = (header, corner, netlist, models[cell], cell_data, settings)
         if kind != "combinational":
-            half = half_period(settings, nominal, arc, header, SINGLE_STAGES)
+            half = half_period(settings, written[cell], arc, header, SINGLE_STAGES)
             for run_name, total in (("main", count * DEPTHS), ("sigma", sigma_count),
                                     ("replay", replay_count * replay_depth)):
                 for seed in chosen(run_name, total):
@@ -454,17 +502,17 @@ def build_jobs(config, corner, keys, first_only=False):
                     jobs.append(job)
                     plans.append((cell, arc, run_name, seed, edges, 1))
             continue
-        half, chain_tail = deck_times(settings, nominal, arc, header, DEPTHS + 4)
+        half, chain_tail = deck_times(settings, written[cell], arc, header, DEPTHS + 4)
         for seed in chosen("main", count):
             job, edges = chain_job(cell, arc, seed, *common, half, tail_time=chain_tail)
             jobs.append(job)
             plans.append((cell, arc, "main", seed, edges, DEPTHS))
-        half, single_tail = deck_times(settings, nominal, arc, header, SINGLE_STAGES)
+        half, single_tail = deck_times(settings, written[cell], arc, header, SINGLE_STAGES)
         for seed in chosen("sigma", sigma_count):
             job, edges = single_job(cell, arc, seed, *common, half, tail_time=single_tail)
             jobs.append(job)
             plans.append((cell, arc, "sigma", seed, edges, 1))
-        half, replay_tail = deck_times(settings, nominal, arc, header, replay_depth + 4)
+        half, replay_tail = deck_times(settings, written[cell], arc, header, replay_depth + 4)
         for seed in chosen("replay", replay_count):
             job, edges = chain_job(cell, arc, seed, *common, half, depths=replay_depth, tail_time=replay_tail)
             jobs.append(job)

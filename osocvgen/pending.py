@@ -67,6 +67,16 @@ def check_file(path):
     return rows
 
 
+def left_out_cells(path, corner):
+    """Cells that the list holds as left out of the corner's library, osocvgen:liberty:CELL/CORNER/present."""
+    found = set()
+    for key, _ in check_file(path):
+        parts = key.split(":")
+        if parts[:2] == [NAME, "liberty"] and len(parts) == 3 and parts[2].endswith(f"/{corner}/present"):
+            found.add(parts[2][:-len(f"/{corner}/present")])
+    return found
+
+
 def main(argv):
     path = argv[0] if argv else "signoff/pending"
     try:

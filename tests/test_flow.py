@@ -1,14 +1,36 @@
 # Flow tests
 
 import importlib
+import shutil
+
+import pytest
 
 from osocvgen import config as cfg
 from osocvgen import nominal
 
 flow = importlib.import_module("osocvgen.__main__")
 
+CELLS = cfg.load()["library"]["cells"]
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
-def test_cell_that_misses_is_left_out(tmp_path, monkeypatch):
+
+@pytest.fixture
+def released(tmp_path, monkeypatch):
+    """A build folder and a lib folder of their own, the lib folder holding the committed Liberty files."""
+    lib = tmp_path / "lib"
+    (lib / "tt").mkdir(parents=True)
+    for path in (cfg.ROOT / "lib" / "tt").glob("*.lib"):
+        shutil.copy(path, lib / "tt" / path.name)
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(flow, "LIB", lib)
+    monkeypatch.setattr(flow, "PENDING", pending)
+    monkeypatch.setattr(flow, "release_commits", lambda corner, cells: {cell: COMMIT for cell in cells})
+    return tmp_path
+
+
+def test_cell_that_misses_is_left_out(released, monkeypatch):
     print("flow: a cell whose centre points still miss is left out of the merged library")
     real = nominal.characterise
 
@@ -20,17 +42,87 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch):
                                        "simulated": 0.0185, "bound": 0.0016}])
         return data
 
-    monkeypatch.setattr(flow, "BUILD", tmp_path)
     monkeypatch.setattr(nominal, "characterise", with_miss)
     merged = flow.run("tt", ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__mux2i_2"])
     text = merged.read_text()
+    build = released / "build"
     assert "Header values are copied from sky130A/libs.ref/" in text
     assert str(cfg.ROOT) not in text and str(cfg.pdk_root().resolve()) not in text
     assert 'cell ("sky130_fd_sc_hd__clkinv_8")' in text
-    assert "mux2i_2" not in text
-    assert not (tmp_path / "cells/tt/sky130_fd_sc_hd__mux2i_2.lib").exists()
-    assert not (tmp_path / "verilog/sky130_fd_sc_hd__mux2i_2.v").exists()
-    assert "module sky130_fd_sc_hd__clkinv_8" in (tmp_path / "verilog/sky130_fd_sc_hd__clkinv_8.v").read_text()
+    assert 'cell ("sky130_fd_sc_hd__mux2i_2")' not in text
+    assert not (build / "cells/tt/sky130_fd_sc_hd__mux2i_2.lib").exists()
+    assert not (build / "verilog/sky130_fd_sc_hd__mux2i_2.v").exists()
+    assert "module sky130_fd_sc_hd__clkinv_8" in (build / "verilog/sky130_fd_sc_hd__clkinv_8.v").read_text()
+
+
+def test_named_cell_is_made_and_the_others_are_released(released):
+    print("flow: one named cell is characterised, the other seven come from lib/ with their release named")
+    build = released / "build"
+    (build / "cells" / "tt").mkdir(parents=True)
+    (build / "cells" / "tt" / "sky130_fd_sc_hd__o311ai_4.lib").write_text("stale\n")
+    (build / "nominal" / "tt").mkdir(parents=True)
+    (build / "nominal" / "tt" / "sky130_fd_sc_hd__o311ai_4.json").write_text("{}\n")
+    merged = flow.run("tt", ["sky130_fd_sc_hd__clkinv_8"])
+    text = merged.read_text()
+
+    # one comment line per cell
+    assert "/* sky130_fd_sc_hd__clkinv_8: characterised in this run */" in text
+    for cell in CELLS:
+        assert f'cell ("{cell}")' in text
+        if cell != "sky130_fd_sc_hd__clkinv_8":
+            # a folder outside the checkout is named by the file alone
+            line = f"/* {cell}: taken from {cell}.lib, the release of commit {COMMIT} */"
+            assert text.count(line) == 1, line
+
+    # only this run's files, and every cell's model
+    assert sorted(p.name for p in (build / "cells" / "tt").iterdir()) == ["sky130_fd_sc_hd__clkinv_8.lib"]
+    assert sorted(p.name for p in (build / "nominal" / "tt").iterdir()) == ["sky130_fd_sc_hd__clkinv_8.json"]
+    assert sorted(p.stem for p in (build / "verilog").glob("*.v")) == sorted(CELLS)
+    model = (build / "verilog" / "sky130_fd_sc_hd__o311ai_4.v").read_text()
+    assert "sky130_fd_sc_hd__o311ai_4.lib" in model and "module sky130_fd_sc_hd__o311ai_4" in model
+    assert len(list((build / "logic").glob("*.json"))) == len(CELLS)
+
+
+def test_cell_neither_made_nor_committed_fails(released):
+    print("flow: a cell with no committed file and no pending row stops the run")
+    (released / "lib" / "tt" / "sky130_fd_sc_hd__nand2_1.lib").unlink()
+    with pytest.raises(cfg.ConfigError, match="sky130_fd_sc_hd__nand2_1: not characterised.*make release"):
+        flow.run("tt", ["sky130_fd_sc_hd__clkinv_8"])
+
+
+def test_cell_listed_as_left_out_is_skipped(released):
+    print("flow: a cell listed as left out of the library is neither made nor merged")
+    (released / "lib" / "tt" / "sky130_fd_sc_hd__nand2_1.lib").unlink()
+    (released / "pending").write_text("osocvgen:liberty:sky130_fd_sc_hd__nand2_1/tt/present  median 31 % fast\n")
+    text = flow.run("tt", ["sky130_fd_sc_hd__clkinv_8"]).read_text()
+    assert "nand2_1" not in text
+    assert text.count('cell ("') == len(CELLS) - 1
+
+
+def test_sample_and_named_cells_exclude_each_other():
+    print("flow: --sample with named cells is an error, and the sample is the configured [ci] cells")
+    config = cfg.load()
+    with pytest.raises(cfg.ConfigError, match="not both"):
+        flow.chosen_cells(config, ["sky130_fd_sc_hd__clkinv_8"], True)
+    assert flow.chosen_cells(config, [], True) == cfg.ci_cells(config)
+    assert flow.chosen_cells(config, [], False) == CELLS
+    with pytest.raises(cfg.ConfigError, match="sky130_fd_sc_hd__nokit_1"):
+        flow.chosen_cells(config, ["sky130_fd_sc_hd__nokit_1"], False)
+
+
+@pytest.mark.parametrize("ci, message", [
+    ({"montecarlo_arcs": []}, "must list"),
+    ({"cells": [], "montecarlo_arcs": []}, "must list"),
+    ({"cells": ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__clkinv_8"], "montecarlo_arcs": []}, "twice"),
+    ({"cells": ["sky130_fd_sc_hd__nokit_1"], "montecarlo_arcs": []}, "not configured"),
+    ({"cells": ["sky130_fd_sc_hd__clkinv_8"], "montecarlo_arcs": ["sky130_fd_sc_hd__buf_1:A:X:"]},
+     "outside"),
+])
+def test_ci_sample_is_checked(ci, message):
+    print(f"flow: a [ci] table that fails with {message!r}")
+    config = dict(cfg.load(), ci=ci)
+    with pytest.raises(cfg.ConfigError, match=message):
+        cfg.ci_cells(config)
 
 
 def test_unknown_corner_fails(capsys):

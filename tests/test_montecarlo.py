@@ -1,5 +1,6 @@
 # Monte Carlo tests
 
+import copy
 import json
 from unittest import mock
 
@@ -25,7 +26,8 @@ def ci():
     keys = montecarlo.sample_arcs(config, "ci")
     cells = sorted({key.split(":")[0] for key in keys})
     prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
-    return {"config": config, "corner": corner, "keys": keys, "prepared": prepared}
+    written = montecarlo.written_cells(montecarlo.BUILD / "lib" / f"{corner.lib_name}.lib", cells)
+    return {"config": config, "corner": corner, "keys": keys, "prepared": prepared, "written": written}
 
 
 class Captured(Exception):
@@ -50,7 +52,7 @@ def chain(ci, key, seed, models=None, half=None):
     """One arc's chain job, built with the flow's models and half period unless told otherwise.
 
     Other models replace the cell's mismatch copy, and another half period replaces the one from the
-    arc's nominal delay.
+    arc's written delay.
     """
     config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
     cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
@@ -62,8 +64,7 @@ def chain(ci, key, seed, models=None, half=None):
     if models is None:
         models = str(kit.trim_models(f"{corner.process}_mm", {cell: netlist}))
     if half is None:
-        nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
-        half = montecarlo.half_period(settings, nominal, arc, header, montecarlo.DEPTHS + 4)
+        half = montecarlo.half_period(settings, ci["written"][cell], arc, header, montecarlo.DEPTHS + 4)
     job, edges = montecarlo.chain_job(cell, arc, seed, header, corner, netlist, models,
                                       prepared["liberty"]["cells"][cell], settings, half)
     return cell, arc, job, edges
@@ -231,30 +232,30 @@ def test_chain_edges_match_liberty_lookup(ci):
             f"{edge}: chain {measured[edge]['d1']:g} s, Liberty estimate {estimate[edge]:g} s")
 
 
-def test_small_nominal_change_leaves_the_chain_deck_alone(ci):
+def test_small_table_change_leaves_the_chain_deck_alone(ci):
     config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
     header = prepared["liberty"]["header"]
     for key in ci["keys"]:
         cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
         logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
-        nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
+        written = ci["written"][cell]
         arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
         models = str(kit.trim_models(f"{corner.process}_mm", {cell: prepared["netlists"][cell]}))
         common = (header, corner, prepared["netlists"][cell], models, prepared["liberty"]["cells"][cell],
                   config["montecarlo"])
 
-        # every delay table of the arc 0.1 ps slower
-        shifted = json.loads(json.dumps(nominal))
+        # both delay tables of the arc's written group 0.1 ps slower
+        shifted = copy.deepcopy(written)
         step = 0.1e-12 / header["time_scale"]
-        for item in shifted["arcs"]:
-            if item["pin"] == arc["pin"] and item["output"] == arc["output"] and item["state"] == arc["state"]:
-                for name in ("cell_rise", "cell_fall"):
-                    item["tables"][name] = [[value + step for value in row] for row in item["tables"][name]]
-        before = montecarlo.stage_delay(config["montecarlo"], nominal, arc, header)
+        tables = montecarlo.written_group(shifted, arc)["tables"]
+        for name in ("cell_rise", "cell_fall"):
+            index_1, index_2, values = tables[name]
+            tables[name] = (index_1, index_2, [[value + step for value in row] for row in values])
+        before = montecarlo.stage_delay(config["montecarlo"], written, arc, header)
         after = montecarlo.stage_delay(config["montecarlo"], shifted, arc, header)
         for copies, depths in ((montecarlo.DEPTHS + 4, montecarlo.DEPTHS), (8, 4)):
             decks = []
-            for data in (nominal, shifted):
+            for data in (written, shifted):
                 half, tail = montecarlo.deck_times(config["montecarlo"], data, arc, header, copies)
                 decks.append(montecarlo.chain_job(cell, arc, 1000, *common, half, depths=depths,
                                                   tail_time=tail)[0].deck)
@@ -273,12 +274,11 @@ def test_tail_cut_leaves_every_delay_as_the_full_deck_gives_it(ci):
     config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
     cell, pin, output, state, kind = montecarlo.parse_arc_key(ci["keys"][0])
     logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
-    nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{cell}.json").read_text())
     arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
     settings, header = config["montecarlo"], prepared["liberty"]["header"]
     models = str(kit.trim_models(f"{corner.process}_mm", {cell: prepared["netlists"][cell]}))
     common = (header, corner, prepared["netlists"][cell], models, prepared["liberty"]["cells"][cell], settings)
-    half, tail = montecarlo.deck_times(settings, nominal, arc, header, 8)
+    half, tail = montecarlo.deck_times(settings, ci["written"][cell], arc, header, 8)
     seed = montecarlo.seeds(config, "replay", 1)[0]
     full, _ = montecarlo.chain_job(cell, arc, seed, *common, half, depths=4)
     cut, _ = montecarlo.chain_job(cell, arc, seed, *common, half, depths=4, tail_time=tail)

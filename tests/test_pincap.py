@@ -8,10 +8,12 @@ import pytest
 from osocvgen import config as cfg
 from osocvgen import kit, pool
 from osocvgen.pending import PendingError
-from osocvgen.qa import pincap
+from osocvgen.qa import nominal_record, pincap
 
 CASES = Path(__file__).resolve().parent / "cases"
+BUILD = cfg.ROOT / "build"
 DRIVER = "sky130_fd_sc_hd__clkinv_8"
+MUX = "sky130_fd_sc_hd__mux2i_2"
 DRIVER_ARC = {"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "when": ""}
 FF, PS = 1e-15, 1e-12
 LADDER = [(1.0 * FF, 10.0 * PS), (2.0 * FF, 12.0 * PS), (3.0 * FF, 15.0 * PS)]
@@ -168,3 +170,62 @@ def test_two_cell_deck_includes_one_trimmed_copy(prepared):
     with pytest.raises(pool.SimError):
         pool.run_one(broken, use_cache=False)
     print("pin capacitance: the same deck with both cells' own copies fails in ngspice")
+
+
+def sample_record(cells, tmp_path):
+    """A nominal record of sample cells from the flow's results, written and read back."""
+    rows = {cell: {"commit": "0" * 40, "tree": "clean", "liberty": "0" * 64, "decks": [(f"{cell} deck", "0" * 64)],
+                   "capacitance": nominal_record.read_nominal(BUILD / "nominal" / "tt" / f"{cell}.json", cell)[0]}
+            for cell in cells}
+    header = {"corner": "tt", "generator": "a test", "run": "a test", "left_out": "none"}
+    path = tmp_path / nominal_record.RECORD
+    path.write_text(nominal_record.render_record(header, rows, {"osocvgen/pool.py": "0" * 64}))
+    return nominal_record.read_record(path)
+
+
+@pytest.fixture(scope="module")
+def merged():
+    config = cfg.load()
+    path = BUILD / "lib" / f"{cfg.corner_by_name(config, 'tt').lib_name}.lib"
+    return path, kit.parse_library(path)
+
+
+def test_record_sources_give_the_decks_of_the_nominal_results(prepared, merged, tmp_path):
+    corner, data = prepared
+    path, library = merged
+    record = sample_record([DRIVER, MUX], tmp_path)
+    edges, failed = pincap.pin_edges(record, path, library, [DRIVER, MUX], set())
+    print(f"pin capacitance: {len(edges)} pin edges of {DRIVER} and {MUX} from the merged library and the record")
+    assert not failed and len(edges) == 2 + 6
+    for cell, pin, value, source in edges:
+        assert value == pincap.written_capacitance(path, cell, library=library)[pin][source["edge"]]
+        results = nominal_record.read_nominal(BUILD / "nominal" / "tt" / f"{cell}.json", cell)[0]
+        decks = [pincap.check_job(cell, pin, found, value, data, corner, DRIVER, DRIVER_ARC, 40 * PS)[0].deck
+                 for found in (source, results[(pin, source["edge"])])]
+        assert decks[0] == decks[1]
+
+
+def test_pin_edge_missing_from_the_record_fails(merged, tmp_path):
+    path, library = merged
+    record = sample_record([DRIVER, MUX], tmp_path)
+    del record["cells"][MUX]["capacitance"][("S", "rise")]
+    print("pin capacitance: a pin edge of the merged library that the record lacks fails")
+    with pytest.raises(pincap.CheckError, match=f"{MUX} pin S has no rise capacitance row"):
+        pincap.pin_edges(record, path, library, [DRIVER, MUX], set())
+    with pytest.raises(pincap.CheckError, match=f"holds no row of {MUX}"):
+        pincap.pin_edges(sample_record([DRIVER], tmp_path), path, library, [DRIVER, MUX], set())
+
+
+def test_cell_missing_from_the_library(merged, tmp_path):
+    path, library = merged
+    record = sample_record([DRIVER], tmp_path)
+    absent = "sky130_fd_sc_hd__inv_16"
+    print("pin capacitance: a cell that the merged library lacks passes when listed as left out and fails otherwise")
+    assert pincap.pin_edges(record, path, library, [DRIVER, absent], {absent})[1] == []
+    assert pincap.pin_edges(record, path, library, [DRIVER, absent], set())[1] == [absent]
+
+
+def test_missing_record_fails(tmp_path):
+    print("pin capacitance: the check fails without the nominal record")
+    with pytest.raises(nominal_record.RecordError, match="not found"):
+        pincap.run("tt", lib=tmp_path)

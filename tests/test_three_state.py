@@ -264,3 +264,34 @@ def test_written_output_capacitance_must_be_the_larger(tmp_path):
     print("three-state: a written capacitance below the larger of rise and fall fails")
     with pytest.raises(three_state_cap.CheckError, match="not the larger"):
         three_state_cap.written_output_capacitance(path, "tiny_inv")
+
+
+def test_check_reads_every_cell_from_the_merged_library(tmp_path, monkeypatch):
+    print("three-state: the check fails without a merged library, or on a cell it lacks that is not listed")
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    monkeypatch.setattr(three_state_cap, "BUILD", tmp_path)
+    with pytest.raises(three_state_cap.CheckError, match="run make lib first"):
+        three_state_cap.run("tt", pending_path=pending)
+
+    # the merged library less nand2_1, listed and then not
+    corner = cfg.corner_by_name(cfg.load(), "tt")
+    text = (cfg.ROOT / "build" / "lib" / f"{corner.lib_name}.lib").read_text()
+    start = text.index("/* begin cell sky130_fd_sc_hd__nand2_1 */")
+    end = text.index("/* end cell sky130_fd_sc_hd__nand2_1 */") + len("/* end cell sky130_fd_sc_hd__nand2_1 */")
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"{corner.lib_name}.lib").write_text(text[:start] + text[end:])
+    (tmp_path / "logic").symlink_to(cfg.ROOT / "build" / "logic")
+    with pytest.raises(three_state_cap.CheckError, match="0 cells named sky130_fd_sc_hd__nand2_1"):
+        three_state_cap.run("tt", pending_path=pending)
+    pending.write_text("osocvgen:liberty:sky130_fd_sc_hd__nand2_1/tt/present  left out in this test\n")
+    reached = []
+
+    def stop(jobs, **kwargs):
+        reached.extend(job.name for job in jobs)
+        raise three_state_cap.CheckError("stopped before simulating")
+
+    monkeypatch.setattr(three_state_cap.pool, "run_jobs", stop)
+    with pytest.raises(three_state_cap.CheckError, match="stopped before simulating"):
+        three_state_cap.run("tt", pending_path=pending)
+    assert reached and all(name.startswith(CELL) for name in reached)

@@ -86,12 +86,12 @@ def test_three_state_stage_deck_runs():
     header = prepared["liberty"]["header"]
     logic_result = json.loads((montecarlo.BUILD / "logic" / f"{CELL}.json").read_text())
     models = str(kit.trim_models(f"{corner.process}_mm", {CELL: prepared["netlists"][CELL]}))
-    nominal = json.loads((montecarlo.BUILD / "nominal" / corner.name / f"{CELL}.json").read_text())
+    written = montecarlo.written_cells(montecarlo.BUILD / "lib" / f"{corner.lib_name}.lib", [CELL])[CELL]
     seed = montecarlo.seeds(config, "main", 1)[0]
     found = {}
     for kind in ("three_state_enable", "three_state_disable"):
         arc = montecarlo.find_arc(logic_result, "TE_B", "Z", {"A": 1}, kind)
-        half = montecarlo.half_period(settings, nominal, arc, header, montecarlo.SINGLE_STAGES)
+        half = montecarlo.half_period(settings, written, arc, header, montecarlo.SINGLE_STAGES)
         job, edges = montecarlo.three_state_job(
             CELL, arc, seed, header, corner, prepared["netlists"][CELL], models, prepared["liberty"]["cells"][CELL],
             settings, logic_result, config["three_state"], half)

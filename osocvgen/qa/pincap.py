@@ -2,14 +2,16 @@
 
 import json
 import sys
+from pathlib import Path
 
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
 from ..netlist import netlist_ports
-from ..pending import check_file
-from . import command
+from ..pending import left_out_cells
+from . import command, nominal_record
 
 BUILD = cfg.ROOT / "build"
+LIB = cfg.ROOT / "lib"
 LADDER = [round(0.5 + 0.05 * step, 2) for step in range(21)]
 SETTLE_S = 200e-12
 # The pin and the ladder share one transient, so its step errors cancel. On mux2i_2 A0, 0.5 ps moved
@@ -42,11 +44,11 @@ def error_pct(written, ideal):
     return (written / ideal - 1.0) * 100.0
 
 
-def written_capacitance(lib_path, cell, three_state=False):
+def written_capacitance(lib_path, cell, three_state=False, library=None):
     """Each input pin's rise_capacitance and fall_capacitance as the Liberty file writes them, in farads,
-    or each three-state output's."""
+    or each three-state output's. library is the file already parsed, where the caller has it."""
     try:
-        _, group, _, scales = kit.read_cell_group(lib_path, cell)
+        _, group, _, scales = kit.read_cell_group(lib_path, cell, library)
     except kit.KitError as err:
         raise CheckError(str(err)) from None
     scale = scales["cap"]
@@ -83,8 +85,8 @@ def port_line(netlist, cell_data, nets):
     return " ".join(line)
 
 
-def driver_arc(driver):
-    path = BUILD / "logic" / f"{driver}.json"
+def driver_arc(driver, build=BUILD):
+    path = Path(build) / "logic" / f"{driver}.json"
     if not path.exists():
         raise CheckError(f"{path} not found; the driver must be one of the characterised cells")
     arcs = json.loads(path.read_text())["arcs"]
@@ -151,17 +153,36 @@ def verdict(passed, listed):
 
 def pending_rows(path, corner):
     """Known misses of this check at this corner, and the cells listed as left out of the library."""
-    misses, absent = {}, set()
-    for key, reason in check_file(path):
-        parts = key.split(":")
-        if parts[:2] == ["own", "pin_capacitance"] and len(parts) == 3 and parts[2].endswith(f"/{corner}"):
-            misses[parts[2]] = reason
-        if parts[:2] == ["osocvgen", "liberty"] and len(parts) == 3 and parts[2].endswith(f"/{corner}/present"):
-            absent.add(parts[2].split("/")[0])
-    return misses, absent
+    return command.own_rows(path, "pin_capacitance", corner), left_out_cells(path, corner)
 
 
-def run(corner_name, config_path=None, pending_path=None):
+def pin_edges(record, merged, library, cells, absent):
+    """(cell, pin, written value, source) of every input pin edge of the merged library, each with the side
+    state, edge and load that set it from the nominal record, and the cells that are missing unlisted."""
+    in_library = {str(group.args[0]).strip('"') for group in library.get_groups("cell")}
+    found, failed = [], []
+    for cell in cells:
+        if cell not in in_library and cell in absent:
+            print(f"pin capacitance: {cell} is left out of the library and listed in the pending list", flush=True)
+            continue
+        if cell not in in_library:
+            print(f"pin capacitance: FAIL {cell} is not in {merged} and has no pending row", flush=True)
+            failed.append(cell)
+            continue
+        if cell not in record["cells"]:
+            raise CheckError(f"{record['path']} holds no row of {cell}, so the side states and loads that set its "
+                             "pin capacitance are unknown")
+        recorded = record["cells"][cell]["capacitance"]
+        for pin, edges in sorted(written_capacitance(merged, cell, library=library).items()):
+            for edge, value in edges.items():
+                if (pin, edge) not in recorded:
+                    raise CheckError(f"{record['path']}: {cell} pin {pin} has no {edge} capacitance row")
+                found.append((cell, pin, value, recorded[(pin, edge)]))
+    return found, failed
+
+
+def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
+    build, lib = Path(build or BUILD), Path(lib or LIB)
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
     settings = config["pincap"]
@@ -169,36 +190,25 @@ def run(corner_name, config_path=None, pending_path=None):
     driver = settings["driver"]
     if driver not in cells:
         raise CheckError(f"driver {driver} is not a characterised cell")
-    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
-    arc = driver_arc(driver)
-    listed, absent = pending_rows(pending_path or cfg.ROOT / "signoff" / "pending", corner.name)
 
-    jobs, plans, failed = [], [], []
-    for cell in cells:
-        lib_path = BUILD / "cells" / corner.name / f"{cell}.lib"
-        nominal_path = BUILD / "nominal" / corner.name / f"{cell}.json"
-        if not lib_path.exists() and cell in absent:
-            print(f"pin capacitance: {cell} is left out of the library and listed in the pending list", flush=True)
-            continue
-        if not lib_path.exists():
-            print(f"pin capacitance: FAIL {cell} has no Liberty file and no pending row", flush=True)
-            failed.append(cell)
-            continue
-        written = written_capacitance(lib_path, cell)
-        measured = json.loads(nominal_path.read_text())["capacitance"]
-        for pin, edges in sorted(written.items()):
-            for edge, value in edges.items():
-                try:
-                    source = measured[pin]["sources"][edge]
-                except KeyError:
-                    raise CheckError(f"{nominal_path}: pin {pin} has no {edge} capacitance source") from None
-                job, ladder = check_job(cell, pin, source, value, prepared, corner, driver, arc,
-                                        settings["slew_ps"] * 1e-12)
-                jobs.append(job)
-                plans.append((cell, pin, value, ladder, source))
+    # read the written values from the merged library and their sources from the record
+    record = nominal_record.read_record(lib / corner.name / nominal_record.RECORD)
+    merged = build / "lib" / f"{corner.lib_name}.lib"
+    listed, absent = pending_rows(pending_path or cfg.ROOT / "signoff" / "pending", corner.name)
+    edges, failed = pin_edges(record, merged, kit.parse_library(merged), cells, absent)
+
+    # render one deck per pin edge
+    prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
+    arc = driver_arc(driver, build)
+    jobs, plans = [], []
+    for cell, pin, value, source in edges:
+        job, ladder = check_job(cell, pin, source, value, prepared, corner, driver, arc, settings["slew_ps"] * 1e-12)
+        jobs.append(job)
+        plans.append((cell, pin, value, ladder, source))
     if not jobs:
         raise CheckError("no written cell to check")
-    print(f"pin capacitance: {len(jobs)} pin edges, driver {driver}, input slew {settings['slew_ps']:g} ps", flush=True)
+    print(f"pin capacitance: {len(jobs)} pin edges of {merged.name}, sources from {record['path']}, driver {driver}, "
+          f"input slew {settings['slew_ps']:g} ps", flush=True)
     results = pool.run_jobs(jobs, progress="pin capacitance")
 
     rows = []
@@ -224,7 +234,7 @@ def run(corner_name, config_path=None, pending_path=None):
         else:
             print(f"| {row['key']} | {row['when'] or '-'} | {row['load']:.4g} | {row['written'] * 1e15:.4f} | "
                   f"{row['equivalent'] * 1e15:.4f} | {row['error_pct']:+.2f} | {row['verdict']} |")
-    out = BUILD / "qa" / f"pincap_{corner.name}.json"
+    out = build / "qa" / f"pincap_{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"bound_pct": settings["bound_pct"], "driver": driver, "rows": rows}, indent=1))
     print(f"pin capacitance: {len(rows)} pin edges, {len(failed)} failed, bound {settings['bound_pct']:g} %", flush=True)
@@ -232,7 +242,8 @@ def run(corner_name, config_path=None, pending_path=None):
 
 
 def main(argv=None):
-    return command.main("osocvgen.qa.pincap", "pin capacitance", run, CheckError, argv)
+    return command.main("osocvgen.qa.pincap", "pin capacitance", run, (CheckError, nominal_record.RecordError),
+                        argv)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import sys
 
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
+from ..pending import PendingError, left_out_cells
 from . import command, pincap
 from .pincap import verdict
 
@@ -19,10 +20,10 @@ class CheckError(Exception):
     pass
 
 
-def written_output_capacitance(lib_path, cell):
+def written_output_capacitance(lib_path, cell, library=None):
     """Each three-state output's rise_capacitance and fall_capacitance as written, in farads."""
     try:
-        return pincap.written_capacitance(lib_path, cell, three_state=True)
+        return pincap.written_capacitance(lib_path, cell, three_state=True, library=library)
     except pincap.CheckError as err:
         raise CheckError(str(err)) from None
 
@@ -91,15 +92,27 @@ def run(corner_name, config_path=None, pending_path=None):
     cells = config["library"]["cells"]
     prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
     header = prepared["liberty"]["header"]
-    listed = pending_rows(pending_path or cfg.ROOT / "signoff" / "pending", corner.name)
+    pending_path = pending_path or cfg.ROOT / "signoff" / "pending"
+    listed = pending_rows(pending_path, corner.name)
+    try:
+        absent = left_out_cells(pending_path, corner.name)
+    except PendingError as err:
+        raise CheckError(str(err)) from None
 
+    # every cell of the merged library, made in this run or released
+    lib_path = BUILD / "lib" / f"{corner.lib_name}.lib"
+    try:
+        library = kit.parse_library(lib_path)
+    except kit.KitError as err:
+        raise CheckError(f"{err}; run make lib first") from None
     jobs, plans = [], []
     for cell in cells:
-        lib_path = BUILD / "cells" / corner.name / f"{cell}.lib"
         logic_path = BUILD / "logic" / f"{cell}.json"
-        if not lib_path.exists():
+        if cell in absent:
+            print(f"three-state capacitance: {cell} is left out of the library and listed in the pending list",
+                  flush=True)
             continue
-        written = written_output_capacitance(lib_path, cell)
+        written = written_output_capacitance(lib_path, cell, library)
         if not written:
             continue
         rows = json.loads(logic_path.read_text())["rows"]

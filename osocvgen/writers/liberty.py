@@ -165,10 +165,14 @@ def write_cell(path, header_text, body, max_bytes):
     return write_atomic(path, header_text + body + "}\n", max_bytes)
 
 
-def merge(paths, out_path, library):
-    """One library from per-cell files that share one header."""
+def merge(paths, out_path, library, notes=None):
+    """One library from per-cell files that share one header. notes, where given, holds one line for each
+    file, written as a comment above its cell."""
+    notes = list(notes) if notes is not None else [None] * len(paths)
+    if len(notes) != len(paths):
+        raise WriterError(f"{len(notes)} notes for {len(paths)} cell files")
     header, bodies, names = None, [], set()
-    for path in paths:
+    for path, note in zip(paths, notes):
         text = Path(path).read_text()
         match = re.search(r"^  /\* begin cell (\S+) \*/$", text, re.M)
         end = re.search(r"^  /\* end cell (\S+) \*/$", text, re.M)
@@ -182,6 +186,10 @@ def merge(paths, out_path, library):
             header = head
         elif head != header:
             raise WriterError(f"{path} has another header than {paths[0]}")
+        if note is not None:
+            if "*/" in note or "\n" in note or not note.strip():
+                raise WriterError(f"{path}: the note {note!r} cannot stand in a comment line")
+            bodies.append(f"  /* {match.group(1)}: {note} */\n")
         bodies.append(text[match.start():end.end()] + "\n")
     if header is None:
         raise WriterError("no per-cell Liberty file to merge")

@@ -36,9 +36,14 @@ def read_cell(path, cell, library=None):
     templates = {}
     for group in library.get_groups("lu_table_template"):
         templates[_text(group.args[0])] = (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]))
-    inputs, outputs = [], []
+    inputs, outputs, capacitance = [], [], {}
     for pin in found.get_groups("pin"):
         name, direction = _text(pin.args[0]), _text(pin["direction"])
+        if pin["capacitance"] is not None:
+            try:
+                capacitance[name] = float(pin["capacitance"])
+            except (TypeError, ValueError):
+                raise WriterError(f"{path}: {cell} pin {name} has capacitance {pin['capacitance']!r}") from None
         if direction == "input":
             inputs.append(name)
             continue
@@ -66,7 +71,7 @@ def read_cell(path, cell, library=None):
         outputs.append({"name": name, "function": _text(pin["function"]),
                         "three_state": _text(pin["three_state"]) or "", "timing": timing})
     return {"cell": cell, "time_unit": time_unit, "time_scale": scales["time"], "cap_scale": scales["cap"],
-            "inputs": inputs, "outputs": outputs}
+            "inputs": inputs, "outputs": outputs, "capacitance": capacitance}
 
 
 def specify_paths(data, slew_seconds, load_farads, digits=4):

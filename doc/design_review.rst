@@ -14,7 +14,9 @@ and the review of them, the seventh the review of the sigma check and the
 depth-4 replay, and the eighth the fourth review of the shared plan, which
 made the release run fit one machine, with the cases found while building it.
 The ninth holds the review of the change to the CI sample and the cases found
-while building the mapping, SDF and path checks. The shared plan numbers the first two cases of the
+while building the mapping, SDF and path checks, and the tenth the fifth review
+of the shared plan, which made the nominal library a release as the Monte Carlo
+views are, and which plans every cell's extraction from layout. The shared plan numbers the first two cases of the
 second review R12 and R13, and this table keeps those names.
 Each row gives the fix or the rule adopted and the test or run in this project
 that covers it. Where that test does not exist yet, the row says "not built
@@ -1061,3 +1063,111 @@ built.
      - ``test_disable_delay_rounded_once_half_up``,
        ``test_hand_calculation_of_the_disable_delay`` and the views-agree
        check on every design.
+
+Nominal release, CI sample of cells and extraction
+--------------------------------------------------
+
+R67 to R73 came from the fifth review of the shared plan, by one reviewer who
+had no part in the change, who ran the project's Magic script on all eight
+cells, applied the fa_1 fault patch to a copy, laid out a copy as CI would
+leave it, and timed decks at tt, ss and ff. The shared plan keeps the
+numbering. The cases that concern the extraction of every cell and the ss and
+ff corners concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Covered by
+   * - R67
+     - A device comparison in the extraction step stops the fa_1 fault's
+       build, because the patch writes five pull-ups at L 0.30 where the
+       kit has 0.15, and signoff counts a failed build as no catch, so an
+       ``arcs`` fault entry would fail CI on every run.
+     - high
+     - The comparison is made on the written netlist and the carry fault
+       becomes a ``command`` fault caught by it. Until that comparison is
+       built, the fault stays an ``arcs`` fault, and its build names fa_1
+       (``python -m osocvgen --corner tt sky130_fd_sc_hd__fa_1``), so the
+       faulted copy characterises that cell alone and takes the others
+       from ``lib/tt/``.
+     - Not built yet: the device comparison comes with the extraction of
+       every cell. The fault entry in ``signoff/osocvgen.toml`` and its
+       catch in ``.ci/run`` cover the build that names fa_1.
+   * - R68
+     - A copy laid out as CI leaves it (nominal results of the four sample
+       cells only) stops the tight capacitance check and the release record
+       check on a missing ``build/nominal/tt`` file, signoff's ``rebuilt``
+       fails an entry whose globs hold 8 committed and 4 built files, and
+       no Verilog model of a non-sample cell is written.
+     - high
+     - The checks read committed files and the records only. The nominal
+       record holds the side state, edge and load that set each written
+       capacitance, the Monte Carlo decks take each stage delay from the
+       written Liberty, the merge and the Verilog writer read non-sample
+       cells from ``lib/tt/``, the path and three-state capacitance checks
+       read the merged library, and ``rebuilt`` has one entry per sample
+       cell. The merged library names, cell by cell, whether a cell was
+       made in the run or taken from the release of a named commit.
+     - ``test_named_cell_is_made_and_the_others_are_released``,
+       ``test_record_sources_give_the_decks_of_the_nominal_results``,
+       ``test_stage_delay_by_hand``,
+       ``test_check_reads_every_cell_from_the_merged_library``, and
+       ``.ci/run`` on a clean clone, which characterises four cells.
+   * - R69
+     - At three corners the nominal and Monte Carlo samples come to 3 x 13.6
+       minutes on 2 cores, and with the steps that run once CI reaches 60.7
+       minutes before ``make check`` at ss and ff.
+     - high
+     - CI runs the Monte Carlo sample at tt only, and at ss and ff the
+       nominal sample, with the side files of those corners from the
+       release under its record.
+     - Not built yet: the ss and ff corners. A timed ``.ci/run`` with three
+       corners comes before the corner entries land.
+   * - R70
+     - ``python -m osocvgen`` imports none of the Monte Carlo modules, and
+       CI's three Monte Carlo arcs hold no composed arc, so a change to
+       ``derates.compose`` left CI green while the committed ebufn_2 AOCV
+       file kept the old values.
+     - medium
+     - The Monte Carlo record holds the SHA-256 of each module and template
+       that ``python -m osocvgen.montecarlo`` and ``python -m osocvgen.ocv``
+       import, and the record check names each file that differs and asks
+       for a release pass. The nominal record holds the same for ``python
+       -m osocvgen``, its templates, the extraction script and the
+       configuration less ``[ci]`` and ``[[path]]``.
+     - ``test_changed_compose_in_a_copy_fails``,
+       ``test_source_unlike_the_record_fails_and_is_named`` and
+       ``test_changed_source_fails``.
+   * - R71
+     - The budget rows contradicted the measurements: tests and the fa_1
+       rebuild came to 15.7 CPU-minutes against 10, a 35-minute CI left 1.5
+       minutes for CharLib, and a 45 CPU-minute release cannot end in under
+       5 minutes on 8 cores.
+     - low
+     - The budgets are restated from measured runs, each naming its run,
+       with CharLib measured when it is built.
+     - The timed ``.ci/run`` and the timed ``make release`` in the README.
+   * - R72
+     - With every cell extracted (capacitance only), signoff's pooled
+       extracted median is 10.7 % against 10 %, o311ai_4 furthest at
+       18.7 %, and the pool without it 9.2 %.
+     - high
+     - Extraction stays one method for every cell. The extraction work
+       studies the furthest cells before it adopts the result, and where
+       the pool still misses, the furthest cell is left out and listed with
+       its signed median.
+     - Not built yet: the extraction of every cell.
+   * - R73
+     - At ss, fa_1's deck stops before its output settles, because its
+       settle floor was set at tt, and o311ai_4 cannot meet the arc bound
+       within 50 KB on the ss grid.
+     - high
+     - A deck's settle time follows the cell's own delay at the corner, and
+       a cell that cannot meet the bound within 50 KB at a corner is left
+       out of that corner and listed with its figures.
+     - Not built yet: the ss and ff corners.

@@ -2,7 +2,7 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty, Verilog models with specify blocks, and AOCV and POCV side files for them. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists and the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models, on a fixed sample of three arcs in CI and on every arc with `make release`. The release's AOCV and POCV files are committed under `lib/tt/` with a record of every arc's values. Yosys maps four small designs onto the written library, OpenSTA writes their SDF, and the project checks that the Liberty, the specify blocks and the SDF carry the same numbers and that OpenSTA's delays of twenty three-stage chains agree with ngspice within 10 %. Each missing part stands in `signoff/pending` with its reason.
+This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. fa_1 is characterised on the project's own Magic extraction of the kit layout, and the other cells on the kit's SPICE netlists. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models. `make release` characterises every cell and runs every arc, and commits the Liberty files, the AOCV and POCV files and two records of the run under `lib/tt/`. CI characterises a fixed sample of four cells afresh, takes every other cell from `lib/tt/`, and runs the Monte Carlo chains of a fixed sample of three arcs. Yosys maps four small designs onto the written library, OpenSTA writes their SDF, and the project checks that the Liberty, the specify blocks and the SDF carry the same numbers and that OpenSTA's delays of twenty three-stage chains agree with ngspice within 10 %. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -11,14 +11,14 @@ You need Python 3.11, ngspice, Magic (for the fa_1 extraction), Icarus Verilog (
 On a fresh machine two commands do all the set-up:
 
 ```
-make        # installs the Python packages into build/venv, characterises the configured cells at tt
+make        # installs the Python packages into build/venv, characterises every configured cell at tt
             # and runs the Monte Carlo chains of the CI sample
 make test   # runs the unit tests, after making the library if it is out of date
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. The library is made again only when a file under `osocvgen/`, `config/` or `tcl/` is newer than it (remove `build/lib` to force a run). `make map` maps the designs in `designs/` onto the library with Yosys and writes their SDF with OpenSTA, `make views` (which runs `make map` first) holds every SDF value and specify delay to the Liberty lookup, and `make paths` times the three-stage chains in OpenSTA and ngspice. `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, the derate invariant, derate table, depth-1, sigma and replay checks, and the check of CI's values against the release record. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib`, `make views`, `make paths`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. `make lib SAMPLE=--sample` characterises only the CI sample of cells (`[ci] cells`) and takes every other cell from `lib/tt/`, as CI does (see Releases and the CI sample). The library is made again only when a file under `osocvgen/`, `config/` or `tcl/`, or a committed Liberty file under `lib/tt/`, is newer than it (remove `build/lib` to force a run). `make map` maps the designs in `designs/` onto the library with Yosys and writes their SDF with OpenSTA, `make views` (which runs `make map` first) holds every SDF value and specify delay to the Liberty lookup, and `make paths` times the three-stage chains in OpenSTA and ngspice. `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, the derate invariant, derate table, depth-1, sigma and replay checks, the check of CI's values against the Monte Carlo release record, and the check of the committed Liberty files against the nominal release record. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib SAMPLE=--sample`, `make views`, `make paths`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
 
-`make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted fault's build is `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
+`make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted faults' builds run `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
 ```
 git clone /path/to/osocvgen ci-try && cd ci-try
@@ -38,7 +38,7 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | kit | `osocvgen/kit.py`, `osocvgen/netlist.py` | `build/kit/`: parsed header and index grids, one netlist per cell, one trimmed model copy per cell |
 | logic | `osocvgen/logic.py` | `build/logic/CELL.json`: truth table, function, arcs with their side states |
 | nominal | `osocvgen/nominal.py` | `build/nominal/tt/CELL.json`: tables and the grid of each, the simulated points, refinement rounds, pin capacitance, timing groups |
-| write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib`, merged into `build/lib/`, and `build/verilog/CELL.v` |
+| write | `osocvgen/writers/liberty.py`, `osocvgen/writers/verilog.py` | `build/cells/tt/CELL.lib` of each cell made in the run, merged with the released cells of `lib/tt/` into `build/lib/`, and `build/verilog/CELL.v` of every cell |
 | map | `osocvgen/map.py`, `tcl/map.ys`, `tcl/sdf.tcl`, `tcl/sdf_readback.tcl` | `build/map/DESIGN.v` from Yosys and `build/sdf/DESIGN.sdf` from OpenSTA |
 | montecarlo | `osocvgen/montecarlo.py` | `build/montecarlo/tt/CELL.csv`: the delay of every mismatch sample at every depth |
 | side files | `osocvgen/ocv.py`, `osocvgen/writers/aocv.py`, `osocvgen/writers/pocv.py` | `build/aocv/tt/CELL.aocv` and `build/pocv/tt/CELL.pocv`, from the stored samples only |
@@ -84,7 +84,7 @@ Side states of the same pin pair and sense whose four tables agree within 2 % or
 
 A driver's delay depends on the charge it must move before its output crosses the delay threshold. Charge that the pin draws later, through the gate-drain capacitance while the cell's own output switches, does not slow the driver, so the window ends where the input crosses `input_threshold_pct_*`. The window is taken at the fastest slew of the grid, where the least of that later charge falls inside it. A slower edge sees more of it, and a single Liberty value cannot carry that.
 
-`make check` proves each written `rise_capacitance` and `fall_capacitance` with a second simulation (`osocvgen/qa/pincap.py`). A clkinv_8 driver, whose input ramp has the 40 ps slew, drives the pin in the side state and at the load that set the value. Beside it, copies of the same driver drive ideal capacitors of 0.5 to 1.5 times the written value in 5 % steps. The capacitor whose driver delay equals the pin's, interpolated on that ladder, is the equivalent capacitance, and the written value must lie within 5 % of it. The deck includes the one trimmed copy cut for the driver and the cell together, and its transient takes steps of at most 0.5 ps. On mux2i_2 A0 that step moved the equivalent capacitance by less than 0.01 % against 0.1 ps and ran four times faster. A miss fails CI unless `signoff/pending` lists it as `own:pin_capacitance:CELL/PIN/EDGE/CORNER`, and a listed row that passes also fails, so that it is removed. The table that the check prints is in the CI log, and `build/qa/pincap_tt.json` holds it.
+`make check` proves each written `rise_capacitance` and `fall_capacitance` of the merged library with a second simulation (`osocvgen/qa/pincap.py`). A clkinv_8 driver, whose input ramp has the 40 ps slew, drives the pin in the side state and at the load that set the value, which the check reads from the nominal release record, because CI has no nominal results of a released cell. Beside it, copies of the same driver drive ideal capacitors of 0.5 to 1.5 times the written value in 5 % steps. The capacitor whose driver delay equals the pin's, interpolated on that ladder, is the equivalent capacitance, and the written value must lie within 5 % of it. The deck includes the one trimmed copy cut for the driver and the cell together, and its transient takes steps of at most 0.5 ps. On mux2i_2 A0 that step moved the equivalent capacitance by less than 0.01 % against 0.1 ps and ran four times faster. A miss fails CI unless `signoff/pending` lists it as `own:pin_capacitance:CELL/PIN/EDGE/CORNER`, and a listed row that passes also fails, so that it is removed. The table that the check prints is in the CI log, and `build/qa/pincap_tt.json` holds it.
 
 signoff's own capacitance check is rough. It compares each value with the charge over the whole swing within a factor of 1.35. On clkinv_8 A the falling edge's gate capacitance is strongly nonlinear. In the run on commit 7b598ca the written `fall_capacitance` was 12.97 fF, the tight check's equivalent capacitance 13.06 fF, and signoff's charge over the whole swing 17.96 to 17.98 fF. That item stands in `signoff/pending` as a `tool:` row, and the tight check stands in for it.
 
@@ -120,7 +120,7 @@ fa_1 is characterised on `build/extracted/sky130_fd_sc_hd__fa_1.spice`, which `o
 
 signoff extracts the same layout on its own (`parasitics = "c"` in the cell's `[[cell]]` entry), so its `arcs` check compares the fa_1 tables with a netlist that the project did not make. In the run on commit 6dfd0a4, signoff's extraction, its own Magic run on the same layout, held the same 28 devices and 86 capacitors with the same total of 12.44 fF. fa_1 passed all 147 of its `arcs` items against it, and signoff's extracted median against the kit's tt tables was 8.24 % against the bound of 10 %. If the two extractions ever disagree beyond the arc bound, fa_1 is left out of the library and listed with its error. It is never pointed at the project's own netlist with `netlist =`, because `arcs` would then compare the tables with the netlist that made them. fa_1's file has 18 timing groups, because no two side states agree within the merge rule, and it needed no refinement round. It comes to 44129 bytes. The writer puts the table rows near the left margin, because with the rows indented like the rest of the file fa_1 came to 49169 bytes, and the faulted fa_1 below then could not add the one slew its grid needed without passing 50 KB.
 
-The planted fault doubles the channel length of the five PMOS devices that pull up fa_1's internal carry node, in the project's extraction step only. Only fa_1's model copy and decks change, so the fault's build simulates fa_1 again and takes every other cell from the cache. Its build log marks each deck as simulated or taken from the cache. In signoff's fault run on commit d61b1f4, the build simulated 27 decks, all of them fa_1's. The rebuilt fa_1 refined two of its tables and came to 44379 bytes, and 36 of its `arcs` items failed against signoff's own, unfaulted extraction, with delays and slews 6.1 % to 58.3 % above ngspice.
+The planted fault doubles the channel length of the five PMOS devices that pull up fa_1's internal carry node, in the project's extraction step only. The fault's build names fa_1, so it characterises that cell alone and takes every other cell from `lib/tt/`. Its build log marks each deck as simulated or taken from the cache. In signoff's fault run on commit d61b1f4, the build simulated 27 decks, all of them fa_1's. The rebuilt fa_1 refined two of its tables and came to 44379 bytes, and 36 of its `arcs` items failed against signoff's own, unfaulted extraction, with delays and slews 6.1 % to 58.3 % above ngspice.
 
 The extracted fa_1's SUM output ends its falling edge about 530 ps after the input at the lightest load. The arc decks stop a fixed time after the edge, so fa_1 gets a longer settle floor (`[settle_floor_ps]` in the configuration, 250 ps where the other cells use 100 ps).
 
@@ -164,7 +164,7 @@ Before it times anything, the check proves that the list makes every cell a midd
 |---|---|---|---|---|
 | 20 | 40 | +7.09 % (path07, rising input) | -0.68 % | 40, 230 CPU-s in ngspice |
 
-`python -m osocvgen.qa.paths --corner tt --report` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit b2a3f54. OpenSTA lies above ngspice on 12 chain edges and below it on 28. path07 rise, the worst, comes mostly from the table term of ebufn_2 A to Z driven by fa_1's COUT. `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
+`python -m osocvgen.qa.paths_report --corner tt` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit b2a3f54. OpenSTA lies above ngspice on 12 chain edges and below it on 28. path07 rise, the worst, comes mostly from the table term of ebufn_2 A to Z driven by fa_1's COUT. `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
 
 ### Monte Carlo chains
 
@@ -182,7 +182,7 @@ The half period and the tail are whole multiples of 100 ps so that a small chang
 | early derate | (mean - 3 sigma) / mean, from the same samples |
 | POCV coefficient | sigma / mean of the depth-1 delay |
 | seed | the run's base in `[seeds]` plus the sample index, below `span`, so that the ranges of the main run (1000), the sigma run (500000) and the replay (900000) cannot overlap |
-| half period | the arc's nominal delay at twice the input slew and twice its pin capacitance, once for each of the main chain's twelve copies, rounded up to a whole 100 ps. The single-stage and replay decks of the arc take the same half period |
+| half period | the delay of the arc's written timing group at twice the input slew and twice the pin's written capacitance, once for each of the main chain's twelve copies, rounded up to a whole 100 ps. The written tables are read from the merged library, so CI and a release time a released cell's decks alike. The single-stage and replay decks of the arc take the same half period |
 | tail | the run ends this long after the second edge: the nominal delay once for each copy in the deck, rounded up to a whole 100 ps, at most a half period |
 | simulator options | `method=gear reltol=1e-4 trtol=0.15` and a largest step of 20 ps (`[montecarlo] trtol` and `max_step_ps`, from the settings study below) |
 
@@ -310,15 +310,50 @@ Loosening `trtol` moved clkinv_8's depth-1 sigma by more than 1 % at every value
 
 The rounded time axis itself is part of the plan and is not judged by these limits. The report gives every shift it makes against the decks before it. The first edge of every deck is unchanged. The second edge's sigma moved by at most 0.9 % and its mean by at most 0.15 %, both on mux2i_2 A0 to Y rise, and the chain's and the single-stage deck's depth-1 shifts differed by at most 0.004 ps.
 
-### Committed samples and reports
+### Releases and the CI sample
 
-`lib/tt/` holds the per-cell Liberty files of the run named in `reports/`, and signoff's `rebuilt` check holds them equal to each fresh build within 1 % or 0.5 ps. After a change that moves them, copy `build/cells/tt/*.lib` into `lib/tt/` and commit them with the reports.
+A release characterises every configured cell and runs every Monte Carlo arc, and commits what it wrote under `lib/tt/`. CI does not characterise the whole library. `make lib SAMPLE=--sample` characterises the cells of `[ci] cells` (clkinv_8, mux2i_2, buf_1 and ebufn_2, one of each kind that the flow treats apart) and merges every other configured cell from `lib/tt/` as committed. signoff still judges the whole merged library and simulates every table again itself. `python -m osocvgen --corner tt CELL ...` characterises the named cells and takes the others from `lib/tt/` in the same way, which the two signoff faults use. The kit and logic steps run on every configured cell in each case, because the record checks render every cell's decks.
+
+| run | characterises | takes from `lib/tt/` | `build/cells/tt/` holds |
+|---|---|---|---|
+| `make` | every configured cell | nothing | every cell |
+| `make lib SAMPLE=--sample` (CI) | the four cells of `[ci] cells` | every other cell | the four sample cells |
+| `python -m osocvgen CELL ...` (a fault's build) | the named cells | every other cell | the named cells |
+| `make release` | every configured cell | nothing, and it writes `lib/tt/` | every cell |
+
+The merged library holds one comment line above each cell, which says either `characterised in this run` or `taken from lib/tt/CELL.lib, the release of commit ...`, with the commit from the nominal record. A cell that the run does not characterise must have a committed file or stand in `signoff/pending` as left out of the library (`osocvgen:liberty:CELL/tt/present`), and the run stops otherwise. The Verilog model of every cell is written from the file that the library holds, and `build/cells/tt/` and `build/nominal/tt/` hold only what the run made. Each check that CI runs on every cell reads the merged library and the records, never the bulk results of a release.
+
+`make release` runs `python -m osocvgen` on every cell, then `python -m osocvgen.qa.nominal_record write --corner tt`, which copies each written Liberty file into `lib/tt/`, removes the file of a cell that the flow left out, and writes `lib/tt/nominal_record.csv`. Then it runs the Monte Carlo release (see Monte Carlo runs and Release record). The nominal record has four tables.
+
+| table | one row for each | holds |
+|---|---|---|
+| `cells` | committed cell | the release commit and whether the tree was clean, the SHA-256 of the committed Liberty file, and the count and SHA-256 of the cache keys of the cell's first-round decks |
+| `decks` | first-round deck | the cell, the deck's label and its cache key. A first-round deck is the kit-grid deck, with its centre points, of one arc and side state |
+| `capacitance` | cell, pin and edge | the side state, slew, load and output that set the written capacitance, which the tight capacitance check reads |
+| `sources` | source file | the SHA-256 of each module that `python -m osocvgen` imports, each deck and view template those modules render, `tcl/extract.tcl`, and `config/library.toml` less its `[ci]` and `[[path]]` tables |
+
+`make check` runs `python -m osocvgen.qa.nominal_record check --corner tt`. It renders every committed cell's first-round decks as the checkout would, without simulating them, and compares the committed files, the decks and the sources with the record. It fails when:
+
+- a committed Liberty file differs from its recorded SHA-256, or is missing;
+- a first-round deck differs, or is no longer rendered, or a new one is (the message names the cell and the deck), for example after a change to a model file, a netlist, a kit grid, a template or the ngspice version;
+- a source file differs from the record, is new or is gone (the message names the file);
+- a configured cell is neither committed nor listed as left out, a committed cell is still listed, or a committed file has no record row;
+- the record is missing or garbled: an unparsed line, a missing header line, table or column, a bad digest, a row given twice, or deck counts and digests that disagree with the cells table.
+
+Each failure line says that `make release` must be run again. A code change that moves the tables of a cell that CI does not characterise is caught by the sources, and one that moves a sample cell's tables by signoff's `rebuilt` as well. `tests/test_nominal_record.py` holds a case for each failure and one unchanged copy that passes.
+
+| file | generator | content |
+|---|---|---|
+| `lib/tt/CELL.lib` | `make release` | every cell's Liberty file as the release wrote it |
+| `lib/tt/nominal_record.csv` | `python -m osocvgen.qa.nominal_record write --corner tt` | the release commit, the file and deck hashes, the capacitance sources and the source hashes |
+
+signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell.
 
 ### Release record
 
-`lib/tt/` also holds the release's AOCV and POCV files of every cell that it ran whole and did not hold back, and `lib/tt/montecarlo_record.csv`. `python -m osocvgen.qa.release_record write --corner tt`, the last step of `make release`, writes both. The record has one row for each arc and edge of every cell the release ran, held-back cells included and marked with the pending rows that hold them, with the late and early derates at depths 1 to 8 and the POCV coefficient exactly as the side files write them. Its header names the generator, the commit, the run and its CPU time, and the cells not run. For each CI sample arc it also holds the SHA-256 over the cache keys of the arc's main, sigma and replay decks in seed order, and for every arc the SHA-256 over the cache keys of the first seed's deck of each run (the `decks` column). No tool reads the record as a side file. Each committed side file is the release's own with one more header line after its generator line, `# release run on commit ... (clean), recorded in montecarlo_record.csv beside this file`, which names the same commit and tree as the record.
+`lib/tt/` also holds the release's AOCV and POCV files of every cell that it ran whole and did not hold back, and `lib/tt/montecarlo_record.csv`. `python -m osocvgen.qa.release_record write --corner tt`, the last step of `make release`, writes both. The record has one row for each arc and edge of every cell the release ran, held-back cells included and marked with the pending rows that hold them, with the late and early derates at depths 1 to 8 and the POCV coefficient exactly as the side files write them. Its header names the generator, the commit, the run and its CPU time, the cells not run, and the SHA-256 of each module and template that `python -m osocvgen.montecarlo` and `python -m osocvgen.ocv` import (`# source:` lines). For each CI sample arc it also holds the SHA-256 over the cache keys of the arc's main, sigma and replay decks in seed order, and for every arc the SHA-256 over the cache keys of the first seed's deck of each run (the `decks` column). No tool reads the record as a side file. Each committed side file is the release's own with one more header line after its generator line, `# release run on commit ... (clean), recorded in montecarlo_record.csv beside this file`, which names the same commit and tree as the record.
 
-Because the seeds are fixed and the decks of the CI sample are the release's own, CI's values for those arcs must equal the record's digit for digit. `make check` runs `python -m osocvgen.qa.release_record check --corner tt`, which compares the side files that CI wrote with the record, and CI's deck hashes with the record's. A difference fails CI, names the arc, edge, depth and both values, names the decks whose hash changed (or says that none did), and says that the release must be run again. The check also renders the first decks of every recorded arc as the checkout would, without simulating them, and an arc whose decks changed since the release fails, because its record rows and committed side files are then stale. A CI arc missing from the record, a garbled record, a committed side file that differs from the record, is missing or names another release run in its header, a configured cell that is neither in the record nor listed as not run, and a listed cell that is in the record also fail. A CI arc whose cell the record holds back is reported as held back and passes.
+Because the seeds are fixed and the decks of the CI sample are the release's own, CI's values for those arcs must equal the record's digit for digit. `make check` runs `python -m osocvgen.qa.release_record check --corner tt`, which compares the side files that CI wrote with the record, and CI's deck hashes with the record's. A difference fails CI, names the arc, edge, depth and both values, names the decks whose hash changed (or says that none did), and says that the release must be run again. The check also renders the first decks of every recorded arc as the checkout would, without simulating them, and an arc whose decks changed since the release fails, because its record rows and committed side files are then stale. A Monte Carlo source that differs from the record, is new or is gone fails and is named, because CI's three arcs do not run every path of that code (no composed arc, for one). A CI arc missing from the record, a garbled record, a committed side file that differs from the record, is missing or names another release run in its header, a configured cell that is neither in the record nor listed as not run, and a listed cell that is in the record also fail. A CI arc whose cell the record holds back is reported as held back and passes.
 
 | file | generator | content |
 |---|---|---|
@@ -336,11 +371,11 @@ Because the seeds are fixed and the decks of the CI sample are the release's own
 
 ## Configuration
 
-`config/library.toml` holds the cell list and the cells that are extracted from layout, the corner list, the pool's worker count, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, the disable arc's pull resistor and departure, the settle floor of a slow cell, the seed bases of the Monte Carlo runs, the chain settings and sample count (`[montecarlo]`), and the CI sample of arcs (`[ci] montecarlo_arcs`, as `cell:pin:output:when`). A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
+`config/library.toml` holds the cell list and the cells that are extracted from layout, the corner list, the pool's worker count, the merge and refinement settings, the arc bound, the Verilog reference point, the tight capacitance check's driver, slew and bound, the disable arc's pull resistor and departure, the settle floor of a slow cell, the seed bases of the Monte Carlo runs, the chain settings and sample count (`[montecarlo]`), and the CI samples: the cells that CI characterises (`[ci] cells`) and the Monte Carlo arcs (`[ci] montecarlo_arcs`, as `cell:pin:output:when`), whose cells must be sample cells. A corner whose temperature lies outside -40 to 125 C is refused with an error that names it. No threshold, unit or derate is a literal in the code.
 
 ## Sign-off
 
-`signoff/osocvgen.toml` includes the locked `signoff/osocvgen.limits.toml`, points signoff at the merged library, the Verilog models and the committed samples, has signoff extract fa_1 from the kit layout itself, and lists the planted faults. signoff reads the library with OpenSTA and Yosys, checks each function in ngspice and in the Verilog models, re-simulates delays and slews on and off the grid, and judges the median error against the kit's tt tables.
+`signoff/osocvgen.toml` includes the locked `signoff/osocvgen.limits.toml`, points signoff at the merged library and the Verilog models, holds each CI sample cell's fresh Liberty file to the committed one (`[[rebuilt]]`), has signoff extract fa_1 from the kit layout itself, and lists the planted faults. signoff reads the library with OpenSTA and Yosys, checks each function in ngspice and in the Verilog models, re-simulates delays and slews on and off the grid, and judges the median error against the kit's tt tables.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -350,7 +385,7 @@ Because the seeds are fixed and the decks of the CI sample are the release's own
 | the depth order of the AOCV tables reversed | `tests/faults/aocv_depth_reversed.patch` | the own derate table check (`osocvgen.qa.derate_tables`), which must print "differ from the recomputed derates" |
 | every POCV coefficient doubled in the POCV writer | `tests/faults/sigma_doubled.patch` | the own sigma check (`osocvgen.qa.sigma_check`), which must print "outside the bound" |
 
-The two AOCV faults and the sigma fault rebuild the side files from the stored samples with `python -m osocvgen.ocv`, so they simulate nothing.
+The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corner tt sky130_fd_sc_hd__mux2i_2`) and the carry fault's build fa_1 alone, each taking every other cell from `lib/tt/`. The two AOCV faults and the sigma fault rebuild the side files from the stored samples with `python -m osocvgen.ocv`, so they simulate nothing.
 
 `signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Two such rows stand now, for clkinv_8 A and ebufn_2 TE_B. A cell that no release has run whole stands as `plan:montecarlo_release:CELL/tt`, and the release record check reads those rows. CI runs the guard before signoff.
 

@@ -125,6 +125,27 @@ def test_changed_first_round_deck_fails(copy, capsys, tmp_path):
     assert f"{MUX}: first-round deck" not in out
 
 
+@pytest.mark.parametrize("field", ["load", "when"])
+def test_capacitance_source_unlike_this_run_fails(copy, capsys, rendered, field):
+    print(f"nominal record: a recorded capacitance {field} that this run's sample cell does not give fails")
+    lines = copy["record"].read_text().splitlines(keepends=True)
+    at = next(index for index, line in enumerate(lines) if line.startswith(f"{MUX},A0,rise,"))
+    fields = lines[at].rstrip("\n").split(",")
+    if field == "load":
+        fields[6] = repr(float(fields[6]) * 1.001)
+    else:
+        state = {"A1": 1 - int(fields[4].split(" ")[0][-1]), "S": int(fields[4].split(" ")[1][-1])}
+        fields[3] = "&".join(("" if bit else "!") + pin for pin, bit in state.items())
+        fields[4] = " ".join(f"{pin}={bit}" for pin, bit in state.items())
+    lines[at] = ",".join(fields) + "\n"
+    copy["record"].write_text("".join(lines))
+    passed, out = check(copy, capsys, render=rendered)
+    print(out)
+    assert not passed
+    assert f"{MUX}: the source of A0 rise capacitance in this run" in out
+    assert f"{CLKINV}: the source" not in out
+
+
 def test_relabelled_deck_fails(copy, capsys):
     copy["record"].write_text(copy["record"].read_text().replace(f",{MUX} S->Y when A0&!A1,",
                                                                  f",{MUX} S->Y when A0&!A1&B,"))

@@ -197,6 +197,15 @@ def check(corner_name, config_path=None, pending=None, build=None, lib=None, rep
         keys = [key for _, key in rendered.get(cell, [])]
         if not stale and len(decks) == len(was) and decks_digest(keys) != row["digest"]:
             found.append(f"{cell}: the first-round decks are rendered in another order than recorded")
+
+        # a cell made in this run must have set its capacitance as the release did
+        fresh = build / "nominal" / corner.name / f"{cell}.json"
+        if fresh.exists():
+            made = read_nominal(fresh, cell)[0]
+            found += [f"{cell}: the source of {pin} {edge} capacitance in this run, {made.get((pin, edge))}, is not "
+                      f"the recorded {row['capacitance'].get((pin, edge))}"
+                      for pin, edge in sorted(set(made) | set(row["capacitance"]))
+                      if made.get((pin, edge)) != row["capacitance"].get((pin, edge))]
         failures += found
         print(f"| {cell} | {row['commit'][:7]} ({row['tree']}) | "
               f"{'missing' if not committed.exists() else 'present'} | {len(was)} | {len(stale)} | "

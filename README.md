@@ -337,6 +337,7 @@ The merged library holds one comment line above each cell, which says either `ch
 - a committed Liberty file differs from its recorded SHA-256, or is missing;
 - a first-round deck differs, or is no longer rendered, or a new one is (the message names the cell and the deck), for example after a change to a model file, a netlist, a kit grid, a template or the ngspice version;
 - a source file differs from the record, is new or is gone (the message names the file);
+- a cell that this run characterised (a sample cell in CI) set a pin's capacitance in another side state, edge or load than the record holds, which would give the tight capacitance check the wrong deck;
 - a configured cell is neither committed nor listed as left out, a committed cell is still listed, or a committed file has no record row;
 - the record is missing or garbled: an unparsed line, a missing header line, table or column, a bad digest, a row given twice, or deck counts and digests that disagree with the cells table.
 

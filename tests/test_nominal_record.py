@@ -292,3 +292,10 @@ def test_flow_names_the_release_of_each_cell(release):
         records.release_commits(corner, [CLKINV, "sky130_fd_sc_hd__fa_1"], lib=release["lib"])
     with pytest.raises(RecordError, match="not found"):
         records.release_commits(corner, [CLKINV], lib=release["lib"] / "nokit")
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit", "--corner", "tt"], ["--corner", "tt"]])
+def test_command_line_without_write_or_check_fails(argv, capsys):
+    print(f"nominal record: the command line {argv} names no subcommand and fails")
+    assert nominal_record.main(argv) == 1
+    assert "give write or check first" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 # Own check command line
 
 import argparse
+import functools
 import json
 import sys
 
@@ -54,3 +55,21 @@ def main(prog, label, run, check_error, argv=None):
         print(f"{label}: error: {err}", file=sys.stderr)
         return 1
     return 0 if passed else 1
+
+
+def record_main(prog, commands, check_error, argv=None, folders=()):
+    """A record's command line: write or check first, then the options of main, and options that name other
+    folders than the checkout's own, for a trial away from lib/."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] not in commands:
+        print(f"{prog}: error: give {' or '.join(commands)} first, then --corner CORNER", file=sys.stderr)
+        return 1
+    run, label = commands[argv[0]]
+    rest = argv[1:]
+    if folders:
+        parser = argparse.ArgumentParser(add_help=False)
+        for folder in folders:
+            parser.add_argument(f"--{folder}", default=None)
+        found, rest = parser.parse_known_args(rest)
+        run = functools.partial(run, **{folder: getattr(found, folder) for folder in folders})
+    return main(f"{prog} {argv[0]}", label, run, check_error, rest)

@@ -1,8 +1,6 @@
 # Nominal release record
 
-import argparse
 import csv
-import functools
 import io
 import json
 import shutil
@@ -227,20 +225,7 @@ ERRORS = (RecordError, sources.SourceError, nominal.NominalError, liberty.Writer
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if not argv or argv[0] not in COMMANDS:
-        print(f"{PROG}: error: give write or check first, then --corner CORNER", file=sys.stderr)
-        return 1
-    run, label = COMMANDS[argv[0]]
-
-    # take other folders than the checkout's own, for a trial away from lib/
-    parser = argparse.ArgumentParser(add_help=False)
-    for option in ("--build", "--lib", "--repo"):
-        parser.add_argument(option, default=None)
-    folders, rest = parser.parse_known_args(argv[1:])
-    run = functools.partial(run, build=folders.build, lib=folders.lib, repo=folders.repo)
-    return command.main(f"{PROG} {argv[0]}", label, run, ERRORS, rest)
-
+    return command.record_main(PROG, COMMANDS, ERRORS, argv, folders=("build", "lib", "repo"))
 
 if __name__ == "__main__":
     sys.exit(main())

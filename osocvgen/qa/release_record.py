@@ -717,13 +717,7 @@ ERRORS = (RecordError, SideFileError, derates.DerateError, montecarlo.MonteCarlo
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if not argv or argv[0] not in COMMANDS:
-        print(f"{PROG}: error: give write or check first, then --corner CORNER", file=sys.stderr)
-        return 1
-    run, label = COMMANDS[argv[0]]
-    return command.main(f"{PROG} {argv[0]}", label, run, ERRORS, argv[1:])
-
+    return command.record_main(PROG, COMMANDS, ERRORS, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -284,7 +284,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early and a release that stops after the CI sample's cells can still write its record. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds.
 
-The release on this host was started on commit d76510e with 6 workers. It ran clkinv_8, mux2i_2, nand2_1, buf_1, ebufn_2 and a2bb2o_1 whole (27 arcs, 14800 decks) in 51 minutes and o311ai_4 (17 arcs, 6800 decks) in the next 101 minutes, after 2 more workers had run o311ai_4's last decks for 10 minutes at the start. fa_1 (18 arcs, 7200 decks) followed: 3223 of its decks in 77 minutes on 6 workers until the session ended, and the rest in the next session on 8 workers, from the cache, in 78 minutes. In that second part joblib had sized its batches on the fast cached decks, so fa_1's last decks ran on one worker for about 12 minutes before the run was stopped and started again with the pool of commit 1695952, which reads cached decks itself (case R54 of the design review). fa_1 took 15.7 CPU-hours, against the estimate of 13, and the 62 arcs of the eight cells 30.3 CPU-hours as each deck was simulated, leaving out 127 decks whose CPU time was not stored. Every check passed on every arc, so no cell is held back. The side files and the record come from the release pass on commit a27ebae, which took every deck from the cache after buf_1 A to X had replaced mux2i_2 S to Y in the CI sample, and `reports/montecarlo-tt.md` gives each check's worst ratio to its bound per arc class. The pass before it, on commit d717f90, had written the same values, and the record changed only in its commit and in the CI sample's deck hashes.
+The release now committed ran on a new machine with an empty simulation cache, because both records gained the hashes of their sources. Before it started, the first decks of all 62 arcs, timed from the written Liberty tables, were rendered and matched the `decks` column of the record of the release on commit a27ebae, so every deck was that release's own. `python -m osocvgen.montecarlo --corner tt --all` ran on 6 workers (cores 2 to 7) from 14:25. It ran clkinv_8, mux2i_2, buf_1, nand2_1, ebufn_2 and a2bb2o_1 whole (14800 decks) in about 36 minutes and o311ai_4 (6800 decks) in the next 57 minutes, and then went on with fa_1. The seven cells took 9.0 CPU-hours in ngspice, against 14.6 in the release on a27ebae, so this host ran about 1.6 times as fast as that one. The release pass on commit 149ab30 (`make release` with `RELEASE_CELLS` naming the seven cells, on 2 cores) took every deck from the cache and wrote the records and the side files in 1.7 minutes. Its 84 rows of derates and coefficients equal those of the release on a27ebae digit for digit, and in the side files only the line that names the release run changed. fa_1 stands in `signoff/pending` as not run, and its side files are withdrawn until its decks have run. `reports/montecarlo-tt.md` comes from that pass and gives each check's worst ratio to its bound per arc class.
 
 ### Settings study
 
@@ -350,6 +350,8 @@ Each failure line says that `make release` must be run again. A code change that
 
 signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell.
 
+The nominal release in `lib/tt/` was made on this host from an empty simulation cache. `make lib` characterised the eight cells in 292 s on 8 cores (7539 points, the decks of commit 3b823ef). The release passes on commits e3324b0 and 149ab30 rendered the same decks, took every one of them from the cache, and left every committed Liberty file byte for byte the same as on commit 3b823ef. The nominal record names commit 149ab30.
+
 ### Release record
 
 `lib/tt/` also holds the release's AOCV and POCV files of every cell that it ran whole and did not hold back, and `lib/tt/montecarlo_record.csv`. `python -m osocvgen.qa.release_record write --corner tt`, the last step of `make release`, writes both. The record has one row for each arc and edge of every cell the release ran, held-back cells included and marked with the pending rows that hold them, with the late and early derates at depths 1 to 8 and the POCV coefficient exactly as the side files write them. Its header names the generator, the commit, the run and its CPU time, the cells not run, and the SHA-256 of each module and template that `python -m osocvgen.montecarlo` and `python -m osocvgen.ocv` import (`# source:` lines). For each CI sample arc it also holds the SHA-256 over the cache keys of the arc's main, sigma and replay decks in seed order, and for every arc the SHA-256 over the cache keys of the first seed's deck of each run (the `decks` column). No tool reads the record as a side file. Each committed side file is the release's own with one more header line after its generator line, `# release run on commit ... (clean), recorded in montecarlo_record.csv beside this file`, which names the same commit and tree as the record.
@@ -392,24 +394,24 @@ The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corn
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, runs the flow, the mapping, SDF and views checks, the path check, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit 3286797, on a clean clone with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below. Other jobs ran on cores 2 to 7 for part of the run. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, and faults passed 5 of 5.
+`.ci/run` installs the tools it needs from Debian where one is missing, characterises the CI sample of four cells and merges the released cells, runs the mapping, SDF and views checks, the path check, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit c5d06b9, on a clean clone beside a copy of `shared/`, with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below. The Monte Carlo release ran on cores 2 to 7 during the whole run. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, `rebuilt` passed on the four sample cells, `liberty`, `arcs` and `reference` judged all eight cells, and faults passed 5 of 5.
 
 | step | minutes | CPU-s | what runs |
 |---|---|---|---|
-| make lib | 17.4 | 1882 | the eight cells from an empty cache, o311ai_4 and fa_1 the largest |
-| make views | 0.1 | 8 | Yosys mapping of the four designs, their SDF, the read-back and the views-agree check |
-| make paths | 2.5 | 281 | 40 path decks and one OpenSTA run |
-| make test | 5.6 | 402 | 752 unit tests and seven listed misses. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 10.9 | 1285 | 1200 decks of the CI sample (main chains 630, sigma run 284 and replay 333 CPU-s in ngspice), then the side files and plots |
-| make check | 3.5 | 368 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and the release record check |
-| signoff run | 8.2 | 905 | every check, 7.8 minutes of it the five faults |
-| total | 48.2 | 5132 | |
+| make lib | 2.7 | 213 | the Python packages, the kit and logic steps of the eight cells, and clkinv_8, mux2i_2, buf_1 and ebufn_2 from an empty cache |
+| make views | 0.1 | 6 | Yosys mapping of the four designs, their SDF, the read-back and the views-agree check |
+| make paths | 1.5 | 170 | 40 path decks and one OpenSTA run |
+| make test | 4.8 | 342 | 922 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 8.4 | 993 | 1200 decks of the CI sample, then the side files and plots |
+| make check | 2.8 | 287 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
+| signoff run | 5.7 | 340 s wall, 612 CPU-s | every check, 5.3 minutes of it the five faults |
+| total | 26.0 | 2623 | |
 
-That is more than the 45 minutes that the plan allows CI on 2 cores before the mapping, SDF and path checks, and within the 50 it allows with them. `make montecarlo` took 10.9 minutes against the plan's 10, so `signoff/pending` keeps the row `plan:ci_minutes`. The CI sample's buf_1 A to X took the place of mux2i_2 S to Y, whose three runs had cost about half of the sample's ngspice time (case R56 of the design review). On commit cae52c4, with S to Y, the Monte Carlo step took 19.1 minutes and the whole run 50.8. The same work took 50.8 to 59.0 minutes in three runs on this host, so its speed varies by about 15 %.
+That is within the plan's 35 minutes for CI at one corner. Note that this host ran the same decks about 1.6 times as fast as the host of the runs before it (9.0 CPU-hours against 14.6 for the seven cells of the Monte Carlo release), so on that host the same run would take about 40 minutes, of which the Monte Carlo step would take about 13. CharLib is not in CI yet, and the plan's 35 minutes include it. Characterising four cells in place of eight took `make lib` from 16.1 minutes (on commit 3b823ef) to 2.7.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 
-The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 10 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 10.5 CPU-minutes and the other two 10.3 in the run above (case R29 of the design review).
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 10 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 8.4 CPU-minutes and the other two 7.7 in the run above, and 10.5 and 10.3 on the slower host of the runs before it (case R29 of the design review).
 
 ## Benchmark
 

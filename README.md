@@ -162,9 +162,9 @@ Before it times anything, the check proves that the list makes every cell a midd
 
 | chains | chain edges | worst error | mean error | decks |
 |---|---|---|---|---|
-| 20 | 40 | +7.09 % (path07, rising input) | -0.68 % | 40, 230 CPU-s in ngspice |
+| 20 | 40 | +7.09 % (path07, rising input) | -0.68 % | 40, 185 CPU-s in ngspice |
 
-`python -m osocvgen.qa.paths_report --corner tt` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit b2a3f54. OpenSTA lies above ngspice on 12 chain edges and below it on 28. path07 rise, the worst, comes mostly from the table term of ebufn_2 A to Z driven by fa_1's COUT. `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
+`python -m osocvgen.qa.paths_report --corner tt` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit 30e6fa0, where they are the same as on commit b2a3f54. OpenSTA lies above ngspice on 12 chain edges and below it on 28. path07 rise, the worst, comes mostly from the table term of ebufn_2 A to Z driven by fa_1's COUT. `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
 
 ### Monte Carlo chains
 

@@ -1,6 +1,6 @@
 # Three-stage paths at tt
 
-Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit b2a3f54 (clean tree), and this report was written by `python -m osocvgen.qa.paths --corner tt --report` on the same checkout.
+Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit 30e6fa0 (clean tree), and this report was written by `python -m osocvgen.qa.paths_report --corner tt` on the same checkout.
 
 The list covers every configured cell as a middle stage, every side state that a written `when` allows, and the first, a middle and the last interval of the first stage's slew index and of the last stage's load index, and the check fails when it stops doing so. The enable and disable arcs of ebufn_2 are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, because it needs its output started at the other rail.
 
@@ -133,4 +133,4 @@ OpenSTA 3.1.0 gives an output pin the largest slew over every timing arc into it
 
 ## Cost
 
-The check's 40 decks took 230 CPU-s in ngspice and the 40 decks of this report 288 CPU-s, as each was simulated.
+The check's 40 decks took 185 CPU-s in ngspice and the 40 decks of this report 201 CPU-s, as each was simulated.

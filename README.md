@@ -284,7 +284,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early and a release that stops after the CI sample's cells can still write its record. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds.
 
-The release now committed ran on a new machine with an empty simulation cache, because both records gained the hashes of their sources. Before it started, the first decks of all 62 arcs, timed from the written Liberty tables, were rendered and matched the `decks` column of the record of the release on commit a27ebae, so every deck was that release's own. `python -m osocvgen.montecarlo --corner tt --all` ran on 6 workers (cores 2 to 7) from 14:25. It ran clkinv_8, mux2i_2, buf_1, nand2_1, ebufn_2 and a2bb2o_1 whole (14800 decks) in about 36 minutes and o311ai_4 (6800 decks) in the next 57 minutes, and then went on with fa_1. The seven cells took 9.0 CPU-hours in ngspice, against 14.6 in the release on a27ebae, so this host ran about 1.6 times as fast as that one. The release pass on commit 149ab30 (`make release` with `RELEASE_CELLS` naming the seven cells, on 2 cores) took every deck from the cache and wrote the records and the side files in 1.7 minutes. Its 84 rows of derates and coefficients equal those of the release on a27ebae digit for digit, and in the side files only the line that names the release run changed. fa_1 stands in `signoff/pending` as not run, and its side files are withdrawn until its decks have run. `reports/montecarlo-tt.md` comes from that pass and gives each check's worst ratio to its bound per arc class.
+The release now committed ran on a new machine with an empty simulation cache, because both records gained the hashes of their sources. Before it started, the first decks of all 62 arcs, timed from the written Liberty tables, were rendered and matched the `decks` column of the record of the release before it, so every deck was that release's own. `python -m osocvgen.montecarlo --corner tt --all` ran on 6 workers (cores 2 to 7) from 14:25 and ended 2.8 hours later. It ran clkinv_8, mux2i_2, buf_1, nand2_1, ebufn_2 and a2bb2o_1 whole (14800 decks) in about 36 minutes and o311ai_4 (6800 decks) in the next 57 minutes. fa_1 (7200 decks) took the last 75 minutes, with 2 more workers on cores 0 and 1 simulating its decks from the last one backwards for part of that time (a loop over the same decks in reverse order, which fills the same cache). The seven cells took 9.0 CPU-hours and fa_1 10.2, 19.2 CPU-hours in all as each deck was simulated, against 30.3 in the release before it, so this host ran about 1.6 times as fast as that one. A first release pass on commit 149ab30 wrote the seven cells while fa_1 still ran, and the release pass on commit b2ce7dd (`make release` on 8 cores, 2.1 minutes, every deck from the cache) wrote the records and the side files of all eight cells. Its 120 rows of derates and coefficients equal those of the release before it digit for digit, and in the side files only the line that names the release run changed. `reports/montecarlo-tt.md` comes from that pass and gives each check's worst ratio to its bound per arc class.
 
 ### Settings study
 
@@ -350,7 +350,7 @@ Each failure line says that `make release` must be run again. A code change that
 
 signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell.
 
-The nominal release in `lib/tt/` was made on this host from an empty simulation cache. `make lib` characterised the eight cells in 292 s on 8 cores (7539 points, the decks of commit 3b823ef). The release passes on commits e3324b0 and 149ab30 rendered the same decks, took every one of them from the cache, and left every committed Liberty file byte for byte the same as on commit 3b823ef. The nominal record names commit 149ab30.
+The nominal release in `lib/tt/` was made on this host from an empty simulation cache. `make lib` characterised the eight cells in 292 s on 8 cores (7539 points, the decks of commit 3b823ef). The release passes on commits e3324b0, 149ab30 and b2ce7dd rendered the same decks, took every one of them from the cache, and left every committed Liberty file byte for byte the same as on commit 3b823ef. The nominal record names commit b2ce7dd, the last release pass.
 
 ### Release record
 

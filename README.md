@@ -404,7 +404,7 @@ The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corn
 | make test | 4.8 | 342 | 922 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
 | make montecarlo | 8.4 | 993 | 1200 decks of the CI sample, then the side files and plots |
 | make check | 2.8 | 287 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
-| signoff run | 5.7 | 340 s wall, 612 CPU-s | every check, 5.3 minutes of it the five faults |
+| signoff run | 5.7 | 612 | every check, 5.3 minutes of it the five faults |
 | total | 26.0 | 2623 | |
 
 That is within the plan's 35 minutes for CI at one corner. Note that this host ran the same decks about 1.6 times as fast as the host of the runs before it (9.0 CPU-hours against 14.6 for the seven cells of the Monte Carlo release), so on that host the same run would take about 40 minutes, of which the Monte Carlo step would take about 13. CharLib is not in CI yet, and the plan's 35 minutes include it. Characterising four cells in place of eight took `make lib` from 16.1 minutes (on commit 3b823ef) to 2.7.

@@ -17,7 +17,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from . import config as cfg
 from . import dcalc
-from .pending import PendingError, check_file
+from .pending import PendingError, left_out_cells
 
 BUILD = cfg.ROOT / "build"
 DESIGNS = cfg.ROOT / "designs"
@@ -105,12 +105,11 @@ def instantiated_cells(source):
 def left_out_rows(cells, corner, pending=PENDING):
     """The pending rows that list cells as left out of the corner's library, and the cells without one."""
     try:
-        keys = {key for key, _ in check_file(pending)}
+        listed = left_out_cells(pending, corner)
     except PendingError as err:
         raise MapError(str(err)) from None
-    rows = {cell: f"osocvgen:liberty:{cell}/{corner}/present" for cell in cells}
-    return {cell: key for cell, key in rows.items() if key in keys}, [cell for cell, key in rows.items()
-                                                                      if key not in keys]
+    return ({cell: f"osocvgen:liberty:{cell}/{corner}/present" for cell in cells if cell in listed},
+            [cell for cell in cells if cell not in listed])
 
 
 def corner_libraries(corner, lib_dir=BUILD / "lib"):

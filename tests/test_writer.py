@@ -276,3 +276,20 @@ def test_rows_that_do_not_fit_their_grid_are_refused():
     logic_result = {"inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "(!A)"}}
     with pytest.raises(liberty.WriterError, match="A->Y cell_fall has 2 rows that do not fit its 3 x 2 grid"):
         liberty.render_cell("tiny_inv", nominal, logic_result, KIT_CELL, 3.7536)
+
+
+def test_merge_notes_each_cell_or_fails(tmp_path, cell_files):
+    print("writer: a merge writes one note line above each cell, and refuses a note that cannot be a comment")
+    _, paths = cell_files
+    merged = tmp_path / "lib" / "tiny.lib"
+    liberty.merge(paths, merged, "tiny_merged", ["characterised in this run", "taken from lib/tt/tiny_inv_2.lib"])
+    text = merged.read_text()
+    assert "  /* tiny_inv: characterised in this run */\n  /* begin cell tiny_inv */" in text
+    assert "  /* tiny_inv_2: taken from lib/tt/tiny_inv_2.lib */\n  /* begin cell tiny_inv_2 */" in text
+    assert [str(c.args[0]).strip('"') for c in parse_liberty(text).get_groups("cell")] == ["tiny_inv", "tiny_inv_2"]
+    good = merged.read_bytes()
+    for notes, message in ((["one"], "1 notes for 2"), (["fine", "ends */ early"], "cannot stand"),
+                           (["fine", "two\nlines"], "cannot stand"), (["fine", " "], "cannot stand")):
+        with pytest.raises(liberty.WriterError, match=message):
+            liberty.merge(paths, merged, "tiny_merged", notes)
+    assert merged.read_bytes() == good

@@ -515,14 +515,17 @@ def max_pin_capacitance(corner, path, number):
 
 
 _CAPS = {}
+_PARSED = {}
 
 
 def written_pin_caps(cell, library):
     """rise and fall capacitance of every input pin of a cell in the merged library, in farads."""
     key = (cell, str(library))
     if key not in _CAPS:
+        if str(library) not in _PARSED:
+            _PARSED[str(library)] = parse_merged(library)
         try:
-            _CAPS[key] = written_capacitance(library, cell)
+            _CAPS[key] = written_capacitance(library, cell, library=_PARSED[str(library)])
         except CheckError as err:
             raise PathError(str(err)) from None
     return _CAPS[key]

@@ -36,7 +36,6 @@ SOURCE_LINE = re.compile(r"(\S+(?: \S+)*) ([0-9a-f]{64})")
 PENDING_KEY = re.compile(r"own:(\w+):\S+")
 
 
-
 def rerun(corner):
     return (f"run the release again: make release (with RELEASE_CELLS naming the cells of the record where a "
             f"release stops short), which ends with python -m {PROG} write --corner {corner}")
@@ -718,6 +717,7 @@ ERRORS = (RecordError, SideFileError, derates.DerateError, montecarlo.MonteCarlo
 
 def main(argv=None):
     return command.record_main(PROG, COMMANDS, ERRORS, argv)
+
 
 if __name__ == "__main__":
     sys.exit(main())

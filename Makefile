@@ -39,7 +39,7 @@ $(MONTECARLO): $(LIB)
 
 # every cell and every arc, with the same checks, then the committed Liberty files, side files and records
 # in lib/ (RELEASE_CELLS names the cells of a Monte Carlo release that stops short; the others must be
-# listed as not run)
+# listed as not run); cells that signoff/pending lists as left out of the library are skipped
 RELEASE_CELLS ?=
 release: $(VENV)/ready
 	$(PY) -m osocvgen --corner $(CORNER)
@@ -85,6 +85,7 @@ paths: $(LIB)
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)
+	$(PY) -m osocvgen.qa.kit_hypothesis --corner $(CORNER)
 	$(PY) -m osocvgen.qa.kit_correlation --corner $(CORNER)
 	$(PY) -m osocvgen.qa.montecarlo_report --corner $(CORNER)
 

@@ -28,15 +28,20 @@ def chosen_cells(config, cells, sample):
     return [cell for cell in configured if cell in chosen]
 
 
+def listed_cells(corner, pending=None):
+    """Cells that the pending list holds as left out of the corner's library."""
+    try:
+        return left_out_cells(pending or PENDING, corner.name)
+    except PendingError as err:
+        raise cfg.ConfigError(str(err)) from None
+
+
 def released_cells(config, corner, chosen, lib_dir=None, pending=None):
     """{cell: committed Liberty file} of every configured cell that this run does not characterise. A cell
     with no committed file must be listed as left out of the library."""
     lib_dir, pending = lib_dir or LIB, pending or PENDING
     found, missing = {}, []
-    try:
-        left_out = left_out_cells(pending, corner.name)
-    except PendingError as err:
-        raise cfg.ConfigError(str(err)) from None
+    left_out = listed_cells(corner, pending)
     for cell in config["library"]["cells"]:
         if cell in chosen:
             continue
@@ -85,7 +90,10 @@ def run(corner_name, cells, config_path=None, sample=False):
                                         config["writer"]["digits"])
     settings = config["verilog"]
     cells_dir = BUILD / "cells" / corner.name
-    drop_stale(cells_dir, chosen, ".lib")
+    aside_dir = BUILD / "left_out" / corner.name
+    listed = listed_cells(corner)
+    drop_stale(cells_dir, [cell for cell in chosen if cell not in listed], ".lib")
+    drop_stale(aside_dir, [cell for cell in chosen if cell in listed], ".lib")
     drop_stale(BUILD / "nominal" / corner.name, chosen, ".json")
     written, left_out = {}, {}
     for number, cell in enumerate(chosen, 1):
@@ -103,7 +111,7 @@ def run(corner_name, cells, config_path=None, sample=False):
 
         measured = nominal.characterise(cell, logic_result, prepared["liberty"], corner, netlist,
                                         models, config, BUILD / "nominal" / corner.name, size_of)
-        path = cells_dir / f"{cell}.lib"
+        path = (aside_dir if cell in listed else cells_dir) / f"{cell}.lib"
         reason = None
         if measured["misses"]:
             worst = nominal.worst_miss(measured["misses"])
@@ -127,6 +135,12 @@ def run(corner_name, cells, config_path=None, sample=False):
                 stale.unlink(missing_ok=True)
             continue
         print(f"  write {path} ({size} bytes)", flush=True)
+
+        # keep a listed cell out of the library and the Verilog models
+        if cell in listed:
+            print(f"  {cell} stays out of the library: {PENDING.name} lists "
+                  f"osocvgen:liberty:{cell}/{corner.name}/present", flush=True)
+            continue
         written[cell] = path
 
     # every cell's Verilog model from the file that the library holds

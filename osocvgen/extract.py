@@ -1,9 +1,12 @@
 # Extraction step
 
+import argparse
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from . import config as cfg
@@ -13,6 +16,8 @@ OUT_DIR = cfg.ROOT / "build" / "extracted"
 RUNS = cfg.ROOT / "build" / "runs"
 SCRIPT = cfg.ROOT / "tcl" / "extract.tcl"
 LIBRARY = "sky130_fd_sc_hd"
+MAGIC_NETLIST = "Magic's netlist"
+SIZE_TOLERANCE = 1e-6
 
 
 class ExtractError(Exception):
@@ -52,7 +57,7 @@ def run_magic(cell, mag, folder):
     return out.read_text()
 
 
-def logical_lines(cell, text):
+def logical_lines(cell, text, source=MAGIC_NETLIST):
     """Lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
@@ -61,44 +66,112 @@ def logical_lines(cell, text):
             continue
         if line.startswith("+"):
             if not lines:
-                raise ExtractError(f"{cell}: continuation without a line in Magic's netlist: {raw!r}")
+                raise ExtractError(f"{cell}: continuation without a line in {source}: {raw!r}")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
     return lines
 
 
-def parse_netlist(cell, text):
-    """Ports, device field lists and capacitors (node, node, farads) of Magic's subcircuit."""
+def parse_netlist(cell, text, source=MAGIC_NETLIST):
+    """Ports, device field lists and capacitors (node, node, farads) of the cell's subcircuit."""
     ports, devices, capacitors, inside = None, [], [], False
-    for line in logical_lines(cell, text):
+    for line in logical_lines(cell, text, source):
         fields = line.split()
         word = fields[0].lower()
         if word == ".subckt":
             if ports is not None or fields[1:2] != [cell]:
-                raise ExtractError(f"{cell}: unexpected subcircuit line in Magic's netlist: {line}")
+                raise ExtractError(f"{cell}: unexpected subcircuit line in {source}: {line}")
             ports, inside = fields[2:], True
         elif word == ".ends":
             inside = False
         elif inside and word.startswith("x"):
             if len([f for f in fields if "=" not in f]) < 3:
-                raise ExtractError(f"{cell}: unparsed device line in Magic's netlist: {line}")
+                raise ExtractError(f"{cell}: unparsed device line in {source}: {line}")
             devices.append(fields)
         elif inside and word.startswith("c") and len(fields) == 4:
             try:
                 farads = netlist.spice_number(fields[3])
             except netlist.NetlistError:
-                raise ExtractError(f"{cell}: unparsed capacitor value in Magic's netlist: {line}") from None
+                raise ExtractError(f"{cell}: unparsed capacitor value in {source}: {line}") from None
             capacitors.append((fields[1], fields[2], farads))
         else:
-            raise ExtractError(f"{cell}: unparsed line in Magic's netlist: {line}")
+            raise ExtractError(f"{cell}: unparsed line in {source}: {line}")
     if ports is None:
-        raise ExtractError(f"{cell}: Magic's netlist holds no subcircuit {cell}")
+        raise ExtractError(f"{cell}: {source} holds no subcircuit {cell}")
+    if inside:
+        raise ExtractError(f"{cell}: {source} ends inside the subcircuit, with no .ends after {line}")
     return ports, devices, capacitors
 
 
-def device_model(fields):
-    return [f for f in fields if "=" not in f][-1]
+def read_devices(cell, path):
+    """Ports and (instance, model, w, l) of every device of one netlist file, which must parse whole."""
+    source = cfg.kit_name(path)
+    try:
+        ports, devices, _ = parse_netlist(cell, Path(path).read_text(), source)
+        sizes = [(fields[0], netlist.device_size(source, fields)) for fields in devices]
+    except (OSError, netlist.NetlistError) as err:
+        raise ExtractError(f"{cell}: {err}") from None
+    for name, size in sizes:
+        if size is None:
+            raise ExtractError(f"{cell}: device {name} in {source} has no sky130_fd_pr model")
+    return ports, [(name, *size) for name, size in sizes]
+
+
+def size_text(model, width, length):
+    return f"{model}, W {width * 1e6:.6g} um, L {length * 1e6:.6g} um"
+
+
+def describe(device):
+    name, *size = device
+    return f"{name} ({size_text(*size)})"
+
+
+def describe_kinds(devices):
+    """Devices grouped by model, W and L, each kind with its count and instance names."""
+    kinds = {}
+    for name, *size in devices:
+        kinds.setdefault(tuple(size), []).append(name)
+    return " and ".join(f"{len(names)} {size_text(*size)} (kit {' '.join(names)})" for size, names in kinds.items())
+
+
+def same_size(device, kit_device):
+    return device[1] == kit_device[1] and all(
+        math.isclose(found, expected, rel_tol=SIZE_TOLERANCE) for found, expected in zip(device[2:], kit_device[2:]))
+
+
+def compare_with_kit(cell, written, reference):
+    """Compare a written netlist with the kit's as an LVS run would: ports in order, devices by model, W and L."""
+    ports, devices = read_devices(cell, written)
+    kit_ports, kit_devices = read_devices(cell, reference)
+    source = cfg.kit_name(written)
+
+    # check the ports in the kit's order
+    for place, (port, kit_port) in enumerate(zip(ports, kit_ports), 1):
+        if port != kit_port:
+            raise ExtractError(f"{cell}: port {place} of {source} is {port}, which differs from the kit netlist's "
+                               f"{kit_port} (kit order {' '.join(kit_ports)})")
+    if len(ports) != len(kit_ports):
+        raise ExtractError(f"{cell}: {source} has {len(ports)} ports, which differs from the kit netlist's "
+                           f"{len(kit_ports)} ({' '.join(kit_ports)})")
+
+    # match every device with one of the kit's, in the written order
+    unmatched, extra = list(kit_devices), []
+    for device in devices:
+        match = next((place for place, kit_device in enumerate(unmatched) if same_size(device, kit_device)), None)
+        if match is None:
+            extra.append(device)
+        else:
+            del unmatched[match]
+    kit_left = f"The kit netlist has {describe_kinds(unmatched) or 'no device'} left without a match"
+    if extra:
+        raise ExtractError(f"{cell}: device {describe(extra[0])} in {source} differs from the kit netlist. "
+                           f"Written devices without a match: {len(extra)} of {len(devices)} "
+                           f"({' '.join(name for name, *_ in extra)}). {kit_left}")
+    if unmatched:
+        raise ExtractError(f"{cell}: {source} holds {len(devices)} devices, which differs from the kit netlist's "
+                           f"{len(kit_devices)}. {kit_left}")
+    return len(devices)
 
 
 def merge_capacitors(capacitors):
@@ -122,26 +195,19 @@ def extract(cell, out_dir=OUT_DIR, mag_dir=None):
     try:
         reference = netlist.cut_netlist(cell)
         _, kit_ports = netlist.netlist_ports(reference)
-        kit_models = {model for model, _, _ in netlist.netlist_devices(reference)}
     except netlist.NetlistError as err:
         raise ExtractError(f"{cell}: {err}") from None
 
     text = run_magic(cell, mag, RUNS / f"extract-{cell}")
     ports, devices, capacitors = parse_netlist(cell, text)
 
-    # check ports and models against the kit
+    # Check Magic's port names here, because the writer puts the kit's port line in their place.
     missing = [port for port in kit_ports if port not in ports]
     if missing:
         raise ExtractError(f"{cell}: ports {' '.join(missing)} of the kit netlist are missing from the extraction")
     extra = [port for port in ports if port not in kit_ports]
     if extra:
         raise ExtractError(f"{cell}: extracted ports {' '.join(extra)} are not in the kit netlist")
-    if not devices:
-        raise ExtractError(f"{cell}: the extraction holds no device")
-    for fields in devices:
-        if device_model(fields) not in kit_models:
-            raise ExtractError(f"{cell}: device {fields[0]} has model {device_model(fields)}, "
-                               f"not one of the kit's ({' '.join(sorted(kit_models))})")
 
     # write the subcircuit in the kit's port order
     capacitors = merge_capacitors(capacitors)
@@ -159,5 +225,32 @@ def extract(cell, out_dir=OUT_DIR, mag_dir=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.exists() or out.read_text() != body:
         out.write_text(body)
-    print(f"extract: {cell}, {len(devices)} devices, {len(capacitors)} capacitors, {total:.3f} fF", flush=True)
+
+    # Remove a netlist that fails, so that no later step takes it. Magic's own file stays in build/runs.
+    try:
+        compare_with_kit(cell, out, reference)
+    except ExtractError:
+        out.unlink()
+        raise
+    print(f"extract: {cell}, {len(devices)} devices, {len(capacitors)} capacitors, {total:.3f} fF, "
+          f"ports and devices as in the kit netlist", flush=True)
     return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m osocvgen.extract",
+        description="Extract cells from the kit layout and compare them with the kit netlist.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        try:
+            extract(cell)
+        except ExtractError as err:
+            print(f"extract: error: {err}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

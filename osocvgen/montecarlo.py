@@ -13,10 +13,12 @@ from . import config as cfg
 from . import kit, logic, pool
 from .lookup import bilinear
 from .nominal import SETTLE_BAND, _fmt, _ramp
+from .pending import PendingError, left_out_cells
 from .writers.liberty import WriterError
 from .writers.verilog import read_cell
 
 BUILD = cfg.ROOT / "build"
+PENDING = cfg.ROOT / "signoff" / "pending"
 DEPTHS = 8
 OTHER = {"rise": "fall", "fall": "rise"}
 KINDS = ("enable", "disable")
@@ -465,6 +467,71 @@ def release_order(config):
     return order
 
 
+def left_out_row(cell, corner):
+    """The pending key that holds a cell as left out of the corner's library."""
+    return f"osocvgen:liberty:{cell}/{corner}/present"
+
+
+def left_out_rows(corner, pending=None):
+    """{cell: pending row} of the cells that the pending list holds as left out of the corner's library."""
+    try:
+        cells = left_out_cells(pending or PENDING, corner)
+    except PendingError as err:
+        raise MonteCarloError(str(err)) from None
+    return {cell: left_out_row(cell, corner) for cell in sorted(cells)}
+
+
+def print_skipped(label, cell, row):
+    print(f"{label}: skip {cell}, left out of the library and listed as {row}", flush=True)
+
+
+def skip_left_out(corner, build, label, pending=None, side_files=True):
+    """{cell: pending row} of the cells left out of the corner's library, each printed as skipped. A left-out
+    cell with a samples file in build, or with an AOCV or POCV file there where side_files is set, fails."""
+    rows = left_out_rows(corner, pending)
+    found = []
+    for cell, row in rows.items():
+        paths = [build / "montecarlo" / corner / f"{cell}.csv"]
+        if side_files:
+            paths += [build / kind / corner / f"{cell}.{kind}" for kind in ("aocv", "pocv")]
+        present = [path for path in paths if path.exists()]
+        found += [f"{path} ({row})" for path in present]
+        if not present:
+            print_skipped(label, cell, row)
+    if found:
+        raise MonteCarloError(f"cells left out of the library have Monte Carlo results in the build: "
+                              f"{'; '.join(found)}")
+    return rows
+
+
+def run_cells(config, corner, which, cells=None, pending=None):
+    """'ci', or the cells of an --all run: the named ones, or the release order less the cells left out of the
+    library. A left-out cell that is named or holds a CI sample arc fails."""
+    left_out = left_out_rows(corner, pending)
+    if which == "ci":
+        sample = sorted({parse_arc_key(key)[0] for key in config["ci"]["montecarlo_arcs"]} & set(left_out))
+        if sample:
+            raise MonteCarloError(f"the CI sample ([ci] montecarlo_arcs) holds arcs of cells left out of the "
+                                  f"library: {', '.join(left_out[cell] for cell in sample)}")
+        return "ci"
+    named = [cell for cell in cells or [] if cell in left_out]
+    if named:
+        raise MonteCarloError(f"cells {', '.join(named)} are left out of the library "
+                              f"({', '.join(left_out[cell] for cell in named)}), so no release runs them")
+    if cells:
+        return list(cells)
+
+    # take the release order less the listed cells
+    order = release_order(config)
+    for cell in order:
+        if cell in left_out:
+            print_skipped("montecarlo", cell, left_out[cell])
+    chosen = [cell for cell in order if cell not in left_out]
+    if not chosen:
+        raise MonteCarloError("every configured cell is left out of the library, so the release has no cell")
+    return chosen
+
+
 def build_jobs(config, corner, keys, first_only=False):
     """Decks of every sample of every arc, with their plans (cell, arc, run, seed, edges, depths). With
     first_only, only the deck of each run's first seed, as the release record's check renders them."""
@@ -533,7 +600,7 @@ def first_decks(jobs, plans, keys=None):
             for arc, found in first.items()}
 
 
-def run(corner_name, which="ci", config_path=None, cells=None):
+def run(corner_name, which="ci", config_path=None, cells=None, pending=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
     settings = config["montecarlo"]
@@ -545,7 +612,7 @@ def run(corner_name, which="ci", config_path=None, cells=None):
     unknown = sorted(set(cells or []) - set(config["library"]["cells"]))
     if unknown:
         raise MonteCarloError(f"cells {', '.join(unknown)} are not in the configured list")
-    names = "ci" if which == "ci" else (cells or release_order(config))
+    names = run_cells(config, corner.name, which, cells, pending)
     keys = sample_arcs(config, names)
     cells = sorted({key.split(":")[0] for key in keys})
     started = time.time()
@@ -596,12 +663,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=None)
     parser.add_argument("--all", action="store_true", help="every arc, not the CI sample")
-    parser.add_argument("cells", nargs="*", help="with --all, these cells only (default: every configured cell)")
+    parser.add_argument("--pending", default=None)
+    parser.add_argument("cells", nargs="*", help="with --all, these cells only (default: every configured cell "
+                                                 "not left out of the library)")
     args = parser.parse_args(argv)
     if args.cells and not args.all:
         parser.error("cells are named only with --all")
     try:
-        run(args.corner, "all" if args.all else "ci", args.config, args.cells)
+        run(args.corner, "all" if args.all else "ci", args.config, args.cells, args.pending)
     except (cfg.ConfigError, kit.KitError, pool.SimError, MonteCarloError) as err:
         print(f"osocvgen.montecarlo: error: {err}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ class NetlistError(Exception):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
     if not match:
         raise NetlistError(f"not a SPICE number: {text!r}")
     return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
@@ -45,21 +45,26 @@ def netlist_ports(path):
     return match.group(1), match.group(2).split()
 
 
+def device_size(path, fields):
+    """(model, w, l) of one device line's fields, in metres with the kit's 1u scale, or None for no transistor."""
+    model = next((f for f in fields if f.startswith("sky130_fd_pr__")), None)
+    if model is None:
+        return None
+    params = dict(f.split("=", 1) for f in fields if "=" in f)
+    try:
+        return model, spice_number(params["w"]) * 1e-6, spice_number(params["l"]) * 1e-6
+    except KeyError:
+        raise NetlistError(f"{path}: device without w or l: {' '.join(fields)}") from None
+    except NetlistError as err:
+        raise NetlistError(f"{path}: device {fields[0]}: {err}") from None
+
+
 def netlist_devices(path):
     """(model, w, l) of each transistor, in metres, with the kit's 1u scale."""
     devices = []
     for line in Path(path).read_text().splitlines():
-        if not line[:1].upper() == "X":
-            continue
-        fields = line.split()
-        model = next((f for f in fields if f.startswith("sky130_fd_pr__")), None)
-        if model is None:
-            continue
-        params = dict(f.split("=", 1) for f in fields if "=" in f)
-        try:
-            width = spice_number(params["w"]) * 1e-6
-            length = spice_number(params["l"]) * 1e-6
-        except KeyError:
-            raise NetlistError(f"{path}: device without w or l: {line}") from None
-        devices.append((model, width, length))
+        if line[:1].upper() == "X":
+            size = device_size(path, line.split())
+            if size is not None:
+                devices.append(size)
     return devices

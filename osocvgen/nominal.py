@@ -9,6 +9,10 @@ from . import logic, pool
 LEAD_S = 20e-12
 # o311ai_4's three-PMOS stack creeps to the rail, 70 mV short after 200 ps at the lightest load
 SETTLE_FLOOR_S = 100e-12
+# A floating output's current at the end of its swing is the tail of the edge, at most 2.3 % of the swing charge
+# when held over the lead-in and settle time on the extracted ebufn_2. A driver left on fights the source for that
+# whole time, so its end current held that long is 0.91 to 0.96 of the charge. A limit of 10 % lies between the two.
+SETTLED_SHARE = 0.1
 SETTLE_OHMS = 20e3
 STEP_OHMS = 2e3
 SETTLE_BAND = 0.02
@@ -222,7 +226,8 @@ def output_capacitance(cell, logic_result, header, corner, netlist, models, cell
             runs = []
             for edge in ("rise", "fall"):
                 ramp = _ramp(slew, header, edge)
-                tstop = LEAD_S + ramp + 4.0 * SETTLE_FLOOR_S
+                settle_s = 4.0 * SETTLE_FLOOR_S
+                tstop = LEAD_S + ramp + settle_s
                 start, stop = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
                 pwl = [0.0, start, LEAD_S, start, LEAD_S + ramp, stop, tstop, stop]
                 tmax = max(1e-13, ramp / 20.0)
@@ -244,6 +249,12 @@ def output_capacitance(cell, logic_result, header, corner, netlist, models, cell
                 charge = -result[edge]["charge"] if edge == "rise" else result[edge]["charge"]
                 if charge <= 0.0:
                     raise NominalError(f"{cell}: charge into {out} when {entry['when']} ({edge}) is not positive")
+
+                # refuse an output that still draws current once the swing has settled
+                held = abs(result[edge]["settled"]) * (settle_s + LEAD_S)
+                if held > SETTLED_SHARE * charge:
+                    raise NominalError(f"{cell}: {out} when {entry['when']} ({edge}) still draws "
+                                       f"{abs(result[edge]['settled']):.3g} A after the swing, so it is driven")
                 entry[edge] = charge / vdd / header["cap_scale"]
                 entry[f"{edge}_point"] = [slew, 0.0]
             measured.append(entry)

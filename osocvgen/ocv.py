@@ -59,6 +59,7 @@ def run(corner_name, config_path=None, pending=None):
     listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner_name)
     corner = cfg.corner_by_name(config, corner_name)
     samples_dir = BUILD / "montecarlo" / corner.name
+    montecarlo.skip_left_out(corner.name, BUILD, "ocv", pending, side_files=False)
     files = sorted(samples_dir.glob("*.csv"))
     if not files:
         raise montecarlo.MonteCarloError(f"no samples file in {samples_dir}")
@@ -66,9 +67,10 @@ def run(corner_name, config_path=None, pending=None):
     # drop side files of cells with no samples
     cells = [path.stem for path in files]
     for kind in ("aocv", "pocv"):
-        for stale in (BUILD / kind / corner.name).glob(f"*.{kind}"):
+        for stale in sorted((BUILD / kind / corner.name).glob(f"*.{kind}")):
             if stale.stem not in cells:
                 stale.unlink()
+                print(f"  remove {stale}", flush=True)
     print(f"ocv: corner {corner.name}, {len(cells)} cells with samples", flush=True)
     for cell in cells:
         write_cell(cell, corner, config, samples_dir, BUILD, listed)

@@ -205,16 +205,21 @@ def test_garbled_or_missing_liberty_fails(tmp_path, written):
     print("disable: a garbled disable value, a missing cell_fall table and a missing written file all fail")
     corner = cfg.corner_by_name(cfg.load(), "tt")
     text = WRITTEN.read_text()
-    assert text.count('"0.1537, ') == 1
+    start = text.index("cell_fall", text.index("three_state_disable"))
+    end = text.index("rise_transition", start)
 
-    garbled = copy_build(tmp_path / "garbled", written, text.replace('"0.1537, ', '"0.15x7, '))
+    # garble the first value of the disable cell_fall table
+    first = text.index('"', text.index("values", start)) + 1
+    value = text[first:text.index(",", first)]
+    assert first < end and len(value) > 3 and value[-2].isdigit()
+    garbled_text = text[:first] + value[:-2] + "x" + value[-1] + text[first + len(value):]
+    print(f"disable: the value {value} garbled as {value[:-2]}x{value[-1]}")
+    garbled = copy_build(tmp_path / "garbled", written, garbled_text)
     with pytest.raises(disable.CheckError, match="garbled value"):
         disable.disable_tables(garbled / "cells" / "tt" / f"{CELL}.lib", CELL)
     plans, failed = disable.gather([CELL], corner, garbled)
     assert not plans and "garbled value" in failed[0]
 
-    start = text.index("cell_fall", text.index("three_state_disable"))
-    end = text.index("rise_transition", start)
     short = copy_build(tmp_path / "short", written, text[:start] + text[end:])
     with pytest.raises(disable.CheckError, match="0 cell_fall tables"):
         disable.disable_tables(short / "cells" / "tt" / f"{CELL}.lib", CELL)

@@ -1,11 +1,11 @@
 # Fault patch tests
 
 import shutil
-import subprocess
 
 import pytest
 
 from osocvgen import config as cfg
+from project_copy import apply_patch
 
 FAULTS = sorted((cfg.ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -16,8 +16,7 @@ def test_fault_patch_applies_to_the_tree(patch, tmp_path):
     print(f"faults: {patch.name} says: {head[0]}")
     assert any("deliberate" in line.lower() for line in head)
     shutil.copytree(cfg.ROOT / "osocvgen", tmp_path / "osocvgen")
-    found = subprocess.run(["patch", "-p1", "--batch", "--forward", "--dry-run", "-i", str(patch)], cwd=tmp_path,
-                           capture_output=True, text=True)
+    found = apply_patch(patch, tmp_path, dry_run=True)
     print(found.stdout.strip())
     assert found.returncode == 0, found.stdout + found.stderr
     assert "offset" not in found.stdout and "fuzz" not in found.stdout

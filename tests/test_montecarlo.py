@@ -313,3 +313,93 @@ def test_first_decks_of_a_first_only_build_equal_the_full_run(ci):
     key = f"{first_plans[index][0]}:{montecarlo.arc_key(first_plans[index][1])}"
     assert moved[key] != first[key]
     assert all(moved[other] == first[other] for other in first if other != key)
+
+
+# cells left out of the library
+
+O311, CLKINV = "sky130_fd_sc_hd__o311ai_4", "sky130_fd_sc_hd__clkinv_8"
+
+
+def left_out_pending(tmp_path, *cells):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{montecarlo.left_out_row(cell, 'tt')}  left out in this test\n" for cell in cells))
+    return path
+
+
+def test_release_without_names_skips_a_left_out_cell(tmp_path, capsys):
+    config = cfg.load()
+    pending = left_out_pending(tmp_path, O311)
+    chosen = montecarlo.run_cells(config, "tt", "all", None, pending)
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(out + f"montecarlo: the release runs {chosen}")
+    assert chosen == [cell for cell in montecarlo.release_order(config) if cell != O311]
+    assert f"montecarlo: skip {O311}, left out of the library and listed as osocvgen:liberty:{O311}/tt/present" in out
+
+    # nothing listed, nothing skipped
+    empty = tmp_path / "empty"
+    empty.write_text("")
+    assert montecarlo.run_cells(config, "tt", "all", None, empty) == montecarlo.release_order(config)
+    assert "skip" not in capsys.readouterr().out
+
+
+def test_left_out_cell_named_with_all_fails_and_names_its_row(tmp_path, capsys):
+    pending = left_out_pending(tmp_path, O311)
+    with (mock.patch.object(montecarlo, "build_jobs", side_effect=AssertionError("no deck may be built")),
+          pytest.raises(montecarlo.MonteCarloError, match=f"osocvgen:liberty:{O311}/tt/present") as caught):
+        montecarlo.run("tt", "all", None, [CLKINV, O311], pending)
+    with capsys.disabled():
+        print(f"montecarlo: refused: {caught.value}")
+    assert montecarlo.run_cells(cfg.load(), "tt", "all", [CLKINV], pending) == [CLKINV]
+
+    # and from the command line
+    with mock.patch.object(montecarlo, "build_jobs", side_effect=AssertionError("no deck may be built")):
+        status = montecarlo.main(["--corner", "tt", "--pending", str(pending), "--all", O311])
+    err = capsys.readouterr().err
+    print(f"montecarlo: exit {status}: {err.strip()}")
+    assert status == 1 and f"osocvgen:liberty:{O311}/tt/present" in err
+
+
+def test_ci_sample_with_a_left_out_cell_fails(tmp_path):
+    pending = left_out_pending(tmp_path, CLKINV)
+    row = f"osocvgen:liberty:{CLKINV}/tt/present"
+    with pytest.raises(montecarlo.MonteCarloError, match=f"CI sample .* {row}") as caught:
+        montecarlo.run_cells(cfg.load(), "tt", "ci", None, pending)
+    print(f"montecarlo: refused: {caught.value}")
+    assert montecarlo.run_cells(cfg.load(), "tt", "ci", None, left_out_pending(tmp_path, O311)) == "ci"
+
+
+def test_every_cell_left_out_leaves_no_release(tmp_path):
+    config = cfg.load()
+    pending = left_out_pending(tmp_path, *config["library"]["cells"])
+    with pytest.raises(montecarlo.MonteCarloError, match="every configured cell is left out"):
+        montecarlo.run_cells(config, "tt", "all", None, pending)
+
+
+def test_garbled_pending_list_stops_the_run(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("osocvgen:liberty:*/tt/present  wildcard\n")
+    with pytest.raises(montecarlo.MonteCarloError, match="wildcard"):
+        montecarlo.run_cells(cfg.load(), "tt", "all", None, pending)
+    with pytest.raises(montecarlo.MonteCarloError, match="not found"):
+        montecarlo.run_cells(cfg.load(), "tt", "all", None, tmp_path / "missing")
+
+
+@pytest.mark.parametrize("found", [None, "montecarlo/tt/CELL.csv", "aocv/tt/CELL.aocv", "pocv/tt/CELL.pocv"])
+def test_left_out_cell_with_results_in_the_build_fails(tmp_path, capsys, found):
+    pending = left_out_pending(tmp_path, O311)
+    build = tmp_path / "build"
+    if found:
+        path = build / found.replace("CELL", O311)
+        path.parent.mkdir(parents=True)
+        path.write_text("left over\n")
+        with pytest.raises(montecarlo.MonteCarloError, match=f"{path.name} \\(osocvgen:liberty:{O311}/tt/present\\)"):
+            montecarlo.skip_left_out("tt", build, "test", pending)
+        print(f"montecarlo: {found} of a left-out cell fails")
+    else:
+        assert montecarlo.skip_left_out("tt", build, "test", pending) == {O311: f"osocvgen:liberty:{O311}/tt/present"}
+        assert f"test: skip {O311}, left out of the library" in capsys.readouterr().out
+
+    # the side-file writer removes stale side files itself, so it asks about samples alone
+    if found and not found.endswith(".csv"):
+        montecarlo.skip_left_out("tt", build, "test", pending, side_files=False)

@@ -279,3 +279,34 @@ def test_settings_study_without_a_section_fails(build, capsys, title, message):
     print(f"montecarlo report: the settings study without its section {title!r}")
     assert montecarlo_report.main(["--corner", "tt", "--config", build["config"]]) == 1
     assert message in capsys.readouterr().err
+
+
+# cells left out of the library
+
+def test_report_names_a_left_out_cell_and_its_row(build, capsys):
+    run_checks(build)
+    capsys.readouterr()
+    command = ["--corner", "tt", "--config", build["config"], "--pending", build["pending"]]
+    assert montecarlo_report.main(command) == 0
+    text = (build["root"] / "reports" / "montecarlo-tt.md").read_text()
+    assert "left out of the library" not in text and "skip" not in capsys.readouterr().out
+
+    # a listed cell without samples is skipped and named
+    row = "osocvgen:liberty:tiny_xor/tt/present"
+    (build["root"] / "pending").write_text(f"{row}  left out in this test\n")
+    assert montecarlo_report.main(command) == 0
+    out = capsys.readouterr().out
+    text = (build["root"] / "reports" / "montecarlo-tt.md").read_text()
+    sentence = next(line for line in text.splitlines() if "left out of the library" in line)
+    with capsys.disabled():
+        print(f"montecarlo report: {sentence}")
+    assert f"montecarlo report: skip tiny_xor, left out of the library and listed as {row}" in out
+    assert sentence.endswith(f"so these samples and the side files hold none of tiny_xor (`{row}`).")
+
+    # a listed cell with samples stops the report
+    (build["root"] / "pending").write_text(f"osocvgen:liberty:{CELL}/tt/present  left out in this test\n")
+    code = montecarlo_report.main(command)
+    error = capsys.readouterr().err.strip()
+    with capsys.disabled():
+        print(f"montecarlo report: exit {code} with samples of a left-out cell ({error})")
+    assert code == 1 and f"{CELL}.csv (osocvgen:liberty:{CELL}/tt/present)" in error

@@ -2,13 +2,14 @@
 
 import copy
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from osocvgen import config as cfg
 from osocvgen import kit, pool
-from osocvgen.qa import paths
+from osocvgen.qa import path_list, paths
 
 CASES = Path(__file__).resolve().parent / "cases" / "paths"
 HAND = CASES / "hand.lib"
@@ -112,16 +113,85 @@ def test_written_pin_capacitance_comes_from_the_merged_library():
     assert found["A"] == {edge: pytest.approx(value * 1e-12, rel=1e-12) for edge, value in NAND_A_CAP.items()}
 
 
-def test_every_configured_cell_is_read_from_the_merged_library():
+def test_every_cell_of_the_library_is_read_from_the_merged_library():
     config = cfg.load()
     corner = cfg.corner_by_name(config, "tt")
     library = paths.merged_library(corner)
     assert library == cfg.ROOT / "build" / "lib" / f"{corner.lib_name}.lib"
     assert library.exists(), "run make lib first"
-    cells = config["library"]["cells"]
+    cells, left_out = paths.library_cells(config, corner.name)
     groups = paths.read_groups(library, cells)
-    print(f"paths: {len(groups)} of {len(cells)} configured cells read from {library.name}")
+    print(f"paths: {len(groups)} of {len(config['library']['cells'])} configured cells read from {library.name}, "
+          f"{sorted(left_out)} left out")
     assert sorted(groups) == sorted(cells) and all(groups[cell]["groups"] for cell in cells)
+    assert sorted([*cells, *left_out]) == sorted(config["library"]["cells"])
+
+
+# cells left out of the library
+
+LEFT_OUT_ROW = f"osocvgen:liberty:{NAND}/tt/present"
+
+
+def pending_file(folder, *rows):
+    path = folder / "pending"
+    path.write_text("".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_listed_cell_is_skipped_and_named_with_its_row(tmp_path, capsys):
+    pending = pending_file(tmp_path, f"{LEFT_OUT_ROW}  left out: a test row",
+                           "osocvgen:liberty:hand_inv/ss/present  left out at another corner")
+    cells, left_out = paths.library_cells(configured([]), "tt", pending)
+    printed = capsys.readouterr().out
+    print(printed, end="")
+    assert cells == [INV] and left_out == {NAND: LEFT_OUT_ROW}
+    assert f"skip {NAND}, left out of the library by {LEFT_OUT_ROW}" in printed
+
+
+def test_listed_cell_in_a_chain_fails(tmp_path):
+    pending = pending_file(tmp_path, f"{LEFT_OUT_ROW}  left out: a test row")
+    _, left_out = paths.library_cells(configured([]), "tt", pending)
+    print("paths: a chain whose middle stage is a listed cell fails, naming the chain, the stage and the row")
+    with pytest.raises(paths.PathError, match=f"path c1 stage 2: {NAND} is left out of the library by {LEFT_OUT_ROW}"):
+        paths.read_paths(configured([entry()]), left_out)
+    assert len(paths.read_paths(configured([entry()]))) == 1
+
+
+def test_coverage_over_the_remaining_cells_passes(tmp_path):
+    pending = pending_file(tmp_path, f"{LEFT_OUT_ROW}  left out: a test row")
+    cells, left_out = paths.library_cells(configured([]), "tt", pending)
+    groups = paths.read_groups(HAND, cells)
+    listed = [chain("c1", 20.0, 50.0, [INV_STAGE] * 3), chain("c2", 100.0, 10.0, [INV_STAGE] * 3),
+              chain("c3", 500.0, 2.0, [INV_STAGE] * 3)]
+    missing, notes = paths.coverage(listed, groups, {INV: LOGIC[INV]}, cells)
+    print(f"paths: three inverter chains over {cells} miss {missing}")
+    assert missing == [] and notes == []
+
+    # the same chains leave the NAND uncovered once it is back in the library
+    missing, _ = paths.coverage(listed, paths.read_groups(HAND, [INV, NAND]), LOGIC, [INV, NAND])
+    assert f"{NAND} is never a middle stage" in missing
+
+
+def test_unlisted_missing_cell_still_fails(tmp_path):
+    pending = pending_file(tmp_path, f"{LEFT_OUT_ROW}  left out: a test row")
+    config = {"library": {"cells": [INV, NAND, "hand_nor2"]}}
+    cells, _ = paths.library_cells(config, "tt", pending)
+    print(f"paths: {cells} remain, and hand_nor2 is missing from the library with no pending row")
+    assert cells == [INV, "hand_nor2"]
+    with pytest.raises(paths.PathError, match="holds 0 cells named hand_nor2"):
+        paths.read_groups(HAND, cells)
+
+
+@pytest.mark.parametrize("rows,message", [
+    (None, "not found"),
+    (["osocvgen:liberty:hand_nand2/tt/present"], "garbled row"),
+    ([f"{LEFT_OUT_ROW}  one", f"{LEFT_OUT_ROW}  two"], "listed twice"),
+])
+def test_missing_or_garbled_pending_list_fails(tmp_path, rows, message):
+    pending = tmp_path / "pending" if rows is None else pending_file(tmp_path, *rows)
+    print(f"paths: a pending list that fails with '{message}'")
+    with pytest.raises(paths.PathError, match=message):
+        paths.library_cells(configured([]), "tt", pending)
 
 
 # gate
@@ -367,9 +437,20 @@ def test_garbled_chain_list_fails(entries, message):
 
 
 def test_configured_list_is_read():
-    listed = paths.read_paths(cfg.load())
-    print(f"paths: the configuration lists {len(listed)} chains")
+    config = cfg.load()
+    _, left_out = paths.library_cells(config, "tt")
+    listed = paths.read_paths(config, left_out)
+    print(f"paths: the configuration lists {len(listed)} chains, none through {sorted(left_out)}")
     assert len(listed) >= 8 and all(len(path["stages"]) == 3 for path in listed)
+
+
+def test_written_list_names_the_left_out_cells_and_reads_back():
+    listed = [entry(name="c1"), entry(name="c2", input_slew_ps=100.0)]
+    text = path_list.toml_text(listed, [NAND])
+    print(text.splitlines()[3])
+    assert f"# {NAND} is left out of the library (signoff/pending) and is at no stage." in text.splitlines()
+    read = paths.read_paths(configured(tomllib.loads(text)["path"]))
+    assert [path["name"] for path in read] == ["c1", "c2"] and read[1]["stages"] == listed[1]["stages"]
 
 
 # ngspice measures

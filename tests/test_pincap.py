@@ -100,7 +100,7 @@ def test_written_capacitance_from_liberty(tmp_path):
 def prepared():
     config = cfg.load()
     corner = cfg.corner_by_name(config, "tt")
-    data = kit.prepare(corner, config["library"]["cells"])
+    data = kit.prepare(corner, config["library"]["cells"], extracted=config["library"]["extracted"])
     cells = copy.deepcopy(data["liberty"]["cells"])
     cells["capcell"] = {"name": "capcell", "pg_pins": cells[DRIVER]["pg_pins"],
                         "pins": {"A": {"direction": "input"}, "Y": {"direction": "output"}}}

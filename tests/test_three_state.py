@@ -56,6 +56,39 @@ def test_function_treats_floating_rows_as_free():
     assert text == "(A)"
 
 
+@pytest.mark.parametrize("share, refused", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_settled_current_limit(prepared, tmp_path, monkeypatch, share, refused, edge):
+    config, corner, data = prepared
+    header, cell_data = data["liberty"]["header"], data["liberty"]["cells"][CELL]
+    logic_result = ebufn_logic(data, corner, tmp_path)
+    grids = {"Z": cell_data["grids"]["Z"]}
+    charge = 5e-15 * corner.vdd
+    held_s = nominal.LEAD_S + 4.0 * nominal.SETTLE_FLOOR_S
+    settled = share * nominal.SETTLED_SHARE * charge / held_s
+
+    # a floating state whose one edge still draws current at the end
+    def fake_run(jobs, **_):
+        results = []
+        for _ in jobs:
+            found = {"rise": {"charge": -charge, "settled": 1e-12}, "fall": {"charge": charge, "settled": -1e-12}}
+            found[edge]["settled"] = settled if edge == "rise" else -settled
+            results.append(found)
+        return results
+
+    monkeypatch.setattr(nominal.pool, "run_jobs", fake_run)
+    state = [{"A": 0, "TE_B": 1}]
+    print(f"three-state: {edge} settled current at {share:.2f} of the limit ({settled:.3g} A)")
+    if refused:
+        with pytest.raises(nominal.NominalError, match=f"\\({edge}\\) still draws"):
+            nominal.output_capacitance(CELL, logic_result, header, corner, data["netlists"][CELL],
+                                       data["models"][CELL], cell_data, grids, states=state)
+    else:
+        found = nominal.output_capacitance(CELL, logic_result, header, corner, data["netlists"][CELL],
+                                           data["models"][CELL], cell_data, grids, states=state)["Z"]
+        assert math.isclose(found[edge] * header["cap_scale"], 5e-15, rel_tol=1e-9)
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_three_state_group_holds_the_slower_state(order):
     slow = {"cell_rise": [[2.0, 3.0]], "rise_transition": [[1.0, 1.5]]}
@@ -231,7 +264,7 @@ def test_check_fails_when_the_driver_is_left_on(prepared, tmp_path):
 
     # a driver left on fights or helps the source, so one edge draws no charge
     for state in ({"A": 1, "TE_B": 0}, {"A": 0, "TE_B": 0}):
-        with pytest.raises(nominal.NominalError, match="is not positive"):
+        with pytest.raises(nominal.NominalError, match="is not positive|after the swing, so it is driven"):
             nominal.output_capacitance(CELL, logic_result, header, corner, data["netlists"][CELL], data["models"][CELL],
                                        cell_data, grids, states=[state])
         print(f"three-state: the transient measure refuses Z with the driver on ({logic.state_text(state)})")
@@ -282,9 +315,13 @@ def test_check_reads_every_cell_from_the_merged_library(tmp_path, monkeypatch):
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / f"{corner.lib_name}.lib").write_text(text[:start] + text[end:])
     (tmp_path / "logic").symlink_to(cfg.ROOT / "build" / "logic")
+
+    # start from the committed pending list, which names the cells that the built library leaves out
+    pending.write_text((cfg.ROOT / "signoff" / "pending").read_text())
     with pytest.raises(three_state_cap.CheckError, match="0 cells named sky130_fd_sc_hd__nand2_1"):
         three_state_cap.run("tt", pending_path=pending)
-    pending.write_text("osocvgen:liberty:sky130_fd_sc_hd__nand2_1/tt/present  left out in this test\n")
+    with pending.open("a") as handle:
+        handle.write("osocvgen:liberty:sky130_fd_sc_hd__nand2_1/tt/present  left out in this test\n")
     reached = []
 
     def stop(jobs, **kwargs):

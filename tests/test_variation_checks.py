@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -10,7 +11,7 @@ from scipy.optimize import brentq
 
 from osocvgen import config as cfg
 from osocvgen import derates, montecarlo, ocv
-from osocvgen.qa import depth_one, derate_replay, derate_tables, misses, sigma_check
+from osocvgen.qa import depth_one, derate_invariants, derate_replay, derate_tables, misses, sigma_check
 from osocvgen.qa.side_files import read_aocv, read_pocv
 
 from test_derates import CELL, CI_COUNTS, LOGIC, PS, REPLAY_DEPTH, edit_comment, synthetic_rows
@@ -389,3 +390,75 @@ def test_written_rounding_widens_both_bounds_by_itself():
     widened = derate_replay.judge(1.06, main, other, "late", 3.0, (3.0, 3.0), limits, "test arc", 0.0005)["bound"]
     print(f"variation checks: replay bound {replay:.6f} plain, {widened:.6f} with half a unit of 1.060")
     assert widened == pytest.approx(replay + 0.0005, rel=1e-12)
+
+
+# cells left out of the library
+
+O311 = "sky130_fd_sc_hd__o311ai_4"
+CHECKS = {"derate invariants": derate_invariants, "derate tables": derate_tables, "depth-1 check": depth_one,
+          "sigma check": sigma_check, "derate replay": derate_replay}
+
+
+def left_out(cell):
+    return f"osocvgen:liberty:{cell}/tt/present  left out in this test\n"
+
+
+@pytest.fixture
+def every_check(build, monkeypatch):
+    monkeypatch.setattr(derate_invariants, "BUILD", build["build"])
+    return build
+
+
+def test_writer_and_checks_skip_a_left_out_cell_and_name_its_row(every_check, capsys):
+    build = every_check
+    build["write"](listed=left_out(O311))
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(out.splitlines()[0])
+    assert f"ocv: skip {O311}, left out of the library and listed as osocvgen:liberty:{O311}/tt/present" in out
+    assert build["aocv"].exists() and build["pocv"].exists()
+    for label, check in CHECKS.items():
+        assert check.run("tt", None, build["pending"]) is True
+        out = capsys.readouterr().out
+        line = f"{label}: skip {O311}, left out of the library and listed as osocvgen:liberty:{O311}/tt/present"
+        with capsys.disabled():
+            print(line if line in out else f"{label}: no skip line")
+        assert line in out
+
+
+@pytest.mark.parametrize("label", sorted(CHECKS))
+def test_check_fails_on_samples_of_a_left_out_cell(every_check, capsys, label):
+    build = every_check
+    build["pending"].write_text(left_out(CELL))
+    code = CHECKS[label].main(["--corner", "tt", "--pending", str(build["pending"])])
+    err = capsys.readouterr().err
+    with capsys.disabled():
+        print(f"{label}: exit {code}: {err.strip()}")
+    assert code == 1
+    assert f"{CELL}.csv (osocvgen:liberty:{CELL}/tt/present)" in err
+
+
+def test_writer_refuses_samples_of_a_left_out_cell(every_check):
+    with pytest.raises(montecarlo.MonteCarloError, match=f"{CELL}.csv \\(osocvgen:liberty:{CELL}/tt/present\\)"):
+        every_check["write"](listed=left_out(CELL))
+    print("ocv: samples of a left-out cell are refused")
+    assert ocv.main(["--corner", "tt", "--pending", str(every_check["pending"])]) == 1
+
+
+@pytest.mark.parametrize("kind", ["aocv", "pocv"])
+def test_side_file_of_a_left_out_cell_fails_until_the_writer_removes_it(every_check, capsys, kind):
+    build = every_check
+    build["pending"].write_text(left_out(O311))
+    stale = build[kind].with_name(f"{O311}.{kind}")
+    shutil.copy(build[kind], stale)
+    for label, check in CHECKS.items():
+        with pytest.raises(montecarlo.MonteCarloError, match=f"{stale.name} \\(osocvgen:liberty:{O311}/tt/present\\)"):
+            check.run("tt", None, build["pending"])
+    print(f"variation checks: a stale {stale.name} stops all {len(CHECKS)} checks")
+
+    # the writer drops side files that no samples file stands behind
+    ocv.run("tt", None, build["pending"])
+    out = capsys.readouterr().out
+    assert not stale.exists() and f"  remove {stale}" in out
+    for check in CHECKS.values():
+        assert check.run("tt", None, build["pending"]) is True

@@ -10,7 +10,8 @@ echo "OSOC-AT {{ run.label }} output={{ run.dir }}"
 alter @vout[pwl] = [ {{ run.pwl | join(" ") }} ]
 tran {{ run.tstep }} {{ run.tstop }} 0 {{ run.tmax }}
 meas tran charge integ i(vout) from=0 to={{ run.tstop }}
-echo "OSOC {{ run.label }} charge=$&charge"
+meas tran settled find i(vout) at={{ run.tstop }}
+echo "OSOC {{ run.label }} charge=$&charge settled=$&settled"
 {% endfor %}
 .endc
 .end

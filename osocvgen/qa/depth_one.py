@@ -86,6 +86,7 @@ def print_rows(rows, against):
 def run(corner_name, config_path=None, pending=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
+    montecarlo.skip_left_out(corner.name, BUILD, "depth-1 check", pending)
     files = sorted((BUILD / "montecarlo" / corner.name).glob("*.csv"))
     if not files:
         raise CheckError(f"no samples file in build/montecarlo/{corner.name}")

@@ -3,6 +3,7 @@
 import sys
 
 from .. import config as cfg
+from .. import montecarlo
 from . import command
 from .side_files import SideFileError, read_aocv
 
@@ -38,6 +39,7 @@ def check_file(path):
 def run(corner_name, config_path=None, pending=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
+    montecarlo.skip_left_out(corner.name, BUILD, "derate invariants", pending)
     files = sorted((BUILD / "aocv" / corner.name).glob("*.aocv"))
     if not files:
         raise CheckError(f"no AOCV file in build/aocv/{corner.name}")
@@ -63,8 +65,8 @@ def run(corner_name, config_path=None, pending=None):
 
 
 def main(argv=None):
-    return command.main("osocvgen.qa.derate_invariants", "derate invariants", run, (CheckError, SideFileError),
-                        argv)
+    return command.main("osocvgen.qa.derate_invariants", "derate invariants", run,
+                        (CheckError, SideFileError, montecarlo.MonteCarloError), argv)
 
 
 if __name__ == "__main__":

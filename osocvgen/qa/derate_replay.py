@@ -89,6 +89,7 @@ def run(corner_name, config_path=None, pending=None):
     depth = config["montecarlo"]["replay_depth"]
     listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
     digits = config["writer"]["digits"]
+    montecarlo.skip_left_out(corner.name, BUILD, "derate replay", pending)
     counts = Counter()
     plans, failures = gather(corner, depth, listed, counts)
     comparisons = len(plans)

@@ -96,6 +96,7 @@ def run(corner_name, config_path=None, pending=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
     digits = config["writer"]["digits"]
+    montecarlo.skip_left_out(corner.name, BUILD, "derate tables", pending)
     samples = sorted((BUILD / "montecarlo" / corner.name).glob("*.csv"))
     if not samples:
         raise CheckError(f"no samples file in build/montecarlo/{corner.name}")

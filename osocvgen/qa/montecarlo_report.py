@@ -369,6 +369,15 @@ def release_text(data):
     return lines
 
 
+def left_out_text(rows):
+    """A sentence that names the cells left out of the library with their pending rows, or nothing."""
+    if not rows:
+        return []
+    listed = ", ".join(f"{cell.split('__')[-1]} (`{row}`)" for cell, row in rows.items())
+    return ["", f"No Monte Carlo run takes a cell that `signoff/pending` lists as left out of the library, so these "
+                f"samples and the side files hold none of {listed}."]
+
+
 def section_lines(path, lines, title, what):
     """The lines of a report section, from its title to the next section's."""
     try:
@@ -532,6 +541,7 @@ def render(corner, section, data, run):
         cpu_text(data["run"]),
         "",
         *release_text(data),
+        *left_out_text(data["left_out"]),
         "",
         "## Making the figures again",
         "",
@@ -554,13 +564,15 @@ def render(corner, section, data, run):
     return "\n".join(lines)
 
 
-def run(corner_name, config_path=None):
+def run(corner_name, config_path=None, pending=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
     keys = config.get("ci", {}).get("montecarlo_arcs")
     if not keys:
         raise ReportError("the configuration lists no [ci] montecarlo_arcs")
+    left_out = montecarlo.skip_left_out(corner.name, BUILD, "montecarlo report", pending)
     data = gather(corner.name, keys)
+    data["left_out"] = left_out
     text = render(corner.name, f"{corner.process}_mm", data, run_text())
 
     # written whole, then moved into place
@@ -577,9 +589,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="osocvgen.qa.montecarlo_report")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=None)
+    parser.add_argument("--pending", default=None)
     args = parser.parse_args(argv)
     try:
-        run(args.corner, args.config)
+        run(args.corner, args.config, args.pending)
     except (ReportError, cfg.ConfigError, derates.DerateError, montecarlo.MonteCarloError, OSError) as err:
         print(f"montecarlo report: error: {err}", file=sys.stderr)
         return 1

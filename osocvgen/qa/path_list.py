@@ -86,10 +86,11 @@ def make_list(groups, cells):
     return listed
 
 
-def toml_text(listed):
+def toml_text(listed, left_out=()):
     lines = ["# Three-stage chains of the path check (python -m osocvgen.qa.paths), generated from the written",
              "# tt Liberty by python -m osocvgen.qa.path_list. Each stage is cell, input pin, output pin and",
              "# the level of every side input. Input slew in ps at stage 1, final load in fF on stage 3."]
+    lines += [f"# {cell} is left out of the library (signoff/pending) and is at no stage." for cell in left_out]
     for path in listed:
         lines += ["", "[[path]]", f'name = "{path["name"]}"', f"input_slew_ps = {path['input_slew_ps']:g}",
                   f"load_ff = {path['load_ff']:g}", "stages = ["]
@@ -106,9 +107,17 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
     config = cfg.load()
-    cells = config["library"]["cells"]
-    groups = paths.read_groups(paths.merged_library(cfg.corner_by_name(config, args.corner)), cells)
-    sys.stdout.write(toml_text(make_list(groups, cells)))
+    corner = cfg.corner_by_name(config, args.corner)
+
+    # the list goes to stdout, so the skipped cells are reported on stderr
+    try:
+        cells, left_out = paths.library_cells(config, corner.name, stream=sys.stderr)
+        groups = paths.read_groups(paths.merged_library(corner), cells)
+        listed = make_list(groups, cells)
+    except paths.PathError as err:
+        print(f"path list: error: {err}", file=sys.stderr)
+        return 1
+    sys.stdout.write(toml_text(listed, sorted(left_out)))
     return 0
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
 from ..lookup import TableError, bilinear
+from ..map import PENDING, MapError, left_out_rows
 from ..montecarlo import MonteCarloError, SUPPLY_PORTS
 from ..montecarlo import when_states as montecarlo_when_states
 from ..writers.liberty import WriterError
@@ -52,8 +53,21 @@ def _number(path, key, value):
     return float(value)
 
 
-def read_paths(config):
-    """The [[path]] tables of the configuration, checked for shape."""
+def library_cells(config, corner_name, pending=PENDING, stream=None):
+    """The configured cells that the corner's library holds, and the pending row of each cell left out of it."""
+    try:
+        rows, cells = left_out_rows(config["library"]["cells"], corner_name, pending)
+    except MapError as err:
+        raise PathError(str(err)) from None
+    for cell, row in rows.items():
+        print(f"paths: skip {cell}, left out of the library by {row}", file=stream, flush=True)
+    return cells, rows
+
+
+def read_paths(config, left_out=None):
+    """The [[path]] tables of the configuration, checked for shape. A stage may not name a cell that left_out
+    ({cell: pending row}) holds."""
+    left_out = left_out or {}
     entries = config.get("path")
     if not isinstance(entries, list) or not entries:
         raise PathError("the configuration lists no [[path]]")
@@ -79,6 +93,10 @@ def read_paths(config):
                 raise PathError(f"path {name} stage {number} must name cell, input, output and sides")
             if stage["cell"] not in cells:
                 raise PathError(f"path {name} stage {number}: {stage['cell']} is not a configured cell")
+            if stage["cell"] in left_out:
+                raise PathError(f"path {name} stage {number}: {stage['cell']} is left out of the library by "
+                                f"{left_out[stage['cell']]}; write the list again with python -m "
+                                f"osocvgen.qa.path_list")
             sides = stage["sides"]
             if not isinstance(sides, dict) or any(bit not in (0, 1) or isinstance(bit, bool)
                                                   for bit in sides.values()):
@@ -573,8 +591,8 @@ def judge(sta, spice, bound_pct=BOUND_PCT):
 def prepare(corner_name, config_path=None):
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
-    cells = config["library"]["cells"]
-    paths = read_paths(config)
+    cells, left_out = library_cells(config, corner.name)
+    paths = read_paths(config, left_out)
     groups = read_groups(merged_library(corner), cells)
     missing, notes = coverage(paths, groups, read_logic(BUILD / "logic", cells), cells)
     for note in notes:
@@ -583,8 +601,8 @@ def prepare(corner_name, config_path=None):
         for item in missing:
             print(f"paths: coverage: {item}", flush=True)
         raise PathError(f"the chain list misses {len(missing)} coverage items")
-    print(f"paths: {len(paths)} chains cover every cell as a middle stage, every written side state and "
-          f"the first, a middle and the last interval of slew and load", flush=True)
+    print(f"paths: {len(paths)} chains cover each of the {len(cells)} cells of the library as a middle stage, "
+          f"every written side state and the first, a middle and the last interval of slew and load", flush=True)
     prepared = kit.prepare(corner, cells, extracted=config["library"].get("extracted", []))
     return config, corner, paths, groups, prepared
 

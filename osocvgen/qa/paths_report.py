@@ -131,7 +131,7 @@ def write_report(corner_name, config_path=None):
     by_name = {path["name"]: path for path in configured}
     library = paths.merged_library(corner)
     parsed = paths.parse_merged(library)
-    transitions = {cell: read_transitions(library, cell, parsed) for cell in config["library"]["cells"]}
+    transitions = {cell: read_transitions(library, cell, parsed) for cell in groups}
 
     # stage loads as ideal capacitors, for the report only
     print(f"paths report: {len(rows)} decks with each stage load an ideal capacitor", flush=True)
@@ -168,9 +168,12 @@ def write_report(corner_name, config_path=None):
             f"`python -m osocvgen.qa.paths --corner {corner.name}` on commit {made_by.replace('-dirty', '')} "
             + ("(the tree held uncommitted changes)" if made_by.endswith("-dirty") else "(clean tree)")
             + f", and this report was written by `{COMMAND.format(corner=corner.name)}` on the same checkout.", "",
-            "The list covers every configured cell as a middle stage, every side state that a written `when` "
-            "allows, and the first, a middle and the last interval of the first stage's slew index and of the last "
-            "stage's load index, and the check fails when it stops doing so. The enable and disable arcs of ebufn_2 "
+            "The list covers every cell of the merged library as a middle stage, every side state that a written "
+            "`when` allows, and the first, a middle and the last interval of the first stage's slew index and of the "
+            "last stage's load index, and the check fails when it stops doing so. "
+            + "".join(f"{cell.split('__', 1)[-1]} is left out of the library and stands in `signoff/pending`, so no "
+                      f"chain names it. " for cell in config["library"]["cells"] if cell not in groups)
+            + "The enable and disable arcs of ebufn_2 "
             "are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, "
             "because it needs its output started at the other rail.", "",
             f"{len(configured)} chains give {len(rows)} chain edges. "
@@ -223,10 +226,11 @@ def write_report(corner_name, config_path=None):
              "arcs from side inputs that case analysis holds constant, taken at those inputs' zero slew, and the "
              "other timing groups of the same pin pair. Where a held side input's arc is slower, as on o311ai_4 where "
              "the A inputs switch through the PMOS stack, the next stage sees a slower input than the cell gives. "
-             "On path10 with a falling input this put 132.6 ps from the A1 arc on fa_1's CIN where ngspice gave "
-             "30.6 ps, and the path came out 10.05 % above ngspice. Later OpenSTA versions leave held arcs out "
-             "of the slew (The-OpenROAD-Project/OpenSTA pull request 401, \"dcalc: no slew merge for constant "
-             "disabled arcs\"). `tcl/paths.tcl` therefore disables the side inputs' arcs of every stage with "
+             "In the chain list made before o311ai_4 was left out of the library, path10 ran from o311ai_4 B1 into "
+             "fa_1's CIN. With a falling input this put 132.6 ps from the A1 arc on CIN where ngspice gave 30.6 ps, "
+             "and the path came out 10.05 % above ngspice. Later OpenSTA versions leave held arcs out of the slew "
+             "(The-OpenROAD-Project/OpenSTA pull request 401, \"dcalc: no slew merge for constant disabled arcs\"). "
+             "`tcl/paths.tcl` therefore disables the side inputs' arcs of every stage with "
              "`set_disable_timing` beside the case analysis. The merge over the timing groups of the active pin "
              "pair remains, and it is the slew term above. Each stage delay is still the lookup of the stage's own "
              "timing group at OpenSTA's printed slew and load, which the check proves. The own lookup column gives "

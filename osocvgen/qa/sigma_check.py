@@ -73,6 +73,7 @@ def run(corner_name, config_path=None, pending=None):
     corner = cfg.corner_by_name(config, corner_name)
     listed = derates.listed_misses(pending or cfg.ROOT / "signoff" / "pending", corner.name)
     digits = config["writer"]["digits"]
+    montecarlo.skip_left_out(corner.name, BUILD, "sigma check", pending)
     counts = Counter()
     plans, failures = gather(corner, config["montecarlo"]["replay_depth"], listed, counts)
     comparisons = len(plans)

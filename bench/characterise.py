@@ -113,16 +113,16 @@ class Meter:
 def characterise(scratch):
     """Run the flow on CELLS from an empty cache and measure each phase."""
     build, cache, runs = scratch / "build", scratch / "cache", scratch / "runs"
-    meter = Meter("kit step")
-    run_jobs, analyse, merge = pool.run_jobs, logic.analyse, liberty.merge
+    meter = Meter("kit and logic steps")
+    run_jobs, characterise_cell, merge = pool.run_jobs, nominal.characterise, liberty.merge
 
     def counted_run_jobs(jobs, *args, **kwargs):
         meter.count(jobs)
         return run_jobs(jobs, *args, **kwargs)
 
-    def marked_analyse(cell, *args, **kwargs):
+    def marked_characterise(cell, *args, **kwargs):
         meter.split(cell)
-        return analyse(cell, *args, **kwargs)
+        return characterise_cell(cell, *args, **kwargs)
 
     def marked_merge(*args, **kwargs):
         meter.split("merge")
@@ -139,7 +139,7 @@ def characterise(scratch):
         stack.enter_context(mock.patch.object(pool, "CACHE", cache))
         stack.enter_context(mock.patch.object(pool, "RUNS", runs))
         stack.enter_context(mock.patch.object(pool, "run_jobs", counted_run_jobs))
-        stack.enter_context(mock.patch.object(logic, "analyse", marked_analyse))
+        stack.enter_context(mock.patch.object(nominal, "characterise", marked_characterise))
         stack.enter_context(mock.patch.object(liberty, "merge", marked_merge))
         stack.enter_context(joblib.parallel_config(backend="loky", initializer=point_pool,
                                                    initargs=(str(cache), str(runs))))

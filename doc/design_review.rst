@@ -1071,8 +1071,8 @@ R67 to R73 came from the fifth review of the shared plan, by one reviewer who
 had no part in the change, who ran the project's Magic script on all eight
 cells, applied the fa_1 fault patch to a copy, laid out a copy as CI would
 leave it, and timed decks at tt, ss and ff. The shared plan keeps the
-numbering. The cases that concern the extraction of every cell and the ss and
-ff corners concern parts that are not built yet.
+numbering. The cases that concern the ss and ff corners concern parts that
+are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -1095,9 +1095,11 @@ ff corners concern parts that are not built yet.
        (``python -m osocvgen --corner tt sky130_fd_sc_hd__fa_1``), so the
        faulted copy characterises that cell alone and takes the others
        from ``lib/tt/``.
-     - Not built yet: the device comparison comes with the extraction of
-       every cell. The fault entry in ``signoff/osocvgen.toml`` and its
-       catch in ``.ci/run`` cover the build that names fa_1.
+     - ``test_carry_fault_stops_the_extraction``
+       and the cases of ``tests/test_extract.py``, which name the first
+       device that differs, and the ``command`` fault
+       ``fa1_carry_pmos_length`` in ``signoff/osocvgen.toml``, caught by
+       the ``.ci/run`` of the README's CI table.
    * - R68
      - A copy laid out as CI leaves it (nominal results of the four sample
        cells only) stops the tight capacitance check and the release record
@@ -1161,7 +1163,13 @@ ff corners concern parts that are not built yet.
        studies the furthest cells before it adopts the result, and where
        the pool still misses, the furthest cell is left out and listed with
        its signed median.
-     - Not built yet: the extraction of every cell.
+     - signoff ``reference`` in the ``.ci/run`` of the README's CI table
+       (9.21 % over the seven cells of the library), o311ai_4's
+       row in ``signoff/pending`` with its signed median, and
+       ``reports/kit-correlation-tt.md``, which gives every cell's medians
+       by table kind, plain and extracted, the grid regions and side
+       states of the two furthest cells, and a second simulation on
+       signoff's RC extraction of o311ai_4.
    * - R73
      - At ss, fa_1's deck stops before its output settles, because its
        settle floor was set at tt, and o311ai_4 cannot meet the arc bound

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import config as cfg
 from . import extract, kit, logic, netlist, nominal, pool
-from .pending import PendingError, left_out_cells
+from .pending import PendingError, read_left_out
 from .records import RecordError, release_commits
 from .writers import liberty, verilog
 
@@ -29,9 +29,9 @@ def chosen_cells(config, cells, sample):
 
 
 def listed_cells(corner, pending=None):
-    """Cells that the pending list holds as left out of the corner's library."""
+    """{cell: pending row} of the cells that the pending list holds as left out of the corner's library."""
     try:
-        return left_out_cells(pending or PENDING, corner.name)
+        return read_left_out(pending or PENDING, corner.name)
     except PendingError as err:
         raise cfg.ConfigError(str(err)) from None
 
@@ -138,8 +138,7 @@ def run(corner_name, cells, config_path=None, sample=False):
 
         # keep a listed cell out of the library and the Verilog models
         if cell in listed:
-            print(f"  {cell} stays out of the library: {PENDING.name} lists "
-                  f"osocvgen:liberty:{cell}/{corner.name}/present", flush=True)
+            print(f"  {cell} stays out of the library: {PENDING.name} lists {listed[cell]}", flush=True)
             continue
         written[cell] = path
 

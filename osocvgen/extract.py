@@ -140,12 +140,9 @@ def same_size(device, kit_device):
         math.isclose(found, expected, rel_tol=SIZE_TOLERANCE) for found, expected in zip(device[2:], kit_device[2:]))
 
 
-def compare_with_kit(cell, written, reference):
-    """Compare a written netlist with the kit's as an LVS run would: ports in order, devices by model, W and L."""
-    ports, devices = read_devices(cell, written)
-    kit_ports, kit_devices = read_devices(cell, reference)
-    source = cfg.kit_name(written)
-
+def match_kit(cell, source, ports, devices, kit_ports, kit_devices):
+    """Compare the ports and (instance, model, w, l) devices of a netlist with the kit netlist's as an LVS run
+    would: ports in order, devices by model, W and L. Returns the device count."""
     # check the ports in the kit's order
     for place, (port, kit_port) in enumerate(zip(ports, kit_ports), 1):
         if port != kit_port:
@@ -172,6 +169,13 @@ def compare_with_kit(cell, written, reference):
         raise ExtractError(f"{cell}: {source} holds {len(devices)} devices, which differs from the kit netlist's "
                            f"{len(kit_devices)}. {kit_left}")
     return len(devices)
+
+
+def compare_with_kit(cell, written, reference):
+    """Compare a written netlist with the kit's, both in Magic's strict form."""
+    ports, devices = read_devices(cell, written)
+    kit_ports, kit_devices = read_devices(cell, reference)
+    return match_kit(cell, cfg.kit_name(written), ports, devices, kit_ports, kit_devices)
 
 
 def merge_capacitors(capacitors):

@@ -17,7 +17,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from . import config as cfg
 from . import dcalc
-from .pending import PendingError, left_out_cells
+from .pending import PendingError, read_left_out
 
 BUILD = cfg.ROOT / "build"
 DESIGNS = cfg.ROOT / "designs"
@@ -100,16 +100,6 @@ def instantiated_cells(source):
     defined = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
     used = set(re.findall(r"^\s*([A-Za-z_][\w$]*)\s+(?:#\s*\(.*?\)\s*)?[A-Za-z_\\][\w$]*\s*\(", text, re.M))
     return sorted(used - defined - VERILOG_WORDS)
-
-
-def left_out_rows(cells, corner, pending=PENDING):
-    """The pending rows that list cells as left out of the corner's library, and the cells without one."""
-    try:
-        listed = left_out_cells(pending, corner)
-    except PendingError as err:
-        raise MapError(str(err)) from None
-    return ({cell: f"osocvgen:liberty:{cell}/{corner}/present" for cell in cells if cell in listed},
-            [cell for cell in cells if cell not in listed])
 
 
 def corner_libraries(corner, lib_dir=BUILD / "lib"):
@@ -691,7 +681,11 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
             # a design that instantiates a cell left out of the library is not mapped, when the cell is listed
             missing = sorted(set(instantiated_cells(source)) - library_cells(liberty))
             if missing:
-                listed, unlisted = left_out_rows(missing, corner.name, pending)
+                try:
+                    listed = read_left_out(pending, corner.name)
+                except PendingError as err:
+                    raise MapError(str(err)) from None
+                unlisted = [cell for cell in missing if cell not in listed]
                 if unlisted:
                     message = (f"{design}: instantiates {', '.join(unlisted)}, which {liberty.name} does not hold "
                                f"and {Path(pending).name} does not list as left out")
@@ -700,9 +694,10 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
                     continue
                 for stale in (Path(map_dir) / folder / f"{design}.v", Path(sdf_dir) / folder / f"{design}.sdf"):
                     stale.unlink(missing_ok=True)
+                rows = {cell: listed[cell] for cell in missing}
                 print(f"  not mapped: {', '.join(missing)} left out of the library "
-                      f"({', '.join(listed.values())})", flush=True)
-                results[f"{liberty.stem}/{design}"] = {"left_out": listed}
+                      f"({', '.join(rows.values())})", flush=True)
+                results[f"{liberty.stem}/{design}"] = {"left_out": rows}
                 continue
             try:
                 results[f"{liberty.stem}/{design}"] = check_design(source, liberty, Path(map_dir) / folder,

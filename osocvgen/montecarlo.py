@@ -13,7 +13,7 @@ from . import config as cfg
 from . import kit, logic, pool
 from .lookup import bilinear
 from .nominal import SETTLE_BAND, _fmt, _ramp
-from .pending import PendingError, left_out_cells
+from .pending import PendingError, read_left_out
 from .writers.liberty import WriterError
 from .writers.verilog import read_cell
 
@@ -467,18 +467,12 @@ def release_order(config):
     return order
 
 
-def left_out_row(cell, corner):
-    """The pending key that holds a cell as left out of the corner's library."""
-    return f"osocvgen:liberty:{cell}/{corner}/present"
-
-
 def left_out_rows(corner, pending=None):
     """{cell: pending row} of the cells that the pending list holds as left out of the corner's library."""
     try:
-        cells = left_out_cells(pending or PENDING, corner)
+        return read_left_out(pending or PENDING, corner)
     except PendingError as err:
         raise MonteCarloError(str(err)) from None
-    return {cell: left_out_row(cell, corner) for cell in sorted(cells)}
 
 
 def print_skipped(label, cell, row):

@@ -67,14 +67,23 @@ def check_file(path):
     return rows
 
 
-def left_out_cells(path, corner):
-    """Cells that the list holds as left out of the corner's library, osocvgen:liberty:CELL/CORNER/present."""
-    found = set()
+def left_out_key(cell, corner):
+    return f"{NAME}:liberty:{cell}/{corner}/present"
+
+
+def read_left_out(path, corner):
+    """{cell: key} of the cells that the list holds as left out of the corner's library, by cell name."""
+    suffix = f"/{corner}/present"
+    found = {}
     for key, _ in check_file(path):
         parts = key.split(":")
-        if parts[:2] == [NAME, "liberty"] and len(parts) == 3 and parts[2].endswith(f"/{corner}/present"):
-            found.add(parts[2][:-len(f"/{corner}/present")])
-    return found
+        if parts[:2] == [NAME, "liberty"] and len(parts) == 3 and parts[2].endswith(suffix):
+            found[parts[2][:-len(suffix)]] = key
+    return dict(sorted(found.items()))
+
+
+def left_out_cells(path, corner):
+    return set(read_left_out(path, corner))
 
 
 def main(argv):

@@ -99,12 +99,13 @@ def test_netlist_with_wiring_matches_the_kit():
 
 @pytest.mark.parametrize("name, old, new, message", [
     ("ports reordered", ".subckt tiny_inv A VGND VNB VPB VPWR Y", ".subckt tiny_inv Y VGND VNB VPB VPWR A",
-     "has ports Y VGND"),
+     "port 1 of rc.spice is Y, which differs from the kit netlist's A"),
     ("other cell", ".subckt tiny_inv A", ".subckt tiny_buf A", "holds subcircuit tiny_buf"),
     ("lengthened pull-up", "w=1 l=0.15", "w=1 l=0.3",
-     "transistor sky130_fd_pr__pfet_01v8_hvt W 1000 nm L 300 nm is not in the kit netlist"),
+     r"device X0 \(sky130_fd_pr__pfet_01v8_hvt, W 1 um, L 0.3 um\) in rc.spice differs from the kit netlist"),
     ("missing pull-down", "X1 Y__t2 A__t2 VGND__t1 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 "
-     "w=0.65 l=0.15\n", "", "transistor sky130_fd_pr__nfet_01v8 W 650 nm L 150 nm of the kit netlist is missing"),
+     "w=0.65 l=0.15\n", "", r"rc.spice holds 1 devices, which differs from the kit netlist's 2\. The kit netlist has "
+     r"1 sky130_fd_pr__nfet_01v8, W 0.65 um, L 0.15 um \(kit X0\) left without a match"),
     ("device without l", "w=0.65 l=0.15", "w=0.65", "device without w or l"),
     ("cut short", ".ends tiny_inv\n", "", "no .ends line"),
     ("no subcircuit", ".subckt tiny_inv A VGND VNB VPB VPWR Y\n", "", "holds no subcircuit"),
@@ -115,6 +116,20 @@ def test_garbled_netlist_fails(tmp_path, name, old, new, message):
     print(f"kit hypothesis: netlist with {name} must fail")
     with pytest.raises(study.HypothesisError, match=message):
         study.check_netlist("tiny_inv", path, KIT_NETLIST)
+
+
+@pytest.mark.parametrize("width, passes", [("0.6500006", True), ("0.6500007", False),
+                                           ("0.6499994", True), ("0.6499993", False)])
+def test_transistor_sizes_agree_within_a_part_per_million(tmp_path, width, passes):
+    print(f"kit hypothesis: the RC pull-down at W {width} um for the kit's 0.65 um {'passes' if passes else 'fails'}")
+    path = tmp_path / "rc.spice"
+    path.write_text(edited(RC_NETLIST.read_text(), "w=0.65 l=0.15", f"w={width} l=0.15"))
+    if passes:
+        assert study.check_netlist("tiny_inv", path, KIT_NETLIST) == 2
+    else:
+        message = r"device X1 \(sky130_fd_pr__nfet_01v8, W 0.6\d+ um, L 0.15 um\) in rc.spice differs"
+        with pytest.raises(study.HypothesisError, match=message):
+            study.check_netlist("tiny_inv", path, KIT_NETLIST)
 
 
 def test_missing_netlist_fails(tmp_path):

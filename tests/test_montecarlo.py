@@ -8,6 +8,7 @@ import pytest
 
 from osocvgen import config as cfg
 from osocvgen import kit, logic, lookup, montecarlo, pool
+from osocvgen.pending import left_out_key
 
 from device_decks import device_job
 
@@ -322,7 +323,7 @@ O311, CLKINV = "sky130_fd_sc_hd__o311ai_4", "sky130_fd_sc_hd__clkinv_8"
 
 def left_out_pending(tmp_path, *cells):
     path = tmp_path / "pending"
-    path.write_text("".join(f"{montecarlo.left_out_row(cell, 'tt')}  left out in this test\n" for cell in cells))
+    path.write_text("".join(f"{left_out_key(cell, 'tt')}  left out in this test\n" for cell in cells))
     return path
 
 

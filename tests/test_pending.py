@@ -2,7 +2,7 @@
 
 import pytest
 
-from osocvgen.pending import PendingError, check_file, check_row, main
+from osocvgen.pending import PendingError, check_file, check_row, left_out_cells, left_out_key, main, read_left_out
 
 
 def write(tmp_path, text):
@@ -69,3 +69,27 @@ def test_duplicate_and_missing_file_fail(tmp_path):
 def test_project_list_passes():
     print("pending: the project's own list passes the guard")
     assert check_file("signoff/pending")
+
+
+def test_left_out_rows_of_one_corner(tmp_path):
+    print("pending: the left-out rows of tt are read by cell, sorted, and no row of ss or of another check")
+    nand, inv = "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__clkinv_8"
+    path = write(tmp_path, f"{left_out_key(nand, 'tt')}  left out\n"
+                           f"{left_out_key(inv, 'ss')}  left out at ss\n"
+                           f"{left_out_key(inv, 'tt')}  left out\n"
+                           f"osocvgen:liberty:{nand}/tt/written  another item\n"
+                           "plan:sdf  not built\n")
+    rows = read_left_out(path, "tt")
+    assert rows == {inv: f"osocvgen:liberty:{inv}/tt/present", nand: f"osocvgen:liberty:{nand}/tt/present"}
+    assert list(rows) == [inv, nand]
+    assert read_left_out(path, "ss") == {inv: f"osocvgen:liberty:{inv}/ss/present"}
+    assert read_left_out(path, "ff") == {}
+    assert left_out_cells(path, "tt") == {inv, nand}
+
+
+def test_left_out_rows_of_a_garbled_or_missing_list_fail(tmp_path):
+    print("pending: reading the left-out rows of a garbled or missing list fails")
+    with pytest.raises(PendingError, match="garbled row"):
+        read_left_out(write(tmp_path, "osocvgen:liberty:sky130_fd_sc_hd__fa_1/tt/present\n"), "tt")
+    with pytest.raises(PendingError, match="not found"):
+        read_left_out(tmp_path / "absent", "tt")

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from osocvgen.qa import kit_correlation as kc
+from osocvgen.qa.kit_hypothesis import medians
 from osocvgen.qa.refinement import run_name
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -231,12 +232,20 @@ def test_committed_plain_summary_reads():
     assert plain["pools"]["plain"]["entries"] == 7639
 
 
-def write_hypothesis(tmp_path, extracted, hypothesis):
-    points = [{"arc": "B1-Y@A1&A2&A3&C1", "table": "cell_fall", "index": f"{i} 0", "kit_ps": 100.0,
-               "extracted_ps": e, "hypothesis_ps": h} for i, (e, h) in enumerate(zip(extracted, hypothesis))]
+def hypothesis_result(extracted, hypothesis):
+    """A second simulation's result whose points lie the given ps from a kit value of 100 ps."""
+    points = [{"arc": "B1->Y", "state": "A1&A2&A3&C1", "table": "cell_fall", "index": f"{i} 0",
+               "slew_ps": 10.0 * (i + 1), "load_ff": 1.0, "kit_ps": 100.0, "extracted_ps": e, "hypothesis_ps": h}
+              for i, (e, h) in enumerate(zip(extracted, hypothesis))]
+    return {"hypothesis": "RC closes the gap.", "run": "abc1234", "cell": O311, "corner": "tt",
+            "netlist": {"path": "tests/fixtures/rc.spice", "sha256": "ab" * 32},
+            "extracted_netlist": {"path": "build/extracted/cell.spice", "sha256": "cd" * 32},
+            "points": points, "medians": medians(points)}
+
+
+def write_hypothesis(tmp_path, text):
     path = tmp_path / "kit_hypothesis.tt.json"
-    path.write_text(json.dumps({"hypothesis": "RC closes the gap.", "run": "abc1234", "cell": O311,
-                                "points": points}))
+    path.write_text(text)
     return path
 
 
@@ -248,28 +257,27 @@ def write_hypothesis(tmp_path, extracted, hypothesis):
 ])
 def test_hypothesis_verdict_at_the_bound(tmp_path, hypothesis, verdict):
     print(f"kit correlation: hypothesis values {hypothesis} against a kit of 100 ps give '{verdict}'")
-    lines = kc.hypothesis_lines(kc.read_hypothesis(write_hypothesis(tmp_path, (70.0, 72.0, 74.0), hypothesis)))
+    data = hypothesis_result((70.0, 72.0, 74.0), hypothesis)
+    lines = kc.hypothesis_lines(kc.read_hypothesis(write_hypothesis(tmp_path, json.dumps(data))))
     assert lines[-1].endswith(verdict + ".")
     assert "| all | all | 3 | -28.0 | 28.0 |" in lines[-3]
 
 
-@pytest.mark.parametrize("text, message", [
-    ("{not json", "garbled"),
-    (json.dumps({"hypothesis": "h", "run": "r", "points": []}), "garbled: KeyError 'cell'"),
-    (json.dumps({"hypothesis": "h", "run": "r", "cell": "c", "points": []}), "at least one point"),
-    (json.dumps({"hypothesis": "h", "run": "r", "cell": "c",
-                 "points": [{"arc": "a", "table": "cell_fall", "index": "0 0", "kit_ps": 1.0,
-                             "extracted_ps": 1.0}]}), "KeyError 'hypothesis_ps'"),
-    (json.dumps({"hypothesis": "h", "run": "r", "cell": "c",
-                 "points": [{"arc": "a", "table": "cell_fall", "index": "0 0", "kit_ps": "fast",
-                             "extracted_ps": 1.0, "hypothesis_ps": 1.0}]}), "ValueError"),
+@pytest.mark.parametrize("name, change, message", [
+    ("text that is not JSON", lambda d: "{not json", "is not JSON"),
+    ("no cell", lambda d: d.pop("cell") and json.dumps(d), "cell is missing or not text"),
+    ("no point", lambda d: json.dumps(dict(d, points=[])), "holds no point"),
+    ("a point without its hypothesis value", lambda d: d["points"][0].pop("hypothesis_ps") and json.dumps(d),
+     "point 1 has no valid hypothesis_ps"),
+    ("text for a kit value", lambda d: d["points"][0].update(kit_ps="fast") or json.dumps(d),
+     "point 1 has no valid kit_ps"),
 ])
-def test_garbled_hypothesis_fails(tmp_path, text, message):
-    print(f"kit correlation: a garbled hypothesis file fails with '{message}'")
-    path = tmp_path / "kit_hypothesis.tt.json"
-    path.write_text(text)
-    with pytest.raises(kc.ReportError, match=message):
+def test_garbled_hypothesis_fails(tmp_path, name, change, message):
+    print(f"kit correlation: a hypothesis file with {name} fails with '{message}' and is named")
+    path = write_hypothesis(tmp_path, change(hypothesis_result((70.0, 72.0, 74.0), (90.0, 90.0, 110.0))))
+    with pytest.raises(kc.ReportError, match=message) as caught:
         kc.read_hypothesis(path)
+    assert str(path) in str(caught.value)
 
 
 def run_report(tmp_path, *words, signoff=CASES / "signoff", pending=CASES / "pending"):

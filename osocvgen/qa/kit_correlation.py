@@ -6,7 +6,6 @@ import json
 import math
 import re
 import shlex
-import statistics
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -14,6 +13,8 @@ from pathlib import Path
 from .. import config as cfg
 from ..pending import PendingError, left_out_cells
 from ..writers.liberty import table_grid, when_text
+from .kit_error import figures, signed_error
+from .kit_hypothesis import HypothesisError, read_result
 from .refinement import run_name
 
 BUILD = cfg.ROOT / "build"
@@ -28,7 +29,6 @@ KINDS = ("plain", "extracted")
 ALL = "all"
 POOLED = "pooled"
 PART = re.compile(r"^(all|slew \d+|load \d+|arc .+)$")
-POINT_KEYS = ("arc", "table", "index", "kit_ps", "extracted_ps", "hypothesis_ps")
 # bound on the pooled median of the extracted cells, in %
 EXTRACTED_BOUND = 10.0
 # cells whose grid and side states the report studies
@@ -76,16 +76,6 @@ def read_entries(path):
     if not entries:
         raise ReportError(f"{path} holds no compared entry")
     return entries
-
-
-def signed_error(own, kit):
-    """(own - kit) / kit in %, with a floor of one femtosecond on the kit's value."""
-    return 100 * (own - kit) / max(abs(kit), 1e-3)
-
-
-def figures(errors):
-    return {"entries": len(errors), "signed": statistics.median(errors),
-            "absolute": statistics.median(abs(e) for e in errors)}
 
 
 def furthest(absolute, count=STUDIED):
@@ -281,25 +271,11 @@ def pooled(report_path, corner):
 
 
 def read_hypothesis(path):
-    """The second simulation's points, each with the kit's, the extracted and the hypothesis netlist's value."""
-    path = Path(path)
-    if not path.exists():
-        raise ReportError(f"{path} not found; run the second simulation or pass --no-hypothesis")
+    """The second simulation's result, each point with the kit's, the extracted and the hypothesis netlist's value."""
     try:
-        data = json.loads(path.read_text())
-        text = {key: data[key] for key in ("hypothesis", "run", "cell")}
-        points = []
-        for point in data["points"]:
-            chosen = {key: point[key] for key in POINT_KEYS}
-            chosen["state"] = point.get("state", "")
-            for key in ("kit_ps", "extracted_ps", "hypothesis_ps"):
-                chosen[key] = float(chosen[key])
-            points.append(chosen)
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as err:
-        raise ReportError(f"{path} is garbled: {type(err).__name__} {err}") from None
-    if not all(isinstance(value, str) and value for value in text.values()) or not points:
-        raise ReportError(f"{path} is garbled: a hypothesis, run, cell and at least one point are needed")
-    return {**text, "points": points}
+        return read_result(path)
+    except HypothesisError as err:
+        raise ReportError(str(err)) from None
 
 
 def fmt(value):

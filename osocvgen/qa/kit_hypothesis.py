@@ -5,16 +5,15 @@ import hashlib
 import json
 import math
 import sys
-from collections import Counter
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from .. import config as cfg
-from .. import kit, logic, netlist, nominal, pool
+from .. import extract, kit, logic, netlist, nominal, pool
 from ..montecarlo import MonteCarloError, written_cells, written_group
 from ..pending import left_out_cells
-from .kit_correlation import figures, signed_error
+from .kit_error import figures, signed_error
 from .refinement import run_name
 
 BUILD = cfg.ROOT / "build"
@@ -49,9 +48,16 @@ def file_sha256(path):
         raise HypothesisError(f"cannot read {path}: {err}") from None
 
 
-def sizes_nm(devices):
-    """(model, W, L) in whole nanometres, so that 0.65 and 650000u compare equal."""
-    return [(model, round(width * 1e9), round(length * 1e9)) for model, width, length in devices]
+def read_transistors(cell, path):
+    """(instance, model, w, l) of every transistor of a netlist that may also hold wiring elements."""
+    source = cfg.kit_name(path)
+    found = []
+    for line in extract.logical_lines(cell, Path(path).read_text(), source):
+        fields = line.split()
+        size = netlist.device_size(source, fields) if fields[0][:1].lower() == "x" else None
+        if size is not None:
+            found.append((fields[0], *size))
+    return found
 
 
 def check_netlist(cell, path, reference):
@@ -63,25 +69,18 @@ def check_netlist(cell, path, reference):
     try:
         name, ports = netlist.netlist_ports(path)
         _, kit_ports = netlist.netlist_ports(reference)
-        devices = Counter(sizes_nm(netlist.netlist_devices(path)))
-        kit_devices = Counter(sizes_nm(netlist.netlist_devices(reference)))
-    except netlist.NetlistError as err:
+        devices = read_transistors(cell, path)
+        kit_devices = read_transistors(cell, reference)
+    except (netlist.NetlistError, extract.ExtractError) as err:
         raise HypothesisError(str(err)) from None
     if name != cell:
         raise HypothesisError(f"{path} holds subcircuit {name}, not {cell}")
-    if ports != kit_ports:
-        raise HypothesisError(f"{path} has ports {' '.join(ports)}, where the kit netlist has {' '.join(kit_ports)}")
     if not any(line.strip().lower().startswith(".ends") for line in path.read_text().splitlines()):
         raise HypothesisError(f"{path} has no .ends line, so it may be cut short")
-
-    # name the first transistor on either side that has no partner
-    extra, missing = devices - kit_devices, kit_devices - devices
-    if extra or missing:
-        first = sorted(extra or missing)[0]
-        side = "is not in the kit netlist" if extra else "of the kit netlist is missing"
-        raise HypothesisError(f"{path}: transistor {first[0]} W {first[1]:g} nm L {first[2]:g} nm {side} "
-                              f"({sum(extra.values())} extra, {sum(missing.values())} missing)")
-    return sum(devices.values())
+    try:
+        return extract.match_kit(cell, cfg.kit_name(path), ports, devices, kit_ports, kit_devices)
+    except extract.ExtractError as err:
+        raise HypothesisError(str(err)) from None
 
 
 def chosen_arcs(logic_result, output=OUTPUT, wanted=ARCS):

@@ -12,9 +12,10 @@ from pathlib import Path
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
 from ..lookup import TableError, bilinear
-from ..map import PENDING, MapError, left_out_rows
+from ..map import PENDING
 from ..montecarlo import MonteCarloError, SUPPLY_PORTS
 from ..montecarlo import when_states as montecarlo_when_states
+from ..pending import PendingError, read_left_out
 from ..writers.liberty import WriterError
 from ..writers.verilog import read_cell
 from .pincap import CheckError, written_capacitance
@@ -56,12 +57,14 @@ def _number(path, key, value):
 def library_cells(config, corner_name, pending=PENDING, stream=None):
     """The configured cells that the corner's library holds, and the pending row of each cell left out of it."""
     try:
-        rows, cells = left_out_rows(config["library"]["cells"], corner_name, pending)
-    except MapError as err:
+        listed = read_left_out(pending, corner_name)
+    except PendingError as err:
         raise PathError(str(err)) from None
+    cells = config["library"]["cells"]
+    rows = {cell: listed[cell] for cell in cells if cell in listed}
     for cell, row in rows.items():
         print(f"paths: skip {cell}, left out of the library by {row}", file=stream, flush=True)
-    return cells, rows
+    return [cell for cell in cells if cell not in rows], rows
 
 
 def read_paths(config, left_out=None):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import config as cfg
 from .. import derates, montecarlo, sources
-from ..pending import check_file
+from ..pending import check_file, left_out_key
 from ..records import DIGEST, HEADER_LINE, TREES, RecordError, git_state
 from ..writers import liberty
 from . import command
@@ -676,7 +676,7 @@ def check(corner_name, config_path=None, pending=None, build=None, lib=None, ren
     cells = config["library"]["cells"]
     failures += [f"{cell}: configured, but the record holds no row of it, and the pending list holds neither "
                  f"plan:montecarlo_release:{cell}/{corner.name} (not run in a release) nor "
-                 f"{montecarlo.left_out_row(cell, corner.name)} (left out of the library)" for cell in cells
+                 f"{left_out_key(cell, corner.name)} (left out of the library)" for cell in cells
                  if cell not in record["cells"] and cell not in unrun and cell not in left_out]
     failures += [f"{cell}: in the record, so its pending row plan:montecarlo_release:{cell}/{corner.name} must go"
                  for cell in sorted(unrun) if cell in record["cells"]]

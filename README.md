@@ -44,7 +44,7 @@ The flow is a chain of steps. Each reads files and writes files under `build/`, 
 | side files | `osocvgen/ocv.py`, `osocvgen/writers/aocv.py`, `osocvgen/writers/pocv.py` | `build/aocv/tt/CELL.aocv` and `build/pocv/tt/CELL.pocv`, from the stored samples only |
 | qa | `osocvgen/qa/` | `build/qa/pincap_tt.json`, `three_state_cap_tt.json`, `disable_tt.json`, `depth_one_tt.json`, the plots in `build/plots/` and the reports under `reports/` |
 
-A trimmed model copy holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that its cells' netlists use, and in each only the size bins that cover their W and L. A small deck with it loads and runs in 0.15 s where the whole library takes 8.8 s on the benchmark's host (see Benchmark). There is one copy for each set of cells that share a deck, named by the sorted cell names: `build/kit/models/tt/mux2i_2.spice` for an arc deck of mux2i_2, and `build/kit/models/tt/clkinv_8+mux2i_2.spice` for the capacitance deck in which clkinv_8 drives mux2i_2. A deck includes exactly one copy, because two copies define the same device subcircuits twice and ngspice stops with a fatal error. Since the simulation cache keys on every included file, a change to one cell's netlist simulates only the decks that hold that cell again. The copy's header lists its cells and every device and size bin that it keeps. Two unit tests hold the copies to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
+A trimmed model copy holds the `tt` section of `libs.tech/combined/sky130.lib.spice` with only the device subcircuits that its cells' netlists use, and in each only the size bins that cover their W and L. A small deck with it loads and runs in 0.11 s where the whole library takes 6.1 s on the benchmark's host (see Benchmark). There is one copy for each set of cells that share a deck, named by the sorted cell names: `build/kit/models/tt/mux2i_2.spice` for an arc deck of mux2i_2, and `build/kit/models/tt/clkinv_8+mux2i_2.spice` for the capacitance deck in which clkinv_8 drives mux2i_2. A deck includes exactly one copy, because two copies define the same device subcircuits twice and ngspice stops with a fatal error. Since the simulation cache keys on every included file, a change to one cell's netlist simulates only the decks that hold that cell again. The copy's header lists its cells and every device and size bin that it keeps. Two unit tests hold the copies to the whole library within 0.01 %. One runs a clkinv_8 arc deck. The other runs one deck for each device and set of size bins that the configured cells use, with drain currents at four biases and the gate charge of a full ramp, and prints each device and bin as it runs. A size that lies on a bin edge keeps both bins. Kit files are named from the PDK root (`sky130A/libs.ref/...`) in every generated file, so no view names this machine's install path.
 
 The extraction step runs before the kit step, and both read netlists through `osocvgen/netlist.py`.
 
@@ -415,7 +415,7 @@ A cell left out of the library has no record rows and no committed side files. `
 
 The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corner tt sky130_fd_sc_hd__mux2i_2`) and takes every other cell from `lib/tt/`. The carry fault has no build, because the comparison stops the extraction before anything is characterised. The two AOCV faults and the sigma fault rebuild the side files from the stored samples with `python -m osocvgen.ocv`, so they simulate nothing.
 
-`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Three such rows stand now, for clkinv_8 A, buf_1 A and ebufn_2 TE_B. A cell left out of the library stands as `osocvgen:liberty:CELL/tt/present`, as o311ai_4 does, and every step reads those rows through `osocvgen.pending.left_out_cells`. A cell that no release has run whole stands as `plan:montecarlo_release:CELL/tt`, and the release record check reads those rows. CI runs the guard before signoff.
+`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending. Three such rows stand now, for clkinv_8 A, buf_1 A and ebufn_2 TE_B. A cell left out of the library stands as `osocvgen:liberty:CELL/tt/present`, as o311ai_4 does, and every step reads those rows through `osocvgen.pending.read_left_out`. A cell that no release has run whole stands as `plan:montecarlo_release:CELL/tt`, and the release record check reads those rows. CI runs the guard before signoff.
 
 ## CI
 
@@ -440,36 +440,37 @@ The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main
 
 ## Benchmark
 
-`make bench` runs `bench/characterise.py`, which characterises every configured cell with an empty cache and times the model load. The figures below come from its run on commit e277374 (clean tree) on an 8-core Intel Xeon at 2.0 GHz with ngspice-45, held to 6 of the cores with `taskset -c 2-7`, with nothing else running. This host is about twice as slow per core as the AMD EPYC host of the earlier benchmark on commit 472d4f4, where fa_1's same 19 decks took 266.9 CPU-seconds and the whole library loaded in 4.1 s.
+`make bench` runs `bench/characterise.py`, which characterises every configured cell with an empty cache and times the model load. Every cell is characterised on its Magic extraction, and o311ai_4 is characterised too, although the library leaves it out. The figures below come from its run on commit 5596b58 (clean tree) on an 8-core Intel Xeon at 2.0 GHz with ngspice-45, held to 6 of the cores with `taskset -c 2-7`, while a clean-clone CI run used cores 0 and 1.
 
 | cell | decks | points | CPU s | CPU min | wall s |
 |---|---|---|---|---|---|
-| clkinv_8 | 8 | 287 | 47.2 | 0.79 | 47.2 |
-| mux2i_2 | 30 | 987 | 130.8 | 2.18 | 32.2 |
-| a2bb2o_1 | 13 | 1020 | 100.4 | 1.67 | 17.8 |
-| o311ai_4 | 82 | 2832 | 838.7 | 13.98 | 172.9 |
-| nand2_1 | 15 | 485 | 19.4 | 0.32 | 10.6 |
-| buf_1 | 5 | 108 | 5.5 | 0.09 | 5.5 |
-| ebufn_2 | 11 | 267 | 36.2 | 0.60 | 10.8 |
-| fa_1 (extracted) | 19 | 1530 | 538.5 | 8.97 | 94.0 |
-| total, with the kit step | 183 | 7516 | 1719.5 | 28.66 | 393.8 |
+| kit and logic steps of every cell | 8 | 0 | 8.1 | 0.14 | 8.1 |
+| clkinv_8 | 7 | 247 | 37.0 | 0.62 | 37.0 |
+| mux2i_2 | 21 | 745 | 103.0 | 1.72 | 22.5 |
+| a2bb2o_1 | 12 | 1020 | 118.4 | 1.97 | 21.0 |
+| o311ai_4 (left out) | 59 | 2066 | 544.6 | 9.08 | 103.3 |
+| nand2_1 | 8 | 343 | 11.7 | 0.19 | 6.3 |
+| buf_1 | 1 | 85 | 2.6 | 0.04 | 2.6 |
+| ebufn_2 | 10 | 266 | 30.2 | 0.50 | 9.4 |
+| fa_1 | 18 | 1530 | 431.5 | 7.19 | 73.7 |
+| total | 144 | 6302 | 1287.2 | 21.45 | 283.9 |
 
-A point is one slew and load, simulated with a rising and a falling input (an enable or disable deck of ebufn_2 runs only the edge that makes its arc), and includes the centre and edge points of grid refinement, the grids that the byte count renders before a round, and the points where two side states that may merge are compared. o311ai_4 refines 20 of its 60 tables in two rounds, and the points of those grids and their centres make it the largest cell. Since that run, side states are compared on each other's added points only where they agree on the kit grid, which removes some of o311ai_4's comparison points and leaves every written file byte for byte the same. clkinv_8 and buf_1 have one arc, so they run one deck at a time on one core. fa_1's decks include the Magic extraction's 86 capacitors and run with its longer settle floor. The peak memory was 106 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
+A point is one slew and load, simulated with a rising and a falling input (an enable or disable deck of ebufn_2 runs only the edge that makes its arc), and includes the centre and edge points of grid refinement, the grids that the byte count renders before a round, and the points where two side states that may merge are compared. o311ai_4 refines 14 of its 60 tables in one round, and the points of those grids and their centres make it the largest cell. The extracted cells need fewer refinement points than the plain ones did, so the library took 21.45 CPU-minutes, where the plain cells took 28.66 in the run on commit e277374 (o311ai_4 alone 13.98). clkinv_8 and buf_1 have one arc, so they run one deck at a time on one core. fa_1 runs with its longer settle floor. The peak memory was 107 MiB for the Python process and for the largest child. A child's figure includes the Python process it was started from, so ngspice's own peak is below it.
 
 | model deck | median load and one transient (3 runs) |
 |---|---|
-| trimmed `build/kit/models/tt/clkinv_8.spice` | 0.147 s |
-| whole `combined/sky130.lib.spice`, section tt | 8.803 s |
+| trimmed `build/kit/models/tt/clkinv_8.spice` | 0.108 s |
+| whole `combined/sky130.lib.spice`, section tt | 6.072 s |
 
-The benchmark also times one Monte Carlo chain sample of each CI arc, seed 1000 of section tt_mm, in one ngspice thread without the cache. It runs each chain deck once with the cell's trimmed mismatch copy and once with the whole library. The figures below come from its run on commit 81376a6 with uncommitted Monte Carlo work, on the same 8-core Intel Xeon at 2.0 GHz with ngspice-45. That run was held to 2 of the cores with `taskset -c 6,7` while other jobs ran on the remaining cores. In that run each arc's 16 delays were the same with both model sources.
+The benchmark also times one Monte Carlo chain sample of each CI arc, seed 1000 of section tt_mm, in one ngspice thread without the cache. It runs each chain deck once with the cell's trimmed mismatch copy and once with the whole library. The figures below come from the same run on commit 5596b58, on the extracted netlists. In that run each arc's 16 delays were the same with both model sources.
 
 | CI arc | trimmed mismatch copy, CPU s | whole library, CPU s |
 |---|---|---|
-| clkinv_8 A->Y | 2.86 | 14.80 |
-| mux2i_2 A0->Y when !A1&!S | 3.90 | 12.61 |
-| mux2i_2 S->Y when A0&!A1 | 7.32 | 16.05 |
+| clkinv_8 A->Y | 2.09 | 8.56 |
+| mux2i_2 A0->Y when !A1&!S | 2.57 | 10.28 |
+| buf_1 A->X | 0.72 | 6.56 |
 
-With the whole library a sample takes 2.2 to 5.2 times the CPU time, 9 to 12 CPU-seconds more.
+With the whole library a sample takes 4 to 9 times the CPU time, 6 to 8 CPU-seconds more.
 
 `bench/capacitance_case.py` prints how much a fixed clkinv_8 driver's delay moves when the mux2i_2 A0 pin capacitance is 25 % high. It is the case behind the rule for the tight capacitance check in the design review.
 

@@ -304,7 +304,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early and a release that stops after the CI sample's cells can still write its record. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds. A cell left out of the library (`osocvgen:liberty:CELL/tt/present`) is skipped: `--all` without names runs the release order less those cells and prints each with its row, naming one is an error, and the side files, the derate checks and the record hold nothing of it.
 
-The release now committed is the first on extracted netlists, which changed every deck of the six cells other than fa_1 and o311ai_4. fa_1 was extracted already, and o311ai_4 is left out. `python -m osocvgen.montecarlo --corner tt --all` with those cells and fa_1 ran on 8 workers in 35.0 minutes while other work shared the cores. It simulated the 14800 decks of the six cells in 13638 CPU-seconds (3.8 CPU-hours) and took fa_1's 7200 decks from the cache, since fa_1's netlist did not change. In the release before it the same six cells, on their plain netlists, ran whole in about 36 minutes on 6 workers, so extraction hardly changes the cost. The release pass on commit 380237b (`make release` on 8 cores, every deck from the cache) wrote the records and the side files of the seven cells in the library. `reports/montecarlo-tt.md` comes from that pass and gives each check's worst ratio to its bound per arc class.
+The release now committed is the first on extracted netlists, which changed every deck of the six cells other than fa_1 and o311ai_4. fa_1 was extracted already, and o311ai_4 is left out. `python -m osocvgen.montecarlo --corner tt --all` with those cells and fa_1 ran on 8 workers in 35.0 minutes while other work shared the cores. It simulated the 14800 decks of the six cells in 13638 CPU-seconds (3.8 CPU-hours) and took fa_1's 7200 decks from the cache, since fa_1's netlist did not change. In the release before it the same six cells, on their plain netlists, ran whole in about 36 minutes on 6 workers, so extraction hardly changes the cost. The release pass on commit 380237b (`make release` on 8 cores, every deck from the cache) wrote the records and the side files of the seven cells in the library, and `reports/montecarlo-tt.md` comes from its samples and gives each check's worst ratio to its bound per arc class. A second pass on commit a69dc97, after a change to the code that reads the pending list, took 1.7 minutes and wrote the same values digit for digit. Its records are the committed ones.
 
 The release before it, on the plain netlists, ran from an empty cache on this host in 19.2 CPU-hours for all eight cells (9.0 for the seven plain cells and 10.2 for fa_1), with its release pass on commit b2ce7dd.
 
@@ -372,7 +372,7 @@ Each failure line says that `make release` must be run again. A code change that
 
 signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell.
 
-The nominal release in `lib/tt/` is the first on extracted netlists. `python -m osocvgen` characterised the seven cells other than fa_1 on their new decks in 205 s on 8 cores, 14.7 CPU-minutes with its ngspice runs, and took fa_1's decks from the cache. The release pass on commit 380237b took every deck from the cache and left each Liberty file byte for byte as that first run wrote it, and the nominal record names that commit. o311ai_4 has no committed file while it is left out. The plain release before it made the eight cells from an empty cache in 292 s on 8 cores.
+The nominal release in `lib/tt/` is the first on extracted netlists. `python -m osocvgen` characterised the seven cells other than fa_1 on their new decks in 205 s on 8 cores, 14.7 CPU-minutes with its ngspice runs, and took fa_1's decks from the cache. The release passes on commits 380237b and a69dc97 took every deck from the cache and left each Liberty file byte for byte as that first run wrote it, and the nominal record names a69dc97. o311ai_4 has no committed file while it is left out. The plain release before it made the eight cells from an empty cache in 292 s on 8 cores.
 
 ### Release record
 
@@ -419,24 +419,24 @@ The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corn
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, characterises the CI sample of four cells and merges the released cells, runs the mapping, SDF and views checks, the path check, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit c5d06b9, on a clean clone beside a copy of `shared/`, with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below. The Monte Carlo release ran on cores 2 to 7 during the whole run. It ended `SIGNOFF OPEN`, with the two `tool:` rows as the only open items, `rebuilt` passed on the four sample cells, `liberty`, `arcs` and `reference` judged all eight cells, and faults passed 5 of 5.
+`.ci/run` installs the tools it needs from Debian where one is missing, characterises the CI sample of four cells and merges the released cells, runs the mapping, SDF and views checks, the path check, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit 3d11871, on a clean clone beside a copy of `shared/`, with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below. The benchmark and other tests ran on cores 2 to 7 during part of the run. Every cell was extracted. The run ended `SIGNOFF OPEN`, with the three `tool:` capacitance rows and o311ai_4's left-out row as the only open items. `rebuilt` passed on the four sample cells, `liberty`, `arcs` and `reference` judged the seven cells of the library (the pooled extracted median was 9.21 %), and faults passed 5 of 5, the carry fault caught by the extraction step's device comparison.
 
 | step | minutes | CPU-s | what runs |
 |---|---|---|---|
-| make lib | 2.7 | 213 | the Python packages, the kit and logic steps of the eight cells, and clkinv_8, mux2i_2, buf_1 and ebufn_2 from an empty cache |
-| make views | 0.1 | 6 | Yosys mapping of the four designs, their SDF, the read-back and the views-agree check |
-| make paths | 1.5 | 170 | 40 path decks and one OpenSTA run |
-| make test | 4.8 | 342 | 922 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 8.4 | 993 | 1200 decks of the CI sample, then the side files and plots |
-| make check | 2.8 | 287 | the tight capacitance check on 42 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
-| signoff run | 5.7 | 612 | every check, 5.3 minutes of it the five faults |
-| total | 26.0 | 2623 | |
+| make lib | 3.0 | 231 | the Python packages, the extraction, kit and logic steps of the eight cells, and clkinv_8, mux2i_2, buf_1 and ebufn_2 from an empty cache |
+| make views | 0.1 | 5 | Yosys mapping of the designs, their SDF, the read-back and the views-agree check |
+| make paths | 1.5 | 171 | 28 path decks and one OpenSTA run |
+| make test | 7.7 | 513 | 1063 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 9.3 | 1102 | 1200 decks of the CI sample, then the side files and plots |
+| make check | 2.2 | 206 | the tight capacitance check on 32 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
+| signoff run | 1.1 | 123 | every check, with its own extraction of every cell, and the five faults |
+| total | 24.9 | 2352 | |
 
-That is within the plan's 35 minutes for CI at one corner. Note that this host ran the same decks about 1.6 times as fast as the host of the runs before it (9.0 CPU-hours against 14.6 for the seven cells of the Monte Carlo release), so on that host the same run would take about 40 minutes, of which the Monte Carlo step would take about 13. CharLib is not in CI yet, and the plan's 35 minutes include it. Characterising four cells in place of eight took `make lib` from 16.1 minutes (on commit 3b823ef) to 2.7.
+That is within the plan's 35 minutes for CI at one corner. Note that this host ran the same decks about 1.6 times as fast as the host of the runs before the plain release on b2ce7dd, so on that host the same run would take about 40 minutes. CharLib is not in CI yet, and the plan's 35 minutes include it. Extraction made the CI sample's Monte Carlo decks slower, from 8.4 to 9.3 minutes. signoff took 1.1 minutes where the run on c5d06b9 took 5.7, most of the difference in the faults, and the carry fault now stops at the extraction step before anything is characterised.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 
-The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 10 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 8.4 CPU-minutes and the other two 7.7 in the run above, and 10.5 and 10.3 on the slower host of the runs before it (case R29 of the design review).
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 10 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 9.2 CPU-minutes and the other two 8.6 in the run above on the extracted netlists, 8.4 and 7.7 on the plain ones, and 10.5 and 10.3 on the plain ones on the slower host of the runs before it (case R29 of the design review).
 
 ## Benchmark
 

@@ -146,7 +146,7 @@ def test_kit_tables_read_both_fall_tables():
 
 @pytest.mark.parametrize("name, old, new, message", [
     ("no fall_transition", 'fall_transition ("del_1_2_2")', 'rise_transition ("del_1_2_2")',
-     "fall_transition: 0 tables in one timing group"),
+     "holds 0 fall_transition tables"),
     ("short values row", '"0.0200000000, 0.3000000000", \\', '"0.0200000000", \\', "unreadable index or values"),
     ("values row missing", '0.3000000000", \\\n                        "0.2000000000, 0.6000000000");', '0.3000000000");',
      "1 rows do not fit a 2 x 2 index"),
@@ -158,6 +158,30 @@ def test_garbled_kit_entry_fails(tmp_path, name, old, new, message):
     path.write_text(edited(TINY_LIB.read_text(), old, new))
     print(f"kit hypothesis: kit Liberty with {name} must fail")
     with pytest.raises(study.HypothesisError, match=message):
+        study.kit_tables(path, "tiny_inv", "Y", ["A"])
+
+
+ONE_AXIS = '''    lu_table_template ("one_axis") {
+        variable_1 : input_net_transition;
+        index_1 ("0.0100000000, 1.5000000000");
+    }
+    cell ("tiny_inv") {'''
+
+
+def test_one_axis_template_is_passed_over(tmp_path):
+    print("kit hypothesis: a one-axis template beside the tables, as in the kit's library, is passed over")
+    path = tmp_path / "kit.lib"
+    path.write_text(edited(TINY_LIB.read_text(), '    cell ("tiny_inv") {', ONE_AXIS))
+    tables, _ = study.kit_tables(path, "tiny_inv", "Y", ["A"])
+    assert tables[("A", "cell_fall")] == ([0.01, 1.5], [0.0005, 0.1], [[0.02, 0.3], [0.2, 0.6]])
+
+    # a table that names the one-axis template and has no index of its own fails
+    text = edited(path.read_text(), '''cell_fall ("del_1_2_2") {
+                    index_1 ("0.0100000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.1000000000");''', 'cell_fall ("one_axis") {')
+    path.write_text(text)
+    print("kit hypothesis: a table on a one-axis template with no index of its own must fail")
+    with pytest.raises(study.HypothesisError, match="no index and no template one_axis"):
         study.kit_tables(path, "tiny_inv", "Y", ["A"])
 
 

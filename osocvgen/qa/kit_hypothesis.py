@@ -13,6 +13,8 @@ from .. import config as cfg
 from .. import extract, kit, logic, netlist, nominal, pool
 from ..montecarlo import MonteCarloError, written_cells, written_group
 from ..pending import left_out_cells
+from ..writers.liberty import WriterError
+from ..writers.verilog import read_cell
 from .kit_error import figures, signed_error
 from .refinement import run_name
 
@@ -103,39 +105,35 @@ def kit_tables(path, cell, output, pins, tables=TABLES):
     except OSError as err:
         raise HypothesisError(f"cannot read the kit's Liberty {path}: {err}") from None
     try:
-        library = parse_liberty(kit._cut_liberty(text, [cell]))
-        _, group, _, scales = kit.read_cell_group(path, cell, library)
+        read = read_cell(path, cell, parse_liberty(kit._cut_liberty(text, [cell])), tables)
+    except (kit.KitError, WriterError) as err:
+        raise HypothesisError(str(err)) from None
     except Exception as err:
-        raise HypothesisError(f"{path}: {cell}: {err}") from None
+        raise HypothesisError(f"{path}: {cell}: unreadable index or values: {err}") from None
+
+    # one table of each kind for each related pin
     found = {}
-    for pin_group in group.get_groups("pin"):
-        if str(pin_group.args[0]).strip('"') != output:
+    for group in (g for out in read["outputs"] if out["name"] == output for g in out["timing"]):
+        if group["pin"] not in pins:
             continue
-        for timing in pin_group.get_groups("timing"):
-            pin = str(timing["related_pin"]).strip('"')
-            if pin not in pins:
-                continue
-            for table in tables:
-                where = f"{path}: {cell} {pin}->{output} {table}"
-                groups = timing.get_groups(table)
-                if (pin, table) in found:
-                    raise HypothesisError(f"{where}: a second timing group of the same pins")
-                if len(groups) != 1:
-                    raise HypothesisError(f"{where}: {len(groups)} tables in one timing group")
-                try:
-                    index_1 = [float(v) for v in groups[0].get_array("index_1")[0]]
-                    index_2 = [float(v) for v in groups[0].get_array("index_2")[0]]
-                    values = [[float(v) for v in row] for row in groups[0].get_array("values").tolist()]
-                except Exception as err:
-                    raise HypothesisError(f"{where}: unreadable index or values: {err}") from None
-                if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-                    raise HypothesisError(f"{where}: {len(values)} rows do not fit a "
-                                          f"{len(index_1)} x {len(index_2)} index")
-                found[(pin, table)] = (index_1, index_2, values)
+        for table in tables:
+            where = f"{path}: {cell} {group['pin']}->{output} {table}"
+            if (group["pin"], table) in found:
+                raise HypothesisError(f"{where}: a second timing group of the same pins")
+            index_1, index_2, values = group["tables"][table]
+            try:
+                index_1, index_2 = [float(v) for v in index_1], [float(v) for v in index_2]
+                values = [[float(v) for v in row] for row in values]
+            except (TypeError, ValueError) as err:
+                raise HypothesisError(f"{where}: unreadable index or values: {err}") from None
+            if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+                raise HypothesisError(f"{where}: {len(values)} rows do not fit a "
+                                      f"{len(index_1)} x {len(index_2)} index")
+            found[(group["pin"], table)] = (index_1, index_2, values)
     missing = [f"{pin} {table}" for pin in pins for table in tables if (pin, table) not in found]
     if missing:
         raise HypothesisError(f"{path}: {cell} has no {', '.join(missing)} table for output {output}")
-    return found, scales
+    return found, {"time": read["time_scale"], "cap": read["cap_scale"]}
 
 
 def medians(points):

@@ -27,15 +27,19 @@ def verilog_boolean(expression, pins):
     return " ".join(expression.split())
 
 
-def read_cell(path, cell, library=None):
-    """Pins, functions, units and timing groups of one cell from a Liberty file (or its parsed library)."""
+def read_cell(path, cell, library=None, kinds=("cell_rise", "cell_fall")):
+    """Pins, functions, units and timing groups of one cell from a Liberty file (or its parsed library), with
+    the tables of the given kinds."""
     try:
         library, found, time_unit, scales = read_cell_group(path, cell, library)
     except KitError as err:
         raise WriterError(str(err)) from None
     templates = {}
     for group in library.get_groups("lu_table_template"):
-        templates[_text(group.args[0])] = (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]))
+        # a kit library also holds one-axis templates, which no delay table here uses
+        if group["index_1"] is not None and group["index_2"] is not None:
+            templates[_text(group.args[0])] = (list(group.get_array("index_1")[0]),
+                                               list(group.get_array("index_2")[0]))
     inputs, outputs, capacitance = [], [], {}
     for pin in found.get_groups("pin"):
         name, direction = _text(pin.args[0]), _text(pin["direction"])
@@ -50,7 +54,7 @@ def read_cell(path, cell, library=None):
         timing = []
         for group in pin.get_groups("timing"):
             tables = {}
-            for table in ("cell_rise", "cell_fall"):
+            for table in kinds:
                 found_tables = group.get_groups(table)
                 if len(found_tables) != 1:
                     raise WriterError(f"{path}: {cell} {name} timing of {_text(group['related_pin'])} "

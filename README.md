@@ -304,7 +304,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early and a release that stops after the CI sample's cells can still write its record. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds. A cell left out of the library (`osocvgen:liberty:CELL/tt/present`) is skipped: `--all` without names runs the release order less those cells and prints each with its row, naming one is an error, and the side files, the derate checks and the record hold nothing of it.
 
-The release now committed is the first on extracted netlists, which changed every deck of the six cells other than fa_1 and o311ai_4. fa_1 was extracted already, and o311ai_4 is left out. `python -m osocvgen.montecarlo --corner tt --all` with those cells and fa_1 ran on 8 workers in 35.0 minutes while other work shared the cores. It simulated the 14800 decks of the six cells in 13638 CPU-seconds (3.8 CPU-hours) and took fa_1's 7200 decks from the cache, since fa_1's netlist did not change. In the release before it the same six cells, on their plain netlists, ran whole in about 36 minutes on 6 workers, so extraction hardly changes the cost. The release pass on commit 380237b (`make release` on 8 cores, every deck from the cache) wrote the records and the side files of the seven cells in the library, and `reports/montecarlo-tt.md` comes from its samples and gives each check's worst ratio to its bound per arc class. A second pass on commit a69dc97, after a change to the code that reads the pending list, took 1.7 minutes and wrote the same values digit for digit. Its records are the committed ones.
+The release now committed is the first on extracted netlists, which changed every deck of the six cells other than fa_1 and o311ai_4. fa_1 was extracted already, and o311ai_4 is left out. `python -m osocvgen.montecarlo --corner tt --all` with those cells and fa_1 ran on 8 workers in 35.0 minutes while other work shared the cores. It simulated the 14800 decks of the six cells in 13638 CPU-seconds (3.8 CPU-hours) and took fa_1's 7200 decks from the cache, since fa_1's netlist did not change. In the release before it the same six cells, on their plain netlists, ran whole in about 36 minutes on 6 workers, so extraction hardly changes the cost. The release pass on commit 380237b (`make release` on 8 cores, every deck from the cache) wrote the records and the side files of the seven cells in the library, and `reports/montecarlo-tt.md` comes from its samples and gives each check's worst ratio to its bound per arc class. Passes on commits a69dc97 and 0e49610, after changes to the code that reads the pending list and the kit's tables, took under 2 minutes each and wrote the same values digit for digit. The records of 0e49610 are the committed ones.
 
 The release before it, on the plain netlists, ran from an empty cache on this host in 19.2 CPU-hours for all eight cells (9.0 for the seven plain cells and 10.2 for fa_1), with its release pass on commit b2ce7dd.
 
@@ -372,7 +372,7 @@ Each failure line says that `make release` must be run again. A code change that
 
 signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell.
 
-The nominal release in `lib/tt/` is the first on extracted netlists. `python -m osocvgen` characterised the seven cells other than fa_1 on their new decks in 205 s on 8 cores, 14.7 CPU-minutes with its ngspice runs, and took fa_1's decks from the cache. The release passes on commits 380237b and a69dc97 took every deck from the cache and left each Liberty file byte for byte as that first run wrote it, and the nominal record names a69dc97. o311ai_4 has no committed file while it is left out. The plain release before it made the eight cells from an empty cache in 292 s on 8 cores.
+The nominal release in `lib/tt/` is the first on extracted netlists. `python -m osocvgen` characterised the seven cells other than fa_1 on their new decks in 205 s on 8 cores, 14.7 CPU-minutes with its ngspice runs, and took fa_1's decks from the cache. The release passes on commits 380237b, a69dc97 and 0e49610 took every deck from the cache and left each Liberty file byte for byte as that first run wrote it, and the nominal record names 0e49610. o311ai_4 has no committed file while it is left out. The plain release before it made the eight cells from an empty cache in 292 s on 8 cores.
 
 ### Release record
 

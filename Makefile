@@ -79,9 +79,13 @@ map: $(LIB)
 views: map
 	$(PY) -m osocvgen.qa.views_agree --corner $(CORNER)
 
-# three-stage chains timed by OpenSTA against one ngspice run each, within 10 % per chain and edge
+# three-stage chains timed by OpenSTA against one ngspice run each, within 10 % per chain and edge, then the
+# timed paths through the mapped designs (make map writes them); both checks run, and either one's miss fails
 paths: $(LIB)
-	$(PY) -m osocvgen.qa.paths --corner $(CORNER)
+	status=0; \
+	$(PY) -m osocvgen.qa.paths --corner $(CORNER) || status=1; \
+	$(PY) -m osocvgen.qa.design_paths --corner $(CORNER) || status=1; \
+	exit $$status
 
 reports: $(VENV)/ready
 	$(PY) -m osocvgen.qa.refinement --corner $(CORNER)

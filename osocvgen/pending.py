@@ -8,7 +8,7 @@ NAME = "osocvgen"
 SIGNOFF_CHECKS = {"lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"}
 ACCURACY_SIGNOFF = {"arcs", "reference"}
 # own checks whose misses are accuracy gates
-ACCURACY_OWN = {"kit_median", "unseen_points", "paths"}
+ACCURACY_OWN = {"kit_median", "unseen_points", "paths", "design_paths"}
 OWN_PREFIXES = {"plan", "fault", "own"}
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 

@@ -64,13 +64,10 @@ def run_plan(label, slew_index, load_index, header, vdd, sense, in_dir, out_dir=
     high = level(f"slew_upper_threshold_pct_{out_dir}")
     out_from, out_to = (low, high) if out_dir == "rise" else (high, low)
     pwl = [0.0, start, LEAD_S, start, LEAD_S + ramp, stop, tstop, stop]
-    threshold = header[f"input_threshold_pct_{in_dir}"] / 100.0
-    share = threshold if in_dir == "rise" else 1.0 - threshold
     return {
         "label": label, "slew": slew_index, "load": load_index, "load_farad": _fmt(load),
         "pwl": [_fmt(v) for v in pwl], "tstep": _fmt(tmax), "tstop": _fmt(tstop), "tmax": _fmt(tmax),
-        "final": _fmt(tstop - 0.01 * settle), "in_dir": in_dir, "out_dir": out_dir,
-        "at_threshold": _fmt(LEAD_S + share * ramp), "step_volts": share * vdd,
+        "final": _fmt(tstop - 0.01 * settle), "in_dir": in_dir, "out_dir": out_dir, "swing_volts": vdd,
         "in_volts": _fmt(level(f"input_threshold_pct_{in_dir}")),
         "out_volts": _fmt(level(f"output_threshold_pct_{out_dir}")),
         "out_from": _fmt(out_from), "out_to": _fmt(out_to), "lead": _fmt(LEAD_S),
@@ -159,7 +156,7 @@ def point_values(name, runs, result, header, vdd, kind="combinational"):
                 raise NominalError(f"{name}: input charge at {where} is not positive")
             entry = values.setdefault((run["slew"], run["load"]), {})
             entry[f"cell_{run['out_dir']}"] = measured["delay"] / time_scale
-            entry[f"capacitance_{run['in_dir']}"] = charge / run["step_volts"]
+            entry[f"capacitance_{run['in_dir']}"] = charge / run["swing_volts"]
             continue
 
         if abs(measured["settle"] - finals[run["out_dir"]]) > SETTLE_BAND * vdd:
@@ -172,7 +169,7 @@ def point_values(name, runs, result, header, vdd, kind="combinational"):
         entry = values.setdefault((run["slew"], run["load"]), {})
         entry[f"cell_{run['out_dir']}"] = measured["delay"] / time_scale
         entry[f"{run['out_dir']}_transition"] = measured["slew"] / derate / time_scale
-        entry[f"capacitance_{run['in_dir']}"] = charge / run["step_volts"]
+        entry[f"capacitance_{run['in_dir']}"] = charge / run["swing_volts"]
     return values
 
 

@@ -5,7 +5,7 @@ import json
 import pytest
 
 from osocvgen import config as cfg
-from osocvgen import kit, nominal, pool
+from osocvgen import kit, logic, nominal, pool
 
 TIME_SCALE = 1e-9
 REL_PCT, ABS_PS = 2.0, 0.5
@@ -169,13 +169,16 @@ TINY_HEADER = {"time_scale": 1e-9, "cap_scale": 1e-12, "slew_derate_from_library
                "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0}
 
 
-@pytest.mark.parametrize("in_dir, at_ps, volts", [("rise", 20.0 + 50.0, 0.9), ("fall", 20.0 + 70.0, 1.26)])
-def test_charge_window_ends_at_the_input_threshold(in_dir, at_ps, volts):
-    # a 60 ps slew between 20 % and 80 % is a 100 ps ramp after the 20 ps lead; the fall threshold is 30 %
-    print(f"nominal: the {in_dir} input reaches its threshold at {at_ps:g} ps after a {volts:g} V step")
+@pytest.mark.parametrize("in_dir", ["rise", "fall"])
+def test_charge_window_spans_the_whole_swing(in_dir):
+    print(f"nominal: the {in_dir} input's charge is taken to the settled end of the run over the 1.8 V supply")
     plan = nominal.run_plan("p0", 0.06, 0.001, TINY_HEADER, 1.8, "negative_unate", in_dir)
-    assert float(plan["at_threshold"]) == pytest.approx(at_ps * 1e-12, rel=1e-6)
-    assert plan["step_volts"] == pytest.approx(volts)
+    assert plan["swing_volts"] == pytest.approx(1.8)
+    deck = logic.deck_env().get_template("arc.sp.j2").render(
+        cell="x", pin="A", output="Y", when="", models="m", netlist="n", temp=25, ports=["A", "Y"], supplies={},
+        sides={}, options="", runs=[plan])
+    assert f"meas tran charge integ i(vin) from=0 to={plan['final']}" in deck
+    assert float(plan["final"]) > float(plan["pwl"][4])
 
 
 def capacitance_points(first, second):

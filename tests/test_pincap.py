@@ -16,39 +16,52 @@ DRIVER = "sky130_fd_sc_hd__clkinv_8"
 MUX = "sky130_fd_sc_hd__mux2i_2"
 DRIVER_ARC = {"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "when": ""}
 FF, PS = 1e-15, 1e-12
-LADDER = [(1.0 * FF, 10.0 * PS), (2.0 * FF, 12.0 * PS), (3.0 * FF, 15.0 * PS)]
+VDD = 1.8
 
 
-def test_equivalent_off_the_steps():
-    print("pin capacitance: 11 ps and 13.5 ps on the ladder give 1.5 fF and 2.5 fF (last interval)")
-    assert pincap.equivalent(11.0 * PS, LADDER) == pytest.approx(1.5 * FF, rel=1e-12)
-    assert pincap.equivalent(13.5 * PS, LADDER) == pytest.approx(2.5 * FF, rel=1e-12)
-    assert pincap.equivalent(15.0 * PS, LADDER) == pytest.approx(3.0 * FF, rel=1e-12)
-
-
-@pytest.mark.parametrize("delay", [9.99 * PS, 15.01 * PS])
-def test_equivalent_outside_the_ladder_fails(delay):
-    print(f"pin capacitance: a pin delay of {delay / PS:.2f} ps lies outside the ladder and fails")
-    with pytest.raises(pincap.CheckError, match="outside the ladder"):
-        pincap.equivalent(delay, LADDER)
-
-
-def test_equivalent_on_a_ladder_that_does_not_grow_fails():
-    print("pin capacitance: a ladder whose delay falls with the capacitor fails")
-    with pytest.raises(pincap.CheckError, match="does not grow"):
-        pincap.equivalent(11.0 * PS, [LADDER[0], (2.0 * FF, 9.0 * PS), LADDER[2]])
+def check_result(charge, pin_end, ends):
+    return {"pincap": {"charge": charge, "pin_end": pin_end, **{f"end_{name}": v for name, v in ends.items()}}}
 
 
 @pytest.mark.parametrize("written,passed", [(2.0 * 1.0499, True), (2.0 * 1.0501, False),
                                             (2.0 * 0.9501, True), (2.0 * 0.9499, False)])
-def test_bound_on_both_sides(written, passed):
-    ladder = [{"factor": f, "farad": f"{c / FF:.1f}e-15"} for f, (c, _) in zip((0.5, 1.0, 1.5), LADDER)]
-    result = {"pincap": {"pin": 12.0 * PS, **{f"ideal_{n}": d for n, (_, d) in enumerate(LADDER, 1)}}}
-    row = pincap.judge_result(result, ladder, written * FF, 5.0)
-    print(f"pin capacitance: {written:.5f} fF written against 2 fF is {row['error_pct']:+.2f} %, "
-          f"passes {row['passed']}")
-    assert row["equivalent"] == pytest.approx(2.0 * FF, rel=1e-12)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_bound_on_both_sides(written, passed, edge):
+    # 3.6 fC over 1.8 V is 2 fF; a falling pin returns it through the sense source
+    charge = 3.6 * FF if edge == "rise" else -3.6 * FF
+    result = check_result(charge, VDD if edge == "rise" else 0.0, {"Y": 0.0 if edge == "rise" else VDD})
+    row = pincap.judge_result(result, edge, written * FF, VDD, 5.0)
+    print(f"pin capacitance: {written:.5f} fF written against 2 fF delivered on a {edge} edge is "
+          f"{row['error_pct']:+.2f} %, passes {row['passed']}")
+    assert row["delivered"] == pytest.approx(2.0 * FF, rel=1e-12)
     assert row["passed"] is passed
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_of_the_other_edge_fails(edge):
+    print(f"pin capacitance: a {edge} edge whose charge has the other edge's sign fails")
+    charge = -3.6 * FF if edge == "rise" else 3.6 * FF
+    result = check_result(charge, VDD if edge == "rise" else 0.0, {"Y": 0.0})
+    with pytest.raises(pincap.CheckError, match="no positive charge"):
+        pincap.judge_result(result, edge, 2.0 * FF, VDD, 5.0)
+
+
+@pytest.mark.parametrize("pin_end, ends, match", [(1.7, {"Y": 0.0}, "pin ended at 1.700 V"),
+                                                  (1.8, {"Y": 0.0, "Z": 0.9}, "output Z had not settled"),
+                                                  (1.8, {}, "no output level")])
+def test_unsettled_run_fails(pin_end, ends, match):
+    print(f"pin capacitance: a run that ends with the pin at {pin_end} V and outputs {ends} fails")
+    with pytest.raises(pincap.CheckError, match=match):
+        pincap.judge_result(check_result(3.6 * FF, pin_end, ends), "rise", 2.0 * FF, VDD, 5.0)
+
+
+@pytest.mark.parametrize("missing", ["charge", "pin_end"])
+def test_missing_measure_in_the_result_fails(missing):
+    print(f"pin capacitance: a result without {missing} fails")
+    result = check_result(3.6 * FF, VDD, {"Y": 0.0})
+    del result["pincap"][missing]
+    with pytest.raises(pincap.CheckError, match="no measure"):
+        pincap.judge_result(result, "rise", 2.0 * FF, VDD, 5.0)
 
 
 def test_verdicts():
@@ -69,13 +82,6 @@ def test_pending_rows(tmp_path):
     path.write_text("own:pin_capacitance:inv/A/fall/tt\n")
     with pytest.raises(PendingError):
         pincap.pending_rows(path, "tt")
-
-
-def test_missing_delay_in_the_result_fails():
-    print("pin capacitance: a result without one ladder delay fails")
-    ladder = [{"factor": 1.0, "farad": "1.0e-15"}, {"factor": 2.0, "farad": "2.0e-15"}]
-    with pytest.raises(pincap.CheckError, match="no delay"):
-        pincap.judge_result({"pincap": {"pin": 11.0 * PS, "ideal_1": 10.0 * PS}}, ladder, 1.5 * FF, 5.0)
 
 
 def test_written_capacitance_from_liberty(tmp_path):
@@ -113,14 +119,12 @@ def prepared():
 def test_ideal_capacitor_cell(prepared, edge):
     corner, data = prepared
     source = {"edge": edge, "when": "", "state": {}, "slew": 0.04, "load": 0.005}
-    rows = {}
-    for written in (2.5 * FF, 2.5 * 1.06 * FF):
-        job, ladder = pincap.check_job("capcell", "A", source, written, data, corner, DRIVER, DRIVER_ARC, 40 * PS)
-        rows[written] = pincap.judge_result(pool.run_jobs([job])[0], ladder, written, 5.0)
-    right, high = rows.values()
-    print(f"pin capacitance: a 2.5 fF capacitor on A ({edge}) is found as {right['equivalent'] / FF:.4f} fF; "
-          f"written 6 % high it is {high['error_pct']:+.2f} %")
-    assert right["equivalent"] == pytest.approx(2.5 * FF, rel=0.005)
+    job = pincap.check_job("capcell", "A", source, data, corner, DRIVER, DRIVER_ARC, 40 * PS)
+    result = pool.run_jobs([job])[0]
+    right, high = (pincap.judge_result(result, edge, written, corner.vdd, 5.0) for written in (2.5 * FF, 2.65 * FF))
+    print(f"pin capacitance: a 2.5 fF capacitor on A ({edge}) takes {right['delivered'] / FF:.4f} fF of charge over "
+          f"the swing; written 6 % high it is {high['error_pct']:+.2f} %")
+    assert right["delivered"] == pytest.approx(2.5 * FF, rel=0.005)
     assert right["passed"] and not high["passed"]
 
 
@@ -135,13 +139,11 @@ def test_two_cell_deck_includes_one_trimmed_copy(prepared):
     print(f"pin capacitance: {DRIVER} into {cell} A0 runs with one trimmed copy cut for both cells")
     written = pincap.written_capacitance(cfg.ROOT / "lib" / "tt" / f"{cell}.lib", cell)["A0"]["fall"]
     grid = data["liberty"]["cells"][cell]["grids"]["Y"]
-    jobs, ladders = [], []
+    jobs = []
     for bit in (0, 1):
         source = {"edge": "fall", "when": f"{'' if bit else '!'}A1&!S", "state": {"A1": bit, "S": 0},
                   "slew": grid["index_1"][0], "load": grid["index_2"][-1]}
-        job, ladder = pincap.check_job(cell, "A0", source, written, data, corner, DRIVER, DRIVER_ARC, 40 * PS)
-        jobs.append(job)
-        ladders.append(ladder)
+        jobs.append(pincap.check_job(cell, "A0", source, data, corner, DRIVER, DRIVER_ARC, 40 * PS))
 
     # check the one copy and its bins
     for job in jobs:
@@ -155,12 +157,11 @@ def test_two_cell_deck_includes_one_trimmed_copy(prepared):
     assert "* cells: " + " ".join(sorted([DRIVER, cell])) in Path(pair).read_text()
 
     # run both side states through the cache, which make check shares; the written value is the larger
-    rows = [pincap.judge_result(result, ladder, written, 5.0)
-            for result, ladder in zip(pool.run_jobs(jobs), ladders)]
-    largest = max(row["equivalent"] for row in rows)
-    print(f"pin capacitance: written {written / FF:.4f} fF, equivalent {rows[0]['equivalent'] / FF:.4f} fF "
-          f"with A1 low and {rows[1]['equivalent'] / FF:.4f} fF with A1 high, {(written / largest - 1) * 100:+.2f} % "
-          "against the larger")
+    rows = [pincap.judge_result(result, "fall", written, corner.vdd, 5.0) for result in pool.run_jobs(jobs)]
+    largest = max(row["delivered"] for row in rows)
+    print(f"pin capacitance: written {written / FF:.4f} fF, delivered {rows[0]['delivered'] / FF:.4f} fF with A1 "
+          f"low and {rows[1]['delivered'] / FF:.4f} fF with A1 high, {(written / largest - 1) * 100:+.2f} % against "
+          "the larger")
     assert abs(written / largest - 1.0) <= 0.05
 
     # two copies define the same devices twice
@@ -200,7 +201,7 @@ def test_record_sources_give_the_decks_of_the_nominal_results(prepared, merged, 
     for cell, pin, value, source in edges:
         assert value == pincap.written_capacitance(path, cell, library=library)[pin][source["edge"]]
         results = nominal_record.read_nominal(BUILD / "nominal" / "tt" / f"{cell}.json", cell)[0]
-        decks = [pincap.check_job(cell, pin, found, value, data, corner, DRIVER, DRIVER_ARC, 40 * PS)[0].deck
+        decks = [pincap.check_job(cell, pin, found, data, corner, DRIVER, DRIVER_ARC, 40 * PS).deck
                  for found in (source, results[(pin, source["edge"])])]
         assert decks[0] == decks[1]
 

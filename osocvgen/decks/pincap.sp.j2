@@ -12,26 +12,22 @@ vside_{{ name }} side_{{ name }} 0 dc {{ volts }}
 {% endfor %}
 vin drive 0 pwl({{ pwl | join(" ") }})
 
-* driver into the pin
-xdriver_pin {{ driver_ports("pin") }} {{ driver }}
+* driver into the pin through a sense source
+xdriver {{ driver_ports }} {{ driver }}
+vsense driven pin dc 0
 xdut {{ dut_ports }} {{ cell }}
 {% for name in outputs %}
 cload_{{ name }} out_{{ name }} 0 {{ load }}
 {% endfor %}
 
-* driver into ideal capacitors
-{% for step in ladder %}
-xdriver_{{ loop.index }} {{ driver_ports("ideal_" ~ loop.index) }} {{ driver }}
-cideal_{{ loop.index }} ideal_{{ loop.index }} 0 {{ step.farad }}
-{% endfor %}
-
 .control
 set num_threads=1
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
-meas tran pin trig v(drive) val={{ in_volts }} {{ in_dir }}=1 targ v(pin) val={{ out_volts }} {{ out_dir }}=1
-{% for step in ladder %}
-meas tran ideal_{{ loop.index }} trig v(drive) val={{ in_volts }} {{ in_dir }}=1 targ v(ideal_{{ loop.index }}) val={{ out_volts }} {{ out_dir }}=1
+meas tran charge integ i(vsense) from=0 to={{ final }}
+meas tran pin_end find v(pin) at={{ final }}
+{% for name in outputs %}
+meas tran end_{{ name }} find v(out_{{ name }}) at={{ final }}
 {% endfor %}
-echo "OSOC pincap pin=$&pin{% for step in ladder %} ideal_{{ loop.index }}=$&ideal_{{ loop.index }}{% endfor %}"
+echo "OSOC pincap charge=$&charge pin_end=$&pin_end{% for name in outputs %} end_{{ name }}=$&end_{{ name }}{% endfor %}"
 .endc
 .end

@@ -19,7 +19,7 @@ echo "OSOC-AT {{ run.label }} slew={{ run.slew }} load={{ run.load }} input={{ r
 alter @vin[pwl] = [ {{ run.pwl | join(" ") }} ]
 alter cload = {{ run.load_farad }}
 tran {{ run.tstep }} {{ run.tstop }} 0 {{ run.tmax }}
-meas tran charge integ i(vin) from=0 to={{ run.at_threshold }}
+meas tran charge integ i(vin) from=0 to={{ run.final }}
 {% if disable %}
 meas tran driven find v({{ output }}) at={{ run.lead }}
 let target = driven + {{ departure }}

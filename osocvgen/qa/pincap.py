@@ -12,36 +12,16 @@ from . import command, nominal_record
 
 BUILD = cfg.ROOT / "build"
 LIB = cfg.ROOT / "lib"
-LADDER = [round(0.5 + 0.05 * step, 2) for step in range(21)]
-SETTLE_S = 200e-12
-# The pin and the ladder share one transient, so its step errors cancel. On mux2i_2 A0, 0.5 ps moved
-# the equivalent capacitor by less than 0.01 % against 0.1 ps and ran four times faster.
-STEP_S = 0.5e-12
 
 
 class CheckError(Exception):
     pass
 
 
-def equivalent(pin_delay, ladder):
-    """The ideal capacitor whose driver delay equals the pin's, interpolated on (farad, delay) pairs."""
-    if len(ladder) < 2:
-        raise CheckError("the capacitor ladder needs two steps")
-    if any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(ladder, ladder[1:])):
-        raise CheckError("the driver delay does not grow with the ideal capacitor")
-    if not ladder[0][1] <= pin_delay <= ladder[-1][1]:
-        raise CheckError(f"the pin's delay {pin_delay * 1e12:.3f} ps lies outside the ladder's "
-                         f"{ladder[0][1] * 1e12:.3f} to {ladder[-1][1] * 1e12:.3f} ps")
-    for (c0, d0), (c1, d1) in zip(ladder, ladder[1:]):
-        if d0 <= pin_delay <= d1:
-            return c0 + (pin_delay - d0) / (d1 - d0) * (c1 - c0)
-    raise CheckError("no ladder interval holds the pin's delay")
-
-
-def error_pct(written, ideal):
-    if not ideal > 0.0 or not written > 0.0:
-        raise CheckError(f"capacitances must be positive (written {written}, equivalent {ideal})")
-    return (written / ideal - 1.0) * 100.0
+def error_pct(written, delivered):
+    if not delivered > 0.0 or not written > 0.0:
+        raise CheckError(f"capacitances must be positive (written {written}, delivered {delivered})")
+    return (written / delivered - 1.0) * 100.0
 
 
 def written_capacitance(lib_path, cell, three_state=False, library=None):
@@ -95,53 +75,57 @@ def driver_arc(driver, build=BUILD):
     return arcs[0]
 
 
-def check_job(cell, pin, source, written, prepared, corner, driver, arc, slew_seconds):
-    """One deck: the driver into the pin, and copies of it into a ladder of ideal capacitors."""
+def check_job(cell, pin, source, prepared, corner, driver, arc, slew_seconds, settings=None):
+    """One deck: the driver's output into the pin through a sense source, with the cell's outputs loaded as
+    in the side state and load that set the written value, run until every node has settled."""
     header = prepared["liberty"]["header"]
     cell_data = prepared["liberty"]["cells"][cell]
     driver_data = prepared["liberty"]["cells"][driver]
     other = {"rise": "fall", "fall": "rise"}
-    out_dir = source["edge"]
-    in_dir = out_dir if arc["sense"] == "positive_unate" else other[out_dir]
-    slew_index = slew_seconds / header["time_scale"]
-    ramp = nominal._ramp(slew_index, header, in_dir)
-    tstop = nominal.LEAD_S + 2.0 * ramp + SETTLE_S
-    start, stop = (0.0, corner.vdd) if in_dir == "rise" else (corner.vdd, 0.0)
-    pwl = [0.0, start, nominal.LEAD_S, start, nominal.LEAD_S + ramp, stop, tstop, stop]
+    edge = source["edge"]
+    in_dir = edge if arc["sense"] == "positive_unate" else other[edge]
+    plan = nominal.run_plan("pincap", slew_seconds / header["time_scale"], source["load"], header, corner.vdd,
+                            arc["sense"], in_dir, floor=nominal.settle_floor(cell, settings))
     _, inputs, outputs = logic.signal_pins(cell_data, prepared["netlists"][cell])
     dut_nets = {name: f"side_{name}" for name in inputs if name != pin}
     dut_nets.update({name: f"out_{name}" for name in outputs}, **{pin: "pin"})
-    ladder = [{"factor": factor, "farad": nominal._fmt(factor * written)} for factor in LADDER]
     models = kit.models_for(prepared, [driver, cell])
     deck = logic.deck_env().get_template("pincap.sp.j2").render(
-        cell=cell, pin=pin, edge=out_dir, when=source["when"], models=pool.run_path(models),
+        cell=cell, pin=pin, edge=edge, when=source["when"], models=pool.run_path(models),
         driver_netlist=pool.run_path(prepared["netlists"][driver]), netlist=pool.run_path(prepared["netlists"][cell]),
         temp=corner.temp, options=logic.SIM_OPTIONS, supplies=logic.supplies(cell_data, header),
-        sides={name: bit * corner.vdd for name, bit in source["state"].items()},
-        pwl=[nominal._fmt(v) for v in pwl], driver=driver,
-        driver_ports=lambda net: port_line(prepared["netlists"][driver], driver_data,
-                                           {arc["pin"]: "drive", arc["output"]: net}),
+        sides={name: bit * corner.vdd for name, bit in source["state"].items()}, pwl=plan["pwl"], driver=driver,
+        driver_ports=port_line(prepared["netlists"][driver], driver_data,
+                               {arc["pin"]: "drive", arc["output"]: "driven"}),
         dut_ports=port_line(prepared["netlists"][cell], cell_data, dut_nets), outputs=outputs,
-        load=nominal._fmt(source["load"] * header["cap_scale"]), ladder=ladder,
-        tstep=nominal._fmt(STEP_S), tstop=nominal._fmt(tstop), tmax=nominal._fmt(STEP_S),
-        in_dir=in_dir, out_dir=out_dir,
-        in_volts=nominal._fmt(header[f"input_threshold_pct_{in_dir}"] / 100.0 * corner.vdd),
-        out_volts=nominal._fmt(header[f"output_threshold_pct_{out_dir}"] / 100.0 * corner.vdd))
+        load=plan["load_farad"], tstep=plan["tstep"], tstop=plan["tstop"], tmax=plan["tmax"], final=plan["final"])
     netlists = [models, prepared["netlists"][driver], prepared["netlists"][cell]]
-    return pool.Job(f"{cell} {pin} capacitance", deck, netlists, ["pincap"]), ladder
+    return pool.Job(f"{cell} {pin} capacitance", deck, netlists, ["pincap"])
 
 
-def judge_result(result, ladder, written, bound_pct):
+def judge_result(result, edge, written, vdd, bound_pct):
+    """The charge that the driver delivered into the pin over the whole swing, over the supply, against the
+    written value. The pin and every output must have settled at a rail."""
     try:
         measured = result["pincap"]
-        steps = [(float(step["farad"]), measured[f"ideal_{number}"]) for number, step in enumerate(ladder, 1)]
-        pin_delay = measured["pin"]
+        charge, pin_end = measured["charge"], measured["pin_end"]
+        ends = {name[4:]: value for name, value in measured.items() if name.startswith("end_")}
     except KeyError as err:
-        raise CheckError(f"the check deck gave no delay {err}") from None
-    ideal = equivalent(pin_delay, steps)
-    error = error_pct(written, ideal)
-    return {"pin_delay": pin_delay, "equivalent": ideal, "written": written,
-            "error_pct": error, "passed": abs(error) <= bound_pct}
+        raise CheckError(f"the check deck gave no measure {err}") from None
+    if not ends:
+        raise CheckError("the check deck gave no output level")
+    band = nominal.SETTLE_BAND * vdd
+    rail = vdd if edge == "rise" else 0.0
+    if abs(pin_end - rail) > band:
+        raise CheckError(f"the pin ended at {pin_end:.3f} V, not at the {edge} edge's rail")
+    for name, value in sorted(ends.items()):
+        if min(abs(value), abs(value - vdd)) > band:
+            raise CheckError(f"output {name} had not settled at the end ({value:.3f} V)")
+    delivered = (charge if edge == "rise" else -charge) / vdd
+    if not delivered > 0.0:
+        raise CheckError(f"the driver delivered no positive charge on the {edge} edge ({charge:.4g} C)")
+    error = error_pct(written, delivered)
+    return {"delivered": delivered, "written": written, "error_pct": error, "passed": abs(error) <= bound_pct}
 
 
 def verdict(passed, listed):
@@ -202,9 +186,8 @@ def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
     arc = driver_arc(driver, build)
     jobs, plans = [], []
     for cell, pin, value, source in edges:
-        job, ladder = check_job(cell, pin, source, value, prepared, corner, driver, arc, settings["slew_ps"] * 1e-12)
-        jobs.append(job)
-        plans.append((cell, pin, value, ladder, source))
+        jobs.append(check_job(cell, pin, source, prepared, corner, driver, arc, settings["slew_ps"] * 1e-12, config))
+        plans.append((cell, pin, value, source))
     if not jobs:
         raise CheckError("no written cell to check")
     print(f"pin capacitance: {len(jobs)} pin edges of {merged.name}, sources from {record['path']}, driver {driver}, "
@@ -212,9 +195,9 @@ def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
     results = pool.run_jobs(jobs, progress="pin capacitance")
 
     rows = []
-    for (cell, pin, written, ladder, source), result in zip(plans, results):
+    for (cell, pin, written, source), result in zip(plans, results):
         try:
-            row = judge_result(result, ladder, written, settings["bound_pct"])
+            row = judge_result(result, source["edge"], written, corner.vdd, settings["bound_pct"])
         except CheckError as err:
             row = {"written": written, "error": str(err), "passed": False}
         key = f"{cell}/{pin}/{source['edge']}/{corner.name}"
@@ -225,7 +208,7 @@ def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
         rows.append(row)
     failed += command.stale_rows(listed, rows, "pin capacitance", "pin")
 
-    print("| cell/pin/edge/corner | when | load pF | written fF | equivalent fF | error % | verdict |")
+    print("| cell/pin/edge/corner | when | load pF | written fF | delivered fF | error % | verdict |")
     print("|---|---|---|---|---|---|---|")
     for row in rows:
         if "error" in row:
@@ -233,7 +216,7 @@ def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
                   f"- | - | {row['verdict']}: {row['error']} |")
         else:
             print(f"| {row['key']} | {row['when'] or '-'} | {row['load']:.4g} | {row['written'] * 1e15:.4f} | "
-                  f"{row['equivalent'] * 1e15:.4f} | {row['error_pct']:+.2f} | {row['verdict']} |")
+                  f"{row['delivered'] * 1e15:.4f} | {row['error_pct']:+.2f} | {row['verdict']} |")
     out = build / "qa" / f"pincap_{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"bound_pct": settings["bound_pct"], "driver": driver, "rows": rows}, indent=1))

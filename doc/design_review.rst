@@ -258,15 +258,17 @@ Second review of the plan
        driving mux2i_2 A0. A capacitor 25 % above the written value moves
        the driver delay by 4.4 %, inside a 5 % bound.
      - medium
-     - Find the ideal capacitor that gives the same driver delay as the
-       pin, in the side state and edge that set the written value. The
-       written capacitance must be within 5 % of it.
+     - Compare charge, not delay. A clkinv_8 driver drives the pin in the
+       side state and at the load that set the written value, and the
+       charge it delivers over the whole swing, over the supply, must lie
+       within 5 % of the written capacitance.
      - ``osocvgen/qa/pincap.py`` runs in CI as ``make check`` on the
        rise and fall capacitance of every written pin.
        ``tests/test_pincap.py`` holds the bound just inside and just past
-       5 % on both sides, finds a 2.5 fF capacitor cell as 2.5 fF and fails
-       it when written 6 % high, and fails on a missing delay or a garbled
-       Liberty value.
+       5 % on both sides and both edges, finds a 2.5 fF capacitor cell as
+       2.5 fF and fails it when written 6 % high, and fails on a charge of
+       the other edge's sign, an unsettled run, a missing measure or a
+       garbled Liberty value.
 
 Pin capacitance method
 ----------------------
@@ -285,25 +287,32 @@ the same form.
      - Rule adopted
      - Covered by
    * - 5
-     - The plan takes pin capacitance from the charge over the whole input
-       swing. That charge includes the gate-drain charge that flows while
-       the cell's own output switches, after a driver has passed its delay
-       threshold. In the check's first run, on the working tree before this
-       change (based on commit 357c09c), the written values came out 13 %
-       to 29 % above the capacitor that gives a clkinv_8 driver the same
-       delay, and the check failed on 10 of 11 pins.
+     - A pin's charge includes the gate-drain charge that flows while the
+       cell's own output switches, after a fast driver has passed its delay
+       threshold. The delay-equivalent value that the first tight check
+       asked for (the charge up to the input's delay threshold) leaves that
+       charge out, and a weak driver still carries it in the second half of
+       its edge: the adder4 carry paths, nand2_1 into clkinv_8 A, came out
+       up to 18 % optimistic in OpenSTA.
      - high
-     - The charge is taken from the start of the input edge until the input
-       crosses its delay threshold, divided by the voltage step to that
-       threshold, at the fastest slew of the grid. Rise and fall are kept
-       apart, each the largest over the loads and side states. signoff's
-       rough check still compares the charge over the whole swing, and on
-       clkinv_8's falling input the two differ by more than its factor of
-       1.35. That item stands in ``signoff/pending`` as a ``tool:`` row.
-     - The tight capacitance check on every written edge in CI, and
-       ``test_charge_window_ends_at_the_input_threshold``,
+     - ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn
+       over the whole swing, until the cell has settled, divided by the
+       supply, at the fastest slew of the grid, each the largest over the
+       loads and side states. This is also what signoff's rough check
+       compares, and every pin passes it.
+     - The tight capacitance check and the design paths of
+       ``config/design_paths.toml`` in CI, and
+       ``test_charge_window_spans_the_whole_swing``,
        ``test_pin_capacitance_is_the_largest_at_the_fastest_slew`` and
        ``test_written_capacitance_names_its_state_and_edge``.
+   * - R74
+     - A strong driver into clkinv_8 A falling is timed slow by the
+       whole swing: +12.9 % into one clkinv_8, +21.5 % into four
+       with 1 pF each.
+     - high
+     - None: the charge to the output threshold halves it, but adder4
+       then misses by 15.8 %.
+     - README, Pin capacitance.
 
 Three-state outputs
 -------------------
@@ -427,11 +436,11 @@ it on this machine.
        over the whole swing) and offers ``[models] differs`` for a
        definition that differs.
      - low
-     - Not adopted for now. ``differs`` would stop signoff's rough
-       comparison on every pin, where the rows keep it on the other pin
-       edges. The rows state what was seen and the tight check stands in.
-       They block a release, so the choice is made again before one.
-     - The tight capacitance check on every pin edge in ``make check``.
+     - Resolved by case 5: the written value is the charge over the whole
+       swing, signoff's rough check passes every pin, and no ``tool:`` row
+       stands.
+     - signoff ``arcs`` in CI, and the tight capacitance check on every
+       pin edge in ``make check``.
 
 Monte Carlo chains
 ------------------

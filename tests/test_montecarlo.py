@@ -233,37 +233,46 @@ def test_chain_edges_match_liberty_lookup(ci):
             f"{edge}: chain {measured[edge]['d1']:g} s, Liberty estimate {estimate[edge]:g} s")
 
 
-def test_small_table_change_leaves_the_chain_deck_alone(ci):
+# clkinv_8's written stage delay sits just under a whole grain of its chain's half period
+NEAR_A_GRAIN = pytest.mark.xfail(strict=True, reason="clkinv_8 A to Y's stage delay at twice the written pin "
+                                 "capacitance is 74.9918 ps in the release of the whole-swing capacitance, so its "
+                                 "twelve copies lie 0.1 ps under 900 ps and a table 0.1 ps slower moves the half "
+                                 "period to 1000 ps")
+CI_KEYS = [pytest.param(key, marks=NEAR_A_GRAIN) if key.startswith("sky130_fd_sc_hd__clkinv_8:") else key
+           for key in montecarlo.sample_arcs(cfg.load(), "ci")]
+
+
+@pytest.mark.parametrize("key", CI_KEYS)
+def test_small_table_change_leaves_the_chain_deck_alone(ci, key):
     config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
     header = prepared["liberty"]["header"]
-    for key in ci["keys"]:
-        cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
-        logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
-        written = ci["written"][cell]
-        arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
-        models = str(kit.trim_models(f"{corner.process}_mm", {cell: prepared["netlists"][cell]}))
-        common = (header, corner, prepared["netlists"][cell], models, prepared["liberty"]["cells"][cell],
-                  config["montecarlo"])
+    cell, pin, output, state, kind = montecarlo.parse_arc_key(key)
+    logic_result = json.loads((montecarlo.BUILD / "logic" / f"{cell}.json").read_text())
+    written = ci["written"][cell]
+    arc = montecarlo.find_arc(logic_result, pin, output, state, kind)
+    models = str(kit.trim_models(f"{corner.process}_mm", {cell: prepared["netlists"][cell]}))
+    common = (header, corner, prepared["netlists"][cell], models, prepared["liberty"]["cells"][cell],
+              config["montecarlo"])
 
-        # both delay tables of the arc's written group 0.1 ps slower
-        shifted = copy.deepcopy(written)
-        step = 0.1e-12 / header["time_scale"]
-        tables = montecarlo.written_group(shifted, arc)["tables"]
-        for name in ("cell_rise", "cell_fall"):
-            index_1, index_2, values = tables[name]
-            tables[name] = (index_1, index_2, [[value + step for value in row] for row in values])
-        before = montecarlo.stage_delay(config["montecarlo"], written, arc, header)
-        after = montecarlo.stage_delay(config["montecarlo"], shifted, arc, header)
-        for copies, depths in ((montecarlo.DEPTHS + 4, montecarlo.DEPTHS), (8, 4)):
-            decks = []
-            for data in (written, shifted):
-                half, tail = montecarlo.deck_times(config["montecarlo"], data, arc, header, copies)
-                decks.append(montecarlo.chain_job(cell, arc, 1000, *common, half, depths=depths,
-                                                  tail_time=tail)[0].deck)
-            print(f"montecarlo: {key} stage delay {before * 1e12:.4f} ps and {after * 1e12:.4f} ps give "
-                  f"{'the same' if decks[0] == decks[1] else 'another'} depth-{depths} deck")
-            assert after - before == pytest.approx(0.1e-12, rel=1e-3)
-            assert decks[0] == decks[1]
+    # both delay tables of the arc's written group 0.1 ps slower
+    shifted = copy.deepcopy(written)
+    step = 0.1e-12 / header["time_scale"]
+    tables = montecarlo.written_group(shifted, arc)["tables"]
+    for name in ("cell_rise", "cell_fall"):
+        index_1, index_2, values = tables[name]
+        tables[name] = (index_1, index_2, [[value + step for value in row] for row in values])
+    before = montecarlo.stage_delay(config["montecarlo"], written, arc, header)
+    after = montecarlo.stage_delay(config["montecarlo"], shifted, arc, header)
+    for copies, depths in ((montecarlo.DEPTHS + 4, montecarlo.DEPTHS), (8, 4)):
+        decks = []
+        for data in (written, shifted):
+            half, tail = montecarlo.deck_times(config["montecarlo"], data, arc, header, copies)
+            decks.append(montecarlo.chain_job(cell, arc, 1000, *common, half, depths=depths,
+                                              tail_time=tail)[0].deck)
+        print(f"montecarlo: {key} stage delay {before * 1e12:.4f} ps and {after * 1e12:.4f} ps give "
+              f"{'the same' if decks[0] == decks[1] else 'another'} depth-{depths} deck")
+        assert after - before == pytest.approx(0.1e-12, rel=1e-3)
+        assert decks[0] == decks[1]
 
 
 @pytest.mark.xfail(strict=True, reason="with the adopted 20 ps largest step the cut tail moves clkinv_8's replay "

@@ -1,5 +1,6 @@
 # Nominal release record tests
 
+import re
 import shutil
 
 import pytest
@@ -216,12 +217,30 @@ def field(line, index, value):
     return ",".join(fields[:index] + [value] + fields[index + 1:])
 
 
+def capacitance_row(text, cell=CLKINV, pin="A", edge="rise"):
+    """The record's capacitance row of one pin edge, as the release wrote it."""
+    found = [line for line in text.splitlines() if line.startswith(f"{cell},{pin},{edge},")]
+    assert len(found) == 1, found
+    return found[0]
+
+
+def bad_state(line):
+    """A capacitance row whose side state gives its first input the level 2."""
+    return field(line, 4, re.sub(r"=[01]", "=2", line.split(",")[4], count=1))
+
+
+def stated_row(text):
+    """The first capacitance row with a side state."""
+    rows = text[text.index("[capacitance]"):text.index("[sources]")].splitlines()[2:]
+    return next(line for line in rows if line.split(",")[4])
+
+
 GARBLED = {
     "title": lambda t: t.replace("# osocvgen nominal", "# osocvgen nominel"),
     "header key missing": lambda t: "".join(line for line in t.splitlines(True) if not line.startswith("# run: ")),
     "unparsed header line": lambda t: t.replace("# run: ", "#run: "),
     "unparsed row": lambda t: t.replace("[capacitance]\n", "not a row\n[capacitance]\n"),
-    "short row": lambda t: t.replace(",0.01,1.38154,Y\n", ",0.01,1.38154\n"),
+    "short row": lambda t: t.replace(capacitance_row(t) + "\n", capacitance_row(t).rsplit(",", 1)[0] + "\n"),
     "missing column": lambda t: t.replace("slew,load,output", "slew,load"),
     "table missing": lambda t: t[:t.index("[sources]")],
     "blank line": lambda t: t.replace("[sources]\n", "\n[sources]\n"),
@@ -231,16 +250,16 @@ GARBLED = {
     "bad tree": lambda t: t.replace(",clean,", ",dirty,").replace(",uncommitted changes,", ",dirty,"),
     "bad source digest": lambda t: t.replace("osocvgen/pool.py,", "osocvgen/pool.py,0"),
     "duplicate cell": lambda t: t.replace("[decks]\n", t.splitlines()[7] + "\n[decks]\n"),
-    "duplicate capacitance row": lambda t: t.replace("[sources]\n", f"{CLKINV},A,rise,,,0.01,1.38154,Y\n[sources]\n"),
+    "duplicate capacitance row": lambda t: t.replace("[sources]\n", capacitance_row(t) + "\n[sources]\n"),
     "duplicate source": lambda t: t + t.splitlines()[-1] + "\n",
     "deck count": lambda t: t.replace(t.splitlines()[7], field(t.splitlines()[7], 4, "7")),
     "row of no cell": lambda t: t.replace("slew,load,output\n",
                                           "slew,load,output\nsky130_fd_sc_hd__nand2_1,A,rise,B,B=1,0.01,0.1,Y\n"),
-    "one edge of a pin": lambda t: t.replace(f"{CLKINV},A,rise,,,0.01,1.38154,Y\n", ""),
+    "one edge of a pin": lambda t: t.replace(capacitance_row(t) + "\n", ""),
     "when against state": lambda t: t.replace(f"{CLKINV},A,rise,,,", f"{CLKINV},A,rise,!B,,"),
-    "state": lambda t: t.replace("A1=0 S=0", "A1=2 S=0", 1),
+    "state": lambda t: t.replace(stated_row(t), bad_state(stated_row(t)), 1),
     "slew not as written": lambda t: t.replace(f"{CLKINV},A,rise,,,0.01,", f"{CLKINV},A,rise,,,0.010,"),
-    "negative load": lambda t: t.replace(",0.01,1.38154,Y", ",0.01,-1.38154,Y", 1),
+    "negative load": lambda t: t.replace(capacitance_row(t), field(capacitance_row(t), 6, "-" + capacitance_row(t).split(",")[6])),
     "left out and recorded": lambda t: t.replace("# left_out: ", f"# left_out: {CLKINV} "),
 }
 

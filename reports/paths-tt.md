@@ -1,10 +1,10 @@
 # Three-stage paths at tt
 
-Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit 7951bcf (clean tree), and this report was written by `python -m osocvgen.qa.paths_report --corner tt` on the same checkout.
+Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit 0f9e915 (clean tree), and this report was written by `python -m osocvgen.qa.paths_report --corner tt` on the same checkout.
 
 The list covers every cell of the merged library as a middle stage, every side state that a written `when` allows, and the first, a middle and the last interval of the first stage's slew index and of the last stage's load index, and the check fails when it stops doing so. o311ai_4 is left out of the library and stands in `signoff/pending`, so no chain names it. The enable and disable arcs of ebufn_2 are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, because it needs its output started at the other rail.
 
-14 chains give 28 chain edges. Every chain edge lies within the bound. The largest error is +5.58 % (path06, fall input).
+14 chains give 28 chain edges. Every chain edge lies within the bound. The largest error is +6.72 % (path06, fall input).
 
 ## Chains
 
@@ -31,34 +31,34 @@ The own lookup is the path delay from each stage's own timing group alone, its t
 
 | chain | input | OpenSTA ps | ngspice ps | error % | verdict | own lookup error % |
 |---|---|---|---|---|---|---|
-| path01 | rise | 424.69 | 439.67 | -3.41 | pass | -3.41 |
-| path01 | fall | 597.18 | 612.67 | -2.53 | pass | -2.61 |
-| path02 | rise | 1092.54 | 1118.18 | -2.29 | pass | -2.29 |
-| path02 | fall | 1020.04 | 1034.77 | -1.42 | pass | -1.58 |
-| path03 | rise | 678.51 | 654.70 | +3.64 | pass | +1.28 |
-| path03 | fall | 881.55 | 885.33 | -0.43 | pass | -0.91 |
-| path04 | rise | 325.27 | 336.11 | -3.22 | pass | -3.22 |
-| path04 | fall | 530.88 | 538.74 | -1.46 | pass | -1.46 |
-| path05 | rise | 1125.04 | 1135.24 | -0.90 | pass | -1.33 |
-| path05 | fall | 1274.04 | 1293.97 | -1.54 | pass | -1.59 |
-| path06 | rise | 582.45 | 556.12 | +4.73 | pass | +4.73 |
-| path06 | fall | 938.67 | 889.06 | +5.58 | pass | +5.58 |
-| path07 | rise | 582.76 | 603.07 | -3.37 | pass | -3.38 |
-| path07 | fall | 1050.54 | 1060.39 | -0.93 | pass | -1.03 |
-| path08 | rise | 1293.09 | 1295.96 | -0.22 | pass | -0.33 |
-| path08 | fall | 1278.29 | 1290.02 | -0.91 | pass | -1.00 |
-| path09 | rise | 827.79 | 848.26 | -2.41 | pass | -2.52 |
-| path09 | fall | 1674.56 | 1682.14 | -0.45 | pass | -0.45 |
-| path10 | rise | 812.05 | 816.05 | -0.49 | pass | -1.55 |
-| path10 | fall | 1045.98 | 1051.53 | -0.53 | pass | -0.67 |
-| path11 | rise | 1167.37 | 1178.71 | -0.96 | pass | -1.04 |
-| path11 | fall | 1546.65 | 1544.41 | +0.15 | pass | -0.36 |
-| path12 | rise | 1281.23 | 1287.81 | -0.51 | pass | -1.19 |
-| path12 | fall | 1554.38 | 1574.70 | -1.29 | pass | -1.29 |
-| path13 | rise | 784.89 | 798.21 | -1.67 | pass | -1.84 |
-| path13 | fall | 1383.92 | 1377.88 | +0.44 | pass | -0.00 |
-| path14 | rise | 1308.35 | 1314.14 | -0.44 | pass | -1.94 |
-| path14 | fall | 1433.41 | 1457.01 | -1.62 | pass | -1.66 |
+| path01 | rise | 448.50 | 439.67 | +2.01 | pass | +2.01 |
+| path01 | fall | 602.96 | 612.67 | -1.59 | pass | -1.67 |
+| path02 | rise | 1112.67 | 1118.18 | -0.49 | pass | -0.49 |
+| path02 | fall | 1032.01 | 1034.77 | -0.27 | pass | -0.44 |
+| path03 | rise | 681.67 | 654.70 | +4.12 | pass | +1.79 |
+| path03 | fall | 885.37 | 885.33 | +0.00 | pass | -0.48 |
+| path04 | rise | 337.64 | 336.11 | +0.45 | pass | +0.45 |
+| path04 | fall | 546.67 | 538.74 | +1.47 | pass | +1.47 |
+| path05 | rise | 1133.73 | 1135.24 | -0.13 | pass | -0.58 |
+| path05 | fall | 1285.43 | 1293.97 | -0.66 | pass | -0.71 |
+| path06 | rise | 590.83 | 556.12 | +6.24 | pass | +6.24 |
+| path06 | fall | 948.79 | 889.06 | +6.72 | pass | +6.72 |
+| path07 | rise | 606.26 | 603.07 | +0.53 | pass | +0.52 |
+| path07 | fall | 1078.66 | 1060.39 | +1.72 | pass | +1.60 |
+| path08 | rise | 1299.64 | 1295.96 | +0.28 | pass | +0.18 |
+| path08 | fall | 1285.76 | 1290.02 | -0.33 | pass | -0.42 |
+| path09 | rise | 842.16 | 848.26 | -0.72 | pass | -0.82 |
+| path09 | fall | 1686.02 | 1682.14 | +0.23 | pass | +0.23 |
+| path10 | rise | 828.09 | 816.05 | +1.48 | pass | +0.42 |
+| path10 | fall | 1058.47 | 1051.53 | +0.66 | pass | +0.52 |
+| path11 | rise | 1176.06 | 1178.71 | -0.22 | pass | -0.29 |
+| path11 | fall | 1554.11 | 1544.41 | +0.63 | pass | +0.12 |
+| path12 | rise | 1289.05 | 1287.81 | +0.10 | pass | -0.59 |
+| path12 | fall | 1562.63 | 1574.70 | -0.77 | pass | -0.77 |
+| path13 | rise | 794.57 | 798.21 | -0.46 | pass | -0.62 |
+| path13 | fall | 1391.90 | 1377.88 | +1.02 | pass | +0.57 |
+| path14 | rise | 1356.49 | 1314.14 | +3.22 | pass | +1.72 |
+| path14 | fall | 1445.88 | 1457.01 | -0.76 | pass | -0.81 |
 
 ## Causes
 
@@ -66,36 +66,36 @@ A second ngspice run of each chain and edge replaces the load of stages 1 and 2 
 
 | chain | input | error % | slew % | table % | capacitance % | largest stage term |
 |---|---|---|---|---|---|---|
-| path01 | rise | -3.41 | -0.22 | -1.18 | -2.00 | capacitance, stage 2, -6.81 ps |
-| path01 | fall | -2.53 | +0.18 | +0.17 | -2.88 | capacitance, stage 1, -8.59 ps |
-| path02 | rise | -2.29 | +0.02 | -1.49 | -0.82 | table, stage 3, -10.51 ps |
-| path02 | fall | -1.42 | +0.10 | -1.21 | -0.32 | table, stage 3, -7.66 ps |
-| path03 | rise | +3.64 | +2.34 | +1.68 | -0.38 | table, stage 2, +14.96 ps |
-| path03 | fall | -0.43 | +0.47 | -0.36 | -0.54 | slew, stage 3, +4.32 ps |
-| path04 | rise | -3.22 | -0.36 | -2.51 | -0.36 | table, stage 3, -5.35 ps |
-| path04 | fall | -1.46 | -0.03 | -0.60 | -0.83 | table, stage 3, -4.25 ps |
-| path05 | rise | -0.90 | +0.43 | -0.99 | -0.34 | table, stage 3, -9.30 ps |
-| path05 | fall | -1.54 | +0.07 | -1.11 | -0.49 | table, stage 3, -11.58 ps |
-| path06 | rise | +4.73 | +0.85 | +4.39 | -0.51 | table, stage 2, +28.66 ps |
-| path06 | fall | +5.58 | +1.50 | +4.71 | -0.63 | table, stage 2, +51.18 ps |
-| path07 | rise | -3.37 | +0.03 | -1.42 | -1.99 | capacitance, stage 2, -6.96 ps |
-| path07 | fall | -0.93 | +0.05 | +0.06 | -1.03 | capacitance, stage 3, -6.08 ps |
-| path08 | rise | -0.22 | +0.11 | -0.20 | -0.12 | table, stage 1, -2.06 ps |
-| path08 | fall | -0.91 | +0.11 | -0.72 | -0.30 | table, stage 2, -8.06 ps |
-| path09 | rise | -2.41 | +0.13 | -1.61 | -0.94 | table, stage 1, -8.98 ps |
-| path09 | fall | -0.45 | -0.00 | -0.22 | -0.23 | table, stage 1, -6.45 ps |
-| path10 | rise | -0.49 | +1.08 | -0.66 | -0.90 | slew, stage 3, +8.70 ps |
-| path10 | fall | -0.53 | +0.14 | -0.30 | -0.37 | table, stage 3, -3.83 ps |
-| path11 | rise | -0.96 | +0.09 | -0.72 | -0.34 | table, stage 3, -4.21 ps |
-| path11 | fall | +0.15 | +0.50 | -0.29 | -0.07 | slew, stage 2, +7.83 ps |
-| path12 | rise | -0.51 | +0.70 | -0.76 | -0.45 | table, stage 1, -9.08 ps |
-| path12 | fall | -1.29 | +0.01 | -1.08 | -0.22 | table, stage 1, -10.76 ps |
-| path13 | rise | -1.67 | +0.18 | -1.31 | -0.54 | table, stage 3, -7.00 ps |
-| path13 | fall | +0.44 | +0.42 | +0.07 | -0.05 | slew, stage 2, +5.91 ps |
-| path14 | rise | -0.44 | +1.45 | -0.52 | -1.37 | capacitance, stage 3, -16.33 ps |
-| path14 | fall | -1.62 | +0.07 | -2.75 | +1.06 | table, stage 3, -33.59 ps |
+| path01 | rise | +2.01 | -0.19 | -1.02 | +3.22 | capacitance, stage 1, +17.02 ps |
+| path01 | fall | -1.59 | +0.18 | +0.16 | -1.93 | capacitance, stage 3, -5.26 ps |
+| path02 | rise | -0.49 | +0.01 | -1.60 | +1.10 | table, stage 3, -10.47 ps |
+| path02 | fall | -0.27 | +0.09 | -1.23 | +0.87 | table, stage 3, -7.46 ps |
+| path03 | rise | +4.12 | +2.32 | +1.65 | +0.15 | table, stage 2, +14.92 ps |
+| path03 | fall | +0.00 | +0.47 | -0.38 | -0.08 | slew, stage 3, +4.33 ps |
+| path04 | rise | +0.45 | -0.34 | -3.06 | +3.85 | capacitance, stage 2, +8.08 ps |
+| path04 | fall | +1.47 | -0.03 | -0.62 | +2.12 | capacitance, stage 1, +6.37 ps |
+| path05 | rise | -0.13 | +0.44 | -1.03 | +0.46 | table, stage 3, -9.48 ps |
+| path05 | fall | -0.66 | +0.06 | -1.14 | +0.42 | table, stage 3, -11.89 ps |
+| path06 | rise | +6.24 | +0.83 | +4.27 | +1.14 | table, stage 2, +28.11 ps |
+| path06 | fall | +6.72 | +1.47 | +4.69 | +0.56 | table, stage 2, +51.01 ps |
+| path07 | rise | +0.53 | +0.03 | -1.36 | +1.86 | capacitance, stage 1, +6.90 ps |
+| path07 | fall | +1.72 | +0.09 | +0.12 | +1.52 | capacitance, stage 2, +11.55 ps |
+| path08 | rise | +0.28 | +0.09 | -0.24 | +0.44 | capacitance, stage 1, +3.82 ps |
+| path08 | fall | -0.33 | +0.10 | -0.77 | +0.33 | table, stage 2, -8.60 ps |
+| path09 | rise | -0.72 | +0.13 | -1.66 | +0.81 | table, stage 1, -9.19 ps |
+| path09 | fall | +0.23 | -0.00 | -0.22 | +0.45 | table, stage 1, -6.81 ps |
+| path10 | rise | +1.48 | +1.06 | -0.72 | +1.13 | slew, stage 3, +8.63 ps |
+| path10 | fall | +0.66 | +0.15 | -0.31 | +0.83 | capacitance, stage 1, +5.44 ps |
+| path11 | rise | -0.22 | +0.08 | -0.76 | +0.45 | table, stage 3, -4.30 ps |
+| path11 | fall | +0.63 | +0.50 | -0.30 | +0.43 | slew, stage 2, +7.89 ps |
+| path12 | rise | +0.10 | +0.71 | -0.77 | +0.16 | table, stage 1, -9.00 ps |
+| path12 | fall | -0.77 | +0.02 | -1.10 | +0.32 | table, stage 1, -10.70 ps |
+| path13 | rise | -0.46 | +0.17 | -1.38 | +0.75 | table, stage 3, -7.31 ps |
+| path13 | fall | +1.02 | +0.42 | +0.02 | +0.57 | slew, stage 2, +5.94 ps |
+| path14 | rise | +3.22 | +1.49 | -0.53 | +2.26 | capacitance, stage 2, +29.52 ps |
+| path14 | fall | -0.76 | +0.07 | -2.83 | +2.00 | table, stage 3, -34.51 ps |
 
-Over the 28 chain edges the mean error is -0.66 %, of which the slew term is +0.37 %, the table term -0.39 % and the capacitance term -0.64 %. The own lookup's errors lie between -3.41 % and +5.58 %. OpenSTA lies above ngspice on 5 chain edges and below it on 23, so it is neither consistently pessimistic nor optimistic.
+Over the 28 chain edges the mean error is +0.87 %, of which the slew term is +0.37 %, the table term -0.43 % and the capacitance term +0.94 %. The own lookup's errors lie between -1.67 % and +6.72 %. OpenSTA lies above ngspice on 17 chain edges and below it on 11, so it is neither consistently pessimistic nor optimistic.
 
 ## OpenSTA's slew merge
 
@@ -103,4 +103,4 @@ OpenSTA 3.1.0 gives an output pin the largest slew over every timing arc into it
 
 ## Cost
 
-The check's 28 decks took 160 CPU-s in ngspice and the 28 decks of this report 160 CPU-s, as each was simulated.
+The check's 28 decks took 75 CPU-s in ngspice and the 28 decks of this report 81 CPU-s, as each was simulated.

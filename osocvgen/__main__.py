@@ -37,18 +37,18 @@ def listed_cells(corner, pending=None):
 
 
 def released_cells(config, corner, chosen, lib_dir=None, pending=None):
-    """{cell: committed Liberty file} of every configured cell that this run does not characterise. A cell
-    with no committed file must be listed as left out of the library."""
+    """{cell: committed Liberty file} of every configured cell that this run does not characterise and that is
+    not listed as left out of the library. A cell with no committed file must be listed."""
     lib_dir, pending = lib_dir or LIB, pending or PENDING
     found, missing = {}, []
     left_out = listed_cells(corner, pending)
     for cell in config["library"]["cells"]:
-        if cell in chosen:
+        if cell in chosen or cell in left_out:
             continue
         path = Path(lib_dir) / corner.name / f"{cell}.lib"
         if path.exists():
             found[cell] = path
-        elif cell not in left_out:
+        else:
             missing.append(cell)
     if missing:
         raise cfg.ConfigError(f"{', '.join(missing)}: not characterised in this run, not committed under "

@@ -17,6 +17,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from . import config as cfg
 from . import dcalc
+from .map_summary import not_mapped_text
 from .pending import PendingError, read_left_out
 
 BUILD = cfg.ROOT / "build"
@@ -70,6 +71,14 @@ class MapError(Exception):
     pass
 
 
+class LeftOut(Exception):
+    """A design that needs cells the library does not hold, each listed as left out of the library."""
+
+    def __init__(self, rows):
+        super().__init__(f"{', '.join(rows)} left out of the library ({', '.join(rows.values())})")
+        self.rows = rows
+
+
 def tool(name):
     path = shutil.which(name)
     if not path:
@@ -100,6 +109,14 @@ def instantiated_cells(source):
     defined = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
     used = set(re.findall(r"^\s*([A-Za-z_][\w$]*)\s+(?:#\s*\(.*?\)\s*)?[A-Za-z_\\][\w$]*\s*\(", text, re.M))
     return sorted(used - defined - VERILOG_WORDS)
+
+
+def check_left_out(cells, library, listed):
+    """Raise LeftOut when the library lacks some of the cells and the pending list holds every one of those as
+    left out of it ({cell: pending row}). An internal cell is never listed, so it never leaves a design out."""
+    missing = sorted(set(cells) - library)
+    if missing and all(cell in listed for cell in missing):
+        raise LeftOut({cell: listed[cell] for cell in missing})
 
 
 def corner_libraries(corner, lib_dir=BUILD / "lib"):
@@ -149,8 +166,9 @@ def netlist_failures(design, cells, library):
     return failures
 
 
-def map_design(design, source, liberty, out_dir):
-    """Map one design with Yosys and ABC and return the count of each library cell."""
+def map_design(design, source, liberty, out_dir, listed=None):
+    """Map one design with Yosys and ABC and return the count of each library cell. listed gives the pending row
+    of each cell left out of the library."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist, json_path = out_dir / f"{design}.v", out_dir / f"{design}.json"
@@ -178,7 +196,9 @@ def map_design(design, source, liberty, out_dir):
         print(f"  yosys: {warning}", flush=True)
 
     cells = mapped_cells(json_path, design)
-    failures = netlist_failures(design, cells, library_cells(liberty))
+    library = library_cells(liberty)
+    check_left_out(cells, library, listed or {})
+    failures = netlist_failures(design, cells, library)
     if failures:
         raise MapError("; ".join(failures))
     return cells
@@ -633,12 +653,23 @@ def design_files(designs_dir=DESIGNS):
     return found
 
 
-def check_design(source, liberty, map_dir, sdf_dir, models_dir):
-    """Map, write the SDF and read it back for one design, and return what was found."""
+def check_design(source, liberty, map_dir, sdf_dir, models_dir, listed, pending=PENDING):
+    """Map, write the SDF and read it back for one design, and return what was found. Raises LeftOut when the
+    design needs cells that the library does not hold and the pending list holds every one as left out."""
     design = Path(source).stem
     netlist, sdf = Path(map_dir) / f"{design}.v", Path(sdf_dir) / f"{design}.sdf"
     sdf.unlink(missing_ok=True)
-    cells = map_design(design, source, liberty, map_dir)
+
+    # stop before Yosys on an instantiated cell that the library does not hold
+    library = library_cells(liberty)
+    needed = instantiated_cells(source)
+    check_left_out(needed, library, listed)
+    unlisted = sorted(set(needed) - library - set(listed))
+    if unlisted:
+        raise MapError(f"{design}: instantiates {', '.join(unlisted)}, which {Path(liberty).name} does not hold "
+                       f"and {Path(pending).name} does not list as left out")
+
+    cells = map_design(design, source, liberty, map_dir, listed)
     print(f"  cells: {', '.join(f'{name} x{count}' for name, count in sorted(cells.items()))}", flush=True)
     vectors = simulate(design, source, map_dir, models_dir, cells)
     print(f"  simulation: mapped netlist equals the design in all {vectors} input vectors", flush=True)
@@ -671,37 +702,27 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
     corner = cfg.corner_by_name(cfg.load(config_path), corner_name)
     designs = designs or design_files()
     libraries = corner_libraries(corner, lib_dir)
+    try:
+        listed = read_left_out(pending, corner.name)
+    except PendingError as err:
+        raise MapError(str(err)) from None
     results, failures = {}, []
     started = time.time()
     for liberty, folder in libraries:
         for source in designs:
             design = Path(source).stem
             print(f"map: {design} onto {liberty.name}", flush=True)
-
-            # a design that instantiates a cell left out of the library is not mapped, when the cell is listed
-            missing = sorted(set(instantiated_cells(source)) - library_cells(liberty))
-            if missing:
-                try:
-                    listed = read_left_out(pending, corner.name)
-                except PendingError as err:
-                    raise MapError(str(err)) from None
-                unlisted = [cell for cell in missing if cell not in listed]
-                if unlisted:
-                    message = (f"{design}: instantiates {', '.join(unlisted)}, which {liberty.name} does not hold "
-                               f"and {Path(pending).name} does not list as left out")
-                    print(f"  FAIL {message}", flush=True)
-                    failures.append(message)
-                    continue
-                for stale in (Path(map_dir) / folder / f"{design}.v", Path(sdf_dir) / folder / f"{design}.sdf"):
-                    stale.unlink(missing_ok=True)
-                rows = {cell: listed[cell] for cell in missing}
-                print(f"  not mapped: {', '.join(missing)} left out of the library "
-                      f"({', '.join(rows.values())})", flush=True)
-                results[f"{liberty.stem}/{design}"] = {"left_out": rows}
-                continue
             try:
                 results[f"{liberty.stem}/{design}"] = check_design(source, liberty, Path(map_dir) / folder,
-                                                                   Path(sdf_dir) / folder, models_dir)
+                                                                   Path(sdf_dir) / folder, models_dir, listed,
+                                                                   pending)
+            except LeftOut as found:
+                # remove the files of an earlier mapping
+                for stale in (Path(map_dir) / folder / f"{design}.v", Path(map_dir) / folder / f"{design}.json",
+                              Path(sdf_dir) / folder / f"{design}.sdf"):
+                    stale.unlink(missing_ok=True)
+                print(f"  not mapped: {found}", flush=True)
+                results[f"{liberty.stem}/{design}"] = {"left_out": found.rows}
             except MapError as err:
                 message = str(err) if str(err).startswith(design) else f"{design}: {err}"
                 print(f"  FAIL {message}", flush=True)
@@ -716,8 +737,10 @@ def run(corner_name, config_path=None, designs=None, lib_dir=BUILD / "lib", map_
         versions[name] = text.strip()
     summary = Path(map_dir) / f"map_{corner.name}.json"
     summary.write_text(json.dumps({"tools": versions, "results": results, "failures": failures}, indent=1) + "\n")
+    left_out = sum(1 for result in results.values() if "left_out" in result)
     print(f"map: {len(designs)} designs on {len(libraries)} {'library' if len(libraries) == 1 else 'libraries'}, "
-          f"{len(failures)} failed, {time.time() - started:.1f} s, summary {summary}", flush=True)
+          f"{left_out} not mapped while cells are left out, {len(failures)} failed, {time.time() - started:.1f} s, "
+          f"summary {summary}", flush=True)
     return failures
 
 

@@ -2,6 +2,7 @@
 
 import pytest
 
+from osocvgen import config as cfg
 from osocvgen import pool
 from osocvgen.qa import command
 
@@ -41,3 +42,35 @@ def test_stale_rows():
     found = command.stale_rows(listed, rows, "example", "pin")
     print(f"command: stale rows {found}")
     assert found == ["cell/B/rise/tt"]
+
+
+def test_written_liberty(tmp_path, capsys):
+    print("command: a listed cell is read from build/left_out, an unlisted one from the given file, and a listed "
+          "cell whose file is missing fails")
+    cell, row = "sky130_fd_sc_hd__ebufn_2", "osocvgen:liberty:sky130_fd_sc_hd__ebufn_2/tt/present"
+    merged = tmp_path / "lib" / "merged.lib"
+    assert command.written_liberty(cell, "tt", {}, merged, tmp_path, "example") == merged
+    assert "judging" not in capsys.readouterr().out
+
+    # a listed cell whose left-out file this run wrote
+    left_out = tmp_path / "left_out" / "tt" / f"{cell}.lib"
+    left_out.parent.mkdir(parents=True)
+    left_out.write_text("library () {}\n")
+    assert command.written_liberty(cell, "tt", {cell: row}, merged, tmp_path, "example") == left_out
+    shown = capsys.readouterr().out
+    print(shown, end="")
+    assert shown == (f"example: {cell} is left out of the library ({row}); judging the file this run wrote, "
+                     f"{left_out}\n")
+
+    # another corner's file, or none
+    with pytest.raises(command.LeftOutError, match="the run must characterise the cell"):
+        command.written_liberty(cell, "ss", {cell: row}, merged, tmp_path, "example")
+    left_out.unlink()
+    with pytest.raises(command.LeftOutError, match=f"{row}.*left_out/tt/{cell}.lib is not found"):
+        command.written_liberty(cell, "tt", {cell: row}, merged, tmp_path, "example")
+
+
+def test_written_liberty_inside_the_checkout_is_shown_from_it():
+    found = command.shown(cfg.ROOT / "build" / "left_out" / "tt" / "cell.lib")
+    print(f"command: a file of the build is shown as {found}")
+    assert str(found) == "build/left_out/tt/cell.lib"

@@ -1,6 +1,9 @@
 # Design path check tests
 
 import copy
+import json
+import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -16,6 +19,10 @@ HAND_LIBRARY = CASES.parent / "paths" / "hand.lib"
 HAND_ROWS = CASES / "hand_pair.toml"
 HAND_NETLIST = CASES / "hand_pair.v"
 REPORT = CASES / "hand_pair_report.txt"
+SUMMARY = CASES / "map_tt.json"
+PENDING = CASES / "pending"
+CORNER = cfg.corner_by_name(cfg.load(), "tt")
+EBUFN_ROW = "osocvgen:liberty:sky130_fd_sc_hd__ebufn_2/tt/present"
 HAND_CELLS = {
     "hand_inv": {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "supplies": ["VGND", "VNB", "VPB", "VPWR"],
                  "outputs": ["Y"]},
@@ -54,7 +61,8 @@ def test_configured_rows_are_read():
     assert {row["name"] for row in rows} >= {"adder4_a0_cout", "adder4_a0_sum3", "adder4_cin_cout",
                                              "adder4_cin_sum3"}
     for row in rows:
-        design_paths.check_row(row, ADDER_BITS)
+        if row["design"] == "adder4":
+            design_paths.check_row(row, ADDER_BITS)
 
 
 @pytest.mark.parametrize("old,new,message", [
@@ -328,9 +336,82 @@ def test_missing_or_stale_mapping_names_the_make_target(tmp_path):
     library.write_text("written after the map\n")
     with pytest.raises(design_paths.DesignPathError, match="older than library.lib; run make map again"):
         design_paths.mapped_files("adder4", tmp_path, library)
-    left_out = {"sky130_fd_sc_hd__o311ai_4": "osocvgen:liberty:sky130_fd_sc_hd__o311ai_4/tt/present"}
-    with pytest.raises(design_paths.DesignPathError, match="left out of the library by osocvgen:liberty"):
-        design_paths.mapped_files("cell_chain", tmp_path, left_out=left_out)
+
+
+# designs that the map step did not map
+
+def summary_folder(tmp_path, text=None):
+    """A map folder whose summary is the case, or text, written after the library."""
+    library = tmp_path / "library.lib"
+    library.write_text("written before the map\n")
+    folder = tmp_path / "map"
+    folder.mkdir()
+    if text is None:
+        shutil.copy(SUMMARY, folder / "map_tt.json")
+    else:
+        (folder / "map_tt.json").write_text(text)
+    return library, folder
+
+
+def test_row_of_a_design_that_is_not_mapped_is_not_timed(tmp_path, capsys):
+    library, folder = summary_folder(tmp_path)
+    not_mapped = design_paths.not_mapped_designs(CORNER, library, folder, PENDING)
+    assert not_mapped == {"bus_driver": {"sky130_fd_sc_hd__ebufn_2": EBUFN_ROW}}
+    timed, not_timed = design_paths.timed_rows(design_paths.read_rows(GOOD), not_mapped)
+    printed = capsys.readouterr().out
+    print(f"design_paths: timed {[row['name'] for row in timed]}, not timed {not_timed}")
+    assert [row["name"] for row in timed] == ["adder4_a0_cout"]
+    assert [item["row"] for item in not_timed] == ["bus_driver_a0_bus0"]
+    assert printed == (f"design_paths: bus_driver_a0_bus0 not timed: bus_driver is not mapped while "
+                       f"sky130_fd_sc_hd__ebufn_2 is left out of the library ({EBUFN_ROW})\n")
+
+
+def test_every_row_not_timed_fails():
+    rows = [row for row in design_paths.read_rows(GOOD) if row["design"] == "bus_driver"]
+    print("design_paths: the only row's design is not mapped")
+    with pytest.raises(design_paths.DesignPathError, match="no row is timed, 1 rows are not: bus_driver_a0_bus0"):
+        design_paths.timed_rows(rows, {"bus_driver": {"sky130_fd_sc_hd__ebufn_2": EBUFN_ROW}})
+
+
+def garbled_summaries():
+    data = json.loads(SUMMARY.read_text())
+    record = "osocvgen__tt_025C_1v80/bus_driver"
+    empty = copy.deepcopy(data)
+    empty["results"][record]["left_out"] = {}
+    mixed = copy.deepcopy(data)
+    mixed["results"][record]["cells"] = {}
+    unnamed = copy.deepcopy(data)
+    unnamed["results"]["bus_driver"] = unnamed["results"].pop(record)
+    return [(SUMMARY.read_text()[:-30], "no readable map summary"),
+            (json.dumps({"tools": data["tools"]}), "no readable map summary"),
+            (json.dumps({"results": ["bus_driver"]}), "no readable map summary"),
+            (json.dumps(empty), "garbled record of cells left out"),
+            (json.dumps(mixed), "garbled record of cells left out"),
+            (json.dumps(unnamed), "is not named LIBRARY/DESIGN")]
+
+
+@pytest.mark.parametrize("text,message", garbled_summaries())
+def test_garbled_summary_fails(tmp_path, text, message):
+    library, folder = summary_folder(tmp_path, text)
+    print(f"design_paths: a map summary that fails with '{message}'")
+    with pytest.raises(design_paths.DesignPathError, match=message):
+        design_paths.not_mapped_designs(CORNER, library, folder, PENDING)
+
+
+def test_missing_stale_or_unlisted_summary_fails(tmp_path):
+    library, folder = summary_folder(tmp_path)
+    print("design_paths: a map summary that names a row no longer listed, is older than the library or is missing")
+    other = tmp_path / "pending"
+    other.write_text("plan:other  not built\n")
+    with pytest.raises(design_paths.DesignPathError, match="no longer lists; run make map again"):
+        design_paths.not_mapped_designs(CORNER, library, folder, other)
+    written = library.stat().st_mtime
+    os.utime(folder / "map_tt.json", (written - 1.0, written - 1.0))
+    with pytest.raises(design_paths.DesignPathError, match="older than library.lib; run make map again"):
+        design_paths.not_mapped_designs(CORNER, library, folder, PENDING)
+    (folder / "map_tt.json").unlink()
+    with pytest.raises(design_paths.DesignPathError, match="no readable map summary"):
+        design_paths.not_mapped_designs(CORNER, library, folder, PENDING)
 
 
 # ngspice

@@ -11,9 +11,10 @@ from osocvgen import config as cfg
 from osocvgen import kit, logic, pool
 from osocvgen.qa import disable
 
+from flow_files import written_liberty
+
 CELL = "sky130_fd_sc_hd__ebufn_2"
-# the committed sample, which signoff's rebuilt check holds equal to a fresh build
-WRITTEN = cfg.ROOT / "lib" / "tt" / f"{CELL}.lib"
+ROW = f"osocvgen:liberty:{CELL}/tt/present"
 PS = 1e-12
 SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 LOADS = [0.0033, 0.004, 0.0059, 0.0107, 0.0226, 0.0527, 0.128]
@@ -168,20 +169,27 @@ def test_bound_five_percent_or_two_ps(measured, table, passed):
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
-    """A build folder with the committed ebufn_2 sample, its logic step and the grids it was refined from."""
+def flow_lib():
+    """ebufn_2's Liberty file as the flow wrote it, in or out of the library."""
+    return written_liberty(CELL, "disable test")
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory, flow_lib):
+    """A build folder with the flow's ebufn_2 file as a library cell, its logic step and the grids it was refined
+    from."""
     config = cfg.load()
     corner = cfg.corner_by_name(config, "tt")
     prepared = kit.prepare(corner, config["library"]["cells"], extracted=config["library"]["extracted"])
     build = tmp_path_factory.mktemp("build")
     (build / "cells" / "tt").mkdir(parents=True)
-    shutil.copy(WRITTEN, build / "cells" / "tt")
+    shutil.copy(flow_lib, build / "cells" / "tt")
     logic.analyse(CELL, prepared["liberty"]["cells"][CELL], prepared["liberty"]["header"], prepared["netlists"][CELL],
                   prepared["models"][CELL], corner, build / "logic")
 
     # the sample's disable grids, with their points and centres as the simulated ones
     grids, points = {}, []
-    for table in disable.disable_tables(WRITTEN, CELL)["tables"]:
+    for table in disable.disable_tables(flow_lib, CELL)["tables"]:
         slews, loads = table["index_1"], table["index_2"]
         grids[table["table"]] = {"index_1": slews, "index_2": loads}
         points += [(s, l) for s in slews for l in loads]
@@ -192,19 +200,19 @@ def written(tmp_path_factory):
     return build
 
 
-def copy_build(tmp_path, written, lib_text=None):
+def copy_build(tmp_path, written, lib_text=None, folder="cells"):
     (tmp_path / "logic").mkdir(parents=True)
     shutil.copy(written / "logic" / f"{CELL}.json", tmp_path / "logic")
     if lib_text is not None:
-        (tmp_path / "cells" / "tt").mkdir(parents=True)
-        (tmp_path / "cells" / "tt" / f"{CELL}.lib").write_text(lib_text)
+        (tmp_path / folder / "tt").mkdir(parents=True)
+        (tmp_path / folder / "tt" / f"{CELL}.lib").write_text(lib_text)
     return tmp_path
 
 
-def test_garbled_or_missing_liberty_fails(tmp_path, written):
+def test_garbled_or_missing_liberty_fails(tmp_path, written, flow_lib):
     print("disable: a garbled disable value, a missing cell_fall table and a missing written file all fail")
     corner = cfg.corner_by_name(cfg.load(), "tt")
-    text = WRITTEN.read_text()
+    text = flow_lib.read_text()
     start = text.index("cell_fall", text.index("three_state_disable"))
     end = text.index("rise_transition", start)
 
@@ -217,7 +225,7 @@ def test_garbled_or_missing_liberty_fails(tmp_path, written):
     garbled = copy_build(tmp_path / "garbled", written, garbled_text)
     with pytest.raises(disable.CheckError, match="garbled value"):
         disable.disable_tables(garbled / "cells" / "tt" / f"{CELL}.lib", CELL)
-    plans, failed = disable.gather([CELL], corner, garbled)
+    plans, failed = disable.gather([CELL], corner, {}, garbled)
     assert not plans and "garbled value" in failed[0]
 
     short = copy_build(tmp_path / "short", written, text[:start] + text[end:])
@@ -227,8 +235,39 @@ def test_garbled_or_missing_liberty_fails(tmp_path, written):
     missing = copy_build(tmp_path / "missing", written)
     with pytest.raises(disable.CheckError, match="not found"):
         disable.disable_tables(missing / "cells" / "tt" / f"{CELL}.lib", CELL)
-    plans, failed = disable.gather([CELL], corner, missing)
+    plans, failed = disable.gather([CELL], corner, {}, missing)
     assert not plans and "no written file" in failed[0]
+
+
+def test_listed_cell_is_read_from_its_left_out_file(tmp_path, written, flow_lib, capsys):
+    print("disable: a listed three-state cell is judged from build/left_out; without that file it fails, and so "
+          "does an unlisted cell with no file in build/cells")
+    corner = cfg.corner_by_name(cfg.load(), "tt")
+    build = copy_build(tmp_path, written, flow_lib.read_text(), folder="left_out")
+    shutil.copytree(written / "nominal", build / "nominal")
+    plans, failed = disable.gather([CELL], corner, {CELL: ROW}, build)
+    shown = capsys.readouterr().out
+    print(shown)
+    assert not failed and len(plans) == 4
+    assert f"disable: {CELL} is left out of the library ({ROW}); judging the file this run wrote, {build}" in shown
+    assert {plan["key"] for plan in plans} == {f"{CELL}/cell_rise/tt", f"{CELL}/cell_fall/tt"}
+
+    # an unlisted cell is not looked for in build/left_out
+    plans, failed = disable.gather([CELL], corner, {}, build)
+    assert not plans and "no written file" in failed[0]
+
+    # a logic result that does not say whether the cell has a three-state output
+    logic_path = build / "logic" / f"{CELL}.json"
+    data = json.loads(logic_path.read_text())
+    logic_path.write_text(json.dumps({key: value for key, value in data.items() if key != "three_state"}))
+    plans, failed = disable.gather([CELL], corner, {CELL: ROW}, build)
+    assert not plans and "has no three_state entry" in failed[0]
+    logic_path.write_text(json.dumps(data))
+
+    # a listed cell that this run did not characterise
+    (build / "left_out" / "tt" / f"{CELL}.lib").unlink()
+    plans, failed = disable.gather([CELL], corner, {CELL: ROW}, build)
+    assert not plans and len(failed) == 1 and "the run must characterise the cell" in failed[0]
 
 
 def test_pending_rows(tmp_path):
@@ -241,7 +280,7 @@ def test_pending_rows(tmp_path):
 def test_written_value_against_ngspice(tmp_path, written):
     config = cfg.load()
     corner = cfg.corner_by_name(config, "tt")
-    plans, failed = disable.gather([CELL], corner, written)
+    plans, failed = disable.gather([CELL], corner, {}, written)
     assert not failed
     plan = next(p for p in plans if p["table"] == "cell_rise" and p["point"] == "inner")
     prepared = kit.prepare(corner, config["library"]["cells"], extracted=config["library"]["extracted"])

@@ -185,3 +185,15 @@ def test_unknown_corner_fails(capsys):
     print("flow: an unknown corner is an error")
     assert flow.main(["--corner", "nokit"]) == 1
     assert "corner nokit" in capsys.readouterr().err
+
+
+def test_listed_cell_with_a_committed_file_is_not_merged(released):
+    # a committed file left behind by an older release must not bring a listed cell back into the library
+    cell = "sky130_fd_sc_hd__nand2_1"
+    pending = released / "pending"
+    pending.write_text(pending.read_text() + f"osocvgen:liberty:{cell}/tt/present  left out for this test\n")
+    print(f"flow: {cell} is listed as left out and keeps its committed file, which is not merged")
+    assert (released / "lib" / "tt" / f"{cell}.lib").exists()
+    text = flow.run("tt", ["sky130_fd_sc_hd__clkinv_8"]).read_text()
+    assert f'cell ("{cell}")' not in text and f"/* {cell}:" not in text
+    assert 'cell ("sky130_fd_sc_hd__clkinv_8")' in text

@@ -11,7 +11,7 @@ from string import Template
 import pytest
 
 from osocvgen import config as cfg
-from osocvgen import dcalc
+from osocvgen import dcalc, map_summary
 from osocvgen import map as mapping
 from osocvgen.qa import views_agree as views
 
@@ -20,6 +20,8 @@ VIEWS = CASES.parent / "views"
 DESIGNS = cfg.ROOT / "designs"
 LIBRARY = cfg.ROOT / "build" / "lib" / f"{cfg.corner_by_name(cfg.load(), 'tt').lib_name}.lib"
 READBACK = Template((CASES / "readback.txt").read_text())
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+ASIDE = cfg.ROOT / "build" / "left_out" / "tt" / f"{EBUFN}.lib"
 
 # equal arrivals in ns, as the read-back case starts
 ARRIVALS = {"max_y": "0.164792", "max_z": "0.068207", "min_y": "0.114115", "min_z": "0.059163"}
@@ -39,14 +41,29 @@ def corner_library(tmp_path, source):
     return folder
 
 
-def run_step(tmp_path, designs, source, models=CASES / "models"):
+def run_step(tmp_path, designs, source, models=CASES / "models", pending=mapping.PENDING):
     failures = mapping.run("tt", designs=designs, lib_dir=corner_library(tmp_path, source),
-                           map_dir=tmp_path / "map", sdf_dir=tmp_path / "sdf", models_dir=models)
+                           map_dir=tmp_path / "map", sdf_dir=tmp_path / "sdf", models_dir=models, pending=pending)
     print(f"map step failures: {failures}", flush=True)
     return failures
 
 
 # mapping onto the built library
+
+@pytest.fixture(scope="module")
+def three_state_library(tmp_path_factory):
+    """The built library, with ebufn_2 put back from build/left_out where the pending list leaves it out."""
+    if EBUFN in mapping.library_cells(LIBRARY):
+        return LIBRARY
+    assert ASIDE.exists(), f"{ASIDE} is missing; make lib writes it before the tests"
+    cell = re.search(rf"^  /\* begin cell {EBUFN} \*/$.*^  /\* end cell {EBUFN} \*/$", ASIDE.read_text(),
+                     re.M | re.S)
+    assert cell, f"{ASIDE} holds no cell {EBUFN}"
+    path = tmp_path_factory.mktemp("three_state") / LIBRARY.name
+    path.write_text(LIBRARY.read_text().rstrip()[:-1] + cell.group() + "\n}\n")
+    print(f"three-state tests on {path}, the built library and {ASIDE.name}", flush=True)
+    return path
+
 
 def test_adder_maps_onto_the_built_library_and_reads_back(tmp_path):
     assert LIBRARY.exists(), f"{LIBRARY} is missing; make lib writes it before the tests"
@@ -69,22 +86,24 @@ def test_adder_maps_onto_the_built_library_and_reads_back(tmp_path):
     assert figures["annotation"]["counts"]["cell arcs"][2] == 0
 
 
-def test_every_cell_arc_of_the_bus_driver_is_annotated(tmp_path):
-    mapping.map_design("bus_driver", DESIGNS / "bus_driver.v", LIBRARY, tmp_path)
+def test_every_cell_arc_of_the_bus_driver_is_annotated(tmp_path, three_state_library):
+    library = three_state_library
+    mapping.map_design("bus_driver", DESIGNS / "bus_driver.v", library, tmp_path)
     sdf = tmp_path / "bus_driver.sdf"
-    mapping.write_sdf("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf)
-    figures = mapping.judge_readback(mapping.read_back("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf))
+    mapping.write_sdf("bus_driver", library, tmp_path / "bus_driver.v", sdf)
+    figures = mapping.judge_readback(mapping.read_back("bus_driver", library, tmp_path / "bus_driver.v", sdf))
     print(f"bus_driver cell arcs {figures['annotation']['counts']['cell arcs']}, not annotated: "
           f"{figures['annotation']['unannotated']}", flush=True)
     assert figures["annotation"]["unannotated"] == []
     assert figures["annotation"]["counts"]["cell arcs"] == (48, 48, 0)
 
 
-def test_slower_disable_delays_fail_the_bus_driver_read_back(tmp_path):
+def test_slower_disable_delays_fail_the_bus_driver_read_back(tmp_path, three_state_library):
     # the worst max path runs from enable through an ebufn_2 TE_B->Z disable arc
-    mapping.map_design("bus_driver", DESIGNS / "bus_driver.v", LIBRARY, tmp_path)
+    library = three_state_library
+    mapping.map_design("bus_driver", DESIGNS / "bus_driver.v", library, tmp_path)
     sdf = tmp_path / "bus_driver.sdf"
-    mapping.write_sdf("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf)
+    mapping.write_sdf("bus_driver", library, tmp_path / "bus_driver.v", sdf)
 
     # add 1 ps to 0Z and 1Z alone
     def slower(match):
@@ -96,7 +115,7 @@ def test_slower_disable_delays_fail_the_bus_driver_read_back(tmp_path):
     changed = re.sub(r"(\(IOPATH TE_B Z )(.*)\)$", slower, text, flags=re.M)
     assert changed.count("IOPATH TE_B Z") == 4 and changed != text
     sdf.write_text(changed)
-    figures = mapping.judge_readback(mapping.read_back("bus_driver", LIBRARY, tmp_path / "bus_driver.v", sdf))
+    figures = mapping.judge_readback(mapping.read_back("bus_driver", library, tmp_path / "bus_driver.v", sdf))
     path = figures["paths"]["max"]
     print(f"bus_driver max with slower disable delays: {path['start']} to {path['end']}, difference "
           f"{path['difference_ps']} ps", flush=True)
@@ -135,8 +154,9 @@ def test_failed_mapping_leaves_no_earlier_sdf(tmp_path):
 
 
 def test_cell_not_in_the_library_fails_the_step(tmp_path):
-    # the three-state map places ebufn_2, which the tiny library does not hold
-    failures = run_step(tmp_path, [DESIGNS / "bus_driver.v", DESIGNS / "mux4.v"], CASES / "tiny_gates.lib")
+    # the three-state map places ebufn_2, which the tiny library does not hold and no row lists
+    failures = run_step(tmp_path, [DESIGNS / "bus_driver.v", DESIGNS / "mux4.v"], CASES / "tiny_gates.lib",
+                        pending=pending_file(tmp_path, "plan:other  not built\n"))
     assert len(failures) == 1
     assert failures[0].startswith("bus_driver: cells not in the library: sky130_fd_sc_hd__ebufn_2")
     assert (tmp_path / "sdf" / "mux4.sdf").exists()
@@ -616,7 +636,73 @@ def test_command_fails_when_the_step_cannot_run(monkeypatch, capsys):
     assert "is missing" in capsys.readouterr().err
 
 
-# designs that instantiate a cell left out of the library
+# designs that need a cell left out of the library
+
+EBUFN_ROW = "osocvgen:liberty:sky130_fd_sc_hd__ebufn_2/tt/present"
+
+
+def pending_file(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_mapping_onto_a_listed_cell_is_not_mapped(tmp_path):
+    # leave stale files of an earlier mapping
+    for stale in (tmp_path / "map" / "bus_driver.v", tmp_path / "map" / "bus_driver.json",
+                  tmp_path / "sdf" / "bus_driver.sdf"):
+        stale.parent.mkdir(exist_ok=True)
+        stale.write_text("earlier mapping\n")
+
+    # the three-state map places ebufn_2, which the tiny library does not hold and the row lists
+    pending = pending_file(tmp_path, f"{EBUFN_ROW}  a three-state cell left out\n")
+    failures = run_step(tmp_path, [DESIGNS / "bus_driver.v", DESIGNS / "mux4.v"], CASES / "tiny_gates.lib",
+                        pending=pending)
+    assert failures == []
+    assert not any((tmp_path / folder / f"bus_driver{suffix}").exists()
+                   for folder, suffix in (("map", ".v"), ("map", ".json"), ("sdf", ".sdf")))
+    assert (tmp_path / "sdf" / "mux4.sdf").exists()
+
+    # the summary records the row, and the reader gives it back
+    found = map_summary.read_not_mapped(tmp_path / "map" / "map_tt.json", LIBRARY.stem, pending, "tt")
+    print(f"not mapped by the summary: {found}", flush=True)
+    assert found == {"bus_driver": {"sky130_fd_sc_hd__ebufn_2": EBUFN_ROW}}
+
+
+def test_listed_cell_beside_an_unlisted_foreign_cell_fails(tmp_path):
+    # the design keeps a blackbox tiny_xor2 and maps its three-state buffer onto ebufn_2
+    pending = pending_file(tmp_path, f"{EBUFN_ROW}  a three-state cell left out\n")
+    failures = run_step(tmp_path, [CASES / "left_out_bus.v"], CASES / "tiny_gates.lib", pending=pending)
+    assert len(failures) == 1
+    assert failures[0].startswith("left_out_bus: cells not in the library: sky130_fd_sc_hd__ebufn_2, tiny_xor2")
+
+
+@pytest.mark.parametrize("cells,left_out", [
+    (Counter({"tiny_inv": 2, "sky130_fd_sc_hd__ebufn_2": 1}), True),
+    (Counter({"tiny_inv": 2}), False),
+    (Counter(), False),
+    (Counter({"$_NOT_": 1, "sky130_fd_sc_hd__ebufn_2": 1}), False),
+    (Counter({"tiny_xor2": 1, "sky130_fd_sc_hd__ebufn_2": 1}), False),
+])
+def test_left_out_rule(cells, left_out):
+    library = mapping.library_cells(CASES / "tiny_gates.lib")
+    listed = {"sky130_fd_sc_hd__ebufn_2": EBUFN_ROW}
+    print(f"cells {dict(cells)}: {'left out' if left_out else 'mapped or failed'}", flush=True)
+    if left_out:
+        with pytest.raises(mapping.LeftOut) as found:
+            mapping.check_left_out(cells, library, listed)
+        assert found.value.rows == listed
+    else:
+        mapping.check_left_out(cells, library, listed)
+
+
+def test_summary_row_that_the_list_no_longer_holds_fails(tmp_path):
+    summary = tmp_path / "map_tt.json"
+    summary.write_text('{"results": {"lib/bus_driver": {"left_out": {"sky130_fd_sc_hd__ebufn_2": "%s"}}}}'
+                       % EBUFN_ROW)
+    print("a summary whose left-out row is no longer listed", flush=True)
+    with pytest.raises(map_summary.SummaryError, match="no longer lists; run make map again"):
+        map_summary.read_not_mapped(summary, "lib", pending_file(tmp_path, "plan:other  not built\n"), "tt")
 
 def test_instantiated_cells_are_the_modules_a_design_does_not_define():
     found = mapping.instantiated_cells(DESIGNS / "cell_chain.v")

@@ -3,6 +3,7 @@
 import copy
 import json
 import math
+import shutil
 
 import pytest
 
@@ -13,6 +14,8 @@ from osocvgen.writers import liberty, verilog
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
 CASES = cfg.ROOT / "tests" / "cases"
+LEFT_OUT = CASES / "left_out" / f"{CELL}.lib"
+LEFT_OUT_ROW = f"osocvgen:liberty:{CELL}/tt/present"
 FF = 1e-15
 ROWS = [{"inputs": {"A": 0, "TE_B": 0}, "Z": "0"}, {"inputs": {"A": 0, "TE_B": 1}, "Z": "Z"},
         {"inputs": {"A": 1, "TE_B": 0}, "Z": "1"}, {"inputs": {"A": 1, "TE_B": 1}, "Z": "Z"}]
@@ -299,6 +302,49 @@ def test_written_output_capacitance_must_be_the_larger(tmp_path):
         three_state_cap.written_output_capacitance(path, "tiny_inv")
 
 
+def without_cell(text, cell):
+    """A merged library's text less one cell's block, when it holds the cell."""
+    begin, end = f"/* begin cell {cell} */", f"/* end cell {cell} */"
+    if begin not in text:
+        return text
+    return text[:text.index(begin)] + text[text.index(end) + len(end):]
+
+
+def check_build(tmp_path, monkeypatch, listed, left_out_text=None, dropped=()):
+    """A build folder with the built merged library less CELL and the dropped cells, the flow's logic results,
+    a left-out file of CELL when given, and the committed pending list with CELL's row only when listed. The
+    committed list names the cells that the built library leaves out."""
+    monkeypatch.setattr(three_state_cap, "BUILD", tmp_path)
+    corner = cfg.corner_by_name(cfg.load(), "tt")
+    text = (cfg.ROOT / "build" / "lib" / f"{corner.lib_name}.lib").read_text()
+    for cell in (CELL, *dropped):
+        text = without_cell(text, cell)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"{corner.lib_name}.lib").write_text(text)
+    (tmp_path / "logic").symlink_to(cfg.ROOT / "build" / "logic")
+    if left_out_text is not None:
+        (tmp_path / "left_out" / "tt").mkdir(parents=True)
+        (tmp_path / "left_out" / "tt" / f"{CELL}.lib").write_text(left_out_text)
+    rows = [line for line in (cfg.ROOT / "signoff" / "pending").read_text().splitlines()
+            if not line.startswith(f"osocvgen:liberty:{CELL}/tt/present")]
+    if listed:
+        rows.append(f"{LEFT_OUT_ROW}  left out in this test")
+    pending = tmp_path / "pending"
+    pending.write_text("\n".join(rows) + "\n")
+    return pending
+
+
+def stop_before_simulating(monkeypatch):
+    reached = []
+
+    def stop(jobs, **kwargs):
+        reached.extend(job.name for job in jobs)
+        raise three_state_cap.CheckError("stopped before simulating")
+
+    monkeypatch.setattr(three_state_cap.pool, "run_jobs", stop)
+    return reached
+
+
 def test_check_reads_every_cell_from_the_merged_library(tmp_path, monkeypatch):
     print("three-state: the check fails without a merged library, or on a cell it lacks that is not listed")
     pending = tmp_path / "pending"
@@ -308,27 +354,74 @@ def test_check_reads_every_cell_from_the_merged_library(tmp_path, monkeypatch):
         three_state_cap.run("tt", pending_path=pending)
 
     # the merged library less nand2_1, listed and then not
-    corner = cfg.corner_by_name(cfg.load(), "tt")
-    text = (cfg.ROOT / "build" / "lib" / f"{corner.lib_name}.lib").read_text()
-    start = text.index("/* begin cell sky130_fd_sc_hd__nand2_1 */")
-    end = text.index("/* end cell sky130_fd_sc_hd__nand2_1 */") + len("/* end cell sky130_fd_sc_hd__nand2_1 */")
-    (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / f"{corner.lib_name}.lib").write_text(text[:start] + text[end:])
-    (tmp_path / "logic").symlink_to(cfg.ROOT / "build" / "logic")
-
-    # start from the committed pending list, which names the cells that the built library leaves out
-    pending.write_text((cfg.ROOT / "signoff" / "pending").read_text())
+    build = tmp_path / "build"
+    build.mkdir()
+    pending = check_build(build, monkeypatch, True, LEFT_OUT.read_text(), ["sky130_fd_sc_hd__nand2_1"])
     with pytest.raises(three_state_cap.CheckError, match="0 cells named sky130_fd_sc_hd__nand2_1"):
         three_state_cap.run("tt", pending_path=pending)
     with pending.open("a") as handle:
         handle.write("osocvgen:liberty:sky130_fd_sc_hd__nand2_1/tt/present  left out in this test\n")
-    reached = []
-
-    def stop(jobs, **kwargs):
-        reached.extend(job.name for job in jobs)
-        raise three_state_cap.CheckError("stopped before simulating")
-
-    monkeypatch.setattr(three_state_cap.pool, "run_jobs", stop)
+    reached = stop_before_simulating(monkeypatch)
     with pytest.raises(three_state_cap.CheckError, match="stopped before simulating"):
         three_state_cap.run("tt", pending_path=pending)
     assert reached and all(name.startswith(CELL) for name in reached)
+
+
+def test_listed_cell_is_judged_from_its_left_out_file(tmp_path, monkeypatch, capsys):
+    pending = check_build(tmp_path, monkeypatch, True, LEFT_OUT.read_text())
+    assert three_state_cap.run("tt", pending_path=pending)
+    shown = capsys.readouterr().out
+    print(shown)
+    assert (f"three-state capacitance: {CELL} is left out of the library ({LEFT_OUT_ROW}); judging the file this "
+            f"run wrote, {tmp_path / 'left_out' / 'tt' / f'{CELL}.lib'}") in shown
+
+    # the rows hold the left-out file's values, which differ from the build's
+    rows = json.loads((tmp_path / "qa" / "three_state_cap_tt.json").read_text())["rows"]
+    found = {row["key"]: row["written"] for row in rows}
+    print(f"three-state: written Z capacitance from {LEFT_OUT.name}: {found}")
+    assert found == pytest.approx({f"{CELL}/Z/rise/tt": 5.1 * FF, f"{CELL}/Z/fall/tt": 4.7 * FF}, rel=1e-9)
+
+
+def test_listed_cell_without_its_left_out_file_fails(tmp_path, monkeypatch):
+    print("three-state: a listed three-state cell that this run did not write fails")
+    pending = check_build(tmp_path, monkeypatch, True)
+    reached = stop_before_simulating(monkeypatch)
+    with pytest.raises(three_state_cap.CheckError, match="the run must characterise the cell"):
+        three_state_cap.run("tt", pending_path=pending)
+    assert not reached
+
+
+def test_unlisted_cell_missing_from_the_library_fails(tmp_path, monkeypatch):
+    print("three-state: an unlisted three-state cell that the merged library lacks fails, left-out file or not")
+    pending = check_build(tmp_path, monkeypatch, False, LEFT_OUT.read_text())
+    reached = stop_before_simulating(monkeypatch)
+    with pytest.raises(three_state_cap.CheckError, match=f"0 cells named {CELL}"):
+        three_state_cap.run("tt", pending_path=pending)
+    assert not reached
+
+
+def test_logic_result_without_three_state_entry_fails(tmp_path, monkeypatch):
+    print("three-state: a logic result that does not say whether the cell has a three-state output fails")
+    pending = check_build(tmp_path, monkeypatch, True, LEFT_OUT.read_text())
+    (tmp_path / "logic").unlink()
+    shutil.copytree(cfg.ROOT / "build" / "logic", tmp_path / "logic")
+    data = json.loads((tmp_path / "logic" / f"{CELL}.json").read_text())
+    del data["three_state"]
+    (tmp_path / "logic" / f"{CELL}.json").write_text(json.dumps(data))
+    with pytest.raises(three_state_cap.CheckError, match="has no three_state entry"):
+        three_state_cap.run("tt", pending_path=pending)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('      three_state : "(TE_B)";\n', "", "are not the logic step's"),
+    ("fall_capacitance : 0.0047;", "fall_capacitance : x;", "lacks a numeric"),
+    ('cell ("sky130_fd_sc_hd__ebufn_2")', 'cell ("sky130_fd_sc_hd__ebufn_1")', f"0 cells named {CELL}")])
+def test_garbled_left_out_file_fails(tmp_path, monkeypatch, old, new, message):
+    print(f"three-state: a left-out file with {old.strip()!r} as {new.strip()!r} fails")
+    text = LEFT_OUT.read_text()
+    assert text.count(old) == 1
+    pending = check_build(tmp_path, monkeypatch, True, text.replace(old, new))
+    reached = stop_before_simulating(monkeypatch)
+    with pytest.raises(three_state_cap.CheckError, match=message):
+        three_state_cap.run("tt", pending_path=pending)
+    assert not reached

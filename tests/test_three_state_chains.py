@@ -8,6 +8,8 @@ from osocvgen import config as cfg
 from osocvgen import derates, kit, montecarlo, ocv, pool
 from osocvgen.qa import side_files
 
+from flow_files import written_liberty
+
 CELL = "sky130_fd_sc_hd__ebufn_2"
 
 
@@ -86,7 +88,7 @@ def test_three_state_stage_deck_runs():
     header = prepared["liberty"]["header"]
     logic_result = json.loads((montecarlo.BUILD / "logic" / f"{CELL}.json").read_text())
     models = str(kit.trim_models(f"{corner.process}_mm", {CELL: prepared["netlists"][CELL]}))
-    written = montecarlo.written_cells(montecarlo.BUILD / "lib" / f"{corner.lib_name}.lib", [CELL])[CELL]
+    written = montecarlo.written_cells(written_liberty(CELL, "three-state chains"), [CELL])[CELL]
     seed = montecarlo.seeds(config, "main", 1)[0]
     found = {}
     for kind in ("three_state_enable", "three_state_disable"):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from osocvgen import config as cfg
 from osocvgen import dcalc
 from osocvgen import map as mapping
 from osocvgen.qa import views_agree as views
@@ -388,6 +389,59 @@ def test_designs_without_sdf_fail(tmp_path, library):
     print(f"views: {total} values, failures {failures}", flush=True)
     assert total == 64
     assert failures == [f"other: {map_dir / 'other.v'} has no SDF in {sdf_dir}"]
+
+
+# designs that the map step did not map
+
+LEFT_OUT = {"other": {"tiny_ebuf": "osocvgen:liberty:tiny_ebuf/tt/present"}}
+
+
+def test_design_that_is_not_mapped_is_skipped(tmp_path, library, capsys):
+    name, cells = library
+    sdf_dir, map_dir = tmp_path / "sdf", tmp_path / "map"
+    sdf_dir.mkdir()
+    map_dir.mkdir()
+    shutil.copy(SDF, sdf_dir / "tiny.sdf")
+    shutil.copy(NETLIST, map_dir / "tiny.v")
+    failures, total = views.check_designs(None, LIBERTY, name, cells, sdf_dir, map_dir, tmp_path, LEFT_OUT)
+    printed = capsys.readouterr().out
+    print(f"views: {total} values, failures {failures}", flush=True)
+    assert failures == [] and total == 64
+    assert ("views: design other skipped: other is not mapped while tiny_ebuf is left out of the library "
+            "(osocvgen:liberty:tiny_ebuf/tt/present)") in printed
+
+    # a netlist without SDF and without a record still fails
+    shutil.copy(NETLIST, map_dir / "third.v")
+    failures, _ = views.check_designs(None, LIBERTY, name, cells, sdf_dir, map_dir, tmp_path, LEFT_OUT)
+    print(f"views: with third.v, failures {failures}", flush=True)
+    assert failures == [f"third: {map_dir / 'third.v'} has no SDF in {sdf_dir}"]
+
+
+@pytest.mark.parametrize("stale", ["map", "sdf"])
+def test_file_of_a_design_that_is_not_mapped_fails(tmp_path, library, stale):
+    name, cells = library
+    sdf_dir, map_dir = tmp_path / "sdf", tmp_path / "map"
+    sdf_dir.mkdir()
+    map_dir.mkdir()
+    shutil.copy(SDF, sdf_dir / "tiny.sdf")
+    shutil.copy(NETLIST, map_dir / "tiny.v")
+    left = map_dir / "other.v" if stale == "map" else sdf_dir / "other.sdf"
+    shutil.copy(NETLIST if stale == "map" else SDF, left)
+    failures, _ = views.check_designs(None, LIBERTY, name, cells, sdf_dir, map_dir, tmp_path, LEFT_OUT)
+    print(f"views: a stale {left.name} gives {failures}", flush=True)
+    assert failures == [f"other: {left} left in the build, though other is not mapped while tiny_ebuf is left out "
+                        "of the library (osocvgen:liberty:tiny_ebuf/tt/present)"]
+
+
+@pytest.mark.parametrize("text", [None, '{"results": {"osocvgen__tt_025C_1v80/bus_driver": {"left_out": {}}}}',
+                                  '{"results": '])
+def test_missing_or_garbled_map_summary_fails(tmp_path, text):
+    corner = cfg.corner_by_name(cfg.load(), "tt")
+    if text is not None:
+        (tmp_path / "map_tt.json").write_text(text)
+    print(f"views: map summary {text!r}", flush=True)
+    with pytest.raises(views.CheckError, match="map summary|garbled record"):
+        views.not_mapped_designs(corner, tmp_path, mapping.PENDING)
 
 
 # Specify against the Liberty

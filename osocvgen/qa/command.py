@@ -4,13 +4,19 @@ import argparse
 import functools
 import json
 import sys
+from pathlib import Path
 
 from .. import config as cfg
 from .. import extract, kit, logic, netlist, pool
 from ..pending import PendingError, check_file
 
-ERRORS = (PendingError, cfg.ConfigError, extract.ExtractError, kit.KitError, netlist.NetlistError, logic.LogicError,
-          pool.SimError, OSError, json.JSONDecodeError, KeyError)
+
+class LeftOutError(Exception):
+    pass
+
+
+ERRORS = (PendingError, LeftOutError, cfg.ConfigError, extract.ExtractError, kit.KitError, netlist.NetlistError,
+          logic.LogicError, pool.SimError, OSError, json.JSONDecodeError, KeyError)
 
 
 def own_rows(path, check, corner):
@@ -21,6 +27,30 @@ def own_rows(path, check, corner):
         if parts[:2] == ["own", check] and len(parts) == 3 and parts[2].endswith(f"/{corner}"):
             found[parts[2]] = reason
     return found
+
+
+def shown(path):
+    """A path inside the checkout relative to it, as the flow prints it."""
+    try:
+        return Path(path).resolve().relative_to(cfg.ROOT.resolve())
+    except ValueError:
+        return Path(path)
+
+
+def written_liberty(cell, corner, left_out, unlisted, build, label):
+    """The Liberty file that holds a cell as this run wrote it. A cell that left_out ({cell: pending row})
+    holds is kept out of the library and written to build/left_out/CORNER/CELL.lib, and only by a run that
+    characterises it; any other cell is read from unlisted."""
+    row = left_out.get(cell)
+    if row is None:
+        return Path(unlisted)
+    path = Path(build) / "left_out" / corner / f"{cell}.lib"
+    if not path.exists():
+        raise LeftOutError(f"{cell} is left out of the library ({row}) and {shown(path)} is not found; the run must "
+                           "characterise the cell to write it (make lib with the CI sample does)")
+    print(f"{label}: {cell} is left out of the library ({row}); judging the file this run wrote, {shown(path)}",
+          flush=True)
+    return path
 
 
 def stale_rows(listed, rows, label, what, simulated=(), known=()):

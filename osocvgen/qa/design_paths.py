@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
 from ..extract import ExtractError
-from ..map import instantiated_cells
+from ..map_summary import SummaryError, not_mapped_text, read_not_mapped
 from . import paths
 from .refinement import run_name
 
@@ -151,15 +151,38 @@ def read_constraints(path=CONSTRAINTS):
 
 # mapped designs
 
-def mapped_files(design, map_dir=MAP_DIR, library=None, left_out=None, designs_dir=DESIGNS):
+def not_mapped_designs(corner, library, map_dir=MAP_DIR, pending=paths.PENDING):
+    """{design: {cell: pending row}} of the designs that the map step's summary reports as not mapped onto the
+    corner's library. A summary that is missing, garbled or older than the library fails."""
+    summary = Path(map_dir) / f"map_{corner.name}.json"
+    if summary.exists() and summary.stat().st_mtime < Path(library).stat().st_mtime:
+        raise DesignPathError(f"{summary} is older than {Path(library).name}; run make map again")
+    try:
+        return read_not_mapped(summary, corner.lib_name, pending, corner.name)
+    except SummaryError as err:
+        raise DesignPathError(str(err)) from None
+
+
+def timed_rows(rows, not_mapped):
+    """The rows whose designs the map step mapped, and the reason of each other row, which is printed. A row
+    whose design is not mapped while cells are left out of the library is no failure, but no row to time is."""
+    timed, not_timed = [], []
+    for row in rows:
+        if row["design"] not in not_mapped:
+            timed.append(row)
+            continue
+        reason = not_mapped_text(row["design"], not_mapped[row["design"]])
+        print(f"design_paths: {row['name']} not timed: {reason}", flush=True)
+        not_timed.append({"row": row["name"], "reason": reason})
+    if not timed:
+        raise DesignPathError(f"no row is timed, {len(not_timed)} rows are not: "
+                              + "; ".join(f"{item['row']}, {item['reason']}" for item in not_timed))
+    return timed, not_timed
+
+
+def mapped_files(design, map_dir=MAP_DIR, library=None):
     """The design's Yosys netlist and JSON. A file that is missing, or older than the library, fails."""
-    left_out = left_out or {}
     netlist, json_path = Path(map_dir) / f"{design}.v", Path(map_dir) / f"{design}.json"
-    listed = {cell: left_out[cell] for cell in instantiated_cells(Path(designs_dir) / f"{design}.v")
-              if cell in left_out}
-    if listed:
-        raise DesignPathError(f"{design} instantiates {', '.join(listed)}, left out of the library by "
-                              f"{', '.join(listed.values())}, so it is not mapped")
     for found in (netlist, json_path):
         if not found.exists():
             raise DesignPathError(f"{found} not found; run make map first")
@@ -524,24 +547,27 @@ def header_of(library):
         raise DesignPathError(f"{library}: {err}") from None
 
 
-def run(corner_name, config_path=None, rows_path=ROWS, map_dir=MAP_DIR):
+def run(corner_name, config_path=None, rows_path=ROWS, map_dir=MAP_DIR, pending=paths.PENDING):
     started = time.time()
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
-    library_cells, left_out = paths.library_cells(config, corner.name)
-    rows = read_rows(rows_path)
+    library_cells, _ = paths.library_cells(config, corner.name, pending)
+    listed_rows = read_rows(rows_path)
     constraints = read_constraints(CONSTRAINTS)
     library = paths.merged_library(corner)
     header = header_of(library)
     to_ps = header["time_scale"] / 1e-12
-    print(f"design_paths: {len(rows)} rows, input transition {constraints['input_transition'] * to_ps:g} ps and "
-          f"load {constraints['load'] * header['cap_scale'] * 1e15:g} fF on every output "
+    print(f"design_paths: {len(listed_rows)} rows, input transition {constraints['input_transition'] * to_ps:g} ps "
+          f"and load {constraints['load'] * header['cap_scale'] * 1e15:g} fF on every output "
           f"({CONSTRAINTS.name})", flush=True)
+
+    # leave out the rows of designs that are not mapped
+    rows, not_timed = timed_rows(listed_rows, not_mapped_designs(corner, library, map_dir, pending))
 
     # mapped designs
     modules, netlists = {}, {}
     for design in sorted({row["design"] for row in rows}):
-        netlist, json_path = mapped_files(design, map_dir, library, left_out)
+        netlist, json_path = mapped_files(design, map_dir, library)
         module = read_module(json_path, design)
         cells = design_cells(module)
         foreign = [cell for cell in cells if cell not in library_cells]
@@ -616,11 +642,14 @@ def run(corner_name, config_path=None, rows_path=ROWS, map_dir=MAP_DIR):
     out = BUILD / "paths" / f"design_{corner.name}.json"
     out.write_text(json.dumps({"run": run_name(), "bound_pct": BOUND_PCT, "time_scale": header["time_scale"],
                                "constraints": constraints, "deck_cpu_seconds": paths.deck_seconds(),
-                               "rows": rows, "comparisons": comparisons, "failed": failed}, indent=1))
+                               "rows": rows, "not_timed": not_timed, "comparisons": comparisons, "failed": failed},
+                              indent=1))
     highest = worst(comparisons)
     print(f"design_paths: worst {highest['row']} {highest['edge']} {highest['delay']} "
           f"{highest['error_pct']:+.2f} % against {BOUND_PCT:g} %, {time.time() - started:.1f} s, record {out}",
           flush=True)
+    print(f"design_paths: {len(rows)} of {len(listed_rows)} rows timed, {len(not_timed)} not timed"
+          + "".join(f"; {item['row']}: {item['reason']}" for item in not_timed), flush=True)
     if failed:
         print(f"design_paths: {len(failed)} of {len(comparisons)} comparisons miss: {', '.join(failed)}", flush=True)
         return False

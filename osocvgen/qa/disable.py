@@ -11,6 +11,7 @@ import numpy as np
 from .. import config as cfg
 from .. import kit, logic, lookup, nominal, pool
 from ..netlist import netlist_ports
+from ..pending import read_left_out
 from . import command
 from .pincap import verdict
 
@@ -284,18 +285,27 @@ def row_verdicts(rows, listed):
     return failed
 
 
-def gather(cells, corner, build=BUILD):
-    """The points to check in every written disable table, and the cells that fail before any simulation."""
+def gather(cells, corner, left_out, build=BUILD):
+    """The points to check in every written disable table, and the cells that fail before any simulation.
+    left_out holds the pending row of each cell listed as left out of the library, by cell."""
     plans, failed = [], []
     for cell in cells:
         logic_path = build / "logic" / f"{cell}.json"
-        lib_path = build / "cells" / corner.name / f"{cell}.lib"
         nominal_path = build / "nominal" / corner.name / f"{cell}.json"
         try:
             if not logic_path.exists():
                 raise CheckError(f"{logic_path} not found, so it is unknown whether {cell} has a three-state output")
             logic_data = json.loads(logic_path.read_text())
-            three_state = sorted(logic_data.get("three_state", {}))
+            if "three_state" not in logic_data:
+                raise CheckError(f"{logic_path} has no three_state entry")
+            three_state = sorted(logic_data["three_state"])
+            if cell in left_out and not three_state:
+                print(f"disable: {cell} is left out of the library and has no three-state output", flush=True)
+                continue
+
+            # read a left-out three-state cell from the file that this run wrote
+            cell_path = build / "cells" / corner.name / f"{cell}.lib"
+            lib_path = command.written_liberty(cell, corner.name, left_out, cell_path, build, "disable")
             if not lib_path.exists():
                 if three_state:
                     raise CheckError(f"{cell} has three-state output {', '.join(three_state)} and no written "
@@ -333,7 +343,7 @@ def gather(cells, corner, build=BUILD):
                                       states=states, header=written["header"], scales=written["scales"],
                                       supplies=written["supplies"], inputs=logic_data["inputs"]))
             print(f"disable: {cell} holds {len(written['tables'])} disable tables", flush=True)
-        except (CheckError, OSError, json.JSONDecodeError, KeyError) as err:
+        except (CheckError, command.LeftOutError, OSError, json.JSONDecodeError, KeyError) as err:
             print(f"disable: FAIL {cell}: {err}", flush=True)
             failed.append(f"{cell}: {err}")
     return plans, failed
@@ -383,8 +393,9 @@ def run(corner_name, config_path=None, pending_path=None, build=BUILD):
     corner = cfg.corner_by_name(config, corner_name)
     accuracy = config["accuracy"]
     cells = config["library"]["cells"]
-    listed = pending_rows(pending_path or cfg.ROOT / "signoff" / "pending", corner.name)
-    plans, failed = gather(cells, corner, build)
+    pending_path = pending_path or cfg.ROOT / "signoff" / "pending"
+    listed = pending_rows(pending_path, corner.name)
+    plans, failed = gather(cells, corner, read_left_out(pending_path, corner.name), build)
     if not plans and not failed:
         raise CheckError("no written cell holds a three_state_disable group")
 

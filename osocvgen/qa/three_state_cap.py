@@ -6,7 +6,7 @@ import sys
 
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
-from ..pending import PendingError, left_out_cells
+from ..pending import PendingError, read_left_out
 from . import command, pincap
 from .pincap import verdict
 
@@ -95,7 +95,7 @@ def run(corner_name, config_path=None, pending_path=None):
     pending_path = pending_path or cfg.ROOT / "signoff" / "pending"
     listed = pending_rows(pending_path, corner.name)
     try:
-        absent = left_out_cells(pending_path, corner.name)
+        absent = read_left_out(pending_path, corner.name)
     except PendingError as err:
         raise CheckError(str(err)) from None
 
@@ -108,14 +108,27 @@ def run(corner_name, config_path=None, pending_path=None):
     jobs, plans = [], []
     for cell in cells:
         logic_path = BUILD / "logic" / f"{cell}.json"
-        if cell in absent:
-            print(f"three-state capacitance: {cell} is left out of the library and listed in the pending list",
+        if not logic_path.exists():
+            raise CheckError(f"{logic_path} not found, so it is unknown whether {cell} has a three-state output")
+        logic_data = json.loads(logic_path.read_text())
+        if "three_state" not in logic_data:
+            raise CheckError(f"{logic_path} has no three_state entry")
+        three_state = sorted(logic_data["three_state"])
+        if cell in absent and not three_state:
+            print(f"three-state capacitance: {cell} is left out of the library and has no three-state output",
                   flush=True)
             continue
-        written = written_output_capacitance(lib_path, cell, library)
-        if not written:
-            continue
-        rows = json.loads(logic_path.read_text())["rows"]
+
+        # read a left-out three-state cell from the file that this run wrote
+        try:
+            path = command.written_liberty(cell, corner.name, absent, lib_path, BUILD, "three-state capacitance")
+        except command.LeftOutError as err:
+            raise CheckError(str(err)) from None
+        written = written_output_capacitance(path, cell, library if path == lib_path else None)
+        if sorted(written) != three_state:
+            raise CheckError(f"{path}: {cell} three-state pins {sorted(written)} are not the logic step's "
+                             f"{three_state}")
+        rows = logic_data["rows"]
         for pin, edges in sorted(written.items()):
             floating = [row["inputs"] for row in rows if row[pin] == "Z"]
             if not floating:

@@ -9,11 +9,13 @@ from .. import config as cfg
 from ..dcalc import NUMBER, read_dcalc, read_library, read_text, run_dcalc, unescape
 from ..dcalc import ReadError as CheckError
 from ..lookup import TableError, _interval, bilinear
+from ..map_summary import SummaryError, not_mapped_text, read_not_mapped
 from ..writers.verilog import POLARITY
 from . import command
 from .derate_tables import half_unit
 
 BUILD = cfg.ROOT / "build"
+PENDING = cfg.ROOT / "signoff" / "pending"
 EDGES = ("rise", "fall")
 # OpenSTA writes SDF delays with write_sdf -digits 6, so every delay carries six decimals
 SDF_DECIMALS = 6
@@ -665,12 +667,33 @@ def _worst_text(worst, time_unit):
            f"against {bound:.3g} ({abs(difference) / bound:.2f} of the bound, {where})"
 
 
-def check_designs(corner, liberty, library_name, cells, sdf_dir, map_dir, work_dir):
-    sdf_files = sorted(Path(sdf_dir).glob("*.sdf"))
-    netlists = sorted(Path(map_dir).glob("*.v"))
+def not_mapped_designs(corner, map_dir, pending):
+    """{design: {cell: pending row}} of the designs that the map step did not map onto the corner's library."""
+    try:
+        return read_not_mapped(Path(map_dir) / f"map_{corner.name}.json", corner.lib_name, pending, corner.name)
+    except SummaryError as err:
+        raise CheckError(str(err)) from None
+
+
+def check_designs(corner, liberty, library_name, cells, sdf_dir, map_dir, work_dir, not_mapped=None):
+    """Every SDF against the Liberty and OpenSTA. A design in not_mapped ({design: {cell: pending row}}) is
+    skipped, and its netlist or SDF left in the build fails."""
+    not_mapped = not_mapped or {}
     failures, total = [], 0
+
+    # skip the designs that the map step did not map
+    for design, rows in sorted(not_mapped.items()):
+        stale = [str(path) for path in (Path(map_dir) / f"{design}.v", Path(sdf_dir) / f"{design}.sdf")
+                 if path.exists()]
+        if stale:
+            failures.append(f"{design}: {', '.join(stale)} left in the build, though {not_mapped_text(design, rows)}")
+        else:
+            print(f"views: design {design} skipped: {not_mapped_text(design, rows)}", flush=True)
+
+    sdf_files = [path for path in sorted(Path(sdf_dir).glob("*.sdf")) if path.stem not in not_mapped]
+    netlists = [path for path in sorted(Path(map_dir).glob("*.v")) if path.stem not in not_mapped]
     if not sdf_files:
-        return [f"no SDF in {sdf_dir}"], 0
+        return failures + [f"no SDF in {sdf_dir}"], 0
     for netlist in netlists:
         if not (Path(sdf_dir) / f"{netlist.stem}.sdf").exists():
             failures.append(f"{netlist.stem}: {netlist} has no SDF in {sdf_dir}")
@@ -729,8 +752,9 @@ def run(corner_name, config_path=None, pending=None):
     liberty = BUILD / "lib" / f"{corner.lib_name}.lib"
     print(f"views: reading {liberty.relative_to(cfg.ROOT)}", flush=True)
     library_name, cells = read_library(liberty)
+    not_mapped = not_mapped_designs(corner, BUILD / "map", pending or PENDING)
     failures, sdf_total = check_designs(corner, liberty, library_name, cells, BUILD / "sdf", BUILD / "map",
-                                        BUILD / "views" / corner.name)
+                                        BUILD / "views" / corner.name, not_mapped)
     reference = config["verilog"]
     if reference["corner"] == corner.name:
         found, specify_total = check_specify(cells, BUILD / "verilog", float(reference["slew_ps"]),

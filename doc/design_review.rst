@@ -1026,16 +1026,19 @@ built.
        script reads the library as cells before the design.
      - ``make views`` in CI, 220 SDF values of ``cell_chain``.
    * - R62
-     - OpenSTA adds a three-state output's own pin capacitance to its load.
-       ebufn_2 Z with 6 fF at the port is timed at 9.17 fF rising, so its
-       SDF delay from A to Z lies above the specify block's. In path07
-       (fa_1, ebufn_2, mux2i_2) OpenSTA times ebufn_2 into 8.43 fF, 3.17 fF
-       of it Z's own, and with a rising input that chain is OpenSTA's most
-       pessimistic at +7.09 %.
-     - low
-     - Kept. The Liberty must carry the three-state pin's capacitance with
-       the driver off, and the README says how OpenSTA uses it.
-     - ``reports/paths-tt.md`` on commit b2a3f54 and the views-agree check.
+     - OpenSTA adds a three-state output's own pin capacitance to the load
+       of the net that it drives, which the A-to-Z and enable tables
+       already hold in the extracted cell. The bus_driver design path
+       a[0] rise to bus[0] came out +17.0 % (min +15.6 %) on commit
+       0f9e915, where the path bound is 10 %.
+     - high
+     - ebufn_2 is left out of the library and listed with that figure.
+       Z's capacitance must be measured with the driver off, and tables
+       on the total net capacitance, which would suit OpenSTA, would miss
+       signoff's ``arcs`` items by 5.1 % to 35.2 %.
+     - The bus_driver row of ``config/design_paths.toml``, ebufn_2's row
+       in ``signoff/pending``, and the three-state checks on the file
+       that CI writes to ``build/left_out/tt/``.
    * - R63
      - A rule that completes every IOPATH ending on a pin with disable arcs
        also takes ebufn_2's ``(COND TE_B == 1'b0 (IOPATH A Z ...))``, which
@@ -1188,3 +1191,10 @@ are not built yet.
        a cell that cannot meet the bound within 50 KB at a corner is left
        out of that corner and listed with its figures.
      - Not built yet: the ss and ff corners.
+   * - R75
+     - Once ebufn_2 left the library, the map step failed bus_driver,
+       because only instantiated cells were matched with the pending
+       list and techmap places ebufn_2.
+     - medium
+     - One rule for instantiated and mapped cells.
+     - ``tests/test_map.py``, listed, unlisted and mixed cases.

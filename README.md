@@ -2,7 +2,7 @@
 
 osocvgen characterises sky130_fd_sc_hd combinational cells in ngspice and writes NLDM Liberty, Verilog models with specify blocks, and AOCV and POCV side files for them. Every table value comes from the project's own ngspice runs on the project's Magic extraction of each kit layout, checked device by device against the kit's SPICE netlist, with the kit's combined device models. The shipped Liberty of the corner is read only for its header (units, thresholds, slew derate, operating condition, voltage map) and for each cell's index grid, and it is the reference that signoff compares the results with.
 
-This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. Every cell is characterised on the project's own Magic extraction of the kit layout, with parasitic capacitance. o311ai_4 lies furthest from the kit's tables, and with it the library misses the specification's median of 10 %, so it is left out of the library and listed in `signoff/pending` with its figures. The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models. `make release` characterises every cell and runs every arc, and commits the Liberty files, the AOCV and POCV files and two records of the run under `lib/tt/`. CI characterises a fixed sample of four cells afresh, takes every other cell from `lib/tt/`, and runs the Monte Carlo chains of a fixed sample of three arcs. Yosys maps four small designs onto the written library, OpenSTA writes their SDF, and the project checks that the Liberty, the specify blocks and the SDF carry the same numbers and that OpenSTA's delays of fourteen three-stage chains and of the adder's carry paths agree with ngspice within 10 %. Each missing part stands in `signoff/pending` with its reason.
+This version characterises the eight cells of the first set at tt (1.8 V, 25 C): clkinv_8, mux2i_2, a2bb2o_1, o311ai_4, nand2_1, buf_1, the three-state buffer ebufn_2 and the full adder fa_1. Every cell is characterised on the project's own Magic extraction of the kit layout, with parasitic capacitance. o311ai_4 lies furthest from the kit's tables, and with it the library misses the specification's median of 10 %, so it is left out of the library and listed in `signoff/pending` with its figures. ebufn_2 is left out too, because OpenSTA counts Z's own capacitance in the load that its tables already hold, and a path through it misses the path bound (see Three-state outputs). The AOCV derates and POCV coefficients come from Monte Carlo chains with the kit's mismatch models. `make release` characterises every cell and runs every arc, and commits the Liberty files, the AOCV and POCV files and two records of the run under `lib/tt/`. CI characterises a fixed sample of four cells afresh, takes every other cell from `lib/tt/`, and runs the Monte Carlo chains of a fixed sample of three arcs. Yosys maps four small designs onto the written library, OpenSTA writes their SDF, and the project checks that the Liberty, the specify blocks and the SDF carry the same numbers and that OpenSTA's delays of fourteen three-stage chains and of the adder's carry paths agree with ngspice within 10 %. Each missing part stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -90,13 +90,15 @@ A driver does not see that charge as one fixed capacitor. The charge drawn befor
 
 | pin edges | worst error | bound |
 |---|---|---|
-| 32 | +2.60 % (ebufn_2 TE_B fall) | 5 % |
+| 28 | +0.69 % (a2bb2o_1 A1_N rise) | 5 % |
 
-The figures come from `make check` on commit 0f9e915. Both ends of the window are settled states, so a pin's rise and fall values lie within 1.3 % of each other, and a value swapped between the edges would move by no more than that.
+The figures come from `make check` on commit 0e2158e, on the six cells in the library. Both ends of the window are settled states, so a pin's rise and fall values lie within 1.3 % of each other, and a value swapped between the edges would move by no more than that.
 
 ### Three-state outputs
 
 ebufn_2 drives Z from A while TE_B is low and floats it while TE_B is high, so its Liberty pin Z carries `three_state : "(TE_B)"` and three timing groups: A to Z with `when : "!TE_B"`, a `three_state_enable` group and a `three_state_disable` group, both related to TE_B and each without a `when`. In an enable or disable group `cell_rise` comes from the side state A=1 or A=0 that moves Z that way, as Liberty and OpenSTA read it. Each side state has its own deck from `osocvgen/decks/three_state.sp.j2`.
+
+ebufn_2 is characterised but left out of the library, and it stands in `signoff/pending` as `osocvgen:liberty:sky130_fd_sc_hd__ebufn_2/tt/present` with its figures. OpenSTA adds the written capacitance of Z, which must be measured with the driver off, to the load of the net that the same ebufn_2 drives, while the A-to-Z and enable tables were characterised on the extracted cell, whose Z already holds its own drain capacitance, with index_2 the load outside it. A path through A to Z is therefore timed at the port's load plus 5.24 fF, and the `bus_driver` design path a[0] rise to bus[0] came out +17.00 % (min +15.62 %) against ngspice on commit 0f9e915. Tables on the total net capacitance, characterised with Z's capacitance taken off each deck's load, would suit such an STA, but signoff simulates an ideal capacitor of the index value, and at the points of its `arcs` check those tables would miss every ebufn_2 delay item by 5.1 % to 35.2 %. No table holds both, so the cell stays out. CI still characterises it, writes its file to `build/left_out/tt/`, and the three-state capacitance and disable checks below judge that file and say so.
 
 | arc | deck | delay |
 |---|---|---|
@@ -118,7 +120,7 @@ Z's capacitance is measured with the driver off. In every input state that float
 | disable `cell_fall`, last interval | 767.38 ps | 762.68 ps | +4.69 ps | 38.13 ps |
 | disable `cell_fall`, inside (0.149 ns, 9.08 fF) | 186.01 ps | 185.93 ps | +0.08 ps | 9.30 ps |
 
-The figures are from `make check` on commit 0f9e915, on the extracted ebufn_2.
+The figures are from `make check` on commit 0e2158e, on the extracted ebufn_2 that the run wrote to `build/left_out/tt/`.
 
 ### Extracted cells
 
@@ -161,10 +163,10 @@ A second OpenSTA run reports the worst max and min path to every output, reads t
 |---|---|---|---|
 | adder4 | clkinv_8 x20, nand2_1 x28 | 1749.973, 1749.974 | 76 of 76 |
 | mux4 | mux2i_2 x3 | 277.471, 277.471 | 18 of 18 |
-| bus_driver | clkinv_8 x12, nand2_1 x12, ebufn_2 x4 | 318.384, 318.384 | 48 of 48 |
-| cell_chain | every cell, clkinv_8 twice | not mapped, o311ai_4 is left out | - |
+| bus_driver | not mapped, ebufn_2 is left out | - | - |
+| cell_chain | not mapped, ebufn_2 and o311ai_4 are left out | - | - |
 
-These figures come from `make views` on commit 0f9e915. While o311ai_4 is left out of the library, `cell_chain` is not mapped, so a2bb2o_1, buf_1 and fa_1 reach the views check through their specify blocks only, and the path check times them in OpenSTA. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only, and an SDF reader would take them for 0Z and 1Z too. The map step therefore completes each such IOPATH to six values (01, 10, 0Z, Z1, 1Z, Z0), in the order of the specify block. Z1 and Z0 are OpenSTA's own values, and 01 and 10 repeat them. 0Z and 1Z are OpenSTA's delay calculation of the instance's three_state_disable arc, 0Z from cell_rise and 1Z from cell_fall, printed by `tcl/dcalc.tcl` with nine decimals and rounded once to six. Min and max are kept as calculated, so min can lie above max where the disable delay falls with slew. One comment line after the header names the completed IOPATHs. The step fails when such an IOPATH is not in OpenSTA's two-value form or a disable arc has no calculated delay, and the read-back fails when any cell arc stays unannotated. Note that the SDF's 0Z lies about 23 % above the specify block's 0z (287.8 ps against 233.6 ps on `bus_driver`), because OpenSTA adds ebufn_2 Z's own 5.24 fF to the 6 fF at the port. A design that instantiates a cell that the library does not hold fails the step, unless `signoff/pending` lists the cell as left out of the library (`osocvgen:liberty:CELL/tt/present`). The step then reports the design as not mapped onto that library and names the row.
+These figures come from `make views` on commit 0e2158e. A design whose mapping needs a cell that the library lacks is not mapped, when `signoff/pending` lists the cell as left out, whether the design instantiates the cell (`cell_chain`) or Yosys's techmap places it (`bus_driver`, whose three-state buffers become ebufn_2). The step prints the design with the row, and the views and design path checks read that from `build/map/map_tt.json` and name the row when they skip the design. So a2bb2o_1, buf_1 and fa_1 reach the views check through their specify blocks only, and the path check times them in OpenSTA. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only, and an SDF reader would take them for 0Z and 1Z too. The map step therefore completes each such IOPATH to six values (01, 10, 0Z, Z1, 1Z, Z0), in the order of the specify block. Z1 and Z0 are OpenSTA's own values, and 01 and 10 repeat them. 0Z and 1Z are OpenSTA's delay calculation of the instance's three_state_disable arc, 0Z from cell_rise and 1Z from cell_fall, printed by `tcl/dcalc.tcl` with nine decimals and rounded once to six. Min and max are kept as calculated, so min can lie above max where the disable delay falls with slew. One comment line after the header names the completed IOPATHs. The step fails when such an IOPATH is not in OpenSTA's two-value form or a disable arc has no calculated delay, and the read-back fails when any cell arc stays unannotated. A design that needs a cell that the library does not hold fails the step unless `signoff/pending` lists the cell as left out of the library (`osocvgen:liberty:CELL/tt/present`).
 
 ### Views agree
 
@@ -172,24 +174,24 @@ These figures come from `make views` on commit 0f9e915. While o311ai_4 is left o
 
 | view | values compared | worst difference | bound |
 |---|---|---|---|
-| SDF of the three mapped designs | 568 | 0.91 of the bound (adder4, clkinv_8 A to Y rise) | half a unit of the sixth decimal in ns, plus OpenSTA's rounding |
-| specify blocks of the seven cells in the library | 80 | 0.99 of the bound (fa_1, 0.0496 ps) | half a unit of the fourth significant digit |
+| SDF of the two mapped designs | 376 | 0.91 of the bound (adder4, clkinv_8 A to Y rise) | half a unit of the sixth decimal in ns, plus OpenSTA's rounding |
+| specify blocks of the six cells in the library | 72 | 0.99 of the bound (fa_1, 0.0496 ps) | half a unit of the fourth significant digit |
 
-The figures come from `make views` on commit 0f9e915. Note that OpenSTA adds a three-state output's own pin capacitance to its load, so ebufn_2 Z with 6 fF at the port is timed at 11.24 fF rising and 10.68 fF falling, and its SDF delay from A to Z lies above the specify block's. The specify part is judged only at the `[verilog]` corner. `tests/test_views_agree.py` holds the check to cases one unit past the rounding in both directions, swapped rise and fall, swapped CONDs, instances missing on either side, garbled or missing files, and one SDF value worked by hand.
+The figures come from `make views` on commit 0e2158e. No mapped design holds a three-state cell while ebufn_2 is left out, so the six-value IOPATHs are held to the disable tables only by the unit tests, in `tests/test_map.py` on a copy of the library with the left-out ebufn_2 added and in `tests/test_views_agree.py` on a hand-written library. The specify part is judged only at the `[verilog]` corner. `tests/test_views_agree.py` holds the check to cases one unit past the rounding in both directions, swapped rise and fall, swapped CONDs, instances missing on either side, garbled or missing files, and one SDF value worked by hand.
 
 ### Three-stage paths
 
 `make paths` (`osocvgen/qa/paths.py`) times each chain of `[[path]]` in `config/library.toml` with OpenSTA on the merged library and with one ngspice run of the same three cells (`osocvgen/decks/path.sp.j2`), for a rising and a falling input. Each stage's output drives the next stage's input pin, every stage is its cell's Magic extraction, and the deck includes one trimmed model copy for its set of cells. The ngspice input is a straight ramp with OpenSTA's input transition, the final load is an ideal capacitor of the same value, and the side inputs are tied by DC sources. OpenSTA holds the side inputs by `set_case_analysis` and also disables their arcs with `set_disable_timing`, because OpenSTA 3.1.0 otherwise passes on the largest slew over every arc into a pin, held arcs included (case R59 of the design review). The check fails when OpenSTA's path delay differs from ngspice's by more than 10 % on any chain and edge. This is an accuracy gate, so a miss fails CI and never stands in `signoff/pending`.
 
-The check times the cells that the corner's library holds, which are the configured cells less those that `signoff/pending` lists as left out (`osocvgen:liberty:CELL/tt/present`). It prints each skipped cell with its row, and a stage that names one is an error that gives the chain, the stage and the row. A configured cell that is missing from the merged library without such a row still fails. At tt o311ai_4 is left out, so the list holds chains of the other seven cells only.
+The check times the cells that the corner's library holds, which are the configured cells less those that `signoff/pending` lists as left out (`osocvgen:liberty:CELL/tt/present`). It prints each skipped cell with its row, and a stage that names one is an error that gives the chain, the stage and the row. A configured cell that is missing from the merged library without such a row still fails. At tt o311ai_4 and ebufn_2 are left out, so the list holds chains of the other six cells only.
 
-Before it times anything, the check proves that the list makes every cell of the library a middle stage, covers every side state that a written `when` allows, and has input slews and final loads in the first, a middle and the last interval of the written tables. It also proves that each OpenSTA stage delay is the lookup of that stage's own timing group at the printed slew and load. `python -m osocvgen.qa.path_list` writes the list from the merged library, leaving out the same cells, and prints it. When a cell leaves the library or returns to it, you put its output in place of the `[[path]]` tables. ebufn_2's enable and disable arcs are no stage, because a disabled output cannot drive the next stage.
+Before it times anything, the check proves that the list makes every cell of the library a middle stage, covers every side state that a written `when` allows, and has input slews and final loads in the first, a middle and the last interval of the written tables. It also proves that each OpenSTA stage delay is the lookup of that stage's own timing group at the printed slew and load. `python -m osocvgen.qa.path_list` writes the list from the merged library, leaving out the same cells, and prints it. When a cell leaves the library or returns to it, you put its output in place of the `[[path]]` tables. Enable and disable arcs are no stage, because a disabled output cannot drive the next stage.
 
 | chains | chain edges | worst error | mean error | decks |
 |---|---|---|---|---|
-| 14 | 28 | +6.72 % (path06, falling input) | +0.87 % | 28, 75 CPU-s in ngspice |
+| 14 | 28 | +4.12 % (path03, rising input) | +0.60 % | 28, 60 CPU-s in ngspice |
 
-`python -m osocvgen.qa.paths_report --corner tt` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit 0f9e915. OpenSTA lies above ngspice on 17 chain edges and below it on 11, and the capacitance term is positive on average (+0.94 %), because most stages here are driven by cells strong enough to finish their edge before the next pin draws its gate-drain charge (see Pin capacitance). path06 fall, the worst, comes mostly from the table term of ebufn_2 A to Z in stage 2. OpenSTA times that stage into 6.85 fF, of which 5.24 fF is Z's own written capacitance (case R62 of the design review), and the same lookup at the next pin's 1.61 fF alone gives 158.1 ps against ngspice's 148.5 ps. `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
+`python -m osocvgen.qa.paths_report --corner tt` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit 0e2158e. OpenSTA lies above ngspice on 19 chain edges and below it on 9, and the capacitance term is positive on average (+0.87 %), because most stages here are driven by cells strong enough to finish their edge before the next pin draws its gate-drain charge (see Pin capacitance). path03 rise, the worst, splits into +2.32 % of slew propagation and +1.65 % of table error, and its largest single term is the table of its second stage (+14.92 ps). `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
 
 ### Design paths
 
@@ -203,8 +205,9 @@ OpenSTA reads the merged library and the mapped netlist, applies `tcl/design_con
 | adder4_a0_sum3 | a[0] | sum[3] | as adder4_a0_cout |
 | adder4_cin_cout | cin | cout | a high, b low |
 | adder4_cin_sum3 | cin | sum[3] | as adder4_cin_cout |
+| bus_driver_a0_bus0 | a[0] | bus[0] | enable high, a[3:1] low, b low |
 
-In each row the carry ripples through all four bits: cout follows the toggling input through 8 stages and sum[3] inverts it through 9.
+In each adder4 row the carry ripples through all four bits: cout follows the toggling input through 8 stages and sum[3] inverts it through 9. The bus_driver row runs through ebufn_2 A to Z. A row whose design is not mapped, because a cell that it needs is left out of the library, is printed with the cell's pending row and not timed, and the check fails when no row is timed at all. While ebufn_2 is left out, the bus_driver row is not timed, and its last figures stand in ebufn_2's pending row (see Three-state outputs).
 
 | row | input | OpenSTA max, ps | OpenSTA min, ps | ngspice, ps | error max | error min |
 |---|---|---|---|---|---|---|
@@ -322,7 +325,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 | run | sets of 100 | sets of 200 | limit for 100 | limit for 200 |
 |---|---|---|---|---|
 | CI sample | 24 | 6 | 9.77 | 8.15 |
-| release of the seven cells in the library | 340 | 86 | 14.00 | 11.56 |
+| release of the six cells in the library | 320 | 80 | 13.90 | 11.47 |
 | release of all eight cells | 476 | 120 | 14.57 | 12.06 |
 
 `tests/test_kurtosis_limit.py` holds the limits to a plain simulation of its own. 1.10 % of 20,000 clean CI runs and 1.10 % of 2000 clean release runs of all eight cells failed, both within three standard errors of 1 %. One sample 8 sigma from the mean of 99 clean samples (in their own sigma) lifts the kurtosis to 15.8 or more in every one of 20,000 sets, past the limits of both runs. One sample 7 sigma out lifts sigma 1.22 times and the kurtosis to about 12. It fails the CI sample's limit but passes a release run's in 99.9 % of sets, and the test that asks for it to fail there is a listed miss, because a limit that caught it would fail more than 1 % of clean release runs.
@@ -332,7 +335,7 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 | run | command | arcs | decks |
 |---|---|---|---|
 | CI sample | `make montecarlo` (part of `make`) | clkinv_8 A to Y, mux2i_2 A0 to Y with S and A1 low, buf_1 A to X (`[ci] montecarlo_arcs`) | 100 chains of depth 8, 200 single stages and 100 chains of depth 4 for each arc |
-| release | `make release` | every arc of every configured cell that is not left out of the library, 45 in all at tt (62 with o311ai_4), ebufn_2's four enable and disable arcs composed | as in CI for each arc, and 800, 200 and 400 single stages for each composed arc |
+| release | `make release` | every arc of every configured cell that is not left out of the library, 40 in all at tt (62 with o311ai_4 and ebufn_2, whose four enable and disable arcs are composed) | as in CI for each arc, and 800, 200 and 400 single stages for each composed arc |
 
 `make release` runs the same steps and checks on every arc, then writes the release record and copies the side files into `lib/tt/` (see Release record). `python -m osocvgen.montecarlo --all CELL ...` runs every arc of the named cells only, in the order given. The last run's samples replace the files of the one before it, and a cell that the run did not hold loses its samples and side files. The Monte Carlo step writes `build/montecarlo/tt/run.json` with the decks, the CPU time of each run and the deck hashes of every arc. The pool stores each deck's CPU time beside its cache entry, so a run that takes most decks from the cache still reports what they cost when they were simulated. A release is cut only when `signoff/pending` is empty and `signoff run --release` ends `SIGNOFF PASS`.
 
@@ -368,12 +371,12 @@ The rounded time axis itself is part of the plan and is not judged by these limi
 
 ### Releases and the CI sample
 
-A release characterises every configured cell and runs every Monte Carlo arc, and commits what it wrote under `lib/tt/`. CI does not characterise the whole library. `make lib SAMPLE=--sample` characterises the cells of `[ci] cells` (clkinv_8, mux2i_2, buf_1 and ebufn_2, one of each kind that the flow treats apart) and merges every other configured cell from `lib/tt/` as committed. signoff still judges the whole merged library and simulates every table again itself. `python -m osocvgen --corner tt CELL ...` characterises the named cells and takes the others from `lib/tt/` in the same way, which the two signoff faults use. The kit and logic steps run on every configured cell in each case, because the record checks render every cell's decks.
+A release characterises every configured cell and runs every Monte Carlo arc, and commits what it wrote under `lib/tt/`. CI does not characterise the whole library. `make lib SAMPLE=--sample` characterises the cells of `[ci] cells` (clkinv_8, mux2i_2, buf_1 and ebufn_2, one of each kind that the flow treats apart) and merges every other configured cell from `lib/tt/` as committed. ebufn_2 is left out of the library, so its file goes to `build/left_out/tt/`, where the three-state checks judge it, and no listed cell is ever merged from `lib/tt/`, even where an older release left a file there. signoff still judges the whole merged library and simulates every table again itself. `python -m osocvgen --corner tt CELL ...` characterises the named cells and takes the others from `lib/tt/` in the same way, which the two signoff faults use. The kit and logic steps run on every configured cell in each case, because the record checks render every cell's decks.
 
 | run | characterises | takes from `lib/tt/` | `build/cells/tt/` holds |
 |---|---|---|---|
 | `make` | every configured cell | nothing | every cell |
-| `make lib SAMPLE=--sample` (CI) | the four cells of `[ci] cells` | every other cell | the four sample cells |
+| `make lib SAMPLE=--sample` (CI) | the four cells of `[ci] cells` | every other cell not left out | the three sample cells in the library |
 | `python -m osocvgen CELL ...` (a fault's build) | the named cells | every other cell | the named cells |
 | `make release` | every configured cell | nothing, and it writes `lib/tt/` | every cell |
 
@@ -404,7 +407,7 @@ Each failure line says that `make release` must be run again. A code change that
 | `lib/tt/CELL.lib` | `make release` | every cell's Liberty file as the release wrote it |
 | `lib/tt/nominal_record.csv` | `python -m osocvgen.qa.nominal_record write --corner tt` | the release commit, the file and deck hashes, the capacitance sources and the source hashes |
 
-signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell.
+signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell in the library. ebufn_2 is left out, so it has no committed file and no entry.
 
 The nominal release in `lib/tt/` was made on commit aac1957. Its Liberty files differ from the release before it (commit 0e49610) in the pin capacitances only. Every first-round deck changed with the charge window, so `python -m osocvgen` characterised the eight cells again, in 173 s on 8 cores while the Monte Carlo run shared them, and the release pass on aac1957 took every deck from the cache. The nominal record names aac1957. o311ai_4 has no committed file while it is left out. The plain release before the extracted ones made the eight cells from an empty cache in 292 s on 8 cores.
 
@@ -449,7 +452,7 @@ A cell left out of the library has no record rows and no committed side files. `
 
 The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corner tt sky130_fd_sc_hd__mux2i_2`) and takes every other cell from `lib/tt/`. The carry fault has no build, because the comparison stops the extraction before anything is characterised. The two AOCV faults and the sigma fault rebuild the side files from the stored samples with `python -m osocvgen.ocv`, so they simulate nothing.
 
-`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending, and none stands now. A cell left out of the library stands as `osocvgen:liberty:CELL/tt/present`, as o311ai_4 does, and every step reads those rows through `osocvgen.pending.read_left_out`. A cell that no release has run whole stands as `plan:montecarlo_release:CELL/tt`, and the release record check reads those rows. CI runs the guard before signoff.
+`signoff/pending` lists every cell, part and fault that is not built yet, and every figure not yet met, one row each. `python3 -m osocvgen.pending` fails when a row stands for an accuracy check (signoff's `arcs` or `reference`, or the project's own accuracy gates), when a key holds a wildcard, or when a row is garbled. The one exception is a `tool:` row for a capacitance item of signoff's `arcs`, which signoff allows to be pending, and none stands now. A cell left out of the library stands as `osocvgen:liberty:CELL/tt/present`, as o311ai_4 and ebufn_2 do, and every step reads those rows through `osocvgen.pending.read_left_out`. A cell that no release has run whole stands as `plan:montecarlo_release:CELL/tt`, and the release record check reads those rows. CI runs the guard before signoff.
 
 ## CI
 

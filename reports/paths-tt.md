@@ -1,10 +1,10 @@
 # Three-stage paths at tt
 
-Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit 0f9e915 (clean tree), and this report was written by `python -m osocvgen.qa.paths_report --corner tt` on the same checkout.
+Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit d12b6cb (clean tree), and this report was written by `python -m osocvgen.qa.paths_report --corner tt` on the same checkout.
 
-The list covers every cell of the merged library as a middle stage, every side state that a written `when` allows, and the first, a middle and the last interval of the first stage's slew index and of the last stage's load index, and the check fails when it stops doing so. o311ai_4 is left out of the library and stands in `signoff/pending`, so no chain names it. The enable and disable arcs of ebufn_2 are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, because it needs its output started at the other rail.
+The list covers every cell of the merged library as a middle stage, every side state that a written `when` allows, and the first, a middle and the last interval of the first stage's slew index and of the last stage's load index, and the check fails when it stops doing so. o311ai_4 is left out of the library and stands in `signoff/pending`, so no chain names it. ebufn_2 is left out of the library and stands in `signoff/pending`, so no chain names it. The enable and disable arcs of ebufn_2 are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, because it needs its output started at the other rail.
 
-14 chains give 28 chain edges. Every chain edge lies within the bound. The largest error is +6.72 % (path06, fall input).
+14 chains give 28 chain edges. Every chain edge lies within the bound. The largest error is +4.12 % (path03, rise input).
 
 ## Chains
 
@@ -15,15 +15,15 @@ The list covers every cell of the merged library as a middle stage, every side s
 | path03 | 1270 | 0.808 | mux2i_2 A1->Y (!A0&S) | a2bb2o_1 A1_N->X (!A2_N&!B1&!B2) | a2bb2o_1 A1_N->X (!A2_N&B1&!B2) |
 | path04 | 15.2 | 4.7 | fa_1 B->COUT (!A&CIN) | nand2_1 A->Y (B) | mux2i_2 A1->Y (A0&S) |
 | path05 | 80.7 | 97 | a2bb2o_1 A2_N->X (!A1_N&!B1&!B2) | buf_1 A->X (always) | fa_1 B->COUT (A&!CIN) |
-| path06 | 1270 | 0.808 | mux2i_2 S->Y (!A0&A1) | ebufn_2 A->Z (!TE_B) | a2bb2o_1 A2_N->X (!A1_N&!B1&B2) |
-| path07 | 15.2 | 4.7 | fa_1 CIN->COUT (!A&B) | fa_1 A->COUT (!B&CIN) | mux2i_2 S->Y (A0&!A1) |
-| path08 | 80.7 | 98 | a2bb2o_1 A2_N->X (!A1_N&B1&!B2) | fa_1 CIN->COUT (A&!B) | a2bb2o_1 B1->X (!A1_N&A2_N&B2) |
-| path09 | 988 | 0.807 | fa_1 A->SUM (!B&!CIN) | a2bb2o_1 B1->X (A1_N&!A2_N&B2) | fa_1 A->SUM (!B&CIN) |
-| path10 | 15.2 | 5.51 | a2bb2o_1 B1->X (A1_N&A2_N&B2) | fa_1 A->SUM (B&!CIN) | a2bb2o_1 B2->X (!A1_N&A2_N&B1) |
-| path11 | 80.7 | 96.5 | fa_1 A->SUM (B&CIN) | a2bb2o_1 B2->X (A1_N&!A2_N&B1) | fa_1 B->SUM (!A&!CIN) |
-| path12 | 988 | 0.807 | a2bb2o_1 B2->X (A1_N&A2_N&B1) | fa_1 B->SUM (!A&CIN) | fa_1 B->SUM (A&!CIN) |
-| path13 | 15.2 | 5.47 | fa_1 B->SUM (A&CIN) | fa_1 CIN->SUM (!A&!B) | fa_1 CIN->SUM (!A&B) |
-| path14 | 80.7 | 714 | fa_1 CIN->SUM (A&!B) | fa_1 CIN->SUM (A&B) | clkinv_8 A->Y (always) |
+| path06 | 1270 | 0.808 | mux2i_2 S->Y (!A0&A1) | fa_1 A->COUT (!B&CIN) | a2bb2o_1 A2_N->X (!A1_N&!B1&B2) |
+| path07 | 15.2 | 5.51 | fa_1 CIN->COUT (!A&B) | mux2i_2 S->Y (A0&!A1) | a2bb2o_1 A2_N->X (!A1_N&B1&!B2) |
+| path08 | 80.7 | 96.5 | fa_1 CIN->COUT (A&!B) | a2bb2o_1 B1->X (!A1_N&A2_N&B2) | fa_1 A->SUM (!B&!CIN) |
+| path09 | 988 | 0.808 | a2bb2o_1 B1->X (A1_N&!A2_N&B2) | fa_1 A->SUM (!B&CIN) | a2bb2o_1 B1->X (A1_N&A2_N&B2) |
+| path10 | 15.2 | 5.47 | fa_1 A->SUM (B&!CIN) | a2bb2o_1 B2->X (!A1_N&A2_N&B1) | fa_1 A->SUM (B&CIN) |
+| path11 | 80.7 | 98 | a2bb2o_1 B2->X (A1_N&!A2_N&B1) | fa_1 B->SUM (!A&!CIN) | a2bb2o_1 B2->X (A1_N&A2_N&B1) |
+| path12 | 988 | 0.807 | fa_1 B->SUM (!A&CIN) | fa_1 B->SUM (A&!CIN) | fa_1 B->SUM (A&CIN) |
+| path13 | 15.2 | 5.47 | fa_1 CIN->SUM (!A&!B) | fa_1 CIN->SUM (!A&B) | fa_1 CIN->SUM (A&!B) |
+| path14 | 80.7 | 69 | fa_1 CIN->SUM (A&B) | clkinv_8 A->Y (always) | mux2i_2 A0->Y (!A1&!S) |
 
 ## Path delays
 
@@ -41,24 +41,24 @@ The own lookup is the path delay from each stage's own timing group alone, its t
 | path04 | fall | 546.67 | 538.74 | +1.47 | pass | +1.47 |
 | path05 | rise | 1133.73 | 1135.24 | -0.13 | pass | -0.58 |
 | path05 | fall | 1285.43 | 1293.97 | -0.66 | pass | -0.71 |
-| path06 | rise | 590.83 | 556.12 | +6.24 | pass | +6.24 |
-| path06 | fall | 948.79 | 889.06 | +6.72 | pass | +6.72 |
-| path07 | rise | 606.26 | 603.07 | +0.53 | pass | +0.52 |
-| path07 | fall | 1078.66 | 1060.39 | +1.72 | pass | +1.60 |
-| path08 | rise | 1299.64 | 1295.96 | +0.28 | pass | +0.18 |
-| path08 | fall | 1285.76 | 1290.02 | -0.33 | pass | -0.42 |
-| path09 | rise | 842.16 | 848.26 | -0.72 | pass | -0.82 |
-| path09 | fall | 1686.02 | 1682.14 | +0.23 | pass | +0.23 |
-| path10 | rise | 828.09 | 816.05 | +1.48 | pass | +0.42 |
-| path10 | fall | 1058.47 | 1051.53 | +0.66 | pass | +0.52 |
-| path11 | rise | 1176.06 | 1178.71 | -0.22 | pass | -0.29 |
-| path11 | fall | 1554.11 | 1544.41 | +0.63 | pass | +0.12 |
-| path12 | rise | 1289.05 | 1287.81 | +0.10 | pass | -0.59 |
-| path12 | fall | 1562.63 | 1574.70 | -0.77 | pass | -0.77 |
-| path13 | rise | 794.57 | 798.21 | -0.46 | pass | -0.62 |
-| path13 | fall | 1391.90 | 1377.88 | +1.02 | pass | +0.57 |
-| path14 | rise | 1356.49 | 1314.14 | +3.22 | pass | +1.72 |
-| path14 | fall | 1445.88 | 1457.01 | -0.76 | pass | -0.81 |
+| path06 | rise | 921.74 | 899.92 | +2.42 | pass | +2.42 |
+| path06 | fall | 1039.94 | 1028.58 | +1.10 | pass | +1.10 |
+| path07 | rise | 646.79 | 644.78 | +0.31 | pass | +0.28 |
+| path07 | fall | 847.58 | 839.05 | +1.02 | pass | +0.73 |
+| path08 | rise | 1179.65 | 1177.96 | +0.14 | pass | +0.08 |
+| path08 | fall | 1595.66 | 1589.42 | +0.39 | pass | +0.36 |
+| path09 | rise | 997.62 | 990.64 | +0.71 | pass | -0.24 |
+| path09 | fall | 1362.93 | 1364.50 | -0.12 | pass | -0.12 |
+| path10 | rise | 1041.75 | 1027.35 | +1.40 | pass | +0.56 |
+| path10 | fall | 950.20 | 946.48 | +0.39 | pass | +0.24 |
+| path11 | rise | 1143.46 | 1144.31 | -0.07 | pass | -0.34 |
+| path11 | fall | 1419.78 | 1412.29 | +0.53 | pass | +0.53 |
+| path12 | rise | 1337.70 | 1332.92 | +0.36 | pass | -0.55 |
+| path12 | fall | 1703.17 | 1706.18 | -0.18 | pass | -0.85 |
+| path13 | rise | 1143.34 | 1134.95 | +0.74 | pass | -0.07 |
+| path13 | fall | 1468.05 | 1466.37 | +0.11 | pass | +0.05 |
+| path14 | rise | 981.69 | 990.51 | -0.89 | pass | -0.89 |
+| path14 | fall | 702.90 | 678.28 | +3.63 | pass | +2.85 |
 
 ## Causes
 
@@ -76,26 +76,26 @@ A second ngspice run of each chain and edge replaces the load of stages 1 and 2 
 | path04 | fall | +1.47 | -0.03 | -0.62 | +2.12 | capacitance, stage 1, +6.37 ps |
 | path05 | rise | -0.13 | +0.44 | -1.03 | +0.46 | table, stage 3, -9.48 ps |
 | path05 | fall | -0.66 | +0.06 | -1.14 | +0.42 | table, stage 3, -11.89 ps |
-| path06 | rise | +6.24 | +0.83 | +4.27 | +1.14 | table, stage 2, +28.11 ps |
-| path06 | fall | +6.72 | +1.47 | +4.69 | +0.56 | table, stage 2, +51.01 ps |
-| path07 | rise | +0.53 | +0.03 | -1.36 | +1.86 | capacitance, stage 1, +6.90 ps |
-| path07 | fall | +1.72 | +0.09 | +0.12 | +1.52 | capacitance, stage 2, +11.55 ps |
-| path08 | rise | +0.28 | +0.09 | -0.24 | +0.44 | capacitance, stage 1, +3.82 ps |
-| path08 | fall | -0.33 | +0.10 | -0.77 | +0.33 | table, stage 2, -8.60 ps |
-| path09 | rise | -0.72 | +0.13 | -1.66 | +0.81 | table, stage 1, -9.19 ps |
-| path09 | fall | +0.23 | -0.00 | -0.22 | +0.45 | table, stage 1, -6.81 ps |
-| path10 | rise | +1.48 | +1.06 | -0.72 | +1.13 | slew, stage 3, +8.63 ps |
-| path10 | fall | +0.66 | +0.15 | -0.31 | +0.83 | capacitance, stage 1, +5.44 ps |
-| path11 | rise | -0.22 | +0.08 | -0.76 | +0.45 | table, stage 3, -4.30 ps |
-| path11 | fall | +0.63 | +0.50 | -0.30 | +0.43 | slew, stage 2, +7.89 ps |
-| path12 | rise | +0.10 | +0.71 | -0.77 | +0.16 | table, stage 1, -9.00 ps |
-| path12 | fall | -0.77 | +0.02 | -1.10 | +0.32 | table, stage 1, -10.70 ps |
-| path13 | rise | -0.46 | +0.17 | -1.38 | +0.75 | table, stage 3, -7.31 ps |
-| path13 | fall | +1.02 | +0.42 | +0.02 | +0.57 | slew, stage 2, +5.94 ps |
-| path14 | rise | +3.22 | +1.49 | -0.53 | +2.26 | capacitance, stage 2, +29.52 ps |
-| path14 | fall | -0.76 | +0.07 | -2.83 | +2.00 | table, stage 3, -34.51 ps |
+| path06 | rise | +2.42 | -0.05 | +1.00 | +1.48 | table, stage 2, +9.57 ps |
+| path06 | fall | +1.10 | -0.00 | +0.17 | +0.93 | table, stage 2, +9.97 ps |
+| path07 | rise | +0.31 | +0.05 | -0.88 | +1.14 | capacitance, stage 1, +5.65 ps |
+| path07 | fall | +1.02 | +0.25 | -0.50 | +1.26 | capacitance, stage 1, +11.29 ps |
+| path08 | rise | +0.14 | +0.08 | -0.61 | +0.68 | capacitance, stage 2, +6.30 ps |
+| path08 | fall | +0.39 | +0.03 | -0.16 | +0.53 | capacitance, stage 2, +5.57 ps |
+| path09 | rise | +0.71 | +0.98 | -1.03 | +0.75 | slew, stage 3, +9.41 ps |
+| path09 | fall | -0.12 | +0.01 | -0.63 | +0.50 | table, stage 1, -10.47 ps |
+| path10 | rise | +1.40 | +0.82 | -0.30 | +0.88 | slew, stage 2, +8.52 ps |
+| path10 | fall | +0.39 | +0.16 | -0.80 | +1.03 | capacitance, stage 2, +6.64 ps |
+| path11 | rise | -0.07 | +0.27 | -0.79 | +0.45 | table, stage 3, -4.46 ps |
+| path11 | fall | +0.53 | -0.01 | +0.03 | +0.51 | capacitance, stage 1, +4.17 ps |
+| path12 | rise | +0.36 | +0.92 | -0.94 | +0.37 | slew, stage 2, +11.39 ps |
+| path12 | fall | -0.18 | +0.67 | -1.13 | +0.28 | table, stage 1, -10.41 ps |
+| path13 | rise | +0.74 | +0.81 | -0.66 | +0.59 | slew, stage 3, +7.73 ps |
+| path13 | fall | +0.11 | +0.06 | -0.47 | +0.52 | table, stage 3, -6.74 ps |
+| path14 | rise | -0.89 | +0.02 | -0.08 | -0.82 | capacitance, stage 3, -4.64 ps |
+| path14 | fall | +3.63 | +0.84 | -0.32 | +3.12 | capacitance, stage 1, +28.71 ps |
 
-Over the 28 chain edges the mean error is +0.87 %, of which the slew term is +0.37 %, the table term -0.43 % and the capacitance term +0.94 %. The own lookup's errors lie between -1.67 % and +6.72 %. OpenSTA lies above ngspice on 17 chain edges and below it on 11, so it is neither consistently pessimistic nor optimistic.
+Over the 28 chain edges the mean error is +0.60 %, of which the slew term is +0.32 %, the table term -0.58 % and the capacitance term +0.87 %. The own lookup's errors lie between -1.67 % and +2.85 %. OpenSTA lies above ngspice on 19 chain edges and below it on 9, so it is neither consistently pessimistic nor optimistic.
 
 ## OpenSTA's slew merge
 
@@ -103,4 +103,4 @@ OpenSTA 3.1.0 gives an output pin the largest slew over every timing arc into it
 
 ## Cost
 
-The check's 28 decks took 75 CPU-s in ngspice and the 28 decks of this report 81 CPU-s, as each was simulated.
+The check's 28 decks took 60 CPU-s in ngspice and the 28 decks of this report 65 CPU-s, as each was simulated.

@@ -117,9 +117,9 @@ def run(corner_name, cells, config_path=None, sample=False):
             worst = nominal.worst_miss(measured["misses"])
             ratio = nominal.miss_ratio(worst)
             stopped = measured["refinement"][-1]["stopped"] or "the last round"
-            reason = (f"{len(measured['misses'])} centre points miss the refine bound, worst {ratio:.2f} times it "
-                      f"({worst['arc']} {worst['table']} at slew {worst['centre'][0]:.4g}, "
-                      f"load {worst['centre'][1]:.4g}); refinement stopped at {stopped}")
+            reason = (f"{len(measured['misses'])} centre and boundary edge points miss the refine bound, worst "
+                      f"{ratio:.2f} times it ({worst['arc']} {worst['table']} at slew {worst['point'][0]:.4g}, "
+                      f"load {worst['point'][1]:.4g}); refinement stopped at {stopped}")
         else:
             body = liberty.render_cell(cell, measured, logic_result, kit_cell, area, digits)
             try:

@@ -276,7 +276,38 @@ def centre_misses(values, grid, share, rel_pct, abs_ps, time_scale, tables=TABLE
             truth = values[centre][table]
             bound = share * max(rel_pct / 100.0 * abs(truth), abs_ps * 1e-12 / time_scale)
             if abs(guess - truth) > bound:
-                misses.append({"rectangle": (i, j), "table": table, "centre": centre,
+                misses.append({"rectangle": (i, j), "table": table, "point": centre,
+                               "table_value": guess, "simulated": truth, "bound": bound})
+    return misses
+
+
+def boundary_edges(grid):
+    """Each edge on the grid's boundary by (axis that its midpoint adds to, i, j): the midpoint and both ends.
+
+    Interior edges are left to the centres of the two rectangles that share them."""
+    slews, loads = grid["index_1"], grid["index_2"]
+    edges = {}
+    for i in sorted({0, len(slews) - 1}):
+        for j in range(len(loads) - 1):
+            edges[("index_2", i, j)] = ((slews[i], (loads[j] + loads[j + 1]) / 2.0),
+                                        (slews[i], loads[j]), (slews[i], loads[j + 1]))
+    for j in sorted({0, len(loads) - 1}):
+        for i in range(len(slews) - 1):
+            edges[("index_1", i, j)] = (((slews[i] + slews[i + 1]) / 2.0, loads[j]),
+                                        (slews[i], loads[j]), (slews[i + 1], loads[j]))
+    return edges
+
+
+def edge_misses(values, grid, share, rel_pct, abs_ps, time_scale, tables=TABLES):
+    """Boundary edges whose linear midpoint misses the simulated midpoint by more than share of the bound."""
+    misses = []
+    for edge, (point, low, high) in boundary_edges(grid).items():
+        for table in tables:
+            guess = (values[low][table] + values[high][table]) / 2.0
+            truth = values[point][table]
+            bound = share * max(rel_pct / 100.0 * abs(truth), abs_ps * 1e-12 / time_scale)
+            if abs(guess - truth) > bound:
+                misses.append({"edge": edge, "table": table, "point": point,
                                "table_value": guess, "simulated": truth, "bound": bound})
     return misses
 
@@ -441,8 +472,9 @@ def partner_grid(grids, key, table, partners):
     return union_grid([grids[key][table]] + [grids[other][table] for other in partners[key] if table in grids[other]])
 
 
-def table_points(grids, partners=None, with_centres=True):
-    """Per arc: the points of its own table grids, their centres, and the union grids with its partners."""
+def table_points(grids, partners=None, with_checks=True):
+    """Per arc: the points of its own table grids, the centres and boundary edge midpoints that refinement
+    judges them by, and the union grids with its partners."""
     wanted = {}
     for key in grids:
         points = []
@@ -450,8 +482,9 @@ def table_points(grids, partners=None, with_centres=True):
             points += grid_points(grid)
             if partners:
                 points += grid_points(partner_grid(grids, key, table, partners))
-            if with_centres:
+            if with_checks:
                 points += list(centres(grid).values())
+                points += [point for point, _, _ in boundary_edges(grid).values()]
         wanted[key] = points
     return wanted
 
@@ -515,23 +548,32 @@ def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floa
 
 
 def table_misses(cell, arcs, measured, grids, refine, accuracy, time_scale):
-    """Centre misses of every table on its own grid."""
+    """Centre and boundary edge misses of every table on its own grid."""
     misses = []
     for key, arc in enumerate(arcs):
         for table, grid in grids[key].items():
-            for miss in centre_misses(measured[key], grid, refine["share"], accuracy["arc_error_pct"],
-                                      accuracy["arc_error_ps"], time_scale, (table,)):
-                misses.append(dict(miss, arc=arc_label(cell, arc), output=arc["output"], key=key))
+            for judged in (centre_misses, edge_misses):
+                for miss in judged(measured[key], grid, refine["share"], accuracy["arc_error_pct"],
+                                   accuracy["arc_error_ps"], time_scale, (table,)):
+                    misses.append(dict(miss, arc=arc_label(cell, arc), output=arc["output"], key=key))
     return misses
 
 
 def table_additions(misses, measured, grids, refine, accuracy, time_scale):
-    """The slews and loads that each missing table adds: the axis whose edge midpoints miss, or both."""
+    """The slews and loads that each missing table adds: a missed boundary edge's own midpoint, and for a
+    missed centre the axis whose edge midpoints miss, or both."""
     additions = {}
     for key, table in sorted({(m["key"], m["table"]) for m in misses}):
         grid = grids[key][table]
         slews, loads = additions.setdefault((key, table), (set(), set()))
-        for i, j in sorted({m["rectangle"] for m in misses if (m["key"], m["table"]) == (key, table)}):
+        own = [m for m in misses if (m["key"], m["table"]) == (key, table)]
+        for miss in own:
+            if "edge" in miss:
+                if miss["edge"][0] == "index_1":
+                    slews.add(miss["point"][0])
+                else:
+                    loads.add(miss["point"][1])
+        for i, j in sorted({m["rectangle"] for m in own if "rectangle" in m}):
             slew_error, load_error = axis_errors(measured[key], grid, i, j, refine["share"],
                                                  accuracy["arc_error_pct"], accuracy["arc_error_ps"], time_scale,
                                                  (table,))
@@ -556,7 +598,7 @@ def start_grids(cell, arcs, cell_data):
 
 def first_round_jobs(cell, logic_result, kit_data, corner, netlist, models, settings):
     """The decks of the first refinement round, rendered and not simulated: one for each arc and side state,
-    on its output's kit grid with the centres."""
+    on its output's kit grid with the centres and boundary edge midpoints."""
     arcs = logic_result["arcs"]
     cell_data = kit_data["cells"][cell]
     _, grids = start_grids(cell, arcs, cell_data)
@@ -570,8 +612,8 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
     """Characterise every arc and side state, and refine each table on its own where it is too coarse.
 
     Every table starts on its output pin's kit grid and gains slews or loads only where its own centre
-    points miss. size_of gives the bytes of the cell's file for assembled data, and a refinement that
-    would pass the writer's limit is not made.
+    points or boundary edge midpoints miss. size_of gives the bytes of the cell's file for assembled data,
+    and a refinement that would pass the writer's limit is not made.
     """
     header = kit_data["header"]
     cell_data = kit_data["cells"][cell]
@@ -589,9 +631,9 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings)
 
     def build(trial):
-        run(table_points(trial, with_centres=False))
+        run(table_points(trial, with_checks=False))
         partners = merge_partners(arcs, measured, kit_grids, settings, time_scale)
-        run(table_points(trial, partners, with_centres=False))
+        run(table_points(trial, partners, with_checks=False))
         return assemble(cell, arcs, measured, trial, logic_result["inputs"], header, corner, settings, floating,
                         kit_grids, partners)
 
@@ -604,16 +646,19 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
         step = {"round": round_number + 1, "misses": misses, "tables": tables, "added": {}, "stopped": "",
                 "bytes": size_of(data) if size_of is not None else None}
         history.append(step)
-        print(f"  refine {cell} round {round_number + 1}: {len(misses)} centre points of {tables} tables miss"
-              + (f", file {step['bytes']} bytes" if step["bytes"] is not None else ""), flush=True)
+        edges = sum("edge" in miss for miss in misses)
+        size = f", file {step['bytes']} bytes" if step["bytes"] is not None else ""
+        print(f"  refine {cell} round {round_number + 1}: {len(misses) - edges} centre and {edges} boundary edge "
+              f"points of {tables} tables miss{size}", flush=True)
         if not misses or round_number == refine["rounds"]:
             break
 
         # probe the edges of each missed rectangle
         probes = {}
         for miss in misses:
-            probes.setdefault(miss["key"], []).extend(
-                edge_midpoints(grids[miss["key"]][miss["table"]], *miss["rectangle"]).values())
+            if "rectangle" in miss:
+                probes.setdefault(miss["key"], []).extend(
+                    edge_midpoints(grids[miss["key"]][miss["table"]], *miss["rectangle"]).values())
         run(probes)
         additions = table_additions(misses, measured, grids, refine, accuracy, time_scale)
         if any(len(added[key][table]["index_1"]) + len(slews) > refine["max_added"]
@@ -655,7 +700,8 @@ def characterise(cell, logic_result, kit_data, corner, netlist, models, settings
     out = Path(out_dir) / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1))
-    state = f"{len(misses)} centre points still miss" if misses else "every centre point within the refine bound"
+    state = (f"{len(misses)} centre and boundary edge points still miss" if misses
+             else "every centre and boundary edge point within the refine bound")
     print(f"  nominal {cell}: {len(data['arcs'])} side states in {len(data['groups'])} timing groups, {state}",
           flush=True)
     return data

@@ -36,14 +36,14 @@ def released(tmp_path, monkeypatch):
 
 
 def test_cell_that_misses_is_left_out(released, monkeypatch):
-    print("flow: a cell whose centre points still miss is left out of the merged library")
+    print("flow: a cell whose centre or boundary edge points still miss is left out of the merged library")
     real = nominal.characterise
 
     def with_miss(cell, *args, **kwargs):
         data = real(cell, *args, **kwargs)
         if cell.endswith("mux2i_2"):
             data = dict(data, misses=[{"arc": f"{cell} A0->Y when !A1&!S", "table": "cell_fall",
-                                       "centre": [1.0754, 0.0009], "table_value": 0.0152,
+                                       "rectangle": [5, 0], "point": [1.0754, 0.0009], "table_value": 0.0152,
                                        "simulated": 0.0185, "bound": 0.0016}])
         return data
 

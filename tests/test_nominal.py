@@ -1,6 +1,7 @@
 # Nominal step tests
 
 import json
+import re
 
 import pytest
 
@@ -153,6 +154,111 @@ def test_axis_errors(steps, expected):
     assert (slew_error, load_error) == pytest.approx(expected, abs=1e-9)
 
 
+WIDE_GRID = {"index_1": [0.01, 0.05, 0.25], "index_2": [0.001, 0.004, 0.02]}
+ARC = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
+
+
+def wide_values(scale=1.0):
+    """A bilinear surface at every point that refinement judges on the 3 x 3 grid, so nothing misses."""
+    points = nominal.table_points({0: {"cell_fall": WIDE_GRID}})[0]
+    points += [p for rectangle in nominal.centres(WIDE_GRID)
+               for p in nominal.edge_midpoints(WIDE_GRID, *rectangle).values()]
+    return {point: {name: scale * plane(name, *point) for name in nominal.TABLES} for point in points}
+
+
+def additions_of(values):
+    settings = REFINE_SETTINGS
+    misses = nominal.table_misses("tiny", [ARC], {0: values}, {0: {"cell_fall": WIDE_GRID}}, settings["refine"],
+                                  settings["accuracy"], TIME_SCALE)
+    additions = nominal.table_additions(misses, {0: values}, {0: {"cell_fall": WIDE_GRID}}, settings["refine"],
+                                        settings["accuracy"], TIME_SCALE)
+    return misses, additions
+
+
+def test_boundary_edges_of_a_wide_grid():
+    print("nominal: a 3 x 3 grid has 8 boundary edges, and its one inner point lies on none")
+    edges = nominal.boundary_edges(WIDE_GRID)
+    assert sorted(edges) == [("index_1", 0, 0), ("index_1", 0, 2), ("index_1", 1, 0), ("index_1", 1, 2),
+                             ("index_2", 0, 0), ("index_2", 0, 1), ("index_2", 2, 0), ("index_2", 2, 1)]
+    assert sum(edges[("index_2", 2, 1)], ()) == pytest.approx((0.25, 0.012, 0.25, 0.004, 0.25, 0.02), rel=1e-12)
+    assert sum(edges[("index_1", 0, 2)], ()) == pytest.approx((0.03, 0.02, 0.01, 0.02, 0.05, 0.02), rel=1e-12)
+    assert not [p for p, _, _ in edges.values() if p[0] == 0.05 and p[1] == 0.004]
+    assert not additions_of(wide_values())[0]
+
+
+@pytest.mark.parametrize("edge, added", [
+    (("index_2", 0, 0), ("index_2", 0.0025)), (("index_2", 2, 1), ("index_2", 0.012)),
+    (("index_1", 0, 0), ("index_1", 0.03)), (("index_1", 1, 2), ("index_1", 0.15)),
+])
+@pytest.mark.parametrize("step, missed", [(1.001, True), (0.999, False), (-1.001, True), (-0.999, False)])
+def test_boundary_edge_adds_its_own_midpoint(edge, added, step, missed):
+    # the bound is 80 % of 5 % of the simulated value, and the truth sits below or above the linear guess
+    print(f"nominal: boundary edge {edge} off by {step:+.3f} of the refine bound adds "
+          f"{added if missed else 'nothing'}")
+    values = wide_values()
+    point, low, high = nominal.boundary_edges(WIDE_GRID)[edge]
+    guess = (values[low]["cell_fall"] + values[high]["cell_fall"]) / 2.0
+    assert guess == pytest.approx(values[point]["cell_fall"], rel=1e-12)
+    values[point]["cell_fall"] = guess / (1.0 + step * SHARE * ARC_PCT / 100.0)
+    misses, additions = additions_of(values)
+    assert [(m["edge"], m["point"]) for m in misses] == ([(edge, point)] if missed else [])
+    if missed:
+        slews, loads = additions[(0, "cell_fall")]
+        assert (len(slews), len(loads)) == ((1, 0) if added[0] == "index_1" else (0, 1))
+        assert list(slews | loads) == pytest.approx([added[1]], rel=1e-12)
+        assert misses[0]["bound"] == pytest.approx(SHARE * ARC_PCT / 100.0 * values[point]["cell_fall"])
+    else:
+        assert additions == {}
+
+
+@pytest.mark.parametrize("step, missed", [(1.001, True), (0.999, False)])
+def test_boundary_edge_absolute_bound(step, missed):
+    # at a tenth of the surface the values lie near 10 ps, where the 1.6 ps floor is larger than 4 %
+    print(f"nominal: small boundary edge off by {step:.3f} of the 1.6 ps floor, miss {missed}")
+    values = wide_values(0.1)
+    point, low, high = nominal.boundary_edges(WIDE_GRID)[("index_1", 0, 0)]
+    guess = (values[low]["cell_fall"] + values[high]["cell_fall"]) / 2.0
+    assert SHARE * ARC_PCT / 100.0 * guess < SHARE * ARC_PS * 1e-3
+    values[point]["cell_fall"] = guess - step * SHARE * ARC_PS * 1e-3
+    misses, additions = additions_of(values)
+    assert bool(misses) == missed and bool(additions) == missed
+    if missed:
+        slews, loads = additions[(0, "cell_fall")]
+        assert list(slews) == pytest.approx([0.03], rel=1e-12) and loads == set()
+
+
+@pytest.mark.parametrize("probes, slews, loads", [
+    (("slew_low",), {0.15}, set()),
+    (("load_low",), set(), {0.012}),
+    (("slew_low", "load_low"), {0.15}, {0.012}),
+])
+def test_centre_miss_still_probes_its_rectangle(probes, slews, loads):
+    # the inner probes of rectangle (1, 1) lie on no boundary edge, so only the centre's rule adds points
+    print(f"nominal: a missed inner centre with probes {probes} missing adds slews {slews} and loads {loads}")
+    values = wide_values()
+    centre = nominal.centres(WIDE_GRID)[(1, 1)]
+    values[centre]["cell_fall"] *= 1.10
+    for probe in probes:
+        values[nominal.edge_midpoints(WIDE_GRID, 1, 1)[probe]]["cell_fall"] *= 1.06
+    misses, additions = additions_of(values)
+    assert [m["rectangle"] for m in misses if "rectangle" in m] == [(1, 1)]
+    assert [m for m in misses if "edge" in m] == []
+    found = additions[(0, "cell_fall")]
+    assert list(additions) == [(0, "cell_fall")]
+    assert sorted(found[0]) == pytest.approx(sorted(slews), rel=1e-12)
+    assert sorted(found[1]) == pytest.approx(sorted(loads), rel=1e-12)
+
+
+def test_first_round_points_hold_the_boundary_midpoints():
+    print("nominal: the first-round points of a kit grid hold its grid, centres and boundary midpoints")
+    points = nominal.table_points({0: {"cell_rise": WIDE_GRID, "cell_fall": WIDE_GRID}})[0]
+    boundary = [point for point, _, _ in nominal.boundary_edges(WIDE_GRID).values()]
+    assert set(points) == set(nominal.grid_points(WIDE_GRID)) | set(nominal.centres(WIDE_GRID).values()) | set(
+        boundary)
+    assert len(set(points)) == 9 + 4 + 8
+    assert not set(boundary) & set(nominal.table_points({0: {"cell_fall": WIDE_GRID}}, with_checks=False)[0])
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_miss_in_both_orders(order):
     print(f"nominal: the miss at 2.5 times its bound is the worst, {'given' if order == 1 else 'reversed'} order")
@@ -233,24 +339,43 @@ def curved(slew, load):
     return 0.02 + 8.0 * slew ** 2 + 5.0 * load
 
 
-def fake_simulate(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
-    for key, points in wanted.items():
-        for slew, load in points:
-            value = curved(slew, load)
-            measured[key][(slew, load)] = {"cell_rise": value, "cell_fall": value, "rise_transition": value,
-                                           "fall_transition": value, "capacitance_rise": 2e-15,
-                                           "capacitance_fall": 2e-15}
+def gentle(slew, load):
+    # curved in slew as well, but far enough above zero at the lightest load that three rounds meet the bound
+    return 0.2 + 2.0 * slew ** 2 + 5.0 * load
+
+
+# The boundary edge at the lightest load of the curved surface still misses after three rounds, at slew 0.0406 ns
+# 45.7 ps linear against 38.2 ps, 4.69 times the refine bound. The centre-only refinement never judged it.
+CURVED_EDGE = "the curved surface's lightest-load edge misses 4.69 times the refine bound after three rounds"
+
+
+def fake_simulate_on(surface):
+    """A fake simulation that gives every table the surface's value."""
+    def fake(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
+        for key, points in wanted.items():
+            for slew, load in points:
+                value = surface(slew, load)
+                measured[key][(slew, load)] = {"cell_rise": value, "cell_fall": value, "rise_transition": value,
+                                               "fall_transition": value, "capacitance_rise": 2e-15,
+                                               "capacitance_fall": 2e-15}
+    return fake
+
+
+fake_simulate = fake_simulate_on(curved)
 
 
 class Corner:
     name, vdd = "tt", 1.8
 
 
-@pytest.mark.parametrize("size, refined", [(1000, True), (1001, False)])
-def test_refinement_counts_bytes_first(monkeypatch, tmp_path, size, refined):
+@pytest.mark.parametrize("surface, size, refined", [
+    pytest.param(curved, 1000, True, marks=pytest.mark.xfail(strict=True, reason=CURVED_EDGE)),
+    (curved, 1001, False), (gentle, 1000, True), (gentle, 1001, False),
+])
+def test_refinement_counts_bytes_first(monkeypatch, tmp_path, surface, size, refined):
     print(f"nominal: a refined file of {size} bytes against a 1000-byte limit is "
-          f"{'made' if refined else 'not made, and the misses stay'}")
-    monkeypatch.setattr(nominal, "simulate", fake_simulate)
+          f"{'made' if refined else 'not made, and the misses stay'}, {surface.__name__} surface")
+    monkeypatch.setattr(nominal, "simulate", fake_simulate_on(surface))
     arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
     kit_grid = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
     kit_data = {"header": TINY_HEADER, "cells": {"tiny": {"grids": {"Y": kit_grid}}}}
@@ -273,21 +398,24 @@ def test_refinement_counts_bytes_first(monkeypatch, tmp_path, size, refined):
     assert [step["bytes"] for step in data["refinement"]][0] == 500
 
 
-def plane_or_curved(curved_tables):
+def plane_or_curved(curved_tables, surface=curved):
     """A fake simulation whose named tables curve in slew and whose others are bilinear."""
     def fake(cell, arcs, wanted, header, corner, netlist, models, cell_data, measured, settings=None):
         for key, points in wanted.items():
             for slew, load in points:
                 measured[key][(slew, load)] = {
-                    name: curved(slew, load) if name in curved_tables else 0.05 + 0.3 * slew + 4.0 * load + slew * load
+                    name: surface(slew, load) if name in curved_tables else 0.05 + 0.3 * slew + 4.0 * load + slew * load
                     for name in nominal.TABLES}
                 measured[key][(slew, load)].update(capacitance_rise=2e-15, capacitance_fall=2e-15)
     return fake
 
 
-def test_only_the_missing_table_is_refined(monkeypatch, tmp_path):
-    print("nominal: a curved cell_fall gains slews, and the bilinear tables of the same arc keep the kit grid")
-    monkeypatch.setattr(nominal, "simulate", plane_or_curved({"cell_fall"}))
+@pytest.mark.parametrize("surface", [pytest.param(curved, marks=pytest.mark.xfail(strict=True, reason=CURVED_EDGE)),
+                                     gentle])
+def test_only_the_missing_table_is_refined(monkeypatch, tmp_path, surface):
+    print(f"nominal: a {surface.__name__} cell_fall gains slews, and the bilinear tables of the same arc keep the "
+          "kit grid")
+    monkeypatch.setattr(nominal, "simulate", plane_or_curved({"cell_fall"}, surface))
     arc = {"pin": "A", "output": "Y", "state": {}, "when": "", "sense": "negative_unate"}
     kit_grid = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
     kit_data = {"header": TINY_HEADER, "cells": {"tiny": {"grids": {"Y": kit_grid}}}}
@@ -370,8 +498,8 @@ def test_partners_that_part_at_an_added_point_keep_two_groups():
     data = nominal.assemble("tiny", arcs, measured, grids, ["A0"], TINY_HEADER, Corner2, settings, None, {"Y": kit},
                             partners)
     assert len(data["groups"]) == 2
-    points = nominal.table_points(grids, partners, with_centres=False)
-    assert (0.255, 0.1) in points[1] and (0.255, 0.1) not in nominal.table_points(grids, with_centres=False)[1]
+    points = nominal.table_points(grids, partners, with_checks=False)
+    assert (0.255, 0.1) in points[1] and (0.255, 0.1) not in nominal.table_points(grids, with_checks=False)[1]
 
 
 def test_stopped_round_lists_every_simulated_point(monkeypatch, tmp_path):
@@ -415,3 +543,13 @@ def test_first_round_decks_are_the_ones_characterise_runs_first(monkeypatch, tmp
         nominal.characterise(*common, config, tmp_path)
     print(f"nominal: {cell} renders {len(rendered)} first-round decks, the ones characterise simulates first")
     assert rendered == first and len({name for name, _ in rendered}) == len(logic_result["arcs"])
+
+    # find every boundary midpoint of the kit grid in each deck
+    grids = prepared["liberty"]["cells"][cell]["grids"]
+    for job, arc in zip(nominal.first_round_jobs(*common, config), logic_result["arcs"]):
+        grid = {axis: list(grids[arc["output"]][axis]) for axis in ("index_1", "index_2")}
+        found = {(float(slew), float(load)) for slew, load in re.findall(r"^\* p\d+[rf]: input \w+, slew (\S+), "
+                                                                         r"load (\S+)$", job.deck, re.M)}
+        boundary = {point for point, _, _ in nominal.boundary_edges(grid).values()}
+        wanted = len(grid["index_1"]) * len(grid["index_2"]) + len(nominal.centres(grid)) + len(boundary)
+        assert boundary <= found and len(found) == job.points == wanted

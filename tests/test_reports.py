@@ -415,8 +415,8 @@ def test_refinement_report_counts_kept_and_refined_tables():
     refined = {"index_1": [0.01, 0.255, 0.5], "index_2": [0.001, 0.1]}
     group = {"pin": "A", "output": "Y", "type": "combinational", "whens": [""],
              "grids": {"cell_rise": kit, "cell_fall": refined, "rise_transition": kit, "fall_transition": kit}}
-    miss = {"arc": "tiny A->Y when always", "table": "cell_fall", "centre": [0.255, 0.0505], "table_value": 0.2,
-            "simulated": 0.25, "bound": 0.01}
+    miss = {"arc": "tiny A->Y when always", "table": "cell_fall", "rectangle": [0, 0], "point": [0.255, 0.0505],
+            "table_value": 0.2, "simulated": 0.25, "bound": 0.01}
     data = {"cell": "tiny", "kit_grids": {"Y": kit}, "groups": [group],
             "refinement": [{"round": 1, "misses": [miss], "tables": 1, "bytes": 900, "stopped": "",
                             "added": {"tiny A->Y when always": {"cell_fall": {"index_1": [0.255], "index_2": []}}}},
@@ -424,5 +424,26 @@ def test_refinement_report_counts_kept_and_refined_tables():
     summary, rows, rounds = refinement.cell_rows(data, 1000)
     assert summary == ["| tiny | 1 | 4 | 3 | 1 | 1000 |"]
     assert rows == ["| tiny | A->Y when always | cell_fall | 2 x 2 | 3 x 2 | 0.255 | none |"]
+    assert rounds[0].startswith("| tiny | 1 | 1 | 0 | 1 | tiny A->Y when always, cell_fall centre at (0.255, 0.0505)")
     assert "5.00 times the refine bound | 900 | 1 side-state tables refined |" in rounds[0]
     assert rounds[1].endswith("| none | 1000 | - |")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refinement_report_names_the_worst_of_a_centre_and_an_edge(order):
+    print(f"refinement report: an edge midpoint at 3 times the bound beats a centre at 2, "
+          f"{'given' if order == 1 else 'reversed'} order")
+    from osocvgen.qa import refinement
+    kit = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
+    group = {"pin": "A", "output": "Y", "type": "combinational", "whens": [""],
+             "grids": {"cell_rise": kit, "cell_fall": kit, "rise_transition": kit, "fall_transition": kit}}
+    centre = {"arc": "tiny A->Y when always", "table": "cell_rise", "rectangle": [0, 0], "point": [0.255, 0.0505],
+              "table_value": 0.2, "simulated": 0.22, "bound": 0.01}
+    edge = {"arc": "tiny A->Y when always", "table": "cell_fall", "edge": ["index_2", 1, 0], "point": [0.5, 0.0505],
+            "table_value": 0.3, "simulated": 0.33, "bound": 0.01}
+    data = {"cell": "tiny", "kit_grids": {"Y": kit}, "groups": [group],
+            "refinement": [{"round": 1, "misses": [centre, edge][::order], "tables": 2, "bytes": 900,
+                            "stopped": "the 1000-byte limit", "added": {}}]}
+    _, _, rounds = refinement.cell_rows(data, "left out")
+    assert rounds[0].startswith("| tiny | 1 | 1 | 1 | 2 | tiny A->Y when always, cell_fall boundary edge midpoint at "
+                                "(0.5, 0.0505): linear 0.3 against 0.33, 3.00 times the refine bound |")

@@ -245,8 +245,9 @@ def kit_points(arcs, tables, grid, measured, header, scales):
 
 
 def simulate(cell, arcs, netlists, models, kit_data, corner, settings, workers):
-    """Each netlist's decks of the chosen arcs on the kit grid and its centres, rendered as the first refinement
-    round renders them and run through the pool, as {netlist: {arc position: {(slew, load): values}}}."""
+    """Each netlist's decks of the chosen arcs on the kit grid, its centres and its boundary edge midpoints,
+    rendered as the first refinement round renders them and run through the pool, as {netlist: {arc position:
+    {(slew, load): values}}}."""
     header, cell_data = kit_data["header"], kit_data["cells"][cell]
     _, grids = nominal.start_grids(cell, arcs, cell_data)
     wanted = nominal.table_points(grids)

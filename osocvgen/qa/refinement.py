@@ -61,8 +61,9 @@ def cell_rows(data, size):
         if misses:
             worst = nominal.worst_miss(misses)
             ratio = nominal.miss_ratio(worst)
-            why = (f"{worst['arc']}, {worst['table']} at ({worst['centre'][0]:.4g}, {worst['centre'][1]:.4g}): "
-                   f"bilinear {worst['table_value']:.4g} against {worst['simulated']:.4g}, "
+            kind, guess = ("boundary edge midpoint", "linear") if "edge" in worst else ("centre", "bilinear")
+            why = (f"{worst['arc']}, {worst['table']} {kind} at ({worst['point'][0]:.4g}, {worst['point'][1]:.4g}): "
+                   f"{guess} {worst['table_value']:.4g} against {worst['simulated']:.4g}, "
                    f"{ratio:.2f} times the refine bound")
         else:
             why = "none"
@@ -70,8 +71,9 @@ def cell_rows(data, size):
         after = f"{added} side-state tables refined" if added else "-"
         if step["stopped"]:
             after = f"stopped at {step['stopped']}"
-        rounds.append(f"| {data['cell']} | {step['round']} | {len(misses)} | {step.get('tables', '-')} | {why} | "
-                      f"{step.get('bytes') or '-'} | {after} |")
+        edges = sum("edge" in miss for miss in misses)
+        rounds.append(f"| {data['cell']} | {step['round']} | {len(misses) - edges} | {edges} | "
+                      f"{step.get('tables', '-')} | {why} | {step.get('bytes') or '-'} | {after} |")
     return summary, refined, rounds
 
 
@@ -92,7 +94,10 @@ def render(corner, cells, run):
         "every table, and a centre whose bilinear value misses the simulated one by more than 80 % of the arc "
         "bound (4 % or 1.6 ps, whichever is larger) counts as a miss. The flow then simulates the midpoints of "
         "that rectangle's edges and adds the slew, the load, or both, whose linear interpolation misses, to "
-        "that table's grid alone. A round with no miss ends the refinement. Side states that merge into one "
+        "that table's grid alone. Beside the centres it simulates the midpoint of every edge on the grid's "
+        "boundary (the first and the last slew row, the first and the last load column), and a midpoint whose "
+        "linear interpolation between the edge's ends misses by more than the same 80 % adds its own slew or "
+        "load to that table's grid. A round with no miss ends the refinement. Side states that merge into one "
         "timing group write each table on the union of their grids. Slews are in ns and loads in pF, as in "
         "the Liberty files.",
         "",
@@ -106,11 +111,12 @@ def render(corner, cells, run):
         "|---|---|---|---|---|---|---|",
         *(refined_rows or ["| none | | | | | | |"]),
         "",
-        "Each round below counts the centre points and the side-state tables that missed on the grids of that "
-        "round, names the worst miss, and gives the bytes of the cell's file on those grids.",
+        "Each round below counts the centre points, the boundary edge midpoints and the side-state tables that "
+        "missed on the grids of that round, names the worst miss, and gives the bytes of the cell's file on "
+        "those grids.",
         "",
-        "| cell | round | misses | tables | worst miss | file bytes | after the round |",
-        "|---|---|---|---|---|---|---|",
+        "| cell | round | centre misses | edge misses | tables | worst miss | file bytes | after the round |",
+        "|---|---|---|---|---|---|---|---|",
         *round_rows,
         "",
     ]

@@ -106,13 +106,13 @@ Design review of the first plan
      - medium
      - Side states that agree within 2 % or 0.5 ps share one group with the
        slowest state's values. Each table is refined on its own centre
-       points at 80 % of the arc bound, every refined grid is written as a
-       named template shared by the tables that have it, and the writer
-       refuses a file over 50 KB.
+       points and boundary edge midpoints at 80 % of the arc bound, every
+       refined grid is written as a named template shared by the tables
+       that have it, and the writer refuses a file over 50 KB.
      - Merging, per-table refinement and the 50 KB refusal are built.
        Refinement renders the file on the larger grids before it adds
        points (``test_refinement_counts_bytes_first``), only a table whose
-       own centre points miss gains points
+       own centre points or boundary edge midpoints miss gains points
        (``test_only_the_missing_table_is_refined``), and the writer refuses
        a file one byte over the limit (``test_write_at_the_limit``).
        o311ai_4 refines 20 of its 60 tables in two rounds and comes to

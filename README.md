@@ -16,7 +16,7 @@ make        # installs the Python packages into build/venv, characterises every 
 make test   # runs the unit tests, after making the library if it is out of date
 ```
 
-`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. `make lib SAMPLE=--sample` characterises only the CI sample of cells (`[ci] cells`) and takes every other cell from `lib/tt/`, as CI does (see Releases and the CI sample). The library is made again only when a file under `osocvgen/`, `config/` or `tcl/`, or a committed Liberty file under `lib/tt/`, is newer than it (remove `build/lib` to force a run). `make map` maps the designs in `designs/` onto the library with Yosys and writes their SDF with OpenSTA, `make views` (which runs `make map` first) holds every SDF value and specify delay to the Liberty lookup, and `make paths` times the three-stage chains and the design paths in OpenSTA and ngspice. `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, the derate invariant, derate table, depth-1, sigma and replay checks, the check of CI's values against the Monte Carlo release record, and the check of the committed Liberty files against the nominal release record. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib SAMPLE=--sample`, `make views`, `make paths`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
+`make` leaves one Liberty file per cell in `build/cells/tt/`, the merged library in `build/lib/osocvgen__tt_025C_1v80.lib`, one Verilog model per cell in `build/verilog/`, and the AOCV and POCV files of the CI sample's cells in `build/aocv/tt/` and `build/pocv/tt/`. `make lib` and `make montecarlo` run the two halves alone. `make lib SAMPLE=--sample` characterises only the CI sample of cells (`[ci] cells`) and takes every other cell from `lib/tt/`, as CI does (see Releases and the CI sample). The library is made again only when a file under `osocvgen/`, `config/` or `tcl/`, or a committed Liberty file under `lib/tt/`, is newer than it (remove `build/lib` to force a run). `make map` maps the designs in `designs/` onto the library with Yosys and writes their SDF with OpenSTA, `make views` (which runs `make map` first) holds every SDF value and specify delay to the Liberty lookup, and `make paths` times the three-stage chains and the design paths in OpenSTA and ngspice. `make check` runs the project's own checks on the written files: the tight pin capacitance check, the small-signal check of three-state output capacitance, the disable arc check, the off-grid point check, the derate invariant, derate table, depth-1, sigma and replay checks, the check of CI's values against the Monte Carlo release record, and the check of the committed Liberty files against the nominal release record. `make signoff` runs `signoff run signoff/osocvgen.toml`. `make test` makes the library first when it is out of date, because the Monte Carlo tests read the written Liberty and the logic and nominal results of the flow. CI runs `.ci/run`, which calls `make lib SAMPLE=--sample`, `make views`, `make paths`, `make test`, `make montecarlo` and `make check`, checks the pending list and runs signoff whole.
 
 `make` creates `build/venv` with the machine's `python3` and installs the packages into it. From then on every Python command that `make`, CI and signoff run uses the interpreter in `build/venv`, never a `python3` that happens to carry the packages. The planted faults' builds run `build/venv/bin/python -m osocvgen` for that reason. To try CI as a fresh machine would run it, clone main into an empty folder beside a copy of `shared/`, and put a `python3` with no packages first on `PATH`:
 
@@ -68,13 +68,23 @@ The last output crossing is used because a select edge of mux2i_2 makes a small 
 
 ### Grid refinement
 
-The kit's 7 x 7 grids are too coarse for the arc bound between points. Every table starts on its output pin's kit grid and is refined on its own. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds to that table's grid the slew, the load, or both, whose linear interpolation misses. A table whose own centre points all pass keeps the pin's grid. Before a round adds its points, the flow simulates the larger grids and renders the cell's Liberty file on them, and the round is not made if the file would pass 50 KB. Refinement stops after three rounds or eight added values per index of one table. A cell whose centre points still miss is left out of the library and named, with its figures, at the end of the run, and it must then stand in `signoff/pending`. The flow prints the file's bytes at each round.
+The kit's 7 x 7 grids are too coarse for the arc bound between points. Every table starts on its output pin's kit grid and is refined on its own. For every rectangle of every table, the flow simulates the centre point. Where the bilinear value misses it by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger), it also simulates the midpoints of the rectangle's edges and adds to that table's grid the slew, the load, or both, whose linear interpolation misses. A centre does not see the grid's outer edges, where a lookup interpolates along one axis only, so in every round the flow also simulates the midpoint of every edge on the grid's boundary, between neighbouring loads on the first and the last slew row and between neighbouring slews on the first and the last load column. A midpoint whose linear interpolation between the edge's two ends misses by more than the same 80 % adds its own slew or load to that table's grid. An interior edge is judged through the centres of the two rectangles that share it. A table whose own centre points and boundary midpoints all pass keeps the pin's grid. Before a round adds its points, the flow simulates the larger grids and renders the cell's Liberty file on them, and the round is not made if the file would pass 50 KB. Refinement stops after three rounds or eight added values per index of one table. A cell whose centre points or boundary midpoints still miss is left out of the library and named, with its figures, at the end of the run, and it must then stand in `signoff/pending`. The flow prints the file's bytes at each round.
 
 Each grid is written once per cell as a named `lu_table_template`. The pin's kit grid keeps the pin's template (`hd_o311ai_4_Y`), each refined grid gets the pin's name and a number (`hd_o311ai_4_Y_1`), and every table with the same grid shares its template. No table carries its own `index_1` or `index_2`, because ABC's Liberty reader asserts when a table's index is longer than its template's, and Yosys then cannot map the library.
 
 Side states that merge into one timing group (see Side states) are compared on the union of their grids, and the group writes each table on the union of its members' grids of that table.
 
-`make reports` writes `reports/refinement-tt.md`, which lists for each cell how many tables kept the pin's grid, every refined table with its grid and added values, and the misses and bytes of each round. o311ai_4 needed per-table grids. With one grid for each output pin its first round gave all 60 tables a 10 x 9 grid, 60367 bytes, and it was left out of the library. Per table, 20 of its 60 plain tables gained points in two rounds (44201 bytes). On its extracted netlist 14 tables gain points in one round, and the file, set aside in `build/left_out/tt/` while the cell is left out, came to 38904 and 41175 bytes at rounds 1 and 2 in the run named in the report.
+`make reports` writes `reports/refinement-tt.md`, which lists for each cell how many tables kept the pin's grid, every refined table with its grid and added values, and the misses and bytes of each round. o311ai_4 needed per-table grids. With one grid for each output pin its first round gave all 60 tables a 10 x 9 grid, 60367 bytes, and it was left out of the library. Per table, 20 of its 60 plain tables gained points in two rounds (44201 bytes). On its extracted netlist 14 tables gain points in one round, and the file, set aside in `build/left_out/tt/` while the cell is left out, came to 38898 and 41169 bytes at rounds 1 and 2 in the run named in the report.
+
+### Off-grid points
+
+`make check` holds the written tables to direct ngspice runs at points that no table holds (`osocvgen/qa/unseen_points.py`). Each `[[unseen_point]]` row of `config/unseen_points.toml` names a cell, its input and output pin, the side state (`when`, "" for none), one table and a point as an input slew index in ps and an ideal load in fF. The check reads that table from the merged library, in the timing group whose `when` allows the side state, and refuses a point that lies on the written grid in both axes. It simulates the point in the nominal step's own deck with that one point, so that the measure is the characterisation's, and compares the bilinear lookup with ngspice against the arc bound (5 % or 2 ps, whichever is larger). It prints every row, writes `build/qa/unseen_points_tt.json` and fails on any miss. It is an accuracy gate, so no row of it can stand in `signoff/pending`, and a row on a cell left out of the library is an error that names the row.
+
+| row | point | table | ngspice | error | bound |
+|---|---|---|---|---|---|
+| clkinv_8 A to Y `cell_fall` | 1.5 ns, 622 fF | 932.21 ps | 954.99 ps | -2.39 % | 5 % |
+
+The figures come from `make check` on commit 1318705. The point lay a quarter into the last load interval of the last slew row (368.8 to 1381.5 fF). The boundary midpoint at 875.2 fF missed by more than 80 % of the bound, so cell_fall now holds that load, and 622 fF lies at the midpoint of 368.8 to 875.2 fF, which the next round judged.
 
 ### Side states
 
@@ -387,7 +397,7 @@ The merged library holds one comment line above each cell, which says either `ch
 | table | one row for each | holds |
 |---|---|---|
 | `cells` | committed cell | the release commit and whether the tree was clean, the SHA-256 of the committed Liberty file, and the count and SHA-256 of the cache keys of the cell's first-round decks |
-| `decks` | first-round deck | the cell, the deck's label and its cache key. A first-round deck is the kit-grid deck, with its centre points, of one arc and side state |
+| `decks` | first-round deck | the cell, the deck's label and its cache key. A first-round deck is the kit-grid deck, with its centre points and boundary edge midpoints, of one arc and side state |
 | `capacitance` | cell, pin and edge | the side state, slew, load and output that set the written capacitance, which the tight capacitance check reads |
 | `sources` | source file | the SHA-256 of each module that `python -m osocvgen` imports, each deck and view template those modules render, `tcl/extract.tcl`, and `config/library.toml` less its `[ci]` and `[[path]]` tables |
 

@@ -102,7 +102,7 @@ A driver does not see that charge as one fixed capacitor. The charge drawn befor
 |---|---|---|
 | 28 | +0.69 % (a2bb2o_1 A1_N rise) | 5 % |
 
-The figures come from `make check` on commit 0e2158e, on the six cells in the library. Both ends of the window are settled states, so a pin's rise and fall values lie within 1.3 % of each other, and a value swapped between the edges would move by no more than that.
+The figures come from `make check` on commit 0e2158e, on the six cells in the library. A pin's rise and fall values lie within 1 % of each other, so a value swapped between the edges would move by no more than that, and the check cannot tell such a swap.
 
 ### Three-state outputs
 

@@ -151,7 +151,7 @@ After it writes the file, the step reads it back and compares it with the kit's 
 
 The kit median is the median of the absolute error of every delay and transition entry against the kit's tt table of the same arc, with the signed median in parentheses. The plain figures come from signoff on the clean CI clone of commit f663e1e, whose libraries were those of the release pass on b2ce7dd. fa_1 was already extracted there. The extracted figures come from signoff on commit 7951bcf, with o311ai_4's row taken out of `signoff/pending` for that run so that all eight cells were in the library. signoff extracts every layout on its own (`parasitics = "c"` in `[library]` of `signoff/osocvgen.toml`), so its `arcs` check compares every table with a netlist that the project did not make. In that run signoff's netlists held the same devices and capacitors as the project's, with the same totals, and every delay and slew item of `arcs` passed. No cell is ever pointed at the project's own netlist with `netlist =`, because `arcs` would then compare the tables with the netlist that made them.
 
-signoff's `reference` judges the pooled extracted median against 10 %. With all eight cells it came to 10.70 %, so o311ai_4, the furthest cell, is left out of the library. It stands in `signoff/pending` as `osocvgen:liberty:sky130_fd_sc_hd__o311ai_4/tt/present` with its figures, and without it the pool came to 9.21 % over 7675 entries, which passes. A cell listed that way is still characterised when a run chooses it, but its file goes to `build/left_out/tt/` and it stays out of the merged library, the Verilog models, the map designs, the path list, the Monte Carlo release and the side files. It remains listed until it passes. `reports/kit-correlation-tt.md` gives each cell's medians by table kind, plain and extracted, shows where on the grid the two furthest cells miss, and gives the result of a second simulation that tests one cause of o311ai_4's fast fall tables.
+signoff's `reference` judges the pooled extracted median against 10 %. With all eight cells it came to 10.70 %, so o311ai_4, the furthest cell, is left out of the library. It stands in `signoff/pending` as `osocvgen:liberty:sky130_fd_sc_hd__o311ai_4/tt/present` with its figures, and without it the pool came to 9.21 % over 7675 entries, which passes. With ebufn_2 left out as well (see Three-state outputs) the pool of the six cells in the library came to 9.18 % over 7283 entries in the clean-clone CI run on commit 260bc8c, mux2i_2 the furthest at 11.9 %. A cell listed that way is still characterised when a run chooses it, but its file goes to `build/left_out/tt/` and it stays out of the merged library, the Verilog models, the map designs, the path list, the Monte Carlo release and the side files. It remains listed until it passes. `reports/kit-correlation-tt.md` gives each cell's medians by table kind, plain and extracted, shows where on the grid the two furthest cells miss, and gives the result of a second simulation that tests one cause of o311ai_4's fast fall tables.
 
 Extraction adds 2.0 to 13.0 fF of wiring capacitance to a cell, so every cell became slower, and every cell but nand2_1 and ebufn_2 came nearer the kit. The plain ebufn_2 and nand2_1 already lay within 7.3 %, and the added wiring capacitance takes them past the kit by 7.6 % to 11.8 %. Extraction is one method for every cell, capacitance only, and no cell gets a method of its own to come nearer the kit, because that would tune the library to its reference.
 

@@ -83,8 +83,10 @@ Side states that merge into one timing group (see Side states) are compared on t
 | row | point | table | ngspice | error | bound |
 |---|---|---|---|---|---|
 | clkinv_8 A to Y `cell_fall` | 1.5 ns, 622 fF | 932.21 ps | 954.99 ps | -2.39 % | 5 % |
+| clkinv_8 A to Y `rise_transition` | 343.7 ps, 199.8 fF | 212.41 ps | 202.69 ps | +4.80 % | 5 % |
+| fa_1 CIN to SUM `fall_transition`, `!A&!B` | 863 ps, 1.30 fF | 78.27 ps | 75.13 ps | +4.18 % | 5 % |
 
-The figures come from `make check` on commit 1318705. The point lay a quarter into the last load interval of the last slew row (368.8 to 1381.5 fF). The boundary midpoint at 875.2 fF missed by more than 80 % of the bound, so cell_fall now holds that load, and 622 fF lies at the midpoint of 368.8 to 875.2 fF, which the next round judged.
+The figures come from `python -m osocvgen.qa.unseen_points --corner tt` on the library of the release on commit 1318705, with the three rows as committed. The second and third rows are the points nearest the bound in the design review's sweep of the refined clkinv_8, nand2_1, mux2i_2 and fa_1 tables, at fractions from a quarter to three quarters of every interval in both axes (about 42,000 points, none past the bound). The first point lay a quarter into the last load interval of the last slew row (368.8 to 1381.5 fF). The boundary midpoint at 875.2 fF missed by more than 80 % of the bound, so cell_fall now holds that load, and 622 fF lies at the midpoint of 368.8 to 875.2 fF, which the next round judged.
 
 ### Side states
 
@@ -466,24 +468,24 @@ The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corn
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, characterises the CI sample of four cells and merges the released cells, runs the mapping, SDF and views checks, the path check, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit 3d11871, on a clean clone beside a copy of `shared/`, with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below. The benchmark and other tests ran on cores 2 to 7 during part of the run. Every cell was extracted. The run ended `SIGNOFF OPEN`, with the three `tool:` capacitance rows and o311ai_4's left-out row as the only open items. `rebuilt` passed on the four sample cells, `liberty`, `arcs` and `reference` judged the seven cells of the library (the pooled extracted median was 9.21 %), and faults passed 5 of 5, the carry fault caught by the extraction step's device comparison.
+`.ci/run` installs the tools it needs from Debian where one is missing, characterises the CI sample of four cells and merges the released cells, runs the mapping, SDF and views checks, the chain and design path checks, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit c58e463, on a clean clone beside a copy of `shared/`, with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below, while other work used cores 2 to 7. The run ended `SIGNOFF OPEN`, with the left-out rows of o311ai_4 and ebufn_2 as the only open items. `rebuilt` passed on the three sample cells in the library, `liberty`, `arcs` (302 items) and `reference` judged the six cells of the library (the pooled extracted median was 9.18 %), and faults passed 5 of 5, the carry fault caught by the extraction step's device comparison.
 
 | step | minutes | CPU-s | what runs |
 |---|---|---|---|
-| make lib | 3.0 | 231 | the Python packages, the extraction, kit and logic steps of the eight cells, and clkinv_8, mux2i_2, buf_1 and ebufn_2 from an empty cache |
-| make views | 0.1 | 5 | Yosys mapping of the designs, their SDF, the read-back and the views-agree check |
-| make paths | 1.5 | 171 | 28 path decks and one OpenSTA run |
-| make test | 7.7 | 513 | 1063 unit tests and five listed misses. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 9.3 | 1102 | 1200 decks of the CI sample, then the side files and plots |
-| make check | 2.2 | 206 | the tight capacitance check on 32 pin edges, the three-state capacitance check, the 4 disable points, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
-| signoff run | 1.1 | 123 | every check, with its own extraction of every cell, and the five faults |
-| total | 24.9 | 2352 | |
+| make lib | 2.5 | 203 | the Python packages, the extraction, kit and logic steps of the eight cells, and clkinv_8, mux2i_2, buf_1 and ebufn_2 from an empty cache |
+| make views | 0.1 | 4 | Yosys mapping of the designs, their SDF, the read-back and the views-agree check |
+| make paths | 2.6 | 287 | 28 chain decks and 8 design path decks, each check with one OpenSTA run |
+| make test | 4.9 | 336 | 1263 unit tests and eight listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 5.0 | 594 | 1200 decks of the CI sample, then the side files and plots |
+| make check | 0.7 | 46 | the tight capacitance check on 28 pin edges, the three-state capacitance check and the 4 disable points on ebufn_2's left-out file, the off-grid point, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
+| signoff run | 0.6 | 62 | every check, with its own extraction of every cell, and the five faults |
+| total | 16.3 | 1532 | |
 
-That is within the plan's 35 minutes for CI at one corner. Note that this host ran the same decks about 1.6 times as fast as the host of the runs before the plain release on b2ce7dd, so on that host the same run would take about 40 minutes. CharLib is not in CI yet, and the plan's 35 minutes include it. Extraction made the CI sample's Monte Carlo decks slower, from 8.4 to 9.3 minutes. signoff took 1.1 minutes where the run on c5d06b9 took 5.7, most of the difference in the faults, and the carry fault now stops at the extraction step before anything is characterised.
+That is within the plan's 35 minutes for CI at one corner, and CharLib, which the plan's 35 minutes include, is not in CI yet. The Monte Carlo main run took 4.9 CPU-minutes and the sigma run and the replay 4.7 together.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 
-The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 10 for the sigma run and the replay, measured on a host about twice as fast per core. Here the main run took 9.2 CPU-minutes and the other two 8.6 in the run above on the extracted netlists, 8.4 and 7.7 on the plain ones, and 10.5 and 10.3 on the plain ones on the slower host of the runs before it (case R29 of the design review).
+The plan's budget for the CI sample's Monte Carlo was 8 CPU-minutes for the main run and 10 for the sigma run and the replay, measured on a host about twice as fast per core (case R29 of the design review).
 
 ## Benchmark
 

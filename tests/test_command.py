@@ -74,3 +74,48 @@ def test_written_liberty_inside_the_checkout_is_shown_from_it():
     found = command.shown(cfg.ROOT / "build" / "left_out" / "tt" / "cell.lib")
     print(f"command: a file of the build is shown as {found}")
     assert str(found) == "build/left_out/tt/cell.lib"
+
+
+class RowError(Exception):
+    pass
+
+
+ROW_FILE = '[[point]]\nname = "first"\nvalue = 1\n\n[[point]]\nname = "second"\nvalue = 2\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("[[point]\n", "is not TOML"),
+    (ROW_FILE + "\n[other]\nkey = 1\n", "nothing else"),
+    ('[[point]]\nname = "first"\nvalue = 1\n\n[[point]]\nname = "first"\nvalue = 2\n', "listed twice"),
+    ('[[point]]\nname = "2nd"\nvalue = 1\n', "no plain name"),
+    ('[[point]]\nname = "first"\n', r"misses keys \['value'\]"),
+    ('[[point]]\nname = "first"\nvalue = 1\nextra = 2\n', r"unknown keys \['extra'\]"),
+])
+def test_garbled_row_file_fails(tmp_path, text, message):
+    print(f"command: a row file that should fail with {message!r}", flush=True)
+    path = tmp_path / "rows.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RowError, match=message):
+        command.named_rows(path, "point", {"name", "value"}, RowError)
+
+
+def test_row_file_gives_each_row_in_order(tmp_path):
+    print("command: two good rows come back in their order", flush=True)
+    path = tmp_path / "rows.toml"
+    path.write_text(ROW_FILE)
+    found = command.named_rows(path, "point", {"name", "value"}, RowError)
+    assert [(name, entry["value"]) for name, entry in found] == [("first", 1), ("second", 2)]
+
+
+def test_logic_result_without_its_three_state_entry_fails(tmp_path):
+    print("command: a missing logic result and one without three_state both fail", flush=True)
+    with pytest.raises(RowError, match="not found"):
+        command.logic_result("cell", tmp_path, RowError)
+    (tmp_path / "logic").mkdir()
+    (tmp_path / "logic" / "cell.json").write_text('{"rows": []}')
+    with pytest.raises(RowError, match="has no three_state entry"):
+        command.logic_result("cell", tmp_path, RowError)
+    (tmp_path / "logic" / "cell.json").write_text('{"three_state": {"Z": "(TE_B)"}}')
+    assert command.logic_result("cell", tmp_path, RowError)["three_state"] == {"Z": "(TE_B)"}

@@ -13,6 +13,8 @@ from osocvgen import kit, pool
 from osocvgen.pending import PendingError, check_row
 from osocvgen.qa import design_paths, paths
 
+from row_files import changed_copy
+
 CASES = Path(__file__).resolve().parent / "cases" / "design_paths"
 GOOD = CASES / "good.toml"
 HAND_LIBRARY = CASES.parent / "paths" / "hand.lib"
@@ -35,14 +37,7 @@ ADDER_BITS = {**{f"{port}[{index}]": "input" for port in "ab" for index in range
 
 
 def rows_file(tmp_path, old=None, new=None, text=None):
-    """The good row file with one change, written to tmp_path."""
-    text = GOOD.read_text() if text is None else text
-    if old is not None:
-        assert old in text
-        text = text.replace(old, new, 1)
-    path = tmp_path / "rows.toml"
-    path.write_text(text)
-    return path
+    return changed_copy(GOOD, tmp_path, old, new, text)
 
 
 # path rows

@@ -10,6 +10,8 @@ from osocvgen import kit, nominal, pool
 from osocvgen.qa import unseen_points
 from osocvgen.qa.disable import CheckError, written_header
 
+from row_files import changed_copy
+
 CASES = Path(__file__).resolve().parent / "cases" / "unseen_points"
 GOOD = CASES / "good.toml"
 TINY = CASES / "tiny_states.lib"
@@ -20,14 +22,7 @@ PS = 1e-12
 
 
 def rows_file(tmp_path, old=None, new=None, text=None):
-    """The good row file with one change, written to tmp_path."""
-    text = GOOD.read_text() if text is None else text
-    if old is not None:
-        assert old in text
-        text = text.replace(old, new, 1)
-    path = tmp_path / "rows.toml"
-    path.write_text(text)
-    return path
+    return changed_copy(GOOD, tmp_path, old, new, text)
 
 
 # point rows

@@ -396,13 +396,19 @@ def test_designs_without_sdf_fail(tmp_path, library):
 LEFT_OUT = {"other": {"tiny_ebuf": "osocvgen:liberty:tiny_ebuf/tt/present"}}
 
 
-def test_design_that_is_not_mapped_is_skipped(tmp_path, library, capsys):
-    name, cells = library
+def tiny_folders(tmp_path):
+    """SDF and map folders holding the tiny design's SDF and netlist."""
     sdf_dir, map_dir = tmp_path / "sdf", tmp_path / "map"
     sdf_dir.mkdir()
     map_dir.mkdir()
     shutil.copy(SDF, sdf_dir / "tiny.sdf")
     shutil.copy(NETLIST, map_dir / "tiny.v")
+    return sdf_dir, map_dir
+
+
+def test_design_that_is_not_mapped_is_skipped(tmp_path, library, capsys):
+    name, cells = library
+    sdf_dir, map_dir = tiny_folders(tmp_path)
     failures, total = views.check_designs(None, LIBERTY, name, cells, sdf_dir, map_dir, tmp_path, LEFT_OUT)
     printed = capsys.readouterr().out
     print(f"views: {total} values, failures {failures}", flush=True)
@@ -420,11 +426,7 @@ def test_design_that_is_not_mapped_is_skipped(tmp_path, library, capsys):
 @pytest.mark.parametrize("stale", ["map", "sdf"])
 def test_file_of_a_design_that_is_not_mapped_fails(tmp_path, library, stale):
     name, cells = library
-    sdf_dir, map_dir = tmp_path / "sdf", tmp_path / "map"
-    sdf_dir.mkdir()
-    map_dir.mkdir()
-    shutil.copy(SDF, sdf_dir / "tiny.sdf")
-    shutil.copy(NETLIST, map_dir / "tiny.v")
+    sdf_dir, map_dir = tiny_folders(tmp_path)
     left = map_dir / "other.v" if stale == "map" else sdf_dir / "other.sdf"
     shutil.copy(NETLIST if stale == "map" else SDF, left)
     failures, _ = views.check_designs(None, LIBERTY, name, cells, sdf_dir, map_dir, tmp_path, LEFT_OUT)

@@ -3,7 +3,9 @@
 import argparse
 import functools
 import json
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 from .. import config as cfg
@@ -51,6 +53,48 @@ def written_liberty(cell, corner, left_out, unlisted, build, label):
     print(f"{label}: {cell} is left out of the library ({row}); judging the file this run wrote, {shown(path)}",
           flush=True)
     return path
+
+
+PLAIN_NAME = re.compile(r"^[A-Za-z_]\w*$")
+
+
+def named_rows(path, table, keys, error):
+    """(name, entry) of each [[table]] row of a TOML file that holds those rows and nothing else, each row with a
+    plain name given once and exactly the keys given. A missing or garbled file fails with error."""
+    path = Path(path)
+    if not path.exists():
+        raise error(f"{path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise error(f"{path} is not TOML: {err}") from None
+    if set(data) != {table} or not isinstance(data[table], list) or not data[table]:
+        raise error(f"{path} must hold [[{table}]] rows and nothing else, not {sorted(data)}")
+    found, names = [], set()
+    for entry in data[table]:
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not PLAIN_NAME.match(name):
+            raise error(f"{path}: row {entry!r} has no plain name")
+        if name in names:
+            raise error(f"{path}: row {name} is listed twice")
+        names.add(name)
+        if set(entry) != set(keys):
+            missing, unknown = sorted(set(keys) - set(entry)), sorted(set(entry) - set(keys))
+            raise error(f"{path}: row {name} misses keys {missing} and has unknown keys {unknown}")
+        found.append((name, entry))
+    return found
+
+
+def logic_result(cell, build, error):
+    """The logic step's result of a cell, which must say which outputs can float. A missing result or one
+    without its three_state entry fails with error."""
+    path = Path(build) / "logic" / f"{cell}.json"
+    if not path.exists():
+        raise error(f"{path} not found, so it is unknown whether {cell} has a three-state output")
+    data = json.loads(path.read_text())
+    if "three_state" not in data:
+        raise error(f"{path} has no three_state entry")
+    return data
 
 
 def stale_rows(listed, rows, label, what, simulated=(), known=()):

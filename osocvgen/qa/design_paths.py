@@ -1,18 +1,15 @@
 # Timed paths through mapped designs
 
-import argparse
 import json
 import re
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from .. import config as cfg
 from .. import kit, logic, nominal, pool
-from ..extract import ExtractError
 from ..map_summary import SummaryError, not_mapped_text, read_not_mapped
-from . import paths
+from . import command, paths
 from .refinement import run_name
 
 BUILD = cfg.ROOT / "build"
@@ -27,7 +24,6 @@ DELAYS = ("max", "min")
 SENSES = ("positive", "negative")
 KEYS = {"name", "design", "from", "to", "sense", "held"}
 BIT = re.compile(r"^([A-Za-z_]\w*)(?:\[(\d+)\])?$")
-PLAIN_NAME = re.compile(r"^[A-Za-z_]\w*$")
 # ngspice folds node names to lower case and takes gnd for ground
 RESERVED_NODES = {"0", "gnd"}
 # A deck runs three times OpenSTA's later arrival past the edge, plus a nominal deck's settle time, because ngspice's
@@ -43,38 +39,18 @@ class DesignPathError(paths.PathError):
     pass
 
 
-ERRORS = paths.ERRORS + (ExtractError, tomllib.TOMLDecodeError)
-
-
 # path rows
 
 def read_rows(path=ROWS, designs_dir=DESIGNS):
     """The [[design_path]] rows, checked for shape. The held levels are checked against the mapped design's
     ports by check_row."""
     path = Path(path)
-    if not path.exists():
-        raise DesignPathError(f"{path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise DesignPathError(f"{path} is not TOML: {err}") from None
-    if set(data) != {"design_path"} or not isinstance(data["design_path"], list) or not data["design_path"]:
-        raise DesignPathError(f"{path} must hold [[design_path]] rows and nothing else, not {sorted(data)}")
-    rows, names = [], set()
-    for entry in data["design_path"]:
-        name = entry.get("name") if isinstance(entry, dict) else None
-        if not isinstance(name, str) or not PLAIN_NAME.match(name):
-            raise DesignPathError(f"{path}: row {entry!r} has no plain name")
-        if name in names:
-            raise DesignPathError(f"{path}: row {name} is listed twice")
-        names.add(name)
-        if set(entry) != KEYS:
-            missing, unknown = sorted(KEYS - set(entry)), sorted(set(entry) - KEYS)
-            raise DesignPathError(f"{path}: row {name} misses keys {missing} and has unknown keys {unknown}")
+    rows = []
+    for name, entry in command.named_rows(path, "design_path", KEYS, DesignPathError):
         for key in ("design", "from", "to"):
             if not isinstance(entry[key], str):
                 raise DesignPathError(f"{path}: row {name}: {key} must be a string, not {entry[key]!r}")
-        if not PLAIN_NAME.match(entry["design"]) or not (Path(designs_dir) / f"{entry['design']}.v").exists():
+        if not command.PLAIN_NAME.match(entry["design"]) or not (Path(designs_dir) / f"{entry['design']}.v").exists():
             raise DesignPathError(f"{path}: row {name}: {entry['design']} is not a design in {designs_dir}")
         for key in ("from", "to"):
             if not BIT.match(entry[key]):
@@ -207,7 +183,7 @@ def port_bits(module, design):
     found = []
     for name, port in module["ports"].items():
         direction, bits = port.get("direction"), port.get("bits")
-        if direction not in ("input", "output") or not PLAIN_NAME.match(name):
+        if direction not in ("input", "output") or not command.PLAIN_NAME.match(name):
             raise DesignPathError(f"{design}: port {name} is not a plain input or output")
         if not isinstance(bits, list) or not bits:
             raise DesignPathError(f"{design}: port {name} has no bits")
@@ -547,7 +523,8 @@ def header_of(library):
         raise DesignPathError(f"{library}: {err}") from None
 
 
-def run(corner_name, config_path=None, rows_path=ROWS, map_dir=MAP_DIR, pending=paths.PENDING):
+def run(corner_name, config_path=None, pending=None, rows_path=ROWS, map_dir=MAP_DIR):
+    pending = pending or paths.PENDING
     started = time.time()
     config = cfg.load(config_path)
     corner = cfg.corner_by_name(config, corner_name)
@@ -658,15 +635,7 @@ def run(corner_name, config_path=None, rows_path=ROWS, map_dir=MAP_DIR, pending=
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="osocvgen.qa.design_paths")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--config", default=None)
-    args = parser.parse_args(argv)
-    try:
-        return 0 if run(args.corner, args.config) else 1
-    except ERRORS as err:
-        print(f"design_paths: error: {err}", file=sys.stderr)
-        return 1
+    return command.main("osocvgen.qa.design_paths", "design_paths", run, paths.PathError, argv)
 
 
 if __name__ == "__main__":

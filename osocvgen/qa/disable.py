@@ -293,11 +293,7 @@ def gather(cells, corner, left_out, build=BUILD):
         logic_path = build / "logic" / f"{cell}.json"
         nominal_path = build / "nominal" / corner.name / f"{cell}.json"
         try:
-            if not logic_path.exists():
-                raise CheckError(f"{logic_path} not found, so it is unknown whether {cell} has a three-state output")
-            logic_data = json.loads(logic_path.read_text())
-            if "three_state" not in logic_data:
-                raise CheckError(f"{logic_path} has no three_state entry")
+            logic_data = command.logic_result(cell, build, CheckError)
             three_state = sorted(logic_data["three_state"])
             if cell in left_out and not three_state:
                 print(f"disable: {cell} is left out of the library and has no three-state output", flush=True)

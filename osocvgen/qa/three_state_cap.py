@@ -108,11 +108,7 @@ def run(corner_name, config_path=None, pending_path=None):
     jobs, plans = [], []
     for cell in cells:
         logic_path = BUILD / "logic" / f"{cell}.json"
-        if not logic_path.exists():
-            raise CheckError(f"{logic_path} not found, so it is unknown whether {cell} has a three-state output")
-        logic_data = json.loads(logic_path.read_text())
-        if "three_state" not in logic_data:
-            raise CheckError(f"{logic_path} has no three_state entry")
+        logic_data = command.logic_result(cell, BUILD, CheckError)
         three_state = sorted(logic_data["three_state"])
         if cell in absent and not three_state:
             print(f"three-state capacitance: {cell} is left out of the library and has no three-state output",

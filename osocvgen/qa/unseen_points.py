@@ -2,9 +2,7 @@
 
 import json
 import math
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 from .. import config as cfg
@@ -18,7 +16,6 @@ BUILD = cfg.ROOT / "build"
 ROWS = cfg.ROOT / "config" / "unseen_points.toml"
 PENDING = cfg.ROOT / "signoff" / "pending"
 KEYS = ("name", "cell", "pin", "output", "when", "table", "slew_ps", "load_ff")
-PLAIN_NAME = re.compile(r"^[A-Za-z_]\w*$")
 # a value within this share of a grid value is taken as that grid value, since the written index has six digits
 ON_GRID_SHARE = 1e-5
 
@@ -29,31 +26,14 @@ def read_rows(path, cells, left_out):
     """The [[unseen_point]] rows, checked for shape. A row may not name a cell that left_out ({cell: pending row})
     holds, nor a cell outside cells."""
     path = Path(path)
-    if not path.exists():
-        raise CheckError(f"{path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise CheckError(f"{path} is not TOML: {err}") from None
-    if set(data) != {"unseen_point"} or not isinstance(data["unseen_point"], list) or not data["unseen_point"]:
-        raise CheckError(f"{path} must hold [[unseen_point]] rows and nothing else, not {sorted(data)}")
-    rows, names = [], set()
-    for entry in data["unseen_point"]:
-        name = entry.get("name") if isinstance(entry, dict) else None
-        if not isinstance(name, str) or not PLAIN_NAME.match(name):
-            raise CheckError(f"{path}: row {entry!r} has no plain name")
-        if name in names:
-            raise CheckError(f"{path}: row {name} is listed twice")
-        names.add(name)
+    rows = []
+    for name, entry in command.named_rows(path, "unseen_point", KEYS, CheckError):
         where = f"{path}: row {name}"
-        if set(entry) != set(KEYS):
-            missing, unknown = sorted(set(KEYS) - set(entry)), sorted(set(entry) - set(KEYS))
-            raise CheckError(f"{where} misses keys {missing} and has unknown keys {unknown}")
         for key in ("cell", "pin", "output", "when", "table"):
             if not isinstance(entry[key], str):
                 raise CheckError(f"{where}: {key} must be a string, not {entry[key]!r}")
         for key in ("pin", "output"):
-            if not PLAIN_NAME.match(entry[key]):
+            if not command.PLAIN_NAME.match(entry[key]):
                 raise CheckError(f"{where}: {key} {entry[key]!r} is not a pin name")
         if entry["table"] not in nominal.TABLES:
             raise CheckError(f"{where}: table must be one of {list(nominal.TABLES)}, not {entry['table']!r}")

@@ -12,7 +12,11 @@ foreach entry $designs {
   source $constraints
 
   foreach row $rows {
-    lassign $row name from to held
+    lassign $row name from to held load
+    # a row's own load on every output, in place of the constraints' load
+    if {$load ne ""} {
+      set_load $load [all_outputs]
+    }
     foreach {port level} $held {
       set_case_analysis $level [get_ports $port]
     }
@@ -27,6 +31,9 @@ foreach entry $designs {
     }
     foreach {port level} $held {
       unset_case_analysis [get_ports $port]
+    }
+    if {$load ne ""} {
+      source $constraints
     }
   }
 }

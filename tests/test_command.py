@@ -109,6 +109,19 @@ def test_row_file_gives_each_row_in_order(tmp_path):
     assert [(name, entry["value"]) for name, entry in found] == [("first", 1), ("second", 2)]
 
 
+def test_optional_key_may_stand_and_others_may_not(tmp_path):
+    print("command: an optional key is read where given, an unknown key still fails", flush=True)
+    path = tmp_path / "rows.toml"
+    path.write_text(ROW_FILE.replace("value = 2", "value = 2\nextra = 3"))
+    found = command.named_rows(path, "point", {"name", "value"}, RowError, optional={"extra"})
+    assert [entry.get("extra") for _, entry in found] == [None, 3]
+    with pytest.raises(RowError, match=r"unknown keys \['extra'\]"):
+        command.named_rows(path, "point", {"name", "value"}, RowError)
+    path.write_text(ROW_FILE.replace("value = 2", "other = 2"))
+    with pytest.raises(RowError, match=r"misses keys \['value'\] and has unknown keys \['other'\]"):
+        command.named_rows(path, "point", {"name", "value"}, RowError, optional={"extra"})
+
+
 def test_logic_result_without_its_three_state_entry_fails(tmp_path):
     print("command: a missing logic result and one without three_state both fail", flush=True)
     with pytest.raises(RowError, match="not found"):

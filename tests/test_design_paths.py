@@ -79,6 +79,23 @@ def test_garbled_rows_fail(tmp_path, old, new, message):
         design_paths.read_rows(rows_file(tmp_path, old, new))
 
 
+@pytest.mark.parametrize("value", ["0.0", "-0.006", '"6f"', "true"])
+def test_garbled_row_load_fails(tmp_path, value):
+    print(f"design_paths: a row's set_load of {value} fails")
+    path = rows_file(tmp_path, 'name = "adder4_a0_cout"\n', f'name = "adder4_a0_cout"\nset_load = {value}\n')
+    with pytest.raises(design_paths.DesignPathError, match="set_load must be a positive number"):
+        design_paths.read_rows(path)
+
+
+def test_row_load_stands_in_for_the_constraints_load(tmp_path):
+    rows = design_paths.read_rows(rows_file(tmp_path, 'name = "adder4_a0_cout"\n',
+                                            'name = "adder4_a0_cout"\nset_load = 1\n'))
+    constraints = {"input_transition": 0.04, "load": 0.006}
+    loads = [design_paths.row_load(row, constraints) for row in rows]
+    print(f"design_paths: row loads {loads}, the second row without set_load")
+    assert [row["load"] for row in rows] == [1.0, None] and loads == [1.0, 0.006]
+
+
 def test_missing_row_file_fails(tmp_path):
     print("design_paths: no row file, or an empty one, fails")
     with pytest.raises(design_paths.DesignPathError, match="not found"):
@@ -207,6 +224,30 @@ def test_live_report_is_read(hand_rows, tmp_path):
     print(f"design_paths: OpenSTA on the hand pair gives the captured arrivals for all {len(found)} reports")
     assert {key: value["arrival"] for key, value in found.items()} == \
         {key: value["arrival"] for key, value in captured.items()}
+
+
+def test_row_load_moves_only_its_own_row(hand_rows, tmp_path):
+    """OpenSTA with a row's own load: the constraints' value itself gives the captured arrivals, a larger one a
+    later arrival of that row only, since the next row takes the constraints' load again."""
+    captured = design_paths.parse_sta(REPORT.read_text(), hand_rows)
+    constraints = design_paths.read_constraints(CASES / "constraints.tcl")
+    found = {}
+    for load in (constraints["load"], 4.0 * constraints["load"]):
+        rows = copy.deepcopy(hand_rows)
+        rows[0]["load"] = load
+        listing = design_paths.write_sta_inputs(rows, {"hand_pair": HAND_NETLIST}, tmp_path, HAND_LIBRARY,
+                                                CASES / "constraints.tcl")
+        found[load] = design_paths.parse_sta(paths.run_sta(listing, design_paths.SCRIPT), rows)
+        print(f"design_paths: pair_a0_y0 at {load} pF on every output arrives at "
+              f"{found[load]['pair_a0_y0', 'rise', 'max']['arrival']} ns", flush=True)
+    same, heavier = found[constraints["load"]], found[4.0 * constraints["load"]]
+    assert {key: value["arrival"] for key, value in same.items()} == \
+        {key: value["arrival"] for key, value in captured.items()}
+    for key, value in heavier.items():
+        if key[0] == "pair_a0_y0":
+            assert value["arrival"] > captured[key]["arrival"]
+        else:
+            assert value["arrival"] == captured[key]["arrival"]
 
 
 def drop_section(text, marker):
@@ -445,7 +486,7 @@ def test_design_deck_equals_the_chain_deck():
     header = prepared["liberty"]["header"]
     module = design_paths.read_module(CASES / "trio.json", "trio")
     row = {"name": "trio_data_out", "design": "trio", "from": "data", "to": "out", "sense": "negative",
-           "held": {"b": 1}}
+           "held": {"b": 1}, "load": None}
     constraints = {"input_transition": 40e-12 / header["time_scale"], "load": 6e-15 / header["cap_scale"]}
     inverter = {"cell": cells[0], "input": "A", "output": "Y", "sides": {}}
     chain = {"name": "trio", "input_slew_ps": 40.0, "load_ff": 6.0,

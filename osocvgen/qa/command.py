@@ -58,9 +58,10 @@ def written_liberty(cell, corner, left_out, unlisted, build, label):
 PLAIN_NAME = re.compile(r"^[A-Za-z_]\w*$")
 
 
-def named_rows(path, table, keys, error):
+def named_rows(path, table, keys, error, optional=()):
     """(name, entry) of each [[table]] row of a TOML file that holds those rows and nothing else, each row with a
-    plain name given once and exactly the keys given. A missing or garbled file fails with error."""
+    plain name given once, every key given and no other but the optional ones. A missing or garbled file fails
+    with error."""
     path = Path(path)
     if not path.exists():
         raise error(f"{path} not found")
@@ -78,8 +79,9 @@ def named_rows(path, table, keys, error):
         if name in names:
             raise error(f"{path}: row {name} is listed twice")
         names.add(name)
-        if set(entry) != set(keys):
-            missing, unknown = sorted(set(keys) - set(entry)), sorted(set(entry) - set(keys))
+        if not set(keys) <= set(entry) <= set(keys) | set(optional):
+            missing = sorted(set(keys) - set(entry))
+            unknown = sorted(set(entry) - set(keys) - set(optional))
             raise error(f"{path}: row {name} misses keys {missing} and has unknown keys {unknown}")
         found.append((name, entry))
     return found

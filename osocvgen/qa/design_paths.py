@@ -23,6 +23,8 @@ EDGES = paths.EDGES
 DELAYS = ("max", "min")
 SENSES = ("positive", "negative")
 KEYS = {"name", "design", "from", "to", "sense", "held"}
+# a row's own output load in library units, set on every output in place of the constraints' load
+OPTIONAL = {"set_load"}
 BIT = re.compile(r"^([A-Za-z_]\w*)(?:\[(\d+)\])?$")
 # ngspice folds node names to lower case and takes gnd for ground
 RESERVED_NODES = {"0", "gnd"}
@@ -43,10 +45,10 @@ class DesignPathError(paths.PathError):
 
 def read_rows(path=ROWS, designs_dir=DESIGNS):
     """The [[design_path]] rows, checked for shape. The held levels are checked against the mapped design's
-    ports by check_row."""
+    ports by check_row. A row without set_load takes the constraints' load (load None)."""
     path = Path(path)
     rows = []
-    for name, entry in command.named_rows(path, "design_path", KEYS, DesignPathError):
+    for name, entry in command.named_rows(path, "design_path", KEYS, DesignPathError, OPTIONAL):
         for key in ("design", "from", "to"):
             if not isinstance(entry[key], str):
                 raise DesignPathError(f"{path}: row {name}: {key} must be a string, not {entry[key]!r}")
@@ -65,9 +67,17 @@ def read_rows(path=ROWS, designs_dir=DESIGNS):
                 raise DesignPathError(f"{path}: row {name}: held {bit!r} is not a port bit such as a[0]")
             if isinstance(level, bool) or level not in (0, 1):
                 raise DesignPathError(f"{path}: row {name}: held {bit} must be 0 or 1, not {level!r}")
+        load = entry.get("set_load")
+        if load is not None and (isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0.0):
+            raise DesignPathError(f"{path}: row {name}: set_load must be a positive number, not {load!r}")
         rows.append({"name": name, "design": entry["design"], "from": entry["from"], "to": entry["to"],
-                     "sense": entry["sense"], "held": dict(held)})
+                     "sense": entry["sense"], "held": dict(held), "load": None if load is None else float(load)})
     return rows
+
+
+def row_load(row, constraints):
+    """The load on every output of a row's design, in library units."""
+    return constraints["load"] if row["load"] is None else row["load"]
 
 
 def out_edge(row, edge):
@@ -289,7 +299,8 @@ def tcl_word(text):
 
 
 def write_sta_inputs(rows, netlists, out_dir, library, constraints=CONSTRAINTS):
-    """The list that tcl/design_paths.tcl reads: the library, the constraints and each design's rows."""
+    """The list that tcl/design_paths.tcl reads: the library, the constraints and each design's rows, each with
+    its own output load or an empty word for the constraints' load."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     entries = []
@@ -299,7 +310,9 @@ def write_sta_inputs(rows, netlists, out_dir, library, constraints=CONSTRAINTS):
             if row["design"] != design:
                 continue
             held = " ".join(f"{tcl_word(bit)} {level}" for bit, level in sorted(row["held"].items()))
-            lines.append(f"    {{{row['name']} {tcl_word(row['from'])} {tcl_word(row['to'])} {{{held}}}}}")
+            load = "" if row["load"] is None else repr(row["load"])
+            lines.append(f"    {{{row['name']} {tcl_word(row['from'])} {tcl_word(row['to'])} {{{held}}} "
+                         f"{tcl_word(load)}}}")
         entries.append(f"  {{{design} {tcl_word(str(Path(netlist).resolve()))} {{\n" + "\n".join(lines) + "\n  }}")
     listing = out_dir / "design_paths.tcl"
     listing.write_text(f"set library {tcl_word(str(Path(library).resolve()))}\n"
@@ -443,7 +456,7 @@ def stop_time(ramp, arrivals, load, floor):
 
 def design_job(row, edge, module, prepared, corner, config, constraints, header, arrivals):
     """One deck of a row and input edge: every instance of the mapped design, the held inputs at DC, the
-    toggling input a straight ramp, and the constraint's load on every output port bit."""
+    toggling input a straight ramp, and the row's load on every output port bit."""
     vdd = corner.vdd
     cells = design_cells(module)
     table, supplies = cell_table(prepared, cells, header)
@@ -455,7 +468,7 @@ def design_job(row, edge, module, prepared, corner, config, constraints, header,
         return header[f"{name}_{direction}"] / 100.0 * vdd
 
     ramp = nominal._ramp(constraints["input_transition"], header, edge)
-    load = constraints["load"] * header["cap_scale"]
+    load = row_load(row, constraints) * header["cap_scale"]
     floor = max(nominal.settle_floor(cell, config) for cell in cells)
     tstop, settle = stop_time(ramp, [arrival * header["time_scale"] for arrival in arrivals], load, floor)
     tmax = max(1e-13, min(paths.PATH_STEP_S, (ramp + load * nominal.STEP_OHMS) / 20.0))
@@ -536,7 +549,7 @@ def run(corner_name, config_path=None, pending=None, rows_path=ROWS, map_dir=MAP
     to_ps = header["time_scale"] / 1e-12
     print(f"design_paths: {len(listed_rows)} rows, input transition {constraints['input_transition'] * to_ps:g} ps "
           f"and load {constraints['load'] * header['cap_scale'] * 1e15:g} fF on every output "
-          f"({CONSTRAINTS.name})", flush=True)
+          f"({CONSTRAINTS.name}) where a row sets no load of its own", flush=True)
 
     # leave out the rows of designs that are not mapped
     rows, not_timed = timed_rows(listed_rows, not_mapped_designs(corner, library, map_dir, pending))
@@ -574,7 +587,8 @@ def run(corner_name, config_path=None, pending=None, rows_path=ROWS, map_dir=MAP
                     raise DesignPathError(f"OpenSTA {delay} report of {row['name']} ({edge} input): input slew "
                                           f"{report['input_slew']}, not the constraint's "
                                           f"{constraints['input_transition']}")
-            print(f"design_paths: {row['name']} {edge} input: OpenSTA max "
+            print(f"design_paths: {row['name']} {edge} input, "
+                  f"{row_load(row, constraints) * header['cap_scale'] * 1e15:g} fF on every output: OpenSTA max "
                   f"{sta[row['name'], edge, 'max']['arrival'] * to_ps:.2f} ps, min "
                   f"{sta[row['name'], edge, 'min']['arrival'] * to_ps:.2f} ps, "
                   f"{len(sta[row['name'], edge, 'max']['stages'])} stages", flush=True)

@@ -258,17 +258,21 @@ Second review of the plan
        driving mux2i_2 A0. A capacitor 25 % above the written value moves
        the driver delay by 4.4 %, inside a 5 % bound.
      - medium
-     - Compare charge, not delay. A clkinv_8 driver drives the pin in the
-       side state and at the load that set the written value, and the
-       charge it delivers over the whole swing, over the supply, must lie
-       within 5 % of the written capacitance.
+     - Compare charge, not delay. A clkinv_8 driver, its input at the
+       grid's slowest slew, drives the pin in the side state and at the
+       load that set the written value, through the resistor that gives
+       the written value a single-pole edge of that slew. The
+       voltage-weighted charge that it delivers over the pin's own voltage
+       must lie within 5 % of the written capacitance.
      - ``osocvgen/qa/pincap.py`` runs in CI as ``make check`` on the
        rise and fall capacitance of every written pin.
        ``tests/test_pincap.py`` holds the bound just inside and just past
        5 % on both sides and both edges, finds a 2.5 fF capacitor cell as
-       2.5 fF and fails it when written 6 % high, and fails on a charge of
-       the other edge's sign, an unsettled run, a missing measure or a
-       garbled Liberty value.
+       2.5 fF with an edge of 1.45 to 1.7 ns and fails it when written 6 %
+       high, checks the series resistor against a hand calculation on
+       both edges, and fails on a charge of the other edge's sign, an
+       unsettled run, a missing measure, slew thresholds out of order or
+       a garbled Liberty value.
 
 Pin capacitance method
 ----------------------
@@ -287,32 +291,33 @@ the same form.
      - Rule adopted
      - Covered by
    * - 5
-     - A pin's charge includes the gate-drain charge that flows while the
-       cell's own output switches, after a fast driver has passed its delay
-       threshold. The delay-equivalent value that the first tight check
-       asked for (the charge up to the input's delay threshold) leaves that
-       charge out, and a weak driver still carries it in the second half of
-       its edge: the adder4 carry paths, nand2_1 into clkinv_8 A, came out
-       up to 18 % optimistic in OpenSTA.
+     - A pin is not one fixed capacitor. Its charge before the delay
+       threshold sets a driver's delay, and the gate-drain charge that
+       flows while the cell's own output switches slows the second half
+       of the driver's edge.
      - high
-     - ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn
-       over the whole swing, until the cell has settled, divided by the
-       supply, at the fastest slew of the grid, each the largest over the
-       loads and side states. This is also what signoff's rough check
-       compares, and every pin passes it.
+     - ``rise_capacitance`` and ``fall_capacitance`` are the
+       voltage-weighted capacitance, 2 / V^2 times the integral of the
+       drawn charge over the input voltage, measured over the ramp at the
+       slowest slew of the grid, each the largest over the loads and side
+       states. The whole-swing charge that signoff's rough check compares
+       lies within its factor of 1.35.
      - The tight capacitance check and the design paths of
        ``config/design_paths.toml`` in CI, and
-       ``test_charge_window_spans_the_whole_swing``,
-       ``test_pin_capacitance_is_the_largest_at_the_fastest_slew`` and
+       ``test_charge_is_averaged_over_the_input_ramp``,
+       ``test_ramp_capacitance_of_an_ideal_and_a_two_part_pin``,
+       ``test_pin_capacitance_is_the_largest_at_the_given_slew`` and
        ``test_written_capacitance_names_its_state_and_edge``.
    * - R74
-     - A strong driver into clkinv_8 A falling is timed slow by the
-       whole swing: +12.9 % into one clkinv_8, +21.5 % into four
-       with 1 pF each.
+     - A strong driver into clkinv_8 A falling is timed slow when the
+       whole swing is written, and a weak one fast when only the charge
+       to the delay threshold is.
      - high
-     - None: the charge to the output threshold halves it, but adder4
-       then misses by 15.8 %.
-     - README, Pin capacitance.
+     - The voltage-weighted capacitance of case 5.
+     - Design path rows ``clkinv_fanout_in_y0`` and
+       ``clkinv_fanout_in_y0_light``, and the adder4 rows, among them
+       ``adder4_cin_sum0``, where nand2_1 drives clkinv_8 A over three
+       stages.
 
 Three-state outputs
 -------------------
@@ -1198,3 +1203,9 @@ are not built yet.
      - medium
      - One rule for instantiated and mapped cells.
      - ``tests/test_map.py``, listed, unlisted and mixed cases.
+   * - R76
+     - No path timed clkinv_8 driving four clkinv_8, a clock
+       inverter's ordinary use, which OpenSTA timed 13.4 % slow.
+     - high
+     - Two fan-out design path rows.
+     - ``config/design_paths.toml``.

@@ -71,6 +71,7 @@ def run_plan(label, slew_index, load_index, header, vdd, sense, in_dir, out_dir=
         "in_volts": _fmt(level(f"input_threshold_pct_{in_dir}")),
         "out_volts": _fmt(level(f"output_threshold_pct_{out_dir}")),
         "out_from": _fmt(out_from), "out_to": _fmt(out_to), "lead": _fmt(LEAD_S),
+        "ramp_end": _fmt(LEAD_S + ramp), "ramp_seconds": ramp,
     }
 
 
@@ -135,6 +136,17 @@ def arc_job(cell, arc, points, header, corner, netlist, models, cell_data, setti
     return job, runs
 
 
+def ramp_capacitance(name, run, measured, where):
+    """The voltage-weighted capacitance of one input edge: twice the mean of the charge drawn since the start of
+    the ramp, taken over the ramp, over the swing. For a straight ramp this is 2/V^2 times the integral of the
+    charge over the input voltage, the ideal capacitor that a constant current takes across every level of the
+    swing at the same mean time."""
+    area = -measured["area"] if run["in_dir"] == "rise" else measured["area"]
+    if not area > 0.0:
+        raise NominalError(f"{name}: input charge at {where} is not positive")
+    return 2.0 * area / (run["swing_volts"] * run["ramp_seconds"])
+
+
 def point_values(name, runs, result, header, vdd, kind="combinational"):
     """Table entries and input capacitance per (slew, load) point from one deck's measures."""
     time_scale = header["time_scale"]
@@ -151,25 +163,19 @@ def point_values(name, runs, result, header, vdd, kind="combinational"):
             if abs(measured["driven"] - driven) > logic.RAIL_FRACTION * vdd:
                 raise NominalError(f"{name}: output is not driven before the disable edge at {where}: "
                                    f"{measured['driven']:.3f} V")
-            charge = -measured["charge"] if run["in_dir"] == "rise" else measured["charge"]
-            if charge <= 0.0:
-                raise NominalError(f"{name}: input charge at {where} is not positive")
             entry = values.setdefault((run["slew"], run["load"]), {})
             entry[f"cell_{run['out_dir']}"] = measured["delay"] / time_scale
-            entry[f"capacitance_{run['in_dir']}"] = charge / run["swing_volts"]
+            entry[f"capacitance_{run['in_dir']}"] = ramp_capacitance(name, run, measured, where)
             continue
 
         if abs(measured["settle"] - finals[run["out_dir"]]) > SETTLE_BAND * vdd:
             raise NominalError(f"{name}: output did not settle at {where}: {measured['settle']:.3f} V")
         if measured["slew"] <= 0.0:
             raise NominalError(f"{name}: output transition at {where} is not positive")
-        charge = -measured["charge"] if run["in_dir"] == "rise" else measured["charge"]
-        if charge <= 0.0:
-            raise NominalError(f"{name}: input charge at {where} is not positive")
         entry = values.setdefault((run["slew"], run["load"]), {})
         entry[f"cell_{run['out_dir']}"] = measured["delay"] / time_scale
         entry[f"{run['out_dir']}_transition"] = measured["slew"] / derate / time_scale
-        entry[f"capacitance_{run['in_dir']}"] = charge / run["swing_volts"]
+        entry[f"capacitance_{run['in_dir']}"] = ramp_capacitance(name, run, measured, where)
     return values
 
 
@@ -507,8 +513,8 @@ def assemble(cell, arcs, measured, grids, inputs, header, corner, settings, floa
         compared.append(dict(arc, key=key, tables={}))
         edges = ("rise", "fall") if arc.get("type", "combinational") not in THREE_STATE else (
             ("rise",) if arc["sense"] == "positive_unate" else ("fall",))
-        fastest = min(grid["index_1"][0] for grid in grids[key].values())
-        pin_caps = pin_capacitance(measured[key], header, fastest, edges)
+        slowest_slew = max(grid["index_1"][-1] for grid in grids[key].values())
+        pin_caps = pin_capacitance(measured[key], header, slowest_slew, edges)
         caps.setdefault(arc["pin"], []).append(
             dict(pin_caps, when=arc["when"], state=arc["state"], output=arc["output"]))
     try:

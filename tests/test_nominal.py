@@ -276,26 +276,42 @@ TINY_HEADER = {"time_scale": 1e-9, "cap_scale": 1e-12, "slew_derate_from_library
 
 
 @pytest.mark.parametrize("in_dir", ["rise", "fall"])
-def test_charge_window_spans_the_whole_swing(in_dir):
-    print(f"nominal: the {in_dir} input's charge is taken to the settled end of the run over the 1.8 V supply")
+def test_charge_is_averaged_over_the_input_ramp(in_dir):
+    print(f"nominal: the {in_dir} input's drawn charge is integrated from the start to the end of its ramp")
     plan = nominal.run_plan("p0", 0.06, 0.001, TINY_HEADER, 1.8, "negative_unate", in_dir)
     assert plan["swing_volts"] == pytest.approx(1.8)
     deck = logic.deck_env().get_template("arc.sp.j2").render(
         cell="x", pin="A", output="Y", when="", models="m", netlist="n", temp=25, ports=["A", "Y"], supplies={},
         sides={}, options="", runs=[plan])
-    assert f"meas tran charge integ i(vin) from=0 to={plan['final']}" in deck
-    assert float(plan["final"]) > float(plan["pwl"][4])
+    assert "let drawn = integ(i(vin))" in deck
+    assert f"meas tran area integ drawn from={plan['lead']} to={plan['ramp_end']}" in deck
+    assert (plan["lead"], plan["ramp_end"]) == (plan["pwl"][2], plan["pwl"][4])
+    assert plan["ramp_seconds"] == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("in_dir, sign", [("rise", -1.0), ("fall", 1.0)])
+def test_ramp_capacitance_of_an_ideal_and_a_two_part_pin(in_dir, sign):
+    """Over a 100 ps ramp an ideal 2 fF draws Q = 3.6 fC t / T, whose integral over the ramp is 0.18 fC ns, so
+    twice it over 1.8 V and 100 ps is 2 fF. A pin of 1 fF over the first half of the swing and 3 fF over the second
+    has the integral 0.1215 fC ns: (3 x 1 + 3) / 4 = 1.5 fF. A rising input draws its charge out of the source."""
+    run = {"in_dir": in_dir, "swing_volts": 1.8, "ramp_seconds": 100e-12}
+    ideal = nominal.ramp_capacitance("x", run, {"area": sign * 0.18e-24}, "p0")
+    two_part = nominal.ramp_capacitance("x", run, {"area": sign * 0.1215e-24}, "p0")
+    print(f"nominal: {in_dir} input, ideal {ideal * 1e15:.4f} fF, two-part pin {two_part * 1e15:.4f} fF", flush=True)
+    assert ideal == pytest.approx(2e-15, rel=1e-12) and two_part == pytest.approx(1.5e-15, rel=1e-12)
+    with pytest.raises(nominal.NominalError, match="input charge at p0 is not positive"):
+        nominal.ramp_capacitance("x", run, {"area": -sign * 0.18e-24}, "p0")
 
 
 def capacitance_points(first, second):
-    # input capacitance in farads at two loads of the fastest slew and one slower point that is larger
+    # input capacitance in farads at two loads of one slew and one slower point that is larger
     return {(0.01, 0.001): {"capacitance_rise": first, "capacitance_fall": 1.0e-15},
             (0.01, 0.004): {"capacitance_rise": second, "capacitance_fall": 1.1e-15},
             (0.05, 0.001): {"capacitance_rise": 9.0e-15, "capacitance_fall": 9.0e-15}}
 
 
 @pytest.mark.parametrize("first, second, load", [(2.0e-15, 2.1e-15, 0.004), (2.1e-15, 2.0e-15, 0.001)])
-def test_pin_capacitance_is_the_largest_at_the_fastest_slew(first, second, load):
+def test_pin_capacitance_is_the_largest_at_the_given_slew(first, second, load):
     print(f"nominal: capacitance {first * 1e15:g} and {second * 1e15:g} fF at 10 ps give 2.1 fF at load {load:g}")
     found = nominal.pin_capacitance(capacitance_points(first, second), TINY_HEADER, 0.01)
     assert found["rise"] == pytest.approx(0.0021) and found["rise_point"] == [0.01, load]

@@ -19,8 +19,10 @@ FF, PS = 1e-15, 1e-12
 VDD = 1.8
 
 
-def check_result(charge, pin_end, ends):
-    return {"pincap": {"charge": charge, "pin_end": pin_end, **{f"end_{name}": v for name, v in ends.items()}}}
+def check_result(charge, pin_end, ends, area=3.24 * FF):
+    # an ideal 2 fF draws a weighted charge of 2 fF times (1.8 V)^2 / 2 on either edge
+    return {"pincap": {"charge": charge, "area": area, "pin_end": pin_end, "pin_slew": 1500 * PS,
+                       **{f"end_{name}": v for name, v in ends.items()}}}
 
 
 @pytest.mark.parametrize("written,passed", [(2.0 * 1.0499, True), (2.0 * 1.0501, False),
@@ -55,13 +57,61 @@ def test_unsettled_run_fails(pin_end, ends, match):
         pincap.judge_result(check_result(3.6 * FF, pin_end, ends), "rise", 2.0 * FF, VDD, 5.0)
 
 
-@pytest.mark.parametrize("missing", ["charge", "pin_end"])
+def test_weighted_charge_of_a_nonlinear_pin():
+    """A pin of 1 fF over the first half of its swing and 3 fF over the second draws Q(v) = v fF/V up to 0.9 V,
+    then 0.9 + 3 (v - 0.9) fC. The integral of Q over v is 0.405 + 0.81 + 1.215 = 2.43 fC V, so the weighted
+    value is 2 x 2.43 / 3.24 = 1.5 fF, where the whole charge over the swing gives 2 fF."""
+    result = check_result(3.6 * FF, VDD, {"Y": 0.0}, area=2.43 * FF)
+    row = pincap.judge_result(result, "rise", 1.5 * FF, VDD, 5.0)
+    print(f"pin capacitance: the two-part pin gives {row['delivered'] / FF:.4f} fF", flush=True)
+    assert row["delivered"] == pytest.approx(1.5 * FF, rel=1e-12) and row["passed"]
+
+
+def test_negative_weighted_charge_fails():
+    print("pin capacitance: a weighted charge below zero fails")
+    with pytest.raises(pincap.CheckError, match="weighted charge on the rise edge is not positive"):
+        pincap.judge_result(check_result(3.6 * FF, VDD, {"Y": 0.0}, area=-3.24 * FF), "rise", 2.0 * FF, VDD, 5.0)
+
+
+@pytest.mark.parametrize("missing", ["charge", "area", "pin_end", "pin_slew"])
 def test_missing_measure_in_the_result_fails(missing):
     print(f"pin capacitance: a result without {missing} fails")
     result = check_result(3.6 * FF, VDD, {"Y": 0.0})
     del result["pincap"][missing]
     with pytest.raises(pincap.CheckError, match="no measure"):
         pincap.judge_result(result, "rise", 2.0 * FF, VDD, 5.0)
+
+
+THRESHOLDS = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+              "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 90.0}
+
+
+def test_series_resistor_by_hand():
+    """A single-pole rise from 20 % to 80 % takes tau ln 4, so 1.5 ns on 2.5 fF needs tau = 1.0820 ns and
+    R = 432.8 kohm; a fall from 90 % to 10 % takes tau ln 9, so 1.0 ns on 2 fF needs tau = 0.4551 ns and
+    R = 227.6 kohm."""
+    rise = pincap.series_resistance(2.5 * FF, 1500 * PS, THRESHOLDS, "rise")
+    fall = pincap.series_resistance(2.0 * FF, 1000 * PS, THRESHOLDS, "fall")
+    print(f"pin capacitance: {rise / 1e3:.1f} kohm for the rise, {fall / 1e3:.1f} kohm for the fall", flush=True)
+    assert rise == pytest.approx(432.8e3, rel=1e-3) and fall == pytest.approx(227.6e3, rel=1e-3)
+    volts, _ = pincap.edge_thresholds(THRESHOLDS, "fall", VDD)
+    assert volts == pytest.approx((1.62, 0.18))
+
+
+@pytest.mark.parametrize("written, slew, match", [(0.0, 1500 * PS, "positive"), (2.0 * FF, -1.0 * PS, "positive")])
+def test_series_resistor_of_a_bad_value_fails(written, slew, match):
+    print(f"pin capacitance: a series resistor for {written} F and {slew} s fails")
+    with pytest.raises(pincap.CheckError, match=match):
+        pincap.series_resistance(written, slew, THRESHOLDS, "rise")
+
+
+def test_swapped_thresholds_fail():
+    print("pin capacitance: slew thresholds out of order fail")
+    swapped = dict(THRESHOLDS, slew_lower_threshold_pct_rise=80.0, slew_upper_threshold_pct_rise=20.0)
+    with pytest.raises(pincap.CheckError, match="not in order"):
+        pincap.series_resistance(2.0 * FF, 1500 * PS, swapped, "rise")
+    with pytest.raises(KeyError):
+        pincap.series_resistance(2.0 * FF, 1500 * PS, {}, "rise")
 
 
 def test_verdicts():
@@ -119,12 +169,15 @@ def prepared():
 def test_ideal_capacitor_cell(prepared, edge):
     corner, data = prepared
     source = {"edge": edge, "when": "", "state": {}, "slew": 0.04, "load": 0.005}
-    job = pincap.check_job("capcell", "A", source, data, corner, DRIVER, DRIVER_ARC, 40 * PS)
+    job = pincap.check_job("capcell", "A", source, data, corner, DRIVER, DRIVER_ARC, 1500 * PS, 2.5 * FF)
     result = pool.run_jobs([job])[0]
     right, high = (pincap.judge_result(result, edge, written, corner.vdd, 5.0) for written in (2.5 * FF, 2.65 * FF))
     print(f"pin capacitance: a 2.5 fF capacitor on A ({edge}) takes {right['delivered'] / FF:.4f} fF of charge over "
-          f"the swing; written 6 % high it is {high['error_pct']:+.2f} %")
+          f"the swing, its edge {right['pin_slew'] / PS:.1f} ps through the resistor; written 6 % high it is "
+          f"{high['error_pct']:+.2f} %")
     assert right["delivered"] == pytest.approx(2.5 * FF, rel=0.005)
+    # the resistor sets the edge, the driver moves it a little
+    assert 1450 * PS <= right["pin_slew"] <= 1700 * PS
     assert right["passed"] and not high["passed"]
 
 
@@ -140,10 +193,11 @@ def test_two_cell_deck_includes_one_trimmed_copy(prepared):
     written = pincap.written_capacitance(cfg.ROOT / "lib" / "tt" / f"{cell}.lib", cell)["A0"]["fall"]
     grid = data["liberty"]["cells"][cell]["grids"]["Y"]
     jobs = []
+    # the lightest load, where the output switches earliest in the pin's edge
     for bit in (0, 1):
         source = {"edge": "fall", "when": f"{'' if bit else '!'}A1&!S", "state": {"A1": bit, "S": 0},
-                  "slew": grid["index_1"][0], "load": grid["index_2"][-1]}
-        jobs.append(pincap.check_job(cell, "A0", source, data, corner, DRIVER, DRIVER_ARC, 40 * PS))
+                  "slew": grid["index_1"][-1], "load": grid["index_2"][0]}
+        jobs.append(pincap.check_job(cell, "A0", source, data, corner, DRIVER, DRIVER_ARC, 1500 * PS, written))
 
     # check the one copy and its bins
     for job in jobs:
@@ -201,7 +255,7 @@ def test_record_sources_give_the_decks_of_the_nominal_results(prepared, merged, 
     for cell, pin, value, source in edges:
         assert value == pincap.written_capacitance(path, cell, library=library)[pin][source["edge"]]
         results = nominal_record.read_nominal(BUILD / "nominal" / "tt" / f"{cell}.json", cell)[0]
-        decks = [pincap.check_job(cell, pin, found, data, corner, DRIVER, DRIVER_ARC, 40 * PS).deck
+        decks = [pincap.check_job(cell, pin, found, data, corner, DRIVER, DRIVER_ARC, 40 * PS, value).deck
                  for found in (source, results[(pin, source["edge"])])]
         assert decks[0] == decks[1]
 

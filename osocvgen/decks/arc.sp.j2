@@ -13,9 +13,11 @@ alter cload = {{ run.load_farad }}
 tran {{ run.tstep }} {{ run.tstop }} 0 {{ run.tmax }}
 meas tran delay trig v({{ pin }}) val={{ run.in_volts }} {{ run.in_dir }}=1 targ v({{ output }}) val={{ run.out_volts }} {{ run.out_dir }}=LAST
 meas tran slew trig v({{ output }}) val={{ run.out_from }} {{ run.out_dir }}=LAST targ v({{ output }}) val={{ run.out_to }} {{ run.out_dir }}=LAST
-meas tran charge integ i(vin) from=0 to={{ run.final }}
+* charge drawn since the start, integrated over the input ramp
+let drawn = integ(i(vin))
+meas tran area integ drawn from={{ run.lead }} to={{ run.ramp_end }}
 meas tran settle find v({{ output }}) at={{ run.final }}
-echo "OSOC {{ run.label }} delay=$&delay slew=$&slew charge=$&charge settle=$&settle"
+echo "OSOC {{ run.label }} delay=$&delay slew=$&slew area=$&area settle=$&settle"
 {% endfor %}
 .endc
 .end

@@ -1,6 +1,7 @@
 # Tight pin capacitance check
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -75,17 +76,42 @@ def driver_arc(driver, build=BUILD):
     return arcs[0]
 
 
-def check_job(cell, pin, source, prepared, corner, driver, arc, slew_seconds, settings=None):
-    """One deck: the driver's output into the pin through a sense source, with the cell's outputs loaded as
-    in the side state and load that set the written value, run until every node has settled."""
+def edge_thresholds(header, edge, vdd):
+    """The pin's slew thresholds in volts, in the edge's order, and the time constant per second of slew of a
+    single-pole edge between them."""
+    low = header[f"slew_lower_threshold_pct_{edge}"] / 100.0
+    high = header[f"slew_upper_threshold_pct_{edge}"] / 100.0
+    if not 0.0 < low < high < 1.0:
+        raise CheckError(f"the {edge} slew thresholds {low * 100:g} % and {high * 100:g} % are not in order")
+    # v = V (1 - exp(-t/tau)) rising, V exp(-t/tau) falling
+    steps = math.log((1.0 - low) / (1.0 - high)) if edge == "rise" else math.log(high / low)
+    volts = (low * vdd, high * vdd) if edge == "rise" else (high * vdd, low * vdd)
+    return volts, 1.0 / steps
+
+
+def series_resistance(written, slew_seconds, header, edge):
+    """The resistor that gives the written capacitance a single-pole edge of the given slew, so that the pin
+    swings as slowly as it did where the written value was taken."""
+    if not written > 0.0 or not slew_seconds > 0.0:
+        raise CheckError(f"the series resistor needs a positive capacitance and slew ({written}, {slew_seconds})")
+    _, per_slew = edge_thresholds(header, edge, 1.0)
+    return slew_seconds * per_slew / written
+
+
+def check_job(cell, pin, source, prepared, corner, driver, arc, slew_seconds, written, settings=None):
+    """One deck: the driver, its input at the slew, into the pin through the resistor that gives the written
+    value that slew and through a sense source, with the cell's outputs loaded as in the side state and load
+    that set the written value, run until every node has settled."""
     header = prepared["liberty"]["header"]
+    series = series_resistance(written, slew_seconds, header, source["edge"])
     cell_data = prepared["liberty"]["cells"][cell]
     driver_data = prepared["liberty"]["cells"][driver]
     other = {"rise": "fall", "fall": "rise"}
     edge = source["edge"]
     in_dir = edge if arc["sense"] == "positive_unate" else other[edge]
     plan = nominal.run_plan("pincap", slew_seconds / header["time_scale"], source["load"], header, corner.vdd,
-                            arc["sense"], in_dir, floor=nominal.settle_floor(cell, settings))
+                            arc["sense"], in_dir, floor=nominal.settle_floor(cell, settings) + series * written)
+    (pin_from, pin_to), _ = edge_thresholds(header, edge, corner.vdd)
     _, inputs, outputs = logic.signal_pins(cell_data, prepared["netlists"][cell])
     dut_nets = {name: f"side_{name}" for name in inputs if name != pin}
     dut_nets.update({name: f"out_{name}" for name in outputs}, **{pin: "pin"})
@@ -98,17 +124,19 @@ def check_job(cell, pin, source, prepared, corner, driver, arc, slew_seconds, se
         driver_ports=port_line(prepared["netlists"][driver], driver_data,
                                {arc["pin"]: "drive", arc["output"]: "driven"}),
         dut_ports=port_line(prepared["netlists"][cell], cell_data, dut_nets), outputs=outputs,
+        series=f"{series:.6g}", pin_from=f"{pin_from:.6g}", pin_to=f"{pin_to:.6g}",
         load=plan["load_farad"], tstep=plan["tstep"], tstop=plan["tstop"], tmax=plan["tmax"], final=plan["final"])
     netlists = [models, prepared["netlists"][driver], prepared["netlists"][cell]]
     return pool.Job(f"{cell} {pin} capacitance", deck, netlists, ["pincap"])
 
 
 def judge_result(result, edge, written, vdd, bound_pct):
-    """The charge that the driver delivered into the pin over the whole swing, over the supply, against the
-    written value. The pin and every output must have settled at a rail."""
+    """The voltage-weighted capacitance that the driver delivered, 2/V^2 times the integral of the charge drawn
+    since the start over the pin's own voltage, against the written value. The whole charge must have the edge's
+    sign, and the pin and every output must have settled at a rail."""
     try:
         measured = result["pincap"]
-        charge, pin_end = measured["charge"], measured["pin_end"]
+        charge, area, pin_end, pin_slew = (measured[key] for key in ("charge", "area", "pin_end", "pin_slew"))
         ends = {name[4:]: value for name, value in measured.items() if name.startswith("end_")}
     except KeyError as err:
         raise CheckError(f"the check deck gave no measure {err}") from None
@@ -121,11 +149,14 @@ def judge_result(result, edge, written, vdd, bound_pct):
     for name, value in sorted(ends.items()):
         if min(abs(value), abs(value - vdd)) > band:
             raise CheckError(f"output {name} had not settled at the end ({value:.3f} V)")
-    delivered = (charge if edge == "rise" else -charge) / vdd
-    if not delivered > 0.0:
+    if not (charge if edge == "rise" else -charge) > 0.0:
         raise CheckError(f"the driver delivered no positive charge on the {edge} edge ({charge:.4g} C)")
+    delivered = 2.0 * area / vdd ** 2
+    if not delivered > 0.0:
+        raise CheckError(f"the weighted charge on the {edge} edge is not positive ({area:.4g} C V)")
     error = error_pct(written, delivered)
-    return {"delivered": delivered, "written": written, "error_pct": error, "passed": abs(error) <= bound_pct}
+    return {"delivered": delivered, "written": written, "error_pct": error, "pin_slew": pin_slew,
+            "passed": abs(error) <= bound_pct}
 
 
 def verdict(passed, listed):
@@ -186,12 +217,14 @@ def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
     arc = driver_arc(driver, build)
     jobs, plans = [], []
     for cell, pin, value, source in edges:
-        jobs.append(check_job(cell, pin, source, prepared, corner, driver, arc, settings["slew_ps"] * 1e-12, config))
+        jobs.append(check_job(cell, pin, source, prepared, corner, driver, arc, settings["slew_ps"] * 1e-12, value,
+                              config))
         plans.append((cell, pin, value, source))
     if not jobs:
         raise CheckError("no written cell to check")
     print(f"pin capacitance: {len(jobs)} pin edges of {merged.name}, sources from {record['path']}, driver {driver}, "
-          f"input slew {settings['slew_ps']:g} ps", flush=True)
+          f"input slew {settings['slew_ps']:g} ps, each pin through a resistor that gives its written value that "
+          "slew", flush=True)
     results = pool.run_jobs(jobs, progress="pin capacitance")
 
     rows = []
@@ -208,15 +241,16 @@ def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
         rows.append(row)
     failed += command.stale_rows(listed, rows, "pin capacitance", "pin")
 
-    print("| cell/pin/edge/corner | when | load pF | written fF | delivered fF | error % | verdict |")
-    print("|---|---|---|---|---|---|---|")
+    print("| cell/pin/edge/corner | when | load pF | written fF | pin slew ps | delivered fF | error % | verdict |")
+    print("|---|---|---|---|---|---|---|---|")
     for row in rows:
         if "error" in row:
             print(f"| {row['key']} | {row['when'] or '-'} | {row['load']:.4g} | {row['written'] * 1e15:.4f} | "
-                  f"- | - | {row['verdict']}: {row['error']} |")
+                  f"- | - | - | {row['verdict']}: {row['error']} |")
         else:
             print(f"| {row['key']} | {row['when'] or '-'} | {row['load']:.4g} | {row['written'] * 1e15:.4f} | "
-                  f"{row['delivered'] * 1e15:.4f} | {row['error_pct']:+.2f} | {row['verdict']} |")
+                  f"{row['pin_slew'] * 1e12:.1f} | {row['delivered'] * 1e15:.4f} | {row['error_pct']:+.2f} | "
+                  f"{row['verdict']} |")
     out = build / "qa" / f"pincap_{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"bound_pct": settings["bound_pct"], "driver": driver, "rows": rows}, indent=1))

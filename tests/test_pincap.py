@@ -36,6 +36,7 @@ def test_bound_on_both_sides(written, passed, edge):
     print(f"pin capacitance: {written:.5f} fF written against 2 fF delivered on a {edge} edge is "
           f"{row['error_pct']:+.2f} %, passes {row['passed']}")
     assert row["delivered"] == pytest.approx(2.0 * FF, rel=1e-12)
+    assert row["whole"] == pytest.approx(2.0 * FF, rel=1e-12)
     assert row["passed"] is passed
 
 

@@ -155,7 +155,9 @@ def judge_result(result, edge, written, vdd, bound_pct):
     if not delivered > 0.0:
         raise CheckError(f"the weighted charge on the {edge} edge is not positive ({area:.4g} C V)")
     error = error_pct(written, delivered)
-    return {"delivered": delivered, "written": written, "error_pct": error, "pin_slew": pin_slew,
+    # the whole-swing charge over the supply, for the report
+    whole = abs(charge) / vdd
+    return {"delivered": delivered, "written": written, "error_pct": error, "pin_slew": pin_slew, "whole": whole,
             "passed": abs(error) <= bound_pct}
 
 
@@ -241,16 +243,17 @@ def run(corner_name, config_path=None, pending_path=None, build=None, lib=None):
         rows.append(row)
     failed += command.stale_rows(listed, rows, "pin capacitance", "pin")
 
-    print("| cell/pin/edge/corner | when | load pF | written fF | pin slew ps | delivered fF | error % | verdict |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| cell/pin/edge/corner | when | load pF | written fF | pin slew ps | delivered fF | error % | "
+          "whole swing fF | verdict |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         if "error" in row:
             print(f"| {row['key']} | {row['when'] or '-'} | {row['load']:.4g} | {row['written'] * 1e15:.4f} | "
-                  f"- | - | - | {row['verdict']}: {row['error']} |")
+                  f"- | - | - | - | {row['verdict']}: {row['error']} |")
         else:
             print(f"| {row['key']} | {row['when'] or '-'} | {row['load']:.4g} | {row['written'] * 1e15:.4f} | "
                   f"{row['pin_slew'] * 1e12:.1f} | {row['delivered'] * 1e15:.4f} | {row['error_pct']:+.2f} | "
-                  f"{row['verdict']} |")
+                  f"{row['whole'] * 1e15:.4f} | {row['verdict']} |")
     out = build / "qa" / f"pincap_{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"bound_pct": settings["bound_pct"], "driver": driver, "rows": rows}, indent=1))

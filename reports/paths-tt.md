@@ -1,10 +1,10 @@
 # Three-stage paths at tt
 
-Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit d12b6cb (clean tree), and this report was written by `python -m osocvgen.qa.paths_report --corner tt` on the same checkout.
+Each chain of `[[path]]` in `config/library.toml` is timed by OpenSTA on the merged library and by one ngspice run of the same three cells, for a rising and a falling input. OpenSTA's path delay must lie within 10 % of ngspice's for every chain and edge. The figures come from `python -m osocvgen.qa.paths --corner tt` on commit 1d6c296 (clean tree), and this report was written by `python -m osocvgen.qa.paths_report --corner tt` on the same checkout.
 
 The list covers every cell of the merged library as a middle stage, every side state that a written `when` allows, and the first, a middle and the last interval of the first stage's slew index and of the last stage's load index, and the check fails when it stops doing so. o311ai_4 is left out of the library and stands in `signoff/pending`, so no chain names it. ebufn_2 is left out of the library and stands in `signoff/pending`, so no chain names it. The enable and disable arcs of ebufn_2 are no stage. A disabled output cannot drive the next stage, and the enable arc was not tried as one, because it needs its output started at the other rail.
 
-14 chains give 28 chain edges. Every chain edge lies within the bound. The largest error is +4.12 % (path03, rise input).
+14 chains give 28 chain edges. Every chain edge lies within the bound. The largest error is +4.09 % (path03, rise input).
 
 ## Chains
 
@@ -31,34 +31,34 @@ The own lookup is the path delay from each stage's own timing group alone, its t
 
 | chain | input | OpenSTA ps | ngspice ps | error % | verdict | own lookup error % |
 |---|---|---|---|---|---|---|
-| path01 | rise | 448.50 | 439.67 | +2.01 | pass | +2.01 |
-| path01 | fall | 602.96 | 612.67 | -1.59 | pass | -1.67 |
-| path02 | rise | 1112.67 | 1118.18 | -0.49 | pass | -0.49 |
-| path02 | fall | 1032.01 | 1034.77 | -0.27 | pass | -0.44 |
-| path03 | rise | 681.67 | 654.70 | +4.12 | pass | +1.79 |
-| path03 | fall | 885.37 | 885.33 | +0.00 | pass | -0.48 |
-| path04 | rise | 337.64 | 336.11 | +0.45 | pass | +0.45 |
-| path04 | fall | 546.67 | 538.74 | +1.47 | pass | +1.47 |
-| path05 | rise | 1133.73 | 1135.24 | -0.13 | pass | -0.58 |
-| path05 | fall | 1285.43 | 1293.97 | -0.66 | pass | -0.71 |
-| path06 | rise | 921.74 | 899.92 | +2.42 | pass | +2.42 |
-| path06 | fall | 1039.94 | 1028.58 | +1.10 | pass | +1.10 |
-| path07 | rise | 646.79 | 644.78 | +0.31 | pass | +0.28 |
-| path07 | fall | 847.58 | 839.05 | +1.02 | pass | +0.73 |
-| path08 | rise | 1179.65 | 1177.96 | +0.14 | pass | +0.08 |
-| path08 | fall | 1595.66 | 1589.42 | +0.39 | pass | +0.36 |
-| path09 | rise | 997.62 | 990.64 | +0.71 | pass | -0.24 |
-| path09 | fall | 1362.93 | 1364.50 | -0.12 | pass | -0.12 |
-| path10 | rise | 1041.75 | 1027.35 | +1.40 | pass | +0.56 |
-| path10 | fall | 950.20 | 946.48 | +0.39 | pass | +0.24 |
-| path11 | rise | 1143.46 | 1144.31 | -0.07 | pass | -0.34 |
-| path11 | fall | 1419.78 | 1412.29 | +0.53 | pass | +0.53 |
-| path12 | rise | 1337.70 | 1332.92 | +0.36 | pass | -0.55 |
-| path12 | fall | 1703.17 | 1706.18 | -0.18 | pass | -0.85 |
-| path13 | rise | 1143.34 | 1134.95 | +0.74 | pass | -0.07 |
-| path13 | fall | 1468.05 | 1466.37 | +0.11 | pass | +0.05 |
-| path14 | rise | 981.69 | 990.51 | -0.89 | pass | -0.89 |
-| path14 | fall | 702.90 | 678.28 | +3.63 | pass | +2.85 |
+| path01 | rise | 440.27 | 439.67 | +0.14 | pass | +0.14 |
+| path01 | fall | 615.62 | 612.67 | +0.48 | pass | +0.40 |
+| path02 | rise | 1108.65 | 1118.18 | -0.85 | pass | -0.85 |
+| path02 | fall | 1031.49 | 1034.77 | -0.32 | pass | -0.49 |
+| path03 | rise | 681.45 | 654.70 | +4.09 | pass | +1.75 |
+| path03 | fall | 885.68 | 885.33 | +0.04 | pass | -0.44 |
+| path04 | rise | 335.13 | 336.11 | -0.29 | pass | -0.29 |
+| path04 | fall | 545.12 | 538.74 | +1.18 | pass | +1.18 |
+| path05 | rise | 1131.15 | 1135.24 | -0.36 | pass | -0.80 |
+| path05 | fall | 1287.84 | 1293.97 | -0.47 | pass | -0.52 |
+| path06 | rise | 913.93 | 899.92 | +1.56 | pass | +1.56 |
+| path06 | fall | 1039.04 | 1028.58 | +1.02 | pass | +1.01 |
+| path07 | rise | 648.85 | 644.78 | +0.63 | pass | +0.60 |
+| path07 | fall | 840.19 | 839.05 | +0.14 | pass | -0.13 |
+| path08 | rise | 1178.81 | 1177.96 | +0.07 | pass | +0.01 |
+| path08 | fall | 1590.48 | 1589.42 | +0.07 | pass | +0.03 |
+| path09 | rise | 995.84 | 990.64 | +0.53 | pass | -0.41 |
+| path09 | fall | 1358.78 | 1364.50 | -0.42 | pass | -0.42 |
+| path10 | rise | 1036.00 | 1027.35 | +0.84 | pass | +0.00 |
+| path10 | fall | 949.19 | 946.48 | +0.29 | pass | +0.13 |
+| path11 | rise | 1144.56 | 1144.31 | +0.02 | pass | -0.24 |
+| path11 | fall | 1416.87 | 1412.29 | +0.32 | pass | +0.32 |
+| path12 | rise | 1338.23 | 1332.92 | +0.40 | pass | -0.51 |
+| path12 | fall | 1703.68 | 1706.18 | -0.15 | pass | -0.82 |
+| path13 | rise | 1142.48 | 1134.95 | +0.66 | pass | -0.14 |
+| path13 | fall | 1466.89 | 1466.37 | +0.04 | pass | -0.03 |
+| path14 | rise | 994.01 | 990.51 | +0.35 | pass | +0.35 |
+| path14 | fall | 689.69 | 678.28 | +1.68 | pass | +0.90 |
 
 ## Causes
 
@@ -66,36 +66,36 @@ A second ngspice run of each chain and edge replaces the load of stages 1 and 2 
 
 | chain | input | error % | slew % | table % | capacitance % | largest stage term |
 |---|---|---|---|---|---|---|
-| path01 | rise | +2.01 | -0.19 | -1.02 | +3.22 | capacitance, stage 1, +17.02 ps |
-| path01 | fall | -1.59 | +0.18 | +0.16 | -1.93 | capacitance, stage 3, -5.26 ps |
-| path02 | rise | -0.49 | +0.01 | -1.60 | +1.10 | table, stage 3, -10.47 ps |
-| path02 | fall | -0.27 | +0.09 | -1.23 | +0.87 | table, stage 3, -7.46 ps |
-| path03 | rise | +4.12 | +2.32 | +1.65 | +0.15 | table, stage 2, +14.92 ps |
-| path03 | fall | +0.00 | +0.47 | -0.38 | -0.08 | slew, stage 3, +4.33 ps |
-| path04 | rise | +0.45 | -0.34 | -3.06 | +3.85 | capacitance, stage 2, +8.08 ps |
-| path04 | fall | +1.47 | -0.03 | -0.62 | +2.12 | capacitance, stage 1, +6.37 ps |
-| path05 | rise | -0.13 | +0.44 | -1.03 | +0.46 | table, stage 3, -9.48 ps |
-| path05 | fall | -0.66 | +0.06 | -1.14 | +0.42 | table, stage 3, -11.89 ps |
-| path06 | rise | +2.42 | -0.05 | +1.00 | +1.48 | table, stage 2, +9.57 ps |
-| path06 | fall | +1.10 | -0.00 | +0.17 | +0.93 | table, stage 2, +9.97 ps |
-| path07 | rise | +0.31 | +0.05 | -0.88 | +1.14 | capacitance, stage 1, +5.65 ps |
-| path07 | fall | +1.02 | +0.25 | -0.50 | +1.26 | capacitance, stage 1, +11.29 ps |
-| path08 | rise | +0.14 | +0.08 | -0.61 | +0.68 | capacitance, stage 2, +6.30 ps |
-| path08 | fall | +0.39 | +0.03 | -0.16 | +0.53 | capacitance, stage 2, +5.57 ps |
-| path09 | rise | +0.71 | +0.98 | -1.03 | +0.75 | slew, stage 3, +9.41 ps |
-| path09 | fall | -0.12 | +0.01 | -0.63 | +0.50 | table, stage 1, -10.47 ps |
-| path10 | rise | +1.40 | +0.82 | -0.30 | +0.88 | slew, stage 2, +8.52 ps |
-| path10 | fall | +0.39 | +0.16 | -0.80 | +1.03 | capacitance, stage 2, +6.64 ps |
-| path11 | rise | -0.07 | +0.27 | -0.79 | +0.45 | table, stage 3, -4.46 ps |
-| path11 | fall | +0.53 | -0.01 | +0.03 | +0.51 | capacitance, stage 1, +4.17 ps |
-| path12 | rise | +0.36 | +0.92 | -0.94 | +0.37 | slew, stage 2, +11.39 ps |
-| path12 | fall | -0.18 | +0.67 | -1.13 | +0.28 | table, stage 1, -10.41 ps |
-| path13 | rise | +0.74 | +0.81 | -0.66 | +0.59 | slew, stage 3, +7.73 ps |
-| path13 | fall | +0.11 | +0.06 | -0.47 | +0.52 | table, stage 3, -6.74 ps |
-| path14 | rise | -0.89 | +0.02 | -0.08 | -0.82 | capacitance, stage 3, -4.64 ps |
-| path14 | fall | +3.63 | +0.84 | -0.32 | +3.12 | capacitance, stage 1, +28.71 ps |
+| path01 | rise | +0.14 | -0.20 | -1.09 | +1.43 | capacitance, stage 1, +11.10 ps |
+| path01 | fall | +0.48 | +0.17 | +0.13 | +0.18 | capacitance, stage 1, +8.58 ps |
+| path02 | rise | -0.85 | +0.02 | -1.56 | +0.69 | table, stage 3, -10.52 ps |
+| path02 | fall | -0.32 | +0.10 | -1.20 | +0.79 | table, stage 3, -7.31 ps |
+| path03 | rise | +4.09 | +2.32 | +1.65 | +0.11 | table, stage 2, +14.91 ps |
+| path03 | fall | +0.04 | +0.47 | -0.38 | -0.05 | slew, stage 3, +4.33 ps |
+| path04 | rise | -0.29 | -0.35 | -2.84 | +2.90 | table, stage 3, -5.93 ps |
+| path04 | fall | +1.18 | -0.03 | -0.64 | +1.86 | capacitance, stage 2, +4.51 ps |
+| path05 | rise | -0.36 | +0.44 | -1.03 | +0.23 | table, stage 3, -9.43 ps |
+| path05 | fall | -0.47 | +0.06 | -1.15 | +0.61 | table, stage 3, -11.98 ps |
+| path06 | rise | +1.56 | -0.04 | +1.02 | +0.58 | table, stage 2, +9.76 ps |
+| path06 | fall | +1.02 | -0.00 | +0.18 | +0.84 | table, stage 2, +9.94 ps |
+| path07 | rise | +0.63 | +0.05 | -0.86 | +1.45 | capacitance, stage 1, +7.10 ps |
+| path07 | fall | +0.14 | +0.22 | -0.51 | +0.43 | capacitance, stage 1, +6.56 ps |
+| path08 | rise | +0.07 | +0.08 | -0.61 | +0.61 | capacitance, stage 2, +5.77 ps |
+| path08 | fall | +0.07 | +0.03 | -0.17 | +0.21 | table, stage 3, -2.48 ps |
+| path09 | rise | +0.53 | +0.98 | -1.02 | +0.57 | slew, stage 3, +9.39 ps |
+| path09 | fall | -0.42 | +0.01 | -0.64 | +0.21 | table, stage 1, -10.76 ps |
+| path10 | rise | +0.84 | +0.82 | -0.31 | +0.33 | slew, stage 2, +8.57 ps |
+| path10 | fall | +0.29 | +0.16 | -0.80 | +0.92 | capacitance, stage 2, +6.02 ps |
+| path11 | rise | +0.02 | +0.27 | -0.79 | +0.54 | table, stage 3, -4.43 ps |
+| path11 | fall | +0.32 | -0.01 | +0.03 | +0.30 | capacitance, stage 1, +3.51 ps |
+| path12 | rise | +0.40 | +0.92 | -0.94 | +0.41 | slew, stage 2, +11.36 ps |
+| path12 | fall | -0.15 | +0.67 | -1.13 | +0.32 | table, stage 1, -10.38 ps |
+| path13 | rise | +0.66 | +0.80 | -0.65 | +0.51 | slew, stage 3, +7.71 ps |
+| path13 | fall | +0.04 | +0.06 | -0.46 | +0.44 | table, stage 3, -6.79 ps |
+| path14 | rise | +0.35 | +0.03 | -0.07 | +0.39 | capacitance, stage 1, +10.55 ps |
+| path14 | fall | +1.68 | +0.82 | -0.47 | +1.32 | capacitance, stage 1, +18.72 ps |
 
-Over the 28 chain edges the mean error is +0.60 %, of which the slew term is +0.32 %, the table term -0.58 % and the capacitance term +0.87 %. The own lookup's errors lie between -1.67 % and +2.85 %. OpenSTA lies above ngspice on 19 chain edges and below it on 9, so it is neither consistently pessimistic nor optimistic.
+Over the 28 chain edges the mean error is +0.42 %, of which the slew term is +0.32 %, the table term -0.58 % and the capacitance term +0.68 %. The own lookup's errors lie between -0.85 % and +1.75 %. OpenSTA lies above ngspice on 21 chain edges and below it on 7, so it is neither consistently pessimistic nor optimistic.
 
 ## OpenSTA's slew merge
 
@@ -103,4 +103,4 @@ OpenSTA 3.1.0 gives an output pin the largest slew over every timing arc into it
 
 ## Cost
 
-The check's 28 decks took 60 CPU-s in ngspice and the 28 decks of this report 65 CPU-s, as each was simulated.
+The check's 28 decks took 80 CPU-s in ngspice and the 28 decks of this report 69 CPU-s, as each was simulated.

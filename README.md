@@ -61,7 +61,7 @@ One deck is written for each arc and side state from `osocvgen/decks/arc.sp.j2`.
 | transition | time between the output's last crossings of the lower and upper slew thresholds, divided by `slew_derate_from_library` |
 | load | an ideal capacitor of the index_2 value |
 | side inputs | tied to the rails as the side state says |
-| pin capacitance | charge drawn from the input source from the start of the edge until the end of the run, when the cell has settled, divided by the supply voltage, at the fastest slew of the grid. `rise_capacitance` and `fall_capacitance` are the largest over the loads and side states, and `capacitance` is the larger of the two |
+| pin capacitance | voltage-weighted capacitance at the slowest slew of the grid: the charge drawn from the input source since the start of the ramp, integrated over the ramp, times 2 / (V T) for a ramp of T seconds (see Pin capacitance). `rise_capacitance` and `fall_capacitance` are the largest over the loads and side states, and `capacitance` is the larger of the two |
 | simulator options | `method=gear reltol=1e-4 trtol=0.15` |
 
 The last output crossing is used because a select edge of mux2i_2 makes a small glitch ahead of the real edge. A measure that does not trigger, an output that does not settle to its rail, an ngspice error or a missing result line fails the whole deck, and no value is written for it.
@@ -94,17 +94,38 @@ Side states of the same pin pair and sense whose four tables agree within 2 % or
 
 ### Pin capacitance
 
-The written `rise_capacitance` and `fall_capacitance` are the charge that the pin draws over its whole swing, divided by the supply. The window runs from the start of the input edge to the end of the run, when the cell's output has settled, so it holds the gate-drain charge that flows while the cell's own output switches. Both ends of the window are settled states, so the value depends on the side state but hardly on the slew and load it is taken at, and rise and fall come out close together. signoff's rough check compares the same charge within a factor of 1.35, and every pin passes it.
+A pin is not one fixed capacitor. The charge that it draws before it crosses the delay threshold sets its driver's delay, and the gate-drain charge that flows while the cell's own output switches slows the second half of the driver's edge. The written `rise_capacitance` and `fall_capacitance` weigh the charge by how early in the swing it flows: they are the voltage-weighted capacitance
 
-A driver does not see that charge as one fixed capacitor. The charge drawn before the driver's output crosses its delay threshold sets the driver's delay, and the rest slows the second half of its edge, the more so the weaker the driver. A value that stops at the input's delay threshold leaves the rest out. Through the adder's carry chain, where nand2_1 drives clkinv_8 A, such a value (15.88 fF for the falling edge against 22.14 fF over the whole swing) gave the next stages edges that were too fast, and OpenSTA's paths came out up to 18 % optimistic. With the whole swing they lie within 10 % (see Design paths). A strong driver carries less of the pin's charge in its own edge, so OpenSTA times it slow. Note that this can pass the path bound: in the design review's probe of the library of commit aac1957 (case R74), clkinv_8 driving one clkinv_8 came out 12.9 % slow, and driving four clkinv_8 that each carry 1 pF 21.5 % slow. No single value of clkinv_8 A holds both those paths and the adder's carry chain. The charge up to the cell's own output threshold (19.21 fF falling) cut those errors to about half, but the adder's paths then missed by up to 15.8 %, so the whole swing is written.
+    C = 2 / V^2 * integral of Q(v) dv over the swing
 
-`make check` proves each written value with a second simulation (`osocvgen/qa/pincap.py`). A clkinv_8 driver, whose input ramp has the 40 ps slew, drives the pin through a 0 V source, in the side state and at the load that set the value, which the check reads from the nominal release record, because CI has no nominal results of a released cell. The charge through that source until the run has settled, divided by the supply, must lie within 5 % of the written value. The pin must end at its rail and every output of the cell at a rail, or the check fails. The driver's edge is not the nominal deck's ideal ramp, and the check integrates on its own time axis, so it also catches a window that ends early. A miss fails CI unless `signoff/pending` lists it as `own:pin_capacitance:CELL/PIN/EDGE/CORNER`, and a listed row that passes also fails, so that it is removed. The table that the check prints is in the CI log, and `build/qa/pincap_tt.json` holds it.
+where Q(v) is the charge that the pin has drawn since the start of its edge when its voltage is v. An ideal capacitor gives its own value. Driven by a constant current, an ideal capacitor of value C crosses the levels of the swing at the same mean time as the pin. Charge drawn at voltage u counts in proportion to V - u, so the charge of the first half of the swing counts three times as much as that of the second half. On a straight ramp the integral over v is V/T times the integral of Q over the ramp's time T, which the arc deck measures at every point. The written value is taken at the slowest slew of the grid, where the pin's charge follows its voltage, and is the largest over the loads and side states. `capacitance` is the larger of rise and fall.
 
-| pin edges | worst error | bound |
-|---|---|---|
-| 28 | +0.69 % (a2bb2o_1 A1_N rise) | 5 % |
+| pin | rise, fF | fall, fF | whole swing, rise / fall, fF |
+|---|---|---|---|
+| clkinv_8 A | 23.750 | 19.940 | 22.089 / 22.107 |
+| mux2i_2 A0 | 4.952 | 4.400 | 4.814 / 4.808 |
+| mux2i_2 A1 | 4.859 | 4.294 | 4.721 / 4.726 |
+| mux2i_2 S | 7.145 | 6.353 | 6.952 / 6.934 |
+| a2bb2o_1 A1_N | 1.421 | 1.361 | 1.387 / 1.391 |
+| a2bb2o_1 A2_N | 1.616 | 1.452 | 1.609 / 1.608 |
+| a2bb2o_1 B1 | 1.611 | 1.532 | 1.619 / 1.619 |
+| a2bb2o_1 B2 | 1.735 | 1.635 | 1.760 / 1.772 |
+| nand2_1 A | 2.557 | 2.309 | 2.477 / 2.479 |
+| nand2_1 B | 2.498 | 2.240 | 2.421 / 2.403 |
+| buf_1 A | 2.285 | 2.048 | 2.229 / 2.232 |
+| fa_1 A | 7.531 | 7.074 | 7.592 / 7.565 |
+| fa_1 B | 6.575 | 6.349 | 6.425 / 6.443 |
+| fa_1 CIN | 5.128 | 4.889 | 5.033 / 4.998 |
 
-The figures come from `make check` on commit 0e2158e, on the six cells in the library. A pin's rise and fall values lie within 1 % of each other, so a value swapped between the edges would move by no more than that, and the check cannot tell such a swap.
+The written values come from the release in `lib/tt/`, and the whole-swing charge over the supply from the tight check below, on the run named there. That charge, which signoff's rough check compares within a factor of 1.35, lies between 7.0 % below (clkinv_8 A rise) and 10.9 % above (clkinv_8 A fall) the written value. With these values the design paths, among them clkinv_8 into four clkinv_8 and the adder4 carry chain where nand2_1 drives clkinv_8 A, and the chains lie within 10 % (see Design paths).
+
+`make check` proves each written value with a second simulation (`osocvgen/qa/pincap.py`). A clkinv_8 driver, whose input ramp has the grid's slowest slew of 1.5 ns, drives the pin through a resistor and a 0 V source, in the side state and at the load that set the value, which the check reads from the nominal release record, because CI has no nominal results of a released cell. clkinv_8 alone gives a pin an edge several times faster than the one where the value is taken, and the pin then draws less of its gate-drain charge within the swing. So the resistor is the one that gives the written value a single-pole edge of 1.5 ns between the slew thresholds, and the check prints the pin's own slew. The check integrates the charge through the source over the pin's own voltage, 2 / V^2 times the integral of Q dv, on its own time axis, and that must lie within 5 % of the written value. The whole charge must have the edge's sign, and the pin must end at its rail and every output of the cell at a rail, or the check fails. The pin's edge is neither the arc deck's straight ramp nor made by an ideal source, so the check tells a window or a weight that is wrong. A miss fails CI unless `signoff/pending` lists it as `own:pin_capacitance:CELL/PIN/EDGE/CORNER`, and a listed row that passes also fails, so that it is removed. The table that the check prints is in the CI log, and `build/qa/pincap_tt.json` holds it.
+
+| pin edges | worst error | pin slew | bound |
+|---|---|---|---|
+| 28 | -3.26 % (a2bb2o_1 A2_N fall) | 1.44 to 2.04 ns | 5 % |
+
+The figures come from `python -m osocvgen.qa.pincap --corner tt` on commit 64c752b, on the six cells in the library. A pin's rise and fall values differ by 3.6 % (fa_1 B) to 19.1 % (clkinv_8 A). A value swapped between the edges would miss the bound on 11 of the 14 pins. On a2bb2o_1 A1_N, fa_1 B and fa_1 CIN it would stay within 5 %, and the check cannot tell such a swap there.
 
 ### Three-state outputs
 
@@ -167,18 +188,19 @@ The planted carry fault doubles the channel length of the five PMOS devices that
 
 ### Mapped designs and SDF
 
-`designs/` holds four combinational designs: a four-bit ripple adder (`adder4`), a four-to-one multiplexer tree (`mux4`), a three-state bus driver (`bus_driver`) and a structural chain of every library cell (`cell_chain`). ABC never picks fa_1 (a cell with two outputs), and the other designs use only clkinv_8, nand2_1, mux2i_2 and ebufn_2, so `cell_chain` instantiates all eight cells to bring every cell's arcs into an SDF. `make map` runs Yosys on each design and on each library of the corner in `build/lib/` (`read_liberty -lib`, `tribuf`, `synth -flatten`, `abc -liberty`) and writes `build/map/DESIGN.v`. ABC never picks a three-state cell, so `tcl/tbuf_map.v` places ebufn_2 for each three-state buffer. Icarus Verilog then simulates every input vector of the design against the mapped netlist with the cells' Verilog models. OpenSTA reads the merged library and the netlist, applies `tcl/design_constraints.tcl` (a 40 ps input transition on every input and 6 fF on every output), and writes `build/sdf/DESIGN.sdf` with `write_sdf -digits 6`, because the default three decimals in ns move a path by up to 0.5 ps an arc (case R8 of the design review).
+`designs/` holds five combinational designs: a four-bit ripple adder (`adder4`), a four-to-one multiplexer tree (`mux4`), a three-state bus driver (`bus_driver`), a structural chain of every library cell (`cell_chain`) and a structural clkinv_8 that drives four clkinv_8 (`clkinv_fanout`). ABC never picks fa_1 (a cell with two outputs), and the other designs use only clkinv_8, nand2_1, mux2i_2 and ebufn_2, so `cell_chain` instantiates all eight cells to bring every cell's arcs into an SDF. `make map` runs Yosys on each design and on each library of the corner in `build/lib/` (`read_liberty -lib`, `tribuf`, `synth -flatten`, `abc -liberty`) and writes `build/map/DESIGN.v`. ABC never picks a three-state cell, so `tcl/tbuf_map.v` places ebufn_2 for each three-state buffer. Icarus Verilog then simulates every input vector of the design against the mapped netlist with the cells' Verilog models. OpenSTA reads the merged library and the netlist, applies `tcl/design_constraints.tcl` (a 40 ps input transition on every input and 6 fF on every output), and writes `build/sdf/DESIGN.sdf` with `write_sdf -digits 6`, because the default three decimals in ns move a path by up to 0.5 ps an arc (case R8 of the design review).
 
 A second OpenSTA run reports the worst max and min path to every output, reads the SDF and reports them again. The read-back passes when every line of that run's log is an expected report line and every arrival moves by 0.1 ps or less. The step fails on a Yosys or ABC error, a cell that is not in the library, an internal cell left in the netlist, a design that maps to no cell, a mismatch in the simulation, or any unexpected line of an OpenSTA log. It prints both arrivals of every design, and `build/map/map_tt.json` keeps them with the tool versions.
 
 | design | cells | max path before and after `read_sdf`, ps | annotated cell arcs |
 |---|---|---|---|
-| adder4 | clkinv_8 x20, nand2_1 x28 | 1749.973, 1749.974 | 76 of 76 |
-| mux4 | mux2i_2 x3 | 277.471, 277.471 | 18 of 18 |
+| adder4 | clkinv_8 x20, nand2_1 x28 | 1777.788, 1777.789 | 76 of 76 |
+| mux4 | mux2i_2 x3 | 275.712, 275.712 | 18 of 18 |
+| clkinv_fanout | clkinv_8 x5 | 129.346, 129.346 | 5 of 5 |
 | bus_driver | not mapped, ebufn_2 is left out | - | - |
 | cell_chain | not mapped, ebufn_2 and o311ai_4 are left out | - | - |
 
-These figures come from `make views` on commit 0e2158e. A design whose mapping needs a cell that the library lacks is not mapped, when `signoff/pending` lists the cell as left out, whether the design instantiates the cell (`cell_chain`) or Yosys's techmap places it (`bus_driver`, whose three-state buffers become ebufn_2). The step prints the design with the row, and the views and design path checks read that from `build/map/map_tt.json` and name the row when they skip the design. So a2bb2o_1, buf_1 and fa_1 reach the views check through their specify blocks only, and the path check times them in OpenSTA. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only, and an SDF reader would take them for 0Z and 1Z too. The map step therefore completes each such IOPATH to six values (01, 10, 0Z, Z1, 1Z, Z0), in the order of the specify block. Z1 and Z0 are OpenSTA's own values, and 01 and 10 repeat them. 0Z and 1Z are OpenSTA's delay calculation of the instance's three_state_disable arc, 0Z from cell_rise and 1Z from cell_fall, printed by `tcl/dcalc.tcl` with nine decimals and rounded once to six. Min and max are kept as calculated, so min can lie above max where the disable delay falls with slew. One comment line after the header names the completed IOPATHs. The step fails when such an IOPATH is not in OpenSTA's two-value form or a disable arc has no calculated delay, and the read-back fails when any cell arc stays unannotated. A design that needs a cell that the library does not hold fails the step unless `signoff/pending` lists the cell as left out of the library (`osocvgen:liberty:CELL/tt/present`).
+These figures come from `make map` on commit bb7ad72. A design whose mapping needs a cell that the library lacks is not mapped, when `signoff/pending` lists the cell as left out, whether the design instantiates the cell (`cell_chain`) or Yosys's techmap places it (`bus_driver`, whose three-state buffers become ebufn_2). The step prints the design with the row, and the views and design path checks read that from `build/map/map_tt.json` and name the row when they skip the design. So a2bb2o_1, buf_1 and fa_1 reach the views check through their specify blocks only, and the path check times them in OpenSTA. OpenSTA 3.1.0 writes one `IOPATH TE_B Z` for ebufn_2 with the enable delays only, and an SDF reader would take them for 0Z and 1Z too. The map step therefore completes each such IOPATH to six values (01, 10, 0Z, Z1, 1Z, Z0), in the order of the specify block. Z1 and Z0 are OpenSTA's own values, and 01 and 10 repeat them. 0Z and 1Z are OpenSTA's delay calculation of the instance's three_state_disable arc, 0Z from cell_rise and 1Z from cell_fall, printed by `tcl/dcalc.tcl` with nine decimals and rounded once to six. Min and max are kept as calculated, so min can lie above max where the disable delay falls with slew. One comment line after the header names the completed IOPATHs. The step fails when such an IOPATH is not in OpenSTA's two-value form or a disable arc has no calculated delay, and the read-back fails when any cell arc stays unannotated. A design that needs a cell that the library does not hold fails the step unless `signoff/pending` lists the cell as left out of the library (`osocvgen:liberty:CELL/tt/present`).
 
 ### Views agree
 
@@ -186,10 +208,10 @@ These figures come from `make views` on commit 0e2158e. A design whose mapping n
 
 | view | values compared | worst difference | bound |
 |---|---|---|---|
-| SDF of the two mapped designs | 376 | 0.91 of the bound (adder4, clkinv_8 A to Y rise) | half a unit of the sixth decimal in ns, plus OpenSTA's rounding |
+| SDF of the three mapped designs | 396 | 0.91 of the bound (adder4, clkinv_8 A to Y rise) | half a unit of the sixth decimal in ns, plus OpenSTA's rounding |
 | specify blocks of the six cells in the library | 72 | 0.99 of the bound (fa_1, 0.0496 ps) | half a unit of the fourth significant digit |
 
-The figures come from `make views` on commit 0e2158e. No mapped design holds a three-state cell while ebufn_2 is left out, so the six-value IOPATHs are held to the disable tables only by the unit tests, in `tests/test_map.py` on a copy of the library with the left-out ebufn_2 added and in `tests/test_views_agree.py` on a hand-written library. The specify part is judged only at the `[verilog]` corner. `tests/test_views_agree.py` holds the check to cases one unit past the rounding in both directions, swapped rise and fall, swapped CONDs, instances missing on either side, garbled or missing files, and one SDF value worked by hand.
+The figures come from `make views` on commit bb7ad72. No mapped design holds a three-state cell while ebufn_2 is left out, so the six-value IOPATHs are held to the disable tables only by the unit tests, in `tests/test_map.py` on a copy of the library with the left-out ebufn_2 added and in `tests/test_views_agree.py` on a hand-written library. The specify part is judged only at the `[verilog]` corner. `tests/test_views_agree.py` holds the check to cases one unit past the rounding in both directions, swapped rise and fall, swapped CONDs, instances missing on either side, garbled or missing files, and one SDF value worked by hand.
 
 ### Three-stage paths
 
@@ -201,9 +223,9 @@ Before it times anything, the check proves that the list makes every cell of the
 
 | chains | chain edges | worst error | mean error | decks |
 |---|---|---|---|---|
-| 14 | 28 | +4.12 % (path03, rising input) | +0.60 % | 28, 60 CPU-s in ngspice |
+| 14 | 28 | +4.09 % (path03, rising input) | +0.42 % | 28, 80 CPU-s in ngspice |
 
-`python -m osocvgen.qa.paths_report --corner tt` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit 0e2158e. OpenSTA lies above ngspice on 19 chain edges and below it on 9, and the capacitance term is positive on average (+0.87 %), because most stages here are driven by cells strong enough to finish their edge before the next pin draws its gate-drain charge (see Pin capacitance). path03 rise, the worst, splits into +2.32 % of slew propagation and +1.65 % of table error, and its largest single term is the table of its second stage (+14.92 ps). `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
+`python -m osocvgen.qa.paths_report --corner tt` writes `reports/paths-tt.md`, which gives every chain and edge and splits each error into slew propagation, table and pin capacitance from a second ngspice run with ideal capacitors in place of the next stages' pins. The figures above come from that report, on commit 1d6c296. OpenSTA lies above ngspice on 21 chain edges and below it on 7, and the capacitance term is +0.68 % on average. path03 rise, the worst, splits into +2.32 % of slew propagation and +1.65 % of table error, and its largest single term is the table of its second stage (+14.91 ps). `tests/test_paths.py` holds one two-stage path on a hand-written library to the sum of its two table lookups, worked by hand at the propagated slew and the written pin capacitance.
 
 ### Design paths
 
@@ -217,22 +239,31 @@ OpenSTA reads the merged library and the mapped netlist, applies `tcl/design_con
 | adder4_a0_sum3 | a[0] | sum[3] | as adder4_a0_cout |
 | adder4_cin_cout | cin | cout | a high, b low |
 | adder4_cin_sum3 | cin | sum[3] | as adder4_cin_cout |
+| adder4_cin_sum0 | cin | sum[0] | as adder4_cin_cout |
 | bus_driver_a0_bus0 | a[0] | bus[0] | enable high, a[3:1] low, b low |
+| clkinv_fanout_in_y0 | in | y0 | none |
+| clkinv_fanout_in_y0_light | in | y0 | none, 0.5 fF on every output |
 
-In each adder4 row the carry ripples through all four bits: cout follows the toggling input through 8 stages and sum[3] inverts it through 9. The bus_driver row runs through ebufn_2 A to Z. A row whose design is not mapped, because a cell that it needs is left out of the library, is printed with the cell's pending row and not timed, and the check fails when no row is timed at all. While ebufn_2 is left out, the bus_driver row is not timed, and its last figures stand in ebufn_2's pending row (see Three-state outputs).
+In the adder4 cout and sum[3] rows the carry ripples through all four bits: cout follows the toggling input through 8 stages and sum[3] inverts it through 9. sum[0] inverts cin through 3 stages, where nand2_1 drives clkinv_8 A. The bus_driver row runs through ebufn_2 A to Z. In clkinv_fanout, `in` drives one clkinv_8 whose output drives the A pins of four clkinv_8, the ordinary use of a clock inverter. A row may set its own load on every output with `set_load` (library units), which OpenSTA and the deck both take in place of the constraints' load, as the light row does. A row whose design is not mapped, because a cell that it needs is left out of the library, is printed with the cell's pending row and not timed, and the check fails when no row is timed at all. While ebufn_2 is left out, the bus_driver row is not timed, and its last figures stand in ebufn_2's pending row (see Three-state outputs).
 
 | row | input | OpenSTA max, ps | OpenSTA min, ps | ngspice, ps | error max | error min |
 |---|---|---|---|---|---|---|
-| adder4_a0_cout | rise | 1247.19 | 1182.44 | 1305.71 | -4.48 % | -9.44 % |
-| adder4_a0_cout | fall | 1110.94 | 1098.48 | 1117.15 | -0.56 % | -1.67 % |
-| adder4_a0_sum3 | rise | 1415.29 | 1350.41 | 1482.01 | -4.50 % | -8.88 % |
-| adder4_a0_sum3 | fall | 1266.01 | 1252.57 | 1249.37 | +1.33 % | +0.26 % |
-| adder4_cin_cout | rise | 1254.71 | 1189.94 | 1314.93 | -4.58 % | -9.51 % |
-| adder4_cin_cout | fall | 1111.65 | 1099.57 | 1118.75 | -0.63 % | -1.71 % |
-| adder4_cin_sum3 | rise | 1422.81 | 1357.91 | 1491.23 | -4.59 % | -8.94 % |
-| adder4_cin_sum3 | fall | 1266.71 | 1253.65 | 1250.96 | +1.26 % | +0.22 % |
+| adder4_a0_cout | rise | 1276.72 | 1208.93 | 1305.71 | -2.22 % | -7.41 % |
+| adder4_a0_cout | fall | 1056.30 | 1046.74 | 1117.15 | -5.45 % | -6.30 % |
+| adder4_a0_sum3 | rise | 1457.65 | 1389.71 | 1482.01 | -1.64 % | -6.23 % |
+| adder4_a0_sum3 | fall | 1196.34 | 1185.98 | 1249.37 | -4.24 % | -5.07 % |
+| adder4_cin_cout | rise | 1284.28 | 1216.44 | 1314.93 | -2.33 % | -7.49 % |
+| adder4_cin_cout | fall | 1056.91 | 1047.73 | 1118.75 | -5.53 % | -6.35 % |
+| adder4_cin_sum3 | rise | 1465.21 | 1397.22 | 1491.23 | -1.75 % | -6.30 % |
+| adder4_cin_sum3 | fall | 1196.94 | 1186.97 | 1250.96 | -4.32 % | -5.12 % |
+| adder4_cin_sum0 | rise | 331.33 | 330.64 | 329.37 | +0.59 % | +0.39 % |
+| adder4_cin_sum0 | fall | 292.70 | 289.79 | 278.76 | +5.00 % | +3.96 % |
+| clkinv_fanout_in_y0 | rise | 124.63 | 124.63 | 118.15 | +5.48 % | +5.48 % |
+| clkinv_fanout_in_y0 | fall | 129.35 | 129.35 | 124.17 | +4.16 % | +4.16 % |
+| clkinv_fanout_in_y0_light | rise | 118.00 | 118.00 | 110.71 | +6.58 % | +6.58 % |
+| clkinv_fanout_in_y0_light | fall | 121.60 | 121.60 | 116.82 | +4.09 % | +4.09 % |
 
-The figures come from `make paths` on commit 0f9e915, where the 8 decks took 108 CPU-s in ngspice. On a rising input OpenSTA's min lies about 5 % below its max, and those comparisons have the least margin. `tests/test_design_paths.py` holds the row reader, the constraints reader, the report parser and the netlist builder to good and garbled inputs, and runs a clkinv_8, nand2_1 and clkinv_8 design whose deck must give the delay of the same chain in the three-stage path deck within 0.5 %.
+The figures come from `python -m osocvgen.qa.design_paths --corner tt` on commit bb7ad72. On a rising input of the carry rows OpenSTA's min lies about 5 % below its max, and those comparisons have the least margin. The clkinv_fanout rows come out slow, and the adder4 carry rows fast (see Pin capacitance). `tests/test_design_paths.py` holds the row reader, the constraints reader, the report parser and the netlist builder to good and garbled inputs, and runs a clkinv_8, nand2_1 and clkinv_8 design whose deck must give the delay of the same chain in the three-stage path deck within 0.5 %.
 
 ### Monte Carlo chains
 
@@ -353,9 +384,9 @@ With N sets in the run, each set may pass its limit by chance with p = 0.01 / N,
 
 A release takes longer than one working session on this host: one deck of each run of every arc outside the CI cells scaled to about 39 CPU-hours (case R45 of the design review). Because every deck is cached, you can stop a release and start it again, and it goes on where it stopped. It runs the cells in the order of `[montecarlo] release_order` (the CI sample's cells, the cheap cells, o311ai_4 and fa_1), so that whole cells finish early and a release that stops after the CI sample's cells can still write its record. A cell that no release has run whole stands in `signoff/pending` as `plan:montecarlo_release:CELL/tt`, and `make release RELEASE_CELLS="..."` then runs the release steps on the cells that were run whole, which the record holds. A cell left out of the library (`osocvgen:liberty:CELL/tt/present`) is skipped: `--all` without names runs the release order less those cells and prints each with its row, naming one is an error, and the side files, the derate checks and the record hold nothing of it.
 
-The release now committed was made on commit aac1957, which writes each pin capacitance over the whole swing. The half period of a deck follows the stage delay at twice the written pin capacitance, so 32 of the 45 arcs' decks changed. On this host's empty cache `python -m osocvgen.montecarlo --corner tt --all` simulated all 22000 decks of the seven cells in the library on 8 workers in 58.7 minutes wall (24043 CPU-seconds in ngspice, 6.7 CPU-hours) while other work shared the cores, and the release pass on commit aac1957 (`make release` on 8 cores) took every deck from the cache in 49 s and wrote the records and the side files. `reports/montecarlo-tt.md` comes from its samples and gives each check's worst ratio to its bound per arc class. The extracted release before it took 3.8 CPU-hours for six cells, with fa_1's decks from the cache.
+The release now committed was made on commit af27ed2, which writes each pin capacitance as the voltage-weighted value. The half period of a deck follows the stage delay at twice the written pin capacitance, and no Monte Carlo deck of the release came from the cache. `python -m osocvgen.montecarlo --corner tt --all` simulated all 16000 decks of the six cells in the library on 8 workers in 63.2 minutes wall (29909.8 CPU-seconds in ngspice, 8.3 CPU-hours), and `make release` then wrote the records and the side files. `reports/montecarlo-tt.md` comes from its samples and gives each check's worst ratio to its bound per arc class.
 
-The release before it, on the plain netlists, ran from an empty cache on this host in 19.2 CPU-hours for all eight cells (9.0 for the seven plain cells and 10.2 for fa_1), with its release pass on commit b2ce7dd.
+The release on the plain netlists ran from an empty cache on this host in 19.2 CPU-hours for all eight cells (9.0 for the seven plain cells and 10.2 for fa_1), with its release pass on commit b2ce7dd.
 
 ### Settings study
 
@@ -421,7 +452,7 @@ Each failure line says that `make release` must be run again. A code change that
 
 signoff's `rebuilt` check holds each sample cell's fresh file to the committed one within 1 % or 0.5 ps, with one `[[rebuilt]]` entry for each sample cell in the library. ebufn_2 is left out, so it has no committed file and no entry.
 
-The nominal release in `lib/tt/` was made on commit aac1957. Its Liberty files differ from the release before it (commit 0e49610) in the pin capacitances only. Every first-round deck changed with the charge window, so `python -m osocvgen` characterised the eight cells again, in 173 s on 8 cores while the Monte Carlo run shared them, and the release pass on aac1957 took every deck from the cache. The nominal record names aac1957. o311ai_4 has no committed file while it is left out. The plain release before the extracted ones made the eight cells from an empty cache in 292 s on 8 cores.
+The nominal release in `lib/tt/` was made on commit af27ed2. Its Liberty files differ from the release before it in the pin capacitances only. Every first-round deck changed with the capacitance measure, so `make lib` on the same sources characterised the eight cells again, in 232 s on 8 cores, and the release pass took every deck from the cache. The nominal record names af27ed2. o311ai_4 and ebufn_2 have no committed file while they are left out. The plain release before the extracted ones made the eight cells from an empty cache in 292 s on 8 cores.
 
 ### Release record
 

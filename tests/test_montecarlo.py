@@ -233,16 +233,7 @@ def test_chain_edges_match_liberty_lookup(ci):
             f"{edge}: chain {measured[edge]['d1']:g} s, Liberty estimate {estimate[edge]:g} s")
 
 
-# clkinv_8's written stage delay sits just under a whole grain of its chain's half period
-NEAR_A_GRAIN = pytest.mark.xfail(strict=True, reason="clkinv_8 A to Y's stage delay at twice the written pin "
-                                 "capacitance is 74.9918 ps in the release of the whole-swing capacitance, so its "
-                                 "twelve copies lie 0.1 ps under 900 ps and a table 0.1 ps slower moves the half "
-                                 "period to 1000 ps")
-CI_KEYS = [pytest.param(key, marks=NEAR_A_GRAIN) if key.startswith("sky130_fd_sc_hd__clkinv_8:") else key
-           for key in montecarlo.sample_arcs(cfg.load(), "ci")]
-
-
-@pytest.mark.parametrize("key", CI_KEYS)
+@pytest.mark.parametrize("key", montecarlo.sample_arcs(cfg.load(), "ci"))
 def test_small_table_change_leaves_the_chain_deck_alone(ci, key):
     config, corner, prepared = ci["config"], ci["corner"], ci["prepared"]
     header = prepared["liberty"]["header"]

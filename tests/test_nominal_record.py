@@ -258,7 +258,7 @@ GARBLED = {
     "one edge of a pin": lambda t: t.replace(capacitance_row(t) + "\n", ""),
     "when against state": lambda t: t.replace(f"{CLKINV},A,rise,,,", f"{CLKINV},A,rise,!B,,"),
     "state": lambda t: t.replace(stated_row(t), bad_state(stated_row(t)), 1),
-    "slew not as written": lambda t: t.replace(f"{CLKINV},A,rise,,,0.01,", f"{CLKINV},A,rise,,,0.010,"),
+    "slew not as written": lambda t: t.replace(f"{CLKINV},A,rise,,,1.5,", f"{CLKINV},A,rise,,,1.50,"),
     "negative load": lambda t: t.replace(capacitance_row(t), field(capacitance_row(t), 6, "-" + capacitance_row(t).split(",")[6])),
     "left out and recorded": lambda t: t.replace("# left_out: ", f"# left_out: {CLKINV} "),
 }

@@ -174,7 +174,7 @@ After it writes the file, the step reads it back and compares it with the kit's 
 
 The kit median is the median of the absolute error of every delay and transition entry against the kit's tt table of the same arc, with the signed median in parentheses. The plain figures come from signoff on the clean CI clone of commit f663e1e, whose libraries were those of the release pass on b2ce7dd. fa_1 was already extracted there. The extracted figures come from signoff on commit 7951bcf, with o311ai_4's row taken out of `signoff/pending` for that run so that all eight cells were in the library. signoff extracts every layout on its own (`parasitics = "c"` in `[library]` of `signoff/osocvgen.toml`), so its `arcs` check compares every table with a netlist that the project did not make. In that run signoff's netlists held the same devices and capacitors as the project's, with the same totals, and every delay and slew item of `arcs` passed. No cell is ever pointed at the project's own netlist with `netlist =`, because `arcs` would then compare the tables with the netlist that made them.
 
-signoff's `reference` judges the pooled extracted median against 10 %. With all eight cells it came to 10.70 %, so o311ai_4, the furthest cell, is left out of the library. It stands in `signoff/pending` as `osocvgen:liberty:sky130_fd_sc_hd__o311ai_4/tt/present` with its figures, and without it the pool came to 9.21 % over 7675 entries, which passes. With ebufn_2 left out as well (see Three-state outputs) the pool of the six cells in the library came to 9.18 % over 7283 entries in the clean-clone CI run on commit 260bc8c, mux2i_2 the furthest at 11.9 %. A cell listed that way is still characterised when a run chooses it, but its file goes to `build/left_out/tt/` and it stays out of the merged library, the Verilog models, the map designs, the path list, the Monte Carlo release and the side files. It remains listed until it passes. `reports/kit-correlation-tt.md` gives each cell's medians by table kind, plain and extracted, shows where on the grid the two furthest cells miss, and gives the result of a second simulation that tests one cause of o311ai_4's fast fall tables.
+signoff's `reference` judges the pooled extracted median against 10 %. With all eight cells it came to 10.70 %, so o311ai_4, the furthest cell, is left out of the library. It stands in `signoff/pending` as `osocvgen:liberty:sky130_fd_sc_hd__o311ai_4/tt/present` with its figures, and without it the pool came to 9.21 % over 7675 entries, which passes. With ebufn_2 left out as well (see Three-state outputs) the pool of the six cells in the library came to 9.19 % over 7293 entries in the clean-clone CI run on commit f9511cf, mux2i_2 the furthest at 11.9 %. A cell listed that way is still characterised when a run chooses it, but its file goes to `build/left_out/tt/` and it stays out of the merged library, the Verilog models, the map designs, the path list, the Monte Carlo release and the side files. It remains listed until it passes. `reports/kit-correlation-tt.md` gives each cell's medians by table kind, plain and extracted, shows where on the grid the two furthest cells miss, and gives the result of a second simulation that tests one cause of o311ai_4's fast fall tables.
 
 Extraction adds 2.0 to 13.0 fF of wiring capacitance to a cell, so every cell became slower, and every cell but nand2_1 and ebufn_2 came nearer the kit. The plain ebufn_2 and nand2_1 already lay within 7.3 %, and the added wiring capacitance takes them past the kit by 7.6 % to 11.8 %. Extraction is one method for every cell, capacitance only, and no cell gets a method of its own to come nearer the kit, because that would tune the library to its reference.
 
@@ -499,20 +499,20 @@ The `when` fault's build characterises mux2i_2 alone (`python -m osocvgen --corn
 
 ## CI
 
-`.ci/run` installs the tools it needs from Debian where one is missing, characterises the CI sample of four cells and merges the released cells, runs the mapping, SDF and views checks, the chain and design path checks, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit c58e463, on a clean clone beside a copy of `shared/`, with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below, while other work used cores 2 to 7. The run ended `SIGNOFF OPEN`, with the left-out rows of o311ai_4 and ebufn_2 as the only open items. `rebuilt` passed on the three sample cells in the library, `liberty`, `arcs` (302 items) and `reference` judged the six cells of the library (the pooled extracted median was 9.18 %), and faults passed 5 of 5, the carry fault caught by the extraction step's device comparison.
+`.ci/run` installs the tools it needs from Debian where one is missing, characterises the CI sample of four cells and merges the released cells, runs the mapping, SDF and views checks, the chain and design path checks, the unit tests, the Monte Carlo step, the own checks, the pending guard and signoff whole, and prints the wall minutes and the CPU seconds of each step when it ends. The figures below come from its run on commit f9511cf, on a clean clone beside a copy of `shared/`, with an empty `HOME`, a `python3` without packages first on `PATH` and `taskset -c 0,1`, on the 8-core Intel Xeon of the benchmark below, while other work used cores 2 to 7. The run ended `SIGNOFF OPEN`, with the left-out rows of o311ai_4 and ebufn_2 as the only open items. `rebuilt` passed on the three sample cells in the library, `liberty`, `arcs` (302 items) and `reference` judged the six cells of the library (the pooled extracted median was 9.19 %), and faults passed 5 of 5, the carry fault caught by the extraction step's device comparison.
 
 | step | minutes | CPU-s | what runs |
 |---|---|---|---|
-| make lib | 2.5 | 203 | the Python packages, the extraction, kit and logic steps of the eight cells, and clkinv_8, mux2i_2, buf_1 and ebufn_2 from an empty cache |
+| make lib | 2.2 | 181 | the Python packages, the extraction, kit and logic steps of the eight cells, and clkinv_8, mux2i_2, buf_1 and ebufn_2 from an empty cache |
 | make views | 0.1 | 4 | Yosys mapping of the designs, their SDF, the read-back and the views-agree check |
-| make paths | 2.6 | 287 | 28 chain decks and 8 design path decks, each check with one OpenSTA run |
-| make test | 4.9 | 336 | 1263 unit tests and eight listed misses. The tests take the flow's decks from the shared simulation cache |
-| make montecarlo | 5.0 | 594 | 1200 decks of the CI sample, then the side files and plots |
-| make check | 0.7 | 46 | the tight capacitance check on 28 pin edges, the three-state capacitance check and the 4 disable points on ebufn_2's left-out file, the off-grid point, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
-| signoff run | 0.6 | 62 | every check, with its own extraction of every cell, and the five faults |
-| total | 16.3 | 1532 | |
+| make paths | 1.7 | 199 | 28 chain decks and 14 design path decks, each check with one OpenSTA run |
+| make test | 5.1 | 344 | 1290 unit tests and seven listed misses. The tests take the flow's decks from the shared simulation cache |
+| make montecarlo | 6.2 | 734 | 1200 decks of the CI sample, then the side files and plots |
+| make check | 0.8 | 55 | the tight capacitance check on 28 pin edges, the three-state capacitance check and the 4 disable points on ebufn_2's left-out file, the off-grid point, the derate invariant, derate table, depth-1, sigma and replay checks, and both record checks |
+| signoff run | 0.7 | 69 | every check, with its own extraction of every cell, and the five faults |
+| total | 16.7 | 1586 | |
 
-That is within the plan's 35 minutes for CI at one corner, and CharLib, which the plan's 35 minutes include, is not in CI yet. The Monte Carlo main run took 4.9 CPU-minutes and the sigma run and the replay 4.7 together.
+That is within the plan's 35 minutes for CI at one corner, and CharLib, which the plan's 35 minutes include, is not in CI yet. The Monte Carlo main run took 6.0 CPU-minutes and the sigma run and the replay 6.0 together.
 
 No step runs a simulation twice. `make check` reads the library that `make lib` wrote, because the library is made again only when a source is newer, and the unit tests share their decks with the flow through the cache. The Monte Carlo step prints the CPU time of each run and writes it to `build/montecarlo/tt/run.json`. A sample depends only on its deck and seed, so the samples files of every run of a commit are the same byte for byte.
 

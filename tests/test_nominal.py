@@ -569,3 +569,22 @@ def test_first_round_decks_are_the_ones_characterise_runs_first(monkeypatch, tmp
         boundary = {point for point, _, _ in nominal.boundary_edges(grid).values()}
         wanted = len(grid["index_1"]) * len(grid["index_2"]) + len(nominal.centres(grid)) + len(boundary)
         assert boundary <= found and len(found) == job.points == wanted
+
+
+@pytest.mark.parametrize("trend", ["rising", "falling"])
+def test_assembled_capacitance_is_taken_at_the_slowest_slew(trend):
+    """Whether a pin draws more or less at fast slews, the written value is the one at the grid's slowest
+    slew (0.5), not the largest over the slews: the values at 0.01, 0.255 and 0.5 all differ."""
+    arcs, measured, grids, kit, refined = two_states(1.0)
+    by_slew = {0.01: 2.0e-15, 0.255: 2.5e-15, 0.5: 3.0e-15} if trend == "rising" else \
+        {0.01: 3.0e-15, 0.255: 2.5e-15, 0.5: 2.0e-15}
+    for key in measured:
+        for point in measured[key]:
+            measured[key][point].update(capacitance_rise=by_slew[point[0]], capacitance_fall=by_slew[point[0]] * 0.9)
+    settings = {"merge": {"rel_pct": REL_PCT, "abs_ps": ABS_PS}}
+    data = nominal.assemble("tiny", arcs, measured, grids, ["A0"], TINY_HEADER, Corner2, settings, None, {"Y": kit})
+    found = data["capacitance"]["A0"]
+    print(f"nominal: capacitance {trend} with slew gives rise {found['rise']:g} pF and fall {found['fall']:g} pF",
+          flush=True)
+    assert found["rise"] == pytest.approx(by_slew[0.5] / TINY_HEADER["cap_scale"])
+    assert found["fall"] == pytest.approx(0.9 * by_slew[0.5] / TINY_HEADER["cap_scale"])
